@@ -1,0 +1,106 @@
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "quoinrx.limits.toml"
+CONFIG = ROOT / "signoff" / "quoinrx.toml"
+PARENTS = ["slicer", "half_path", "rx_top"]
+
+# ngspice and the kit report these and still exit 0
+ERRORS = re.compile(r"^(error|.*\berror\b.*:|.*fatal|.*singular matrix|.*timestep too small|.*no such|.*unknown subckt"
+                    r"|.*could not find|.*aborted|.*failed)", re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    data = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in data["corner"]}
+
+
+def header(corner_name):
+    corner = corners()[corner_name]
+    lines = [f"* {corner_name}",
+             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    return tomllib.loads(CONFIG.read_text())["library"]["cells"]
+
+
+def netlist():
+    parts = []
+    for cell in leaf_cells():
+        path = ROOT / "spice" / f"{cell}.sp"
+        if path.exists():
+            parts.append(path.read_text())
+        else:
+            print(f"note: spice/{cell}.sp is not written yet", file=sys.stderr)
+    return "\n".join(parts)
+
+
+def spiceinit():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+def compose(deck, header_text, netlist_text):
+    title, _, body = deck.partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{title}\n{header_text}\n{netlist_text}\n{body}"
+
+
+def run(deck_text, folder, name="deck", timeout=3600):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck_text)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    log_text = log_path.read_text()
+    found = ERRORS.search(log_text)
+    if result.returncode != 0 or found:
+        reason = found.group(0) if found else f"exit code {result.returncode}"
+        raise SimulationError(f"{deck_path}: {reason.strip()} (see {log_path})")
+    return log_text
+
+
+def figures(log_text):
+    return {name: float(value) for name, value in FIGURE.findall(log_text)}
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    deck = Path(args.deck)
+    folder = ROOT / "build" / "bench" / deck.stem / args.corner
+    text = compose(deck.read_text(), header(args.corner), netlist())
+    try:
+        log_text = run(text, folder, deck.stem)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures(log_text).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()
