@@ -1,8 +1,47 @@
 PYTHON ?= python3
 CORNER ?= tt
 DECK ?=
+CONFIG = signoff/quoinrx.toml
 
-.PHONY: bench tables check test lane
+.PHONY: all rtl channel tables bench blocks lane test check train eye wireload datasheet clean
+
+BLOCK_BENCHES = rx_term_trim ctle_ac ctle_tran slicer_window slicer_dac slicer_summer slicer_data slicer_loads \
+	clock_buffer bias backend
+
+all: rtl
+
+rtl: build/rtl/rx_word_cosim.vvp
+
+build/rtl/rx_word_cosim.vvp: rtl/rx_word.sv rtl/rx_word_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/rx_word_cosim.sv rtl/rx_word.sv
 
 bench:
 	$(PYTHON) -m quoinrx.spice $(DECK) --corner $(CORNER)
+
+blocks: rtl
+	for deck in $(BLOCK_BENCHES); do $(PYTHON) -m quoinrx.spice benches/$$deck.sp --corner $(CORNER) || exit 1; done
+
+tables:
+	$(PYTHON) -m quoinrx.tables
+
+channel:
+	$(PYTHON) -m quoinrx.channel
+
+lane: rtl
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+train eye wireload datasheet:
+	@echo "make $@ is not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

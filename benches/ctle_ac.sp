@@ -1,0 +1,103 @@
+ctle ac response from the pads at every peaking code, behind rx_term and loaded by eight sample-holds
+.param wire_scale=1
+
+vdd vdd 0 {vdd}
+* bias contract reference, 20 ua a fin on its own supply, and the 0.45 v input cm reference
+Vreference_supply reference_supply 0 {vdd}
+Ireference reference_supply ibias_ctle 80u
+Nreference ibias_ctle ibias_ctle 0 0 nmos_lvt l=20n nfin=4
+Creference ibias_ctle 0 2p
+Vcm vcm_source 0 0.45
+Rcm vcm_source vcm 5.1k
+Ccm vcm 0 2p
+
+* far end, 50 ohm per side
+Vfar_p far_p 0 dc 0.45 ac 0.5
+Vfar_n far_n 0 dc 0.45 ac -0.5
+Rfar_p far_p padp 50
+Rfar_n far_n padn 50
+
+* static controls
+Vlow low_source 0 0
+Vhigh high_source 0 {vdd}
+Rtrim low_source trim 1k
+Rtrack high_source track 1k
+Rtrackb low_source trackb 1k
+Vpeak0 peak0_source 0 0
+Vpeak1 peak1_source 0 0
+Vpeak2 peak2_source 0 0
+Rpeak0 peak0_source peak0 1k
+Rpeak1 peak1_source peak1 1k
+Rpeak2 peak2_source peak2 1k
+
+Xterm padp padn inp inn trim vcm vdd 0 rx_term
+Xctle inp inn outp outn peak2 peak1 peak0 ibias_ctle vdd 0 ctle
+
+* eight sample-holds, all tracking
+Xhold1 outp outn hold1p hold1n track trackb vdd 0 sample_hold
+Xhold2 outp outn hold2p hold2n track trackb vdd 0 sample_hold
+Xhold3 outp outn hold3p hold3n track trackb vdd 0 sample_hold
+Xhold4 outp outn hold4p hold4n track trackb vdd 0 sample_hold
+Xhold5 outp outn hold5p hold5n track trackb vdd 0 sample_hold
+Xhold6 outp outn hold6p hold6n track trackb vdd 0 sample_hold
+Xhold7 outp outn hold7p hold7n track trackb vdd 0 sample_hold
+Xhold8 outp outn hold8p hold8n track trackb vdd 0 sample_hold
+
+.nodeset v(ibias_ctle)=0.49
+
+.control
+op
+let supply = v(vdd)
+set supply_value = "$&supply"
+let output_cm_v = (v(outp)+v(outn))/2
+let input_cm_v = (v(inp)+v(inn))/2
+let power_mw = -i(vdd)*supply*1e3
+let load = @r.xctle.rload_n[resistance]
+let gm_rl_db = db(@n.xctle.npair_p[gm]*load)
+set gm_rl_value = "$&gm_rl_db"
+print output_cm_v input_cm_v power_mw gm_rl_db
+
+ac dec 20 1e9 1e12
+let input_transfer = db((v(inp)-v(inn))/(v(padp)-v(padn)))
+meas ac input_pole_ghz when input_transfer=-3 fall=1
+let input_pole_ghz = input_pole_ghz/1e9
+print input_pole_ghz
+
+set gain_high = -1000
+set gain_low = 1000
+foreach code 0 1 2 3 4 5 6 7
+  let level0 = ($code % 2)*$supply_value
+  let level1 = (floor($code/2) % 2)*$supply_value
+  let level2 = (floor($code/4) % 2)*$supply_value
+  alter vpeak0 dc = level0
+  alter vpeak1 dc = level1
+  alter vpeak2 dc = level2
+  ac dec 20 1e7 40e9
+  let transfer = (v(outp)-v(outn))/(v(padp)-v(padn))
+  let transfer_db = db(transfer)
+  wrdata ctle_ac_{$code}.txt transfer
+  meas ac dc_gain_db_{$code} find transfer_db at=1e7
+  meas ac gain_8g_db_{$code} find transfer_db at=8e9
+  let peaking_db_{$code} = gain_8g_db_{$code} - dc_gain_db_{$code}
+  print peaking_db_{$code}
+  let gain_now = gain_8g_db_{$code}
+  if gain_now > $gain_high
+    set gain_high = "$&gain_now"
+  end
+  if gain_now < $gain_low
+    set gain_low = "$&gain_now"
+  end
+  if $code = 0
+    ac dec 20 1e7 200e9
+    let transfer_db = db((v(outp)-v(outn))/(v(padp)-v(padn)))
+    let corner = transfer_db[0] - 3
+    meas ac bw_0 when transfer_db=corner fall=1
+    let bw_ghz_0 = bw_0/1e9
+    print bw_ghz_0
+  end
+end
+let gain_8g_spread_db = $gain_high - $gain_low
+let gain_8g_below_gm_rl_db = $gm_rl_value - $gain_low
+print gain_8g_spread_db gain_8g_below_gm_rl_db
+.endc
+.end

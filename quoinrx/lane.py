@@ -1,0 +1,264 @@
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from quoinrx import measure, model, prbs, spice, words
+
+START_SYMBOLS = 40
+COMPARED_SYMBOLS = 256
+LATENCY_SYMBOLS = 32
+SYMBOLS = START_SYMBOLS + COMPARED_SYMBOLS + LATENCY_SYMBOLS
+UNIT_INTERVAL = prbs.UNIT_INTERVAL
+BIT_RATE = 2 / UNIT_INTERVAL
+CLOCK_PERIOD = 2 * UNIT_INTERVAL
+CODES = 8
+THRESHOLD_RATIO = 43 / 64
+BIAS_CODE = 8
+TRANSMIT_DELAY = 1.0e-9
+RESET_RELEASE = 0.6e-9
+SLICERS = ("low", "mid", "high", "error")
+MAGNITUDE_BITS = 6
+TABLE_NAME = re.compile(r"threshold_mv_([pm])(\d+)$")
+
+
+class Setting:
+    def __init__(self, corner, header, netlist, folder):
+        self.corner = corner
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder)
+
+    @classmethod
+    def from_environment(cls, corner):
+        if "SIGNOFF_HEADER" in os.environ:
+            return cls(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                       Path(os.environ["SIGNOFF_NETLIST"]).read_text(), os.environ["SIGNOFF_DIR"])
+        return cls(corner, spice.header(corner), spice.netlist(), spice.ROOT / "build" / "lane" / corner)
+
+    def vdd(self):
+        return float(re.search(r"^\.param vdd\s*=\s*([0-9.]+)", self.header, re.MULTILINE).group(1))
+
+    def simulate(self, deck_text, name):
+        folder = self.folder / name
+        log = spice.run(spice.compose(deck_text, self.header, self.netlist), folder, name)
+        return folder, spice.figures(log)
+
+    def bench(self, name):
+        return self.simulate((spice.ROOT / "benches" / f"{name}.sp").read_text(), name)
+
+
+def ctle_transfers(setting):
+    folder, _ = setting.bench("ctle_ac")
+    return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
+
+
+def clock_delay(setting):
+    _, figures = setting.bench("clock_buffer")
+    if "delay_ckp_to_track_ps" not in figures:
+        raise spice.SimulationError("clock_buffer bench printed no delay_ckp_to_track_ps")
+    return figures["delay_ckp_to_track_ps"] * 1e-12
+
+
+def threshold_table(figures):
+    """Signed DAC codes and their input-referred thresholds in volts, sorted by code."""
+    table = {}
+    for name, value in figures.items():
+        found = TABLE_NAME.match(name)
+        if found:
+            code = int(found.group(2)) * (-1 if found.group(1) == "m" else 1)
+            table[code] = value * 1e-3
+    if len(table) < 5:
+        raise ValueError("the slicer bench printed too few code-to-threshold points")
+    codes = np.array(sorted(table))
+    thresholds = np.array([table[code] for code in codes])
+    if np.any(np.diff(thresholds) <= 0):
+        raise ValueError("the measured threshold does not rise with the code")
+    return codes, thresholds
+
+
+def code_for(threshold, codes, thresholds):
+    """Signed code whose interpolated threshold lies nearest the wanted one."""
+    every = np.arange(codes[0], codes[-1] + 1)
+    return int(every[np.argmin(np.abs(np.interp(every, codes, thresholds) - threshold))])
+
+
+def code_bits(code):
+    magnitude = min(abs(code), 2 ** MAGNITUDE_BITS - 1)
+    return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)] + [int(code >= 0)]
+
+
+def choose(transfers, levels):
+    """Peaking code and sampling offset of the largest smallest ISI-only eye at the CTLE output."""
+    best = None
+    for code, transfer in enumerate(transfers):
+        _, pulse = model.pulse_response(transfer)
+        offset, height = model.best_phase(pulse, levels)
+        if best is None or height > best[2]:
+            best = (code, offset, height, pulse)
+    return best
+
+
+def lane_deck(vdd, levels, peak, codes, clock_fall, rx_word):
+    def level(bit):
+        return "vdd" if bit else "0"
+
+    peak_nodes = [level((peak >> bit) & 1) for bit in (2, 1, 0)]
+    bias_nodes = [level((BIAS_CODE >> bit) & 1) for bit in (3, 2, 1, 0)]
+    code_nodes = []
+    for half in "ab":
+        for slicer in SLICERS:
+            code_nodes += [level(bit) for bit in code_bits(codes[slicer])]
+    outputs = [f"{half}_q{bit}" for half in "ab" for bit in range(11, -1, -1)]
+    time, plus, minus = prbs.transmitter_waveform(levels, TRANSMIT_DELAY)
+    stop = TRANSMIT_DELAY + (len(levels) + 2) * UNIT_INTERVAL
+    half_period = CLOCK_PERIOD / 2
+    lines = ["quoinrx lane, PAM4 PRBS7 at 16 GBd from the far-end transmitter to the 32-bit word",
+             ".param wire_scale=1",
+             "vdd vdd 0 {vdd}",
+             ".include $ROOT/benches/channel.sp", "",
+             "* far end, 50 ohm per side",
+             prbs.pwl_source("tx_p", "tx_source_p", "0", time, plus),
+             prbs.pwl_source("tx_n", "tx_source_n", "0", time, minus),
+             "rtx_p tx_source_p txp 50",
+             "rtx_n tx_source_n txn 50",
+             "xchannel txp txn padp padn 0 channel", "",
+             "* bench clock through 50 ohm per side, ckp falling at the chosen instant",
+             f"vck_p ck_source_p 0 pulse(0 {{vdd}} {clock_fall - prbs.EDGE / 2 - half_period:.6e} {prbs.EDGE:.3e} "
+             f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
+             f"vck_n ck_source_n 0 pulse({{vdd}} 0 {clock_fall - prbs.EDGE / 2 - half_period:.6e} {prbs.EDGE:.3e} "
+             f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
+             "rck_p ck_source_p ckp 50",
+             "rck_n ck_source_n ckn 50",
+             "iref vdd iref 20u",
+             f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + prbs.EDGE:.4e} {{vdd}})",
+             "rreset reset_source rst_n 1k", "",
+             spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
+                        + code_nodes + outputs + ["ck1", "vdd", "0", "rx_top"]), "",
+             rx_word, "",
+             ".control",
+             f"tran 0.5p {stop:.6e} 0 1p",
+             "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
+             f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL:.6e} "
+             f"to={TRANSMIT_DELAY + (START_SYMBOLS + COMPARED_SYMBOLS) * UNIT_INTERVAL:.6e}",
+             "eprvcd " + " ".join(WORD_NODES) + " > words.vcd",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spice_wrap(words_list, width=100):
+    lines, line = [], words_list[0]
+    for word in words_list[1:]:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+WORD_NODES = ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)] + [f"word{bit}" for bit in range(31, -1, -1)]
+
+GRAY_TO_LEVEL = {0: -3, 1: -1, 3: 1, 2: 3}
+
+
+def rx_word_lines():
+    half_a = [f"a_q{bit}" for bit in range(11, -1, -1)]
+    half_b = [f"b_q{bit}" for bit in range(11, -1, -1)]
+    analog = ["rst_n", "ck1"] + half_b + half_a
+    digital = [f"{node}_digital" for node in analog]
+    return "\n".join([
+        "* rx_word in Icarus, every bridge delay set",
+        spice_wrap(["abridge_in", "[" + " ".join(analog) + "]", "[" + " ".join(digital) + "]", "bridge_in"]),
+        ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)",
+        spice_wrap(["aword", "[" + " ".join(digital) + "]", "[" + " ".join(WORD_NODES) + "]", "word_logic"]),
+        '.model word_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_word_cosim.vvp"] delay=1e-15'])
+
+
+def sampling_instants(time, track):
+    """Falling mid-supply crossings of a track clock, interpolated."""
+    half = (track.max() + track.min()) / 2
+    below = np.flatnonzero((track[:-1] >= half) & (track[1:] < half))
+    return time[below] + (half - track[below]) * (time[below + 1] - time[below]) / (track[below + 1] - track[below])
+
+
+def run(corner):
+    setting = Setting.from_environment(corner)
+    vdd = setting.vdd()
+    levels = prbs.prbs7_levels(SYMBOLS)
+
+    # block benches are independent, one single-threaded ngspice each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        transfers = pool.submit(ctle_transfers, setting)
+        delay = pool.submit(clock_delay, setting)
+        dac = pool.submit(setting.bench, "slicer_dac")
+        transfers, delay, (_, dac_figures) = transfers.result(), delay.result(), dac.result()
+    codes_table, thresholds_table = threshold_table(dac_figures)
+
+    peak, offset, model_height, pulse = choose(transfers, levels[:prbs.PERIOD_SYMBOLS])
+    outer = 3 * model.symbol_samples(pulse, [1], offset)[0]
+    threshold = THRESHOLD_RATIO * outer
+    codes = {"low": code_for(-threshold, codes_table, thresholds_table),
+             "mid": code_for(0.0, codes_table, thresholds_table),
+             "high": code_for(threshold, codes_table, thresholds_table),
+             "error": code_for(outer, codes_table, thresholds_table)}
+
+    # sample half a's symbols at their best instant, the first a whole clock period after reset
+    first_sample = TRANSMIT_DELAY + offset
+    while first_sample - delay < RESET_RELEASE + 2 * CLOCK_PERIOD:
+        first_sample += CLOCK_PERIOD
+    clock_fall = first_sample - delay
+
+    deck = lane_deck(vdd, levels, peak, codes, clock_fall, rx_word_lines())
+    folder, figures = setting.simulate(deck, "lane")
+
+    analog = np.loadtxt(folder / "lane_analog.txt")
+    time, ctle = analog[:, 0], analog[:, 1]
+    instants = np.sort(np.concatenate([sampling_instants(time, analog[:, 3]), sampling_instants(time, analog[:, 5])]))
+    index = np.round((instants - TRANSMIT_DELAY - offset) / UNIT_INTERVAL).astype(int)
+    compared = (index >= START_SYMBOLS) & (index < START_SYMBOLS + COMPARED_SYMBOLS)
+    phase = float(np.median(instants[compared] - TRANSMIT_DELAY - index[compared] * UNIT_INTERVAL))
+    eye = min(measure.eye_heights(time, ctle, UNIT_INTERVAL, phase / UNIT_INTERVAL,
+                                  levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS],
+                                  TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL))
+    model_eye = model.eye_heights(model.symbol_samples(pulse, levels[:prbs.PERIOD_SYMBOLS], phase),
+                                  levels[:prbs.PERIOD_SYMBOLS]).min()
+
+    received_codes, _ = words.symbols(words.read_words(folder / "words.vcd"))
+    received = [GRAY_TO_LEVEL[code] for code in received_codes]
+    comparison = measure.compare_symbols(levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS], received)
+    energy = -figures["supply_current"] * vdd / BIT_RATE
+
+    print(f"peak_code = {peak}")
+    print(f"sampling_offset_ps = {offset * 1e12:.2f}")
+    print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    print(f"outer_level_mv = {outer * 1e3:.2f}")
+    for slicer in SLICERS:
+        print(f"code_{slicer} = {codes[slicer]}")
+    print(f"model_eye_ctle_mv = {model_eye * 1e3:.2f}")
+    print(f"symbols = {comparison.compared}")
+    print(f"symbol_errors = {comparison.errors}")
+    print(f"eye_ctle_mv = {eye * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    if eye > 0:
+        print(f"model_error_pct = {abs(model_eye - eye) / eye * 100:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PAM4 PRBS7 lane from pad to word at one corner")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    try:
+        run(args.corner)
+    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError, KeyError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

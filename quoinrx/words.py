@@ -1,0 +1,153 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+WORD_BITS = 32
+ERROR_BITS = 16
+SYMBOLS_PER_WORD = 16
+UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def read_vcd(path):
+    """Return the time step in seconds, the signal names by identifier, and the value changes in order."""
+    text = Path(path).read_text()
+    header, marker, body = text.partition("$enddefinitions")
+    if not marker:
+        raise ValueError(f"{path}: no $enddefinitions, not a VCD file")
+    scale = re.search(r"\$timescale\s+(\d+)\s*(\w+)\s+\$end", header)
+    if not scale or scale.group(2) not in UNITS:
+        raise ValueError(f"{path}: no readable $timescale")
+    step = int(scale.group(1)) * UNITS[scale.group(2)]
+    names = {}
+    for identifier, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)(?:\s+\S+)?\s+\$end", header):
+        names[identifier] = name
+    if not names:
+        raise ValueError(f"{path}: no one-bit signals declared")
+    changes = []
+    time = None
+    for line in body.split("\n")[1:]:
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line.startswith("#"):
+            time = int(line[1:]) * step
+        elif line[0] in "01xXzZ" and line[1:] in names:
+            if time is None:
+                time = 0.0
+            changes.append((time, names[line[1:]], line[0].lower()))
+        else:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+    return changes
+
+
+def read_words(path):
+    """Return (time, data word, error bits) at every toggle of the strobe, in order."""
+    changes = read_vcd(path)
+    wanted = {f"word{i}" for i in range(WORD_BITS)} | {f"error{i}" for i in range(ERROR_BITS)} | {"strobe"}
+    present = {name for _, name, _ in changes}
+    missing = sorted(wanted - present)
+    if missing:
+        raise ValueError(f"{path}: signals missing from the trace: {' '.join(missing[:4])}")
+    state = {}
+    words = []
+    index = 0
+    while index < len(changes):
+        time = changes[index][0]
+        strobe_before = state.get("strobe")
+        while index < len(changes) and changes[index][0] == time:
+            _, name, value = changes[index]
+            state[name] = value
+            index += 1
+        if state.get("strobe") not in ("0", "1"):
+            raise ValueError(f"{path}: strobe unknown at {time:.4g} s")
+        if strobe_before is None or state["strobe"] == strobe_before:
+            continue
+        bits = [state[f"word{i}"] for i in range(WORD_BITS)] + [state[f"error{i}"] for i in range(ERROR_BITS)]
+        if any(bit not in "01" for bit in bits):
+            raise ValueError(f"{path}: unknown bit in the word at {time:.4g} s")
+        word = sum(int(state[f"word{i}"]) << i for i in range(WORD_BITS))
+        error = sum(int(state[f"error{i}"]) << i for i in range(ERROR_BITS))
+        words.append((time, word, error))
+    return words
+
+
+def symbols(words):
+    """Return the symbols (Gray code, msb first) and their error bits in the order they were sent."""
+    codes, errors = [], []
+    for _, word, error in words:
+        for slot in range(SYMBOLS_PER_WORD):
+            codes.append((word >> (2 * slot)) & 3)
+            errors.append((error >> slot) & 1)
+    return codes, errors
+
+
+def align(recovered, sent):
+    """Return the offset into recovered where sent starts with the fewest mismatches, and that count."""
+    if not sent:
+        raise ValueError("no sent symbols to compare")
+    if len(recovered) < len(sent):
+        raise ValueError(f"only {len(recovered)} symbols recovered for {len(sent)} sent")
+    best = None
+    for offset in range(len(recovered) - len(sent) + 1):
+        mismatches = sum(a != b for a, b in zip(recovered[offset:offset + len(sent)], sent))
+        if best is None or mismatches < best[1]:
+            best = (offset, mismatches)
+    return best
+
+
+def latency(words, offset, first, period):
+    """Time from the sampling instant of the first sent symbol that starts a word to that word's update."""
+    for number, (time, _, _) in enumerate(words):
+        symbol = number * SYMBOLS_PER_WORD - offset
+        if symbol >= 0:
+            return time - (first + symbol * period)
+    raise ValueError("no word starts with a sent symbol")
+
+
+def seconds(text):
+    text = text.strip().lower().rstrip("s")
+    if text and text[-1] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+def digits(text, allowed):
+    if not text or any(character not in allowed for character in text):
+        raise ValueError(f"garbled sequence {text[:20]!r}")
+    return [int(character) for character in text]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="read rx_word's words from a trace and compare them with the sent symbols")
+    parser.add_argument("trace")
+    parser.add_argument("--sent", required=True, help="sent symbols in Gray code, one digit 0 to 3 each")
+    parser.add_argument("--errors", required=True, help="sent error bits, one digit each")
+    parser.add_argument("--first", required=True, help="sampling instant of the first sent symbol")
+    parser.add_argument("--period", required=True, help="symbol period")
+    args = parser.parse_args(argv)
+    try:
+        sent = digits(args.sent, "0123")
+        sent_errors = digits(args.errors, "01")
+        if len(sent_errors) != len(sent):
+            raise ValueError("the error bits and the symbols differ in length")
+        words = read_words(args.trace)
+        codes, errors = symbols(words)
+        offset, mismatches = align(codes, sent)
+        error_mismatches = sum(a != b for a, b in zip(errors[offset:offset + len(sent)], sent_errors))
+        delay = latency(words, offset, seconds(args.first), seconds(args.period))
+    except (OSError, ValueError) as problem:
+        print(f"error: {problem}")
+        return 1
+    print("recovered " + "".join(map(str, codes[offset:offset + len(sent)])))
+    print(f"words = {len(words)}")
+    print(f"symbols = {len(sent)}")
+    print(f"symbol_mismatches = {mismatches}")
+    print(f"mismatched_error_bits = {error_mismatches}")
+    print(f"latency_ns = {delay * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
