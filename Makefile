@@ -8,13 +8,14 @@ CONFIG = signoff/quoinrx.toml
 BLOCK_BENCHES = rx_term_trim ctle_ac ctle_tran slicer_window slicer_dac slicer_summer slicer_data slicer_loads \
 	clock_buffer bias backend
 
+
 all: rtl
 
 rtl: build/rtl/rx_word_cosim.vvp
 
 build/rtl/rx_word_cosim.vvp: rtl/rx_word.sv rtl/rx_word_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/rx_word_cosim.sv rtl/rx_word.sv
+	iverilog -g2012 -s rx_word_cosim -o $@ rtl/rx_word.sv rtl/rx_word_cosim.sv
 
 bench:
 	$(PYTHON) -m quoinrx.spice $(DECK) --corner $(CORNER)

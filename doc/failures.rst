@@ -76,3 +76,65 @@ Late trackb
 With the real slicers as load, trackb rose 4 ps after track fell, while the sample-and-hold PMOS
 carries most of its current. The pull-up on the phase input of the trackb and rstb gates was
 widened to 28 fins.
+
+SR latch input load
+-------------------
+The NAND inputs of the SR latch loaded the StrongARM outputs by a state-dependent amount, so the
+outputs were unbalanced and a +1 mV input was decided wrong. Inverter buffers now sit at the
+StrongARM outputs and the SR inputs.
+
+Integrator reset strength
+-------------------------
+A 4-fin PMOS reset brought the integrator outputs only to 0.644 V within the window. The reset is
+now 12 fins with a 4-fin equaliser.
+
+Coupling through the off passgate
+---------------------------------
+The next symbol coupled through the off sample-and-hold passgate, moved the held value by about
+2 mV and flipped +-1 mV decisions. Cross-coupled dummy switches, held off, now cancel the coupling.
+
+Sample-and-hold settling at ss
+------------------------------
+At ss the 6-fin passgates settled with an 8 ps time constant, a 15 mV error on a full step. The
+passgate now has 14 NMOS and 20 PMOS fins with a 6 fF hold capacitor.
+
+Integrator tail in triode
+-------------------------
+The tail mirror sat in triode behind the integ switch, so the tail current could not reach the
+end common-mode target at ss. The mirror is now switched at its gate.
+
+Starved DAC reference
+---------------------
+The threshold DAC's local reference was starved and the return switch cut its gate drive, so full
+scale was 27 mV. The fold was widened to 4 fins and the integ gating moved into the output
+switches.
+
+DAC charge sharing
+------------------
+The floating shared node of the DAC shared charge with the outputs and gave a 1.9 mV offset at
+code 0. A precharge device and a matching dummy node on the other side remove it.
+
+Wide cosimulation port
+----------------------
+A 49-bit output vector of the rx_word cosimulation module stalled the Icarus bridge at its first
+event. The module now has two outputs of at most 32 bits, which d_cosim maps in declared order.
+
+Bridge delays
+-------------
+XSPICE bridge delays below 1 ps are rejected. Every delay is set to 1 ps.
+
+Demux clock phases
+------------------
+One shared clock pair in the demux left 18 ps between its phases and 31 ps of insertion, so master
+and slave were open together. A small clock inverter pair for each flip-flop brought this to 4 ps
+and 13 ps and raised the hold margin at tt from 17 to 34 ps.
+
+Demux load order
+----------------
+Sampling ck4 on the rising edge of ck8 made half B load before half A, so a group began with an
+odd symbol. ck4 and ck2 are now sampled on the falling edge.
+
+Decoder delay at ss
+-------------------
+With 2-fin series PMOS the decoder's lsb rose in 14.4 ps at ss, too close to its 15 ps budget. The
+series PMOS now has 3 fins, which gives 12.9 ps.

@@ -120,7 +120,10 @@ def lane_deck(vdd, levels, peak, codes, clock_fall, rx_word):
     lines = ["quoinrx lane, PAM4 PRBS7 at 16 GBd from the far-end transmitter to the 32-bit word",
              ".param wire_scale=1",
              "vdd vdd 0 {vdd}",
-             ".include $ROOT/benches/channel.sp", "",
+             ".include $ROOT/benches/channel.sp",
+             ".include $ROOT/spice/slicer.sp",
+             ".include $ROOT/spice/half_path.sp",
+             ".include $ROOT/spice/rx_top.sp", "",
              "* far end, 50 ohm per side",
              prbs.pwl_source("tx_p", "tx_source_p", "0", time, plus),
              prbs.pwl_source("tx_n", "tx_source_n", "0", time, minus),
@@ -162,7 +165,7 @@ def spice_wrap(words_list, width=100):
     return "\n".join(lines)
 
 
-WORD_NODES = ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)] + [f"word{bit}" for bit in range(31, -1, -1)]
+WORD_NODES = [f"word{bit}" for bit in range(31, -1, -1)] + ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)]
 
 GRAY_TO_LEVEL = {0: -3, 1: -1, 3: 1, 2: 3}
 
@@ -173,11 +176,11 @@ def rx_word_lines():
     analog = ["rst_n", "ck1"] + half_b + half_a
     digital = [f"{node}_digital" for node in analog]
     return "\n".join([
-        "* rx_word in Icarus, every bridge delay set",
+        "* rx_word in Icarus, every bridge delay set because the default is 1 ns",
         spice_wrap(["abridge_in", "[" + " ".join(analog) + "]", "[" + " ".join(digital) + "]", "bridge_in"]),
-        ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)",
+        ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
         spice_wrap(["aword", "[" + " ".join(digital) + "]", "[" + " ".join(WORD_NODES) + "]", "word_logic"]),
-        '.model word_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_word_cosim.vvp"] delay=1e-15'])
+        '.model word_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_word_cosim.vvp"] delay=1e-12'])
 
 
 def sampling_instants(time, track):
