@@ -3,11 +3,10 @@ CORNER ?= tt
 DECK ?=
 CONFIG = signoff/quoinrx.toml
 
-.PHONY: all rtl channel tables bench blocks lane test check train eye wireload datasheet clean
+.PHONY: all rtl channel tables bench blocks plots lane test check train eye wireload datasheet clean
 
 BLOCK_BENCHES = rx_term_trim ctle_ac ctle_tran slicer_window slicer_dac slicer_summer slicer_data slicer_loads \
 	clock_buffer bias backend
-
 
 all: rtl
 
@@ -22,6 +21,9 @@ bench:
 
 blocks: rtl
 	for deck in $(BLOCK_BENCHES); do $(PYTHON) -m quoinrx.spice benches/$$deck.sp --corner $(CORNER) || exit 1; done
+
+plots:
+	$(PYTHON) -m quoinrx.plots --corner $(CORNER)
 
 tables:
 	$(PYTHON) -m quoinrx.tables

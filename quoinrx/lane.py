@@ -220,7 +220,19 @@ def run(corner):
     deck = lane_deck(vdd, levels, peak, codes, clock_fall, rx_word_lines())
     folder, figures = setting.simulate(deck, "lane")
 
-    analog = np.loadtxt(folder / "lane_analog.txt")
+    print(f"peak_code = {peak}")
+    print(f"sampling_offset_ps = {offset * 1e12:.2f}")
+    print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    print(f"outer_level_mv = {outer * 1e3:.2f}")
+    for slicer in SLICERS:
+        print(f"code_{slicer} = {codes[slicer]}")
+    analyse(folder, figures["supply_current"], vdd, levels, offset, pulse)
+
+
+def analyse(folder, supply_current, vdd, levels, offset, pulse):
+    """Figures of a finished lane run: the symbol compare, the eye at the CTLE output against the
+    model's at the same phase, and the energy per bit."""
+    analog = np.loadtxt(Path(folder) / "lane_analog.txt")
     time, ctle = analog[:, 0], analog[:, 1]
     instants = np.sort(np.concatenate([sampling_instants(time, analog[:, 3]), sampling_instants(time, analog[:, 5])]))
     index = np.round((instants - TRANSMIT_DELAY - offset) / UNIT_INTERVAL).astype(int)
@@ -232,17 +244,12 @@ def run(corner):
     model_eye = model.eye_heights(model.symbol_samples(pulse, levels[:prbs.PERIOD_SYMBOLS], phase),
                                   levels[:prbs.PERIOD_SYMBOLS]).min()
 
-    received_codes, _ = words.symbols(words.read_words(folder / "words.vcd"))
+    received_codes, _ = words.symbols(words.read_words(Path(folder) / "words.vcd"))
     received = [GRAY_TO_LEVEL[code] for code in received_codes]
     comparison = measure.compare_symbols(levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS], received)
-    energy = -figures["supply_current"] * vdd / BIT_RATE
+    energy = -supply_current * vdd / BIT_RATE
 
-    print(f"peak_code = {peak}")
-    print(f"sampling_offset_ps = {offset * 1e12:.2f}")
-    print(f"clock_delay_ps = {delay * 1e12:.2f}")
-    print(f"outer_level_mv = {outer * 1e3:.2f}")
-    for slicer in SLICERS:
-        print(f"code_{slicer} = {codes[slicer]}")
+    print(f"sampling_phase_ps = {phase * 1e12:.2f}")
     print(f"model_eye_ctle_mv = {model_eye * 1e3:.2f}")
     print(f"symbols = {comparison.compared}")
     print(f"symbol_errors = {comparison.errors}")

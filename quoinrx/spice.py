@@ -10,9 +10,10 @@ LIMITS = ROOT / "signoff" / "quoinrx.limits.toml"
 CONFIG = ROOT / "signoff" / "quoinrx.toml"
 PARENTS = ["slicer", "half_path", "rx_top"]
 
-# ngspice and the kit report these and still exit 0; warnings of a convergence aid that later succeeds are not errors
-ERRORS = re.compile(r"^(?!warning)(error|.*\berror\b|.*fatal|.*singular matrix|.*timestep too small|.*no such"
-                    r"|.*unknown subckt|.*could not find|.*aborted|.*failed)", re.IGNORECASE | re.MULTILINE)
+# ngspice and the kit report these and still exit 0; a warning of a convergence aid that later
+# succeeds is no error, and net names such as error_bit must not match
+ERRORS = re.compile(r"^\s*(error\b|.*\berror:|.*fatal|.*singular matrix|.*timestep too small|.*no such"
+                    r"|.*unknown subckt|.*could not find|.*aborted|.*measure.*failed)", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b", re.MULTILINE)
 
 

@@ -38,6 +38,11 @@ def test_warning_of_a_convergence_aid_is_not_an_error():
     assert spice.ERRORS.search(log + "Error: measure never failed!\n") is not None
 
 
+def test_net_names_are_not_errors():
+    assert spice.ERRORS.search("xrx.xhalf_a.error_bit             0.699998\nerror15 0\n") is None
+    assert spice.ERRORS.search("doAnalyses: TRAN:  Timestep too small\n") is not None
+
+
 def test_header_of_each_corner():
     text = spice.header("ss")
     assert "7nm_SS.pm" in text and ".temp 105" in text and ".param vdd=0.665" in text
