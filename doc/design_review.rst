@@ -77,7 +77,7 @@ on the pending list.
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
      - 328 symbols a lane.
-     - The lane prints the symbols compared (row symbols_compared).
+     - The lane compares 256 symbols at tt, ss and ff (row symbols_compared).
    * - S1
      - A peaking code written after training leaves the thresholds of the old code while ready
        stays high.
@@ -94,9 +94,10 @@ on the pending list.
    * - S3
      - The 2 GHz demux outputs meet the 1 GHz word clock with no stated capture edge.
      - high
-     - rx_word captures on both edges of ck1, each a quarter of a ck1 period after the demux
-       output changes, in the middle of the 0.5 ns bit.
-     - ``benches/backend.sp`` and the lane. The flow's input constraints are not built.
+     - rx_word captures the earlier half-word on the falling edge of ck1 and the later one on the
+       rising edge, each in the middle of the 0.5 ns bit.
+     - ``benches/backend.sp`` gives 203 ps of setup and 236 ps of hold at the ck1 edge at tt, and the
+       lane carries the words at every corner. The flow's input constraints are not built.
    * - S4
      - A rate change can train at the old clock frequency.
      - high

@@ -138,3 +138,17 @@ Decoder delay at ss
 -------------------
 With 2-fin series PMOS the decoder's lsb rose in 14.4 ps at ss, too close to its 15 ps budget. The
 series PMOS now has 3 fins, which gives 12.9 ps.
+
+Runner error match
+------------------
+The bench runner first took any log line with the word failed or error as an ngspice error. It
+rejected operating points that gmin stepping could not reach but source stepping did, and a lane
+run was thrown away after 50 minutes because the operating-point listing named the node
+xhalf_a.error. The runner now matches ngspice's error lines only, the tests hold a warning and a
+net name against it, and the error slicer's output net is called error_bit.
+
+Lane deck without parents
+-------------------------
+The first lane deck included the leaf blocks but not the parents slicer, half_path and rx_top, so
+ngspice stopped at the unknown subcircuit. The lane deck now includes the three parents after the
+leaf netlist.
