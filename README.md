@@ -69,8 +69,7 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
 `make check` with an empty HOME. On an 8-core machine `make check` took 2772 s, almost all of it the
-three lane runs, which `signoff` runs side by side at about 47 CPU minutes each. On a 2-core
-machine it takes longer.
+three lane runs, which `signoff` runs side by side at about 47 CPU minutes each.
 
 ## Layout
 
