@@ -103,7 +103,7 @@ def choose(transfers, levels):
     return best
 
 
-def lane_deck(vdd, levels, peak, codes, clock_fall, rx_word):
+def lane_deck(levels, peak, codes, clock_fall, rx_word):
     def level(bit):
         return "vdd" if bit else "0"
 
@@ -167,8 +167,6 @@ def spice_wrap(words_list, width=100):
 
 WORD_NODES = [f"word{bit}" for bit in range(31, -1, -1)] + ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)]
 
-GRAY_TO_LEVEL = {0: -3, 1: -1, 3: 1, 2: 3}
-
 
 def rx_word_lines():
     half_a = [f"a_q{bit}" for bit in range(11, -1, -1)]
@@ -203,7 +201,7 @@ def run(corner):
         transfers, delay, (_, dac_figures) = transfers.result(), delay.result(), dac.result()
     codes_table, thresholds_table = threshold_table(dac_figures)
 
-    peak, offset, model_height, pulse = choose(transfers, levels[:prbs.PERIOD_SYMBOLS])
+    peak, offset, _, pulse = choose(transfers, levels[:prbs.PERIOD_SYMBOLS])
     outer = 3 * model.symbol_samples(pulse, [1], offset)[0]
     threshold = THRESHOLD_RATIO * outer
     codes = {"low": code_for(-threshold, codes_table, thresholds_table),
@@ -217,7 +215,7 @@ def run(corner):
         first_sample += CLOCK_PERIOD
     clock_fall = first_sample - delay
 
-    deck = lane_deck(vdd, levels, peak, codes, clock_fall, rx_word_lines())
+    deck = lane_deck(levels, peak, codes, clock_fall, rx_word_lines())
     folder, figures = setting.simulate(deck, "lane")
 
     print(f"peak_code = {peak}")
@@ -245,7 +243,7 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse):
                                   levels[:prbs.PERIOD_SYMBOLS]).min()
 
     received_codes, _ = words.symbols(words.read_words(Path(folder) / "words.vcd"))
-    received = [GRAY_TO_LEVEL[code] for code in received_codes]
+    received = [prbs.GRAY_LEVEL[(code >> 1, code & 1)] for code in received_codes]
     comparison = measure.compare_symbols(levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS], received)
     energy = -supply_current * vdd / BIT_RATE
 

@@ -8,7 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "quoinrx.limits.toml"
 CONFIG = ROOT / "signoff" / "quoinrx.toml"
-PARENTS = ["slicer", "half_path", "rx_top"]
 
 # ngspice and the kit report these and still exit 0; a warning of a convergence aid that later
 # succeeds is no error, and net names such as error_bit must not match
