@@ -41,119 +41,119 @@ vdrive_p_p0 drive_p_p0 0 {cm}
 vdrive_n_p0 drive_n_p0 0 {cm}
 Rdrive_p_p0 drive_p_p0 inp_p0 50
 Rdrive_n_p0 drive_n_p0 inn_p0 50
-Xp0 inp_p0 inn_p0 q_p0 qb_p0 low low low low low low low integ_p0 latch_p0 rstb_p0 track_p0 trackb_p0 ibias_int ibias_dac vdd 0 slicer
+Xp0 inp_p0 inn_p0 q_p0 qb_p0 low low low low low low low integ_p0 latch_p0 rstb_p0 track_p0 trackb_p0 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p0 integ_p0 latch_p0 rstb_p0 track_p0 trackb_p0 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p0 q_p0 qb_p0 vdd load
 vdrive_p_p8 drive_p_p8 0 {cm}
 vdrive_n_p8 drive_n_p8 0 {cm}
 Rdrive_p_p8 drive_p_p8 inp_p8 50
 Rdrive_n_p8 drive_n_p8 inn_p8 50
-Xp8 inp_p8 inn_p8 q_p8 qb_p8 low low high low low low high integ_p8 latch_p8 rstb_p8 track_p8 trackb_p8 ibias_int ibias_dac vdd 0 slicer
+Xp8 inp_p8 inn_p8 q_p8 qb_p8 low low high low low low high integ_p8 latch_p8 rstb_p8 track_p8 trackb_p8 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p8 integ_p8 latch_p8 rstb_p8 track_p8 trackb_p8 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p8 q_p8 qb_p8 vdd load
 vdrive_p_m8 drive_p_m8 0 {cm}
 vdrive_n_m8 drive_n_m8 0 {cm}
 Rdrive_p_m8 drive_p_m8 inp_m8 50
 Rdrive_n_m8 drive_n_m8 inn_m8 50
-Xm8 inp_m8 inn_m8 q_m8 qb_m8 low low high low low low low integ_m8 latch_m8 rstb_m8 track_m8 trackb_m8 ibias_int ibias_dac vdd 0 slicer
+Xm8 inp_m8 inn_m8 q_m8 qb_m8 low low high low low low low integ_m8 latch_m8 rstb_m8 track_m8 trackb_m8 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m8 integ_m8 latch_m8 rstb_m8 track_m8 trackb_m8 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m8 q_m8 qb_m8 vdd load
 vdrive_p_p16 drive_p_p16 0 {cm}
 vdrive_n_p16 drive_n_p16 0 {cm}
 Rdrive_p_p16 drive_p_p16 inp_p16 50
 Rdrive_n_p16 drive_n_p16 inn_p16 50
-Xp16 inp_p16 inn_p16 q_p16 qb_p16 low high low low low low high integ_p16 latch_p16 rstb_p16 track_p16 trackb_p16 ibias_int ibias_dac vdd 0 slicer
+Xp16 inp_p16 inn_p16 q_p16 qb_p16 low high low low low low high integ_p16 latch_p16 rstb_p16 track_p16 trackb_p16 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p16 integ_p16 latch_p16 rstb_p16 track_p16 trackb_p16 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p16 q_p16 qb_p16 vdd load
 vdrive_p_m16 drive_p_m16 0 {cm}
 vdrive_n_m16 drive_n_m16 0 {cm}
 Rdrive_p_m16 drive_p_m16 inp_m16 50
 Rdrive_n_m16 drive_n_m16 inn_m16 50
-Xm16 inp_m16 inn_m16 q_m16 qb_m16 low high low low low low low integ_m16 latch_m16 rstb_m16 track_m16 trackb_m16 ibias_int ibias_dac vdd 0 slicer
+Xm16 inp_m16 inn_m16 q_m16 qb_m16 low high low low low low low integ_m16 latch_m16 rstb_m16 track_m16 trackb_m16 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m16 integ_m16 latch_m16 rstb_m16 track_m16 trackb_m16 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m16 q_m16 qb_m16 vdd load
 vdrive_p_p24 drive_p_p24 0 {cm}
 vdrive_n_p24 drive_n_p24 0 {cm}
 Rdrive_p_p24 drive_p_p24 inp_p24 50
 Rdrive_n_p24 drive_n_p24 inn_p24 50
-Xp24 inp_p24 inn_p24 q_p24 qb_p24 low high high low low low high integ_p24 latch_p24 rstb_p24 track_p24 trackb_p24 ibias_int ibias_dac vdd 0 slicer
+Xp24 inp_p24 inn_p24 q_p24 qb_p24 low high high low low low high integ_p24 latch_p24 rstb_p24 track_p24 trackb_p24 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p24 integ_p24 latch_p24 rstb_p24 track_p24 trackb_p24 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p24 q_p24 qb_p24 vdd load
 vdrive_p_m24 drive_p_m24 0 {cm}
 vdrive_n_m24 drive_n_m24 0 {cm}
 Rdrive_p_m24 drive_p_m24 inp_m24 50
 Rdrive_n_m24 drive_n_m24 inn_m24 50
-Xm24 inp_m24 inn_m24 q_m24 qb_m24 low high high low low low low integ_m24 latch_m24 rstb_m24 track_m24 trackb_m24 ibias_int ibias_dac vdd 0 slicer
+Xm24 inp_m24 inn_m24 q_m24 qb_m24 low high high low low low low integ_m24 latch_m24 rstb_m24 track_m24 trackb_m24 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m24 integ_m24 latch_m24 rstb_m24 track_m24 trackb_m24 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m24 q_m24 qb_m24 vdd load
 vdrive_p_p32 drive_p_p32 0 {cm}
 vdrive_n_p32 drive_n_p32 0 {cm}
 Rdrive_p_p32 drive_p_p32 inp_p32 50
 Rdrive_n_p32 drive_n_p32 inn_p32 50
-Xp32 inp_p32 inn_p32 q_p32 qb_p32 high low low low low low high integ_p32 latch_p32 rstb_p32 track_p32 trackb_p32 ibias_int ibias_dac vdd 0 slicer
+Xp32 inp_p32 inn_p32 q_p32 qb_p32 high low low low low low high integ_p32 latch_p32 rstb_p32 track_p32 trackb_p32 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p32 integ_p32 latch_p32 rstb_p32 track_p32 trackb_p32 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p32 q_p32 qb_p32 vdd load
 vdrive_p_m32 drive_p_m32 0 {cm}
 vdrive_n_m32 drive_n_m32 0 {cm}
 Rdrive_p_m32 drive_p_m32 inp_m32 50
 Rdrive_n_m32 drive_n_m32 inn_m32 50
-Xm32 inp_m32 inn_m32 q_m32 qb_m32 high low low low low low low integ_m32 latch_m32 rstb_m32 track_m32 trackb_m32 ibias_int ibias_dac vdd 0 slicer
+Xm32 inp_m32 inn_m32 q_m32 qb_m32 high low low low low low low integ_m32 latch_m32 rstb_m32 track_m32 trackb_m32 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m32 integ_m32 latch_m32 rstb_m32 track_m32 trackb_m32 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m32 q_m32 qb_m32 vdd load
 vdrive_p_p40 drive_p_p40 0 {cm}
 vdrive_n_p40 drive_n_p40 0 {cm}
 Rdrive_p_p40 drive_p_p40 inp_p40 50
 Rdrive_n_p40 drive_n_p40 inn_p40 50
-Xp40 inp_p40 inn_p40 q_p40 qb_p40 high low high low low low high integ_p40 latch_p40 rstb_p40 track_p40 trackb_p40 ibias_int ibias_dac vdd 0 slicer
+Xp40 inp_p40 inn_p40 q_p40 qb_p40 high low high low low low high integ_p40 latch_p40 rstb_p40 track_p40 trackb_p40 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p40 integ_p40 latch_p40 rstb_p40 track_p40 trackb_p40 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p40 q_p40 qb_p40 vdd load
 vdrive_p_m40 drive_p_m40 0 {cm}
 vdrive_n_m40 drive_n_m40 0 {cm}
 Rdrive_p_m40 drive_p_m40 inp_m40 50
 Rdrive_n_m40 drive_n_m40 inn_m40 50
-Xm40 inp_m40 inn_m40 q_m40 qb_m40 high low high low low low low integ_m40 latch_m40 rstb_m40 track_m40 trackb_m40 ibias_int ibias_dac vdd 0 slicer
+Xm40 inp_m40 inn_m40 q_m40 qb_m40 high low high low low low low integ_m40 latch_m40 rstb_m40 track_m40 trackb_m40 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m40 integ_m40 latch_m40 rstb_m40 track_m40 trackb_m40 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m40 q_m40 qb_m40 vdd load
 vdrive_p_p48 drive_p_p48 0 {cm}
 vdrive_n_p48 drive_n_p48 0 {cm}
 Rdrive_p_p48 drive_p_p48 inp_p48 50
 Rdrive_n_p48 drive_n_p48 inn_p48 50
-Xp48 inp_p48 inn_p48 q_p48 qb_p48 high high low low low low high integ_p48 latch_p48 rstb_p48 track_p48 trackb_p48 ibias_int ibias_dac vdd 0 slicer
+Xp48 inp_p48 inn_p48 q_p48 qb_p48 high high low low low low high integ_p48 latch_p48 rstb_p48 track_p48 trackb_p48 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p48 integ_p48 latch_p48 rstb_p48 track_p48 trackb_p48 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p48 q_p48 qb_p48 vdd load
 vdrive_p_m48 drive_p_m48 0 {cm}
 vdrive_n_m48 drive_n_m48 0 {cm}
 Rdrive_p_m48 drive_p_m48 inp_m48 50
 Rdrive_n_m48 drive_n_m48 inn_m48 50
-Xm48 inp_m48 inn_m48 q_m48 qb_m48 high high low low low low low integ_m48 latch_m48 rstb_m48 track_m48 trackb_m48 ibias_int ibias_dac vdd 0 slicer
+Xm48 inp_m48 inn_m48 q_m48 qb_m48 high high low low low low low integ_m48 latch_m48 rstb_m48 track_m48 trackb_m48 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m48 integ_m48 latch_m48 rstb_m48 track_m48 trackb_m48 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m48 q_m48 qb_m48 vdd load
 vdrive_p_p56 drive_p_p56 0 {cm}
 vdrive_n_p56 drive_n_p56 0 {cm}
 Rdrive_p_p56 drive_p_p56 inp_p56 50
 Rdrive_n_p56 drive_n_p56 inn_p56 50
-Xp56 inp_p56 inn_p56 q_p56 qb_p56 high high high low low low high integ_p56 latch_p56 rstb_p56 track_p56 trackb_p56 ibias_int ibias_dac vdd 0 slicer
+Xp56 inp_p56 inn_p56 q_p56 qb_p56 high high high low low low high integ_p56 latch_p56 rstb_p56 track_p56 trackb_p56 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p56 integ_p56 latch_p56 rstb_p56 track_p56 trackb_p56 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p56 q_p56 qb_p56 vdd load
 vdrive_p_m56 drive_p_m56 0 {cm}
 vdrive_n_m56 drive_n_m56 0 {cm}
 Rdrive_p_m56 drive_p_m56 inp_m56 50
 Rdrive_n_m56 drive_n_m56 inn_m56 50
-Xm56 inp_m56 inn_m56 q_m56 qb_m56 high high high low low low low integ_m56 latch_m56 rstb_m56 track_m56 trackb_m56 ibias_int ibias_dac vdd 0 slicer
+Xm56 inp_m56 inn_m56 q_m56 qb_m56 high high high low low low low integ_m56 latch_m56 rstb_m56 track_m56 trackb_m56 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m56 integ_m56 latch_m56 rstb_m56 track_m56 trackb_m56 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m56 q_m56 qb_m56 vdd load
 vdrive_p_p63 drive_p_p63 0 {cm}
 vdrive_n_p63 drive_n_p63 0 {cm}
 Rdrive_p_p63 drive_p_p63 inp_p63 50
 Rdrive_n_p63 drive_n_p63 inn_p63 50
-Xp63 inp_p63 inn_p63 q_p63 qb_p63 high high high high high high high integ_p63 latch_p63 rstb_p63 track_p63 trackb_p63 ibias_int ibias_dac vdd 0 slicer
+Xp63 inp_p63 inn_p63 q_p63 qb_p63 high high high high high high high integ_p63 latch_p63 rstb_p63 track_p63 trackb_p63 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_p63 integ_p63 latch_p63 rstb_p63 track_p63 trackb_p63 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_p63 q_p63 qb_p63 vdd load
 vdrive_p_m63 drive_p_m63 0 {cm}
 vdrive_n_m63 drive_n_m63 0 {cm}
 Rdrive_p_m63 drive_p_m63 inp_m63 50
 Rdrive_n_m63 drive_n_m63 inn_m63 50
-Xm63 inp_m63 inn_m63 q_m63 qb_m63 high high high high high high low integ_m63 latch_m63 rstb_m63 track_m63 trackb_m63 ibias_int ibias_dac vdd 0 slicer
+Xm63 inp_m63 inn_m63 q_m63 qb_m63 high high high high high high low integ_m63 latch_m63 rstb_m63 track_m63 trackb_m63 low ibias_int ibias_dac vdd 0 slicer
 Xclocks_m63 integ_m63 latch_m63 rstb_m63 track_m63 trackb_m63 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_m63 q_m63 qb_m63 vdd load
 

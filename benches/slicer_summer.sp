@@ -49,9 +49,9 @@ Nqb_n qbload qb 0 0 nmos_lvt l=20n nfin=3
 Nqb_p qbload qb vdd vdd pmos_lvt l=20n nfin=3
 .ends load
 
-Xzero inp inn q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero ibias_int ibias_dac vdd 0 slicer
-Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus ibias_int ibias_dac vdd 0 slicer
-Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus ibias_int ibias_dac vdd 0 slicer
+Xzero inp inn q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero low ibias_int ibias_dac vdd 0 slicer
+Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus low ibias_int ibias_dac vdd 0 slicer
+Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus low ibias_int ibias_dac vdd 0 slicer
 Xclocks_zero integ_zero latch_zero rstb_zero track_zero trackb_zero integ_source latch_source rstb_source track_source trackb_source clocks
 Xclocks_plus integ_plus latch_plus rstb_plus track_plus trackb_plus integ_source latch_source rstb_source track_source trackb_source clocks
 Xclocks_minus integ_minus latch_minus rstb_minus track_minus trackb_minus integ_source latch_source rstb_source track_source trackb_source clocks

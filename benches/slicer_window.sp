@@ -62,23 +62,23 @@ Xdrive_gain_n inn_gain_n inp_gain_n drive held=20m next=0
 Xdrive_small inp_small inn_small drive_alternate held=1m
 Xdrive_large inp_large inn_large drive_alternate held=200m
 
-Xup inp_up inn_up q_up qb_up low low low low low low low integ_up latch_up rstb_up track_up trackb_up ibias_int ibias_dac vdd 0 slicer
+Xup inp_up inn_up q_up qb_up low low low low low low low integ_up latch_up rstb_up track_up trackb_up low ibias_int ibias_dac vdd 0 slicer
 Xclocks_up integ_up latch_up rstb_up track_up trackb_up integ_source latch_source rstb_source track_source trackb_source clocks
-Xdown inp_down inn_down q_down qb_down low low low low low low low integ_down latch_down rstb_down track_down trackb_down ibias_int ibias_dac vdd 0 slicer
+Xdown inp_down inn_down q_down qb_down low low low low low low low integ_down latch_down rstb_down track_down trackb_down low ibias_int ibias_dac vdd 0 slicer
 Xclocks_down integ_down latch_down rstb_down track_down trackb_down integ_source latch_source rstb_source track_source trackb_source clocks
-Xflat inp_flat inn_flat q_flat qb_flat low low low low low low low integ_flat latch_flat rstb_flat track_flat trackb_flat ibias_int ibias_dac vdd 0 slicer
+Xflat inp_flat inn_flat q_flat qb_flat low low low low low low low integ_flat latch_flat rstb_flat track_flat trackb_flat low ibias_int ibias_dac vdd 0 slicer
 Xclocks_flat integ_flat latch_flat rstb_flat track_flat trackb_flat integ_source latch_source rstb_source track_source trackb_source clocks
-Xneg_up inp_neg_up inn_neg_up q_neg_up qb_neg_up low low low low low low low integ_neg_up latch_neg_up rstb_neg_up track_neg_up trackb_neg_up ibias_int ibias_dac vdd 0 slicer
+Xneg_up inp_neg_up inn_neg_up q_neg_up qb_neg_up low low low low low low low integ_neg_up latch_neg_up rstb_neg_up track_neg_up trackb_neg_up low ibias_int ibias_dac vdd 0 slicer
 Xclocks_neg_up integ_neg_up latch_neg_up rstb_neg_up track_neg_up trackb_neg_up integ_source latch_source rstb_source track_source trackb_source clocks
-Xneg_down inp_neg_down inn_neg_down q_neg_down qb_neg_down low low low low low low low integ_neg_down latch_neg_down rstb_neg_down track_neg_down trackb_neg_down ibias_int ibias_dac vdd 0 slicer
+Xneg_down inp_neg_down inn_neg_down q_neg_down qb_neg_down low low low low low low low integ_neg_down latch_neg_down rstb_neg_down track_neg_down trackb_neg_down low ibias_int ibias_dac vdd 0 slicer
 Xclocks_neg_down integ_neg_down latch_neg_down rstb_neg_down track_neg_down trackb_neg_down integ_source latch_source rstb_source track_source trackb_source clocks
-Xgain_p inp_gain_p inn_gain_p q_gain_p qb_gain_p low low low low low low low integ_gain_p latch_gain_p rstb_gain_p track_gain_p trackb_gain_p ibias_int ibias_dac vdd 0 slicer
+Xgain_p inp_gain_p inn_gain_p q_gain_p qb_gain_p low low low low low low low integ_gain_p latch_gain_p rstb_gain_p track_gain_p trackb_gain_p low ibias_int ibias_dac vdd 0 slicer
 Xclocks_gain_p integ_gain_p latch_gain_p rstb_gain_p track_gain_p trackb_gain_p integ_source latch_source rstb_source track_source trackb_source clocks
-Xgain_n inp_gain_n inn_gain_n q_gain_n qb_gain_n low low low low low low low integ_gain_n latch_gain_n rstb_gain_n track_gain_n trackb_gain_n ibias_int ibias_dac vdd 0 slicer
+Xgain_n inp_gain_n inn_gain_n q_gain_n qb_gain_n low low low low low low low integ_gain_n latch_gain_n rstb_gain_n track_gain_n trackb_gain_n low ibias_int ibias_dac vdd 0 slicer
 Xclocks_gain_n integ_gain_n latch_gain_n rstb_gain_n track_gain_n trackb_gain_n integ_source latch_source rstb_source track_source trackb_source clocks
-Xsmall inp_small inn_small q_small qb_small low low low low low low low integ_small latch_small rstb_small track_small trackb_small ibias_int ibias_dac vdd 0 slicer
+Xsmall inp_small inn_small q_small qb_small low low low low low low low integ_small latch_small rstb_small track_small trackb_small low ibias_int ibias_dac vdd 0 slicer
 Xclocks_small integ_small latch_small rstb_small track_small trackb_small integ_source latch_source rstb_source track_source trackb_source clocks
-Xlarge inp_large inn_large q_large qb_large low low low low low low low integ_large latch_large rstb_large track_large trackb_large ibias_int ibias_dac vdd 0 slicer
+Xlarge inp_large inn_large q_large qb_large low low low low low low low integ_large latch_large rstb_large track_large trackb_large low ibias_int ibias_dac vdd 0 slicer
 Xclocks_large integ_large latch_large rstb_large track_large trackb_large integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_up q_up qb_up vdd load
 Xload_down q_down qb_down vdd load

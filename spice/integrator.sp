@@ -1,4 +1,4 @@
-.subckt integrator inp inn outp outn integ rstb ibias vdd vss
+.subckt integrator inp inn outp outn integ rstb rate ibias vdd vss
 Nin_p outn inp tail vss nmos_slvt l=20n nfin=4 $ gm/id near 9 for gain 1.3 on 150 mv, window bench
 Nin_n outp inn tail vss nmos_slvt l=20n nfin=4 $ matches Nin_p
 * switch the source at its gate, so the whole tail headroom is left to the mirror
