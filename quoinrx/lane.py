@@ -23,6 +23,7 @@ TRANSMIT_DELAY = 1.0e-9
 RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
 MAGNITUDE_BITS = 6
+MAXIMUM_STEP = 2e-12
 TABLE_NAME = re.compile(r"threshold_mv_([pm])(\d+)$")
 
 
@@ -143,8 +144,10 @@ def lane_deck(levels, peak, codes, clock_fall, rx_word):
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
                         + code_nodes + outputs + ["ck1", "vdd", "0", "rx_top"]), "",
              rx_word, "",
+             "* gmin stepping fails on the bias loops and took most of the operating point, so source stepping runs alone",
+             ".options gminsteps=0",
              ".control",
-             f"tran 0.5p {stop:.6e} 0 1p",
+             f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
              "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
              f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL:.6e} "
              f"to={TRANSMIT_DELAY + (START_SYMBOLS + COMPARED_SYMBOLS) * UNIT_INTERVAL:.6e}",
