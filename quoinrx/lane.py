@@ -188,6 +188,12 @@ def sampling_instants(time, track):
     return time[below] + (half - track[below]) * (time[below + 1] - time[below]) / (track[below + 1] - track[below])
 
 
+def pad_arrival(step=model.STEP):
+    """Time from the start of a sent symbol to the peak of its pulse at the pads, from the channel model."""
+    _, pulse = model.pulse_response(step=step)
+    return float(np.argmax(pulse) * step)
+
+
 def run(corner):
     setting = Setting.from_environment(corner)
     vdd = setting.vdd()
@@ -224,37 +230,96 @@ def run(corner):
     print(f"outer_level_mv = {outer * 1e3:.2f}")
     for slicer in SLICERS:
         print(f"code_{slicer} = {codes[slicer]}")
-    analyse(folder, figures["supply_current"], vdd, levels, offset, pulse)
+    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival()))
 
 
-def analyse(folder, supply_current, vdd, levels, offset, pulse):
-    """Figures of a finished lane run: the symbol compare, the eye at the CTLE output against the
-    model's at the same phase, and the energy per bit."""
-    analog = np.loadtxt(Path(folder) / "lane_analog.txt")
-    time, ctle = analog[:, 0], analog[:, 1]
-    instants = np.sort(np.concatenate([sampling_instants(time, analog[:, 3]), sampling_instants(time, analog[:, 5])]))
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS.get(name, '.2f')}}")
+
+
+COMPARE_WINDOW = 63
+CURSOR_LAGS = np.arange(-3, 7)
+CURSOR_EARLY = 9e-12
+FORMATS = {"symbols": "d", "symbol_errors": "d", "lag_symbols": "d", "latency_ns": ".4f", "energy_pj_per_bit": ".4f",
+           "eye_width_ctle_ui": ".4f", "model_eye_width_ctle_ui": ".4f"}
+
+
+def read_analog(path):
+    """Time, CTLE output and the two track clocks from the lane's wrdata table, whose columns are
+    time and value for each vector in turn."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as problem:
+        raise measure.MeasurementError(f"{path} is garbled: {problem}") from None
+    if table.shape[0] < 100 or table.shape[1] != 6:
+        raise measure.MeasurementError(f"{path} holds no table of time and three vectors")
+    time = table[:, 0]
+    if not np.array_equal(table[:, 2], time) or not np.array_equal(table[:, 4], time):
+        raise measure.MeasurementError(f"{path} holds vectors on different time points")
+    return time, table[:, 1], table[:, 3], table[:, 5]
+
+
+def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival):
+    """Figures of a finished lane run: the sampling phase, the symbol compare with its lag and the
+    pad-to-word latency, the eye at the CTLE output against the model's at the same phase and node
+    (height, width and the cursor 2 UI back), and the energy per bit. arrival is the time from a
+    symbol's start at the transmitter to the peak of its pulse at the pads."""
+    folder = Path(folder)
+    time, ctle, track_a, track_b = read_analog(folder / "lane_analog.txt")
+
+    # sampling phase of the compared symbols
+    instants = np.sort(np.concatenate([sampling_instants(time, track_a), sampling_instants(time, track_b)]))
     index = np.round((instants - TRANSMIT_DELAY - offset) / UNIT_INTERVAL).astype(int)
     compared = (index >= START_SYMBOLS) & (index < START_SYMBOLS + COMPARED_SYMBOLS)
+    if compared.sum() < COMPARED_SYMBOLS // 2:
+        raise measure.MeasurementError("the track clocks sample too few of the compared symbols")
     phase = float(np.median(instants[compared] - TRANSMIT_DELAY - index[compared] * UNIT_INTERVAL))
-    eye = min(measure.eye_heights(time, ctle, UNIT_INTERVAL, phase / UNIT_INTERVAL,
-                                  levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS],
-                                  TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL))
-    model_eye = model.eye_heights(model.symbol_samples(pulse, levels[:prbs.PERIOD_SYMBOLS], phase),
-                                  levels[:prbs.PERIOD_SYMBOLS]).min()
 
-    received_codes, _ = words.symbols(words.read_words(Path(folder) / "words.vcd"))
+    # transistor eye at the CTLE output and the model's at the same phase
+    block = levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS]
+    start = TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL
+    eye = measure.smallest_eye(time, ctle, UNIT_INTERVAL, phase / UNIT_INTERVAL, block, start)
+    width = measure.eye_width(time, ctle, UNIT_INTERVAL, block, start, phase / UNIT_INTERVAL)
+    pattern = levels[:prbs.PERIOD_SYMBOLS]
+    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase), pattern).min()
+    model_width = model.eye_width(pulse, pattern, phase)
+
+    # cursor 2 UI back, at the sampling phase and earlier
+    rows = np.arange(START_SYMBOLS, START_SYMBOLS + COMPARED_SYMBOLS)
+    back = int(np.flatnonzero(CURSOR_LAGS == 2)[0])
+    cursor, early = (measure.cursors(time, ctle, UNIT_INTERVAL, (phase - shift) / UNIT_INTERVAL, levels,
+                                     TRANSMIT_DELAY, rows, CURSOR_LAGS)[back] for shift in (0.0, CURSOR_EARLY))
+
+    # symbols from the words, their lag and latency
+    found = words.read_words(folder / "words.vcd")
+    received_codes, _ = words.symbols(found)
     received = [prbs.GRAY_LEVEL[(code >> 1, code & 1)] for code in received_codes]
-    comparison = measure.compare_symbols(levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS], received)
+    comparison = measure.compare_symbols(block, received, window=COMPARE_WINDOW)
     energy = -supply_current * vdd / BIT_RATE
+    if energy <= 0:
+        raise measure.MeasurementError("the supply current flows the wrong way")
 
-    print(f"sampling_phase_ps = {phase * 1e12:.2f}")
-    print(f"model_eye_ctle_mv = {model_eye * 1e3:.2f}")
-    print(f"symbols = {comparison.compared}")
-    print(f"symbol_errors = {comparison.errors}")
-    print(f"eye_ctle_mv = {eye * 1e3:.2f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    figures = {"sampling_phase_ps": phase * 1e12,
+               "symbols": comparison.compared,
+               "symbol_errors": comparison.errors,
+               "lag_symbols": START_SYMBOLS + comparison.lag}
+    if comparison.errors == 0:
+        delays = words.latencies([word_time for word_time, _, _ in found], comparison.lag, start + arrival,
+                                 UNIT_INTERVAL, COMPARED_SYMBOLS)
+        figures["latency_ns"] = max(delays) * 1e9
+    figures.update({"eye_ctle_mv": eye * 1e3,
+                    "model_eye_ctle_mv": model_eye * 1e3,
+                    "eye_width_ctle_ui": width,
+                    "model_eye_width_ctle_ui": model_width,
+                    "cursor_2ui_back_mv": cursor * 1e3,
+                    "cursor_2ui_back_early_mv": early * 1e3,
+                    "model_cursor_2ui_back_mv": model.cursor(pulse, phase, 2) * 1e3,
+                    "model_cursor_2ui_back_early_mv": model.cursor(pulse, phase - CURSOR_EARLY, 2) * 1e3,
+                    "energy_pj_per_bit": energy * 1e12})
     if eye > 0:
-        print(f"model_error_pct = {abs(model_eye - eye) / eye * 100:.2f}")
+        figures["model_error_pct"] = abs(model_eye - eye) / eye * 100
+    return figures
 
 
 def main():

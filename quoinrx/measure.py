@@ -76,6 +76,66 @@ def best_phase(time, differential_voltage, ui, symbols, delay, phases=None, leve
     return float(phases[best]), heights[best]
 
 
+def open_width(phases, smallest):
+    """Span of the open run (smallest eye above zero) that holds the scan's largest eye, each end
+    interpolated to its zero crossing, in the units of phases. Zero where no phase is open."""
+    phases = np.asarray(phases, dtype=float)
+    smallest = np.asarray(smallest, dtype=float)
+    if phases.ndim != 1 or phases.shape != smallest.shape or phases.size < 3:
+        raise MeasurementError("a phase scan needs at least three phases and one height each")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(smallest))) or np.any(np.diff(phases) <= 0):
+        raise MeasurementError("the phase scan is garbled")
+    best = int(np.argmax(smallest))
+    if smallest[best] <= 0:
+        return 0.0
+    left = best
+    while left > 0 and smallest[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < smallest.size - 1 and smallest[right + 1] > 0:
+        right += 1
+    if left == 0 or right == smallest.size - 1:
+        raise MeasurementError("the eye is still open at an end of the phase scan")
+
+    def crossing(before, after):
+        return phases[before] - smallest[before] * (phases[after] - phases[before]) / (smallest[after] - smallest[before])
+
+    return float(crossing(right, right + 1) - crossing(left - 1, left))
+
+
+def eye_width(time, differential_voltage, ui, symbols, delay, centre, resolution=1 / 250, levels=LEVELS):
+    """Width in UI of the phases around centre (in UI) at which the smallest eye is open, from a
+    scan one UI either side."""
+    phases = centre + np.arange(-1, 1, resolution)
+    smallest = [smallest_eye(time, differential_voltage, ui, phase, symbols, delay, levels) for phase in phases]
+    return open_width(phases, smallest)
+
+
+def cursors(time, differential_voltage, ui, phase, symbols, delay, rows, lags, levels=LEVELS):
+    """Least-squares cursors at one phase, in volts for one unit of level.
+
+    The sample of symbol n, at delay + (n + phase) * ui, is regressed on the symbols n - lag for
+    every lag (positive lags are symbols sent earlier) and a constant, over the symbols in rows.
+    """
+    time, voltage = _waveform(time, differential_voltage)
+    symbols = _symbols(symbols, levels).astype(float)
+    rows = np.asarray(rows, dtype=int)
+    lags = np.asarray(lags, dtype=int)
+    if rows.ndim != 1 or lags.ndim != 1 or rows.size == 0 or lags.size == 0:
+        raise MeasurementError("no rows or no lags to regress")
+    if rows.min() - lags.max() < 0 or rows.max() - lags.min() >= symbols.size:
+        raise MeasurementError("the regression reaches past the symbols sent")
+    instants = delay + (rows + phase) * ui
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("a sampling instant of the regression lies outside the waveform")
+    samples = np.interp(instants, time, voltage)
+    design = np.column_stack([symbols[rows - lag] for lag in lags] + [np.ones(rows.size)])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the symbols sent cannot separate the cursors")
+    solution, *_ = np.linalg.lstsq(design, samples, rcond=None)
+    return solution[:-1]
+
+
 @dataclass
 class Comparison:
     lag: int
@@ -84,24 +144,27 @@ class Comparison:
     positions: np.ndarray
 
 
-def compare_symbols(sent, received, window=64, shortest=16, worst_fraction=0.1, levels=LEVELS):
+def compare_symbols(sent, received, window=63, shortest=16, worst_fraction=0.1, levels=LEVELS):
     """Aligns received with sent (received[j] stands for sent[j + lag]) and counts symbol errors.
 
-    Every lag from -window to window is tried, and the one with the fewest errors wins, the smaller
-    lag on a tie. A stream whose best lag still errs on more than worst_fraction of the compared
-    symbols, or overlaps fewer than shortest symbols, cannot be aligned and raises.
+    Every lag from -window to window with at least shortest symbols in common is tried. The lag with
+    the smallest fraction of errors wins, then the one comparing more symbols, then the smaller lag
+    in size. A window of 63 holds the 127 distinct lags of a PRBS7 pattern once each. A stream whose
+    best lag still errs on more than worst_fraction of the compared symbols cannot be aligned and
+    raises.
     """
     sent = _symbols(sent, levels)
     received = _symbols(received, levels)
-    best = None
-    for lag in sorted(range(-window, window + 1), key=abs):
+    best, best_rank = None, None
+    for lag in range(-window, window + 1):
         start = max(0, -lag)
         stop = min(received.size, sent.size - lag)
         if stop - start < shortest:
             continue
         wrong = np.flatnonzero(received[start:stop] != sent[start + lag:stop + lag]) + start
-        if best is None or wrong.size < best.errors:
-            best = Comparison(lag, stop - start, int(wrong.size), wrong)
+        rank = (wrong.size / (stop - start), -(stop - start), abs(lag), lag)
+        if best is None or rank < best_rank:
+            best, best_rank = Comparison(lag, stop - start, int(wrong.size), wrong), rank
     if best is None:
         raise MeasurementError(f"no lag within {window} overlaps {shortest} symbols")
     if best.errors > worst_fraction * best.compared:

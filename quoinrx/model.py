@@ -49,19 +49,29 @@ def pulse_response(receiver=None, step=STEP, duration=DURATION, unit_interval=pr
     return np.arange(points) * step, np.fft.irfft(spectrum, points) / step
 
 
+def cursors(pulse, offset, step=STEP, unit_interval=prbs.UNIT_INTERVAL):
+    """Lags k and the pulse at offset + k UI for every k the array holds. A negative k is a
+    pre-cursor, the pull of the symbol sent k UI later."""
+    end = (len(pulse) - 1) * step
+    first = int(np.ceil(-offset / unit_interval - 1e-9))
+    last = int(np.floor((end - offset) / unit_interval + 1e-9))
+    lags = np.arange(first, last + 1)
+    return lags, np.interp(offset + lags * unit_interval, np.arange(len(pulse)) * step, pulse)
+
+
+def cursor(pulse, offset, lag, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swing=SWING):
+    """Volts that one unit of level of the symbol lag UI back adds at offset, lag < 0 ahead."""
+    return float(np.interp(offset + lag * unit_interval, np.arange(len(pulse)) * step, pulse)) * swing / 6.0
+
+
 def symbol_samples(pulse, levels, offset, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swing=SWING):
     """Voltage at each symbol's sampling instant for a periodic level sequence, offset seconds after
-    the start of the symbol, by superposition of the pulse response."""
+    the start of the symbol: y[n] = swing / 6 * sum over k of h(offset + k UI) a[n - k], every
+    pre-cursor (k < 0) and post-cursor of the pulse included."""
     levels = np.asarray(levels, dtype=float)
-    count = levels.size
-    per_symbol = unit_interval / step
-    taps = int(len(pulse) / per_symbol)
-    cursors = np.array([np.interp(offset + k * unit_interval, np.arange(len(pulse)) * step, pulse)
-                        for k in range(taps)])
-    samples = np.zeros(count)
-    for k, cursor in enumerate(cursors):
-        samples += cursor * np.roll(levels, k)
-    return samples * swing / 6.0
+    lags, values = cursors(pulse, offset, step, unit_interval)
+    symbol = np.arange(levels.size)[:, np.newaxis]
+    return levels[(symbol - lags) % levels.size] @ values * swing / 6.0
 
 
 def eye_heights(samples, levels):
@@ -77,10 +87,19 @@ def eye_heights(samples, levels):
 
 
 def best_phase(pulse, levels, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=1e-12):
-    """Offset after the symbol start that maximises the smallest eye, searched within one symbol
-    either side of the pulse peak."""
+    """Offset after the symbol start that maximises the smallest eye, pre-cursors included,
+    searched half a symbol either side of the pulse peak."""
     peak = np.argmax(pulse) * step
     offsets = np.arange(peak - unit_interval / 2, peak + unit_interval / 2, resolution)
     smallest = [eye_heights(symbol_samples(pulse, levels, offset), levels).min() for offset in offsets]
     index = int(np.argmax(smallest))
     return offsets[index], smallest[index]
+
+
+def eye_width(pulse, levels, centre, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=0.25e-12):
+    """Width in UI of the phases around centre at which the smallest ISI-only eye is open, scanned
+    one UI either side."""
+    offsets = centre + np.arange(-unit_interval, unit_interval, resolution)
+    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval), levels).min()
+                for offset in offsets]
+    return measure.open_width(offsets, smallest) / unit_interval

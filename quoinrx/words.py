@@ -3,9 +3,12 @@ import re
 import sys
 from pathlib import Path
 
+from quoinrx import measure
+
 WORD_BITS = 32
 ERROR_BITS = 16
 SYMBOLS_PER_WORD = 16
+CODES = (0, 1, 2, 3)
 UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -84,26 +87,28 @@ def symbols(words):
 
 
 def align(recovered, sent):
-    """Return the offset into recovered where sent starts with the fewest mismatches, and that count."""
+    """Offset into recovered where sent starts whole, and the count of mismatches there, by the
+    symbol compare of the lane. A stream that cannot be aligned raises."""
     if not sent:
         raise ValueError("no sent symbols to compare")
     if len(recovered) < len(sent):
         raise ValueError(f"only {len(recovered)} symbols recovered for {len(sent)} sent")
-    best = None
-    for offset in range(len(recovered) - len(sent) + 1):
-        mismatches = sum(a != b for a, b in zip(recovered[offset:offset + len(sent)], sent))
-        if best is None or mismatches < best[1]:
-            best = (offset, mismatches)
-    return best
+    comparison = measure.compare_symbols(sent, recovered, window=len(recovered), shortest=len(sent), levels=CODES)
+    return -comparison.lag, comparison.errors
 
 
-def latency(words, offset, first, period):
-    """Time from the sampling instant of the first sent symbol that starts a word to that word's update."""
-    for number, (time, _, _) in enumerate(words):
-        symbol = number * SYMBOLS_PER_WORD - offset
-        if symbol >= 0:
-            return time - (first + symbol * period)
-    raise ValueError("no word starts with a sent symbol")
+def latencies(times, lag, first, period, count):
+    """For every word whose first slot carries one of count sent symbols (slot j of the stream
+    carries sent symbol j + lag), its strobe time less the instant of that symbol, first being the
+    instant of sent symbol 0."""
+    found = []
+    for number, time in enumerate(times):
+        symbol = number * SYMBOLS_PER_WORD + lag
+        if 0 <= symbol < count:
+            found.append(time - (first + symbol * period))
+    if not found:
+        raise ValueError("no word starts with a sent symbol")
+    return found
 
 
 def seconds(text):
@@ -124,7 +129,7 @@ def main(argv=None):
     parser.add_argument("trace")
     parser.add_argument("--sent", required=True, help="sent symbols in Gray code, one digit 0 to 3 each")
     parser.add_argument("--errors", required=True, help="sent error bits, one digit each")
-    parser.add_argument("--first", required=True, help="sampling instant of the first sent symbol")
+    parser.add_argument("--first", required=True, help="instant of the first sent symbol, the start of the latency")
     parser.add_argument("--period", required=True, help="symbol period")
     args = parser.parse_args(argv)
     try:
@@ -136,7 +141,6 @@ def main(argv=None):
         codes, errors = symbols(words)
         offset, mismatches = align(codes, sent)
         error_mismatches = sum(a != b for a, b in zip(errors[offset:offset + len(sent)], sent_errors))
-        delay = latency(words, offset, seconds(args.first), seconds(args.period))
     except (OSError, ValueError) as problem:
         print(f"error: {problem}")
         return 1
@@ -145,9 +149,16 @@ def main(argv=None):
     print(f"symbols = {len(sent)}")
     print(f"symbol_mismatches = {mismatches}")
     print(f"mismatched_error_bits = {error_mismatches}")
+    if mismatches or error_mismatches:
+        print("error: the words differ from the sent symbols, so they give no latency")
+        return 1
+    try:
+        delay = max(latencies([time for time, _, _ in words], -offset, seconds(args.first), seconds(args.period), len(sent)))
+    except ValueError as problem:
+        print(f"error: {problem}")
+        return 1
     print(f"latency_ns = {delay * 1e9:.4f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

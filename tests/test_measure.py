@@ -125,3 +125,146 @@ def test_clean_stream_has_no_errors():
 def test_unaligned_or_garbled_stream_raises(received):
     with pytest.raises(measure.MeasurementError):
         measure.compare_symbols(prbs.prbs7_levels(320), received)
+
+
+def crossfade(symbols, level_map, ramp):
+    """Each symbol flat at its mapped level for UI - ramp around its middle, linear ramps between."""
+    times, values = [], []
+    for k, symbol in enumerate(symbols):
+        middle = DELAY + (k + 0.5) * UI
+        times += [middle - (UI - ramp) / 2, middle + (UI - ramp) / 2]
+        values += [level_map[symbol]] * 2
+    return np.array(times), np.array(values)
+
+
+STEP_MAP = {-3: -0.12, -1: -0.04, 1: 0.04, 3: 0.12}
+
+
+def test_eye_width_of_linear_crossfades():
+    # the eyes open where the symbol's own share of a 37.5 ps ramp passes 3/4
+    time, voltage = crossfade(SYMBOLS, STEP_MAP, 37.5e-12)
+    width = measure.eye_width(time, voltage, UI, SYMBOLS, DELAY, 0.5)
+    assert width == pytest.approx((UI - 37.5e-12 + 2 * 0.25 * 37.5e-12) / UI, abs=1e-9)
+    assert measure.eye_width(time, voltage, UI, SYMBOLS, DELAY, 0.3) == pytest.approx(width, abs=1e-9)
+
+
+@pytest.mark.parametrize("outer", [-3, 3])
+def test_eye_width_follows_the_narrowest_eye(outer):
+    # the outer level 20 mV inside makes its eye open only past a share of 5.5 / 7, the other two past 5.5 / 7.5
+    level_map = dict(STEP_MAP)
+    level_map[outer] -= np.sign(outer) * 0.02
+    time, voltage = crossfade(SYMBOLS, level_map, 37.5e-12)
+    width = measure.eye_width(time, voltage, UI, SYMBOLS, DELAY, 0.5)
+    assert width == pytest.approx((UI - 37.5e-12 + 2 * (1 - 5.5 / 7) * 37.5e-12) / UI, abs=1e-9)
+
+
+def test_eye_width_of_a_closed_eye_is_zero():
+    time, voltage = crossfade(SYMBOLS, STEP_MAP, 37.5e-12)
+    assert measure.eye_width(time, -voltage, UI, SYMBOLS, DELAY, 0.5) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_open_width_interpolates_both_crossings(order):
+    phases = np.linspace(0, 1, 11)
+    smallest = np.array([-3, -2, -1, 1, 3, 4, 2, 1, -1, -2, -3.0])[::order]
+    # crossings at 0.25 and 0.75 whichever way round
+    assert measure.open_width(phases, smallest) == pytest.approx(0.5)
+
+
+def test_open_width_takes_the_run_of_the_largest_eye():
+    phases = np.linspace(0, 1, 11)
+    smallest = np.array([-1, 1, -1, -1, 1, 5, 1, -1, 1, 1, -1.0])
+    assert measure.open_width(phases, smallest) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("phases, smallest", [
+    (np.linspace(0, 1, 11), np.array([1, 2, 3, 2, 1, -1, -1, -1, -1, -1, -1.0])),
+    (np.linspace(0, 1, 11), np.array([-1, 2, 3, 2, np.nan, -1, -1, -1, -1, -1, -1.0])),
+    (np.linspace(1, 0, 11), np.array([-1, 2, 3, 2, 1, -1, -1, -1, -1, -1, -1.0])),
+    (np.linspace(0, 1, 11), np.array([-1, 2, 3, -1.0])),
+])
+def test_open_width_refuses_a_clipped_or_garbled_scan(phases, smallest):
+    with pytest.raises(measure.MeasurementError):
+        measure.open_width(phases, smallest)
+
+
+# pulse in volts a unit of level at the knots 25 ps + k UI for k = -2 to 3, zero beyond
+KNOTS = {-2: 0.0, -1: 3e-3, 0: 40e-3, 1: -6e-3, 2: 2.5e-3, 3: 0.0}
+
+
+def superposed(symbols, step=0.5e-12):
+    time = np.arange(0, DELAY + (len(symbols) + 4) * UI, step)
+    where = [25e-12 + k * UI for k in KNOTS]
+    voltage = np.zeros(time.size)
+    for k, symbol in enumerate(symbols):
+        voltage += symbol * np.interp(time - DELAY - k * UI, where, list(KNOTS.values()), left=0, right=0)
+    return time, voltage
+
+
+def test_cursors_of_a_known_pulse():
+    symbols = prbs.prbs7_levels(300)
+    time, voltage = superposed(symbols)
+    lags = np.arange(-3, 7)
+    rows = np.arange(20, 276)
+    found = measure.cursors(time, voltage, UI, 0.4, symbols, DELAY, rows, lags)
+    assert dict(zip(lags, found)) == pytest.approx({lag: KNOTS.get(lag, 0.0) for lag in lags}, abs=1e-9)
+    # 9 ps earlier every cursor is 9/62.5 of the way to the one of the next lag down
+    early = measure.cursors(time, voltage, UI, 0.4 - 9e-12 / UI, symbols, DELAY, rows, lags)
+    expected = {lag: KNOTS.get(lag, 0.0) + (KNOTS.get(lag - 1, 0.0) - KNOTS.get(lag, 0.0)) * 9 / 62.5 for lag in lags}
+    assert dict(zip(lags, early)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_cursors_refuse_garbled_input():
+    symbols = prbs.prbs7_levels(300)
+    time, voltage = superposed(symbols)
+    lags = np.arange(-3, 7)
+    with pytest.raises(measure.MeasurementError):
+        measure.cursors(time, voltage, UI, 0.4, symbols, DELAY, np.arange(2, 200), lags)
+    with pytest.raises(measure.MeasurementError):
+        measure.cursors(time, voltage, UI, 0.4, symbols, DELAY, np.arange(100, 298), lags)
+    with pytest.raises(measure.MeasurementError):
+        measure.cursors(time, voltage, UI, 0.4, np.full(300, 3), DELAY, np.arange(20, 276), lags)
+    voltage[5000] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.cursors(time, voltage, UI, 0.4, symbols, DELAY, np.arange(20, 276), lags)
+    with pytest.raises(measure.MeasurementError):
+        measure.cursors(time[:4000], voltage[:4000], UI, 0.4, symbols, DELAY, np.arange(20, 276), lags)
+
+
+@pytest.mark.parametrize("lag", [63, -63])
+def test_compare_reaches_63_either_way(lag):
+    sent = prbs.prbs7_levels(400)
+    received = sent[100 + lag:100 + lag + 256]
+    result = measure.compare_symbols(sent[100:], received)
+    assert (result.lag, result.errors) == (lag, 0)
+
+
+def test_compare_window_holds_each_lag_of_the_pattern_once():
+    # a lag of 64 is the lag of -63 a pattern later, so it is found as -63 on the symbols that overlap
+    sent = prbs.prbs7_levels(400)
+    result = measure.compare_symbols(sent, sent[64:64 + 256])
+    assert (result.lag, result.compared, result.errors) == (-63, 256 - 63, 0)
+
+
+def test_compare_keeps_the_right_lag_among_many_errors():
+    sent = prbs.prbs7_levels(320)
+    received = sent[5:5 + 256].copy()
+    positions = np.arange(3, 256, 13)[:20]
+    received[positions] = np.where(received[positions] == 3, 1, 3)
+    result = measure.compare_symbols(sent, received)
+    assert (result.lag, result.compared, result.errors) == (5, 256, 20)
+    assert list(result.positions) == list(positions)
+
+
+@pytest.mark.parametrize("major, minor", [(25, 13), (13, 25)])
+@pytest.mark.parametrize("major_first", [True, False])
+def test_compare_takes_the_lag_of_the_larger_share(major, minor, major_first):
+    # 150 symbols at one lag and 106 at the other, in either order
+    sent = prbs.prbs7_levels(400)
+    if major_first:
+        received = np.concatenate([sent[major:150 + major], sent[150 + minor:256 + minor]])
+    else:
+        received = np.concatenate([sent[minor:106 + minor], sent[106 + major:256 + major]])
+    result = measure.compare_symbols(sent, received, worst_fraction=1.0)
+    assert result.lag == major
+    assert result.errors <= 106

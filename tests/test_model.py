@@ -27,6 +27,74 @@ def test_symbol_samples_post_cursor_adds_previous_symbol():
     assert samples == pytest.approx(expected)
 
 
+def test_symbol_samples_pre_cursor_adds_next_symbol():
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    # pre-cursor 0.2 at 100 ps, main cursor one UI later
+    samples = model.symbol_samples(cursor_pulse([0.2, 1.0]), levels, 100e-12 + UI)
+    expected = (levels + 0.2 * np.roll(levels, -1)) * prbs.SWING / 6
+    assert samples == pytest.approx(expected, abs=1e-12)
+
+
+def test_eye_counts_pre_and_post_cursors():
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    pulse = cursor_pulse([0.2, 1.0, -0.1])
+    heights = model.eye_heights(model.symbol_samples(pulse, levels, 100e-12 + UI), levels)
+    # every eye is 2 * 1.0 - 6 * (0.2 + 0.1) units of swing / 6, the worst neighbours being in the pattern
+    assert heights == pytest.approx([0.2 * prbs.SWING / 6] * 3, abs=1e-12)
+
+
+def test_cursors_reach_back_to_the_start_of_the_pulse():
+    lags, values = model.cursors(cursor_pulse([0.2, 1.0, -0.1]), 100e-12 + 2 * UI)
+    assert lags[0] == -int(np.floor((100e-12 + 2 * UI) / UI))
+    assert lags[-1] == int(np.floor(((model.DURATION / STEP - 1) * STEP - 100e-12 - 2 * UI) / UI))
+    assert dict(zip(lags, values))[-2] == pytest.approx(0.2)
+    assert dict(zip(lags, values))[-1] == pytest.approx(1.0)
+    assert dict(zip(lags, values))[0] == pytest.approx(-0.1)
+
+
+def test_cursor_in_volts_a_unit_of_level():
+    pulse = cursor_pulse([0.2, 1.0, -0.1, 0.05])
+    offset = 100e-12 + UI
+    assert model.cursor(pulse, offset, 2) == pytest.approx(0.05 * prbs.SWING / 6)
+    assert model.cursor(pulse, offset, 1) == pytest.approx(-0.1 * prbs.SWING / 6)
+    assert model.cursor(pulse, offset, -1) == pytest.approx(0.2 * prbs.SWING / 6)
+
+
+def test_best_phase_moves_away_from_a_pre_cursor():
+    time = np.arange(int(model.DURATION / STEP)) * STEP
+    # main cursor flat at 1 from 100 to 130 ps, the symbol after it pulling 0.3 at 37.5 ps and nothing from 60 ps
+    pulse = np.interp(time, [37.5e-12, 60e-12, 99.5e-12, 100e-12, 130e-12, 130.5e-12], [0.3, 0, 0, 1, 1, 0], left=0, right=0)
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    offset, height = model.best_phase(pulse, levels)
+    # the scan runs from 68.75 ps in 1 ps steps, and 122.75 ps is its first offset free of the pre-cursor
+    assert offset == pytest.approx(122.75e-12, abs=1e-15)
+    assert height == pytest.approx(2 * prbs.SWING / 6, abs=1e-12)
+
+
+def trapezoid_pulse(amplitude=0.6, centre=190e-12, flat=37.5e-12, ramp=25e-12):
+    time = np.arange(int(model.DURATION / STEP)) * STEP
+    return amplitude * np.clip((flat / 2 + ramp - np.abs(time - centre)) / ramp, 0, 1)
+
+
+@pytest.mark.parametrize("ramp, width", [(25e-12, 0.8), (37.5e-12, 0.7)])
+def test_eye_width_of_linear_crossfades(ramp, width):
+    # neighbours crossfade over ramp, and the eye stays open while the symbol's own share is above 3/4
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    pulse = trapezoid_pulse(flat=UI - ramp, ramp=ramp)
+    assert model.eye_width(pulse, levels, 180e-12) == pytest.approx(width, abs=1e-9)
+    assert model.eye_width(pulse, levels, 200e-12) == pytest.approx(width, abs=1e-9)
+
+
+def test_eye_width_counts_a_pre_cursor():
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    pulse = trapezoid_pulse(flat=UI - 25e-12, ramp=25e-12)
+    time = np.arange(pulse.size) * STEP
+    # 0.015 from the symbol after, at phases 157.5 to 207.5 ps only, moves the opening from a share of
+    # 3/4 at 165 ps to 0.76875 at 165.47 ps and leaves the closing at 215 ps
+    pulse += np.interp(time, [95e-12, 100e-12, 140e-12, 145e-12], [0, 0.015, 0.015, 0], left=0, right=0)
+    assert model.eye_width(pulse, levels, 190e-12) == pytest.approx((215e-12 - 165.46875e-12) / UI, abs=1e-9)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_eye_heights_picks_each_boundary(order):
     levels = np.array([-3, -1, 1, 3] * 2)

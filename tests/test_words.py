@@ -1,8 +1,9 @@
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from quoinrx import words
+from quoinrx import prbs, words
 
 CASES = Path(__file__).parent / "cases"
 TWO = CASES / "words_two.vcd"
@@ -23,23 +24,33 @@ def test_symbols_in_sent_order_msb_first():
 
 
 def test_align_finds_offset_and_counts_mismatches():
-    recovered = [0, 0, 0, 1, 2, 3, 2, 1, 0]
-    assert words.align(recovered, [1, 2, 3, 2]) == (3, 0)
-    assert words.align(recovered, [1, 2, 0, 2]) == (3, 1)
-    assert words.align([3, 2, 1, 0], [3, 2, 1, 0]) == (0, 0)
-    assert words.align([0, 1, 2, 3], [3, 2, 1, 0]) == (0, 4)
+    codes = [prbs.GRAY_BITS[level][0] * 2 + prbs.GRAY_BITS[level][1] for level in prbs.prbs7_levels(60)]
+    assert words.align(codes, codes[7:47]) == (7, 0)
+    sent = codes[7:47]
+    sent[3] ^= 1
+    sent[30] ^= 3
+    assert words.align(codes, sent) == (7, 2)
+    assert words.align(codes[:40], codes[:40]) == (0, 0)
 
 
-def test_align_refuses_a_short_record():
+def test_align_refuses_a_short_or_unaligned_record():
     with pytest.raises(ValueError):
         words.align([1, 2], [1, 2, 3])
+    codes = [prbs.GRAY_BITS[level][0] * 2 + prbs.GRAY_BITS[level][1] for level in prbs.prbs7_levels(60)]
+    with pytest.raises(ValueError):
+        words.align([0] * 60, codes[:40])
+    with pytest.raises(ValueError):
+        words.align(codes[::-1], codes[:40])
 
 
-def test_latency_counts_from_the_first_symbol_of_a_word():
-    found = [(2.0e-9, 0, 0), (3.0e-9, 0, 0)]
-    assert words.latency(found, 0, 0.5e-9, 62.5e-12) == pytest.approx(1.5e-9)
-    # with 5 symbols of the first word before the sent ones, the second word starts with symbol 11
-    assert words.latency(found, 5, 0.5e-9, 62.5e-12) == pytest.approx(3.0e-9 - 0.5e-9 - 11 * 62.5e-12)
+def test_latencies_count_from_the_first_symbol_of_each_word():
+    times = [2.0e-9, 3.0e-9, 4.0e-9]
+    assert words.latencies(times, 0, 0.5e-9, 62.5e-12, 32) == pytest.approx([1.5e-9, 2.5e-9 - 16 * 62.5e-12])
+    # with the stream 5 symbols behind, word 1 starts with sent symbol 11 and word 2 with 27
+    assert words.latencies(times, -5, 0.5e-9, 62.5e-12, 30) == pytest.approx(
+        [3.0e-9 - 0.5e-9 - 11 * 62.5e-12, 4.0e-9 - 0.5e-9 - 27 * 62.5e-12])
+    with pytest.raises(ValueError):
+        words.latencies(times, 40, 0.5e-9, 62.5e-12, 30)
 
 
 def test_main_prints_figures(capsys):
@@ -53,13 +64,39 @@ def test_main_prints_figures(capsys):
     assert "latency_ns = 2.7940" in out
 
 
-def test_main_counts_a_wrong_symbol(capsys):
+def test_main_gives_no_latency_for_a_wrong_symbol(capsys):
     codes, errors = words.symbols(words.read_words(TWO))
     codes[20] ^= 1
     sent = "".join(map(str, codes))
     flags = "".join(map(str, errors))
-    assert words.main([str(TWO), "--sent", sent, "--errors", flags, "--first", "0", "--period", "62.5p"]) == 0
-    assert "symbol_mismatches = 1" in capsys.readouterr().out
+    assert words.main([str(TWO), "--sent", sent, "--errors", flags, "--first", "0", "--period", "62.5p"]) == 1
+    out = capsys.readouterr().out
+    assert "symbol_mismatches = 1" in out
+    assert "latency_ns" not in out
+
+
+def test_main_gives_no_latency_for_a_wrong_error_bit(capsys):
+    codes, errors = words.symbols(words.read_words(TWO))
+    errors[4] ^= 1
+    assert words.main([str(TWO), "--sent", "".join(map(str, codes)), "--errors", "".join(map(str, errors)),
+                       "--first", "0", "--period", "62.5p"]) == 1
+    out = capsys.readouterr().out
+    assert "mismatched_error_bits = 1" in out
+    assert "latency_ns" not in out
+
+
+def test_main_fails_on_an_all_zero_stream(tmp_path, capsys):
+    codes, errors = words.symbols(words.read_words(TWO))
+    header, marker, body = TWO.read_text().partition("$enddefinitions")
+    cleared = "\n".join("0" + line[1:] if line.startswith("1") and line[1:] != "!" else line for line in body.split("\n"))
+    zeros = tmp_path / "zeros.vcd"
+    zeros.write_text(header + marker + cleared)
+    assert all(word == 0 for _, word, _ in words.read_words(zeros))
+    assert words.main([str(zeros), "--sent", "".join(map(str, codes[3:19])), "--errors", "0" * 16,
+                       "--first", "0", "--period", "62.5p"]) == 1
+    out = capsys.readouterr().out
+    assert "latency_ns" not in out
+    assert "error:" in out
 
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -89,3 +126,38 @@ def test_garbled_files_fail(tmp_path):
 def test_garbled_sequence_fails(capsys):
     assert words.main([str(TWO), "--sent", "01x3", "--errors", "0101", "--first", "0", "--period", "1p"]) == 1
     assert words.main([str(TWO), "--sent", "0123", "--errors", "010", "--first", "0", "--period", "1p"]) == 1
+
+
+def group(m):
+    return (m * 1237 + 91) % 4096, (m * 2741 + 1500) % 4096
+
+
+def half_word(half_a, half_b):
+    """Data and error bits of eight symbols, half a's slot i being symbol 2i and half b's 2i + 1, each
+    slot {msb, lsb, error} from bit 3i + 2 down."""
+    data = error = 0
+    for symbol in range(8):
+        half = half_b if symbol % 2 else half_a
+        slot = symbol // 2
+        msb, lsb, flag = (half >> (3 * slot + 2)) & 1, (half >> (3 * slot + 1)) & 1, (half >> (3 * slot)) & 1
+        data |= ((msb << 1) | lsb) << (2 * symbol)
+        error |= flag << symbol
+    return data, error
+
+
+def test_rx_word_puts_the_earlier_half_word_first(tmp_path):
+    root = Path(__file__).parent.parent
+    build = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "rx_word_bench", "-o", str(build), str(root / "rtl" / "rx_word.sv"),
+                    str(CASES / "rx_word_bench.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(build)], check=True, capture_output=True, text=True).stdout.split("\n")
+    rows = [line.split()[1:] for line in lines if line.startswith("word ")]
+    found = {int(m): (int(word, 16), int(error, 16)) for m, word, error in rows}
+    assert sorted(found) == list(range(0, 24, 2))
+    # group m - 1 is taken on the falling edge before the rising edge that takes group m and updates the word
+    for m in range(4, 24, 2):
+        early_data, early_error = half_word(*group(m - 1))
+        late_data, late_error = half_word(*group(m))
+        assert found[m] == (late_data << 16 | early_data, late_error << 8 | early_error), m
+    assert found[0] == (0, 0)
+    assert found[2] == (half_word(*group(2))[0] << 16, half_word(*group(2))[1] << 8)

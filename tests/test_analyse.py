@@ -1,0 +1,128 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quoinrx import channel, lane, measure, spice
+
+CASES = Path(__file__).parent / "cases"
+SPECIFICATION = importlib.util.spec_from_file_location("synthetic_lane", CASES / "synthetic_lane.py")
+synthetic = importlib.util.module_from_spec(SPECIFICATION)
+SPECIFICATION.loader.exec_module(synthetic)
+
+# the synthetic lane's figures, worked out by hand from its waveforms
+KNOWN = {
+    # track falls 0.4 ps either side of 192 ps, half a late and half b early
+    "sampling_phase_ps": (192.0, 1e-6),
+    "symbols": (256, 0),
+    "symbol_errors": (0, 0),
+    # the first word holds fill, the second starts with symbol 30
+    "lag_symbols": (14, 0),
+    # each strobe 2.4 ns after its first symbol's pulse peaks at the pads
+    "latency_ns": (2.4, 1e-6),
+    # steps of 40 mV, v - 6.25 v^3 + 0.25 v^2 and 2 mV from the symbol 2 UI back:
+    # 80 - 10.4 - 3.2 - 12 = 54.4 (lower), 80 - 0.8 - 12 = 67.2 (middle), 80 - 10.4 + 3.2 - 12 = 60.8 (upper)
+    "eye_ctle_mv": (54.4, 1e-6),
+    # steps of 40 mV less 6 times the -1 mV cursor 2 UI back
+    "model_eye_ctle_mv": (74.0, 1e-6),
+    "model_error_pct": ((74.0 - 54.4) / 54.4 * 100, 1e-6),
+    # crossfades of 37.5 ps open at an own share of 3/4, so 25 + 2 * 9.375 ps of 62.5; the compression bends
+    # the height between scan points, and 1e-3 UI is 0.06 ps
+    "eye_width_ctle_ui": (0.7, 1e-3),
+    # crossfades of 25 ps, 37.5 + 2 * 6.25 ps
+    "model_eye_width_ctle_ui": (0.8, 1e-6),
+    # the compression leaks a few microvolts into the regression
+    "cursor_2ui_back_mv": (2.0, 0.02),
+    "cursor_2ui_back_early_mv": (5.0, 0.02),
+    "model_cursor_2ui_back_mv": (-1.0, 1e-6),
+    "model_cursor_2ui_back_early_mv": (-0.5, 1e-6),
+    # 20 mA from 0.7 V at 32 Gb/s
+    "energy_pj_per_bit": (0.4375, 1e-9),
+}
+
+
+@pytest.fixture(scope="module", params=[0.25, -0.25], ids=["lower_smallest", "upper_smallest"])
+def clean(request, tmp_path_factory):
+    arguments = synthetic.write(tmp_path_factory.mktemp("lane"), square=request.param)
+    return arguments, lane.analyse(**arguments)
+
+
+@pytest.mark.parametrize("name", KNOWN)
+def test_known_figure(clean, name):
+    value, tolerance = KNOWN[name]
+    assert clean[1][name] == pytest.approx(value, abs=tolerance)
+
+
+def test_no_other_figure(clean):
+    assert sorted(clean[1]) == sorted(KNOWN)
+
+
+def test_generated_files_say_so(clean):
+    folder = clean[0]["folder"]
+    assert "generated" in (folder / "lane_analog.txt").read_text().split("\n")[0]
+    assert "generated" in (folder / "words.vcd").read_text().split("\n")[0]
+
+
+def test_printed_names_that_signoff_reads(clean, capsys):
+    lane.print_figures(clean[1])
+    printed = spice.figures(capsys.readouterr().out)
+    for name in ("symbols", "symbol_errors", "eye_ctle_mv", "energy_pj_per_bit", "model_error_pct", "lag_symbols",
+                 "latency_ns", "eye_width_ctle_ui", "model_eye_width_ctle_ui", "cursor_2ui_back_mv"):
+        assert printed[name] == pytest.approx(clean[1][name], abs=1e-2), name
+
+
+def test_errors_are_counted_and_give_no_latency(tmp_path):
+    # stream positions 30 and 200 carry sent symbols 44 and 214, both compared
+    figures = lane.analyse(**synthetic.write(tmp_path, wrong=(30, 200)))
+    assert figures["symbol_errors"] == 2
+    assert figures["lag_symbols"] == 14
+    assert "latency_ns" not in figures
+
+
+def test_errors_outside_the_compare_are_not_counted(tmp_path):
+    # stream position 20 carries symbol 34, sent before the compared ones
+    figures = lane.analyse(**synthetic.write(tmp_path, wrong=(20,)))
+    assert figures["symbol_errors"] == 0
+    assert figures["latency_ns"] == pytest.approx(2.4, abs=1e-6)
+
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    arguments = synthetic.write(tmp_path)
+    table = tmp_path / "lane_analog.txt"
+    good = table.read_text()
+    table.write_text("\n".join(line.rsplit(" ", 2)[0] for line in good.split("\n")))
+    with pytest.raises(measure.MeasurementError):
+        lane.analyse(**arguments)
+    lines = good.split("\n")
+    lines[5000] = lines[5000].replace("e-", "x-", 1)
+    table.write_text("\n".join(lines))
+    with pytest.raises(ValueError):
+        lane.analyse(**arguments)
+    table.write_text(good.replace("\n2.000000000e-12 ", "\n2.500000000e-12 ", 1))
+    with pytest.raises(measure.MeasurementError):
+        lane.analyse(**arguments)
+    table.unlink()
+    with pytest.raises(OSError):
+        lane.analyse(**arguments)
+
+
+def test_missing_words_fail(tmp_path):
+    arguments = synthetic.write(tmp_path)
+    (tmp_path / "words.vcd").unlink()
+    with pytest.raises(OSError):
+        lane.analyse(**arguments)
+
+
+def test_supply_current_of_the_wrong_sign_fails(tmp_path):
+    arguments = synthetic.write(tmp_path)
+    arguments["supply_current"] = -arguments["supply_current"]
+    with pytest.raises(measure.MeasurementError):
+        lane.analyse(**arguments)
+
+
+def test_pad_arrival_is_the_flight_time_and_half_a_symbol():
+    flight = channel.LENGTH * np.sqrt(channel.PERMITTIVITY) / channel.SPEED_OF_LIGHT
+    arrival = lane.pad_arrival()
+    # the pad capacitance and the loss delay the peak a little more
+    assert flight + lane.UNIT_INTERVAL / 2 < arrival < flight + lane.UNIT_INTERVAL / 2 + 40e-12
