@@ -307,6 +307,10 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival):
     if comparison.errors == 0:
         delays = words.latencies([word_time for word_time, _, _ in found], comparison.lag, start + arrival,
                                  UNIT_INTERVAL, COMPARED_SYMBOLS)
+        # a lag beyond the window is read a pattern off, which puts a word before its own symbols
+        if min(delays) <= 0:
+            raise measure.MeasurementError(f"a word is strobed before its first symbol reaches the pads, "
+                                           f"so the lag of {START_SYMBOLS + comparison.lag} symbols is a pattern off")
         figures["latency_ns"] = max(delays) * 1e9
     figures.update({"eye_ctle_mv": eye * 1e3,
                     "model_eye_ctle_mv": model_eye * 1e3,

@@ -126,3 +126,47 @@ def test_pad_arrival_is_the_flight_time_and_half_a_symbol():
     arrival = lane.pad_arrival()
     # the pad capacitance and the loss delay the peak a little more
     assert flight + lane.UNIT_INTERVAL / 2 < arrival < flight + lane.UNIT_INTERVAL / 2 + 40e-12
+
+
+def test_lag_at_the_edge_of_the_window(tmp_path):
+    # the compared symbols start 63 stream positions after the first word
+    figures = lane.analyse(**synthetic.write(tmp_path, lag=-23))
+    assert (figures["lag_symbols"], figures["symbols"], figures["symbol_errors"]) == (-23, 256, 0)
+    assert figures["latency_ns"] == pytest.approx(2.4, abs=1e-6)
+
+
+def test_lag_beyond_the_window_fails(tmp_path):
+    # 64 positions is read as a lag of 63 a pattern off, which compares the fill and puts each word 7.9 ns
+    # before its symbols
+    with pytest.raises(measure.MeasurementError):
+        lane.analyse(**synthetic.write(tmp_path, lag=-24))
+
+
+def test_lag_a_pattern_off_gives_no_latency(tmp_path):
+    # a fill that continues the pattern backwards lets a lag of -64 pass as 63 with no error
+    levels = synthetic.write(tmp_path)["levels"]
+    arguments = synthetic.write(tmp_path, lag=-24, fill=lambda symbol: levels[symbol + 127])
+    with pytest.raises(measure.MeasurementError, match="pattern off"):
+        lane.analyse(**arguments)
+
+
+def test_model_eye_is_the_smallest_of_three_unequal_ones(tmp_path):
+    arguments = synthetic.write(tmp_path)
+    time = np.arange(arguments["pulse"].size) * synthetic.STEP
+    # cursors over six symbols, whose worst patterns PRBS7 does not all hold, make the model's eyes unequal
+    where = [192e-12 + k * lane.UNIT_INTERVAL for k in range(-2, 5)]
+    pulse = np.interp(time, where, [0.0, 0.07, 0.6, 0.1, -0.05, 0.08, 0.0], left=0, right=0)
+    arguments["pulse"] = pulse
+    figures = lane.analyse(**arguments)
+
+    # the pattern's samples from a time-domain superposition over three periods
+    pattern = arguments["levels"][:127]
+    train = np.zeros(time.size + 3 * 127 * 125)
+    for n, level in enumerate(np.tile(pattern, 3)):
+        train[n * 125:n * 125 + time.size] += level * pulse
+    samples = train[127 * 125 + np.arange(127) * 125 + 384] * 0.4 / 6
+    clouds = [samples[pattern == level] for level in (-3, -1, 1, 3)]
+    heights = [upper.min() - lower.max() for lower, upper in zip(clouds[:-1], clouds[1:])]
+    assert max(heights) - min(heights) > 1e-3
+    assert figures["model_eye_ctle_mv"] == pytest.approx(min(heights) * 1e3, abs=1e-6)
+    assert figures["model_error_pct"] == pytest.approx(abs(min(heights) * 1e3 - 54.4) / 54.4 * 100, abs=1e-4)

@@ -256,6 +256,16 @@ def test_compare_keeps_the_right_lag_among_many_errors():
     assert list(result.positions) == list(positions)
 
 
+def test_compare_weighs_errors_by_the_symbols_compared():
+    # 20 errors in 75 at the right lag beat about 13 in the 17 that a lag of -63 compares
+    sent = prbs.prbs7_levels(200)[:80]
+    received = prbs.prbs7_levels(200)[5:85].copy()
+    positions = np.arange(0, 75, 3)[:20]
+    received[positions] = np.where(received[positions] == 3, 1, 3)
+    result = measure.compare_symbols(sent, received, worst_fraction=0.5)
+    assert (result.lag, result.compared, result.errors) == (5, 75, 20)
+
+
 @pytest.mark.parametrize("major, minor", [(25, 13), (13, 25)])
 @pytest.mark.parametrize("major_first", [True, False])
 def test_compare_takes_the_lag_of_the_larger_share(major, minor, major_first):

@@ -14,8 +14,8 @@ SQUARE = 0.25
 OFFSET = 186e-12
 PHASE = 192e-12
 SKEW = 0.4e-12
-FIRST_WORD_SYMBOL = 30
-WORDS = 18
+LAG = 14
+LAST_SYMBOL = 301
 LATENCY = 2.4e-9
 ARRIVAL = 180e-12
 SUPPLY_CURRENT = -20e-3
@@ -67,16 +67,16 @@ def track(time, instants):
     return 0.7 * (1 - low)
 
 
-def word_stream(levels, wrong):
-    """Codes of the words: the first holds the -3 symbols of the pipeline's fill, the next ones the
-    sent symbols from FIRST_WORD_SYMBOL on, with the levels at the wrong stream positions moved."""
-    stream = [-3] * words.SYMBOLS_PER_WORD + list(levels[FIRST_WORD_SYMBOL:])
+def word_stream(levels, lag, wrong, fill):
+    """Codes of the words, stream position j carrying sent symbol j + lag and fill(j + lag) before
+    the first, with the levels at the wrong positions moved."""
+    count = -(-(LAST_SYMBOL + 1 - lag) // words.SYMBOLS_PER_WORD) * words.SYMBOLS_PER_WORD
+    stream = [levels[j + lag] if j + lag >= 0 else fill(j + lag) for j in range(count)]
     for position in wrong:
         stream[position] = 1 if stream[position] != 1 else 3
-    stream = stream[:WORDS * words.SYMBOLS_PER_WORD]
     codes = [prbs.GRAY_BITS[level] for level in stream]
-    return [sum(((msb << 1) | lsb) << (2 * slot) for slot, (msb, lsb) in enumerate(codes[w * 16:(w + 1) * 16]))
-            for w in range(WORDS)]
+    return [sum(((msb << 1) | lsb) << (2 * slot) for slot, (msb, lsb) in enumerate(codes[start:start + 16]))
+            for start in range(0, count, words.SYMBOLS_PER_WORD)]
 
 
 def write_vcd(path, values, times):
@@ -96,7 +96,11 @@ def write_vcd(path, values, times):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write(folder, square=SQUARE, wrong=()):
+def pipeline_fill(symbol):
+    return -3
+
+
+def write(folder, square=SQUARE, wrong=(), lag=LAG, fill=pipeline_fill):
     """Writes lane_analog.txt and words.vcd into folder and returns the arguments of lane.analyse."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -108,10 +112,10 @@ def write(folder, square=SQUARE, wrong=()):
     table = np.column_stack([time, ctle_voltage, time, track_a, time, track_b])
     np.savetxt(folder / "lane_analog.txt", table, fmt="%.9e", header=NOTE)
 
-    # word w > 0 carries symbols FIRST_WORD_SYMBOL + 16 (w - 1) on
-    first_symbols = FIRST_WORD_SYMBOL + (np.arange(WORDS) - 1) * words.SYMBOLS_PER_WORD
-    strobes = DELAY + first_symbols * UI + ARRIVAL + LATENCY
-    write_vcd(folder / "words.vcd", word_stream(levels, wrong), strobes)
+    # word w carries symbols 16 w + lag on
+    values = word_stream(levels, lag, wrong, fill)
+    strobes = DELAY + (np.arange(len(values)) * words.SYMBOLS_PER_WORD + lag) * UI + ARRIVAL + LATENCY
+    write_vcd(folder / "words.vcd", values, strobes)
     return dict(folder=folder, supply_current=SUPPLY_CURRENT, vdd=VDD, levels=levels, offset=OFFSET,
                 pulse=model_pulse(), arrival=ARRIVAL)
 
