@@ -7,9 +7,9 @@ import pytest
 from quoinrx import channel, lane, measure, spice
 
 CASES = Path(__file__).parent / "cases"
-SPECIFICATION = importlib.util.spec_from_file_location("synthetic_lane", CASES / "synthetic_lane.py")
-synthetic = importlib.util.module_from_spec(SPECIFICATION)
-SPECIFICATION.loader.exec_module(synthetic)
+GENERATOR = importlib.util.spec_from_file_location("synthetic_lane", CASES / "synthetic_lane.py")
+synthetic = importlib.util.module_from_spec(GENERATOR)
+GENERATOR.loader.exec_module(synthetic)
 
 # the synthetic lane's figures, worked out by hand from its waveforms
 KNOWN = {
