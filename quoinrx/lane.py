@@ -210,8 +210,10 @@ def run(corner):
         transfers, delay, (_, dac_figures) = transfers.result(), delay.result(), dac.result()
     codes_table, thresholds_table = threshold_table(dac_figures)
 
-    peak, offset, _, pulse = choose(transfers, levels[:prbs.PERIOD_SYMBOLS])
-    outer = 3 * model.symbol_samples(pulse, [1], offset)[0]
+    # outer level in the middle of the +3 cloud, where the level search settles
+    pattern = levels[:prbs.PERIOD_SYMBOLS]
+    peak, offset, _, pulse = choose(transfers, pattern)
+    outer = float(model.symbol_samples(pulse, pattern, offset)[pattern == 3].mean())
     threshold = THRESHOLD_RATIO * outer
     codes = {"low": code_for(-threshold, codes_table, thresholds_table),
              "mid": code_for(0.0, codes_table, thresholds_table),
