@@ -57,14 +57,20 @@ let gm_rl_db = db(@n.xctle.npair_p[gm]*load)
 set gm_rl_value = "$&gm_rl_db"
 print output_cm_v input_cm_v power_mw gm_rl_db
 
+* a failed meas keeps the value it had, so each one starts from -999 and is checked
 ac dec 20 1e9 1e12
 let input_transfer = db((v(inp)-v(inn))/(v(padp)-v(padn)))
+let input_pole_ghz = -999
 meas ac input_pole_ghz when input_transfer=-3 fall=1
+if input_pole_ghz = -999
+  echo error: the input pole of rx_term and the ctle gates was not found below 1 THz
+end
 let input_pole_ghz = input_pole_ghz/1e9
 print input_pole_ghz
 
 set gain_high = -1000
 set gain_low = 1000
+set step_min = 1000
 foreach code 0 1 2 3 4 5 6 7
   let level0 = ($code % 2)*$supply_value
   let level1 = (floor($code/2) % 2)*$supply_value
@@ -76,28 +82,54 @@ foreach code 0 1 2 3 4 5 6 7
   let transfer = (v(outp)-v(outn))/(v(padp)-v(padn))
   let transfer_db = db(transfer)
   wrdata ctle_ac_{$code}.txt transfer
+  let dc_gain_db_{$code} = -999
+  let gain_8g_db_{$code} = -999
   meas ac dc_gain_db_{$code} find transfer_db at=1e7
   meas ac gain_8g_db_{$code} find transfer_db at=8e9
-  let peaking_db_{$code} = gain_8g_db_{$code} - dc_gain_db_{$code}
-  print peaking_db_{$code}
+  let gain_dc = dc_gain_db_{$code}
   let gain_now = gain_8g_db_{$code}
+  if gain_dc = -999
+    echo error: no dc gain at code $code
+  end
+  if gain_now = -999
+    echo error: no 8 GHz gain at code $code
+  end
+  let peaking_db_{$code} = gain_now - gain_dc
+  print peaking_db_{$code}
+  let peaking_now = gain_now - gain_dc
+  if $code > 0
+    let step = peaking_now - $peaking_before
+    if step < $step_min
+      set step_min = "$&step"
+    end
+  end
+  set peaking_before = "$&peaking_now"
   if gain_now > $gain_high
     set gain_high = "$&gain_now"
   end
   if gain_now < $gain_low
     set gain_low = "$&gain_now"
   end
+
+  * bandwidth with the eight sample-holds, code 0 only
   if $code = 0
     ac dec 20 1e7 200e9
     let transfer_db = db((v(outp)-v(outn))/(v(padp)-v(padn)))
     let corner = transfer_db[0] - 3
+    let bw_0 = -999
     meas ac bw_0 when transfer_db=corner fall=1
+    if bw_0 = -999
+      echo error: no 3 dB bandwidth below 200 GHz at code 0
+    end
     let bw_ghz_0 = bw_0/1e9
     print bw_ghz_0
   end
 end
+
+* smallest step between adjacent codes, negative where the peaking is not monotonic
+let peaking_step_min_db = $step_min
 let gain_8g_spread_db = $gain_high - $gain_low
 let gain_8g_below_gm_rl_db = $gm_rl_value - $gain_low
-print gain_8g_spread_db gain_8g_below_gm_rl_db
+print peaking_step_min_db gain_8g_spread_db gain_8g_below_gm_rl_db
 .endc
 .end

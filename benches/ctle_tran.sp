@@ -61,16 +61,26 @@ foreach code 0 7
   set previous_input = 0
   set previous_change = 0
   set found = 0
+  set crossed = 0
   foreach amplitude 0.01 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5
     alter @vfar_p[sin] = [ 0.45 $amplitude 8e9 ]
     alter @vfar_n[sin] = [ 0.45 -$amplitude 8e9 ]
     tran 0.5p 1.125n 0.5n
     let output = v(outp)-v(outn)
     let input = v(padp)-v(padn)
+    * a failed meas keeps the value it had, so each one starts from -999 and is checked
+    let output_high = -999
+    let output_low = -999
+    let input_high = -999
+    let input_low = -999
     meas tran output_high max output from=0.5n to=1.125n
     meas tran output_low min output from=0.5n to=1.125n
     meas tran input_high max input from=0.5n to=1.125n
     meas tran input_low min input from=0.5n to=1.125n
+    let unmeasured = (output_high = -999) + (output_low = -999) + (input_high = -999) + (input_low = -999)
+    if unmeasured > 0
+      echo error: no output or input swing at code $code and amplitude $amplitude
+    end
     let gain = (output_high-output_low)/(input_high-input_low)
     let input_mv = (input_high-input_low)/2*1e3
     if $small_gain = 0
@@ -81,6 +91,7 @@ foreach code 0 7
       if input_mv >= 150
         let gain_change_150mv_db_{$code} = $previous_change + (change-$previous_change)*(150-$previous_input)/(input_mv-$previous_input)
         print gain_change_150mv_db_{$code}
+        set crossed = 1
       end
     end
     if $found = 0
@@ -95,6 +106,9 @@ foreach code 0 7
   end
   if $found = 0
     echo error: no 1 dB compression below 500 mV at code $code
+  end
+  if $crossed = 0
+    echo error: the input never reached 150 mV at code $code
   end
 end
 .endc
