@@ -1,40 +1,42 @@
 .subckt ctle inp inn outp outn peak2 peak1 peak0 ibias vdd vss
 
 * loads
-Rload_p outp vdd {160*res_scale} $ 0.15 V drop at 0.93 mA
-Rload_n outn vdd {160*res_scale}
+Rload_p outp vdd {80*res_scale} $ 0.146 V drop at 1.82 mA, ac bench operating point at tt
+Rload_n outn vdd {80*res_scale}
 
 * input pair
-* the gates sit at 0.45 V, so slvt devices at low density (about 0.27 V gate
-* drive) leave the sources near 0.18 V for the tails. each side has its own tail
-* and the degeneration sits between the sources, so no bias current flows in it
-* and it costs no headroom.
-Npair_p outn inp sp vss nmos_slvt l=20n nfin=200 $ gm/id 14 at tt and 12 at ss, 4.6 uA a fin, gm/ID table
-Npair_n outp inn sn vss nmos_slvt l=20n nfin=200 $ as the p side
+* the gates sit at 0.45 V, so slvt devices leave the sources near 0.16 V for the tails.
+* each side has its own tail and the degeneration sits between the sources, so no bias
+* current flows in it and it costs no headroom.
+* the 8 GHz gain is held near 3 dB, because the 1 dB compression point falls with it once
+* the outputs swing most of the 0.29 V that the tails can steer. the pair runs at gm/ID 12
+* rather than 15, so gm RL comes down towards that gain.
+Npair_p outn inp sp vss nmos_slvt l=20n nfin=280 $ gm/ID 12 at 6.6 uA a fin at tt in the gm/ID table, 6.5 uA in the ac bench
+Npair_n outp inn sn vss nmos_slvt l=20n nfin=280 $ as the p side
 
 * split tails
-* with 0.18 V across them the tails carry about 15 uA a fin, under the 20 uA of
-* the bias contract. their output resistance shunts the degeneration at dc and
-* sets the highest peaking, most of all at ss.
-Ntail_p sp ibias vss vss nmos_lvt l=20n nfin=60 $ 0.93 mA at 0.18 V drain, own sweep
-Ntail_n sn ibias vss vss nmos_lvt l=20n nfin=60 $ as the p side
+* with 0.16 V across them the tails are in triode, 178 ohm each at tt. they shunt the
+* degeneration at dc, which the segment values allow for.
+Ntail_p sp ibias vss vss nmos_lvt l=20n nfin=120 $ 1.82 mA at 0.16 V drain at tt, 1.63 mA at ss, ac bench operating point
+Ntail_n sn ibias vss vss nmos_lvt l=20n nfin=120 $ as the p side
 
-* degeneration bank
-* every segment has a capacitor of the same time constant (200 ps), so the zero
-* stays near 0.8 GHz at every code while the dc degeneration grows with the code.
-* a segment is shorted by its switch when its code bit is low. the fixed segment
-* gives code 0 the little peaking that makes up for the output pole at 8 GHz.
-Rseg4 sp d1 {400*res_scale}
-Cseg4 sp d1 {500f*cap_scale}
-Nswitch4 sp peakb2 d1 vss nmos_slvt l=20n nfin=300 $ 19 ohm on at tt, 5.8 kohm a fin, own sweep
-Rseg1 d1 d2 {100*res_scale}
-Cseg1 d1 d2 {2p*cap_scale}
-Nswitch1 d1 peakb0 d2 vss nmos_slvt l=20n nfin=1200 $ 5 ohm on at tt, a twentieth of the segment
-Rseg2 d2 d3 {200*res_scale}
-Cseg2 d2 d3 {1p*cap_scale}
-Nswitch2 d2 peakb1 d3 vss nmos_slvt l=20n nfin=600 $ 10 ohm on at tt, a twentieth of the segment
-Rfixed d3 sn {60*res_scale}
-Cfixed d3 sn {3.33p*cap_scale}
+* degeneration chain
+* each switched segment has the same time constant (140 ps), so its zero stays near 1.1 GHz
+* at every code while the dc degeneration grows with the code. a segment is shorted by its
+* switch when its code bit is low. at code 0 the three switches still leave about 11 ohm,
+* and the fixed segment, bypassed above 3 GHz, makes up the output pole's droop
+* so that code 0 is flat to 8 GHz.
+Rfixed sp d1 {7*res_scale}
+Cfixed sp d1 {8p*cap_scale}
+Rseg4 d1 d2 {120*res_scale}
+Cseg4 d1 d2 {1.167p*cap_scale}
+Nswitch4 d1 peakb2 d2 vss nmos_slvt l=20n nfin=900 $ 6.2 ohm on at tt, a nineteenth of the segment, ac bench operating point
+Rseg2 d2 d3 {60*res_scale}
+Cseg2 d2 d3 {2.333p*cap_scale}
+Nswitch2 d2 peakb1 d3 vss nmos_slvt l=20n nfin=1800 $ 3.1 ohm on at tt, a nineteenth of the segment
+Rseg1 d3 sn {30*res_scale}
+Cseg1 d3 sn {4.667p*cap_scale}
+Nswitch1 d3 peakb0 sn vss nmos_slvt l=20n nfin=3600 $ 1.6 ohm on at tt, a nineteenth of the segment
 
 * code inverters
 Ninvert0_n peakb0 peak0 vss vss nmos_rvt l=20n nfin=2 $ static gate drive
