@@ -144,8 +144,9 @@ def lane_deck(levels, peak, codes, clock_fall, rx_word):
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
                         + code_nodes + outputs + ["ck1", "vdd", "0", "rx_top"]), "",
              rx_word, "",
-             "* gmin stepping fails on the bias loops and took most of the operating point, so source stepping runs alone",
-             ".options gminsteps=0",
+             "* gmin stepping fails on the bias loops and took most of the operating point, so source stepping runs",
+             "* alone. A 1 Gohm shunt on every node keeps it off floating nodes, at under 1 nA a node.",
+             ".options gminsteps=0 rshunt=1e9",
              ".control",
              f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
              "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
