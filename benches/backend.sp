@@ -184,10 +184,13 @@ print phase_setup_a_ps phase_hold_b_ps divider_delay_ps
 let word_setup_ps = (word_edge - update_b) * 1e12
 let word_hold_ps = (update_a - word_edge) * 1e12
 print word_setup_ps word_hold_ps
-* slot output after its load edge
+* slot output after its load edge, and how long the slots are open
 meas tran output_a when v(qa11)=$&level cross=1 td=3.7n
 let load_to_output_ps = (output_a - update_a - 500p * floor((output_a - update_a) / 500p)) * 1e12
 print load_to_output_ps
+meas tran load_open_a when v(xdemux_a.load)=$&level rise=1 td=3.7n
+let load_open_ps = (update_a - load_open_a) * 1e12
+print load_open_ps
 meas tran supply_current avg i(vdd) from=1.2n to=9.75n
 let power_mw = -supply_current * supply * 1e3
 print power_mw

@@ -20,12 +20,12 @@ Cw_slave slave vss {0.15f*wire_scale}
 * The master holds the word for 437.5 ps and has a weak keeper. The slave floats only while load is
 * high, for 62.5 ps.
 .subckt slot d q load load_b vdd vss
-Nmaster_pass_n master load d vss nmos_lvt l=20n nfin=2 $ 2 fins, overdrives the keeper
-Nmaster_pass_p master load_b d vdd pmos_lvt l=20n nfin=2 $ 2 fins, overdrives the keeper
+Nmaster_pass_n master load d vss nmos_lvt l=20n nfin=2 $ 2 fins, overdrives the keeper, load to output 20.2 ps at ss, backend bench
+Nmaster_pass_p master load_b d vdd pmos_lvt l=20n nfin=2 $ 2 fins, overdrives the keeper, load to output 20.2 ps at ss, backend bench
 Nmaster_drive_n master_out master vss vss nmos_lvt l=20n nfin=2 $ 2 fins, load to output 15 ps at tt, backend bench
 Nmaster_drive_p master_out master vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, load to output 15 ps at tt, backend bench
-Nmaster_keep_n master master_out vss vss nmos_rvt l=20n nfin=1 $ 1-fin rvt keeper, weaker than the pass gate
-Nmaster_keep_p master master_out vdd vdd pmos_rvt l=20n nfin=1 $ 1-fin rvt keeper, weaker than the pass gate
+Nmaster_keep_n master master_out vss vss nmos_rvt l=20n nfin=1 $ 1-fin rvt keeper, slots load right at ss in 20.2 ps, backend bench
+Nmaster_keep_p master master_out vdd vdd pmos_rvt l=20n nfin=1 $ 1-fin rvt keeper, slots load right at ss in 20.2 ps, backend bench
 Nslave_pass_n slave load_b master_out vss nmos_lvt l=20n nfin=2 $ 2 fins, load to output 15 ps at tt, backend bench
 Nslave_pass_p slave load master_out vdd pmos_lvt l=20n nfin=2 $ 2 fins, load to output 15 ps at tt, backend bench
 Nslave_drive_n q slave vss vss nmos_lvt l=20n nfin=2 $ 2 fins, drives 1 fF of word input, load to output 15 ps at tt, backend bench
@@ -44,32 +44,32 @@ Nclock_split_n clock_n clock_p vss vss nmos_lvt l=20n nfin=16 $ fanout 2, phase 
 Nclock_split_p clock_n clock_p vdd vdd pmos_lvt l=20n nfin=16 $ fanout 2, phase skew 3.4 ps at tt, backend bench
 
 * load phase, ck4 and ck2 sampled at the falling edge so that half b loads 62.5 ps after half a
-Xphase4_early ck4 phase4_early clock_n clock_p vdd vss stage $ ck4 setup 36.9 ps in half a, hold 26.8 ps in half b at tt, backend bench
-Xphase2_early ck2 phase2_early clock_n clock_p vdd vss stage $ ck2 changes with ck4 in the synchronous divider
-Xphase4 phase4_early phase4 clock_p clock_n vdd vss stage $ retimed to the rising edge
-Xphase2 phase2_early phase2 clock_p clock_n vdd vss stage $ retimed to the rising edge
+Xphase4_early ck4 phase4_early clock_n clock_p vdd vss stage $ ck4 setup 28.4 ps in half a at ss, hold 21.8 ps in half b at ff, backend bench
+Xphase2_early ck2 phase2_early clock_n clock_p vdd vss stage $ ck2 changes with ck4 in the synchronous divider, clock to output 8.6 ps at tt, backend bench
+Xphase4 phase4_early phase4 clock_p clock_n vdd vss stage $ retimed to the rising edge, clock to output 8.6 ps at tt, backend bench
+Xphase2 phase2_early phase2 clock_p clock_n vdd vss stage $ retimed to the rising edge, clock to output 8.6 ps at tt, backend bench
 
 * The divider counts ck4 ck2 as 00 10 01 11, so the cycle after 11 has both low and the slots
 * load at its closing edge. During reset the count rests at 00 and the slots load every cycle.
 Nload_n_ck8 load ck8 vss vss nmos_lvt l=20n nfin=4 $ closes the slots at the rising edge, load to output 15 ps at tt, backend bench
-Nload_n_phase4 load phase4 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, switches only while ck8 is high
-Nload_n_phase2 load phase2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, switches only while ck8 is high
-Nload_p_phase4 load_upper phase4 vdd vdd pmos_lvt l=20n nfin=8 $ series of three, opens the slots within the ck8 low half
-Nload_p_phase2 load_middle phase2 load_upper vdd pmos_lvt l=20n nfin=8 $ series of three, opens the slots within the ck8 low half
-Nload_p_ck8 load ck8 load_middle vdd pmos_lvt l=20n nfin=8 $ series of three, opens the slots within the ck8 low half
+Nload_n_phase4 load phase4 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, switches only while ck8 is high, slots open 61.6 ps at tt, backend bench
+Nload_n_phase2 load phase2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins, switches only while ck8 is high, slots open 61.6 ps at tt, backend bench
+Nload_p_phase4 load_upper phase4 vdd vdd pmos_lvt l=20n nfin=8 $ series of three, slots open 61.0 ps at ss, backend bench
+Nload_p_phase2 load_middle phase2 load_upper vdd pmos_lvt l=20n nfin=8 $ series of three, slots open 61.0 ps at ss, backend bench
+Nload_p_ck8 load ck8 load_middle vdd pmos_lvt l=20n nfin=8 $ series of three, slots open 61.0 ps at ss, backend bench
 Nload_invert_n load_b load vss vss nmos_lvt l=20n nfin=8 $ fanout 3 over 12 slots, FO4 table
 Nload_invert_p load_b load vdd vdd pmos_lvt l=20n nfin=8 $ fanout 3 over 12 slots, FO4 table
 
 * capture at the rising edge and a four-stage shift register, slot 0 the oldest symbol
-Xmsb_capture d2 msb_capture clock_p clock_n vdd vss stage $ input setup 75.6 ps and hold 37.9 ps at tt, worst of the inputs, backend bench
+Xmsb_capture d2 msb_capture clock_p clock_n vdd vss stage $ input setup 71.5 ps at ff and hold 27.5 ps at ss, worst of the inputs, backend bench
 Xmsb_shift1 msb_capture msb_shift1 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
 Xmsb_shift2 msb_shift1 msb_shift2 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
 Xmsb_shift3 msb_shift2 msb_shift3 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
-Xlsb_capture d1 lsb_capture clock_p clock_n vdd vss stage $ input setup 75.6 ps and hold 37.9 ps at tt, worst of the inputs, backend bench
+Xlsb_capture d1 lsb_capture clock_p clock_n vdd vss stage $ input setup 71.5 ps at ff and hold 27.5 ps at ss, worst of the inputs, backend bench
 Xlsb_shift1 lsb_capture lsb_shift1 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
 Xlsb_shift2 lsb_shift1 lsb_shift2 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
 Xlsb_shift3 lsb_shift2 lsb_shift3 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
-Xerror_capture d0 error_capture clock_p clock_n vdd vss stage $ input setup 75.6 ps and hold 37.9 ps at tt, worst of the inputs, backend bench
+Xerror_capture d0 error_capture clock_p clock_n vdd vss stage $ input setup 71.5 ps at ff and hold 27.5 ps at ss, worst of the inputs, backend bench
 Xerror_shift1 error_capture error_shift1 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
 Xerror_shift2 error_shift1 error_shift2 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
 Xerror_shift3 error_shift2 error_shift3 clock_p clock_n vdd vss stage $ clock to output 8.6 ps at tt, backend bench
