@@ -4,6 +4,10 @@ clock_buffer timing and power at 8 GHz
 vdd vdd 0 {vdd}
 vdd_clock vdd_clock 0 {vdd}
 
+* the held nodes of the integrating half float at dc, and at ss 0 c the operating
+* point fails without a path to ground. 10 gohm moves a 10 ff hold node by under 1 uv in a period.
+.option rshunt=1e10
+
 * bench clock, 0 to vdd per side through 50 ohm with 15 ps edges
 * ckp falls (half A samples) at 80 ps + k*125 ps, crossings at 50%
 vckp ckp_source 0 pulse(0 {vdd} 10p 15p 15p 47.5p 125p)
@@ -76,6 +80,8 @@ meas tran rstb_a_fall when v(rstb_a)=half fall=1 td=crossing_a
 meas tran rstb_a_next when v(rstb_a)=half rise=1 td=rstb_a_fall
 meas tran latch_a_rise when v(latch_a)=half rise=1 td=crossing_a
 meas tran latch_a_fall when v(latch_a)=half fall=1 td=latch_a_rise
+meas tran track_a_open when v(track_a)=half rise=1 td=latch_a_rise
+meas tran rstb_a_open when v(rstb_a)=half fall=1 td=latch_a_rise
 meas tran integ_a_rise when v(integ_a)=half rise=1 td=crossing_a
 meas tran integ_b_rise when v(integ_b)=half rise=1 td=integ_a_rise
 meas tran trackb_a_rise when v(trackb_a)=half rise=1 td=crossing_a
@@ -92,6 +98,10 @@ let delay_ckp_to_ck8_ps = (ck8_fall-crossing_a)*1e12
 let latch_duty_error_ps = (latch_a_fall-latch_a_rise)*1e12-62.5
 let half_skew_ps = (track_b_fall-track_a_fall)*1e12-62.5
 let window_a_ps = (track_a_next-track_a_rise)*1e12
+let window_open_ps = (track_a_open-latch_a_rise)*1e12
+if rstb_a_open < track_a_open
+  let window_open_ps = (rstb_a_open-latch_a_rise)*1e12
+end
 let window_b_ps = (track_b_next-track_b_rise)*1e12
 let reset_window_a_ps = (rstb_a_next-rstb_a_fall)*1e12
 let track_fall_ps = (track_a_low-track_a_high)*1e12
@@ -102,7 +112,7 @@ let integ_after_reset_ps = (integ_a_rise-rstb_a_rise)*1e12
 let integ_b_after_a_ps = (integ_b_rise-integ_a_rise)*1e12-62.5
 let supply_power_mw = -supply_current*supply_voltage*1e3
 print delay_ckp_to_track_ps delay_ckp_to_ck8_ps latch_duty_error_ps half_skew_ps
-print window_a_ps window_b_ps reset_window_a_ps
+print window_a_ps window_b_ps reset_window_a_ps window_open_ps
 print track_fall_ps trackb_rise_ps trackb_to_track_ps integ_after_track_ps integ_after_reset_ps integ_b_after_a_ps
 print supply_power_mw
 .endc
