@@ -51,20 +51,22 @@ Ncross2_nn phase_p phase_n vss vss nmos_lvt l=20n nfin=8 $ a sixth of the phase 
 Ncross2_np phase_p phase_n vdd vdd pmos_lvt l=20n nfin=8 $ a sixth of the phase driver
 
 * half-UI delay lines
+* the window must open only after the strongarm has resolved 1 mv. at ss it opens
+* 33.4 ps after the latch clock, 3.2 ps after the strongarm (window bench)
 Ndelay1_pn delay1_p phase_p vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay1_pp delay1_p phase_p vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_pn delay2_p delay1_p vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_pp delay2_p delay1_p vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
-Ndelay3_pn delay3_p delay2_p vss vss nmos_lvt l=20n nfin=3 $ trims the window to about 29 ps at ss, clock bench
-Ndelay3_pp delay3_p delay2_p vdd vdd pmos_lvt l=20n nfin=3 $ trims the window to about 29 ps at ss, clock bench
+Ndelay3_pn delay3_p delay2_p vss vss nmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
+Ndelay3_pp delay3_p delay2_p vdd vdd pmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
 Ndelay4_pn late_p delay3_p vss vss nmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
 Ndelay4_pp late_p delay3_p vdd vdd pmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
 Ndelay1_nn delay1_n phase_n vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay1_np delay1_n phase_n vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_nn delay2_n delay1_n vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_np delay2_n delay1_n vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
-Ndelay3_nn delay3_n delay2_n vss vss nmos_lvt l=20n nfin=3 $ trims the window to about 29 ps at ss, clock bench
-Ndelay3_np delay3_n delay2_n vdd vdd pmos_lvt l=20n nfin=3 $ trims the window to about 29 ps at ss, clock bench
+Ndelay3_nn delay3_n delay2_n vss vss nmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
+Ndelay3_np delay3_n delay2_n vdd vdd pmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
 Ndelay4_nn late_n delay3_n vss vss nmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
 Ndelay4_np late_n delay3_n vdd vdd pmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
 
