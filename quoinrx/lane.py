@@ -23,7 +23,9 @@ TRANSMIT_DELAY = 1.0e-9
 RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
 MAGNITUDE_BITS = 6
-TABLE_NAME = re.compile(r"threshold_mv_([pm])(\d+)$")
+TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
+TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
+BRACKET_LIMIT_MV = 0.2
 
 
 class Setting:
@@ -65,17 +67,34 @@ def clock_delay(setting):
 
 
 def threshold_table(figures):
-    """Signed DAC codes and their input-referred thresholds in volts, sorted by code."""
-    table = {}
+    """Signed DAC codes and their input-referred thresholds in volts, sorted by code.
+
+    Every point must come with the width of the bracket that the slicer bench found around it, two
+    opposite decisions at most BRACKET_LIMIT_MV apart, and every code of TABLE_CODES must be there."""
+    columns = {"threshold": {}, "bracket": {}}
     for name, value in figures.items():
         found = TABLE_NAME.match(name)
-        if found:
-            code = int(found.group(2)) * (-1 if found.group(1) == "m" else 1)
-            table[code] = value * 1e-3
-    if len(table) < 5:
-        raise ValueError("the slicer bench printed too few code-to-threshold points")
+        if not found:
+            continue
+        code = int(found.group(3)) * (-1 if found.group(2) == "m" else 1)
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"the slicer bench printed {name} = {value!r}, not a number") from None
+        if not np.isfinite(number):
+            raise ValueError(f"the slicer bench printed {name} = {value!r}, not a number")
+        if code in columns[found.group(1)]:
+            raise ValueError(f"the slicer bench printed {name} twice")
+        columns[found.group(1)][code] = number
+    table, brackets = columns["threshold"], columns["bracket"]
+    missing = sorted((set(TABLE_CODES) | set(table) | set(brackets)) - (set(table) & set(brackets)))
+    if missing:
+        raise ValueError(f"the slicer bench printed no threshold or no bracket at codes {missing}")
+    loose = sorted(code for code, width in brackets.items() if not 0 < width <= BRACKET_LIMIT_MV)
+    if loose:
+        raise ValueError(f"the thresholds at codes {loose} are not bracketed within {BRACKET_LIMIT_MV} mV")
     codes = np.array(sorted(table))
-    thresholds = np.array([table[code] for code in codes])
+    thresholds = np.array([table[code] for code in codes]) * 1e-3
     if np.any(np.diff(thresholds) <= 0):
         raise ValueError("the measured threshold does not rise with the code")
     return codes, thresholds

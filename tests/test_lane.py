@@ -4,32 +4,75 @@ import pytest
 from quoinrx import lane
 
 
-def table_figures(scale=3.5, compression=0.0):
-    figures = {}
-    for code in range(-63, 64, 8):
-        value = scale * code - compression * code ** 3 / 63 ** 2
-        name = f"threshold_mv_{'m' if code < 0 else 'p'}{abs(code)}"
-        figures[name] = value
-    figures["dac_lsb_mv"] = scale
+def table_figures(scale=3.5, compression=0.0, bracket=0.12):
+    figures = {"dac_lsb_mv": scale, "bracket_worst_mv": bracket}
+    for code in lane.TABLE_CODES:
+        name = f"{'m' if code < 0 else 'p'}{abs(code)}"
+        figures[f"threshold_mv_{name}"] = scale * code - compression * code ** 3 / 63 ** 2
+        figures[f"bracket_mv_{name}"] = bracket
     return figures
 
 
-def test_threshold_table_reads_signed_codes():
-    codes, thresholds = lane.threshold_table(table_figures())
-    assert codes[0] == -63 and codes[-1] == 57
-    assert thresholds[list(codes).index(-31)] == pytest.approx(-31 * 3.5e-3)
+def test_threshold_table_reads_signed_codes_in_volts():
+    figures = table_figures(compression=0.5)
+    figures["threshold_mv_p41"] = 141.25
+    figures["threshold_mv_m41"] = -139.5
+    codes, thresholds = lane.threshold_table(figures)
+    assert list(codes) == sorted(lane.TABLE_CODES)
+    assert thresholds[list(codes).index(41)] == pytest.approx(0.14125, rel=1e-9)
+    assert thresholds[list(codes).index(-41)] == pytest.approx(-0.1395, rel=1e-9)
+    assert thresholds[list(codes).index(-8)] == pytest.approx(-0.028 + 0.5 * 8 ** 3 / 63 ** 2 * 1e-3, rel=1e-9)
+    assert thresholds[list(codes).index(0)] == 0.0
 
 
-def test_threshold_table_rejects_falling_or_short_tables():
+def test_threshold_table_takes_a_bracket_at_the_limit():
+    codes, _ = lane.threshold_table(table_figures(bracket=lane.BRACKET_LIMIT_MV))
+    assert len(codes) == len(lane.TABLE_CODES)
+
+
+@pytest.mark.parametrize("width", [0.21, 0.4, 0.0, -0.1])
+def test_threshold_table_refuses_an_unbracketed_point(width):
     figures = table_figures()
-    figures["threshold_mv_p9"] = -50.0
-    with pytest.raises(ValueError):
+    figures["bracket_mv_m41"] = width
+    with pytest.raises(ValueError, match="bracket"):
         lane.threshold_table(figures)
-    with pytest.raises(ValueError):
-        lane.threshold_table({"threshold_mv_p0": 0.0, "threshold_mv_p8": 28.0})
 
 
-@pytest.mark.parametrize("wanted, code", [(0.0875, 25), (-0.0875, -25), (0.0, 0), (0.3, 57)])
+@pytest.mark.parametrize("name", ["threshold_mv_p41", "bracket_mv_p41", "threshold_mv_m63", "bracket_mv_p0"])
+def test_threshold_table_refuses_a_missing_point(name):
+    figures = table_figures()
+    del figures[name]
+    with pytest.raises(ValueError, match="no threshold or no bracket"):
+        lane.threshold_table(figures)
+
+
+def test_threshold_table_refuses_a_threshold_without_its_bracket():
+    figures = table_figures()
+    figures["threshold_mv_p9"] = 31.5
+    with pytest.raises(ValueError, match="no threshold or no bracket"):
+        lane.threshold_table(figures)
+
+
+@pytest.mark.parametrize("name, value", [("threshold_mv_p16", float("nan")), ("threshold_mv_m24", "-84.0.1"),
+                                         ("bracket_mv_p8", float("inf")), ("threshold_mv_p32", None)])
+def test_threshold_table_refuses_a_garbled_value(name, value):
+    figures = table_figures()
+    figures[name] = value
+    with pytest.raises(ValueError, match="not a number"):
+        lane.threshold_table(figures)
+
+
+def test_threshold_table_refuses_a_falling_table():
+    figures = table_figures()
+    figures["threshold_mv_p40"], figures["threshold_mv_p41"] = figures["threshold_mv_p41"], figures["threshold_mv_p40"]
+    with pytest.raises(ValueError, match="rise"):
+        lane.threshold_table(figures)
+    flipped = {name: (-value if name.startswith("threshold") else value) for name, value in table_figures().items()}
+    with pytest.raises(ValueError, match="rise"):
+        lane.threshold_table(flipped)
+
+
+@pytest.mark.parametrize("wanted, code", [(0.0875, 25), (-0.0875, -25), (0.0, 0), (0.1435, 41), (0.3, 63), (-0.3, -63)])
 def test_code_for_nearest_threshold(wanted, code):
     codes, thresholds = lane.threshold_table(table_figures())
     assert lane.code_for(wanted, codes, thresholds) == code
@@ -39,6 +82,14 @@ def test_code_for_follows_compression():
     codes, thresholds = lane.threshold_table(table_figures(compression=1.0))
     linear = lane.code_for(0.15, *lane.threshold_table(table_figures()))
     assert lane.code_for(0.15, codes, thresholds) > linear
+
+
+def test_code_for_follows_a_step_between_points():
+    figures = table_figures()
+    figures["threshold_mv_p41"] = 140.0 + 5.5
+    codes, thresholds = lane.threshold_table(figures)
+    assert lane.code_for(0.1455, codes, thresholds) == 41
+    assert lane.code_for(0.1410, codes, thresholds) == 40
 
 
 def test_code_bits_magnitude_then_sign():
