@@ -22,13 +22,10 @@ Rfar_n far_n padn 50
 Xterm padp padn ctle_inp ctle_inn 0 vcm vdd 0 rx_term
 Xctle ctle_inp ctle_inn ctle_p ctle_n 0 0 0 ibias_ctle vdd 0 ctle
 
-* bias lines, 20 ua a fin, decoupled so the bench's own diodes add no noise above 1 mhz
+* integrator bias line, 20 ua a fin, decoupled so the bench's own diode adds no noise above 1 mhz
 Iint vdd ibias_int 20u
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac 20u
-Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
-Cdac ibias_dac 0 1n
 Vrate rate 0 {rate*vdd}
 
 * sample-hold tracking through the ctle's load resistance, into the integrator in reset
