@@ -34,9 +34,9 @@ Vrate rate_port 0 {rate*vdd}
 
 * one slicer at one code, driven differentially through the ctle's load resistance,
 * clocked through 50 ohm and loaded by the decoder's inverters
+* the code bits sit on the rails as in the lane. Through a shared 1 kohm tie the steering kicks moved the
+* code 41 threshold by about 5 mv
 .subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source vdd
-* every point has its own supply and clock sources, so the matrix stays block-diagonal and the cost grows
-* only linearly with the points
 Vsource_p source_p 0 {cm}
 Vsource_n source_n 0 {cm}
 Rsource_p source_p inp {160*res_scale}
@@ -47,6 +47,8 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
+* each slicer gets its own bias lines at 20 ua a fin. They are held stiff, because the tail switching
+* pulls a 200 ff line 17 mv down within 3.8 ns at tt, which moves the code 41 threshold by millivolts
 Iint vdd ibias_int 20u
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
@@ -116,6 +118,7 @@ end
 
 * operating point, then every input at the ctle's output common mode before the first hold
 stop when time > 1e-12
+* a 2 ps step moves the code 41 threshold by 0.2 mv, 1 ps agrees with 0.5 ps within the bracket
 tran 1e-12 $&stop_time 0 1e-12
 let last = length(time) - 1
 let common = (ctle_p[last] + ctle_n[last])/2
