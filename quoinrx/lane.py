@@ -67,6 +67,13 @@ def clock_delay(setting):
     return figures["delay_ckp_to_track_ps"] * 1e-12
 
 
+def kickback(setting):
+    _, figures = setting.bench("sample_hold")
+    if "kickback_ctle_mv_per_v" not in figures:
+        raise spice.SimulationError("sample_hold bench printed no kickback_ctle_mv_per_v")
+    return figures["kickback_ctle_mv_per_v"] * 1e-3
+
+
 def threshold_table(figures):
     """Signed DAC codes and their input-referred thresholds in volts, sorted by code.
 
@@ -112,12 +119,12 @@ def code_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)] + [int(code >= 0)]
 
 
-def choose(transfers, levels):
+def choose(transfers, levels, kick=0.0):
     """Peaking code and sampling offset of the largest smallest ISI-only eye at the CTLE output."""
     best = None
     for code, transfer in enumerate(transfers):
         _, pulse = model.pulse_response(transfer)
-        offset, height = model.best_phase(pulse, levels)
+        offset, height = model.best_phase(pulse, levels, kickback=kick)
         if best is None or height > best[2]:
             best = (code, offset, height, pulse)
     return best
@@ -223,17 +230,18 @@ def run(corner):
     levels = prbs.prbs7_levels(SYMBOLS)
 
     # block benches are independent, one single-threaded ngspice each
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         transfers = pool.submit(ctle_transfers, setting)
         delay = pool.submit(clock_delay, setting)
         dac = pool.submit(setting.bench, "slicer_dac")
-        transfers, delay, (_, dac_figures) = transfers.result(), delay.result(), dac.result()
+        kick = pool.submit(kickback, setting)
+        transfers, delay, (_, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
     codes_table, thresholds_table = threshold_table(dac_figures)
 
     # outer level in the middle of the +3 cloud, where the level search settles
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    peak, offset, _, pulse = choose(transfers, pattern)
-    outer = float(model.symbol_samples(pulse, pattern, offset)[pattern == 3].mean())
+    peak, offset, _, pulse = choose(transfers, pattern, kick)
+    outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean())
     threshold = THRESHOLD_RATIO * outer
     codes = {"low": code_for(-threshold, codes_table, thresholds_table),
              "mid": code_for(0.0, codes_table, thresholds_table),
@@ -253,9 +261,10 @@ def run(corner):
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     print(f"outer_level_mv = {outer * 1e3:.2f}")
+    print(f"kickback_mv_per_v = {kick * 1e3:.2f}")
     for slicer in SLICERS:
         print(f"code_{slicer} = {codes[slicer]}")
-    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival()))
+    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(), kick))
 
 
 def print_figures(figures):
@@ -285,11 +294,12 @@ def read_analog(path):
     return time, table[:, 1], table[:, 3], table[:, 5]
 
 
-def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival):
+def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.0):
     """Figures of a finished lane run: the sampling phase, the symbol compare with its lag and the
     pad-to-word latency, the eye at the CTLE output against the model's at the same phase and node
     (height, width and the cursor 2 UI back), and the energy per bit. arrival is the time from a
-    symbol's start at the transmitter to the peak of its pulse at the pads."""
+    symbol's start at the transmitter to the peak of its pulse at the pads, and kick the hold
+    capacitors' kickback that the model adds."""
     folder = Path(folder)
     time, ctle, track_a, track_b = read_analog(folder / "lane_analog.txt")
 
@@ -307,8 +317,8 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival):
     eye = measure.smallest_eye(time, ctle, UNIT_INTERVAL, phase / UNIT_INTERVAL, block, start)
     width = measure.eye_width(time, ctle, UNIT_INTERVAL, block, start, phase / UNIT_INTERVAL)
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase), pattern).min()
-    model_width = model.eye_width(pulse, pattern, phase)
+    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase, kickback=kick), pattern).min()
+    model_width = model.eye_width(pulse, pattern, phase, kickback=kick)
 
     # cursor 2 UI back, at the sampling phase and earlier
     rows = np.arange(START_SYMBOLS, START_SYMBOLS + COMPARED_SYMBOLS)
@@ -343,12 +353,17 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival):
                     "model_eye_width_ctle_ui": model_width,
                     "cursor_2ui_back_mv": cursor * 1e3,
                     "cursor_2ui_back_early_mv": early * 1e3,
-                    "model_cursor_2ui_back_mv": model.cursor(pulse, phase, 2) * 1e3,
-                    "model_cursor_2ui_back_early_mv": model.cursor(pulse, phase - CURSOR_EARLY, 2) * 1e3,
+                    "model_cursor_2ui_back_mv": model_back(pulse, phase, kick) * 1e3,
+                    "model_cursor_2ui_back_early_mv": model_back(pulse, phase - CURSOR_EARLY, kick) * 1e3,
                     "energy_pj_per_bit": energy * 1e12})
     if eye > 0:
         figures["model_error_pct"] = abs(model_eye - eye) / eye * 100
     return figures
+
+
+def model_back(pulse, phase, kick):
+    """The model's cursor 2 UI back, the pulse's own and the kickback of that symbol's sample."""
+    return model.cursor(pulse, phase, 2) + kick * model.cursor(pulse, phase, 0)
 
 
 def main():

@@ -64,14 +64,17 @@ def cursor(pulse, offset, lag, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swin
     return float(np.interp(offset + lag * unit_interval, np.arange(len(pulse)) * step, pulse)) * swing / 6.0
 
 
-def symbol_samples(pulse, levels, offset, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swing=SWING):
+def symbol_samples(pulse, levels, offset, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swing=SWING, kickback=0.0):
     """Voltage at each symbol's sampling instant for a periodic level sequence, offset seconds after
     the start of the symbol: y[n] = swing / 6 * sum over k of h(offset + k UI) a[n - k], every
-    pre-cursor (k < 0) and post-cursor of the pulse included."""
+    pre-cursor (k < 0) and post-cursor of the pulse included. kickback is the fraction of its held
+    voltage that a half's hold capacitors return to the CTLE output when they reconnect, so each
+    sample also carries kickback * y[n - 2]."""
     levels = np.asarray(levels, dtype=float)
     lags, values = cursors(pulse, offset, step, unit_interval)
     symbol = np.arange(levels.size)[:, np.newaxis]
-    return levels[(symbol - lags) % levels.size] @ values * swing / 6.0
+    samples = levels[(symbol - lags) % levels.size] @ values * swing / 6.0
+    return samples + kickback * np.roll(samples, 2)
 
 
 def eye_heights(samples, levels):
@@ -86,20 +89,21 @@ def eye_heights(samples, levels):
     return np.array(measure.cloud_heights(clouds))
 
 
-def best_phase(pulse, levels, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=1e-12):
+def best_phase(pulse, levels, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=1e-12, kickback=0.0):
     """Offset after the symbol start that maximises the smallest eye, pre-cursors included,
     searched half a symbol either side of the pulse peak."""
     peak = np.argmax(pulse) * step
     offsets = np.arange(peak - unit_interval / 2, peak + unit_interval / 2, resolution)
-    smallest = [eye_heights(symbol_samples(pulse, levels, offset), levels).min() for offset in offsets]
+    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval, kickback=kickback), levels).min()
+                for offset in offsets]
     index = int(np.argmax(smallest))
     return offsets[index], smallest[index]
 
 
-def eye_width(pulse, levels, centre, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=0.25e-12):
+def eye_width(pulse, levels, centre, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=0.25e-12, kickback=0.0):
     """Width in UI of the phases around centre at which the smallest ISI-only eye is open, scanned
     one UI either side."""
     offsets = centre + np.arange(-unit_interval, unit_interval, resolution)
-    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval), levels).min()
+    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval, kickback=kickback), levels).min()
                 for offset in offsets]
     return measure.open_width(offsets, smallest) / unit_interval

@@ -35,6 +35,14 @@ def test_symbol_samples_pre_cursor_adds_next_symbol():
     assert samples == pytest.approx(expected, abs=1e-12)
 
 
+def test_kickback_adds_the_sample_two_symbols_back():
+    levels = np.array([3, -1, 1, -3, -1])
+    samples = model.symbol_samples(cursor_pulse([1.0, 0.25]), levels, 100e-12, kickback=0.1)
+    plain = (levels + 0.25 * np.roll(levels, 1)) * prbs.SWING / 6
+    assert samples == pytest.approx(plain + 0.1 * np.roll(plain, 2))
+    assert samples[0] == pytest.approx(plain[0] + 0.1 * plain[3])
+
+
 def test_eye_counts_pre_and_post_cursors():
     levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     pulse = cursor_pulse([0.2, 1.0, -0.1])
