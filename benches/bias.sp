@@ -37,13 +37,13 @@ Vdrain_reference drain_reference 0 0.3
 * vcm output resistance probe
 Iprobe 0 vcm dc 0 ac 1
 
-.nodeset v(iref)=0.3 v(reference)=0.5 v(ibias_ctle)=0.5 v(ibias_dac)=0.5 v(ibias_int)={0.5-0.1*rate}
-.nodeset v(xbias.reference_ctle)=0.5 v(xbias.reference_dac)=0.5 v(xbias.reference_int)={0.5-0.1*rate}
-.nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_dac)=0.42 v(xbias.gate_int)=0.42 v(xbias.rate_gate)={0.42+0.28*rate}
+.nodeset v(iref)=0.3 v(reference)=0.5 v(ibias_ctle)=0.5 v(ibias_dac)=0.5 v(ibias_int)=0.5
+.nodeset v(xbias.reference_ctle)=0.5 v(xbias.reference_dac)=0.5 v(xbias.reference_int)=0.5
+.nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_dac)=0.42 v(xbias.gate_int)=0.42
 .nodeset v(xbias.load_ctle)=0.43 v(xbias.load_dac)=0.43 v(xbias.load_int)=0.43
-.nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_dac)=0.24 v(xbias.tail_int)={0.24-0.1*rate}
+.nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_dac)=0.24 v(xbias.tail_int)=0.24
 
-* source stepping only, because gmin stepping fails at rate high and the runner rejects its warning
+* source stepping only, because a gmin stepping warning fails the runner
 .options gminsteps=0
 .control
 op
@@ -76,6 +76,10 @@ foreach rate_value 0 1
     print int_code{$code_value}_rate{$rate_value}_ua dac_code{$code_value}_rate{$rate_value}_ua ctle_code{$code_value}_rate{$rate_value}_ua
   end
 end
+
+let int_rate_ratio = int_code8_rate1_ua/int_code8_rate0_ua
+let dac_code_ratio = dac_code15_rate0_ua/dac_code0_rate0_ua
+print int_rate_ratio dac_code_ratio
 
 foreach rate_value 0 1
   alterparam rate=$rate_value

@@ -1,38 +1,40 @@
-slicer summer end-of-integration common mode at code 0 and both full-scale codes
+slicer summer end-of-integration common mode, threshold slopes and gain at both rates
 .include $ROOT/spice/slicer.sp
 .param wire_scale=1
-.param cm={vdd-0.15}
+.param rate=0
+.param stretch={1+rate}
 vdd vdd 0 {vdd}
 
-iref_int vdd ibias_int 20u
-Ndiode_int ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
-Cdecouple_int ibias_int 0 200f
-iref_dac vdd ibias_dac 20u
-Ndiode_dac ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
-Cdecouple_dac ibias_dac 0 200f
+* ctle and its bias, for the input common mode of the corner
+Iref vdd iref 20u
+Xbias iref code3 code2 code1 code0 rate ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias
+Vfar far 0 0.45
+Rfar_p far padp 50
+Rfar_n far padn 50
+Xterm padp padn line_p line_n low vcm vdd 0 rx_term
+Xctle line_p line_n ctle_p ctle_n low low low ibias_ctle vdd 0 ctle
 
-* mid-edge times: track falls and integ rises at 125k, latch rises at 125k+62.5, reset window 125k+94 to 125k+125
-vinteg integ_source 0 pulse(0 {vdd} 120p 10p 10p 52.5p 125p)
-vlatch latch_source 0 pulse(0 {vdd} 57.5p 10p 10p 52.5p 125p)
-vrstb rstb_source 0 pulse(0 {vdd} 120p 10p 10p 84p 125p)
-vtrack track_source 0 pulse({vdd} 0 120p 10p 10p 84p 125p)
-vtrackb trackb_source 0 pulse(0 {vdd} 120p 10p 10p 84p 125p)
+* bias code and rate
+Vcode3 code3_source 0 0
+Rcode3 code3_source code3 1k
+Vcode2 code2_source 0 0
+Rcode2 code2_source code2 1k
+Vcode1 code1_source 0 0
+Rcode1 code1_source code1 1k
+Vcode0 code0_source 0 0
+Rcode0 code0_source code0 1k
+Vrate rate_source 0 {vdd*rate}
+Rrate rate_source rate 1k
+
+* clocks, every interval stretched at 8 gbd with 10 ps edges kept
+vinteg integ_source 0 pulse(0 {vdd} {(125*stretch-5)*1e-12} 10p 10p {(62.5*stretch-10)*1e-12} {125e-12*stretch})
+vlatch latch_source 0 pulse(0 {vdd} {(62.5*stretch-5)*1e-12} 10p 10p {(62.5*stretch-10)*1e-12} {125e-12*stretch})
+vrstb rstb_source 0 pulse(0 {vdd} {(125*stretch-5)*1e-12} 10p 10p {(94*stretch-10)*1e-12} {125e-12*stretch})
+vtrack track_source 0 pulse({vdd} 0 {(125*stretch-5)*1e-12} 10p 10p {(94*stretch-10)*1e-12} {125e-12*stretch})
+vtrackb trackb_source 0 pulse(0 {vdd} {(125*stretch-5)*1e-12} 10p 10p {(94*stretch-10)*1e-12} {125e-12*stretch})
 vhigh high_source 0 {vdd}
 Rhigh high_source high 1k
 Rlow low 0 1k
-
-* inputs at the common mode, 50 ohm a side, the full-scale slicers with their own differential sources
-vinput input_source 0 {cm}
-Rinputp input_source inp 50
-Rinputn input_source inn 50
-vplus_p plus_source_p 0 {cm}
-vplus_n plus_source_n 0 {cm}
-Rplus_p plus_source_p inp_plus 50
-Rplus_n plus_source_n inn_plus 50
-vminus_p minus_source_p 0 {cm}
-vminus_n minus_source_n 0 {cm}
-Rminus_p minus_source_p inp_minus 50
-Rminus_n minus_source_n inn_minus 50
 
 .subckt clocks integ latch rstb track trackb integ_source latch_source rstb_source track_source trackb_source
 Rinteg integ_source integ 50
@@ -49,120 +51,283 @@ Nqb_n qbload qb 0 0 nmos_lvt l=20n nfin=3
 Nqb_p qbload qb vdd vdd pmos_lvt l=20n nfin=3
 .ends load
 
-Xzero inp inn q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero low ibias_int ibias_dac vdd 0 slicer
-Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus low ibias_int ibias_dac vdd 0 slicer
-Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus low ibias_int ibias_dac vdd 0 slicer
+* each slicer has its own 50 ohm input source, set to the ctle output cm after the operating point
+Vinput_zero_p source_zero_p 0 {vdd-0.15}
+Vinput_zero_n source_zero_n 0 {vdd-0.15}
+Rinput_zero_p source_zero_p inp_zero 50
+Rinput_zero_n source_zero_n inn_zero 50
+Xzero inp_zero inn_zero q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_zero integ_zero latch_zero rstb_zero track_zero trackb_zero integ_source latch_source rstb_source track_source trackb_source clocks
-Xclocks_plus integ_plus latch_plus rstb_plus track_plus trackb_plus integ_source latch_source rstb_source track_source trackb_source clocks
-Xclocks_minus integ_minus latch_minus rstb_minus track_minus trackb_minus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_zero q_zero qb_zero vdd load
+Vinput_plus_p source_plus_p 0 {vdd-0.15}
+Vinput_plus_n source_plus_n 0 {vdd-0.15}
+Rinput_plus_p source_plus_p inp_plus 50
+Rinput_plus_n source_plus_n inn_plus 50
+Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_plus integ_plus latch_plus rstb_plus track_plus trackb_plus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_plus q_plus qb_plus vdd load
+Vinput_minus_p source_minus_p 0 {vdd-0.15}
+Vinput_minus_n source_minus_n 0 {vdd-0.15}
+Rinput_minus_p source_minus_p inp_minus 50
+Rinput_minus_n source_minus_n inn_minus 50
+Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_minus integ_minus latch_minus rstb_minus track_minus trackb_minus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_minus q_minus qb_minus vdd load
+Vinput_up4_p source_up4_p 0 {vdd-0.15}
+Vinput_up4_n source_up4_n 0 {vdd-0.15}
+Rinput_up4_p source_up4_p inp_up4 50
+Rinput_up4_n source_up4_n inn_up4 50
+Xup4 inp_up4 inn_up4 q_up4 qb_up4 low low low high low low high integ_up4 latch_up4 rstb_up4 track_up4 trackb_up4 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_up4 integ_up4 latch_up4 rstb_up4 track_up4 trackb_up4 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_up4 q_up4 qb_up4 vdd load
+Vinput_down4_p source_down4_p 0 {vdd-0.15}
+Vinput_down4_n source_down4_n 0 {vdd-0.15}
+Rinput_down4_p source_down4_p inp_down4 50
+Rinput_down4_n source_down4_n inn_down4 50
+Xdown4 inp_down4 inn_down4 q_down4 qb_down4 low low low high low low low integ_down4 latch_down4 rstb_down4 track_down4 trackb_down4 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_down4 integ_down4 latch_down4 rstb_down4 track_down4 trackb_down4 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_down4 q_down4 qb_down4 vdd load
+Vinput_up37_p source_up37_p 0 {vdd-0.15}
+Vinput_up37_n source_up37_n 0 {vdd-0.15}
+Rinput_up37_p source_up37_p inp_up37 50
+Rinput_up37_n source_up37_n inn_up37 50
+Xup37 inp_up37 inn_up37 q_up37 qb_up37 high low low high low high high integ_up37 latch_up37 rstb_up37 track_up37 trackb_up37 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_up37 integ_up37 latch_up37 rstb_up37 track_up37 trackb_up37 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_up37 q_up37 qb_up37 vdd load
+Vinput_down37_p source_down37_p 0 {vdd-0.15}
+Vinput_down37_n source_down37_n 0 {vdd-0.15}
+Rinput_down37_p source_down37_p inp_down37 50
+Rinput_down37_n source_down37_n inn_down37 50
+Xdown37 inp_down37 inn_down37 q_down37 qb_down37 high low low high low high low integ_down37 latch_down37 rstb_down37 track_down37 trackb_down37 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_down37 integ_down37 latch_down37 rstb_down37 track_down37 trackb_down37 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_down37 q_down37 qb_down37 vdd load
+Vinput_up45_p source_up45_p 0 {vdd-0.15}
+Vinput_up45_n source_up45_n 0 {vdd-0.15}
+Rinput_up45_p source_up45_p inp_up45 50
+Rinput_up45_n source_up45_n inn_up45 50
+Xup45 inp_up45 inn_up45 q_up45 qb_up45 high low high high low high high integ_up45 latch_up45 rstb_up45 track_up45 trackb_up45 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_up45 integ_up45 latch_up45 rstb_up45 track_up45 trackb_up45 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_up45 q_up45 qb_up45 vdd load
+Vinput_down45_p source_down45_p 0 {vdd-0.15}
+Vinput_down45_n source_down45_n 0 {vdd-0.15}
+Rinput_down45_p source_down45_p inp_down45 50
+Rinput_down45_n source_down45_n inn_down45 50
+Xdown45 inp_down45 inn_down45 q_down45 qb_down45 high low high high low high low integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_down45 integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_down45 q_down45 qb_down45 vdd load
+Vinput_up63_p source_up63_p 0 {vdd-0.15}
+Vinput_up63_n source_up63_n 0 {vdd-0.15}
+Rinput_up63_p source_up63_p inp_up63 50
+Rinput_up63_n source_up63_n inn_up63 50
+Xup63 inp_up63 inn_up63 q_up63 qb_up63 high high high high high high high integ_up63 latch_up63 rstb_up63 track_up63 trackb_up63 rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_up63 integ_up63 latch_up63 rstb_up63 track_up63 trackb_up63 integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_up63 q_up63 qb_up63 vdd load
 
-* end of integration is the mid-point of the third integ fall, 312.5 ps
 .control
-setplot const
-let vref = 0.786*@vdd[dc]
-let common_level = @vdd[dc] - 0.15
-let current = 20e-6
-let nominal_error_mv = 0
-let low_current = 14e-6
-let high_current = 28e-6
-let iteration = 0
-let x0_plus = 0
-let x1_plus = 0.25
-let x0_minus = 0
-let x1_minus = -0.25
-let f0_plus = 0
-let f0_minus = 0
-let level = 0
-let cm_zero_mv = 0
-let cm_p63_mv = 0
-let cm_m63_mv = 0
 let cm_error_mv = 0
-let calibrated_current_ua = 0
-let x2_plus = 0
-let x2_minus = 0
-let cm_balanced_p63_mv = 0
-let cm_balanced_m63_mv = 0
-let balanced_input_p63_mv = 0
-let balanced_input_m63_mv = 0
-tran 0.5p 315p
-let common_zero = (v(xzero.sum_p)+v(xzero.sum_n))/2
-meas tran end_zero find common_zero at=312.5p
-let nominal_error_mv = 1000*(end_zero - vref)
-* the replica loop trims the tail current at code 0, done here by bisection on the bench reference
-while iteration lt 9
-  let current = (low_current + high_current)/2
-  alter iref_int dc = $&current
-  tran 0.5p 315p
-  let common_zero = (v(xzero.sum_p)+v(xzero.sum_n))/2
-  meas tran end_zero find common_zero at=312.5p
-  if end_zero gt vref
-    let low_current = current
+foreach baud 16 8
+  if $baud eq 16
+    alterparam rate=0
   else
-    let high_current = current
+    alterparam rate=1
   end
-  let iteration = iteration + 1
+  reset
+  op
+  let ctle_cm = (v(ctle_p)+v(ctle_n))/2
+  let target = v(vref)
+  if $baud eq 16
+    set end_time = 312.5p
+    set stop_time = 315.5p
+    set step_time = 0.5p
+  else
+    set end_time = 625p
+    set stop_time = 628p
+    set step_time = 1p
+  end
+  let x0_up4 = 0.014
+  let x1_up4 = 0.015400000000000002
+  let f0_up4 = 0
+  let x0_down4 = -0.014
+  let x1_down4 = -0.015400000000000002
+  let f0_down4 = 0
+  let x0_up37 = 0.1295
+  let x1_up37 = 0.14245000000000002
+  let f0_up37 = 0
+  let x0_down37 = -0.1295
+  let x1_down37 = -0.14245000000000002
+  let f0_down37 = 0
+  let x0_up45 = 0.1575
+  let x1_up45 = 0.17325000000000002
+  let f0_up45 = 0
+  let x0_down45 = -0.1575
+  let x1_down45 = -0.17325000000000002
+  let f0_down45 = 0
+  let x0_up63 = 0.2205
+  let x1_up63 = 0.24255000000000002
+  let f0_up63 = 0
+  let code = 0
+  let iteration = 0
+* four-step search of the bias code at code 0, then a run at the code found; the thresholds are searched alongside by secant
+  foreach weight 8 4 2 1 0
+    let trial = code + $weight
+    let level = @vdd[dc]*floor(trial/8)
+    alter vcode3 dc = $&level
+    let level = @vdd[dc]*(floor(trial/4)-2*floor(trial/8))
+    alter vcode2 dc = $&level
+    let level = @vdd[dc]*(floor(trial/2)-2*floor(trial/4))
+    alter vcode1 dc = $&level
+    let level = @vdd[dc]*(trial-2*floor(trial/2))
+    alter vcode0 dc = $&level
+    alter vinput_zero_p dc = $&ctle_cm
+    alter vinput_zero_n dc = $&ctle_cm
+    alter vinput_plus_p dc = $&ctle_cm
+    alter vinput_plus_n dc = $&ctle_cm
+    alter vinput_minus_p dc = $&ctle_cm
+    alter vinput_minus_n dc = $&ctle_cm
+    let level = ctle_cm + x1_up4/2
+    alter vinput_up4_p dc = $&level
+    let level = ctle_cm - x1_up4/2
+    alter vinput_up4_n dc = $&level
+    let level = ctle_cm + x1_down4/2
+    alter vinput_down4_p dc = $&level
+    let level = ctle_cm - x1_down4/2
+    alter vinput_down4_n dc = $&level
+    let level = ctle_cm + x1_up37/2
+    alter vinput_up37_p dc = $&level
+    let level = ctle_cm - x1_up37/2
+    alter vinput_up37_n dc = $&level
+    let level = ctle_cm + x1_down37/2
+    alter vinput_down37_p dc = $&level
+    let level = ctle_cm - x1_down37/2
+    alter vinput_down37_n dc = $&level
+    let level = ctle_cm + x1_up45/2
+    alter vinput_up45_p dc = $&level
+    let level = ctle_cm - x1_up45/2
+    alter vinput_up45_n dc = $&level
+    let level = ctle_cm + x1_down45/2
+    alter vinput_down45_p dc = $&level
+    let level = ctle_cm - x1_down45/2
+    alter vinput_down45_n dc = $&level
+    let level = ctle_cm + x1_up63/2
+    alter vinput_up63_p dc = $&level
+    let level = ctle_cm - x1_up63/2
+    alter vinput_up63_n dc = $&level
+    tran $step_time $stop_time
+    let common_zero = (v(xzero.sum_p)+v(xzero.sum_n))/2
+    meas tran end_zero find common_zero at=$end_time
+    let common_plus = (v(xplus.sum_p)+v(xplus.sum_n))/2
+    meas tran end_plus find common_plus at=$end_time
+    let common_minus = (v(xminus.sum_p)+v(xminus.sum_n))/2
+    meas tran end_minus find common_minus at=$end_time
+    let difference_up4 = v(xup4.sum_p)-v(xup4.sum_n)
+    meas tran f1_up4 find difference_up4 at=$end_time
+    if iteration gt 0
+      let slope_up4 = (f1_up4-f0_up4)/(x1_up4-x0_up4)
+    else
+      let slope_up4 = 1.2
+    end
+    let x0_up4 = x1_up4
+    let f0_up4 = f1_up4
+    let x1_up4 = x1_up4 - f1_up4/slope_up4
+    let difference_down4 = v(xdown4.sum_p)-v(xdown4.sum_n)
+    meas tran f1_down4 find difference_down4 at=$end_time
+    if iteration gt 0
+      let slope_down4 = (f1_down4-f0_down4)/(x1_down4-x0_down4)
+    else
+      let slope_down4 = 1.2
+    end
+    let x0_down4 = x1_down4
+    let f0_down4 = f1_down4
+    let x1_down4 = x1_down4 - f1_down4/slope_down4
+    let difference_up37 = v(xup37.sum_p)-v(xup37.sum_n)
+    meas tran f1_up37 find difference_up37 at=$end_time
+    if iteration gt 0
+      let slope_up37 = (f1_up37-f0_up37)/(x1_up37-x0_up37)
+    else
+      let slope_up37 = 1.2
+    end
+    let x0_up37 = x1_up37
+    let f0_up37 = f1_up37
+    let x1_up37 = x1_up37 - f1_up37/slope_up37
+    let difference_down37 = v(xdown37.sum_p)-v(xdown37.sum_n)
+    meas tran f1_down37 find difference_down37 at=$end_time
+    if iteration gt 0
+      let slope_down37 = (f1_down37-f0_down37)/(x1_down37-x0_down37)
+    else
+      let slope_down37 = 1.2
+    end
+    let x0_down37 = x1_down37
+    let f0_down37 = f1_down37
+    let x1_down37 = x1_down37 - f1_down37/slope_down37
+    let difference_up45 = v(xup45.sum_p)-v(xup45.sum_n)
+    meas tran f1_up45 find difference_up45 at=$end_time
+    if iteration gt 0
+      let slope_up45 = (f1_up45-f0_up45)/(x1_up45-x0_up45)
+    else
+      let slope_up45 = 1.2
+    end
+    let x0_up45 = x1_up45
+    let f0_up45 = f1_up45
+    let x1_up45 = x1_up45 - f1_up45/slope_up45
+    let difference_down45 = v(xdown45.sum_p)-v(xdown45.sum_n)
+    meas tran f1_down45 find difference_down45 at=$end_time
+    if iteration gt 0
+      let slope_down45 = (f1_down45-f0_down45)/(x1_down45-x0_down45)
+    else
+      let slope_down45 = 1.2
+    end
+    let x0_down45 = x1_down45
+    let f0_down45 = f1_down45
+    let x1_down45 = x1_down45 - f1_down45/slope_down45
+    let difference_up63 = v(xup63.sum_p)-v(xup63.sum_n)
+    meas tran f1_up63 find difference_up63 at=$end_time
+    if iteration gt 0
+      let slope_up63 = (f1_up63-f0_up63)/(x1_up63-x0_up63)
+    else
+      let slope_up63 = 1.2
+    end
+    let x0_up63 = x1_up63
+    let f0_up63 = f1_up63
+    let x1_up63 = x1_up63 - f1_up63/slope_up63
+    if $weight gt 0
+      if end_zero gt target
+        let code = trial
+      end
+    end
+    let iteration = iteration + 1
+  end
+* the last run is at the code found, and x0 holds each threshold input of that run
+  let gain = 0.5*(slope_up4+slope_down4)
+  let lsb_mv = 1000*(x0_up4-x0_down4)/8
+  let slope_up41_mv = 1000*(x0_up45-x0_up37)/8
+  let slope_down41_mv = 1000*(x0_down37-x0_down45)/8
+  let ratio_up41 = slope_up41_mv/lsb_mv
+  let ratio_down41 = slope_down41_mv/lsb_mv
+  let range_mv = 1000*x0_up63
+  let residual_mv = 1000*max(abs(f0_up4), max(abs(f0_up37), abs(f0_up45)))
+  let cm_zero_mv = 1000*(end_zero-target)
+  let cm_p63_mv = 1000*(end_plus-target)
+  let cm_m63_mv = 1000*(end_minus-target)
+  let worst = max(abs(cm_zero_mv), max(abs(cm_p63_mv), abs(cm_m63_mv)))
+  let cm_error_mv = max(cm_error_mv, worst)
+  let ctle_cm_v = ctle_cm
+  let target_v = target
+  let bias_code = code
+  echo "ctle_cm_v_r$baud = $&ctle_cm_v"
+  echo "target_v_r$baud = $&target_v"
+  echo "bias_code_r$baud = $&bias_code"
+  echo "cm_zero_mv_r$baud = $&cm_zero_mv"
+  echo "cm_p63_mv_r$baud = $&cm_p63_mv"
+  echo "cm_m63_mv_r$baud = $&cm_m63_mv"
+  echo "gain_r$baud = $&gain"
+  echo "lsb_mv_r$baud = $&lsb_mv"
+  echo "slope_up41_mv_r$baud = $&slope_up41_mv"
+  echo "slope_down41_mv_r$baud = $&slope_down41_mv"
+  echo "ratio_up41_r$baud = $&ratio_up41"
+  echo "ratio_down41_r$baud = $&ratio_down41"
+  echo "range_mv_r$baud = $&range_mv"
+  echo "residual_mv_r$baud = $&residual_mv"
 end
-let common_zero = (v(xzero.sum_p)+v(xzero.sum_n))/2
-let common_plus = (v(xplus.sum_p)+v(xplus.sum_n))/2
-let common_minus = (v(xminus.sum_p)+v(xminus.sum_n))/2
-meas tran end_zero find common_zero at=312.5p
-meas tran end_plus find common_plus at=312.5p
-meas tran end_minus find common_minus at=312.5p
-let cm_zero_mv = 1000*(end_zero - vref)
-let cm_p63_mv = 1000*(end_plus - vref)
-let cm_m63_mv = 1000*(end_minus - vref)
-let cm_error_mv = max(abs(cm_zero_mv), max(abs(cm_p63_mv), abs(cm_m63_mv)))
-* the full-scale slicers again with the input at their threshold, found by a secant on the output difference
-let difference_plus = v(xplus.sum_p)-v(xplus.sum_n)
-let difference_minus = v(xminus.sum_p)-v(xminus.sum_n)
-meas tran f0_plus find difference_plus at=312.5p
-meas tran f0_minus find difference_minus at=312.5p
-let iteration = 0
-while iteration lt 3
-  let level = common_level + x1_plus/2
-  alter vplus_p dc = $&level
-  let level = common_level - x1_plus/2
-  alter vplus_n dc = $&level
-  let level = common_level + x1_minus/2
-  alter vminus_p dc = $&level
-  let level = common_level - x1_minus/2
-  alter vminus_n dc = $&level
-  tran 0.5p 315p
-  let difference_plus = v(xplus.sum_p)-v(xplus.sum_n)
-  let difference_minus = v(xminus.sum_p)-v(xminus.sum_n)
-  meas tran f1_plus find difference_plus at=312.5p
-  meas tran f1_minus find difference_minus at=312.5p
-  let x2_plus = x1_plus - f1_plus*(x1_plus - x0_plus)/(f1_plus - f0_plus)
-  let x2_minus = x1_minus - f1_minus*(x1_minus - x0_minus)/(f1_minus - f0_minus)
-  let x0_plus = x1_plus
-  let x0_minus = x1_minus
-  let f0_plus = f1_plus
-  let f0_minus = f1_minus
-  let x1_plus = x2_plus
-  let x1_minus = x2_minus
-  let iteration = iteration + 1
-end
-let common_plus = (v(xplus.sum_p)+v(xplus.sum_n))/2
-let common_minus = (v(xminus.sum_p)+v(xminus.sum_n))/2
-meas tran balanced_plus find common_plus at=312.5p
-meas tran balanced_minus find common_minus at=312.5p
-let cm_balanced_p63_mv = 1000*(balanced_plus - vref)
-let cm_balanced_m63_mv = 1000*(balanced_minus - vref)
-let balanced_input_p63_mv = 1000*x0_plus
-let balanced_input_m63_mv = 1000*x0_minus
-let calibrated_current_ua = current*1e6
-echo "cm_nominal_error_mv = $&nominal_error_mv"
-echo "calibrated_current_ua = $&calibrated_current_ua"
-echo "cm_zero_mv = $&cm_zero_mv"
-echo "cm_p63_mv = $&cm_p63_mv"
-echo "cm_m63_mv = $&cm_m63_mv"
 echo "cm_error_mv = $&cm_error_mv"
-echo "balanced_input_p63_mv = $&balanced_input_p63_mv"
-echo "balanced_input_m63_mv = $&balanced_input_m63_mv"
-echo "cm_balanced_p63_mv = $&cm_balanced_p63_mv"
-echo "cm_balanced_m63_mv = $&cm_balanced_m63_mv"
 .endc
 .end
