@@ -73,6 +73,13 @@ Rinput_minus_n source_minus_n inn_minus 50
 Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_minus integ_minus latch_minus rstb_minus track_minus trackb_minus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_minus q_minus qb_minus vdd load
+Vinput_gain_p source_gain_p 0 {vdd-0.15}
+Vinput_gain_n source_gain_n 0 {vdd-0.15}
+Rinput_gain_p source_gain_p inp_gain 50
+Rinput_gain_n source_gain_n inn_gain 50
+Xgain inp_gain inn_gain q_gain qb_gain low low low low low low low integ_gain latch_gain rstb_gain track_gain trackb_gain rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_gain integ_gain latch_gain rstb_gain track_gain trackb_gain integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_gain q_gain qb_gain vdd load
 Vinput_up4_p source_up4_p 0 {vdd-0.15}
 Vinput_up4_n source_up4_n 0 {vdd-0.15}
 Rinput_up4_p source_up4_p inp_up4 50
@@ -124,7 +131,42 @@ Xclocks_up63 integ_up63 latch_up63 rstb_up63 track_up63 trackb_up63 integ_source
 Xload_up63 q_up63 qb_up63 vdd load
 
 .control
+setplot const
 let cm_error_mv = 0
+let ctle_cm = 0
+let target = 0
+let code = 0
+let trial = 0
+let iteration = 0
+let level = 0
+let x0_up4 = 0
+let x1_up4 = 0
+let f0_up4 = 0
+let slope_up4 = 0
+let x0_down4 = 0
+let x1_down4 = 0
+let f0_down4 = 0
+let slope_down4 = 0
+let x0_up37 = 0
+let x1_up37 = 0
+let f0_up37 = 0
+let slope_up37 = 0
+let x0_down37 = 0
+let x1_down37 = 0
+let f0_down37 = 0
+let slope_down37 = 0
+let x0_up45 = 0
+let x1_up45 = 0
+let f0_up45 = 0
+let slope_up45 = 0
+let x0_down45 = 0
+let x1_down45 = 0
+let f0_down45 = 0
+let slope_down45 = 0
+let x0_up63 = 0
+let x1_up63 = 0
+let f0_up63 = 0
+let slope_up63 = 0
 foreach baud 16 8
   if $baud eq 16
     alterparam rate=0
@@ -132,6 +174,30 @@ foreach baud 16 8
     alterparam rate=1
   end
   reset
+  setplot const
+  let x0_up4 = 0.014
+  let x1_up4 = 0.0154
+  let f0_up4 = 0
+  let x0_down4 = -0.014
+  let x1_down4 = -0.0154
+  let f0_down4 = 0
+  let x0_up37 = 0.1295
+  let x1_up37 = 0.14245
+  let f0_up37 = 0
+  let x0_down37 = -0.1295
+  let x1_down37 = -0.14245
+  let f0_down37 = 0
+  let x0_up45 = 0.1575
+  let x1_up45 = 0.17325
+  let f0_up45 = 0
+  let x0_down45 = -0.1575
+  let x1_down45 = -0.17325
+  let f0_down45 = 0
+  let x0_up63 = 0.2205
+  let x1_up63 = 0.24255
+  let f0_up63 = 0
+  let code = 0
+  let iteration = 0
   op
   let ctle_cm = (v(ctle_p)+v(ctle_n))/2
   let target = v(vref)
@@ -144,30 +210,7 @@ foreach baud 16 8
     set stop_time = 628p
     set step_time = 1p
   end
-  let x0_up4 = 0.014
-  let x1_up4 = 0.015400000000000002
-  let f0_up4 = 0
-  let x0_down4 = -0.014
-  let x1_down4 = -0.015400000000000002
-  let f0_down4 = 0
-  let x0_up37 = 0.1295
-  let x1_up37 = 0.14245000000000002
-  let f0_up37 = 0
-  let x0_down37 = -0.1295
-  let x1_down37 = -0.14245000000000002
-  let f0_down37 = 0
-  let x0_up45 = 0.1575
-  let x1_up45 = 0.17325000000000002
-  let f0_up45 = 0
-  let x0_down45 = -0.1575
-  let x1_down45 = -0.17325000000000002
-  let f0_down45 = 0
-  let x0_up63 = 0.2205
-  let x1_up63 = 0.24255000000000002
-  let f0_up63 = 0
-  let code = 0
-  let iteration = 0
-* four-step search of the bias code at code 0, then a run at the code found; the thresholds are searched alongside by secant
+* four-step search of the bias code at code 0, then a run at the code found; each threshold input takes a newton step on the gain of that run
   foreach weight 8 4 2 1 0
     let trial = code + $weight
     let level = @vdd[dc]*floor(trial/8)
@@ -184,6 +227,10 @@ foreach baud 16 8
     alter vinput_plus_n dc = $&ctle_cm
     alter vinput_minus_p dc = $&ctle_cm
     alter vinput_minus_n dc = $&ctle_cm
+    let level = ctle_cm + 0.01
+    alter vinput_gain_p dc = $&level
+    let level = ctle_cm - 0.01
+    alter vinput_gain_n dc = $&level
     let level = ctle_cm + x1_up4/2
     alter vinput_up4_p dc = $&level
     let level = ctle_cm - x1_up4/2
@@ -219,91 +266,61 @@ foreach baud 16 8
     meas tran end_plus find common_plus at=$end_time
     let common_minus = (v(xminus.sum_p)+v(xminus.sum_n))/2
     meas tran end_minus find common_minus at=$end_time
+    let difference_zero = v(xzero.sum_p)-v(xzero.sum_n)
+    let difference_gain = v(xgain.sum_p)-v(xgain.sum_n)
+    meas tran offset_zero find difference_zero at=$end_time
+    meas tran offset_gain find difference_gain at=$end_time
+    let gain = (offset_gain-offset_zero)/0.02
     let difference_up4 = v(xup4.sum_p)-v(xup4.sum_n)
     meas tran f1_up4 find difference_up4 at=$end_time
-    if iteration gt 0
-      let slope_up4 = (f1_up4-f0_up4)/(x1_up4-x0_up4)
-    else
-      let slope_up4 = 1.2
-    end
     let x0_up4 = x1_up4
     let f0_up4 = f1_up4
-    let x1_up4 = x1_up4 - f1_up4/slope_up4
+    let x1_up4 = x1_up4 - f1_up4/gain
     let difference_down4 = v(xdown4.sum_p)-v(xdown4.sum_n)
     meas tran f1_down4 find difference_down4 at=$end_time
-    if iteration gt 0
-      let slope_down4 = (f1_down4-f0_down4)/(x1_down4-x0_down4)
-    else
-      let slope_down4 = 1.2
-    end
     let x0_down4 = x1_down4
     let f0_down4 = f1_down4
-    let x1_down4 = x1_down4 - f1_down4/slope_down4
+    let x1_down4 = x1_down4 - f1_down4/gain
     let difference_up37 = v(xup37.sum_p)-v(xup37.sum_n)
     meas tran f1_up37 find difference_up37 at=$end_time
-    if iteration gt 0
-      let slope_up37 = (f1_up37-f0_up37)/(x1_up37-x0_up37)
-    else
-      let slope_up37 = 1.2
-    end
     let x0_up37 = x1_up37
     let f0_up37 = f1_up37
-    let x1_up37 = x1_up37 - f1_up37/slope_up37
+    let x1_up37 = x1_up37 - f1_up37/gain
     let difference_down37 = v(xdown37.sum_p)-v(xdown37.sum_n)
     meas tran f1_down37 find difference_down37 at=$end_time
-    if iteration gt 0
-      let slope_down37 = (f1_down37-f0_down37)/(x1_down37-x0_down37)
-    else
-      let slope_down37 = 1.2
-    end
     let x0_down37 = x1_down37
     let f0_down37 = f1_down37
-    let x1_down37 = x1_down37 - f1_down37/slope_down37
+    let x1_down37 = x1_down37 - f1_down37/gain
     let difference_up45 = v(xup45.sum_p)-v(xup45.sum_n)
     meas tran f1_up45 find difference_up45 at=$end_time
-    if iteration gt 0
-      let slope_up45 = (f1_up45-f0_up45)/(x1_up45-x0_up45)
-    else
-      let slope_up45 = 1.2
-    end
     let x0_up45 = x1_up45
     let f0_up45 = f1_up45
-    let x1_up45 = x1_up45 - f1_up45/slope_up45
+    let x1_up45 = x1_up45 - f1_up45/gain
     let difference_down45 = v(xdown45.sum_p)-v(xdown45.sum_n)
     meas tran f1_down45 find difference_down45 at=$end_time
-    if iteration gt 0
-      let slope_down45 = (f1_down45-f0_down45)/(x1_down45-x0_down45)
-    else
-      let slope_down45 = 1.2
-    end
     let x0_down45 = x1_down45
     let f0_down45 = f1_down45
-    let x1_down45 = x1_down45 - f1_down45/slope_down45
+    let x1_down45 = x1_down45 - f1_down45/gain
     let difference_up63 = v(xup63.sum_p)-v(xup63.sum_n)
     meas tran f1_up63 find difference_up63 at=$end_time
-    if iteration gt 0
-      let slope_up63 = (f1_up63-f0_up63)/(x1_up63-x0_up63)
-    else
-      let slope_up63 = 1.2
-    end
     let x0_up63 = x1_up63
     let f0_up63 = f1_up63
-    let x1_up63 = x1_up63 - f1_up63/slope_up63
+    let x1_up63 = x1_up63 - f1_up63/gain
     if $weight gt 0
       if end_zero gt target
         let code = trial
       end
     end
+    echo "step $&iteration code $&trial threshold at code 4 $&x0_up4 at code 37 $&x0_up37"
     let iteration = iteration + 1
   end
-* the last run is at the code found, and x0 holds each threshold input of that run
-  let gain = 0.5*(slope_up4+slope_down4)
-  let lsb_mv = 1000*(x0_up4-x0_down4)/8
-  let slope_up41_mv = 1000*(x0_up45-x0_up37)/8
-  let slope_down41_mv = 1000*(x0_down37-x0_down45)/8
+* the last run is at the code found, and x1 is each threshold input after its last newton step
+  let lsb_mv = 1000*(x1_up4-x1_down4)/8
+  let slope_up41_mv = 1000*(x1_up45-x1_up37)/8
+  let slope_down41_mv = 1000*(x1_down37-x1_down45)/8
   let ratio_up41 = slope_up41_mv/lsb_mv
   let ratio_down41 = slope_down41_mv/lsb_mv
-  let range_mv = 1000*x0_up63
+  let range_mv = 1000*x1_up63
   let residual_mv = 1000*max(abs(f0_up4), max(abs(f0_up37), abs(f0_up45)))
   let cm_zero_mv = 1000*(end_zero-target)
   let cm_p63_mv = 1000*(end_plus-target)

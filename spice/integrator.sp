@@ -3,7 +3,7 @@
 * pair with split tails and source degeneration
 Nin_p outn inp source_p vss nmos_slvt l=20n nfin=12 $ 5.8 ua a fin at tt, gm/id near 13 (gm/ID table), sources near 0.2 v at the ss input cm
 Nin_n outp inn source_n vss nmos_slvt l=20n nfin=12 $ matches Nin_p
-Rdegenerate source_p source_n {3.0k*res_scale} $ slope at code 41 within 3% of zero at tt, summer bench
+Rdegenerate source_p source_n {3.0k*res_scale} $ slope at code 41 within 2% of the slope at zero at tt, both rates, summer bench
 Ntail_p source_p gate vss vss nmos_lvt l=20n nfin=28 $ 2.5 ua a fin, gm/id near 16, saturated at 0.12 v (gm/ID table)
 Ntail_n source_n gate vss vss nmos_lvt l=20n nfin=28 $ matches Ntail_p
 
@@ -29,7 +29,7 @@ Nequal outp rstb outn vdd pmos_slvt l=20n nfin=4 $ equalizes the two outputs
 * integration capacitors, doubled by the rate bit
 Cint_p outp vss {13f*cap_scale}
 Cint_n outn vss {13f*cap_scale}
-Crate_p outp rate_p {31f*cap_scale} $ equals the whole output node at 16 gbd, so the calibrated current is the same at both rates
+Crate_p outp rate_p {31f*cap_scale} $ about the whole output node at 16 gbd, bias code 8 at 16 gbd and 9 at 8 gbd at tt, summer bench
 Crate_n outn rate_n {31f*cap_scale}
 Nrate_p rate_p rate vss vss nmos_slvt l=20n nfin=16
 Nrate_n rate_n rate vss vss nmos_slvt l=20n nfin=16

@@ -4,7 +4,7 @@
 Nreference_sink fold ibias vss vss nmos_lvt l=20n nfin=1 $ 20 ua at the bias contract, fixed over the calibration code
 Nreference_fold fold fold vdd vdd pmos_lvt l=20n nfin=4
 Nreference_copy unit fold vdd vdd pmos_lvt l=20n nfin=4
-Nunit unit unit vss vss nmos_lvt l=20n nfin=18 $ 1.1 ua a fin, one code near 3.5 mv at every corner, summer bench
+Nunit unit unit vss vss nmos_lvt l=20n nfin=18 $ 1.1 ua a fin, one code 3.6 mv at 16 gbd and 3.3 mv at 8 gbd at tt, summer bench
 * unit gate filtered near 80 mhz (100 kohm, 20 ff), so the noise of the reference reaches the outer slicers band-limited
 Runit_filter unit unit_gate {100k*res_scale}
 Cunit_filter unit_gate vss {20f*cap_scale}
@@ -37,7 +37,7 @@ Nreturn4_switch return mag4 return4 vss nmos_slvt l=20n nfin=4
 Nreturn5_source return5 unit_gate vss vss nmos_lvt l=20n nfin=32
 Nreturn5_switch return mag5 return5 vss nmos_slvt l=20n nfin=8
 Nreturn_diode return return vdd vdd pmos_lvt l=20n nfin=64 $ weak inversion, so the returns saturate near 0.1 v
-Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=88 $ 1.4 times half the code current, because the return starts at zero drain voltage
+Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=88 $ 1.4 times half the code current to cover its start at zero drain voltage, end cm at code 63 within 13 mv at tt, summer bench
 Nreturn_n return_n return vdd vdd pmos_lvt l=20n nfin=88
 Nreturn_switch_p outp integb return_p vdd pmos_slvt l=20n nfin=4
 Nreturn_switch_n outn integb return_n vdd pmos_slvt l=20n nfin=4
