@@ -64,6 +64,12 @@ ac lin 1 1k 1k
 let vcm_rout_kohm = mag(v(vcm))/1e3
 print vcm_rout_kohm
 
+* the rate must leave the integrator line alone, and the code the dac line
+setplot const
+let int_rate0 = 0
+let int_rate1 = 0
+let dac_low = 0
+let dac_high = 0
 foreach rate_value 0 1
   alterparam rate=$rate_value
   foreach code_value 0 8 15
@@ -74,11 +80,22 @@ foreach rate_value 0 1
     let dac_code{$code_value}_rate{$rate_value}_ua = -i(vdrain_dac)/10*1e6
     let ctle_code{$code_value}_rate{$rate_value}_ua = -i(vdrain_ctle)/10*1e6
     print int_code{$code_value}_rate{$rate_value}_ua dac_code{$code_value}_rate{$rate_value}_ua ctle_code{$code_value}_rate{$rate_value}_ua
+    if $code_value eq 8
+      let int_rate{$rate_value} = -i(vdrain_int)/10*1e6
+    end
+    if $rate_value eq 0
+      if $code_value eq 0
+        let dac_low = -i(vdrain_dac)/10*1e6
+      end
+      if $code_value eq 15
+        let dac_high = -i(vdrain_dac)/10*1e6
+      end
+    end
   end
 end
 
-let int_rate_ratio = int_code8_rate1_ua/int_code8_rate0_ua
-let dac_code_ratio = dac_code15_rate0_ua/dac_code0_rate0_ua
+let int_rate_ratio = int_rate1/int_rate0
+let dac_code_ratio = dac_high/dac_low
 print int_rate_ratio dac_code_ratio
 
 foreach rate_value 0 1
