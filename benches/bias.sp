@@ -37,13 +37,13 @@ Vdrain_reference drain_reference 0 0.3
 * vcm output resistance probe
 Iprobe 0 vcm dc 0 ac 1
 
-.nodeset v(iref)=0.3 v(reference)=0.5 v(ibias_ctle)=0.5 v(ibias_dac)=0.5 v(ibias_int)={0.5-0.1*rate}
-.nodeset v(xbias.reference_ctle)=0.5 v(xbias.reference_dac)=0.5 v(xbias.reference_int)={0.5-0.1*rate}
-.nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_dac)=0.42 v(xbias.gate_int)=0.42 v(xbias.rate_gate)={0.42+0.28*rate}
+.nodeset v(iref)=0.3 v(reference)=0.5 v(ibias_ctle)=0.5 v(ibias_dac)=0.5 v(ibias_int)=0.5
+.nodeset v(xbias.reference_ctle)=0.5 v(xbias.reference_dac)=0.5 v(xbias.reference_int)=0.5
+.nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_dac)=0.42 v(xbias.gate_int)=0.42
 .nodeset v(xbias.load_ctle)=0.43 v(xbias.load_dac)=0.43 v(xbias.load_int)=0.43
-.nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_dac)=0.24 v(xbias.tail_int)={0.24-0.1*rate}
+.nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_dac)=0.24 v(xbias.tail_int)=0.24
 
-* source stepping only, because gmin stepping fails at rate high and the runner rejects its warning
+* source stepping only, because a gmin stepping warning fails the runner
 .options gminsteps=0
 .control
 op
@@ -64,6 +64,12 @@ ac lin 1 1k 1k
 let vcm_rout_kohm = mag(v(vcm))/1e3
 print vcm_rout_kohm
 
+* the rate must leave the integrator line alone, and the code the dac line
+setplot const
+let int_rate0 = 0
+let int_rate1 = 0
+let dac_low = 0
+let dac_high = 0
 foreach rate_value 0 1
   alterparam rate=$rate_value
   foreach code_value 0 8 15
@@ -74,8 +80,23 @@ foreach rate_value 0 1
     let dac_code{$code_value}_rate{$rate_value}_ua = -i(vdrain_dac)/10*1e6
     let ctle_code{$code_value}_rate{$rate_value}_ua = -i(vdrain_ctle)/10*1e6
     print int_code{$code_value}_rate{$rate_value}_ua dac_code{$code_value}_rate{$rate_value}_ua ctle_code{$code_value}_rate{$rate_value}_ua
+    if $code_value eq 8
+      let int_rate{$rate_value} = -i(vdrain_int)/10*1e6
+    end
+    if $rate_value eq 0
+      if $code_value eq 0
+        let dac_low = -i(vdrain_dac)/10*1e6
+      end
+      if $code_value eq 15
+        let dac_high = -i(vdrain_dac)/10*1e6
+      end
+    end
   end
 end
+
+let int_rate_ratio = int_rate1/int_rate0
+let dac_code_ratio = dac_high/dac_low
+print int_rate_ratio dac_code_ratio
 
 foreach rate_value 0 1
   alterparam rate=$rate_value
