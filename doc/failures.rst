@@ -152,3 +152,87 @@ Lane deck without parents
 The first lane deck included the leaf blocks but not the parents slicer, half_path and rx_top, so
 ngspice stopped at the unknown subcircuit. The lane deck now includes the three parents after the
 leaf netlist.
+
+Lane operating point
+--------------------
+In a 3 ns cut of the lane at tt, gmin stepping failed before source stepping converged, and the
+operating point took 227 s of 510 s. The same deck with one more port on the integrator failed
+source stepping as well, and so did the first deck with the new CTLE, so convergence hung on the
+order of the matrix. The lane now runs source stepping alone with a 1 Gohm shunt on every node,
+which converged on every deck tried at tt, ss and ff (84 s at tt on a loaded machine).
+
+Lane time step
+--------------
+A maximum step of 1 ps gave about one time point a picosecond. A 2 ps maximum takes 0.6 points a
+picosecond at 2.9 iterations each. A 5 ps maximum took fewer points but 7.6 iterations a point and
+more rejected steps, so it was no faster. The lane uses 2 ps.
+
+Flat demux
+----------
+The demux wrote out 29 flip-flops, each with its own clock pair and keepers, 640 devices. It is now
+a keeperless flip-flop cell and an output slot cell on one shared clock pair, with a gated load clock,
+262 devices, and the backend bench runs in 310 s against 659 s at tt. A floating latch node droops
+1.6 mV in 62.5 ps and 11.7 mV in 500 ps at ss, so only the slot masters, which hold the word, keep
+a weak keeper.
+
+Nested subcircuit names
+-----------------------
+The demux's nested flip-flop was first named stage, and the sample-and-hold bench's own subcircuit
+of that name then resolved to it, so ngspice stopped at an unknown subcircuit. The nested cells are
+now demux_flop and demux_slot.
+
+CTLE peaking range
+------------------
+The peaking ran from 0.83 to 8.35 dB at tt. The load is now 80 ohm with twice the pair and tail
+fins at gm/ID 12, a fixed 7 ohm and 8 pF segment flattens code 0, and the binary segments are 30, 60
+and 120 ohm with a 140 ps time constant. Three other settings were tried at tt. A 24 ohm and 2 pF
+fixed segment left the 8 GHz gain 3.24 dB under gm RL and compressed at 152 mV. Twice the current
+at gm/ID 11.5 gave only 2.65 dB of gm RL at ss. A 200 ps time constant made the 8 GHz gain rise
+with the code and compressed at 157 mV at ff. With no degeneration the gap to gm RL is 1.0 dB,
+which is the floor at this current, and the design keeps 2.1 dB.
+
+Hold capacitor kickback
+-----------------------
+An equaliser that shorted the hold nodes at the start of the window, with a PMOS pass of 80 fins
+driven through a local follower, cut the kickback at ss from 120 to 0.38 mV a volt held. It loaded
+trackb with 12.9 fF a slicer against 1.7 fF, and with the real clock buffer at ss the track window
+shrank to 17.5 ps and the hold nodes no longer tracked. The sample-and-hold was returned to the
+single-window passgate, and its kickback is measured by its bench and added to the model. Earlier
+steps of that design met a 10 mV settling error from a late turn-on, a 60 mV differential kick from
+a series equaliser, and a 14.6 mV pedestal from a local pull-up.
+
+StrongARM and window at ss
+--------------------------
+The StrongARM took 36.5 ps for 1 mV at ss while the window opened 33.4 ps after the latch clock.
+The tail, pair and latch devices were widened (12, 6 and 4 fins) with slvt output buffers, which
+gives 30.2 ps and a margin of 3.2 ps. Two clearing devices in the SR latch bring q's settling at ss
+from 53.6 to 36.8 ps.
+
+Clock bench operating point at ss and 0 C
+-----------------------------------------
+At ss and 0 C the clock bench's operating point failed. The hold nodes of the integrating half are
+held only by leakage at DC. A 10 Gohm shunt on every node fixed it, and gmin stepping then met a
+singular matrix on the demux's keeperless latch nodes, which the bench runner rejects, so the bench
+runs source stepping alone.
+
+Summer end common mode and linearity
+------------------------------------
+The old summer gave -42.8 mV of end common mode at the full-scale codes and a slope at code 41 of
+1.60 times that at zero at tt. Without a common-mode return the DAC pushed the pair into triode
+(-124 mV, ratio 1.83). A return of 2.2 times half the code current with the steering node
+precharged to VDD left a dead zone of 3.4 codes, because the sink charged the steering node instead
+of drawing from the output (ratio 1.39). An NMOS dump switch from VDD overcorrected (ratio 0.52). A
+mirrored code current lost a third of its charge a code between codes 1 and 63, because the
+subthreshold mirror's drain error changes with the code. Switches in series with the pair's sources
+gave a charge surge at turn-on. The summer now has a degenerated integrator pair with re-mirrored
+tails, per-bit sink cells at fixed density, PMOS steering in triode, a return from a second set of
+cells, VREF at 0.74 VDD and rate-switched integration capacitors. The worst end common mode is
+30.2 mV and the worst slope ratio 1.031 (ff), and the gain at ss is 0.86, under the plan's 1.0.
+
+Threshold table search
+----------------------
+A table bench whose slicers shared one 20 uA bias line never finished, because the tail switching
+sagged the line by 17 mV in 3.8 ns and the code 41 threshold crept by 16 mV. Code bits on a shared
+1 kohm tie moved the code 41 threshold by 5 mV through the steering kicks. Each slicer now has its
+own stiff line and its code bits on the rails, and a 2 ps maximum step moved the thresholds by up to
+0.25 mV, so the bench keeps 1 ps.
