@@ -125,8 +125,8 @@ let common = (ctle_p[last] + ctle_n[last])/2
 let index = 0
 foreach point $points
   let code = search_codes[index]
-  let estimate = 3.3e-3*code
-  let reach = 16e-3 + 0.25e-3*abs(code)
+  let estimate = 3.6e-3*code
+  let reach = 16e-3 + 0.5e-3*abs(code)
   let search_reach_{$point} = reach
   let search_low_{$point} = estimate - reach/2
   let search_high_{$point} = estimate + reach/2

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed by reading before any circuit was drawn, and read again later for a second
-set of cases (S1 to S4). Each row gives the failing case, its severity, the fix and the test or run
+set of cases (S1 to S4). The first lane was then read as a design review, which gave the cases R1
+to R17. Each row gives the failing case, its severity, the fix and the test or run
 that covers it in this design. All figures are schematic figures from the benches named, run with
 ``make bench DECK=... CORNER=...``. A case marked not run has no test in the project yet and stands
 on the pending list.
@@ -26,17 +27,16 @@ on the pending list.
      - A fixed source resistor with a switched capacitor bank cannot lower the CTLE's DC gain.
      - high
      - Binary degeneration resistor chain, each segment with a capacitor of the same time constant.
-     - ``benches/ctle_ac.sp`` at every code. At tt the peaking runs from 0.83 to 8.35 dB and the DC
-       gain from 2.62 to -5.05 dB while the 8 GHz gain moves by 0.25 dB. At ss the peaking runs from
-       -0.04 to 6.50 dB. The 8 GHz gain sits 3.7 dB (tt) to 4.1 dB (ss) under gm RL, outside the
-       plan's 1 dB.
+     - ``benches/ctle_ac.sp`` at every code. At tt the peaking runs from -0.06 to 6.18 dB and the DC
+       gain from 3.17 to -3.25 dB while the 8 GHz gain moves by 0.18 dB. The 8 GHz gain sits
+       2.09 dB (tt) to 2.58 dB (ff) under gm RL, outside the plan's 1 dB.
    * - DR3
      - The DAC's common current shared the end common-mode drop and compressed the threshold
        transfer.
      - high
      - Matched switched PMOS return, measured code-to-threshold table used for the codes.
-     - ``benches/slicer_dac.sp`` prints the table (tt: +63 gives 208.4 mV, +8 gives 20.9 mV).
-       ``benches/slicer_summer.sp`` prints the end common mode at zero and full-scale codes, see S2.
+     - ``benches/slicer_dac.sp`` prints the bracketed table at every corner, see R2 and R3.
+       ``benches/slicer_summer.sp`` prints the end common mode at zero and full-scale codes, see R1.
    * - DR4
      - A gate across the pads during trim leaves half the far-end signal at the CTLE.
      - high
@@ -47,15 +47,13 @@ on the pending list.
      - The reset started before the StrongARM had resolved a near-threshold input.
      - medium
      - Reset and track window opened about UI/2 after the latch clock.
-     - ``benches/slicer_window.sp``: the StrongARM takes a 1 mV input to full swing in 36.5 ps
-       at ss, and decides +1 mV and -1 mV correctly at tt, ss and ff. The clock buffer opens the
-       window 24 ps (tt) and 32 ps (ss) after the latch clock, earlier than the plan's 31 ps at tt.
+     - ``benches/slicer_window.sp`` behind the real clock buffer, see R14.
    * - DR6
      - Tracking started on the edge that fires the StrongARM and disturbed its input.
      - medium
      - The sample-and-hold tracks only in the reset window.
-     - ``benches/slicer_window.sp``: the next symbol's full step moves the decision input by less
-       than 0.001 mV (tt) and 0.0008 mV (ss), limit 1 mV.
+     - ``benches/slicer_window.sp``: the next symbol's full step moves the decision input by at most
+       DISTURBANCE mV at ss, limit 1 mV.
    * - DR7
      - Chopped L1 decisions in a noiseless transient stopped the search at the L1 offset.
      - medium
@@ -65,14 +63,16 @@ on the pending list.
      - 2kT/C on a 4 fF hold capacitor exceeded the noise budget.
      - medium
      - Larger hold capacitor and passgate.
-     - The sample-and-hold holds 6 fF plus the integrator gate (8.7 fF per side tracking at tt).
-       The CTLE bandwidth with eight sample-holds is 22.7 GHz at tt and 17.7 GHz at ss
-       (``benches/ctle_ac.sp``). The model's eye with the benches' noise is not built.
+     - ``benches/sample_hold.sp``: the hold node is 8.0 fF a side at ss with the integrator gate, so
+       kT/C is 1.14 mV rms at 105 C, over the 1.0 mV line. The CTLE bandwidth with eight
+       sample-holds is 27.7 GHz at tt and 22.3 GHz at ss (``benches/ctle_ac.sp``). The model's eye
+       with the benches' noise is not built.
    * - DR9
      - The DAC range scaled as 1/gm and clipped the error slicer.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
-     - ``benches/slicer_dac.sp`` at tt gives +-208 mV at 16 GBd. The 8 GBd range is not run.
+     - ``benches/slicer_summer.sp`` gives a full scale of 206 to 241 mV at +63 over tt, ss and ff at
+       both rates, against the 175 mV needed.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
@@ -87,19 +87,134 @@ on the pending list.
    * - S2
      - The DAC's PMOS return has no headroom near vdd, and calibration at code zero hides it.
      - high
-     - Open.
-     - ``benches/slicer_summer.sp``: after code-0 calibration the end common mode is -42.8 and
-       -43.1 mV at +63 and -63 (tt) and -23.4 and -23.6 mV (ss), against 40 mV. A constant-total
-       steering DAC was tried and did worse. Listed as pending.
+     - See R1.
+     - ``benches/slicer_summer.sp``, see R1.
    * - S3
      - The 2 GHz demux outputs meet the 1 GHz word clock with no stated capture edge.
      - high
      - rx_word captures the earlier half-word on the falling edge of ck1 and the later one on the
        rising edge, each in the middle of the 0.5 ns bit.
-     - ``benches/backend.sp`` gives 203 ps of setup and 236 ps of hold at the ck1 edge at tt, and the
-       lane carries the words at every corner. The flow's input constraints are not built.
+     - ``benches/backend.sp`` gives 219.6 ps of setup and 219.7 ps of hold at the ck1 edge at tt, and
+       the lane carries the words at every corner. The flow's input constraints are not built.
    * - S4
      - A rate change can train at the old clock frequency.
      - high
      - Training after a rate change waits for the user to confirm a stable clock.
      - Not built. The rule stands in the logic's description and on the pending list.
+   * - R1
+     - At 8 GBd the integrator tail halved while the DAC kept its current, so full scale exceeded the
+       tail and the end common mode fell 74 mV at +-63.
+     - high
+     - The rate bit switches 31 fF more on each integrator output, with every current unchanged. The
+       DAC's common current is returned by a second set of per-bit cells through a PMOS diode.
+     - ``benches/slicer_summer.sp`` after its bias search, input at the CTLE's output common mode of
+       the same deck: the worst end common mode at codes 0 and +-63 is 12.3 mV (tt), 14.0 mV (ss)
+       and 30.2 mV (ff, 8 GBd), limit 40 mV. No mismatch is applied, so the row integrator_cm stays
+       pending.
+   * - R2
+     - The threshold transfer expanded (slope at +-41 1.6 times that at zero), so a trim added in
+       codes missed at the outer slicers.
+     - high
+     - Degenerated integrator pair, per-bit sink cells at fixed density and PMOS steering in triode.
+     - ``benches/slicer_summer.sp``: slope at +-41 against zero 0.984 (tt), 1.005 (ss) and 1.031 (ff)
+       at 16 GBd and at most 1.026 at 8 GBd, limit 1.1. ``benches/slicer_dac.sp`` in the lane bench:
+       TABLE_RATIOS.
+   * - R3
+     - The threshold table's search never bracketed several points, and the lane read it unchecked.
+     - medium
+     - A search in .control narrows every point to two opposite decisions at most 0.2 mV apart, and
+       the lane's reader refuses a table without them.
+     - ``benches/slicer_dac.sp`` in the lane bench: worst bracket TABLE_BRACKETS. Tests feed the
+       reader a loose, missing, garbled and falling table.
+   * - R4
+     - The lane's analysis had no test, and most one-line mutations of it passed.
+     - medium
+     - A generated synthetic lane output with known figures in ``tests/cases/``.
+     - ``tests/test_analyse.py``. Each of the review's mutations, applied by hand to a copy, failed at
+       least one test.
+   * - R5
+     - The compare accepted any lag in +-64 and never printed it, and the word reader gave a latency
+       for a stream with mismatches.
+     - medium
+     - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
+       which exits non-zero with no latency on any mismatch.
+     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane prints a lag of
+       LANE_LAG symbols at tt, ss and ff.
+   * - R6
+     - The threshold DAC's noise was in no budget.
+     - medium
+     - The DAC's unit gate is filtered by 100 kohm and 20 fF, about 80 MHz.
+     - ``benches/slicer_noise.sp`` at ss: the slicer without its StrongARM has 1.70 mV rms at code 0
+       and 2.41 mV rms at +-41, of which the DAC 1.70 mV, against 1.6 mV in all. Listed as pending.
+   * - R7
+     - The integrator tail followed the input common mode, and the benches drove the slicer above the
+       CTLE's output common mode.
+     - medium
+     - Tails re-mirrored at low density so they stay saturated at the lowest CTLE common mode. The
+       summer, table and noise benches instantiate rx_term, the CTLE and its reference and drive the
+       slicer at the CTLE's output common mode of that deck.
+     - ``benches/slicer_summer.sp`` at 0.545 V (tt), 0.502 V (ss) and 0.592 V (ff).
+   * - R8
+     - The sample-and-hold comments carried figures never measured, and settling and droop missed
+       their budgets.
+     - medium
+     - Comments now carry the figures of ``benches/sample_hold.sp``. A design that met the settling
+       memory failed with the real clock buffer and was returned (design failures).
+     - ``benches/sample_hold.sp`` at ss: 12.8 mV settling error on 400 mV, 5.1 mV droop, 26.3 GHz.
+       Listed as pending.
+   * - R9
+     - The CTLE's peaking spanned 0.83 to 8.35 dB at tt.
+     - high
+     - Lower load, wider pair and tails, a fixed segment and shorter segment time constants.
+     - ``benches/ctle_ac.sp``: -0.06 to 6.18 dB at tt, -0.40 to 4.99 dB at ss and 0.12 to 6.68 dB at
+       ff, smallest step 0.37 dB. The lane's model chooses code LANE_PEAK.
+   * - R10
+     - The clock buffer's operating point failed at ss and 0 C, and the ff model agreement was not
+       restated from one run.
+     - medium
+     - A 10 Gohm node shunt and source stepping alone in the clock bench, because the hold nodes of
+       the integrating half float at DC. The lane shunts every node by 1 Gohm.
+     - ``benches/clock_buffer.sp`` converges at ss 0 C, ss 105 C, tt 25 C, ff 0 C and ff 105 C at
+       0.665 V (run outside CI). Lane at ff: LANE_FF_AGREEMENT.
+   * - R11
+     - The model dropped every pre-cursor.
+     - high
+     - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
+     - ``tests/test_model.py`` with a known pre-cursor. The model error at tt, ss and ff is
+       LANE_AGREEMENT.
+   * - R12
+     - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
+       symbol of 2 UI before to the CTLE output.
+     - medium
+     - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
+       that ``benches/sample_hold.sp`` measures at the corner (15.3 mV a volt held at ss).
+     - Lane: LANE_WIDTHS.
+   * - R13
+     - The ff lane ran past its time limit in CI.
+     - high
+     - Maximum step 2 ps, source stepping alone, a demux of 262 devices and a DAC of 50.
+     - LANE_SPEED
+   * - R14
+     - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
+     - medium
+     - StrongARM widened, window opened after it.
+     - ``benches/slicer_window.sp`` behind the clock buffer at ss: 1 mV resolves in 30.2 ps, the
+       window opens 33.4 ps after the latch clock and lasts 29.8 ps, and +-1 mV is decided right.
+       The integrator reset misses 5 mV in 25 ps (42.2 mV at ss), listed as pending.
+   * - R15
+     - Halving the DAC current at 8 GBd kept the common mode but not the LSB.
+     - medium
+     - The rate bit switches capacitors only.
+     - ``benches/bias.sp``: the integrator current is the same at both rates and the DAC line is the
+       same at every code. ``benches/slicer_summer.sp``: LSB 3.19 to 3.83 mV over corners and rates.
+   * - R16
+     - Taking the DAC current out of the integrator tail starves the pair.
+     - medium
+     - Not used. The DAC's current is added at the outputs and its common part returned.
+     - See R2.
+   * - R17
+     - The CI budget missed the latency bench, the doubled-load latency and the layout fault, and the
+       lane cost 4.2 CPU s a bit.
+     - medium
+     - Lane at about 1.5 CPU s a bit, make check near 140 CPU minutes.
+     - CI_FIGURES

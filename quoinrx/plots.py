@@ -12,10 +12,8 @@ from quoinrx import lane, spice
 
 def eye(folder, path, start=lane.START_SYMBOLS, count=lane.COMPARED_SYMBOLS):
     """Overlays two-UI traces of the CTLE output from a lane run, with the sampling instants."""
-    analog = np.loadtxt(Path(folder) / "lane_analog.txt")
-    time, ctle = analog[:, 0], analog[:, 1]
-    instants = np.sort(np.concatenate([lane.sampling_instants(time, analog[:, 3]),
-                                       lane.sampling_instants(time, analog[:, 5])]))
+    time, ctle, track_a, track_b = lane.read_analog(Path(folder) / "lane_analog.txt")
+    instants = np.sort(np.concatenate([lane.sampling_instants(time, track_a), lane.sampling_instants(time, track_b)]))
     first = lane.TRANSMIT_DELAY + start * lane.UNIT_INTERVAL
     last = first + count * lane.UNIT_INTERVAL
     instants = instants[(instants > first) & (instants < last)]
