@@ -91,6 +91,10 @@ Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source 
 * guess, moved out by a reach that doubles whenever the bracket closes on it. Once the bracket is
 * 0.2 mV or narrower the input alternates between its ends, and the point is finished after two
 * decisions there agree with it. A decision against the bracket reopens it 0.5 mV on that side.
+* gmin stepping meets a singular matrix on the trackb line of the last slicer at ss, so a 1 gohm shunt
+* holds every node and source stepping runs alone
+.option rshunt=1e9 gminsteps=0
+
 .control
 set points = ( p0 p8 m8 p16 m16 p24 m24 p32 m32 p40 m40 p41 m41 p48 m48 p56 m56 p63 m63 )
 let search_codes = vector(19)
@@ -107,7 +111,7 @@ let read_delay = 10e-12
 let bracket_limit = 0.2e-3
 let golden = 0.618
 let reopen = 0.5e-3
-let cycle_limit = 40
+let cycle_limit = 48
 let warm_up = 2
 let stop_time = first_hold + 2*unit_interval*(cycle_limit + 1)
 

@@ -23,8 +23,15 @@ Nint_feedback gate_int ibias_int tail_int vss nmos_lvt l=20n nfin=2
 Nint_load load_int load_int vdd vdd pmos_lvt l=20n nfin=2 $ 1.25 ua a fin
 Nint_mirror gate_int load_int vdd vdd pmos_lvt l=20n nfin=2
 Cint_gate gate_int vdd {2p*cap_scale} $ dominant pole
-Nint_copy ibias_int gate_int vdd vdd pmos_lvt l=20n nfin=120 $ 100 ua at code 8, both rates
-Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 8
+Nint_fixed_copy ibias_int gate_int vdd vdd pmos_lvt l=20n nfin=60 $ half of 100 ua at code 8
+Nint_rate_copy ibias_int rate_gate vdd vdd pmos_lvt l=20n nfin=60 $ other half, off at 8 gbd
+* rate gate, to gate_int at 16 gbd and to vdd at 8 gbd
+Nrate_pass_n gate_int rate_bar rate_gate vss nmos_lvt l=20n nfin=1
+Nrate_pass_p gate_int rate rate_gate vdd pmos_lvt l=20n nfin=1
+Nrate_off rate_gate rate_bar vdd vdd pmos_lvt l=20n nfin=1
+Nrate_inverter_p rate_bar rate vdd vdd pmos_lvt l=20n nfin=1
+Nrate_inverter_n rate_bar rate vss vss nmos_lvt l=20n nfin=1
+Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 8, rate low
 Cint ibias_int vss {2p*cap_scale} $ against the tail switching kicks
 * start-up, pulls the gate down while the line is low because the loop also rests with every device off
 Nint_start_p start_int ibias_int vdd vdd pmos_rvt l=20n nfin=1 $ weak, trips below the line's lowest value
@@ -32,8 +39,16 @@ Nint_start_n start_int ibias_int vss vss nmos_lvt l=20n nfin=2
 Nint_start gate_int start_int vss vss nmos_lvt l=20n nfin=1
 
 * threshold dac line
-Ndac_unit dac_unit iref vss vss nmos_lvt l=20n nfin=18 $ fixed at the code 8 current, so the lsb in mv holds over process and temperature
-Ndac_switch reference_dac vdd dac_unit vss nmos_lvt l=20n nfin=18 $ dummy switch, same density as the integrator line
+Ndac_unit_base dac_unit_base iref vss vss nmos_lvt l=20n nfin=10
+Ndac_switch_base reference_dac vdd dac_unit_base vss nmos_lvt l=20n nfin=10
+Ndac_unit0 dac_unit0 iref vss vss nmos_lvt l=20n nfin=1
+Ndac_switch0 reference_dac code0 dac_unit0 vss nmos_lvt l=20n nfin=1
+Ndac_unit1 dac_unit1 iref vss vss nmos_lvt l=20n nfin=2
+Ndac_switch1 reference_dac code1 dac_unit1 vss nmos_lvt l=20n nfin=2
+Ndac_unit2 dac_unit2 iref vss vss nmos_lvt l=20n nfin=4
+Ndac_switch2 reference_dac code2 dac_unit2 vss nmos_lvt l=20n nfin=4
+Ndac_unit3 dac_unit3 iref vss vss nmos_lvt l=20n nfin=8
+Ndac_switch3 reference_dac code3 dac_unit3 vss nmos_lvt l=20n nfin=8
 Ndac_reference reference_dac gate_dac vdd vdd pmos_lvt l=20n nfin=56 $ ratio as the integrator line
 Ndac_tail tail_dac iref vss vss nmos_lvt l=20n nfin=2
 Ndac_sense load_dac reference_dac tail_dac vss nmos_lvt l=20n nfin=2
@@ -67,7 +82,7 @@ Nctle_start gate_ctle start_ctle vss vss nmos_lvt l=20n nfin=1
 
 * references
 Rref_top vdd vref {15k*res_scale}
-Rref_bottom vref vss {42.7k*res_scale} $ 0.74 vdd
+Rref_bottom vref vss {55k*res_scale} $ 0.786 vdd
 Cref vref vss {1p*cap_scale}
 Rcm_top vdd vcm {8k*res_scale}
 Rcm_bottom vcm vss {14.4k*res_scale} $ 0.45 v at 0.70 v, 5.1 kohm out
@@ -75,7 +90,11 @@ Ccm vcm vss {2p*cap_scale} $ holds vcm against the trim ties' kicks
 
 * wire loads
 Cw_ctle_unit ctle_unit vss {0.15f*wire_scale}
-Cw_dac_unit dac_unit vss {0.15f*wire_scale}
+Cw_dac_unit0 dac_unit0 vss {0.15f*wire_scale}
+Cw_dac_unit1 dac_unit1 vss {0.15f*wire_scale}
+Cw_dac_unit2 dac_unit2 vss {0.15f*wire_scale}
+Cw_dac_unit3 dac_unit3 vss {0.15f*wire_scale}
+Cw_dac_unit_base dac_unit_base vss {0.15f*wire_scale}
 Cw_gate_ctle gate_ctle vss {0.15f*wire_scale}
 Cw_gate_dac gate_dac vss {0.15f*wire_scale}
 Cw_gate_int gate_int vss {0.15f*wire_scale}
@@ -90,6 +109,8 @@ Cw_int_unit_base int_unit_base vss {0.15f*wire_scale}
 Cw_load_ctle load_ctle vss {0.15f*wire_scale}
 Cw_load_dac load_dac vss {0.15f*wire_scale}
 Cw_load_int load_int vss {0.15f*wire_scale}
+Cw_rate_bar rate_bar vss {0.15f*wire_scale}
+Cw_rate_gate rate_gate vss {0.15f*wire_scale}
 Cw_reference_ctle reference_ctle vss {0.15f*wire_scale}
 Cw_reference_dac reference_dac vss {0.15f*wire_scale}
 Cw_reference_int reference_int vss {0.15f*wire_scale}

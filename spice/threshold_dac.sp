@@ -1,94 +1,140 @@
 .subckt threshold_dac outp outn mag5 mag4 mag3 mag2 mag1 mag0 sign integ ibias vdd vss
-
-* unit reference
-Nreference_sink fold ibias vss vss nmos_lvt l=20n nfin=1 $ 20 ua at the bias contract, fixed over the calibration code
-Nreference_fold fold fold vdd vdd pmos_lvt l=20n nfin=4
-Nreference_copy unit fold vdd vdd pmos_lvt l=20n nfin=4
-Nunit unit unit vss vss nmos_lvt l=20n nfin=18 $ 1.1 ua a fin, one code 3.6 mv at 16 gbd and 3.3 mv at 8 gbd at tt, summer bench
-* unit gate filtered near 80 mhz (100 kohm, 20 ff), so the noise of the reference reaches the outer slicers band-limited
-Runit_filter unit unit_gate {100k*res_scale}
-Cunit_filter unit_gate vss {20f*cap_scale}
-
-* sink cells, static with the code
-Nsink0_source sink0 unit_gate vss vss nmos_lvt l=20n nfin=1
-Nsink0_switch steer mag0 sink0 vss nmos_slvt l=20n nfin=1
-Nsink1_source sink1 unit_gate vss vss nmos_lvt l=20n nfin=2
-Nsink1_switch steer mag1 sink1 vss nmos_slvt l=20n nfin=1
-Nsink2_source sink2 unit_gate vss vss nmos_lvt l=20n nfin=4
-Nsink2_switch steer mag2 sink2 vss nmos_slvt l=20n nfin=1
-Nsink3_source sink3 unit_gate vss vss nmos_lvt l=20n nfin=8
-Nsink3_switch steer mag3 sink3 vss nmos_slvt l=20n nfin=2
-Nsink4_source sink4 unit_gate vss vss nmos_lvt l=20n nfin=16
-Nsink4_switch steer mag4 sink4 vss nmos_slvt l=20n nfin=4
-Nsink5_source sink5 unit_gate vss vss nmos_lvt l=20n nfin=32
-Nsink5_switch steer mag5 sink5 vss nmos_slvt l=20n nfin=8
-
-* return cells, the same code current through a pmos diode
-Nreturn0_source return0 unit_gate vss vss nmos_lvt l=20n nfin=1
-Nreturn0_switch return mag0 return0 vss nmos_slvt l=20n nfin=1
-Nreturn1_source return1 unit_gate vss vss nmos_lvt l=20n nfin=2
-Nreturn1_switch return mag1 return1 vss nmos_slvt l=20n nfin=1
-Nreturn2_source return2 unit_gate vss vss nmos_lvt l=20n nfin=4
-Nreturn2_switch return mag2 return2 vss nmos_slvt l=20n nfin=1
-Nreturn3_source return3 unit_gate vss vss nmos_lvt l=20n nfin=8
-Nreturn3_switch return mag3 return3 vss nmos_slvt l=20n nfin=2
-Nreturn4_source return4 unit_gate vss vss nmos_lvt l=20n nfin=16
-Nreturn4_switch return mag4 return4 vss nmos_slvt l=20n nfin=4
-Nreturn5_source return5 unit_gate vss vss nmos_lvt l=20n nfin=32
-Nreturn5_switch return mag5 return5 vss nmos_slvt l=20n nfin=8
-Nreturn_diode return return vdd vdd pmos_lvt l=20n nfin=64 $ weak inversion, so the returns saturate near 0.1 v
-Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=88 $ 1.4 times half the code current to cover its start at zero drain voltage, end cm at code 63 within 13 mv at tt, summer bench
-Nreturn_n return_n return vdd vdd pmos_lvt l=20n nfin=88
-Nreturn_switch_p outp integb return_p vdd pmos_slvt l=20n nfin=4
-Nreturn_switch_n outn integb return_n vdd pmos_slvt l=20n nfin=4
-Ninverter_n integb integ vss vss nmos_slvt l=20n nfin=2
-Ninverter_p integb integ vdd vdd pmos_slvt l=20n nfin=2
-
-* sign steering, active low, integb passed to the side that the sign selects
-Nsignb_n signb sign vss vss nmos_lvt l=20n nfin=1
-Nsignb_p signb sign vdd vdd pmos_lvt l=20n nfin=1
-Npass_p_n integb sign steer_pb vss nmos_lvt l=20n nfin=1
-Npass_p_p integb signb steer_pb vdd pmos_lvt l=20n nfin=1
-Nhold_p steer_pb sign vdd vdd pmos_lvt l=20n nfin=1
-Npass_n_n integb signb steer_nb vss nmos_lvt l=20n nfin=1
-Npass_n_p integb sign steer_nb vdd pmos_lvt l=20n nfin=1
-Nhold_n steer_nb signb vdd vdd pmos_lvt l=20n nfin=1
-
-* steering, the shared node follows the output so that no code charge is shared at the start
-Nsteer_p steer steer_pb outp vdd pmos_slvt l=20n nfin=8 $ triode, so the cells see the output voltage at every code
-Nsteer_n steer steer_nb outn vdd pmos_slvt l=20n nfin=8
-Nprecharge steer integ vdd vdd pmos_slvt l=20n nfin=8
-
-* dummy shared node, so both outputs see the same capacitance at every code
-Ndummy_steer_p dummy steer_nb outp vdd pmos_slvt l=20n nfin=8
-Ndummy_steer_n dummy steer_pb outn vdd pmos_slvt l=20n nfin=8
-Ndummy_precharge dummy integ vdd vdd pmos_slvt l=20n nfin=8
-Ndummy_sink dummy vss vss vss nmos_slvt l=20n nfin=17 $ the 17 switch fins on the shared node
-
+Nfold_ref fold ibias vss vss nmos_lvt l=20n nfin=1 $ 20 ua from the bias contract
+Nfold_diode fold fold vdd vdd pmos_lvt l=20n nfin=4 $ low vsg keeps the reference drain high
+Nfold_copy unit fold vdd vdd pmos_lvt l=20n nfin=4 $ 20 ua into the unit diode
+Nunit_diode unit unit vss vss nmos_lvt l=20n nfin=20 $ 1 ua a fin, one lsb near 3.5 mv
+Nreturn_ref return ibias vss vss nmos_lvt l=20n nfin=1 $ 20 ua for the return bias
+Nreturn_diode return return vdd vdd pmos_lvt l=20n nfin=40 $ 0.5 ua a fin, weak inversion saturates at low vds
+* steer and return switches sit at the outputs and carry the integ gating, so no switch drop reaches a source
+Nsign_nand_a sign_on sign sign_stack vss nmos_lvt l=20n nfin=1 $ nand of sign and integ
+Nsign_nand_b sign_stack integ vss vss nmos_lvt l=20n nfin=1
+Nsign_nand_c sign_on sign vdd vdd pmos_lvt l=20n nfin=1
+Nsign_nand_d sign_on integ vdd vdd pmos_lvt l=20n nfin=1
+Nsign_inv_n steer_p sign_on vss vss nmos_lvt l=20n nfin=1 $ and of sign and integ
+Nsign_inv_p steer_p sign_on vdd vdd pmos_lvt l=20n nfin=1
+Nsignb_inv_n signb sign vss vss nmos_lvt l=20n nfin=1 $ control inverter
+Nsignb_inv_p signb sign vdd vdd pmos_lvt l=20n nfin=1
+Nsignb_nand_a signb_on signb signb_stack vss nmos_lvt l=20n nfin=1 $ nand of signb and integ
+Nsignb_nand_b signb_stack integ vss vss nmos_lvt l=20n nfin=1
+Nsignb_nand_c signb_on signb vdd vdd pmos_lvt l=20n nfin=1
+Nsignb_nand_d signb_on integ vdd vdd pmos_lvt l=20n nfin=1
+Nsignb_inv2_n steer_n signb_on vss vss nmos_lvt l=20n nfin=1 $ and of signb and integ
+Nsignb_inv2_p steer_n signb_on vdd vdd pmos_lvt l=20n nfin=1
+Nsteer_p outp steer_p steer vss nmos_slvt l=20n nfin=4 $ sign high pulls outp
+Nsteer_n outn steer_n steer vss nmos_slvt l=20n nfin=4 $ matches Nsteer_p
+Nsteer_precharge steer integ vdd vdd pmos_slvt l=20n nfin=1 $ holds the shared node at the reset level, so no charge is shared at the start
+* a copy of the shared node on the other side balances the output capacitance at every code
+Ndummy_steer_p outp steer_n steer_dummy vss nmos_slvt l=20n nfin=4
+Ndummy_steer_n outn steer_p steer_dummy vss nmos_slvt l=20n nfin=4
+Ndummy_precharge steer_dummy integ vdd vdd pmos_slvt l=20n nfin=1
+Ndummy_bit0 steer_dummy vss vss vss nmos_slvt l=20n nfin=1
+Ndummy_bit1 steer_dummy vss vss vss nmos_slvt l=20n nfin=1
+Ndummy_bit2 steer_dummy vss vss vss nmos_slvt l=20n nfin=1
+Ndummy_bit3 steer_dummy vss vss vss nmos_slvt l=20n nfin=1
+Ndummy_bit4 steer_dummy vss vss vss nmos_slvt l=20n nfin=2
+Ndummy_bit5 steer_dummy vss vss vss nmos_slvt l=20n nfin=4
+Nbit0_nand_a return_off0 mag0 bit0_stack vss nmos_lvt l=20n nfin=1 $ nand of the bit and integ
+Nbit0_nand_b bit0_stack integ vss vss nmos_lvt l=20n nfin=1
+Nbit0_nand_c return_off0 mag0 vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_nand_d return_off0 integ vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_source cell0 unit vss vss nmos_lvt l=20n nfin=1 $ binary weight, one lsb a fin
+Nbit0_switch steer mag0 cell0 vss nmos_slvt l=20n nfin=1
+Nbit0_return_p return0p return vdd vdd pmos_lvt l=20n nfin=1 $ half the bit current to each side
+Nbit0_switch_p outp return_off0 return0p vdd pmos_slvt l=20n nfin=1
+Nbit0_return_n return0n return vdd vdd pmos_lvt l=20n nfin=1
+Nbit0_switch_n outn return_off0 return0n vdd pmos_slvt l=20n nfin=1
+Nbit1_nand_a return_off1 mag1 bit1_stack vss nmos_lvt l=20n nfin=1
+Nbit1_nand_b bit1_stack integ vss vss nmos_lvt l=20n nfin=1
+Nbit1_nand_c return_off1 mag1 vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_nand_d return_off1 integ vdd vdd pmos_lvt l=20n nfin=1
+Nbit1_source cell1 unit vss vss nmos_lvt l=20n nfin=2
+Nbit1_switch steer mag1 cell1 vss nmos_slvt l=20n nfin=1
+Nbit1_return_p return1p return vdd vdd pmos_lvt l=20n nfin=2
+Nbit1_switch_p outp return_off1 return1p vdd pmos_slvt l=20n nfin=1
+Nbit1_return_n return1n return vdd vdd pmos_lvt l=20n nfin=2
+Nbit1_switch_n outn return_off1 return1n vdd pmos_slvt l=20n nfin=1
+Nbit2_nand_a return_off2 mag2 bit2_stack vss nmos_lvt l=20n nfin=1
+Nbit2_nand_b bit2_stack integ vss vss nmos_lvt l=20n nfin=1
+Nbit2_nand_c return_off2 mag2 vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_nand_d return_off2 integ vdd vdd pmos_lvt l=20n nfin=1
+Nbit2_source cell2 unit vss vss nmos_lvt l=20n nfin=4
+Nbit2_switch steer mag2 cell2 vss nmos_slvt l=20n nfin=1
+Nbit2_return_p return2p return vdd vdd pmos_lvt l=20n nfin=4
+Nbit2_switch_p outp return_off2 return2p vdd pmos_slvt l=20n nfin=1
+Nbit2_return_n return2n return vdd vdd pmos_lvt l=20n nfin=4
+Nbit2_switch_n outn return_off2 return2n vdd pmos_slvt l=20n nfin=1
+Nbit3_nand_a return_off3 mag3 bit3_stack vss nmos_lvt l=20n nfin=1
+Nbit3_nand_b bit3_stack integ vss vss nmos_lvt l=20n nfin=1
+Nbit3_nand_c return_off3 mag3 vdd vdd pmos_lvt l=20n nfin=1
+Nbit3_nand_d return_off3 integ vdd vdd pmos_lvt l=20n nfin=1
+Nbit3_source cell3 unit vss vss nmos_lvt l=20n nfin=8
+Nbit3_switch steer mag3 cell3 vss nmos_slvt l=20n nfin=1
+Nbit3_return_p return3p return vdd vdd pmos_lvt l=20n nfin=8
+Nbit3_switch_p outp return_off3 return3p vdd pmos_slvt l=20n nfin=1
+Nbit3_return_n return3n return vdd vdd pmos_lvt l=20n nfin=8
+Nbit3_switch_n outn return_off3 return3n vdd pmos_slvt l=20n nfin=1
+Nbit4_nand_a return_off4 mag4 bit4_stack vss nmos_lvt l=20n nfin=1
+Nbit4_nand_b bit4_stack integ vss vss nmos_lvt l=20n nfin=1
+Nbit4_nand_c return_off4 mag4 vdd vdd pmos_lvt l=20n nfin=1
+Nbit4_nand_d return_off4 integ vdd vdd pmos_lvt l=20n nfin=1
+Nbit4_source cell4 unit vss vss nmos_lvt l=20n nfin=16
+Nbit4_switch steer mag4 cell4 vss nmos_slvt l=20n nfin=2
+Nbit4_return_p return4p return vdd vdd pmos_lvt l=20n nfin=16
+Nbit4_switch_p outp return_off4 return4p vdd pmos_slvt l=20n nfin=2
+Nbit4_return_n return4n return vdd vdd pmos_lvt l=20n nfin=16
+Nbit4_switch_n outn return_off4 return4n vdd pmos_slvt l=20n nfin=2
+Nbit5_nand_a return_off5 mag5 bit5_stack vss nmos_lvt l=20n nfin=1
+Nbit5_nand_b bit5_stack integ vss vss nmos_lvt l=20n nfin=1
+Nbit5_nand_c return_off5 mag5 vdd vdd pmos_lvt l=20n nfin=1
+Nbit5_nand_d return_off5 integ vdd vdd pmos_lvt l=20n nfin=1
+Nbit5_source cell5 unit vss vss nmos_lvt l=20n nfin=32
+Nbit5_switch steer mag5 cell5 vss nmos_slvt l=20n nfin=4
+Nbit5_return_p return5p return vdd vdd pmos_lvt l=20n nfin=32
+Nbit5_switch_p outp return_off5 return5p vdd pmos_slvt l=20n nfin=4
+Nbit5_return_n return5n return vdd vdd pmos_lvt l=20n nfin=32
+Nbit5_switch_n outn return_off5 return5n vdd pmos_slvt l=20n nfin=4
 Cw_fold fold vss {0.15f*wire_scale}
 Cw_unit unit vss {0.15f*wire_scale}
-Cw_unit_gate unit_gate vss {0.15f*wire_scale}
 Cw_return return vss {0.15f*wire_scale}
-Cw_return_p return_p vss {0.15f*wire_scale}
-Cw_return_n return_n vss {0.15f*wire_scale}
-Cw_integb integb vss {0.15f*wire_scale}
+Cw_sign_on sign_on vss {0.15f*wire_scale}
+Cw_sign_stack sign_stack vss {0.15f*wire_scale}
+Cw_steer_p steer_p vss {0.15f*wire_scale}
 Cw_signb signb vss {0.15f*wire_scale}
-Cw_steer_pb steer_pb vss {0.15f*wire_scale}
-Cw_steer_nb steer_nb vss {0.15f*wire_scale}
+Cw_signb_on signb_on vss {0.15f*wire_scale}
+Cw_signb_stack signb_stack vss {0.15f*wire_scale}
+Cw_steer_n steer_n vss {0.15f*wire_scale}
 Cw_steer steer vss {0.15f*wire_scale}
-Cw_dummy dummy vss {0.15f*wire_scale}
-Cw_sink0 sink0 vss {0.15f*wire_scale}
-Cw_sink1 sink1 vss {0.15f*wire_scale}
-Cw_sink2 sink2 vss {0.15f*wire_scale}
-Cw_sink3 sink3 vss {0.15f*wire_scale}
-Cw_sink4 sink4 vss {0.15f*wire_scale}
-Cw_sink5 sink5 vss {0.15f*wire_scale}
-Cw_return0 return0 vss {0.15f*wire_scale}
-Cw_return1 return1 vss {0.15f*wire_scale}
-Cw_return2 return2 vss {0.15f*wire_scale}
-Cw_return3 return3 vss {0.15f*wire_scale}
-Cw_return4 return4 vss {0.15f*wire_scale}
-Cw_return5 return5 vss {0.15f*wire_scale}
+Cw_steer_dummy steer_dummy vss {0.15f*wire_scale}
+Cw_return_off0 return_off0 vss {0.15f*wire_scale}
+Cw_bit0_stack bit0_stack vss {0.15f*wire_scale}
+Cw_cell0 cell0 vss {0.15f*wire_scale}
+Cw_return0p return0p vss {0.15f*wire_scale}
+Cw_return0n return0n vss {0.15f*wire_scale}
+Cw_return_off1 return_off1 vss {0.15f*wire_scale}
+Cw_bit1_stack bit1_stack vss {0.15f*wire_scale}
+Cw_cell1 cell1 vss {0.15f*wire_scale}
+Cw_return1p return1p vss {0.15f*wire_scale}
+Cw_return1n return1n vss {0.15f*wire_scale}
+Cw_return_off2 return_off2 vss {0.15f*wire_scale}
+Cw_bit2_stack bit2_stack vss {0.15f*wire_scale}
+Cw_cell2 cell2 vss {0.15f*wire_scale}
+Cw_return2p return2p vss {0.15f*wire_scale}
+Cw_return2n return2n vss {0.15f*wire_scale}
+Cw_return_off3 return_off3 vss {0.15f*wire_scale}
+Cw_bit3_stack bit3_stack vss {0.15f*wire_scale}
+Cw_cell3 cell3 vss {0.15f*wire_scale}
+Cw_return3p return3p vss {0.15f*wire_scale}
+Cw_return3n return3n vss {0.15f*wire_scale}
+Cw_return_off4 return_off4 vss {0.15f*wire_scale}
+Cw_bit4_stack bit4_stack vss {0.15f*wire_scale}
+Cw_cell4 cell4 vss {0.15f*wire_scale}
+Cw_return4p return4p vss {0.15f*wire_scale}
+Cw_return4n return4n vss {0.15f*wire_scale}
+Cw_return_off5 return_off5 vss {0.15f*wire_scale}
+Cw_bit5_stack bit5_stack vss {0.15f*wire_scale}
+Cw_cell5 cell5 vss {0.15f*wire_scale}
+Cw_return5p return5p vss {0.15f*wire_scale}
+Cw_return5n return5n vss {0.15f*wire_scale}
 Cw_outp outp vss {0.15f*wire_scale}
 Cw_outn outn vss {0.15f*wire_scale}
 .ends threshold_dac
