@@ -53,7 +53,7 @@ on the pending list.
      - medium
      - The sample-and-hold tracks only in the reset window.
      - ``benches/slicer_window.sp``: the next symbol's full step moves the decision input by at most
-       DISTURBANCE mV at ss, limit 1 mV.
+       0.0074 mV at ss, limit 1 mV.
    * - DR7
      - Chopped L1 decisions in a noiseless transient stopped the search at the L1 offset.
      - medium
@@ -63,16 +63,16 @@ on the pending list.
      - 2kT/C on a 4 fF hold capacitor exceeded the noise budget.
      - medium
      - Larger hold capacitor and passgate.
-     - ``benches/sample_hold.sp``: the hold node is 8.0 fF a side at ss with the integrator gate, so
-       kT/C is 1.14 mV rms at 105 C, over the 1.0 mV line. The CTLE bandwidth with eight
+     - ``benches/sample_hold.sp``: the hold node is 7.8 fF a side at ss with the integrator gate, so
+       kT/C is 1.15 mV rms at 105 C, over the 1.0 mV line. The CTLE bandwidth with eight
        sample-holds is 27.7 GHz at tt and 22.3 GHz at ss (``benches/ctle_ac.sp``). The model's eye
        with the benches' noise is not built.
    * - DR9
      - The DAC range scaled as 1/gm and clipped the error slicer.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
-     - ``benches/slicer_summer.sp`` gives a full scale of 206 to 241 mV at +63 over tt, ss and ff at
-       both rates, against the 175 mV needed.
+     - ``benches/slicer_dac.sp`` in the lane bench gives TABLE_RANGE at +63 at 16 GBd. The 8 GBd range
+       is not run.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
@@ -105,20 +105,19 @@ on the pending list.
      - At 8 GBd the integrator tail halved while the DAC kept its current, so full scale exceeded the
        tail and the end common mode fell 74 mV at +-63.
      - high
-     - The rate bit switches 31 fF more on each integrator output, with every current unchanged. The
-       DAC's common current is returned by a second set of per-bit cells through a PMOS diode.
-     - ``benches/slicer_summer.sp`` after its bias search, input at the CTLE's output common mode of
-       the same deck: the worst end common mode at codes 0 and +-63 is 12.3 mV (tt), 14.0 mV (ss)
-       and 30.2 mV (ff, 8 GBd), limit 40 mV. No mismatch is applied, so the row integrator_cm stays
-       pending.
+     - Open. A summer with rate-switched integration capacitors, currents unchanged, and a
+       per-bit DAC with a common-mode return met the row on its bench but was taken out again (R2).
+     - ``benches/slicer_summer.sp`` runs both rates at the CTLE's output common mode. With that
+       summer the worst end common mode at codes 0 and +-63 was 12.3 mV (tt), 14.0 mV (ss) and
+       30.2 mV (ff, 8 GBd). Listed as pending.
    * - R2
      - The threshold transfer expanded (slope at +-41 1.6 times that at zero), so a trim added in
        codes missed at the outer slicers.
      - high
-     - Degenerated integrator pair, per-bit sink cells at fixed density and PMOS steering in triode.
-     - ``benches/slicer_summer.sp``: slope at +-41 against zero 0.984 (tt), 1.005 (ss) and 1.031 (ff)
-       at 16 GBd and at most 1.026 at 8 GBd, limit 1.1. ``benches/slicer_dac.sp`` in the lane bench:
-       TABLE_RATIOS.
+     - Open. The degenerated summer of R1 gave slope ratios of 0.98 to 1.03 on the summer bench,
+       but its decisions kept a history of earlier symbols (28 to 34 reversed decisions in the table
+       search against 1 before), the table could not be bracketed at ss, and it was taken out.
+     - ``benches/slicer_dac.sp`` in the lane bench: TABLE_RATIOS. Listed as pending.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.
      - medium
@@ -143,24 +142,24 @@ on the pending list.
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
-     - The DAC's unit gate is filtered by 100 kohm and 20 fF, about 80 MHz.
-     - ``benches/slicer_noise.sp`` at ss: the slicer without its StrongARM has 1.70 mV rms at code 0
-       and 2.41 mV rms at +-41, of which the DAC 1.70 mV, against 1.6 mV in all. Listed as pending.
+     - Open. The summer of R1 filtered the DAC's unit gate and was taken out.
+     - ``benches/slicer_noise.sp`` at ss: the slicer without its StrongARM has 1.56 mV rms at code 0
+       and 2.58 mV rms at +-41, of which the DAC 2.05 mV, against 1.6 mV in all. Listed as pending.
    * - R7
      - The integrator tail followed the input common mode, and the benches drove the slicer above the
        CTLE's output common mode.
      - medium
-     - Tails re-mirrored at low density so they stay saturated at the lowest CTLE common mode. The
-       summer, table and noise benches instantiate rx_term, the CTLE and its reference and drive the
-       slicer at the CTLE's output common mode of that deck.
-     - ``benches/slicer_summer.sp`` at 0.545 V (tt), 0.502 V (ss) and 0.592 V (ff).
+     - The summer, table and noise benches instantiate rx_term, the CTLE and its reference and drive
+       the slicer at the CTLE's output common mode of that deck. The tail is still the first cut's.
+     - The table bench drives the slicer at 0.554 V (tt), 0.515 V (ss) and 0.601 V (ff). The tail's
+       saturation is listed as pending.
    * - R8
      - The sample-and-hold comments carried figures never measured, and settling and droop missed
        their budgets.
      - medium
      - Comments now carry the figures of ``benches/sample_hold.sp``. A design that met the settling
        memory failed with the real clock buffer and was returned (design failures).
-     - ``benches/sample_hold.sp`` at ss: 12.8 mV settling error on 400 mV, 5.1 mV droop, 26.3 GHz.
+     - ``benches/sample_hold.sp`` at ss: 11.6 mV settling error on 400 mV, 3.7 mV droop, 26.9 GHz.
        Listed as pending.
    * - R9
      - The CTLE's peaking spanned 0.83 to 8.35 dB at tt.
@@ -187,12 +186,12 @@ on the pending list.
        symbol of 2 UI before to the CTLE output.
      - medium
      - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
-       that ``benches/sample_hold.sp`` measures at the corner (15.3 mV a volt held at ss).
+       that ``benches/sample_hold.sp`` measures at the corner (14.5 mV a volt held at ss).
      - Lane: LANE_WIDTHS.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
-     - Maximum step 2 ps, source stepping alone, a demux of 262 devices and a DAC of 50.
+     - Maximum step 2 ps, source stepping alone with a node shunt, and a demux of 262 devices.
      - LANE_SPEED
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
@@ -204,13 +203,12 @@ on the pending list.
    * - R15
      - Halving the DAC current at 8 GBd kept the common mode but not the LSB.
      - medium
-     - The rate bit switches capacitors only.
-     - ``benches/bias.sp``: the integrator current is the same at both rates and the DAC line is the
-       same at every code. ``benches/slicer_summer.sp``: LSB 3.19 to 3.83 mV over corners and rates.
+     - Open, see R1.
+     - Listed as pending.
    * - R16
      - Taking the DAC current out of the integrator tail starves the pair.
      - medium
-     - Not used. The DAC's current is added at the outputs and its common part returned.
+     - Not used. The first-cut DAC adds its current at the outputs with a PMOS return.
      - See R2.
    * - R17
      - The CI budget missed the latency bench, the doubled-load latency and the layout fault, and the

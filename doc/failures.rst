@@ -224,10 +224,16 @@ precharged to VDD left a dead zone of 3.4 codes, because the sink charged the st
 of drawing from the output (ratio 1.39). An NMOS dump switch from VDD overcorrected (ratio 0.52). A
 mirrored code current lost a third of its charge a code between codes 1 and 63, because the
 subthreshold mirror's drain error changes with the code. Switches in series with the pair's sources
-gave a charge surge at turn-on. The summer now has a degenerated integrator pair with re-mirrored
-tails, per-bit sink cells at fixed density, PMOS steering in triode, a return from a second set of
-cells, VREF at 0.74 VDD and rate-switched integration capacitors. The worst end common mode is
-30.2 mV and the worst slope ratio 1.031 (ff), and the gain at ss is 0.86, under the plan's 1.0.
+gave a charge surge at turn-on. A summer with a degenerated integrator pair and re-mirrored tails,
+per-bit sink cells at fixed density, PMOS steering in triode, a return from a second set of cells,
+VREF at 0.74 VDD and rate-switched integration capacitors then met its bench at every corner and
+both rates, with 30.2 mV of end common mode and a slope ratio of 1.031 at worst (ff) and a gain of
+0.86 at ss. In the threshold table bench its decisions kept a history of the earlier symbols, with
+28 to 34 reversed decisions in a search against 1 for the first cut, and the table could not be
+bracketed within 0.2 mV at ss in 40 cycles. Switches that tied the rate capacitors' lower plates to
+the outputs at 16 GBd did not change that (28 reversals at tt). The likely cause is the slower reset
+of the heavier output node, but it was not shown, so that summer was taken out and the first cut
+stands, with R1, R2, R6 and R7 open.
 
 Threshold table search
 ----------------------
