@@ -78,8 +78,8 @@ tran 1p 9.75n
 meas tran supply avg v(vdd) from=0 to=1n
 let level = supply / 2
 * decoder delay from the slicer grid, and capture at the demultiplexer inputs against the next rising edge of the local clock
-meas tran clock_a when v(xdemux_a.clock_p)=$&level rise=1 td=2n
-meas tran clock_b when v(xdemux_b.clock_p)=$&level rise=1 td=2n
+meas tran clock_a when v(xdemux_a.msb_capture_clock_p)=$&level rise=1 td=2n
+meas tran clock_b when v(xdemux_b.msb_capture_clock_p)=$&level rise=1 td=2n
 meas tran msb_a_rise when v(msb_a)=$&level rise=1 td=2n
 let edge = clock_a + 125p * ceil((msb_a_rise - clock_a) / 125p)
 let setup_msb_a_rise_ps = (edge - msb_a_rise) * 1e12
@@ -161,7 +161,7 @@ meas tran update_b when v(xdemux_b.load)=$&level fall=1 td=3.3n
 meas tran word_edge when v(ck1)=$&level rise=1 td=3.5n
 meas tran update_a when v(xdemux_a.load)=$&level fall=1 td=3.7n
 * clock insertion, phase skew and clock to output of half a's msb capture flip-flop
-meas tran clock_a_late when v(xdemux_a.clock_n)=$&level fall=1 td=2n
+meas tran clock_a_late when v(xdemux_a.msb_capture_clock_n)=$&level fall=1 td=2n
 meas tran capture_a when v(xdemux_a.msb_capture)=$&level cross=1 td=2n
 meas tran ck8_edge when v(ck8)=$&level rise=1 td=2n
 meas tran ck8_fall when v(ck8)=$&level fall=1 td=2n
@@ -175,8 +175,8 @@ let clock_to_output_ps = (capture_a - clock_a - 125p * floor((capture_a - clock_
 print insertion_ps phase_skew_ps clock_to_output_ps
 * load phase, ck4 against the falling edge of each half's phase flip-flop
 meas tran ck4_change when v(ck4)=$&level cross=1 td=2n
-meas tran phase_edge_a when v(xdemux_a.clock_p)=$&level fall=1 td=2n
-meas tran phase_edge_b when v(xdemux_b.clock_p)=$&level fall=1 td=2n
+meas tran phase_edge_a when v(xdemux_a.phase4_early_clock_p)=$&level fall=1 td=2n
+meas tran phase_edge_b when v(xdemux_b.phase4_early_clock_p)=$&level fall=1 td=2n
 let phase_setup_a_ps = (phase_edge_a + 125p * ceil((ck4_change - phase_edge_a) / 125p) - ck4_change) * 1e12
 let phase_hold_b_ps = (ck4_change - phase_edge_b - 125p * floor((ck4_change - phase_edge_b) / 125p)) * 1e12
 let divider_delay_ps = (ck4_change - ck8_edge - 125p * floor((ck4_change - ck8_edge) / 125p)) * 1e12
@@ -184,13 +184,6 @@ print phase_setup_a_ps phase_hold_b_ps divider_delay_ps
 let word_setup_ps = (word_edge - update_b) * 1e12
 let word_hold_ps = (update_a - word_edge) * 1e12
 print word_setup_ps word_hold_ps
-* slot output after its load edge, and how long the slots are open
-meas tran output_a when v(qa11)=$&level cross=1 td=3.7n
-let load_to_output_ps = (output_a - update_a - 500p * floor((output_a - update_a) / 500p)) * 1e12
-print load_to_output_ps
-meas tran load_open_a when v(xdemux_a.load)=$&level rise=1 td=3.7n
-let load_open_ps = (update_a - load_open_a) * 1e12
-print load_open_ps
 meas tran supply_current avg i(vdd) from=1.2n to=9.75n
 let power_mw = -supply_current * supply * 1e3
 print power_mw

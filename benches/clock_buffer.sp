@@ -6,7 +6,7 @@ vdd_clock vdd_clock 0 {vdd}
 
 * the held nodes of the integrating half float at dc, and at ss 0 c the operating
 * point fails without a path to ground. 1 gohm moves a 10 ff hold node by under 10 uv in a period.
-* gmin stepping meets a singular matrix on the demux's keeperless latch nodes, so source stepping runs alone
+* source stepping alone, as in the lane deck, so that no warning of gmin stepping reads as an error
 .option rshunt=1e9 gminsteps=0
 
 * bench clock, 0 to vdd per side through 50 ohm with 15 ps edges
