@@ -5,9 +5,8 @@ vdd vdd 0 {vdd}
 vdd_clock vdd_clock 0 {vdd}
 
 * the held nodes of the integrating half float at dc, and at ss 0 c the operating
-* point fails without a path to ground. 1 gohm moves a 10 ff hold node by under 10 uv in a period.
-* source stepping alone, as in the lane deck, so that no warning of gmin stepping reads as an error
-.option rshunt=1e9 gminsteps=0
+* point fails without a path to ground. 10 gohm moves a 10 ff hold node by under 1 uv in a period.
+.option rshunt=1e10
 
 * bench clock, 0 to vdd per side through 50 ohm with 15 ps edges
 * ckp falls (half A samples) at 80 ps + k*125 ps, crossings at 50%

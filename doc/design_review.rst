@@ -94,8 +94,8 @@ on the pending list.
      - high
      - rx_word captures the earlier half-word on the falling edge of ck1 and the later one on the
        rising edge, each in the middle of the 0.5 ns bit.
-     - ``benches/backend.sp`` gives 219.6 ps of setup and 219.7 ps of hold at the ck1 edge at tt, and
-       the lane carries the words at every corner. The flow's input constraints are not built.
+     - ``benches/backend.sp`` gives 203 ps of setup and 236 ps of hold at the ck1 edge at tt, and the
+       lane carries the words at every corner. The flow's input constraints are not built.
    * - S4
      - A rate change can train at the old clock frequency.
      - high
@@ -191,7 +191,8 @@ on the pending list.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
-     - Maximum step 2 ps, source stepping alone with a node shunt, and a demux of 262 devices.
+     - Maximum step 2 ps, and source stepping alone with a 1 Gohm node shunt for the operating point.
+       A demux of 262 devices was taken out again (design failures).
      - LANE_SPEED
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.

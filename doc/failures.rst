@@ -167,19 +167,21 @@ A maximum step of 1 ps gave about one time point a picosecond. A 2 ps maximum ta
 picosecond at 2.9 iterations each. A 5 ps maximum took fewer points but 7.6 iterations a point and
 more rejected steps, so it was no faster. The lane uses 2 ps.
 
-Flat demux
-----------
-The demux wrote out 29 flip-flops, each with its own clock pair and keepers, 640 devices. It is now
-a keeperless flip-flop cell and an output slot cell on one shared clock pair, with a gated load clock,
-262 devices, and the backend bench runs in 310 s against 659 s at tt. A floating latch node droops
-1.6 mV in 62.5 ps and 11.7 mV in 500 ps at ss, so only the slot masters, which hold the word, keep
-a weak keeper.
+Compact demux
+-------------
+The demux writes out 29 flip-flops, each with its own clock pair and keepers, 640 devices. A compact
+version with a keeperless flip-flop cell and an output slot cell on one shared clock pair and a gated
+load clock had 262 devices and ran the backend bench in 310 s against 659 s at tt, with every setup
+and hold held at tt, ss and ff. In the whole lane at ss, though, the operating point failed with it
+under every option tried (gmin and source stepping, source stepping alone, node shunts of 0.1 to
+10 Gohm), while the same deck with the flat demux converged in 34 s. The flat demux stands until the
+compact one converges, for example with keepers on every latch node.
 
 Nested subcircuit names
 -----------------------
-The demux's nested flip-flop was first named stage, and the sample-and-hold bench's own subcircuit
-of that name then resolved to it, so ngspice stopped at an unknown subcircuit. The nested cells are
-now demux_flop and demux_slot.
+The compact demux's nested flip-flop was first named stage, and the sample-and-hold bench's own
+subcircuit of that name then resolved to it, so ngspice stopped at an unknown subcircuit. Nested
+cells need names that no bench uses, such as demux_flop.
 
 CTLE peaking range
 ------------------

@@ -4,7 +4,7 @@ Logic
 rx_word is the only logic built so far. It runs on ck1 from the clock divider and turns the two
 halves' 2 GHz demux outputs into the 32-bit word and 16 error bits at 1 GHz. The 2 GHz data is
 captured in the middle of its 0.5 ns bit, on the falling edge of ck1 for the earlier half-word and
-on the rising edge for the later one. The backend bench gives 219.6 ps of setup and 219.7 ps of hold at
+on the rising edge for the later one. The backend bench gives 203 ps of setup and 236 ps of hold at
 the ck1 edge at tt, which covers a ck1 tree delay of about 100 ps.
 
 The calibration logic (rx_regs, rx_ctrl, cal_integrator, cal_offset, cal_level, the PRBS7 generator
