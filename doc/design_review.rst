@@ -171,8 +171,8 @@ on the pending list.
      - The clock buffer's operating point failed at ss and 0 C, and the ff model agreement was not
        restated from one run.
      - medium
-     - A 10 Gohm node shunt and source stepping alone in the clock bench, because the hold nodes of
-       the integrating half float at DC. The lane shunts every node by 1 Gohm.
+     - A 10 Gohm node shunt in the clock bench, because the hold nodes of the integrating half float
+       at DC. The lane shunts every node by 1 Gohm and runs source stepping alone.
      - ``benches/clock_buffer.sp`` converges at ss 0 C, ss 105 C, tt 25 C, ff 0 C and ff 105 C at
        0.665 V (run outside CI). Lane at ff: LANE_FF_AGREEMENT.
    * - R11

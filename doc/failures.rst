@@ -159,7 +159,8 @@ In a 3 ns cut of the lane at tt, gmin stepping failed before source stepping con
 operating point took 227 s of 510 s. The same deck with one more port on the integrator failed
 source stepping as well, and so did the first deck with the new CTLE, so convergence hung on the
 order of the matrix. The lane now runs source stepping alone with a 1 Gohm shunt on every node,
-which converged on every deck tried at tt, ss and ff (84 s at tt on a loaded machine).
+which converged at tt, ss and ff with the flat demux in 34 s to 88 s on a loaded machine. A power-up
+transient from zero was tried in its place, and the bias lines never started in 4 ns.
 
 Lane time step
 --------------
@@ -213,9 +214,8 @@ from 53.6 to 36.8 ps.
 Clock bench operating point at ss and 0 C
 -----------------------------------------
 At ss and 0 C the clock bench's operating point failed. The hold nodes of the integrating half are
-held only by leakage at DC. A 10 Gohm shunt on every node fixed it, and gmin stepping then met a
-singular matrix on the demux's keeperless latch nodes, which the bench runner rejects, so the bench
-runs source stepping alone.
+held only by leakage at DC. A 10 Gohm shunt on every node fixed it. Source stepping alone with a
+1 Gohm shunt, as in the lane, failed at ff, so the bench keeps every stepping method.
 
 Summer end common mode and linearity
 ------------------------------------
