@@ -24,6 +24,10 @@ RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
 MAGNITUDE_BITS = 6
 MAXIMUM_STEP = 2e-12
+# convergence of the operating point hangs on the order of the matrix, so each set is tried in turn
+# until one converges. gmin stepping fails on the bias loops and takes most of the time, so source
+# stepping goes alone first, and a shunt on every node (under 1 nA a node) keeps it off floating nodes
+OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8", "rshunt=1e10")
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
@@ -130,7 +134,7 @@ def choose(transfers, levels, kick=0.0):
     return best
 
 
-def lane_deck(levels, peak, codes, clock_fall, rx_word):
+def lane_deck(levels, peak, codes, clock_fall, rx_word, options=None):
     def level(bit):
         return "vdd" if bit else "0"
 
@@ -170,9 +174,7 @@ def lane_deck(levels, peak, codes, clock_fall, rx_word):
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
                         + code_nodes + outputs + ["ck1", "vdd", "0", "rx_top"]), "",
              rx_word, "",
-             "* gmin stepping fails on the bias loops and took most of the operating point, so source stepping runs",
-             "* alone. A 1 Gohm shunt on every node keeps it off floating nodes, at under 1 nA a node.",
-             ".options gminsteps=0 rshunt=1e9",
+             ".options " + (options or OPERATING_POINTS[0]),
              ".control",
              f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
              "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
@@ -254,8 +256,16 @@ def run(corner):
         first_sample += CLOCK_PERIOD
     clock_fall = first_sample - delay
 
-    deck = lane_deck(levels, peak, codes, clock_fall, rx_word_lines())
-    folder, figures = setting.simulate(deck, "lane")
+    for attempt, options in enumerate(OPERATING_POINTS):
+        deck = lane_deck(levels, peak, codes, clock_fall, rx_word_lines(), options)
+        try:
+            folder, figures = setting.simulate(deck, "lane")
+            break
+        except spice.SimulationError as problem:
+            log = setting.folder / "lane" / "lane.log"
+            if attempt == len(OPERATING_POINTS) - 1 or not log.exists() or "Initial Transient Solution" in log.read_text():
+                raise
+            print(f"note: the operating point failed with {options}: {problem}", file=sys.stderr)
 
     print(f"peak_code = {peak}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
