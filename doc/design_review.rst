@@ -71,7 +71,7 @@ on the pending list.
      - The DAC range scaled as 1/gm and clipped the error slicer.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
-     - ``benches/slicer_dac.sp`` in the lane bench gives TABLE_RANGE at +63 at 16 GBd. The 8 GBd range
+     - ``benches/slicer_dac.sp`` in the lane bench gives 204.5 mV (tt), 217.6 mV (ss) and 200.2 mV (ff) at +63 at 16 GBd. The 8 GBd range
        is not run.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
@@ -117,13 +117,14 @@ on the pending list.
      - Open. The degenerated summer of R1 gave slope ratios of 0.98 to 1.03 on the summer bench,
        but its decisions kept a history of earlier symbols (28 to 34 reversed decisions in the table
        search against 1 before), the table could not be bracketed at ss, and it was taken out.
-     - ``benches/slicer_dac.sp`` in the lane bench: TABLE_RATIOS. Listed as pending.
+     - ``benches/slicer_dac.sp`` in the lane bench: slope at +41 against zero 1.30 (tt), 0.98 (ss) and
+       1.42 (ff). Listed as pending.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.
      - medium
      - A search in .control narrows every point to two opposite decisions at most 0.2 mV apart, and
        the lane's reader refuses a table without them.
-     - ``benches/slicer_dac.sp`` in the lane bench: worst bracket TABLE_BRACKETS. Tests feed the
+     - ``benches/slicer_dac.sp`` in the lane bench: worst bracket 0.179 mV (tt), 0.193 mV (ss) and 0.182 mV (ff). Tests feed the
        reader a loose, missing, garbled and falling table.
    * - R4
      - The lane's analysis had no test, and most one-line mutations of it passed.
@@ -137,8 +138,8 @@ on the pending list.
      - medium
      - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
        which exits non-zero with no latency on any mismatch.
-     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane prints a lag of
-       LANE_LAG symbols at tt, ss and ff.
+     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane prints the lag. No lane
+       run of this design has finished, so the lag is not recorded yet.
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
@@ -166,7 +167,7 @@ on the pending list.
      - high
      - Lower load, wider pair and tails, a fixed segment and shorter segment time constants.
      - ``benches/ctle_ac.sp``: -0.06 to 6.18 dB at tt, -0.40 to 4.99 dB at ss and 0.12 to 6.68 dB at
-       ff, smallest step 0.37 dB. The lane's model chooses code LANE_PEAK.
+       ff, smallest step 0.37 dB.
    * - R10
      - The clock buffer's operating point failed at ss and 0 C, and the ff model agreement was not
        restated from one run.
@@ -174,26 +175,27 @@ on the pending list.
      - A 10 Gohm node shunt in the clock bench, because the hold nodes of the integrating half float
        at DC. The lane shunts every node by 1 Gohm and runs source stepping alone.
      - ``benches/clock_buffer.sp`` converges at ss 0 C, ss 105 C, tt 25 C, ff 0 C and ff 105 C at
-       0.665 V (run outside CI). Lane at ff: LANE_FF_AGREEMENT.
+       0.665 V (run outside CI). The lane's ff agreement is not recorded yet.
    * - R11
      - The model dropped every pre-cursor.
      - high
      - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
-     - ``tests/test_model.py`` with a known pre-cursor. The model error at tt, ss and ff is
-       LANE_AGREEMENT.
+     - ``tests/test_model.py`` with a known pre-cursor. The model error of this design at tt, ss and
+       ff is not recorded yet.
    * - R12
      - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
        symbol of 2 UI before to the CTLE output.
      - medium
      - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
        that ``benches/sample_hold.sp`` measures at the corner (14.5 mV a volt held at ss).
-     - Lane: LANE_WIDTHS.
+     - The lane prints them. No lane run of this design has finished, so they are not recorded yet.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
      - Maximum step 2 ps, and source stepping alone with a 1 Gohm node shunt for the operating point.
        A demux of 262 devices was taken out again (design failures).
-     - LANE_SPEED
+     - A partial tt lane in a sign-off run on shared cores puts the deck near 30 CPU minutes, against
+       43.6 for the first lane's deck. Listed as pending.
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
      - medium
@@ -216,4 +218,4 @@ on the pending list.
        lane cost 4.2 CPU s a bit.
      - medium
      - Lane at about 1.5 CPU s a bit, make check near 140 CPU minutes.
-     - CI_FIGURES
+     - Not measured. The two-core CI run has not been made.

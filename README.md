@@ -21,31 +21,31 @@ StrongARM latch and an SR latch.
 ## Results
 
 Every figure below is from the schematic (no layout exists), simulated in ngspice on the ASAP7
-models. The lane figures come from the lane bench (`make lane CORNER=...`, the command
-`python3 -m quoinrx.lane` run by `signoff`), which sends 328 PAM4 PRBS7 symbols (656 bits) from the
-far-end transmitter through the channel and compares 256 of them with the words out of rx_word.
-The lane's codes come from the lane script, because the calibration logic is not built yet. A run
-of 256 symbols proves no low error rate.
+models, with `make bench DECK=... CORNER=...`. The lane bench (`make lane CORNER=...`, the command
+`python3 -m quoinrx.lane` that `signoff` runs) sends 328 PAM4 PRBS7 symbols (656 bits) from the
+far-end transmitter through the channel and compares 256 of them with the words out of rx_word. It
+prints the symbols compared, the errors, the lag and latency of the words, the eye height and width
+at the CTLE output beside the model's, the cursor 2 UI back, and the energy. Its figures for this
+design are not recorded yet, because no lane run of it has finished at every corner. The lane's
+codes come from the lane script, because the calibration logic is not built yet. A run of 256
+symbols proves no low error rate.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| symbols compared | 256 | 256 | 256 | at least 254 | lane |
-| symbol errors | 0 | 0 | 0 | 0 | lane |
-| smallest eye at the CTLE output (mV) | 69.9 | 49.0 | 75.6 | at least 30 at ss | lane |
-| the same eye from the model, ISI only (mV) | 78.5 | 58.0 | 91.8 | | model, same run |
-| model against transistors (%) | 12.2 | 18.2 | 21.4 | at most 20 | lane and model |
-| energy, clock buffers included (pJ/bit) | 0.114 | 0.097 | 0.134 | at most 0.6 at tt | lane |
-| peaking code chosen by the model | 0 | 0 | 0 | | model |
-| CTLE peaking, code 0 to 7 (dB) | 0.83 to 8.35 | -0.04 to 6.50 | 1.41 to 9.28 | 0 to 6 | `benches/ctle_ac.sp` |
-| CTLE bandwidth at code 0 with eight sample-holds (GHz) | 22.7 | 17.7 | 28.7 | at least 10 | `benches/ctle_ac.sp` |
-| StrongARM, 1 mV to full swing (ps) | 25.5 | 36.5 | 20.0 | at most 40 at ss | `benches/slicer_window.sp` |
-| reset and track window (ps) | 38.0 | 30.2 | 42.4 | at least 25 at ss | `benches/clock_buffer.sp` |
+| CTLE peaking at 8 GHz, code 0 to 7 (dB) | -0.06 to 6.18 | -0.40 to 4.99 | 0.12 to 6.68 | 0 to 6 at tt | `benches/ctle_ac.sp` |
+| CTLE bandwidth at code 0 with eight sample-holds (GHz) | 27.7 | 22.3 | 34.9 | at least 10 | `benches/ctle_ac.sp` |
+| threshold table, widest bracket (mV) | 0.179 | 0.193 | 0.182 | at most 0.2 | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero | 1.30 | 0.98 | 1.42 | within 1.1 | `benches/slicer_dac.sp` |
+| hold capacitor kickback at the CTLE output, ss (mV a volt held) | | 14.5 | | | `benches/sample_hold.sp` |
+| StrongARM, 1 mV to full swing (ps) | 21.6 | 30.2 | 17.4 | at most 35 at ss | `benches/slicer_window.sp` |
+| reset and track window, opening after the latch clock (ps) | 25.4 | 33.4 | 20.8 | after the StrongARM | `benches/slicer_window.sp` |
+| reset and track window, length (ps) | 38.0 | 29.8 | 42.4 | at least 25 at ss | `benches/slicer_window.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 
-The lane figures are from `python3 -m quoinrx.lane --corner tt` (and `ss`, `ff`), the lane
-bench's command run outside `signoff`, and the eye plot is from the tt run (`make plots`). The rows not met, and every part not built,
-are listed in `signoff/pending`. The model's statistical eye at 1e-12 (0.5 mV rms noise and
-0.01 UI rms jitter) is not built, so no error-rate estimate is given.
+The table bench figures come from its runs inside the lane bench of a sign-off run on a clean clone
+of commit e45a927. The rows not met, and every part not built, are listed in
+`signoff/pending`. The model's statistical eye at 1e-12 (0.5 mV rms noise and 0.01 UI rms jitter)
+is not built, so no error-rate estimate is given. The eye plot below is from the first lane design.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
@@ -68,8 +68,12 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
-`make check` with an empty HOME. On an 8-core machine `make check` took 2772 s, almost all of it the
-three lane runs, which `signoff` runs side by side at about 47 CPU minutes each.
+`make check` with an empty HOME. A whole `make check` of this design has not been timed yet. The
+lane bench runs its four block benches side by side and then the lane deck, and `signoff` runs the
+three corners side by side. In that sign-off run, with other jobs sharing the cores, the tt lane
+deck had simulated 5.4 ns of its 21.6 ns after 8.7 CPU minutes, the operating point included, which
+puts the whole deck near 30 CPU minutes (about 2.8 CPU s a bit). The first lane's deck took 43.6 CPU
+minutes (2614 s, 24997 time points) on the same machine earlier the same day, also on shared cores.
 
 ## Layout
 
