@@ -71,8 +71,8 @@ on the pending list.
      - The DAC range scaled as 1/gm and clipped the error slicer.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
-     - ``benches/slicer_dac.sp`` in the lane bench gives 204.5 mV (tt), 217.6 mV (ss) and 200.2 mV (ff) at +63 at 16 GBd. The 8 GBd range
-       is not run.
+     - ``benches/slicer_dac.sp`` in the lane bench gives 204.5 mV (tt), 217.6 mV (ss) and 200.2 mV
+       (ff) at +63 at 16 GBd. The 8 GBd range is not run.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
