@@ -243,4 +243,6 @@ A table bench whose slicers shared one 20 uA bias line never finished, because t
 sagged the line by 17 mV in 3.8 ns and the code 41 threshold crept by 16 mV. Code bits on a shared
 1 kohm tie moved the code 41 threshold by 5 mV through the steering kicks. Each slicer now has its
 own stiff line and its code bits on the rails, and a 2 ps maximum step moved the thresholds by up to
-0.25 mV, so the bench keeps 1 ps.
+0.25 mV, so the bench keeps 1 ps. With the widened StrongARM the search took 39 of its 40 cycles at
+ss, with 16 reversed decisions, so it now starts from 3.6 mV a code over a wider reach and may run
+48 cycles.
