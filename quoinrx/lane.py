@@ -25,8 +25,9 @@ SLICERS = ("low", "mid", "high", "error")
 MAGNITUDE_BITS = 6
 MAXIMUM_STEP = 2e-12
 # convergence of the operating point hangs on the order of the matrix, so each set is tried in turn
-# until one converges. gmin stepping fails on the bias loops and takes most of the time, so source
-# stepping goes alone first, and a shunt on every node (under 1 nA a node) keeps it off floating nodes
+# until the operating point and the first steps converge. gmin stepping fails on the bias loops and
+# takes most of the time, so source stepping goes alone first, and a shunt on every node (under 1 nA
+# a node) keeps it off floating nodes
 OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8", "rshunt=1e10")
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
@@ -263,9 +264,11 @@ def run(corner):
             break
         except spice.SimulationError as problem:
             log = setting.folder / "lane" / "lane.log"
-            if attempt == len(OPERATING_POINTS) - 1 or not log.exists() or "Initial Transient Solution" in log.read_text():
+            text = log.read_text() if log.exists() else ""
+            started = "Initial Transient Solution" in text and "Timestep too small" not in text
+            if attempt == len(OPERATING_POINTS) - 1 or not text or started:
                 raise
-            print(f"note: the operating point failed with {options}: {problem}", file=sys.stderr)
+            print(f"note: the lane failed with {options}: {problem}", file=sys.stderr)
 
     print(f"peak_code = {peak}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
