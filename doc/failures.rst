@@ -160,7 +160,12 @@ operating point took 227 s of 510 s. The same deck with one more port on the int
 source stepping as well, and so did the first deck with the new CTLE, so convergence hung on the
 order of the matrix. The lane now runs source stepping alone with a 1 Gohm shunt on every node,
 which converged at tt, ss and ff with the flat demux in 34 s to 88 s on a loaded machine. A power-up
-transient from zero was tried in its place, and the bias lines never started in 4 ns.
+transient from zero was tried in its place, and the bias lines never started in 4 ns. In a later
+sign-off run the ff deck failed source stepping again, and gmin stepping as well. Source stepping
+from the start with a 100 Mohm shunt converged, but the trapezoidal rule then stopped 1.37 ns into
+the run, while gear integration ran on past 1.6 ns (op-only and 1.6 ns runs of that deck). The lane
+therefore tries three option sets in turn, the second with gear, and a full ff lane with it has
+not run yet.
 
 Lane time step
 --------------

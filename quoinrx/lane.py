@@ -27,8 +27,9 @@ MAXIMUM_STEP = 2e-12
 # convergence of the operating point hangs on the order of the matrix, so each set is tried in turn
 # until the operating point and the first steps converge. gmin stepping fails on the bias loops and
 # takes most of the time, so source stepping goes alone first, and a shunt on every node (under 1 nA
-# a node) keeps it off floating nodes
-OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8", "rshunt=1e10")
+# a node) keeps it off floating nodes. The second set also integrates with gear, because at ff the
+# trapezoidal rule stopped on a step of 2.5e-24 s 1.37 ns into the run from that operating point
+OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8 method=gear", "rshunt=1e10")
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
