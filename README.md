@@ -26,7 +26,10 @@ models, with `make bench DECK=... CORNER=...`. The lane bench (`make lane CORNER
 far-end transmitter through the channel and compares 256 of them with the words out of rx_word. It
 prints the symbols compared, the errors, the lag and latency of the words, the eye height and width
 at the CTLE output beside the model's, the cursor 2 UI back, and the energy. Its figures for this
-design are not recorded yet, because no lane run of it has finished at every corner. The lane's
+design are recorded at ss only, from the lane bench of a sign-off run on a clean clone of commit
+e45a927: 256 symbols compared with 0 errors, a smallest CTLE eye of 74.6 mV against the model's
+70.05 mV (6.1%), eye widths of 0.554 UI and 0.610 UI (model), a lag of -16 symbols, 1.485 ns from
+pad to word and 0.129 pJ/bit, with peaking code 2. No lane run of it has finished at tt or ff. The lane's
 codes come from the lane script, because the calibration logic is not built yet. A run of 256
 symbols proves no low error rate.
 
