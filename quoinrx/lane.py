@@ -66,18 +66,19 @@ def ctle_transfers(setting):
     return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
 
 
+def bench_figure(setting, name, figure):
+    _, figures = setting.bench(name)
+    if figure not in figures:
+        raise spice.SimulationError(f"{name} bench printed no {figure}")
+    return figures[figure]
+
+
 def clock_delay(setting):
-    _, figures = setting.bench("clock_buffer")
-    if "delay_ckp_to_track_ps" not in figures:
-        raise spice.SimulationError("clock_buffer bench printed no delay_ckp_to_track_ps")
-    return figures["delay_ckp_to_track_ps"] * 1e-12
+    return bench_figure(setting, "clock_buffer", "delay_ckp_to_track_ps") * 1e-12
 
 
 def kickback(setting):
-    _, figures = setting.bench("sample_hold")
-    if "kickback_ctle_mv_per_v" not in figures:
-        raise spice.SimulationError("sample_hold bench printed no kickback_ctle_mv_per_v")
-    return figures["kickback_ctle_mv_per_v"] * 1e-3
+    return bench_figure(setting, "sample_hold", "kickback_ctle_mv_per_v") * 1e-3
 
 
 def threshold_table(figures):
