@@ -10,11 +10,15 @@ BLOCK_BENCHES = rx_term_trim ctle_ac ctle_tran sample_hold slicer_window slicer_
 
 all: rtl
 
-rtl: build/rtl/rx_word_cosim.vvp
+rtl: build/rtl/rx_word_cosim.vvp build/rtl/rx_word_replay.vvp
 
 build/rtl/rx_word_cosim.vvp: rtl/rx_word.sv rtl/rx_word_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s rx_word_cosim -o $@ rtl/rx_word.sv rtl/rx_word_cosim.sv
+
+build/rtl/rx_word_replay.vvp: rtl/rx_word.sv rtl/rx_word_cosim.sv rtl/rx_word_replay.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s rx_word_replay -o $@ rtl/rx_word.sv rtl/rx_word_cosim.sv rtl/rx_word_replay.sv
 
 bench:
 	$(PYTHON) -m quoinrx.spice $(DECK) --corner $(CORNER)

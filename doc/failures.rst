@@ -164,8 +164,11 @@ transient from zero was tried in its place, and the bias lines never started in 
 sign-off run the ff deck failed source stepping again, and gmin stepping as well. Source stepping
 from the start with a 100 Mohm shunt converged, but the trapezoidal rule then stopped 1.37 ns into
 the run, while gear integration ran on past 1.6 ns (op-only and 1.6 ns runs of that deck). The lane
-therefore tries three option sets in turn, the second with gear, and a full ff lane with it has
-not run yet.
+then tried three option sets in turn, and in the next ff run all three failed, in the transient's
+own operating point or in its first steps. A plain .op of that deck converged by source stepping in
+69 s, with the same options under which the transient's operating point had failed. The lane now
+solves the .op first, writes its node voltages with wrnodev, and gives them to the transient as
+nodesets, from which the ff transient's operating point converged at once.
 
 Lane time step
 --------------
@@ -182,6 +185,17 @@ and hold held at tt, ss and ff. In the whole lane at ss, though, the operating p
 under every option tried (gmin and source stepping, source stepping alone, node shunts of 0.1 to
 10 Gohm), while the same deck with the flat demux converged in 34 s. The flat demux stands until the
 compact one converges, for example with keepers on every latch node.
+
+Word register in the lane transient
+-----------------------------------
+From the nodeset operating point the ff lane still stopped on a step of 2.5e-24 s, at 1.374 ns with
+the trapezoidal rule and at 6.437 ns with gear, with no node named as the cause. The 1.374 ns stop
+came with the analog-to-digital bridges in the deck and did not come without them, with or without
+the Icarus model behind them and with or without hysteresis in the bridges (1.33 to 1.6 ns cuts of
+the ff deck). None of the bridged nodes was switching at that instant, while the clock buffer's
+cross-coupled phase stage was regenerating. rx_word feeds nothing back into the analog circuit, so
+the transient now records the demux outputs and ck1, and rx_word runs afterwards in Icarus on their
+half-supply crossings (rtl/rx_word_replay.sv). The backend bench keeps its bridges.
 
 Nested subcircuit names
 -----------------------

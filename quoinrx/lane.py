@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,12 +25,14 @@ RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
 MAGNITUDE_BITS = 6
 MAXIMUM_STEP = 2e-12
-# convergence of the operating point hangs on the order of the matrix, so each set is tried in turn
-# until the operating point and the first steps converge. gmin stepping fails on the bias loops and
-# takes most of the time, so source stepping goes alone first, and a shunt on every node (under 1 nA
-# a node) keeps it off floating nodes. The second set also integrates with gear, because at ff the
-# trapezoidal rule stopped on a step of 2.5e-24 s 1.37 ns into the run from that operating point
-OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8 method=gear", "rshunt=1e10")
+# the transient's own operating point failed at ff under every option set tried, while a plain .op
+# of the same deck converged, so the .op runs first and its node voltages seed the transient as
+# nodesets. Its convergence hangs on the order of the matrix, so each set is tried in turn. gmin
+# stepping fails on the bias loops, so source stepping goes alone first, and a shunt on every node
+# (under 1 nA a node) keeps it off floating nodes
+OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8")
+# at ff the trapezoidal rule stopped on a step of 2.5e-24 s at 1.374 ns, gear ran on
+TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
@@ -137,7 +140,9 @@ def choose(transfers, levels, kick=0.0):
     return best
 
 
-def lane_deck(levels, peak, codes, clock_fall, rx_word, options=None):
+def lane_deck(levels, peak, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS):
+    """The lane's transient from the given nodesets, or without them its operating point alone, whose
+    node voltages go to nodes.txt."""
     def level(bit):
         return "vdd" if bit else "0"
 
@@ -176,17 +181,34 @@ def lane_deck(levels, peak, codes, clock_fall, rx_word, options=None):
              "rreset reset_source rst_n 1k", "",
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
                         + code_nodes + outputs + ["ck1", "vdd", "0", "rx_top"]), "",
-             rx_word, "",
-             ".options " + (options or OPERATING_POINTS[0]),
+             ".options " + options] + (nodesets or []) + [
              ".control",
-             f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
-             "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
-             f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL:.6e} "
-             f"to={TRANSMIT_DELAY + (START_SYMBOLS + COMPARED_SYMBOLS) * UNIT_INTERVAL:.6e}",
-             "eprvcd " + " ".join(WORD_NODES) + " > words.vcd",
+             *(["op", "wrnodev nodes.txt"] if nodesets is None else [
+                 f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
+                 "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
+                 f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL:.6e} "
+                 f"to={TRANSMIT_DELAY + (START_SYMBOLS + COMPARED_SYMBOLS) * UNIT_INTERVAL:.6e}",
+                 "wrdata lane_outputs.txt " + " ".join(f"v({node})" for node in REPLAY_NODES)]),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
+
+
+def operating_point(setting, deck):
+    """Node voltages of the first option set whose .op converges, as nodeset lines."""
+    for attempt, options in enumerate(OPERATING_POINTS):
+        try:
+            folder, _ = setting.simulate(deck(options), "operating_point")
+        except spice.SimulationError as problem:
+            if attempt == len(OPERATING_POINTS) - 1:
+                raise
+            print(f"note: the operating point failed with {options}: {problem}", file=sys.stderr)
+            continue
+        lines = (folder / "nodes.txt").read_text().splitlines()
+        nodesets = [".nodeset" + line[len(".ic"):] for line in lines if line.startswith(".ic v(")]
+        if not nodesets:
+            raise spice.SimulationError(f"{folder / 'nodes.txt'} holds no node voltage")
+        return nodesets
 
 
 def spice_wrap(words_list, width=100):
@@ -200,27 +222,45 @@ def spice_wrap(words_list, width=100):
     return "\n".join(lines)
 
 
-WORD_NODES = [f"word{bit}" for bit in range(31, -1, -1)] + ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)]
+# rx_word's inputs, most significant first, as rx_word_cosim takes them
+REPLAY_NODES = ["rst_n", "ck1"] + [f"{half}_q{bit}" for half in "ba" for bit in range(11, -1, -1)]
+REPLAY = spice.ROOT / "build" / "rtl" / "rx_word_replay.vvp"
 
 
-def rx_word_lines():
-    half_a = [f"a_q{bit}" for bit in range(11, -1, -1)]
-    half_b = [f"b_q{bit}" for bit in range(11, -1, -1)]
-    analog = ["rst_n", "ck1"] + half_b + half_a
-    digital = [f"{node}_digital" for node in analog]
-    return "\n".join([
-        "* rx_word in Icarus, every bridge delay set because the default is 1 ns",
-        spice_wrap(["abridge_in", "[" + " ".join(analog) + "]", "[" + " ".join(digital) + "]", "bridge_in"]),
-        ".model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
-        spice_wrap(["aword", "[" + " ".join(digital) + "]", "[" + " ".join(WORD_NODES) + "]", "word_logic"]),
-        '.model word_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_word_cosim.vvp"] delay=1e-12'])
+def crossings(time, value, level):
+    """Interpolated instants where value crosses level, and whether each crossing rises."""
+    above = value >= level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    instants = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+    return instants, above[index + 1]
+
+
+def replay_words(folder, vdd):
+    """Run rx_word in Icarus on the demux outputs that the transient recorded, each node read at half the
+    supply, and leave its trace in words.vcd."""
+    folder = Path(folder)
+    columns = read_table(folder / "lane_outputs.txt", len(REPLAY_NODES))
+    time = columns[0]
+    events = []
+    for position, value in enumerate(columns[1:]):
+        bit = len(REPLAY_NODES) - 1 - position
+        events.append((0.0, bit, int(value[0] >= vdd / 2)))
+        instants, rising = crossings(time, value, vdd / 2)
+        events += [(instant, bit, int(rise)) for instant, rise in zip(instants, rising)]
+    events.sort(key=lambda event: event[0])
+    (folder / "replay_events.txt").write_text("".join(f"{instant * 1e12:.4f} {bit} {value}\n"
+                                                      for instant, bit, value in events))
+    result = subprocess.run(["vvp", "-n", str(REPLAY), "+events=replay_events.txt", "+vcd=words.vcd"],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise spice.SimulationError(f"the rx_word replay failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return folder / "words.vcd"
 
 
 def sampling_instants(time, track):
     """Falling mid-supply crossings of a track clock, interpolated."""
-    half = (track.max() + track.min()) / 2
-    below = np.flatnonzero((track[:-1] >= half) & (track[1:] < half))
-    return time[below] + (half - track[below]) * (time[below + 1] - time[below]) / (track[below + 1] - track[below])
+    instants, rising = crossings(time, track, (track.max() + track.min()) / 2)
+    return instants[~rising]
 
 
 def pad_arrival(step=model.STEP):
@@ -259,18 +299,9 @@ def run(corner):
         first_sample += CLOCK_PERIOD
     clock_fall = first_sample - delay
 
-    for attempt, options in enumerate(OPERATING_POINTS):
-        deck = lane_deck(levels, peak, codes, clock_fall, rx_word_lines(), options)
-        try:
-            folder, figures = setting.simulate(deck, "lane")
-            break
-        except spice.SimulationError as problem:
-            log = setting.folder / "lane" / "lane.log"
-            text = log.read_text() if log.exists() else ""
-            started = "Initial Transient Solution" in text and "Timestep too small" not in text
-            if attempt == len(OPERATING_POINTS) - 1 or not text or started:
-                raise
-            print(f"note: the lane failed with {options}: {problem}", file=sys.stderr)
+    nodesets = operating_point(setting, lambda options: lane_deck(levels, peak, codes, clock_fall, options=options))
+    folder, figures = setting.simulate(lane_deck(levels, peak, codes, clock_fall, nodesets), "lane")
+    replay_words(folder, vdd)
 
     print(f"peak_code = {peak}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
@@ -294,19 +325,23 @@ FORMATS = {"symbols": "d", "symbol_errors": "d", "lag_symbols": "d", "latency_ns
            "eye_width_ctle_ui": ".4f", "model_eye_width_ctle_ui": ".4f"}
 
 
-def read_analog(path):
-    """Time, CTLE output and the two track clocks from the lane's wrdata table, whose columns are
-    time and value for each vector in turn."""
+def read_table(path, vectors):
+    """Time and each vector from a wrdata table, whose columns are time and value for each vector in turn."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as problem:
         raise measure.MeasurementError(f"{path} is garbled: {problem}") from None
-    if table.shape[0] < 100 or table.shape[1] != 6:
-        raise measure.MeasurementError(f"{path} holds no table of time and three vectors")
+    if table.shape[0] < 100 or table.shape[1] != 2 * vectors:
+        raise measure.MeasurementError(f"{path} holds no table of time and {vectors} vectors")
     time = table[:, 0]
-    if not np.array_equal(table[:, 2], time) or not np.array_equal(table[:, 4], time):
+    if any(not np.array_equal(table[:, column], time) for column in range(2, 2 * vectors, 2)):
         raise measure.MeasurementError(f"{path} holds vectors on different time points")
-    return time, table[:, 1], table[:, 3], table[:, 5]
+    return [time] + [table[:, column] for column in range(1, 2 * vectors, 2)]
+
+
+def read_analog(path):
+    """Time, CTLE output and the two track clocks from the lane's wrdata table."""
+    return tuple(read_table(path, 3))
 
 
 def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.0):

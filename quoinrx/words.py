@@ -13,8 +13,12 @@ UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
+VARIABLE = re.compile(r"\$var\s+\w+\s+(\d+)\s+(\S+)\s+([^\s\[]+)(?:\s*\[(\d+)(?::(\d+))?\])?\s+\$end")
+
+
 def read_vcd(path):
-    """Return the time step in seconds, the signal names by identifier, and the value changes in order."""
+    """Return the value changes in order as (time in seconds, one-bit name, value); bit i of a vector v is
+    named vi."""
     text = Path(path).read_text()
     header, marker, body = text.partition("$enddefinitions")
     if not marker:
@@ -24,10 +28,20 @@ def read_vcd(path):
         raise ValueError(f"{path}: no readable $timescale")
     step = int(scale.group(1)) * UNITS[scale.group(2)]
     names = {}
-    for identifier, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)(?:\s+\S+)?\s+\$end", header):
-        names[identifier] = name
+    for width, identifier, name, most, least in VARIABLE.findall(header):
+        width = int(width)
+        if width == 1 and not least:
+            bits = [name]
+        else:
+            most = int(most) if most else width - 1
+            least = int(least) if least else most
+            if abs(most - least) + 1 != width:
+                raise ValueError(f"{path}: {name} declares {width} bits over [{most}:{least}]")
+            order = range(most, least - 1, -1) if most >= least else range(most, least + 1)
+            bits = [f"{name}{index}" for index in order]
+        names.setdefault(identifier, []).append(bits)
     if not names:
-        raise ValueError(f"{path}: no one-bit signals declared")
+        raise ValueError(f"{path}: no signals declared")
     changes = []
     time = None
     for line in body.split("\n")[1:]:
@@ -36,12 +50,23 @@ def read_vcd(path):
             continue
         if line.startswith("#"):
             time = int(line[1:]) * step
-        elif line[0] in "01xXzZ" and line[1:] in names:
+            continue
+        if line[0] in "bB":
+            value, _, identifier = line[1:].partition(" ")
+            identifier = identifier.strip()
+        else:
+            value, identifier = line[0], line[1:]
+        value = value.lower()
+        if identifier not in names or not value or set(value) - set("01xz"):
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        for bits in names[identifier]:
+            if len(value) > len(bits):
+                raise ValueError(f"{path}: {line!r} is wider than its signal")
+            # a shorter vector value extends left with 0, or with its own x or z
+            padded = value.rjust(len(bits), value[0] if value[0] in "xz" else "0")
             if time is None:
                 time = 0.0
-            changes.append((time, names[line[1:]], line[0].lower()))
-        else:
-            raise ValueError(f"{path}: unreadable line {line!r}")
+            changes += [(time, bit, level) for bit, level in zip(bits, padded)]
     return changes
 
 

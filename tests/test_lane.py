@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import lane
+from quoinrx import lane, measure, words
 
 
 def table_figures(scale=3.5, compression=0.0, bracket=0.12):
@@ -107,3 +107,49 @@ def test_sampling_instants_of_falling_edges():
     track = np.convolve(track, np.ones(10) / 10, mode="same")
     instants = lane.sampling_instants(time, track)
     assert instants == pytest.approx(np.array(falls) + 0.5e-12, abs=1e-12)
+
+
+def test_crossings_in_both_directions():
+    time = np.arange(0, 100e-12, 1e-12)
+    value = np.interp(time, [0, 20e-12, 30e-12, 60e-12, 70e-12], [0, 0, 0.7, 0.7, 0])
+    instants, rising = lane.crossings(time, value, 0.35)
+    assert instants == pytest.approx([25e-12, 65e-12], abs=1e-15)
+    assert list(rising) == [True, False]
+
+
+def replay_table(path, vdd=0.7):
+    time = np.arange(0, 1000e-12, 5e-12)
+
+    def step(edges, start=0.0):
+        return np.interp(time, *zip(*([(0.0, start)] + edges)))
+
+    high = np.full(time.size, vdd)
+    low = np.zeros(time.size)
+    vectors = {node: low for node in lane.REPLAY_NODES}
+    vectors["rst_n"] = step([(100e-12, 0.0), (105e-12, vdd)])
+    vectors["ck1"] = step([(200e-12, 0.0), (205e-12, vdd), (400e-12, vdd), (405e-12, 0.0), (600e-12, 0.0),
+                           (605e-12, vdd)])
+    vectors["a_q2"] = high
+    vectors["a_q0"] = high
+    columns = []
+    for node in lane.REPLAY_NODES:
+        columns += [time, vectors[node]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_replay_puts_each_demux_output_on_its_own_bit(tmp_path):
+    if not lane.REPLAY.exists():
+        pytest.fail(f"{lane.REPLAY} is not built; run make rtl")
+    replay_table(tmp_path / "lane_outputs.txt")
+    found = words.read_words(lane.replay_words(tmp_path, 0.7))
+    # slot 0 of half a is the late half word's first symbol, msb on a_q2 and its error bit on a_q0
+    assert [(word, error) for _, word, error in found] == [(0x00020000, 0x0100), (0x00020002, 0x0101)]
+    assert found[0][0] == pytest.approx(202.5e-12, abs=0.1e-12)
+
+
+def test_replay_refuses_a_missing_or_short_table(tmp_path):
+    with pytest.raises(OSError):
+        lane.replay_words(tmp_path, 0.7)
+    (tmp_path / "lane_outputs.txt").write_text("0 0.7 0 0.7\n")
+    with pytest.raises(measure.MeasurementError):
+        lane.replay_words(tmp_path, 0.7)

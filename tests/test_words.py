@@ -161,3 +161,35 @@ def test_rx_word_puts_the_earlier_half_word_first(tmp_path):
         assert found[m] == (late_data << 16 | early_data, late_error << 8 | early_error), m
     assert found[0] == (0, 0)
     assert found[2] == (half_word(*group(2))[0] << 16, half_word(*group(2))[1] << 8)
+
+
+VECTOR_TRACE = """$timescale 1ps $end
+$var reg 4 ! nibble [3:0] $end
+$var reg 1 " flag $end
+$enddefinitions $end
+#0
+b1010 !
+0"
+#25
+b1 !
+1"
+"""
+
+
+def test_reads_vector_bits_by_index_and_extends_short_values(tmp_path):
+    trace = tmp_path / "vector.vcd"
+    trace.write_text(VECTOR_TRACE)
+    changes = words.read_vcd(trace)
+    at_start = {name: value for time, name, value in changes if time == 0}
+    assert at_start == {"nibble3": "1", "nibble2": "0", "nibble1": "1", "nibble0": "0", "flag": "0"}
+    later = {name: value for time, name, value in changes if time > 0}
+    assert later == {"nibble3": "0", "nibble2": "0", "nibble1": "0", "nibble0": "1", "flag": "1"}
+    assert max(time for time, _, _ in changes) == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("line", ["b1020 !", "b10101 !", "b1 ?"])
+def test_refuses_a_garbled_vector_value(tmp_path, line):
+    trace = tmp_path / "garbled.vcd"
+    trace.write_text(VECTOR_TRACE.replace("b1 !", line))
+    with pytest.raises(ValueError):
+        words.read_vcd(trace)

@@ -80,7 +80,7 @@ def word_stream(levels, lag, wrong, fill):
 
 
 def write_vcd(path, values, times):
-    nodes = lane.WORD_NODES
+    nodes = [f"word{bit}" for bit in range(31, -1, -1)] + ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)]
     identifiers = {node: chr(33 + number) for number, node in enumerate(nodes)}
     lines = [f"$comment {NOTE} $end", "$timescale 1 fs $end"]
     lines += [f"$var wire 1 {identifiers[node]} {node} $end" for node in nodes]
