@@ -36,6 +36,7 @@ TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
+PEAK_PARAMETER = ".param peak_code=0\n"
 
 
 class Setting:
@@ -67,6 +68,19 @@ class Setting:
 def ctle_transfers(setting):
     folder, _ = setting.bench("ctle_ac")
     return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
+
+
+def compression_deck(peak):
+    """The CTLE compression bench at one peaking code."""
+    deck = (spice.ROOT / "benches" / "ctle_compression.sp").read_text()
+    if deck.count(PEAK_PARAMETER) != 1:
+        raise ValueError(f"benches/ctle_compression.sp sets no single line {PEAK_PARAMETER.strip()!r}")
+    return deck.replace(PEAK_PARAMETER, f".param peak_code={peak}\n")
+
+
+def compression(setting, peak):
+    _, figures = setting.simulate(compression_deck(peak), "ctle_compression")
+    return model.compression_curve(figures)
 
 
 def bench_figure(setting, name, figure):
@@ -130,7 +144,8 @@ def code_bits(code):
 
 
 def choose(transfers, levels, kick=0.0):
-    """Peaking code and sampling offset of the largest smallest ISI-only eye at the CTLE output."""
+    """Peaking code and sampling offset of the largest smallest ISI-only eye at the CTLE output, on
+    the CTLE's small-signal transfers."""
     best = None
     for code, transfer in enumerate(transfers):
         _, pulse = model.pulse_response(transfer)
@@ -283,10 +298,13 @@ def run(corner):
         transfers, delay, (_, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
     codes_table, thresholds_table = threshold_table(dac_figures)
 
-    # outer level in the middle of the +3 cloud, where the level search settles
+    # outer level in the middle of the +3 cloud, where the level search settles, with the CTLE's
+    # large-signal curve at the chosen code
     pattern = levels[:prbs.PERIOD_SYMBOLS]
     peak, offset, _, pulse = choose(transfers, pattern, kick)
-    outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean())
+    curve = compression(setting, peak)
+    linear = model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean()
+    outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick, curve=curve)[pattern == 3].mean())
     threshold = THRESHOLD_RATIO * outer
     codes = {"low": code_for(-threshold, codes_table, thresholds_table),
              "mid": code_for(0.0, codes_table, thresholds_table),
@@ -307,10 +325,11 @@ def run(corner):
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     print(f"outer_level_mv = {outer * 1e3:.2f}")
+    print(f"outer_compression_pct = {(1 - outer / linear) * 100:.2f}")
     print(f"kickback_mv_per_v = {kick * 1e3:.2f}")
     for slicer in SLICERS:
         print(f"code_{slicer} = {codes[slicer]}")
-    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(), kick))
+    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(), kick, curve))
 
 
 def print_figures(figures):
@@ -344,12 +363,13 @@ def read_analog(path):
     return tuple(read_table(path, 3))
 
 
-def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.0):
+def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.0, curve=None):
     """Figures of a finished lane run: the sampling phase, the symbol compare with its lag and the
     pad-to-word latency, the eye at the CTLE output against the model's at the same phase and node
     (height, width and the cursor 2 UI back), and the energy per bit. arrival is the time from a
-    symbol's start at the transmitter to the peak of its pulse at the pads, and kick the hold
-    capacitors' kickback that the model adds."""
+    symbol's start at the transmitter to the peak of its pulse at the pads, kick the hold
+    capacitors' kickback that the model adds, and curve the CTLE's large-signal curve that the
+    model's eye height and width pass through. The model's cursors are those of its pulse."""
     folder = Path(folder)
     time, ctle, track_a, track_b = read_analog(folder / "lane_analog.txt")
 
@@ -367,8 +387,8 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
     eye = measure.smallest_eye(time, ctle, UNIT_INTERVAL, phase / UNIT_INTERVAL, block, start)
     width = measure.eye_width(time, ctle, UNIT_INTERVAL, block, start, phase / UNIT_INTERVAL)
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase, kickback=kick), pattern).min()
-    model_width = model.eye_width(pulse, pattern, phase, kickback=kick)
+    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase, kickback=kick, curve=curve), pattern).min()
+    model_width = model.eye_width(pulse, pattern, phase, kickback=kick, curve=curve)
 
     # cursor 2 UI back, at the sampling phase and earlier
     rows = np.arange(START_SYMBOLS, START_SYMBOLS + COMPARED_SYMBOLS)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,8 @@ from quoinrx import channel, measure, prbs
 STEP = 0.5e-12
 DURATION = 8e-9
 SWING = prbs.SWING
+CURVE_NAME = re.compile(r"(pad|output)_mv_(\d+)$")
+CURVE_STEPS = 3
 
 
 def read_transfer(path):
@@ -37,6 +40,43 @@ def resample(frequency, transfer, grid):
     return magnitude * np.exp(1j * resampled_phase)
 
 
+def compression_curve(figures):
+    """The CTLE's large-signal curve in volts from its bench figures: the linear output, the smallest
+    step's gain times each pad amplitude, against the output amplitude measured at that step, from
+    (0, 0). Every step from 0 up must give both amplitudes, and both must rise with the step."""
+    columns = {"pad": {}, "output": {}}
+    for name, value in figures.items():
+        found = CURVE_NAME.match(name)
+        if not found:
+            continue
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"the compression bench printed {name} = {value!r}, not a number") from None
+        if not np.isfinite(number):
+            raise ValueError(f"the compression bench printed {name} = {value!r}, not a number")
+        columns[found.group(1)][int(found.group(2))] = number
+    steps = max([CURVE_STEPS - 1] + [step for column in columns.values() for step in column]) + 1
+    missing = [step for step in range(steps) if any(step not in column for column in columns.values())]
+    if missing:
+        raise ValueError(f"the compression bench printed no pad or no output amplitude at steps {missing}")
+    pad = np.array([columns["pad"][step] for step in range(steps)]) * 1e-3
+    output = np.array([columns["output"][step] for step in range(steps)]) * 1e-3
+    if pad[0] <= 0 or output[0] <= 0 or np.any(np.diff(pad) <= 0) or np.any(np.diff(output) <= 0):
+        raise ValueError("the compression bench's amplitudes do not rise with the step")
+    return np.concatenate([[0.0], output[0] / pad[0] * pad]), np.concatenate([[0.0], output])
+
+
+def compress(linear, curve):
+    """The curve applied to linear output voltages, odd about zero and interpolated between its points."""
+    linear = np.asarray(linear, dtype=float)
+    points, values = curve
+    if np.max(np.abs(linear), initial=0.0) > points[-1]:
+        raise ValueError(f"a linear output of {np.max(np.abs(linear)) * 1e3:.1f} mV lies beyond the "
+                         f"compression curve's {points[-1] * 1e3:.1f} mV")
+    return np.sign(linear) * np.interp(np.abs(linear), points, values)
+
+
 def pulse_response(receiver=None, step=STEP, duration=DURATION, unit_interval=prbs.UNIT_INTERVAL, edge=prbs.EDGE):
     """Differential response to a 1 V symbol-wide pulse into a matched load, at the channel's far
     pad, or behind the receiver transfer (frequency, complex) where one is given."""
@@ -64,16 +104,20 @@ def cursor(pulse, offset, lag, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swin
     return float(np.interp(offset + lag * unit_interval, np.arange(len(pulse)) * step, pulse)) * swing / 6.0
 
 
-def symbol_samples(pulse, levels, offset, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swing=SWING, kickback=0.0):
+def symbol_samples(pulse, levels, offset, step=STEP, unit_interval=prbs.UNIT_INTERVAL, swing=SWING, kickback=0.0,
+                   curve=None):
     """Voltage at each symbol's sampling instant for a periodic level sequence, offset seconds after
-    the start of the symbol: y[n] = swing / 6 * sum over k of h(offset + k UI) a[n - k], every
-    pre-cursor (k < 0) and post-cursor of the pulse included. kickback is the fraction of its held
-    voltage that a half's hold capacitors return to the CTLE output when they reconnect, so each
-    sample also carries kickback * y[n - 2]."""
+    the start of the symbol: y[n] = c(swing / 6 * sum over k of h(offset + k UI) a[n - k]), every
+    pre-cursor (k < 0) and post-cursor of the pulse included, where c is the CTLE's large-signal
+    curve (none where curve is None). kickback is the fraction of its held voltage that a half's hold
+    capacitors return to the CTLE output when they reconnect, so each sample also carries
+    kickback * y[n - 2]."""
     levels = np.asarray(levels, dtype=float)
     lags, values = cursors(pulse, offset, step, unit_interval)
     symbol = np.arange(levels.size)[:, np.newaxis]
     samples = levels[(symbol - lags) % levels.size] @ values * swing / 6.0
+    if curve is not None:
+        samples = compress(samples, curve)
     return samples + kickback * np.roll(samples, 2)
 
 
@@ -89,21 +133,25 @@ def eye_heights(samples, levels):
     return np.array(measure.cloud_heights(clouds))
 
 
-def best_phase(pulse, levels, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=1e-12, kickback=0.0):
+def best_phase(pulse, levels, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=1e-12, kickback=0.0,
+               curve=None):
     """Offset after the symbol start that maximises the smallest eye, pre-cursors included,
     searched half a symbol either side of the pulse peak."""
     peak = np.argmax(pulse) * step
     offsets = np.arange(peak - unit_interval / 2, peak + unit_interval / 2, resolution)
-    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval, kickback=kickback), levels).min()
+    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval, kickback=kickback, curve=curve),
+                            levels).min()
                 for offset in offsets]
     index = int(np.argmax(smallest))
     return offsets[index], smallest[index]
 
 
-def eye_width(pulse, levels, centre, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=0.25e-12, kickback=0.0):
+def eye_width(pulse, levels, centre, step=STEP, unit_interval=prbs.UNIT_INTERVAL, resolution=0.25e-12, kickback=0.0,
+              curve=None):
     """Width in UI of the phases around centre at which the smallest ISI-only eye is open, scanned
     one UI either side."""
     offsets = centre + np.arange(-unit_interval, unit_interval, resolution)
-    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval, kickback=kickback), levels).min()
+    smallest = [eye_heights(symbol_samples(pulse, levels, offset, step, unit_interval, kickback=kickback, curve=curve),
+                            levels).min()
                 for offset in offsets]
     return measure.open_width(offsets, smallest) / unit_interval

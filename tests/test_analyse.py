@@ -170,3 +170,14 @@ def test_model_eye_is_the_smallest_of_three_unequal_ones(tmp_path):
     assert max(heights) - min(heights) > 1e-3
     assert figures["model_eye_ctle_mv"] == pytest.approx(min(heights) * 1e3, abs=1e-6)
     assert figures["model_error_pct"] == pytest.approx(abs(min(heights) * 1e3 - 54.4) / 54.4 * 100, abs=1e-4)
+
+
+def test_model_eye_passes_through_the_compression_curve(tmp_path):
+    arguments = synthetic.write(tmp_path)
+    # unit slope to 100 mV, half slope beyond. The +3 cloud's lowest sample, 117 mV with the -1 mV cursor
+    # 2 UI back, reads 108.5 mV, the +1 cloud's highest 43 mV stays, and the middle eye stays at 74 mV
+    figures = lane.analyse(**arguments, curve=(np.array([0, 0.1, 0.2]), np.array([0, 0.1, 0.15])))
+    assert figures["model_eye_ctle_mv"] == pytest.approx(65.5, abs=1e-6)
+    assert figures["model_error_pct"] == pytest.approx((65.5 - 54.4) / 54.4 * 100, abs=1e-6)
+    # the eye closes below the bend, so its width stays
+    assert figures["model_eye_width_ctle_ui"] == pytest.approx(0.8, abs=1e-6)

@@ -153,3 +153,29 @@ def test_replay_refuses_a_missing_or_short_table(tmp_path):
     (tmp_path / "lane_outputs.txt").write_text("0 0.7 0 0.7\n")
     with pytest.raises(measure.MeasurementError):
         lane.replay_words(tmp_path, 0.7)
+
+
+def test_compression_deck_sets_the_peak_code():
+    deck = lane.compression_deck(5)
+    assert ".param peak_code=5\n" in deck
+    assert lane.PEAK_PARAMETER not in deck
+
+
+def test_compression_deck_refuses_a_bench_without_the_code(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code = 0\n.end\n")
+    monkeypatch.setattr(lane.spice, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="peak_code"):
+        lane.compression_deck(3)
+    (tmp_path / "benches" / "ctle_compression.sp").unlink()
+    with pytest.raises(OSError):
+        lane.compression_deck(3)
+
+
+def test_compression_fails_on_a_bench_that_printed_no_curve():
+    class Quiet:
+        def simulate(self, deck, name):
+            return None, {"output_high": 0.1, "output_low": -0.1}
+
+    with pytest.raises(ValueError, match="no pad or no output"):
+        lane.compression(Quiet(), 1)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import channel, model, prbs
+from quoinrx import channel, model, prbs, spice
 
 STEP = model.STEP
 UI = prbs.UNIT_INTERVAL
@@ -161,3 +161,85 @@ def test_flat_receiver_leaves_the_channel_pulse():
     assert doubled.max() == pytest.approx(2 * plain.max(), rel=0.02)
     _, reference = channel.pulse_response(step=STEP, duration=model.DURATION)
     assert plain.max() == pytest.approx(reference.max(), rel=0.01)
+
+
+def curve_figures(pads=(5.0, 25.0, 50.0, 100.0), outputs=(7.5, 37.5, 72.0, 130.0)):
+    figures = {"output_high": 0.2, "output_low": -0.2}
+    for step, (pad, output) in enumerate(zip(pads, outputs)):
+        figures[f"pad_mv_{step}"] = pad
+        figures[f"output_mv_{step}"] = output
+    return figures
+
+
+def test_compression_curve_scales_the_pad_by_the_smallest_step():
+    linear, actual = model.compression_curve(curve_figures())
+    assert linear == pytest.approx([0, 0.0075, 0.0375, 0.075, 0.15])
+    assert actual == pytest.approx([0, 0.0075, 0.0375, 0.072, 0.13])
+
+
+def test_compression_curve_reads_the_bench_log():
+    log = "pad_mv_0 = 4.585259e+00\noutput_mv_0 = 6.985876e+00\noutput_high         =  1.2e-01 at=  3.9e-09\n"
+    log += "".join(f"pad_mv_{step} = {10.0 * step}\noutput_mv_{step} = {14.0 * step}\n" for step in (1, 2))
+    linear, actual = model.compression_curve(spice.figures(log))
+    assert linear[-1] == pytest.approx(0.02 * 6.985876 / 4.585259)
+    assert actual[-1] == pytest.approx(0.028)
+
+
+@pytest.mark.parametrize("change", [lambda figures: figures.clear(),
+                                    lambda figures: figures.pop("output_mv_2"),
+                                    lambda figures: figures.pop("pad_mv_0"),
+                                    lambda figures: figures.update(pad_mv_5=200.0, output_mv_5=190.0),
+                                    lambda figures: figures.update(output_mv_1="37.5.1"),
+                                    lambda figures: figures.update(pad_mv_3=float("nan")),
+                                    lambda figures: figures.update(output_mv_3=None),
+                                    lambda figures: figures.update(output_mv_3=70.0),
+                                    lambda figures: figures.update(pad_mv_0=0.0)])
+def test_compression_curve_refuses_a_missing_or_garbled_bench_output(change):
+    figures = curve_figures()
+    change(figures)
+    with pytest.raises(ValueError):
+        model.compression_curve(figures)
+
+
+def test_compress_is_odd_and_refuses_voltages_beyond_the_curve():
+    curve = (np.array([0, 0.1, 0.3]), np.array([0, 0.1, 0.24]))
+    assert model.compress([-0.2, -0.05, 0.0, 0.05, 0.2], curve) == pytest.approx([-0.17, -0.05, 0, 0.05, 0.17])
+    with pytest.raises(ValueError, match="beyond"):
+        model.compress([0.1, -0.31], curve)
+
+
+def test_known_curve_on_a_known_pulse_gives_a_known_eye():
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    unit = prbs.SWING / 6
+    # slope 1 up to 0.1 V and 0.7 beyond. With a post-cursor of 0.25 the +1 cloud spans 0.25 to 1.75
+    # units (0.0167 to 0.1167 V) and the +3 cloud 2.25 to 3.75 units, so the upper eye of 0.5 units
+    # lies on the 0.7 slope and the middle one of 0.5 units on the unit slope
+    curve = (np.array([0, 0.1, 0.3]), np.array([0, 0.1, 0.24]))
+    samples = model.symbol_samples(cursor_pulse([1.0, 0.25]), levels, 100e-12, curve=curve)
+    assert model.eye_heights(samples, levels) == pytest.approx([0.35 * unit, 0.5 * unit, 0.35 * unit], abs=1e-12)
+    assert samples[levels == 3].max() == pytest.approx(0.1 + 0.7 * (3.75 * unit - 0.1))
+
+
+def test_kickback_adds_the_compressed_sample():
+    levels = np.array([3, -1, 1, -3, -1])
+    curve = (np.array([0, 0.1, 0.3]), np.array([0, 0.1, 0.24]))
+    samples = model.symbol_samples(cursor_pulse([1.0]), levels, 100e-12, kickback=0.1, curve=curve)
+    compressed = model.compress(levels * prbs.SWING / 6, curve)
+    assert samples == pytest.approx(compressed + 0.1 * np.roll(compressed, 2))
+
+
+def test_compression_shrinks_the_outer_eyes_and_not_the_middle_one():
+    levels = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    frequency = np.logspace(6, 11, 200)
+    _, pulse = model.pulse_response((frequency, 1.5 * np.ones(200, dtype=complex)))
+    offset, _ = model.best_phase(pulse, levels)
+    linear = model.symbol_samples(pulse, levels, offset)
+    inner = np.abs(linear[np.abs(levels) == 1]).max()
+    # unit slope over the inner clouds, half slope beyond
+    top = np.abs(linear).max() * 1.01
+    curve = (np.array([0, inner * 1.01, top]), np.array([0, inner * 1.01, inner * 1.01 + (top - inner * 1.01) / 2]))
+    before = model.eye_heights(linear, levels)
+    after = model.eye_heights(model.symbol_samples(pulse, levels, offset, curve=curve), levels)
+    assert after[1] == pytest.approx(before[1], abs=1e-12)
+    assert np.all(after[[0, 2]] < 0.8 * before[[0, 2]])
+    assert model.eye_width(pulse, levels, offset, curve=curve) < model.eye_width(pulse, levels, offset)
