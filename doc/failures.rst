@@ -265,3 +265,35 @@ own stiff line and its code bits on the rails, and a 2 ps maximum step moved the
 0.25 mV, so the bench keeps 1 ps. With the widened StrongARM the search took 39 of its 40 cycles at
 ss, with 16 reversed decisions, so it now starts from 3.6 mV a code over a wider reach and may run
 48 cycles.
+
+Sample-and-hold settling and droop
+----------------------------------
+Attempts at the settling and droop budgets, run on benches/sample_hold.sp and on a deck of the clock
+buffer with four slicers at ss, ss 0 C and ff 105 C at 0.665 V. At ss the passgate time constant is
+about 5.9 ps, and the real trackb is a 30 ps triangle, so the gate is fully on for little of the
+window. In the front-end bench the next sample keeps 5.3% of the one before, against 1.9% from a
+160 ohm source alone, so the CTLE's output resistance shared by four hold capacitors is the larger
+part. Droop comes from the integrator gate (2.3 mV at ss) and from leakage of the slvt dummies once
+the common mode rises. A 48-fin passgate driven from trackb reached 46.5 GHz, but trackb reached
+only 152 mV and its window fell from 30.2 to 25.1 ps. An lvt passgate at today's size fell to
+24.0 GHz. Charge-cancelling dummies on track shrank the ss track window from 30.2 to 17.7 ps. A local
+pulse at the start of the window came 15 ps late at ss. A local inverter without its trackb helpers
+moved the sampling instant by 10.9 ps. A shorted MOS dummy gave singular-matrix lines and 13.8 mV of
+droop. The best design, a 48-fin lvt PMOS passgate driven by a local inverter from track with rvt
+dummies and a 5.5 fF hold capacitor, settled to 2.3 mV with 2.4 mV droop and 38.2 GHz at ss, but
+raised the input capacitance by 16 to 26%, doubled the kickback at the CTLE output (29.3 against
+14.5 mV a volt at ss) and raised the error at the latch in the window bench (6.3 against 3.5 mV at
+ss), so the first design stands. A buffer per half or a neutralised integrator gate are the next
+steps.
+
+Model agreement at ff
+---------------------
+The first whole ff lane of this design (make lane CORNER=ff on commit 0c9afc2) gave a smallest CTLE
+eye of 76.14 mV against the linear model's 97.2 mV (27.65%), with the widths within 1.3%. Every
+cloud sat 9 to 12% under the model, the middle eye as well, so compression was only part of it.
+The model now passes each linear sample through the CTLE's large-signal curve, measured at the chosen
+peaking code by benches/ctle_compression.sp, which puts the ff model at 90.70 mV (19.12%, computed
+again from the same run). Most of the rest is likely the termination: the model ends the channel in
+a matched 50 ohm, while rx_term is 42.5 ohm a side at ff with no trim in the lane. With that load
+the same calculation gave 9.5%, which is an estimate from the channel network that the model does
+not make yet.

@@ -25,13 +25,26 @@ models, with `make bench DECK=... CORNER=...`. The lane bench (`make lane CORNER
 `python3 -m quoinrx.lane` that `signoff` runs) sends 328 PAM4 PRBS7 symbols (656 bits) from the
 far-end transmitter through the channel and compares 256 of them with the words out of rx_word. It
 prints the symbols compared, the errors, the lag and latency of the words, the eye height and width
-at the CTLE output beside the model's, the cursor 2 UI back, and the energy. Its figures for this
-design are recorded at ss only, from the lane bench of a sign-off run on a clean clone of commit
-e45a927: 256 symbols compared with 0 errors, a smallest CTLE eye of 74.6 mV against the model's
-70.05 mV (6.1%), eye widths of 0.554 UI and 0.610 UI (model), a lag of -16 symbols, 1.485 ns from
-pad to word and 0.129 pJ/bit, with peaking code 2. No lane run of it has finished at tt or ff. The lane's
-codes come from the lane script, because the calibration logic is not built yet. A run of 256
-symbols proves no low error rate.
+at the CTLE output beside the model's, the cursor 2 UI back, and the energy. The lane figures below
+come from `make lane CORNER=tt`, `ss` and `ff` on commit 0c9afc2, one run each on a machine shared
+with other jobs. The model's figures beside them were computed again from the same runs with the
+CTLE's compression curve of `benches/ctle_compression.sp`, which the lane reads from the next
+commit on. The lane's codes come from the lane script, because the calibration logic is not built
+yet. A run of 256 symbols proves no low error rate.
+
+| Lane figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| symbols compared, errors | 256, 0 | 256, 0 | 256, 0 | at least 254, none |
+| peaking code | 1 | 2 | 1 | |
+| smallest CTLE eye, transistors (mV) | 80.40 | 69.47 | 76.14 | at least 30 at ss |
+| smallest CTLE eye, model with compression (mV) | 83.13 | 67.16 | 90.70 | |
+| model error (%) | 3.4 | 3.3 | 19.1 | at most 20 |
+| CTLE eye width, transistors and model (UI) | 0.623, 0.654 | 0.692, 0.610 | 0.680, 0.688 | |
+| cursor 2 UI back, transistors and model (mV) | -1.10, -0.91 | -1.04, -1.16 | -1.20, -1.00 | |
+| lag (symbols) | -16 | -16 | -16 | one value |
+| pad to word (ns) | 1.472 | 1.481 | 1.466 | |
+| energy (pJ/bit) | 0.153 | 0.129 | 0.181 | at most 0.6 at tt |
+| lane bench, CPU and wall time (min) | 43.8, 36.5 | 44.0, 36.8 | 51.0, 43.3 | |
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -72,11 +85,12 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
 `make check` with an empty HOME. A whole `make check` of this design has not been timed yet. The
-lane bench runs its four block benches side by side and then the lane deck, and `signoff` runs the
-three corners side by side. In that sign-off run, with other jobs sharing the cores, the tt lane
-deck had simulated 5.4 ns of its 21.6 ns after 8.7 CPU minutes, the operating point included, which
-puts the whole deck near 30 CPU minutes (about 2.8 CPU s a bit). The first lane's deck took 43.6 CPU
-minutes (2614 s, 24997 time points) on the same machine earlier the same day, also on shared cores.
+lane bench runs four block benches side by side, then the CTLE compression bench at the chosen
+peaking code, the operating point as a plain .op, and the lane deck from that operating point, and
+`signoff` runs the three corners side by side. Its CPU and wall times stand in the lane table above.
+They include the block benches, and they miss the 1.5 CPU s a bit (16 CPU minutes a corner) that
+the design aims at. The first lane's deck took 43.6 CPU minutes (2614 s, 24997 time points) on this
+machine, also on shared cores.
 
 ## Layout
 
@@ -84,7 +98,7 @@ minutes (2614 s, 24997 time points) on the same machine earlier the same day, al
 |---|---|
 | `spice/` | one leaf block a file, named as its subcircuit, and the parents `slicer`, `half_path` and `rx_top` |
 | `benches/` | ngspice decks of the blocks, the channel and the tables |
-| `rtl/` | rx_word and its cosimulation wrapper in SystemVerilog |
+| `rtl/` | rx_word, its cosimulation wrapper and the replay bench that runs it on the lane's recorded demux outputs, in SystemVerilog |
 | `quoinrx/` | the lane script, the model, the channel, the measurements and the bench runner |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
