@@ -138,8 +138,8 @@ on the pending list.
      - medium
      - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
        which exits non-zero with no latency on any mismatch.
-     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane prints the lag. No lane
-       run of this design has finished, so the lag is not recorded yet.
+     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane printed a lag of -16
+       symbols at tt, ss and ff (make lane on commit 0c9afc2).
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
@@ -175,27 +175,34 @@ on the pending list.
      - A 10 Gohm node shunt in the clock bench, because the hold nodes of the integrating half float
        at DC. The lane shunts every node by 1 Gohm and runs source stepping alone.
      - ``benches/clock_buffer.sp`` converges at ss 0 C, ss 105 C, tt 25 C, ff 0 C and ff 105 C at
-       0.665 V (run outside CI). The lane's ff agreement is not recorded yet.
+       0.665 V (run outside CI). The ff lane on commit 0c9afc2 gave 27.65% with the linear model and
+       19.12% with the CTLE's compression curve, computed again from that run. The termination is
+       not in the model yet (design failures).
    * - R11
      - The model dropped every pre-cursor.
      - high
      - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
-     - ``tests/test_model.py`` with a known pre-cursor. The model error of this design at tt, ss and
-       ff is not recorded yet.
+     - ``tests/test_model.py`` with a known pre-cursor. From the lanes on commit 0c9afc2, with the
+       compression curve, the model error is 3.4% (tt), 3.3% (ss) and 19.1% (ff).
    * - R12
      - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
        symbol of 2 UI before to the CTLE output.
      - medium
      - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
        that ``benches/sample_hold.sp`` measures at the corner (14.5 mV a volt held at ss).
-     - The lane prints them. No lane run of this design has finished, so they are not recorded yet.
+     - Lanes on commit 0c9afc2: widths 0.623 against 0.654 UI (tt), 0.692 against 0.610 (ss) and
+       0.680 against 0.688 (ff), and the cursor 2 UI back -1.10, -1.04 and -1.20 mV against the
+       model's -0.91, -1.16 and -1.00 mV.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
-     - Maximum step 2 ps, and source stepping alone with a 1 Gohm node shunt for the operating point.
-       A demux of 262 devices was taken out again (design failures).
-     - A partial tt lane in a sign-off run on shared cores puts the deck near 30 CPU minutes, against
-       43.6 for the first lane's deck. Listed as pending.
+     - Maximum step 2 ps, the operating point by a plain .op that seeds the transient as nodesets,
+       gear integration, and rx_word run after the transient on the recorded demux outputs. A demux
+       of 262 devices was taken out again (design failures).
+     - The whole lane bench took 43.8 CPU minutes at tt, 44.0 at ss and 51.0 at ff (make lane on
+       commit 0c9afc2, shared cores, block benches included). The demux is now one flip-flop cell
+       instanced 29 times, with the same devices and the same backend figures at tt, ss and ff.
+       Listed as pending.
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
      - medium
