@@ -109,15 +109,9 @@ def threshold_table(figures):
         if not found:
             continue
         code = int(found.group(3)) * (-1 if found.group(2) == "m" else 1)
-        try:
-            number = float(value)
-        except (TypeError, ValueError):
-            raise ValueError(f"the slicer bench printed {name} = {value!r}, not a number") from None
-        if not np.isfinite(number):
-            raise ValueError(f"the slicer bench printed {name} = {value!r}, not a number")
         if code in columns[found.group(1)]:
             raise ValueError(f"the slicer bench printed {name} twice")
-        columns[found.group(1)][code] = number
+        columns[found.group(1)][code] = spice.number("slicer", name, value)
     table, brackets = columns["threshold"], columns["bracket"]
     missing = sorted((set(TABLE_CODES) | set(table) | set(brackets)) - (set(table) & set(brackets)))
     if missing:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quoinrx import channel, measure, prbs
+from quoinrx import channel, measure, prbs, spice
 
 STEP = 0.5e-12
 DURATION = 8e-9
@@ -49,13 +49,7 @@ def compression_curve(figures):
         found = CURVE_NAME.match(name)
         if not found:
             continue
-        try:
-            number = float(value)
-        except (TypeError, ValueError):
-            raise ValueError(f"the compression bench printed {name} = {value!r}, not a number") from None
-        if not np.isfinite(number):
-            raise ValueError(f"the compression bench printed {name} = {value!r}, not a number")
-        columns[found.group(1)][int(found.group(2))] = number
+        columns[found.group(1)][int(found.group(2))] = spice.number("compression", name, value)
     steps = max([CURVE_STEPS - 1] + [step for column in columns.values() for step in column]) + 1
     missing = [step for step in range(steps) if any(step not in column for column in columns.values())]
     if missing:

@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "quoinrx.limits.toml"
 CONFIG = ROOT / "signoff" / "quoinrx.toml"
@@ -78,6 +80,17 @@ def run(deck_text, folder, name="deck", timeout=3600):
         reason = found.group(0) if found else f"exit code {result.returncode}"
         raise SimulationError(f"{deck_path}: {reason.strip()} (see {log_path})")
     return log_text
+
+
+def number(bench, name, value):
+    """A printed figure as a finite float, or a ValueError naming the bench."""
+    try:
+        found = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"the {bench} bench printed {name} = {value!r}, not a number") from None
+    if not np.isfinite(found):
+        raise ValueError(f"the {bench} bench printed {name} = {value!r}, not a number")
+    return found
 
 
 def figures(log_text):
