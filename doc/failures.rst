@@ -297,3 +297,23 @@ again from the same run). Most of the rest is likely the termination: the model 
 a matched 50 ohm, while rx_term is 42.5 ohm a side at ff with no trim in the lane. With that load
 the same calculation gave 9.5%, which is an estimate from the channel network that the model does
 not make yet.
+
+Lane simulation time
+--------------------
+The lane deck of commit ba54526 was profiled at tt on a copy cut to 120 symbols with 48 compared,
+and timed with the rusage command of ngspice. It took 27742 Newton iterations, 3.6 a time point,
+with 7489 equations, and loading the devices took 84% of the time, so the iterations set the cost.
+The analog-to-digital bridges of that deck made ngspice force trtol to 1 for every step, so only 27%
+of the steps reached the 2 ps maximum. Setting xtrtol to 7 and giving the transmitter as a B source
+without breakpoints took 20738 iterations and moved the CTLE eye from 87.87 to 87.02 mV, and the
+whole tt deck with both ran in 1596 CPU s (2.43 CPU s a bit). The grid noise of the eye, from
+maximum steps of 1.9 and 2 ps, is 0.44 mV. With xtrtol at 7, looser Newton tolerances (reltol 2e-3,
+or abstol 1e-11, vntol 1e-5 and chgtol 1e-13) saved 1% of the iterations, and bypass saved none,
+because the OSDI devices are not bypassed. KLU factored the matrix in a third of the time, but it
+warns of a singular matrix at the operating point, which the bench runner refuses. Gear integration
+took as many steps and lowered the eye by 5.9 mV. A maximum step of 2.5 ps saved 10% of the
+iterations but moved the eye by 2.1 mV, and 3 ps stopped on a step too small at 1.19 ns. The clocks
+as B sources saved a further 9% but moved the eye by 1.2 mV. Without the 0.15 fF wire capacitors
+the run stopped on a step too small at 1.12 ns. The lane has since dropped the bridges (its trtol
+is back at 7) but integrates with gear, so its eyes carry gear's damping, and the B-source
+transmitter is not in it yet.

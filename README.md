@@ -30,7 +30,8 @@ come from `make lane CORNER=tt`, `ss` and `ff` on commit 0c9afc2, one run each o
 with other jobs. The model's figures beside them were computed again from the same runs with the
 CTLE's compression curve of `benches/ctle_compression.sp`, which the lane reads from the next
 commit on. The lane's codes come from the lane script, because the calibration logic is not built
-yet. A run of 256 symbols proves no low error rate.
+yet. The lane integrates with gear, which on a short tt deck lowered the CTLE eye by 5.9 mV
+against the trapezoidal rule (design failures). A run of 256 symbols proves no low error rate.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
