@@ -317,3 +317,10 @@ as B sources saved a further 9% but moved the eye by 1.2 mV. Without the 0.15 fF
 the run stopped on a step too small at 1.12 ns. The lane has since dropped the bridges (its trtol
 is back at 7) but integrates with gear, so its eyes carry gear's damping, and the B-source
 transmitter is not in it yet.
+
+Trapezoidal rule without the bridges
+------------------------------------
+With the bridges gone, the lane was tried again with the trapezoidal rule and the transmitter as a B
+source without breakpoints, in a sign-off run on a clean clone. At ff the transient stopped on a step
+of 2.5e-24 s at 2.31 ns, with ngspice naming the channel ladder's node p73 as the trouble, so the
+lane keeps gear and its damping of the eye.
