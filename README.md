@@ -29,7 +29,8 @@ at the CTLE output beside the model's, the cursor 2 UI back, and the energy. The
 come from `make lane CORNER=tt`, `ss` and `ff` on commit 0c9afc2, one run each on a machine shared
 with other jobs. The model's figures beside them were computed again from the same runs with the
 CTLE's compression curve of `benches/ctle_compression.sp`, which the lane reads from the next
-commit on. The lane's codes come from the lane script, because the calibration logic is not built
+commit on. The lane bench of `.ci/run` on a clean clone of commit 97297db printed the same
+figures, the model's included, and ended in SIGNOFF OPEN. The lane's codes come from the lane script, because the calibration logic is not built
 yet. The lane integrates with gear, which on a short tt deck lowered the CTLE eye by 5.9 mV
 against the trapezoidal rule (design failures). A run of 256 symbols proves no low error rate.
 
@@ -85,7 +86,9 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
-`make check` with an empty HOME. A whole `make check` of this design has not been timed yet. The
+`make check` with an empty HOME. On a clean clone of commit 97297db it took 2238 s of wall time on
+8 cores shared with other jobs, and its CPU time was not measured. The two-core run has not been
+made. The
 lane bench runs four block benches side by side, then the CTLE compression bench at the chosen
 peaking code, the operating point as a plain .op, and the lane deck from that operating point, and
 `signoff` runs the three corners side by side. Its CPU and wall times stand in the lane table above.
