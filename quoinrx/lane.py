@@ -31,7 +31,8 @@ MAXIMUM_STEP = 2e-12
 # stepping fails on the bias loops, so source stepping goes alone first, and a shunt on every node
 # (under 1 nA a node) keeps it off floating nodes
 OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8")
-# at ff the trapezoidal rule stopped on a step of 2.5e-24 s at 1.374 ns, gear ran on
+# gear, because at ff the trapezoidal rule stopped on a step of 2.5e-24 s, at 1.374 ns with the
+# bridges of the old deck and at 2.31 ns in the channel ladder without them
 TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
