@@ -35,6 +35,8 @@ PAD_CAPACITANCE = 150e-15
 UNIT_INTERVAL = 62.5e-12
 EDGE = 15e-12
 REFERENCE = 50.0
+# differential load of the reference
+MATCHED = 2 * REFERENCE
 
 FIT_LOW = 100e6
 FIT_HIGH = 32e9
@@ -117,6 +119,21 @@ def network(frequency):
 def transmission(frequency):
     """Differential S21 (100 ohm reference), equal to the odd-mode S21 of one side."""
     return network(frequency).s[:, 1, 0]
+
+
+def received(frequency, termination=MATCHED):
+    """Differential voltage at the far pads over the voltage sent into a matched line, with the pads
+    ended in termination ohms differential and the sender matched.
+
+    Each side ends in half the termination, which reflects G = (Z - Z0) / (Z + Z0) against the
+    reference Z0, so the pad voltage is S21 (1 + G) / (1 - S22 G) of the voltage sent. A matched
+    termination leaves S21.
+    """
+    if not termination > 0:
+        raise ValueError(f"a termination of {termination} ohm is not a load")
+    scattering = network(frequency).s
+    reflection = (termination / 2 - REFERENCE) / (termination / 2 + REFERENCE)
+    return scattering[:, 1, 0] * (1 + reflection) / (1 - scattering[:, 1, 1] * reflection)
 
 
 def insertion_loss(frequency):

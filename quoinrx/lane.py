@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quoinrx import measure, model, prbs, spice, words
+from quoinrx import channel, measure, model, prbs, spice, words
 
 START_SYMBOLS = 40
 COMPARED_SYMBOLS = 256
@@ -99,6 +99,12 @@ def kickback(setting):
     return bench_figure(setting, "sample_hold", "kickback_ctle_mv_per_v") * 1e-3
 
 
+def termination(setting):
+    """Differential resistance at the pads at 10 MHz, of rx_term with the CTLE and eight sample-holds
+    behind it. The model takes no capacitance of the termination."""
+    return bench_figure(setting, "rx_term_trim", "term_ohm_dc")
+
+
 def threshold_table(figures):
     """Signed DAC codes and their input-referred thresholds in volts, sorted by code.
 
@@ -138,12 +144,12 @@ def code_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)] + [int(code >= 0)]
 
 
-def choose(transfers, levels, kick=0.0):
+def choose(transfers, levels, kick=0.0, termination=channel.MATCHED):
     """Peaking code and sampling offset of the largest smallest ISI-only eye at the CTLE output, on
-    the CTLE's small-signal transfers."""
+    the CTLE's small-signal transfers, with the channel ended in termination ohms differential."""
     best = None
     for code, transfer in enumerate(transfers):
-        _, pulse = model.pulse_response(transfer)
+        _, pulse = model.pulse_response(transfer, termination)
         offset, height = model.best_phase(pulse, levels, kickback=kick)
         if best is None or height > best[2]:
             best = (code, offset, height, pulse)
@@ -273,9 +279,10 @@ def sampling_instants(time, track):
     return instants[~rising]
 
 
-def pad_arrival(step=model.STEP):
-    """Time from the start of a sent symbol to the peak of its pulse at the pads, from the channel model."""
-    _, pulse = model.pulse_response(step=step)
+def pad_arrival(termination=channel.MATCHED, step=model.STEP):
+    """Time from the start of a sent symbol to the peak of its pulse at the pads, from the channel model
+    ended in termination ohms differential."""
+    _, pulse = model.pulse_response(termination=termination, step=step)
     return float(np.argmax(pulse) * step)
 
 
@@ -290,13 +297,15 @@ def run(corner):
         delay = pool.submit(clock_delay, setting)
         dac = pool.submit(setting.bench, "slicer_dac")
         kick = pool.submit(kickback, setting)
+        load = pool.submit(termination, setting)
         transfers, delay, (_, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
+        load = load.result()
     codes_table, thresholds_table = threshold_table(dac_figures)
 
     # outer level in the middle of the +3 cloud, where the level search settles, with the CTLE's
     # large-signal curve at the chosen code
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    peak, offset, _, pulse = choose(transfers, pattern, kick)
+    peak, offset, _, pulse = choose(transfers, pattern, kick, load)
     curve = compression(setting, peak)
     linear = model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean()
     outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick, curve=curve)[pattern == 3].mean())
@@ -322,9 +331,11 @@ def run(corner):
     print(f"outer_level_mv = {outer * 1e3:.2f}")
     print(f"outer_compression_pct = {(1 - outer / linear) * 100:.2f}")
     print(f"kickback_mv_per_v = {kick * 1e3:.2f}")
+    print(f"termination_ohm = {load:.2f}")
     for slicer in SLICERS:
         print(f"code_{slicer} = {codes[slicer]}")
-    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(), kick, curve))
+    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(load), kick,
+                          curve))
 
 
 def print_figures(figures):
