@@ -33,10 +33,15 @@ Nrate_inverter_p rate_bar rate vdd vdd pmos_lvt l=20n nfin=1
 Nrate_inverter_n rate_bar rate vss vss nmos_lvt l=20n nfin=1
 Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 8, rate low
 Cint ibias_int vss {2p*cap_scale} $ against the tail switching kicks
-* start-up, pulls the gate down while the line is low because the loop also rests with every device off
-Nint_start_p start_int ibias_int vdd vdd pmos_rvt l=20n nfin=1 $ weak, trips below the line's lowest value
-Nint_start_n start_int ibias_int vss vss nmos_lvt l=20n nfin=2
-Nint_start gate_int start_int vss vss nmos_lvt l=20n nfin=1
+* start-up. The supply ramp lifts the gate to vdd through Cint_gate, and the loop can also rest with
+* every device off. The gate is pulled down while the reference leg is starved, and the line is lifted
+* to the sense trip. Both let go before the loop settles.
+Nint_start_p start_int ibias_int vdd vdd pmos_rvt l=20n nfin=1 $ line sense, trips at 0.25 to 0.28 v
+Nint_start_n start_int ibias_int vss vss nmos_lvt l=20n nfin=4 $ 2 fins let the pull leak 54 na at the lowest line, 0.308 v at ff 105 c, rate 1, code 0
+Nint_kick vdd start_int ibias_int vss nmos_lvt l=20n nfin=8 $ 4 fins settled 1.0 ns later at ss, 16 fins 0.3 ns sooner
+Nint_pull_p pull_int reference_int vdd vdd pmos_rvt l=20n nfin=1 $ reference sense, same trip
+Nint_pull_n pull_int reference_int vss vss nmos_lvt l=20n nfin=4
+Nint_start gate_int pull_int vss vss nmos_rvt l=20n nfin=8 $ 3.3 na after settling at ff 105 c against 24.8 na for lvt, and 4 fins settled 1.4 ns later at ss
 
 * threshold dac line
 Ndac_unit_base dac_unit_base iref vss vss nmos_lvt l=20n nfin=10
@@ -60,8 +65,11 @@ Ndac_copy ibias_dac gate_dac vdd vdd pmos_lvt l=20n nfin=120 $ 100 ua at code 8
 Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=5
 Cdac ibias_dac vss {2p*cap_scale}
 Ndac_start_p start_dac ibias_dac vdd vdd pmos_rvt l=20n nfin=1
-Ndac_start_n start_dac ibias_dac vss vss nmos_lvt l=20n nfin=2
-Ndac_start gate_dac start_dac vss vss nmos_lvt l=20n nfin=1
+Ndac_start_n start_dac ibias_dac vss vss nmos_lvt l=20n nfin=4
+Ndac_kick vdd start_dac ibias_dac vss nmos_lvt l=20n nfin=8
+Ndac_pull_p pull_dac reference_dac vdd vdd pmos_rvt l=20n nfin=1
+Ndac_pull_n pull_dac reference_dac vss vss nmos_lvt l=20n nfin=4
+Ndac_start gate_dac pull_dac vss vss nmos_rvt l=20n nfin=8
 
 * ctle line
 Nctle_unit ctle_unit iref vss vss nmos_lvt l=20n nfin=8 $ 20 ua
@@ -77,8 +85,11 @@ Nctle_copy ibias_ctle gate_ctle vdd vdd pmos_lvt l=20n nfin=93 $ 80 ua
 Nctle_diode ibias_ctle ibias_ctle vss vss nmos_lvt l=20n nfin=4
 Cctle ibias_ctle vss {2p*cap_scale}
 Nctle_start_p start_ctle ibias_ctle vdd vdd pmos_rvt l=20n nfin=1
-Nctle_start_n start_ctle ibias_ctle vss vss nmos_lvt l=20n nfin=2
-Nctle_start gate_ctle start_ctle vss vss nmos_lvt l=20n nfin=1
+Nctle_start_n start_ctle ibias_ctle vss vss nmos_lvt l=20n nfin=4
+Nctle_kick vdd start_ctle ibias_ctle vss nmos_lvt l=20n nfin=8
+Nctle_pull_p pull_ctle reference_ctle vdd vdd pmos_rvt l=20n nfin=1
+Nctle_pull_n pull_ctle reference_ctle vss vss nmos_lvt l=20n nfin=4
+Nctle_start gate_ctle pull_ctle vss vss nmos_rvt l=20n nfin=8
 
 * references
 Rref_top vdd vref {15k*res_scale}
@@ -109,6 +120,9 @@ Cw_int_unit_base int_unit_base vss {0.15f*wire_scale}
 Cw_load_ctle load_ctle vss {0.15f*wire_scale}
 Cw_load_dac load_dac vss {0.15f*wire_scale}
 Cw_load_int load_int vss {0.15f*wire_scale}
+Cw_pull_ctle pull_ctle vss {0.15f*wire_scale}
+Cw_pull_dac pull_dac vss {0.15f*wire_scale}
+Cw_pull_int pull_int vss {0.15f*wire_scale}
 Cw_rate_bar rate_bar vss {0.15f*wire_scale}
 Cw_rate_gate rate_gate vss {0.15f*wire_scale}
 Cw_reference_ctle reference_ctle vss {0.15f*wire_scale}
