@@ -294,9 +294,12 @@ cloud sat 9 to 12% under the model, the middle eye as well, so compression was o
 The model now passes each linear sample through the CTLE's large-signal curve, measured at the chosen
 peaking code by benches/ctle_compression.sp, which puts the ff model at 90.70 mV (19.12%, computed
 again from the same run). Most of the rest is likely the termination: the model ends the channel in
-a matched 50 ohm, while rx_term is 42.5 ohm a side at ff with no trim in the lane. With that load
-the same calculation gave 9.5%, which is an estimate from the channel network that the model does
-not make yet.
+a matched 50 ohm, while rx_term is 42.5 ohm a side at ff with no trim in the lane. The model now ends
+the channel in the corner's termination, term_ohm_dc of benches/rx_term_trim.sp (100, 115 and
+85 ohm differential at tt, ss and ff). Computed again from the CI lane outputs of commit a31c6bd
+without rerunning the lane, the error is 3.40% (tt), 3.21% (ss) and 9.58% (ff). The model still
+takes the termination as a pure resistance, and the same calculation with the measured impedance,
+about 15 fF of it reactive, gave 8.1% at ff.
 
 Lane simulation time
 --------------------
@@ -324,3 +327,32 @@ With the bridges gone, the lane was tried again with the trapezoidal rule and th
 source without breakpoints, in a sign-off run on a clean clone. At ff the transient stopped on a step
 of 2.5e-24 s at 2.31 ns, with ngspice naming the channel ladder's node p73 as the trouble, so the
 lane keeps gear and its damping of the eye.
+
+Bias start-up
+-------------
+In a power-up transient the supply ramp lifts each bias gate to vdd through its 2 pF capacitor, and
+the 1-fin pull of the first design needed 12 to 14 ns before the lines left 0 V. Once started, it
+held the gate too low, so the lines overshot by up to 147 mV (ff) and took 26 to 44 ns to settle.
+Pulling the gate while the line was low, with 4 or 16 fins, started the lines within 2 ns but took
+the gate to 0.20 V, and the lines overshot to 0.65 V at tt because the loop amplifier moves the gate
+only about 5 mV a ns. A pull that needed both the line and the reference leg low let go before iref
+had risen (21 ns at ff, over 30 ns at tt and ss). A higher trip on the reference sense gained
+nothing at ss. The gate is now pulled only while the reference leg is starved, and a follower lifts
+the line to the sense trip. benches/bias_startup.sp gives 11.9 to 34.3 ns over tt, ss and ff at
+0 and 105 C with no overshoot. With 2-fin sense NMOS the lowest line (0.308 V at ff, 105 C, rate 1,
+code 0) sat 15 mV above the trip and the pull leaked 54 nA; 4 fins bring it to 9 nA.
+
+Start-up bench settled value
+----------------------------
+The first start-up bench took the last point of a 30 ns run as the settled value and reported the
+old circuit as settled, while its lines were still 15 to 50 mV high. The bench now compares each
+line with a powered copy of the bias in the same deck. Under uic ngspice took the nodesets as
+initial conditions, and without uic the zero-supply operating point went into a singular matrix at
+ff, so the nodesets sit on the copy alone.
+
+Bias bench at ff
+----------------
+benches/bias.sp gave no nodesets for the rate gate and its inverter, so every rate-1 operating point
+fell back to source stepping, and at ff one step met a singular matrix at the node rate, which the
+bench runner refuses. Nodesets on both nodes that follow the rate let all 41 operating points
+converge by Newton at tt, ss and ff.
