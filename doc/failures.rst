@@ -256,6 +256,44 @@ the outputs at 16 GBd did not change that (28 reversals at tt). The likely cause
 of the heavier output node, but it was not shown, so that summer was taken out and the first cut
 stands, with R1, R2, R6 and R7 open.
 
+Summer with split tails and drain steering
+------------------------------------------
+A second summer was drawn with a degenerated pair (2.4 kohm between the sources) on split tails that
+stay on, drain switches that steer the pair's current into the outputs while integ is high and into
+VDD otherwise, a local buffer for integ and for the reset, rate capacitors of 23.5 fF switched on at
+8 GBd, and a DAC of 62 devices with a matched PMOS return and its unit gate filtered by 100 kohm and
+50 fF. The threshold history bench (benches/slicer_history.sp) was written for it, and it measures
+the threshold shift between a prior symbol at plus and at minus full scale. On the first cut the
+shift referred to the held input is 17.7 mV at code 0 at ss and 16 GBd, which the incomplete
+integrator reset explains. The new summer met the end common mode at every corner and both rates
+(31.9 mV at worst, ss 16 GBd), saturated its tail (the drop moved 1.97% with the input 30 mV low at
+ss), reset to 1.87 mV 25 ps after its local reset fell at ss, resolved 1 mV in 31.1 ps in the window
+bench at ss, and kept the held history under 0.04 mV at 16 GBd at tt, ss and ff. It missed the slope
+ratio at 41 codes (1.154 at tt, 1.006 at ss, 1.216 at ff, 16 GBd), the DAC's noise share (1.27 mV rms
+at ss against 0.5 mV) and the rate match (at 8 GBd it needed bias code 6 against 4 at tt and gave
+11% less gain). With 12-fin rate plate switches the held history at tt and 8 GBd was 1.40 mV, and
+36 fins brought it to 0.025 mV but left 0.33 mV at ss and 8 GBd. Larger integration and rate
+capacitors (18.7 and 30.2 fF) brought the slope ratio at tt to 1.068, but at ss the top bias code
+left the drop 16.7 mV short. A 3.2 kohm degeneration moved the ff ratio only from 1.216 to 1.203,
+so the rest of the bend is likely in the DAC. The lane holds one integrator bias code at every corner,
+and this summer needs codes 4, 6 and 2 at tt, ss and ff, so it was not put in the lane, the table
+bench was not run on it, and the first cut stands. All figures are schematic figures from
+benches/slicer_summer.sp, benches/slicer_history.sp, benches/slicer_noise.sp and
+benches/slicer_window.sp run on the candidate netlists.
+
+Demux on single-phase flip-flops
+--------------------------------
+The demux was drawn again with 11-device true single-phase flip-flops on one shared clock, 381
+devices a half against 640. The backend bench recovered all 128 symbols at tt, ss and ff with the
+same latency and word capture, and its worst hold droop was 1.53 mV over the half period a node
+floats (ss). The lane transient at tt, run side by side with the first design on shared cores with
+the same block bench results, took 1725 CPU s against 2073 (16.8% less), with the same time points,
+eye, width, lag and latency. The clock buffer bench, which loads both demuxes, then found no
+operating point at tt, because each clock level leaves dynamic nodes floating at DC. Four rvt
+keepers a flip-flop (15 devices) mended that bench at tt but were not run at ss, at ff, on the
+backend bench or in the lane, so the first design stands. The backend bench needed a node shunt of
+10 Gohm at ff for the same reason.
+
 Threshold table search
 ----------------------
 A table bench whose slicers shared one 20 uA bias line never finished, because the tail switching
