@@ -105,8 +105,10 @@ on the pending list.
      - At 8 GBd the integrator tail halved while the DAC kept its current, so full scale exceeded the
        tail and the end common mode fell 74 mV at +-63.
      - high
-     - Open. A summer with rate-switched integration capacitors, currents unchanged, and a
-       per-bit DAC with a common-mode return met the row on its bench but was taken out again (R2).
+     - Open. Two summers with rate-switched integration capacitors, currents unchanged, met the end
+       common mode on their bench and were not kept (design failures). The second, with split tails
+       and drain steering, left 31.9 mV at worst (ss, 16 GBd) but needs a bias code for each corner
+       and missed R2 and R6.
      - ``benches/slicer_summer.sp`` runs both rates at the CTLE's output common mode. With that
        summer the worst end common mode at codes 0 and +-63 was 12.3 mV (tt), 14.0 mV (ss) and
        30.2 mV (ff, 8 GBd). Listed as pending.
@@ -118,7 +120,8 @@ on the pending list.
        but its decisions kept a history of earlier symbols (28 to 34 reversed decisions in the table
        search against 1 before), the table could not be bracketed at ss, and it was taken out.
      - ``benches/slicer_dac.sp`` in the lane bench: slope at +41 against zero 1.30 (tt), 0.98 (ss) and
-       1.42 (ff). Listed as pending.
+       1.42 (ff). The split-tail summer of R1 gave 1.154 (tt) and 1.216 (ff) on the summer bench
+       after three recorded attempts. Listed as pending.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.
      - medium
@@ -145,7 +148,8 @@ on the pending list.
      - medium
      - Open. The summer of R1 filtered the DAC's unit gate and was taken out.
      - ``benches/slicer_noise.sp`` at ss: the slicer without its StrongARM has 1.56 mV rms at code 0
-       and 2.58 mV rms at +-41, of which the DAC 2.05 mV, against 1.6 mV in all. Listed as pending.
+       and 2.58 mV rms at +-41, of which the DAC 2.05 mV, against 1.6 mV in all. With its unit gate
+       filtered the DAC of the split-tail summer gave 1.27 mV rms. Listed as pending.
    * - R7
      - The integrator tail followed the input common mode, and the benches drove the slicer above the
        CTLE's output common mode.
@@ -153,7 +157,8 @@ on the pending list.
      - The summer, table and noise benches instantiate rx_term, the CTLE and its reference and drive
        the slicer at the CTLE's output common mode of that deck. The tail is still the first cut's.
      - The table bench drives the slicer at 0.554 V (tt), 0.515 V (ss) and 0.601 V (ff). The tail's
-       saturation is listed as pending.
+       saturation is listed as pending. The split tails of R1 moved the end drop by 1.97% at ss with
+       the input 30 mV under the CTLE's output common mode.
    * - R8
      - The sample-and-hold comments carried figures never measured, and settling and droop missed
        their budgets.
@@ -202,7 +207,8 @@ on the pending list.
      - The whole lane bench took 43.8 CPU minutes at tt, 44.0 at ss and 51.0 at ff (make lane on
        commit 0c9afc2, shared cores, block benches included). The demux is now one flip-flop cell
        instanced 29 times, with the same devices and the same backend figures at tt, ss and ff.
-       Listed as pending.
+       A demux on single-phase flip-flops took 16.8% off the transient at tt with the same figures,
+       but the clock bench found no operating point with it (design failures). Listed as pending.
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
      - medium
