@@ -59,9 +59,11 @@ against the trapezoidal rule (design failures). A run of 256 symbols proves no l
 | reset and track window, opening after the latch clock (ps) | 25.4 | 33.4 | 20.8 | after the StrongARM | `benches/slicer_window.sp` |
 | reset and track window, length (ps) | 38.0 | 29.8 | 42.4 | at least 25 at ss | `benches/slicer_window.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
+| bias power-up, slowest line to 2%, worst of 0 and 105 °C (ns) | 22.7 | 34.3 | 16.3 | | `benches/bias_startup.sp` |
 
 The table bench figures come from its runs inside the lane bench of a sign-off run on a clean clone
-of commit e45a927. The rows not met, and every part not built, are listed in
+of commit e45a927, and the bias power-up figures from `make bench DECK=benches/bias_startup.sp`
+at each corner on the circuit of commit 8deb73b. The rows not met, and every part not built, are listed in
 `signoff/pending`. The model's statistical eye at 1e-12 (0.5 mV rms noise and 0.01 UI rms jitter)
 is not built, so no error-rate estimate is given. The eye plot below is from the first lane design.
 
