@@ -26,27 +26,26 @@ models, with `make bench DECK=... CORNER=...`. The lane bench (`make lane CORNER
 far-end transmitter through the channel and compares 256 of them with the words out of rx_word. It
 prints the symbols compared, the errors, the lag and latency of the words, the eye height and width
 at the CTLE output beside the model's, the cursor 2 UI back, and the energy. The lane figures below
-come from `make lane CORNER=tt`, `ss` and `ff` on commit 0c9afc2, one run each on a machine shared
-with other jobs. The model's figures beside them were computed again from the same runs with the
-CTLE's compression curve of `benches/ctle_compression.sp`, which the lane reads from the next
-commit on. The lane bench of `.ci/run` on a clean clone of commit 97297db printed the same
-figures, the model's included, and ended in SIGNOFF OPEN. The lane's codes come from the lane script, because the calibration logic is not built
-yet. The lane integrates with gear, which on a short tt deck lowered the CTLE eye by 5.9 mV
-against the trapezoidal rule (design failures). A run of 256 symbols proves no low error rate.
+come from the lane bench of `.ci/run` on a clean clone of commit 1d112f4, which ended in SIGNOFF
+OPEN. The model ends the channel in the termination that `benches/rx_term_trim.sp` measures at the
+corner and passes each sample through the CTLE's compression curve of `benches/ctle_compression.sp`.
+The lane's codes come from the lane script, because the calibration logic is not built yet. The
+lane integrates with gear, which on a short tt deck lowered the CTLE eye by 5.9 mV against the
+trapezoidal rule (design failures). A run of 256 symbols proves no low error rate.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | symbols compared, errors | 256, 0 | 256, 0 | 256, 0 | at least 254, none |
 | peaking code | 1 | 2 | 1 | |
-| smallest CTLE eye, transistors (mV) | 80.40 | 69.47 | 76.14 | at least 30 at ss |
-| smallest CTLE eye, model with compression (mV) | 83.13 | 67.16 | 90.70 | |
-| model error (%) | 3.4 | 3.3 | 19.1 | at most 20 |
-| CTLE eye width, transistors and model (UI) | 0.623, 0.654 | 0.692, 0.610 | 0.680, 0.688 | |
-| cursor 2 UI back, transistors and model (mV) | -1.10, -0.91 | -1.04, -1.16 | -1.20, -1.00 | |
+| termination, differential (ohm) | 100 | 115 | 85 | |
+| smallest CTLE eye, transistors (mV) | 80.40 | 68.34 | 78.38 | at least 30 at ss |
+| smallest CTLE eye, model (mV) | 83.13 | 72.36 | 82.32 | |
+| model error (%) | 3.40 | 5.89 | 5.02 | at most 20 |
+| CTLE eye width, transistors and model (UI) | 0.623, 0.654 | 0.690, 0.614 | 0.684, 0.683 | |
+| cursor 2 UI back, transistors and model (mV) | -1.10, -0.91 | -1.04, -1.01 | -1.21, -1.18 | |
 | lag (symbols) | -16 | -16 | -16 | one value |
-| pad to word (ns) | 1.472 | 1.481 | 1.466 | |
-| energy (pJ/bit) | 0.153 | 0.129 | 0.181 | at most 0.6 at tt |
-| lane bench, CPU and wall time (min) | 43.8, 36.5 | 44.0, 36.8 | 51.0, 43.3 | |
+| pad to word (ns) | 1.472 | 1.482 | 1.465 | |
+| energy (pJ/bit) | 0.153 | 0.129 | 0.180 | at most 0.6 at tt |
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -88,15 +87,14 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
-`make check` with an empty HOME. On a clean clone of commit 97297db it took 2238 s of wall time on
-8 cores shared with other jobs, and its CPU time was not measured. The two-core run has not been
-made. The
-lane bench runs four block benches side by side, then the CTLE compression bench at the chosen
+`make check` with an empty HOME. On a clean clone of commit 1d112f4, pinned to six cores of a
+machine whose other two cores ran a second CI, `make check` took 2720 s of wall time, and the whole
+of `.ci/run` 9627 CPU s (160 CPU minutes) and 45.4 minutes of wall time. The
+lane bench runs five block benches side by side, then the CTLE compression bench at the chosen
 peaking code, the operating point as a plain .op, and the lane deck from that operating point, and
-`signoff` runs the three corners side by side. Its CPU and wall times stand in the lane table above.
-They include the block benches, and they miss the 1.5 CPU s a bit (16 CPU minutes a corner) that
-the design aims at. The first lane's deck took 43.6 CPU minutes (2614 s, 24997 time points) on this
-machine, also on shared cores.
+`signoff` runs the three corners side by side. The lane bench at ff took 78.0 CPU minutes
+(`make lane CORNER=ff` on commit 4c7e13c, shared cores), block benches included, against the 16 CPU
+minutes a corner (1.5 CPU s a bit) that the design aims at.
 
 ## Layout
 
