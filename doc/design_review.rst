@@ -181,23 +181,24 @@ on the pending list.
        at DC. The lane shunts every node by 1 Gohm and runs source stepping alone.
      - ``benches/clock_buffer.sp`` converges at ss 0 C, ss 105 C, tt 25 C, ff 0 C and ff 105 C at
        0.665 V (run outside CI). The ff lane on commit 0c9afc2 gave 27.65% with the linear model and
-       19.12% with the CTLE's compression curve, computed again from that run. The termination is
-       not in the model yet (design failures).
+       19.12% with the CTLE's compression curve, computed again from that run. With the corner's
+       termination in the model as well, the CI lane on commit 1d112f4 gave 5.02% at ff.
    * - R11
      - The model dropped every pre-cursor.
      - high
      - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
-     - ``tests/test_model.py`` with a known pre-cursor. From the lanes on commit 0c9afc2, with the
-       compression curve, the model error is 3.4% (tt), 3.3% (ss) and 19.1% (ff).
+     - ``tests/test_model.py`` with a known pre-cursor, and ``tests/test_termination.py`` for the
+       termination. The CI lanes on commit 1d112f4 give a model error of 3.40% (tt), 5.89% (ss) and
+       5.02% (ff).
    * - R12
      - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
        symbol of 2 UI before to the CTLE output.
      - medium
      - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
        that ``benches/sample_hold.sp`` measures at the corner (14.5 mV a volt held at ss).
-     - Lanes on commit 0c9afc2: widths 0.623 against 0.654 UI (tt), 0.692 against 0.610 (ss) and
-       0.680 against 0.688 (ff), and the cursor 2 UI back -1.10, -1.04 and -1.20 mV against the
-       model's -0.91, -1.16 and -1.00 mV.
+     - CI lanes on commit 1d112f4: widths 0.623 against 0.654 UI (tt), 0.690 against 0.614 (ss) and
+       0.684 against 0.683 (ff), and the cursor 2 UI back -1.10, -1.04 and -1.21 mV against the
+       model's -0.91, -1.01 and -1.18 mV.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high

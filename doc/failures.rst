@@ -337,7 +337,8 @@ the channel in the corner's termination, term_ohm_dc of benches/rx_term_trim.sp 
 85 ohm differential at tt, ss and ff). Computed again from the CI lane outputs of commit a31c6bd
 without rerunning the lane, the error is 3.40% (tt), 3.21% (ss) and 9.58% (ff). The model still
 takes the termination as a pure resistance, and the same calculation with the measured impedance,
-about 15 fF of it reactive, gave 8.1% at ff.
+about 15 fF of it reactive, gave 8.1% at ff. The lane then ran with the codes that this model
+chooses, and the CI lane on commit 1d112f4 gave 78.38 mV against the model's 82.32 mV at ff (5.02%).
 
 Lane simulation time
 --------------------
