@@ -232,4 +232,6 @@ on the pending list.
        lane cost 4.2 CPU s a bit.
      - medium
      - Lane at about 1.5 CPU s a bit, make check near 140 CPU minutes.
-     - Not measured. The two-core CI run has not been made.
+     - On a clean clone of commit 1d112f4, ``taskset -c 0,1 bash .ci/run`` ended in SIGNOFF OPEN in
+       85.6 minutes and 141 CPU minutes. The lane is still above 1.5 CPU s a bit (R13), listed as
+       pending.

@@ -87,12 +87,17 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
-`make check` with an empty HOME. On a clean clone of commit 1d112f4, pinned to six cores of a
-machine whose other two cores ran a second CI, `make check` took 2720 s of wall time, and the whole
-of `.ci/run` 9627 CPU s (160 CPU minutes) and 45.4 minutes of wall time. The
-lane bench runs five block benches side by side, then the CTLE compression bench at the chosen
+`make check` with an empty HOME. Two runs on clean clones of commit 1d112f4 went side by side,
+each pinned to its own cores, and both ended in SIGNOFF OPEN with exit 0.
+
+| CI run | make check wall (s) | .ci/run wall (min) | .ci/run CPU (min) |
+|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run`, six cores | 2720 | 45.4 | 160.4 |
+| `taskset -c 0,1 bash .ci/run`, two cores | 5133 | 85.6 | 141.3 |
+
+The lane bench runs five block benches side by side, then the CTLE compression bench at the chosen
 peaking code, the operating point as a plain .op, and the lane deck from that operating point, and
-`signoff` runs the three corners side by side. The lane bench at ff took 78.0 CPU minutes
+`signoff` runs the corners side by side, as many as there are cores. The lane bench at ff took 78.0 CPU minutes
 (`make lane CORNER=ff` on commit 4c7e13c, shared cores), block benches included, against the 16 CPU
 minutes a corner (1.5 CPU s a bit) that the design aims at.
 
