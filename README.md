@@ -97,9 +97,9 @@ each pinned to its own cores, and both ended in SIGNOFF OPEN with exit 0.
 
 The lane bench runs five block benches side by side, then the CTLE compression bench at the chosen
 peaking code, the operating point as a plain .op, and the lane deck from that operating point, and
-`signoff` runs the corners side by side, as many as there are cores. The lane bench at ff took 78.0 CPU minutes
-(`make lane CORNER=ff` on commit 4c7e13c, shared cores), block benches included, against the 16 CPU
-minutes a corner (1.5 CPU s a bit) that the design aims at.
+`signoff` runs the corners side by side, as many as there are cores. The lane bench at ff took 78.0
+CPU minutes (`make lane CORNER=ff` on commit 4c7e13c, shared cores), block benches included, against
+the 16 CPU minutes a corner (1.5 CPU s a bit) that the design aims at.
 
 ## Layout
 
