@@ -42,9 +42,6 @@ Iprobe 0 vcm dc 0 ac 1
 .nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_dac)=0.42 v(xbias.gate_int)=0.42
 .nodeset v(xbias.load_ctle)=0.43 v(xbias.load_dac)=0.43 v(xbias.load_int)=0.43
 .nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_dac)=0.24 v(xbias.tail_int)=0.24
-* rate gate and inverter. Without them every rate 1 point fell back to source stepping, which met a
-* singular matrix at ff, code 14
-.nodeset v(xbias.rate_bar)={vdd*(1-rate)} v(xbias.rate_gate)={0.42+rate*(vdd-0.42)}
 
 * source stepping only, because a gmin stepping warning fails the runner
 .options gminsteps=0

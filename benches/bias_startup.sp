@@ -47,7 +47,6 @@ Nload_settled_dac drain_dac settled_dac 0 0 nmos_lvt l=20n nfin=10
 .nodeset v(xsettled.gate_ctle)=0.42 v(xsettled.gate_dac)=0.42 v(xsettled.gate_int)=0.42
 .nodeset v(xsettled.load_ctle)=0.43 v(xsettled.load_dac)=0.43 v(xsettled.load_int)=0.43
 .nodeset v(xsettled.tail_ctle)=0.24 v(xsettled.tail_dac)=0.24 v(xsettled.tail_int)=0.24
-.nodeset v(xsettled.rate_bar)={vdd*(1-rate)} v(xsettled.rate_gate)={0.42+rate*(vdd-0.42)}
 
 .options gminsteps=0
 .control

@@ -23,21 +23,15 @@ Nint_feedback gate_int ibias_int tail_int vss nmos_lvt l=20n nfin=2
 Nint_load load_int load_int vdd vdd pmos_lvt l=20n nfin=2 $ 1.25 ua a fin
 Nint_mirror gate_int load_int vdd vdd pmos_lvt l=20n nfin=2
 Cint_gate gate_int vdd {2p*cap_scale} $ dominant pole
-Nint_fixed_copy ibias_int gate_int vdd vdd pmos_lvt l=20n nfin=60 $ half of 100 ua at code 8
-Nint_rate_copy ibias_int rate_gate vdd vdd pmos_lvt l=20n nfin=60 $ other half, off at 8 gbd
-* rate gate, to gate_int at 16 gbd and to vdd at 8 gbd
-Nrate_pass_n gate_int rate_bar rate_gate vss nmos_lvt l=20n nfin=1
-Nrate_pass_p gate_int rate rate_gate vdd pmos_lvt l=20n nfin=1
-Nrate_off rate_gate rate_bar vdd vdd pmos_lvt l=20n nfin=1
-Nrate_inverter_p rate_bar rate vdd vdd pmos_lvt l=20n nfin=1
-Nrate_inverter_n rate_bar rate vss vss nmos_lvt l=20n nfin=1
-Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 8, rate low
+* the rate bit leaves this line alone, because the integrator doubles its capacitors at 8 gbd instead
+Nint_copy ibias_int gate_int vdd vdd pmos_lvt l=20n nfin=120 $ 100 ua at code 8, both rates
+Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 8
 Cint ibias_int vss {2p*cap_scale} $ against the tail switching kicks
 * start-up. The supply ramp lifts the gate to vdd through Cint_gate, and the loop can also rest with
 * every device off. The gate is pulled down while the reference leg is starved, and the line is lifted
 * to the sense trip. Both let go before the loop settles.
 Nint_start_p start_int ibias_int vdd vdd pmos_rvt l=20n nfin=1 $ line sense, trips at 0.25 to 0.28 v
-Nint_start_n start_int ibias_int vss vss nmos_lvt l=20n nfin=4 $ 2 fins let the pull leak 54 na at the lowest line, 0.308 v at ff 105 c, rate 1, code 0
+Nint_start_n start_int ibias_int vss vss nmos_lvt l=20n nfin=4 $ 2 fins leaked 54 na at a 0.308 v line, ff 105 c
 Nint_kick vdd start_int ibias_int vss nmos_lvt l=20n nfin=8 $ 4 fins settled 1.0 ns later at ss, 16 fins 0.3 ns sooner
 Nint_pull_p pull_int reference_int vdd vdd pmos_rvt l=20n nfin=1 $ reference sense, same trip
 Nint_pull_n pull_int reference_int vss vss nmos_lvt l=20n nfin=4
@@ -123,8 +117,6 @@ Cw_load_int load_int vss {0.15f*wire_scale}
 Cw_pull_ctle pull_ctle vss {0.15f*wire_scale}
 Cw_pull_dac pull_dac vss {0.15f*wire_scale}
 Cw_pull_int pull_int vss {0.15f*wire_scale}
-Cw_rate_bar rate_bar vss {0.15f*wire_scale}
-Cw_rate_gate rate_gate vss {0.15f*wire_scale}
 Cw_reference_ctle reference_ctle vss {0.15f*wire_scale}
 Cw_reference_dac reference_dac vss {0.15f*wire_scale}
 Cw_reference_int reference_int vss {0.15f*wire_scale}
