@@ -4,7 +4,7 @@ slicer input-referred noise, sampled kT/C of the sample-hold and the summer over
 .param unit={62.5e-12*(1+rate)}
 .param cm={vdd-0.15}
 .param drop=0.075
-.option rshunt=1e12
+.option rshunt=1e12 noopiter
 vdd vdd 0 {vdd}
 
 * ctle output common mode, code 0 behind rx_term with the far end idle at 0.45 v

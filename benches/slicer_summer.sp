@@ -122,6 +122,14 @@ Rinput_down45_n source_down45_n inn_down45 50
 Xdown45 inp_down45 inn_down45 q_down45 qb_down45 high low high high low high low integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_down45 integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_down45 q_down45 qb_down45 vdd load
+* the tail check slicer sits 30 mv below the ctle's output common mode
+Vinput_low_p source_low_p 0 {vdd-0.18}
+Vinput_low_n source_low_n 0 {vdd-0.18}
+Rinput_low_p source_low_p inp_low 50
+Rinput_low_n source_low_n inn_low 50
+Xlow inp_low inn_low q_low qb_low low low low low low low low integ_low latch_low rstb_low track_low trackb_low rate ibias_int ibias_dac vdd 0 slicer
+Xclocks_low integ_low latch_low rstb_low track_low trackb_low integ_source latch_source rstb_source track_source trackb_source clocks
+Xload_low q_low qb_low vdd load
 Vinput_up63_p source_up63_p 0 {vdd-0.15}
 Vinput_up63_n source_up63_n 0 {vdd-0.15}
 Rinput_up63_p source_up63_p inp_up63 50
@@ -201,13 +209,17 @@ foreach baud 16 8
   op
   let ctle_cm = (v(ctle_p)+v(ctle_n))/2
   let target = v(vref)
+* the summer's switches open two gate stages after integ falls, so every figure is read when the
+* zero slicer's local integ crosses half the supply, found in each run
   if $baud eq 16
-    set end_time = 312.5p
-    set stop_time = 315.5p
+    set edge_time = 312.5p
+    set window_time = 200p
+    set stop_time = 335p
     set step_time = 0.5p
   else
-    set end_time = 625p
-    set stop_time = 628p
+    set edge_time = 625p
+    set window_time = 400p
+    set stop_time = 650p
     set step_time = 1p
   end
 * four-step search of the bias code at code 0, then a run at the code found; each threshold input takes a newton step on the gain of that run
@@ -227,6 +239,9 @@ foreach baud 16 8
     alter vinput_plus_n dc = $&ctle_cm
     alter vinput_minus_p dc = $&ctle_cm
     alter vinput_minus_n dc = $&ctle_cm
+    let level = ctle_cm - 0.03
+    alter vinput_low_p dc = $&level
+    alter vinput_low_n dc = $&level
     let level = ctle_cm + 0.01
     alter vinput_gain_p dc = $&level
     let level = ctle_cm - 0.01
@@ -260,12 +275,18 @@ foreach baud 16 8
     let level = ctle_cm - x1_up63/2
     alter vinput_up63_n dc = $&level
     tran $step_time $stop_time
+    let half = @vdd[dc]/2
+    let local_integ = v(xzero.xintegrator.integ_local)
+    meas tran local_end when local_integ=$&half fall=1 td=$edge_time
+    set end_time = "$&local_end"
     let common_zero = (v(xzero.sum_p)+v(xzero.sum_n))/2
     meas tran end_zero find common_zero at=$end_time
     let common_plus = (v(xplus.sum_p)+v(xplus.sum_n))/2
     meas tran end_plus find common_plus at=$end_time
     let common_minus = (v(xminus.sum_p)+v(xminus.sum_n))/2
     meas tran end_minus find common_minus at=$end_time
+    let common_low = (v(xlow.sum_p)+v(xlow.sum_n))/2
+    meas tran end_low find common_low at=$end_time
     let difference_zero = v(xzero.sum_p)-v(xzero.sum_n)
     let difference_gain = v(xgain.sum_p)-v(xgain.sum_n)
     meas tran offset_zero find difference_zero at=$end_time
@@ -315,6 +336,20 @@ foreach baud 16 8
     let iteration = iteration + 1
   end
 * the last run is at the code found, and x1 is each threshold input after its last newton step
+* reset residual 25 ps after the local reset gate falls, in the window before the measured integration,
+* on the slicers that end the cycle before with the largest swings
+  let local_reset = v(xplus.xintegrator.rstb_local)
+  meas tran reset_fall when local_reset=$&half fall=1 td=$window_time
+  let reset_time = reset_fall + 25e-12
+  let reset_mv = 0
+  let reset_difference_mv = 0
+  foreach point zero plus minus
+    meas tran reset_p find v(x{$point}.sum_p) at=$&reset_time
+    meas tran reset_n find v(x{$point}.sum_n) at=$&reset_time
+    let reset_mv = max(reset_mv, 1000*max(abs(@vdd[dc]-reset_p), abs(@vdd[dc]-reset_n)))
+    let reset_difference_mv = max(reset_difference_mv, 1000*abs(reset_p-reset_n))
+  end
+  let tail_drop_change_pct = 100*((@vdd[dc]-end_low)/(@vdd[dc]-end_zero) - 1)
   let lsb_mv = 1000*(x1_up4-x1_down4)/8
   let slope_up41_mv = 1000*(x1_up45-x1_up37)/8
   let slope_down41_mv = 1000*(x1_down37-x1_down45)/8
@@ -344,6 +379,9 @@ foreach baud 16 8
   echo "ratio_down41_r$baud = $&ratio_down41"
   echo "range_mv_r$baud = $&range_mv"
   echo "residual_mv_r$baud = $&residual_mv"
+  echo "tail_drop_change_pct_r$baud = $&tail_drop_change_pct"
+  echo "reset_mv_r$baud = $&reset_mv"
+  echo "reset_difference_mv_r$baud = $&reset_difference_mv"
 end
 echo "cm_error_mv = $&cm_error_mv"
 .endc
