@@ -1,8 +1,9 @@
 .subckt integrator inp inn outp outn integ rstb rate ibias vdd vss
 
 * degenerated pair, split tails always on
-Nin_p drain_n inp source_p vss nmos_slvt l=20n nfin=8 $ gain 1.20 at tt and 0.86 at ss, summer bench
+Nin_p drain_n inp source_p vss nmos_slvt l=20n nfin=8 $ gain 1.19 at tt and 0.85 at ss, summer bench
 Nin_n drain_p inn source_n vss nmos_slvt l=20n nfin=8 $ matches Nin_p
+* 3.2k moved the slope ratio at +-41 at ff only from 1.22 to 1.20, so little of the bend is in the degeneration
 Rdegenerate source_p source_n {2.4k*res_scale} $ slope at +-41 is 1.15 times that at zero at tt, 1.22 at ff
 Ntail_p source_p local vss vss nmos_lvt l=20n nfin=24 $ drop moves 2.0% for 30 mv lower input cm at ss
 Ntail_n source_n local vss vss nmos_lvt l=20n nfin=24 $ matches Ntail_p
@@ -36,17 +37,18 @@ Nreset_buffer_n rst rstb vss vss nmos_slvt l=20n nfin=4
 Nreset_buffer_p rst rstb vdd vdd pmos_slvt l=20n nfin=6
 Nreset_local_n rstb_local rst vss vss nmos_slvt l=20n nfin=14
 Nreset_local_p rstb_local rst vdd vdd pmos_slvt l=20n nfin=18
-Nreset_p outp rstb_local vdd vdd pmos_slvt l=20n nfin=40 $ 1.55 mv left 25 ps after the local reset falls at ss
+Nreset_p outp rstb_local vdd vdd pmos_slvt l=20n nfin=40 $ 1.87 mv left 25 ps after the local reset falls at ss
 Nreset_n outn rstb_local vdd vdd pmos_slvt l=20n nfin=40
 Nequal outp rstb_local outn vdd pmos_slvt l=20n nfin=20 $ 0.03 mv of difference left at ss
 
 * integration capacitors, the rate capacitors shorted at 16 gbd and grounded at 8 gbd
 Cint_p outp vss {12f*cap_scale} $ 150 mv drop at bias code 4 at tt, 6 at ss and 2 at ff
 Cint_n outn vss {12f*cap_scale} $ matches Cint_p
-Crate_p outp plate_p {23.5f*cap_scale} $ at 8 gbd lsb 3.49 against 3.38 mv at tt
+Crate_p outp plate_p {23.5f*cap_scale} $ about 19% large, since at ss the calibration takes code 9 at 8 gbd against 6
 Crate_n outn plate_n {23.5f*cap_scale} $ matches Crate_p
-Nrate_ground_p plate_p rate vss vss nmos_slvt l=20n nfin=12
-Nrate_ground_n plate_n rate vss vss nmos_slvt l=20n nfin=12
+* at 12 fins the plates kept part of the symbol before and moved the code 0 threshold 1.40 mv at 8 gbd
+Nrate_ground_p plate_p rate vss vss nmos_slvt l=20n nfin=36 $ 0.02 mv of history at 8 gbd, tt
+Nrate_ground_n plate_n rate vss vss nmos_slvt l=20n nfin=36 $ matches Nrate_ground_p
 Nrate_short_p plate_p rate outp vdd pmos_slvt l=20n nfin=2
 Nrate_short_n plate_n rate outn vdd pmos_slvt l=20n nfin=2
 
