@@ -2,6 +2,7 @@ slicer code-to-threshold table, every point bracketed by two opposite decisions
 .include $ROOT/spice/slicer.sp
 .param wire_scale=1
 .param rate=0
+.param bias_code=8
 .param unit={62.5e-12*(1+rate)}
 .param first=40e-12
 .param edge=10e-12
@@ -47,12 +48,13 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
-* each slicer gets its own bias lines at 20 ua a fin. They are held stiff, because the tail switching
-* pulls a 200 ff line 17 mv down within 3.8 ns at tt, which moves the code 41 threshold by millivolts
-Iint vdd ibias_int 20u
+* each slicer gets its own bias lines, a fin of the bias block's lines at bias_code, which carry 10/18
+* of 20 ua at code 0 and 1/18 more a code. They are held stiff, because the tail switching pulls a
+* 200 ff line 17 mv down within 3.8 ns at tt, which moves the code 41 threshold by millivolts
+Iint vdd ibias_int {20u*(10+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac 20u
+Idac vdd ibias_dac {20u*(10+bias_code)/18}
 Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
