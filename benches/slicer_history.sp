@@ -1,6 +1,7 @@
 slicer threshold history, the threshold at codes 0 and +-41 after a full-scale symbol of either sign
 .include $ROOT/spice/slicer.sp
 .param wire_scale=1
+.param bias_code=8
 .param rate=0
 .param unit={62.5e-12*(1+rate)}
 .param first=40e-12
@@ -31,7 +32,7 @@ Vtrack track_source 0 pulse({vdd} 0 {first-edge/2} {edge} {edge} {1.5*unit-edge}
 Vtrackb trackb_source 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {1.5*unit-edge} {2*unit})
 Vrate rate_port 0 {rate*vdd}
 
-* one slicer as in the table bench, with its own stiff bias lines and the code bits on the rails
+* one slicer as in the table bench, with its own stiff bias lines at bias_code and the code bits on the rails
 .subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source vdd
 Vsource_p source_p 0 {cm}
 Vsource_n source_n 0 {cm}
@@ -43,10 +44,10 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
-Iint vdd ibias_int 20u
+Iint vdd ibias_int {20u*(10+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac 20u
+Idac vdd ibias_dac {20u*(10+bias_code)/18}
 Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
