@@ -5,7 +5,7 @@ CONFIG = signoff/quoinrx.toml
 
 .PHONY: all rtl channel tables bench blocks plots lane test check train eye wireload datasheet clean
 
-BLOCK_BENCHES = rx_term_trim ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
+BLOCK_BENCHES = rx_term_trim bias_calibration ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
 	slicer_history clock_buffer bias bias_startup backend
 
 all: rtl

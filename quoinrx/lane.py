@@ -19,7 +19,7 @@ BIT_RATE = 2 / UNIT_INTERVAL
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
 CODES = 8
 THRESHOLD_RATIO = 43 / 64
-BIAS_CODE = 8
+BIAS_CODES = 16
 TRANSMIT_DELAY = 1.0e-9
 RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
@@ -37,7 +37,6 @@ TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
-PEAK_PARAMETER = ".param peak_code=0\n"
 
 
 class Setting:
@@ -71,17 +70,34 @@ def ctle_transfers(setting):
     return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
 
 
-def compression_deck(peak):
-    """The CTLE compression bench at one peaking code."""
-    deck = (spice.ROOT / "benches" / "ctle_compression.sp").read_text()
-    if deck.count(PEAK_PARAMETER) != 1:
-        raise ValueError(f"benches/ctle_compression.sp sets no single line {PEAK_PARAMETER.strip()!r}")
-    return deck.replace(PEAK_PARAMETER, f".param peak_code={peak}\n")
+def set_parameter(bench, name, value):
+    """The text of a bench with its one default line .param name=... set to value."""
+    deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = re.findall(rf"^\.param {name}=\S+\n", deck, re.MULTILINE)
+    if len(lines) != 1:
+        raise ValueError(f"benches/{bench}.sp sets no single line .param {name}=")
+    return deck.replace(lines[0], f".param {name}={value}\n")
 
 
 def compression(setting, peak):
-    _, figures = setting.simulate(compression_deck(peak), "ctle_compression")
+    _, figures = setting.simulate(set_parameter("ctle_compression", "peak_code", peak), "ctle_compression")
     return model.compression_curve(figures)
+
+
+def bias_code(setting):
+    """Integrator bias code that the calibration bench finds at 16 GBd."""
+    code = bench_figure(setting, "bias_calibration", "bias_code")
+    if code != round(code) or not 0 <= code < BIAS_CODES:
+        raise spice.SimulationError(f"the bias calibration bench printed bias_code = {code}")
+    return int(code)
+
+
+def calibrated_table(setting):
+    """The calibrated bias code, and the figures of the code-to-threshold table bench on bias lines at
+    that code."""
+    bias = bias_code(setting)
+    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+    return bias, figures
 
 
 def bench_figure(setting, name, figure):
@@ -156,14 +172,14 @@ def choose(transfers, levels, kick=0.0, termination=channel.MATCHED):
     return best
 
 
-def lane_deck(levels, peak, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS):
+def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS):
     """The lane's transient from the given nodesets, or without them its operating point alone, whose
     node voltages go to nodes.txt."""
     def level(bit):
         return "vdd" if bit else "0"
 
     peak_nodes = [level((peak >> bit) & 1) for bit in (2, 1, 0)]
-    bias_nodes = [level((BIAS_CODE >> bit) & 1) for bit in (3, 2, 1, 0)]
+    bias_nodes = [level((bias >> bit) & 1) for bit in (3, 2, 1, 0)]
     code_nodes = []
     for half in "ab":
         for slicer in SLICERS:
@@ -291,14 +307,15 @@ def run(corner):
     vdd = setting.vdd()
     levels = prbs.prbs7_levels(SYMBOLS)
 
-    # block benches are independent, one single-threaded ngspice each
+    # block benches are independent, one single-threaded ngspice each, except the table bench, which
+    # runs at the calibrated bias code
     with ThreadPoolExecutor(max_workers=4) as pool:
         transfers = pool.submit(ctle_transfers, setting)
         delay = pool.submit(clock_delay, setting)
-        dac = pool.submit(setting.bench, "slicer_dac")
+        dac = pool.submit(calibrated_table, setting)
         kick = pool.submit(kickback, setting)
         load = pool.submit(termination, setting)
-        transfers, delay, (_, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
+        transfers, delay, (bias, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
         load = load.result()
     codes_table, thresholds_table = threshold_table(dac_figures)
 
@@ -321,11 +338,12 @@ def run(corner):
         first_sample += CLOCK_PERIOD
     clock_fall = first_sample - delay
 
-    nodesets = operating_point(setting, lambda options: lane_deck(levels, peak, codes, clock_fall, options=options))
-    folder, figures = setting.simulate(lane_deck(levels, peak, codes, clock_fall, nodesets), "lane")
+    nodesets = operating_point(setting, lambda options: lane_deck(levels, peak, bias, codes, clock_fall, options=options))
+    folder, figures = setting.simulate(lane_deck(levels, peak, bias, codes, clock_fall, nodesets), "lane")
     replay_words(folder, vdd)
 
     print(f"peak_code = {peak}")
+    print(f"bias_code = {bias}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     print(f"outer_level_mv = {outer * 1e3:.2f}")

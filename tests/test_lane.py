@@ -155,21 +155,46 @@ def test_replay_refuses_a_missing_or_short_table(tmp_path):
         lane.replay_words(tmp_path, 0.7)
 
 
-def test_compression_deck_sets_the_peak_code():
-    deck = lane.compression_deck(5)
+def test_set_parameter_sets_the_peak_and_bias_codes():
+    deck = lane.set_parameter("ctle_compression", "peak_code", 5)
     assert ".param peak_code=5\n" in deck
-    assert lane.PEAK_PARAMETER not in deck
+    assert ".param peak_code=0\n" not in deck
+    deck = lane.set_parameter("slicer_dac", "bias_code", 6)
+    assert ".param bias_code=6\n" in deck
+    assert ".param bias_code=8\n" not in deck
 
 
-def test_compression_deck_refuses_a_bench_without_the_code(tmp_path, monkeypatch):
+def test_set_parameter_refuses_a_bench_without_the_line(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code = 0\n.end\n")
     monkeypatch.setattr(lane.spice, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="peak_code"):
-        lane.compression_deck(3)
+        lane.set_parameter("ctle_compression", "peak_code", 3)
+    (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code=0\n.param peak_code=1\n.end\n")
+    with pytest.raises(ValueError, match="peak_code"):
+        lane.set_parameter("ctle_compression", "peak_code", 3)
     (tmp_path / "benches" / "ctle_compression.sp").unlink()
     with pytest.raises(OSError):
-        lane.compression_deck(3)
+        lane.set_parameter("ctle_compression", "peak_code", 3)
+
+
+class Calibration:
+    def __init__(self, figures):
+        self.figures = figures
+
+    def bench(self, name):
+        assert name == "bias_calibration"
+        return None, self.figures
+
+
+def test_bias_code_reads_the_calibration():
+    assert lane.bias_code(Calibration({"bias_code": 6.0, "end_cm_error_mv": 5.1})) == 6
+
+
+@pytest.mark.parametrize("figures", [{}, {"bias_code": 16.0}, {"bias_code": -1.0}, {"bias_code": 4.5}])
+def test_bias_code_refuses_a_missing_or_impossible_code(figures):
+    with pytest.raises(lane.spice.SimulationError):
+        lane.bias_code(Calibration(figures))
 
 
 def test_compression_fails_on_a_bench_that_printed_no_curve():
