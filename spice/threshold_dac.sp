@@ -4,7 +4,7 @@
 Nreference_sink fold ibias vss vss nmos_lvt l=20n nfin=1
 Nreference_fold fold fold vdd vdd pmos_lvt l=20n nfin=4
 Nreference_copy unit fold vdd vdd pmos_lvt l=20n nfin=4
-Nunit unit unit unit_source vss nmos_lvt l=20n nfin=13 $ lsb 3.20 mv at tt, 3.96 at ss and 2.65 at ff
+Nunit unit unit unit_source vss nmos_lvt l=20n nfin=13 $ lsb 3.95 mv at ss and 2.65 at ff
 Runit unit_source vss {13.8k*res_scale} $ 0.20 v of degeneration at tt and 0.22 at ss, as in every cell
 Rfilter unit unit_gate {100k*res_scale} $ 5 ns filter on the unit gate
 Cfilter unit_gate vss {50f*cap_scale}
@@ -12,43 +12,48 @@ Cfilter unit_gate vss {50f*cap_scale}
 * sink cells into the shared steering node
 * the cell noise goes as 1/r, so the degeneration takes the headroom that the wide sign switches free
 Nsink0 sink0 unit_gate sink0_source vss nmos_lvt l=20n nfin=1
-Rsink0 sink0_source vss {180k*res_scale}
+Rsink0 sink0_source sink_common {180k*res_scale}
 Nsink0_switch steer mag0 sink0 vss nmos_slvt l=20n nfin=1
 Nsink1 sink1 unit_gate sink1_source vss nmos_lvt l=20n nfin=2
-Rsink1 sink1_source vss {90k*res_scale}
+Rsink1 sink1_source sink_common {90k*res_scale}
 Nsink1_switch steer mag1 sink1 vss nmos_slvt l=20n nfin=1
 Nsink2 sink2 unit_gate sink2_source vss nmos_lvt l=20n nfin=4
-Rsink2 sink2_source vss {45k*res_scale}
+Rsink2 sink2_source sink_common {45k*res_scale}
 Nsink2_switch steer mag2 sink2 vss nmos_slvt l=20n nfin=1
 Nsink3 sink3 unit_gate sink3_source vss nmos_lvt l=20n nfin=8
-Rsink3 sink3_source vss {22.5k*res_scale}
+Rsink3 sink3_source sink_common {22.5k*res_scale}
 Nsink3_switch steer mag3 sink3 vss nmos_slvt l=20n nfin=2
 Nsink4 sink4 unit_gate sink4_source vss nmos_lvt l=20n nfin=16
-Rsink4 sink4_source vss {11.25k*res_scale}
+Rsink4 sink4_source sink_common {11.25k*res_scale}
 Nsink4_switch steer mag4 sink4 vss nmos_slvt l=20n nfin=4
 Nsink5 sink5 unit_gate sink5_source vss nmos_lvt l=20n nfin=32
-Rsink5 sink5_source vss {5.625k*res_scale}
+Rsink5 sink5_source sink_common {5.625k*res_scale}
 Nsink5_switch steer mag5 sink5 vss nmos_slvt l=20n nfin=8
+
+* the shared resistor compresses the code current as the pair compresses its own
+Rsink_common sink_common vss {100*res_scale} $ slope ratio at +-41 at ff 1.05 without it, 1.02 with it
 
 * return cells, the same code current into a pmos diode
 Nreturn0 return0 unit_gate return0_source vss nmos_lvt l=20n nfin=1
-Rreturn0 return0_source vss {180k*res_scale}
+Rreturn0 return0_source return_common {180k*res_scale}
 Nreturn0_switch return mag0 return0 vss nmos_slvt l=20n nfin=1
 Nreturn1 return1 unit_gate return1_source vss nmos_lvt l=20n nfin=2
-Rreturn1 return1_source vss {90k*res_scale}
+Rreturn1 return1_source return_common {90k*res_scale}
 Nreturn1_switch return mag1 return1 vss nmos_slvt l=20n nfin=1
 Nreturn2 return2 unit_gate return2_source vss nmos_lvt l=20n nfin=4
-Rreturn2 return2_source vss {45k*res_scale}
+Rreturn2 return2_source return_common {45k*res_scale}
 Nreturn2_switch return mag2 return2 vss nmos_slvt l=20n nfin=1
 Nreturn3 return3 unit_gate return3_source vss nmos_lvt l=20n nfin=8
-Rreturn3 return3_source vss {22.5k*res_scale}
+Rreturn3 return3_source return_common {22.5k*res_scale}
 Nreturn3_switch return mag3 return3 vss nmos_slvt l=20n nfin=2
 Nreturn4 return4 unit_gate return4_source vss nmos_lvt l=20n nfin=16
-Rreturn4 return4_source vss {11.25k*res_scale}
+Rreturn4 return4_source return_common {11.25k*res_scale}
 Nreturn4_switch return mag4 return4 vss nmos_slvt l=20n nfin=4
 Nreturn5 return5 unit_gate return5_source vss nmos_lvt l=20n nfin=32
-Rreturn5 return5_source vss {5.625k*res_scale}
+Rreturn5 return5_source return_common {5.625k*res_scale}
 Nreturn5_switch return mag5 return5 vss nmos_slvt l=20n nfin=8
+Rreturn_common return_common vss {100*res_scale} $ matches Rsink_common
+
 * keepers, so both timing nodes and the return carry current at code 0
 Nkeeper_p keeper_p unit_gate keeper_p_source vss nmos_lvt l=20n nfin=3
 Rkeeper_p keeper_p_source vss {60k*res_scale}
@@ -72,9 +77,9 @@ Nreturn_hold_p return_p integ_local vdd vdd pmos_slvt l=20n nfin=2
 Nreturn_hold_n return_n integ_local vdd vdd pmos_slvt l=20n nfin=2
 
 * sign chosen statically, then timing switches and dumps driven like the integrator's, so the code
-* current starts and stops with the pair's current. Steered by a nor gate, it started about 6 ps
-* after the pair, and the returns' triode conductance, which grows with the code, bent the slope at
-* +-41 to 1.13 times that at zero at ff against 1.05 now.
+* current starts and stops with the pair's current. Steered by a nor gate, it started after the
+* pair, and the returns' triode conductance, which grows with the code, bent the slope at +-41 to
+* 1.13 times that at zero at ff.
 Nsign_p node_p sign steer vss nmos_slvt l=20n nfin=24 $ 47 mv across it at code 63 at ss, 128 mv at 8 fins
 Nsign_n node_n signb steer vss nmos_slvt l=20n nfin=24
 Nswitch_p outp integ_local node_p vss nmos_slvt l=20n nfin=24
@@ -122,6 +127,8 @@ Cw_return_drain return_drain vss {0.15f*wire_scale}
 Cw_return_n return_n vss {0.15f*wire_scale}
 Cw_return_p return_p vss {0.15f*wire_scale}
 Cw_signb signb vss {0.15f*wire_scale}
+Cw_sink_common sink_common vss {0.15f*wire_scale}
+Cw_return_common return_common vss {0.15f*wire_scale}
 Cw_sink0 sink0 vss {0.15f*wire_scale}
 Cw_sink0_source sink0_source vss {0.15f*wire_scale}
 Cw_sink1 sink1 vss {0.15f*wire_scale}
