@@ -4,13 +4,14 @@
 Nreference_sink fold ibias vss vss nmos_lvt l=20n nfin=1
 Nreference_fold fold fold vdd vdd pmos_lvt l=20n nfin=4
 Nreference_copy unit fold vdd vdd pmos_lvt l=20n nfin=4
-Nunit unit unit unit_source vss nmos_lvt l=20n nfin=13 $ lsb 3.95 mv at ss and 2.65 at ff
+Nunit unit unit unit_source vss nmos_lvt l=20n nfin=13 $ lsb 3.20 mv at tt, 3.95 at ss and 2.65 at ff
 Runit unit_source vss {13.8k*res_scale} $ 0.20 v of degeneration at tt and 0.22 at ss, as in every cell
-Rfilter unit unit_gate {100k*res_scale} $ 5 ns filter on the unit gate
+Rfilter unit unit_gate {100k*res_scale} $ 5 ns filter, gate share 0.16 mv rms at +-41 at ss
 Cfilter unit_gate vss {50f*cap_scale}
 
 * sink cells into the shared steering node
-* the cell noise goes as 1/r, so the degeneration takes the headroom that the wide sign switches free
+* the cell noise goes as 1/r, so the degeneration takes the headroom that the wide sign switches free.
+* cells and gate give 0.64 mv rms at +-41 at ss, the returns 1.06 mv
 Nsink0 sink0 unit_gate sink0_source vss nmos_lvt l=20n nfin=1
 Rsink0 sink0_source sink_common {180k*res_scale}
 Nsink0_switch steer mag0 sink0 vss nmos_slvt l=20n nfin=1
@@ -31,7 +32,7 @@ Rsink5 sink5_source sink_common {5.625k*res_scale}
 Nsink5_switch steer mag5 sink5 vss nmos_slvt l=20n nfin=8
 
 * the shared resistor compresses the code current as the pair compresses its own
-Rsink_common sink_common vss {100*res_scale} $ slope ratio at +-41 at ff 1.05 without it, 1.02 with it
+Rsink_common sink_common vss {100*res_scale} $ slope ratio at +-41 at ff 1.105 without it, 1.062 with it
 
 * return cells, the same code current into a pmos diode
 Nreturn0 return0 unit_gate return0_source vss nmos_lvt l=20n nfin=1
@@ -67,7 +68,7 @@ Rkeeper_return keeper_return_source vss {30k*res_scale}
 * return reference with its drain held about 60 mv below vdd, so it sees the returns' drain voltage
 Nreturn_reference return_drain return vdd vdd pmos_lvt l=20n nfin=40
 Nreturn_level return return return_drain vdd pmos_slvt l=20n nfin=40
-Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=42 $ end cm at +63 within 20 mv of code 0 at tt, 38 at ss
+Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=42 $ end cm at +-63 within 19 mv of code 0 at tt, 37 at ss
 Nreturn_n return_n return vdd vdd pmos_lvt l=20n nfin=42 $ matches Nreturn_p
 Nreturn_switch_p outp integb return_p vdd pmos_slvt l=20n nfin=8
 Nreturn_switch_n outn integb return_n vdd pmos_slvt l=20n nfin=8
