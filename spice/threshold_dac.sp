@@ -55,13 +55,15 @@ Rreturn5 return5_source return_common {5.625k*res_scale}
 Nreturn5_switch return mag5 return5 vss nmos_slvt l=20n nfin=8
 Rreturn_common return_common vss {100*res_scale} $ matches Rsink_common
 
-* keepers, so both timing nodes and the return carry current at code 0
-Nkeeper_p keeper_p unit_gate keeper_p_source vss nmos_lvt l=20n nfin=3
-Rkeeper_p keeper_p_source vss {60k*res_scale}
-Nkeeper_p_switch node_p vdd keeper_p vss nmos_slvt l=20n nfin=1
-Nkeeper_n keeper_n unit_gate keeper_n_source vss nmos_lvt l=20n nfin=3
-Rkeeper_n keeper_n_source vss {60k*res_scale}
-Nkeeper_n_switch node_n vdd keeper_n vss nmos_slvt l=20n nfin=1
+* keepers, one into the steering node and one into a dummy node of the other sign, so both timing
+* nodes and the return carry current at code 0 and the steering node never floats
+Nkeeper_steer keeper_steer unit_gate keeper_steer_source vss nmos_lvt l=20n nfin=3
+Rkeeper_steer keeper_steer_source vss {60k*res_scale}
+Nkeeper_steer_switch steer vdd keeper_steer vss nmos_slvt l=20n nfin=1
+Nkeeper_dummy dummy unit_gate keeper_dummy_source vss nmos_lvt l=20n nfin=3
+Rkeeper_dummy keeper_dummy_source vss {60k*res_scale}
+Ndummy_p node_p signb dummy vss nmos_slvt l=20n nfin=1
+Ndummy_n node_n sign dummy vss nmos_slvt l=20n nfin=1
 Nkeeper_return return unit_gate keeper_return_source vss nmos_lvt l=20n nfin=6
 Rkeeper_return keeper_return_source vss {30k*res_scale}
 
@@ -104,10 +106,11 @@ Cw_fold fold vss {0.15f*wire_scale}
 Cw_integ_local integ_local vss {0.15f*wire_scale}
 Cw_integb integb vss {0.15f*wire_scale}
 Cw_integb_late integb_late vss {0.15f*wire_scale}
-Cw_keeper_p keeper_p vss {0.15f*wire_scale}
-Cw_keeper_p_source keeper_p_source vss {0.15f*wire_scale}
-Cw_keeper_n keeper_n vss {0.15f*wire_scale}
-Cw_keeper_n_source keeper_n_source vss {0.15f*wire_scale}
+Cw_dummy dummy vss {0.15f*wire_scale}
+Cw_keeper_dummy keeper_dummy vss {0.15f*wire_scale}
+Cw_keeper_dummy_source keeper_dummy_source vss {0.15f*wire_scale}
+Cw_keeper_steer keeper_steer vss {0.15f*wire_scale}
+Cw_keeper_steer_source keeper_steer_source vss {0.15f*wire_scale}
 Cw_node_p node_p vss {0.15f*wire_scale}
 Cw_node_n node_n vss {0.15f*wire_scale}
 Cw_keeper_return_source keeper_return_source vss {0.15f*wire_scale}
