@@ -107,7 +107,6 @@ Cw_integ_local integ_local vss {0.15f*wire_scale}
 Cw_integb integb vss {0.15f*wire_scale}
 Cw_integb_late integb_late vss {0.15f*wire_scale}
 Cw_dummy dummy vss {0.15f*wire_scale}
-Cw_keeper_dummy keeper_dummy vss {0.15f*wire_scale}
 Cw_keeper_dummy_source keeper_dummy_source vss {0.15f*wire_scale}
 Cw_keeper_steer keeper_steer vss {0.15f*wire_scale}
 Cw_keeper_steer_source keeper_steer_source vss {0.15f*wire_scale}
