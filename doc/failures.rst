@@ -281,6 +281,54 @@ bench was not run on it, and the first cut stands. All figures are schematic fig
 benches/slicer_summer.sp, benches/slicer_history.sp, benches/slicer_noise.sp and
 benches/slicer_window.sp run on the candidate netlists.
 
+Integrator bias code at each corner
+-----------------------------------
+The split-tail summer needs integrator bias code 4 at tt, 6 at ss and 2 at ff, while the lane held
+code 8 at every corner. The lane now finds the code with benches/bias_calibration.sp, a four-step
+search on one slicer's end common mode against vref at 16 GBd that stands in for the calibration
+logic, and runs the table bench on bias lines at that code. The split-tail summer then replaced the
+first cut. In the lane at ss (make lane CORNER=ss on commit cd637d5) the bench found code 6, the
+table was bracketed within 0.180 mV in 23 search cycles with one reversed decision, the slope at
++41 was 1.017 times that at zero, and the lane compared 256 symbols without error. The history,
+noise and window figures of the section before were taken on bias lines at code 8.
+
+Threshold DAC slope and noise
+-----------------------------
+On the split-tail summer the slope at +-41 codes was 1.154 times that at zero at tt and 1.216 at ff.
+Measured at fixed output voltages, the DAC alone was linear or compressive (0.989 at tt, 0.992 at ff)
+and the pair compressive (1.085, 1.067). With an ideal code current timed like the pair the summer
+gave 1.093 at tt and 1.090 at ff, so the rest was dynamic. The NOR-steered code current started
+after the pair's current, and the return's PMOS copies work in triode, so their conductance grew
+with the code. Wider NOR steering with 24-fin switches gave 1.164 at ff. Timing switches driven like
+the integrator's own, with static 8-fin sign switches ahead of them, gave 0.974 to 1.059, but the
+sign switch dropped 128 mV at code 63 at ss and the end common mode at +63 fell to -37.3 mV. With
+24-fin sign switches and 1.5 times the cell degeneration the summer bench gave 1.105 at ff, because
+the pair compresses and the code current did not. A shared 100 ohm resistor under all the sink cells
+and one under all the return cells make the code current compress as the pair does, which gives
+0.937 to 1.065 at tt, ss and ff at both rates. Keepers on the timing nodes left the steering node
+floating at code 0 and a held history of 0.232 mV at ss. Keepers on the steering node and on a dummy
+node of the other sign bring it to 0.136 mV. The DAC's noise share at ss and +-41 fell only from 1.292
+to 1.236 mV rms, against 0.5 mV. The return copies give 1.06 mV of it and the cells 0.63 mV, which a
+degeneration of 0.22 V and the pair's gm set, so 0.5 mV needs a return outside the differential path.
+Return copies at 14 fins gave 1.134 mV, but their end common mode was not measured. Figures are from
+benches/slicer_summer.sp, benches/slicer_history.sp and benches/slicer_noise.sp on candidate
+netlists at the calibrated bias codes.
+
+Rate capacitors at 8 GBd
+------------------------
+At 8 GBd the summer bench takes bias code 6 at tt and 8 at ss against 4 and 6 at 16 GBd, and the gain
+falls by about 10%. The rate capacitor made the 8 GBd load 2.35 times the 16 GBd load at tt, 2.43 at
+ss and 2.24 at ff, and about 5 fF of the 16 GBd load is device capacitance, which a fixed capacitor
+cannot follow over the corners. An ideal 17.6 fF rate capacitor with a 72-fin reset left ff 7.1 mV
+low at 8 GBd and 7.0 mV of reset at ss. At 19.15 fF with a 96-fin reset ss took code 7 and ff code 1.
+MOS capacitors with drain and source on one net gave singular-matrix lines. A rate capacitance of
+14.36 fF and a 65-fin PMOS gate whose channel goes to vss through 100 Mohm, 11 fF integration
+capacitors, an 8-fin plate short and a 96-fin reset then gave the same bias code at both rates at tt,
+ss and ff, gains within 3.3%, a reset under 5 mV and a held history under 0.01 mV at 8 GBd. At ss and
+16 GBd, though, its held history rose from 0.065 to 0.361 mV and its gain fell by 2.7%, likely from the
+MOS gate on the plate node, so it was not taken. Figures are from benches/slicer_summer.sp,
+benches/slicer_history.sp and benches/slicer_window.sp on the candidate netlists.
+
 Demux on single-phase flip-flops
 --------------------------------
 The demux was drawn again with 11-device true single-phase flip-flops on one shared clock, 381
