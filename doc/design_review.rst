@@ -71,8 +71,9 @@ on the pending list.
      - The DAC range scaled as 1/gm and clipped the error slicer.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
-     - ``benches/slicer_dac.sp`` in the lane bench gives 204.5 mV (tt), 217.6 mV (ss) and 200.2 mV
-       (ff) at +63 at 16 GBd. The 8 GBd range is not run.
+     - ``benches/slicer_dac.sp`` in the lane bench gives 200.6 mV (tt), 240.4 mV (ss) and 166.1 mV
+       (ff) at +63 at 16 GBd, against outer levels of 154.6, 140.6 and 144.6 mV in the lane. The
+       8 GBd range is not run.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
@@ -87,8 +88,8 @@ on the pending list.
    * - S2
      - The DAC's PMOS return has no headroom near vdd, and calibration at code zero hides it.
      - high
-     - See R1.
-     - ``benches/slicer_summer.sp``, see R1.
+     - See R1. The return's reference drain sits about 60 mV under vdd, as the returns' drains do.
+     - ``benches/slicer_summer.sp`` at codes 0 and +-63, see R1.
    * - S3
      - The 2 GHz demux outputs meet the 1 GHz word clock with no stated capture edge.
      - high
@@ -105,30 +106,32 @@ on the pending list.
      - At 8 GBd the integrator tail halved while the DAC kept its current, so full scale exceeded the
        tail and the end common mode fell 74 mV at +-63.
      - high
-     - Open. Two summers with rate-switched integration capacitors, currents unchanged, met the end
-       common mode on their bench and were not kept (design failures). The second, with split tails
-       and drain steering, left 31.9 mV at worst (ss, 16 GBd) but needs a bias code for each corner
-       and missed R2 and R6.
-     - ``benches/slicer_summer.sp`` runs both rates at the CTLE's output common mode. With that
-       summer the worst end common mode at codes 0 and +-63 was 12.3 mV (tt), 14.0 mV (ss) and
-       30.2 mV (ff, 8 GBd). Listed as pending.
+     - A degenerated pair on split tails that stay on, drain switches that steer its current into
+       the outputs while integ is high, integration capacitors doubled by the rate bit with every
+       current unchanged, and a DAC with a matched PMOS return. The integrator bias code is found at
+       each corner by ``benches/bias_calibration.sp``.
+     - ``benches/slicer_summer.sp`` at both rates and the CTLE's output common mode: the worst end
+       common mode at codes 0 and +-63 is 14.1 mV (tt), 32.4 mV (ss) and 12.9 mV (ff, 8 GBd), within
+       40 mV.
    * - R2
      - The threshold transfer expanded (slope at +-41 1.6 times that at zero), so a trim added in
        codes missed at the outer slicers.
      - high
-     - Open. The degenerated summer of R1 gave slope ratios of 0.98 to 1.03 on the summer bench,
-       but its decisions kept a history of earlier symbols (28 to 34 reversed decisions in the table
-       search against 1 before), the table could not be bracketed at ss, and it was taken out.
-     - ``benches/slicer_dac.sp`` in the lane bench: slope at +41 against zero 1.30 (tt), 0.98 (ss) and
-       1.42 (ff). The split-tail summer of R1 gave 1.154 (tt) and 1.216 (ff) on the summer bench
-       after three recorded attempts. Listed as pending.
+     - The DAC's code current is switched by timing switches driven like the pair's own, after a
+       static sign switch, and compresses as the pair does through a shared resistor under its cells
+       (design failures).
+     - ``benches/slicer_summer.sp``: slope at +-41 against zero 1.025 (tt), 0.937 (ss) and 1.062 (ff)
+       at 16 GBd and 1.016, 0.966 and 1.048 at 8 GBd. In the lane bench
+       ``benches/slicer_dac.sp`` gives 0.995 (tt), 0.944 (ss) and 1.008 (ff) at +41 at 16 GBd.
+       The 8 GBd table is not run.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.
      - medium
      - A search in .control narrows every point to two opposite decisions at most 0.2 mV apart, and
        the lane's reader refuses a table without them.
-     - ``benches/slicer_dac.sp`` in the lane bench: worst bracket 0.179 mV (tt), 0.193 mV (ss) and 0.182 mV (ff). Tests feed the
-       reader a loose, missing, garbled and falling table.
+     - ``benches/slicer_dac.sp`` in the lane bench, on bias lines at the calibrated code: worst
+       bracket 0.165 mV (tt), 0.180 mV (ss) and 0.186 mV (ff). Tests feed the reader a loose,
+       missing, garbled and falling table.
    * - R4
      - The lane's analysis had no test, and most one-line mutations of it passed.
      - medium
@@ -142,23 +145,25 @@ on the pending list.
      - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
        which exits non-zero with no latency on any mismatch.
      - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane printed a lag of -16
-       symbols at tt, ss and ff (make lane on commit 0c9afc2).
+       symbols at tt, ss and ff (CI lanes on commit 06c527b).
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
-     - Open. The summer of R1 filtered the DAC's unit gate and was taken out.
-     - ``benches/slicer_noise.sp`` at ss: the slicer without its StrongARM has 1.56 mV rms at code 0
-       and 2.58 mV rms at +-41, of which the DAC 2.05 mV, against 1.6 mV in all. With its unit gate
-       filtered the DAC of the split-tail summer gave 1.27 mV rms. Listed as pending.
+     - Open. The DAC's unit gate is filtered (0.16 mV rms of it left) and its cells are degenerated by
+       0.22 V at ss. Three attempts are recorded (design failures).
+     - ``benches/slicer_noise.sp`` at ss: the slicer without its StrongARM has 1.93 mV rms at code 0
+       and 2.29 mV rms at +-41, of which the DAC 1.24 mV, against 1.6 mV in all and 0.5 mV for the
+       DAC. The DAC's return copies give 1.06 mV. Listed as pending.
    * - R7
      - The integrator tail followed the input common mode, and the benches drove the slicer above the
        CTLE's output common mode.
      - medium
      - The summer, table and noise benches instantiate rx_term, the CTLE and its reference and drive
-       the slicer at the CTLE's output common mode of that deck. The tail is still the first cut's.
-     - The table bench drives the slicer at 0.554 V (tt), 0.515 V (ss) and 0.601 V (ff). The tail's
-       saturation is listed as pending. The split tails of R1 moved the end drop by 1.97% at ss with
-       the input 30 mV under the CTLE's output common mode.
+       the slicer at the CTLE's output common mode of that deck. The integrator's split tails run
+       from a local reference at 24 fins each.
+     - ``benches/slicer_summer.sp`` with the input 30 mV under the CTLE's output common mode moves the
+       end drop by 1.52% (tt), 1.96% (ss) and 1.46% (ff) at 16 GBd. The table bench drives the slicer at 0.554 V
+       (tt), 0.515 V (ss) and 0.601 V (ff).
    * - R8
      - The sample-and-hold comments carried figures never measured, and settling and droop missed
        their budgets.
@@ -182,23 +187,23 @@ on the pending list.
      - ``benches/clock_buffer.sp`` converges at ss 0 C, ss 105 C, tt 25 C, ff 0 C and ff 105 C at
        0.665 V (run outside CI). The ff lane on commit 0c9afc2 gave 27.65% with the linear model and
        19.12% with the CTLE's compression curve, computed again from that run. With the corner's
-       termination in the model as well, the CI lane on commit 1d112f4 gave 5.02% at ff.
+       termination in the model as well, the CI lane on commit 06c527b gave 5.13% at ff.
    * - R11
      - The model dropped every pre-cursor.
      - high
      - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
      - ``tests/test_model.py`` with a known pre-cursor, and ``tests/test_termination.py`` for the
-       termination. The CI lanes on commit 1d112f4 give a model error of 3.40% (tt), 5.89% (ss) and
-       5.02% (ff).
+       termination. The CI lanes on commit 06c527b give a model error of 3.57% (tt), 6.00% (ss) and
+       5.13% (ff).
    * - R12
      - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
        symbol of 2 UI before to the CTLE output.
      - medium
      - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
-       that ``benches/sample_hold.sp`` measures at the corner (14.5 mV a volt held at ss).
-     - CI lanes on commit 1d112f4: widths 0.623 against 0.654 UI (tt), 0.690 against 0.614 (ss) and
-       0.684 against 0.683 (ff), and the cursor 2 UI back -1.10, -1.04 and -1.21 mV against the
-       model's -0.91, -1.01 and -1.18 mV.
+       that ``benches/sample_hold.sp`` measures at the corner (15.3 mV a volt held at ss).
+     - CI lanes on commit 06c527b: widths 0.622 against 0.654 UI (tt), 0.690 against 0.614 (ss) and
+       0.683 against 0.683 (ff), and the cursor 2 UI back -1.09, -1.00 and -1.21 mV against the
+       model's -0.88, -0.97 and -1.17 mV.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
@@ -209,29 +214,39 @@ on the pending list.
        commit 0c9afc2, shared cores, block benches included). The demux is now one flip-flop cell
        instanced 29 times, with the same devices and the same backend figures at tt, ss and ff.
        A demux on single-phase flip-flops took 16.8% off the transient at tt with the same figures,
-       but the clock bench found no operating point with it (design failures). Listed as pending.
+       but the clock bench found no operating point with it (design failures). With the split-tail
+       summer the lane bench at ss took 41.9 CPU minutes (make lane CORNER=ss on commit cd637d5).
+       Listed as pending.
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
      - medium
      - StrongARM widened, window opened after it.
-     - ``benches/slicer_window.sp`` behind the clock buffer at ss: 1 mV resolves in 30.2 ps, the
-       window opens 33.4 ps after the latch clock and lasts 29.8 ps, and +-1 mV is decided right.
-       The integrator reset misses 5 mV in 25 ps (42.2 mV at ss), listed as pending.
+     - ``benches/slicer_window.sp`` behind the clock buffer at ss, with the split-tail summer at bias
+       code 6: 1 mV resolves to full swing in 32.4 ps, and +-1 mV is decided right, but the window
+       opens 31.2 ps after the latch clock, 1.2 ps before the StrongARM's full swing, and lasts
+       30.0 ps. The first-cut summer gave 30.2 and 33.4 ps. Two attempts in the clock buffer are
+       recorded (design failures). Listed as pending. The integrator reset leaves 2.6 mV 25 ps after
+       the local reset falls at ss and 16 GBd (``benches/slicer_summer.sp``), and 29.8 mV at 8 GBd,
+       against 5 mV, listed as pending.
    * - R15
      - Halving the DAC current at 8 GBd kept the common mode but not the LSB.
      - medium
-     - Open, see R1.
-     - Listed as pending.
+     - The rate bit doubles the integration capacitors and leaves every current alone.
+     - ``benches/slicer_summer.sp``: at 8 GBd the bench takes bias code 6 (tt), 8 (ss) and 3 (ff)
+       against 4, 6 and 2 at 16 GBd, with about 10% less gain at the code it takes. A rate
+       capacitance that matched the codes raised the 16 GBd history at ss and was not taken (design
+       failures). Listed as pending.
    * - R16
      - Taking the DAC current out of the integrator tail starves the pair.
      - medium
-     - Not used. The first-cut DAC adds its current at the outputs with a PMOS return.
-     - See R2.
+     - Not used. The DAC adds its current at the outputs with a PMOS return, and the pair's split
+       tails stay on.
+     - See R1 and R7.
    * - R17
      - The CI budget missed the latency bench, the doubled-load latency and the layout fault, and the
        lane cost 4.2 CPU s a bit.
      - medium
      - Lane at about 1.5 CPU s a bit, make check near 140 CPU minutes.
-     - On a clean clone of commit 1d112f4, ``taskset -c 0,1 bash .ci/run`` ended in SIGNOFF OPEN in
-       85.6 minutes and 141 CPU minutes. The lane is still above 1.5 CPU s a bit (R13), listed as
+     - On a clean clone of commit 06c527b, ``taskset -c 0,1 bash .ci/run`` ended in SIGNOFF OPEN in
+       84.3 minutes and 135 CPU minutes. The lane is still above 1.5 CPU s a bit (R13), listed as
        pending.

@@ -26,10 +26,11 @@ models, with `make bench DECK=... CORNER=...`. The lane bench (`make lane CORNER
 far-end transmitter through the channel and compares 256 of them with the words out of rx_word. It
 prints the symbols compared, the errors, the lag and latency of the words, the eye height and width
 at the CTLE output beside the model's, the cursor 2 UI back, and the energy. The lane figures below
-come from the lane bench of `.ci/run` on a clean clone of commit 1d112f4, which ended in SIGNOFF
+come from the lane bench of `.ci/run` on a clean clone of commit 06c527b, which ended in SIGNOFF
 OPEN. The model ends the channel in the termination that `benches/rx_term_trim.sp` measures at the
 corner and passes each sample through the CTLE's compression curve of `benches/ctle_compression.sp`.
-The lane's codes come from the lane script, because the calibration logic is not built yet. The
+The lane's codes come from the lane script, and its integrator bias code from
+`benches/bias_calibration.sp`, because the calibration logic is not built yet. The
 lane integrates with gear, which on a short tt deck lowered the CTLE eye by 5.9 mV against the
 trapezoidal rule (design failures). A run of 256 symbols proves no low error rate.
 
@@ -37,32 +38,38 @@ trapezoidal rule (design failures). A run of 256 symbols proves no low error rat
 |---|---|---|---|---|
 | symbols compared, errors | 256, 0 | 256, 0 | 256, 0 | at least 254, none |
 | peaking code | 1 | 2 | 1 | |
+| integrator bias code | 4 | 6 | 2 | |
 | termination, differential (ohm) | 100 | 115 | 85 | |
-| smallest CTLE eye, transistors (mV) | 80.40 | 68.34 | 78.38 | at least 30 at ss |
-| smallest CTLE eye, model (mV) | 83.13 | 72.36 | 82.32 | |
-| model error (%) | 3.40 | 5.89 | 5.02 | at most 20 |
-| CTLE eye width, transistors and model (UI) | 0.623, 0.654 | 0.690, 0.614 | 0.684, 0.683 | |
-| cursor 2 UI back, transistors and model (mV) | -1.10, -0.91 | -1.04, -1.01 | -1.21, -1.18 | |
+| smallest CTLE eye, transistors (mV) | 80.36 | 68.39 | 78.36 | at least 30 at ss |
+| smallest CTLE eye, model (mV) | 83.22 | 72.49 | 82.38 | |
+| model error (%) | 3.57 | 6.00 | 5.13 | at most 20 |
+| CTLE eye width, transistors and model (UI) | 0.622, 0.654 | 0.690, 0.614 | 0.683, 0.683 | |
+| cursor 2 UI back, transistors and model (mV) | -1.09, -0.88 | -1.00, -0.97 | -1.21, -1.17 | |
 | lag (symbols) | -16 | -16 | -16 | one value |
 | pad to word (ns) | 1.472 | 1.482 | 1.465 | |
-| energy (pJ/bit) | 0.153 | 0.129 | 0.180 | at most 0.6 at tt |
+| energy (pJ/bit) | 0.195 | 0.169 | 0.226 | at most 0.6 at tt |
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | CTLE peaking at 8 GHz, code 0 to 7 (dB) | -0.06 to 6.18 | -0.40 to 4.99 | 0.12 to 6.68 | 0 to 6 at tt | `benches/ctle_ac.sp` |
 | CTLE bandwidth at code 0 with eight sample-holds (GHz) | 27.7 | 22.3 | 34.9 | at least 10 | `benches/ctle_ac.sp` |
-| threshold table, widest bracket (mV) | 0.179 | 0.193 | 0.182 | at most 0.2 | `benches/slicer_dac.sp` |
-| threshold slope at +41 against zero | 1.30 | 0.98 | 1.42 | within 1.1 | `benches/slicer_dac.sp` |
-| hold capacitor kickback at the CTLE output, ss (mV a volt held) | | 14.5 | | | `benches/sample_hold.sp` |
-| StrongARM, 1 mV to full swing (ps) | 21.6 | 30.2 | 17.4 | at most 35 at ss | `benches/slicer_window.sp` |
-| reset and track window, opening after the latch clock (ps) | 25.4 | 33.4 | 20.8 | after the StrongARM | `benches/slicer_window.sp` |
-| reset and track window, length (ps) | 38.0 | 29.8 | 42.4 | at least 25 at ss | `benches/slicer_window.sp` |
+| threshold table, widest bracket (mV) | 0.165 | 0.180 | 0.186 | at most 0.2 | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero | 0.995 | 0.944 | 1.008 | within 10% | `benches/slicer_dac.sp` |
+| threshold at code +63 (mV) | 200.6 | 240.4 | 166.1 | | `benches/slicer_dac.sp` |
+| hold capacitor kickback at the CTLE output (mV a volt held) | 6.15 | 15.25 | 1.88 | | `benches/sample_hold.sp` |
+| summer end common mode at codes 0 and +-63, worst of both rates (mV) | 14.1 | 32.4 | 12.9 | within 40 | `benches/slicer_summer.sp` |
+| DAC noise at +-41, input-referred (mV rms) | | 1.24 | | at most 0.5 | `benches/slicer_noise.sp` |
+| StrongARM, 1 mV to full swing (ps) | 22.3 | 32.4 | 18.1 | at most 35 at ss | `benches/slicer_window.sp` |
+| reset and track window, opening after the latch clock (ps) | 24.1 | 31.2 | 20.0 | after the StrongARM | `benches/slicer_window.sp` |
+| reset and track window, length (ps) | 37.6 | 30.0 | 41.8 | at least 25 at ss | `benches/slicer_window.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 | bias power-up, slowest line to 2%, worst of 0 and 105 °C (ns) | 22.7 | 34.3 | 16.3 | | `benches/bias_startup.sp` |
 
-The table bench figures come from its runs inside the lane bench of a sign-off run on a clean clone
-of commit e45a927, and the bias power-up figures from `make bench DECK=benches/bias_startup.sp`
-at each corner on the circuit of commit 8deb73b. The rows not met, and every part not built, are listed in
+The table bench and kickback figures come from their runs inside the lane bench of the same CI run,
+at the calibrated bias code. The summer, noise and window figures come from those benches run on
+the netlist of commit 06c527b with their bias lines at the calibrated code (`.param bias_code`),
+and the bias power-up figures from `make bench DECK=benches/bias_startup.sp` at each corner on the
+circuit of commit 8deb73b. The rows not met, and every part not built, are listed in
 `signoff/pending`. The model's statistical eye at 1e-12 (0.5 mV rms noise and 0.01 UI rms jitter)
 is not built, so no error-rate estimate is given. The eye plot below is from the first lane design.
 
@@ -87,19 +94,20 @@ and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SI
 
 `make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
 message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
-`make check` with an empty HOME. Two runs on clean clones of commit 1d112f4 went side by side,
-each pinned to its own cores, and both ended in SIGNOFF OPEN with exit 0.
+`make check` with an empty HOME. Two runs on clean clones of commit 06c527b went side by side,
+each pinned to its own cores, and both ended in SIGNOFF OPEN with exit 0 and the same lane figures.
 
 | CI run | make check wall (s) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
-| `taskset -c 2-7 bash .ci/run`, six cores | 2720 | 45.4 | 160.4 |
-| `taskset -c 0,1 bash .ci/run`, two cores | 5133 | 85.6 | 141.3 |
+| `taskset -c 2-7 bash .ci/run`, six cores | 2431 | 40.6 | 137.9 |
+| `taskset -c 0,1 bash .ci/run`, two cores | 5054 | 84.3 | 135.1 |
 
-The lane bench runs five block benches side by side, then the CTLE compression bench at the chosen
-peaking code, the operating point as a plain .op, and the lane deck from that operating point, and
-`signoff` runs the corners side by side, as many as there are cores. The lane bench at ff took 78.0
-CPU minutes (`make lane CORNER=ff` on commit 4c7e13c, shared cores), block benches included, against
-the 16 CPU minutes a corner (1.5 CPU s a bit) that the design aims at.
+The lane bench runs five block benches side by side, the table bench after the bias calibration
+bench, then the CTLE compression bench at the chosen peaking code, the operating point as a plain
+.op, and the lane deck from that operating point, and `signoff` runs the corners side by side, as
+many as there are cores. The lane bench at ss took 41.9 CPU minutes (`make lane CORNER=ss` on commit
+cd637d5, shared cores), block benches included, against the 16 CPU minutes a corner (1.5 CPU s a
+bit) that the design aims at.
 
 ## Layout
 
