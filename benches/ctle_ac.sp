@@ -60,12 +60,12 @@ print output_cm_v input_cm_v power_mw gm_rl_db
 * a failed meas keeps the value it had, so each one starts from -999 and is checked
 ac dec 20 1e9 1e12
 let input_transfer = db((v(inp)-v(inn))/(v(padp)-v(padn)))
-let input_pole_ghz = -999
-meas ac input_pole_ghz when input_transfer=-3 fall=1
-if input_pole_ghz = -999
+let input_pole = -999
+meas ac input_pole when input_transfer=-3 fall=1
+if input_pole = -999
   echo error: the input pole of rx_term and the ctle gates was not found below 1 THz
 end
-let input_pole_ghz = input_pole_ghz/1e9
+let input_pole_ghz = input_pole/1e9
 print input_pole_ghz
 
 set gain_high = -1000

@@ -59,7 +59,7 @@ class Setting:
     def simulate(self, deck_text, name):
         folder = self.folder / name
         log = spice.run(spice.compose(deck_text, self.header, self.netlist), folder, name)
-        return folder, spice.figures(log)
+        return folder, spice.figures(log, spice.loop_measures(deck_text))
 
     def bench(self, name):
         return self.simulate((spice.ROOT / "benches" / f"{name}.sp").read_text(), name)

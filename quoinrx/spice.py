@@ -16,6 +16,9 @@ CONFIG = ROOT / "signoff" / "quoinrx.toml"
 ERRORS = re.compile(r"^\s*(error\b|.*\berror:|.*fatal|.*singular matrix|.*timestep too small|.*no such"
                     r"|.*unknown subckt|.*could not find|.*aborted|.*measure.*failed)", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b", re.MULTILINE)
+ECHOED = re.compile(r"^\s*echo\s+\"?([\w.${}&]+)\s*=", re.IGNORECASE)
+LOOPS = ("foreach", "while", "repeat", "dowhile")
+OPENERS = LOOPS + ("if",)
 
 
 class SimulationError(RuntimeError):
@@ -93,8 +96,40 @@ def number(bench, name, value):
     return found
 
 
-def figures(log_text):
-    return {name: float(value) for name, value in FIGURE.findall(log_text)}
+def figures(log_text, repeats=()):
+    """Every figure of a log as a float. A name printed twice raises, unless it is one of repeats,
+    which is then left out."""
+    found, twice = {}, set()
+    for name, value in FIGURE.findall(log_text):
+        if name in found:
+            twice.add(name)
+        found[name] = float(value)
+    refused = sorted(twice - set(repeats))
+    if refused:
+        raise SimulationError(f"the log prints {', '.join(refused)} more than once")
+    return {name: value for name, value in found.items() if name not in twice}
+
+
+def loop_measures(deck_text):
+    """Names that a deck measures inside a control loop and never prints or echoes, so that ngspice
+    prints them once a pass. A name with a loop variable in it differs on each pass."""
+    blocks, measured, printed = [], set(), set()
+    for line in deck_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword in OPENERS:
+            blocks.append(keyword)
+        elif keyword == "end" and blocks:
+            blocks.pop()
+        elif keyword == "meas" and len(words) > 2 and any(block in LOOPS for block in blocks):
+            measured.add(words[2])
+        elif keyword == "print":
+            printed.update(words[1:])
+        elif keyword == "echo":
+            printed.update(ECHOED.findall(line))
+    return {name for name in measured - printed if "$" not in name}
 
 
 def main():
@@ -107,11 +142,11 @@ def main():
     folder = ROOT / "build" / "bench" / deck.stem / args.corner
     text = compose(deck.read_text(), header(args.corner), netlist())
     try:
-        log_text = run(text, folder, deck.stem)
+        found = figures(run(text, folder, deck.stem), loop_measures(text))
     except SimulationError as error:
         print(error, file=sys.stderr)
         sys.exit(1)
-    for name, value in figures(log_text).items():
+    for name, value in found.items():
         print(f"{name} = {value:g}")
 
 
