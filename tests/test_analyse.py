@@ -181,3 +181,67 @@ def test_model_eye_passes_through_the_compression_curve(tmp_path):
     assert figures["model_error_pct"] == pytest.approx((65.5 - 54.4) / 54.4 * 100, abs=1e-6)
     # the eye closes below the bend, so its width stays
     assert figures["model_eye_width_ctle_ui"] == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("word", [2, 17], ids=["first_compared_word", "last_compared_word"])
+def test_latency_is_the_latest_word(tmp_path, word):
+    # words 2 to 17 start with compared symbols, one of them strobed 0.3 ns late and word 9 0.2 ns early
+    figures = lane.analyse(**synthetic.write(tmp_path, strobe_shifts={word: 0.3e-9, 9: -0.2e-9}))
+    assert figures["latency_ns"] == pytest.approx(2.7, abs=1e-6)
+
+
+def test_latency_of_an_early_word_alone_stays(tmp_path):
+    figures = lane.analyse(**synthetic.write(tmp_path, strobe_shifts={9: -0.2e-9}))
+    assert figures["latency_ns"] == pytest.approx(2.4, abs=1e-6)
+
+
+KICKBACK = 0.05
+
+
+@pytest.fixture(scope="module")
+def kicked(tmp_path_factory):
+    arguments = synthetic.write(tmp_path_factory.mktemp("kicked"))
+    return lane.analyse(**arguments, kick=KICKBACK)
+
+
+@pytest.mark.parametrize("name, value", [
+    # the 40 mV main cursor returned 2 UI later at 5% turns the -1 mV cursor 2 UI back into +1 mV and adds
+    # -0.05 mV 4 UI back, and PRBS7 holds every pattern of the three: 80 - 6 * (1 + 0.05)
+    ("model_eye_ctle_mv", 73.7),
+    ("model_error_pct", (73.7 - 54.4) / 54.4 * 100),
+    ("model_cursor_2ui_back_mv", 1.0),
+    # -0.5 mV of the pulse 9 ps early, and the main cursor is still on its flat top there
+    ("model_cursor_2ui_back_early_mv", 1.5),
+    ("eye_ctle_mv", 54.4),
+    ("cursor_2ui_back_mv", 2.0),
+])
+def test_kickback_enters_the_model_alone(kicked, name, value):
+    tolerance = 0.02 if name == "cursor_2ui_back_mv" else 1e-6
+    assert kicked[name] == pytest.approx(value, abs=tolerance)
+
+
+def test_kickback_narrows_the_model_eye(kicked):
+    # 165.94 to 214.06 ps, 0.77 UI, if the pattern held every worst case of four symbols; PRBS7 does not
+    assert 0.77 <= kicked["model_eye_width_ctle_ui"] < 0.78
+
+
+@pytest.mark.parametrize("offset", [186e-12, 200e-12], ids=["sampled_after_offset", "sampled_before_offset"])
+def test_sampled_symbol_is_the_nearest(tmp_path, offset):
+    # the track clocks sample 192 ps after each symbol starts, 6 ps after or 8 ps before the offset
+    arguments = synthetic.write(tmp_path)
+    arguments["offset"] = offset
+    figures = lane.analyse(**arguments)
+    assert figures["sampling_phase_ps"] == pytest.approx(192.0, abs=1e-6)
+    assert figures["eye_ctle_mv"] == pytest.approx(54.4, abs=1e-6)
+
+
+def test_half_the_compared_symbols_sampled_is_enough(tmp_path):
+    # symbols 40 to 167 are 128, half of the compared ones
+    figures = lane.analyse(**synthetic.write(tmp_path, sampled=lane.START_SYMBOLS + lane.COMPARED_SYMBOLS // 2))
+    assert figures["sampling_phase_ps"] == pytest.approx(192.0, abs=1e-6)
+
+
+def test_too_few_sampled_symbols_fail(tmp_path):
+    arguments = synthetic.write(tmp_path, sampled=lane.START_SYMBOLS + lane.COMPARED_SYMBOLS // 2 - 1)
+    with pytest.raises(measure.MeasurementError, match="too few"):
+        lane.analyse(**arguments)

@@ -1,7 +1,9 @@
+import functools
+
 import numpy as np
 import pytest
 
-from quoinrx import lane, measure, words
+from quoinrx import lane, measure, model, prbs, words
 
 
 def table_figures(scale=3.5, compression=0.0, bracket=0.12):
@@ -204,3 +206,43 @@ def test_compression_fails_on_a_bench_that_printed_no_curve():
 
     with pytest.raises(ValueError, match="no pad or no output"):
         lane.compression(Quiet(), 1)
+
+
+FREQUENCY = np.linspace(1e6, 200e9, 4000)
+PATTERN = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+FLAT = (1.0, 0.0)
+ECHO = (0.9, 0.15)
+
+
+def transfer(gain, echo=0.0):
+    """Flat gain less echo times the same signal 2 UI later."""
+    return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.UNIT_INTERVAL))
+
+
+@functools.cache
+def eye(gain, echo=0.0, kick=0.0):
+    return model.best_phase(model.pulse_response(transfer(gain, echo))[1], PATTERN, kickback=kick)[1]
+
+
+@pytest.mark.parametrize("gains, best", [((0.5, 1.0, 2.0), 2), ((2.0, 1.0, 0.5), 0), ((1.0, 2.0, 0.5), 1)])
+def test_choose_keeps_the_largest_eye(gains, best):
+    code, _, height, _ = lane.choose([transfer(gain) for gain in gains], PATTERN)
+    assert code == best
+    # the channel's eye is open at every gain, so the eye grows with the gain
+    assert 0 < eye(0.5) < eye(1.0) < eye(2.0)
+    assert height == pytest.approx(eye(2.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["flat_first", "echo_first"])
+def test_kickback_changes_the_choice(reverse):
+    # an echo of -15% 2 UI later cancels a kickback of 15%, which costs the flat transfer most of its eye
+    transfers = [transfer(*FLAT), transfer(*ECHO)]
+    flat_code, echo_code = (1, 0) if reverse else (0, 1)
+    if reverse:
+        transfers.reverse()
+    assert eye(*FLAT) > eye(*ECHO)
+    assert eye(*FLAT, kick=0.15) < eye(*ECHO, kick=0.15)
+    assert lane.choose(transfers, PATTERN)[0] == flat_code
+    code, _, height, _ = lane.choose(transfers, PATTERN, kick=0.15)
+    assert code == echo_code
+    assert height == pytest.approx(eye(*ECHO, kick=0.15), rel=1e-9)

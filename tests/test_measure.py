@@ -278,3 +278,19 @@ def test_compare_takes_the_lag_of_the_larger_share(major, minor, major_first):
     result = measure.compare_symbols(sent, received, worst_fraction=1.0)
     assert result.lag == major
     assert result.errors <= 106
+
+
+def periodic(start, count):
+    return np.tile(prbs.prbs7_levels(prbs.PERIOD_SYMBOLS), 8)[start:start + count]
+
+
+def test_compare_prefers_the_lag_that_compares_more():
+    # lags 120 and -7 both match without error, over 256 and 249 symbols
+    result = measure.compare_symbols(periodic(0, 400), periodic(120, 256), window=130)
+    assert (result.lag, result.compared, result.errors) == (120, 256, 0)
+
+
+def test_compare_prefers_the_smaller_lag_in_size():
+    # lags 36 and -91 both match without error over 165 symbols
+    result = measure.compare_symbols(periodic(0, 201), periodic(36, 256), window=100)
+    assert (result.lag, result.compared, result.errors) == (36, 165, 0)

@@ -193,3 +193,56 @@ def test_refuses_a_garbled_vector_value(tmp_path, line):
     trace.write_text(VECTOR_TRACE.replace("b1 !", line))
     with pytest.raises(ValueError):
         words.read_vcd(trace)
+
+
+@pytest.mark.parametrize("value, bits", [("bx", "xxxx"), ("bz", "zzzz"), ("bx1", "xxx1"), ("b1x", "001x"), ("bZ0", "zzz0")])
+def test_short_unknown_values_extend_with_their_own_state(tmp_path, value, bits):
+    trace = tmp_path / "unknown.vcd"
+    trace.write_text(VECTOR_TRACE.replace("b1 !", f"{value} !"))
+    later = {name: level for time, name, level in words.read_vcd(trace) if time > 0 and name.startswith("nibble")}
+    assert "".join(later[f"nibble{bit}"] for bit in (3, 2, 1, 0)) == bits
+
+
+WORD_TRACE = """$timescale 1ps $end
+$var wire 32 ! word [31:0] $end
+$var wire 16 " error [15:0] $end
+$var wire 1 # strobe $end
+$enddefinitions $end
+#0
+b0 !
+b0 "
+0#
+#1000
+b101 !
+b11 "
+1#
+#2000
+WORD
+0#
+"""
+
+
+def test_reads_vector_words(tmp_path):
+    trace = tmp_path / "words.vcd"
+    trace.write_text(WORD_TRACE.replace("WORD", "b1" + "0" * 30 + " !"))
+    assert [(word, error) for _, word, error in words.read_words(trace)] == [(5, 3), (1 << 30, 3)]
+
+
+@pytest.mark.parametrize("line", ["bx !", "bz !", "bx0 !", "b1x0 !", 'bx "', "b10z !"])
+def test_unknown_word_bits_are_refused(tmp_path, line):
+    trace = tmp_path / "words.vcd"
+    trace.write_text(WORD_TRACE.replace("WORD", line))
+    with pytest.raises(ValueError, match="unknown bit"):
+        words.read_words(trace)
+
+
+@pytest.mark.parametrize("strobe, latency", [("#3707500", "2.7075"), ("#3507500", "2.6075")],
+                         ids=["second_word_late", "first_word_late"])
+def test_main_prints_the_latest_word(tmp_path, capsys, strobe, latency):
+    # both words start with a sent symbol, 2.6075 ns after it unless the second strobe moves
+    trace = tmp_path / "moved.vcd"
+    trace.write_text(TWO.read_text().replace("#3607500", strobe))
+    codes, errors = words.symbols(words.read_words(trace))
+    assert words.main([str(trace), "--sent", "".join(map(str, codes)), "--errors", "".join(map(str, errors)),
+                       "--first", "0", "--period", "62.5p"]) == 0
+    assert f"latency_ns = {latency}" in capsys.readouterr().out

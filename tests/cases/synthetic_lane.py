@@ -100,13 +100,15 @@ def pipeline_fill(symbol):
     return -3
 
 
-def write(folder, square=SQUARE, wrong=(), lag=LAG, fill=pipeline_fill):
-    """Writes lane_analog.txt and words.vcd into folder and returns the arguments of lane.analyse."""
+def write(folder, square=SQUARE, wrong=(), lag=LAG, fill=pipeline_fill, sampled=lane.SYMBOLS, strobe_shifts=None):
+    """Writes lane_analog.txt and words.vcd into folder and returns the arguments of lane.analyse. The
+    track clocks sample the first sampled symbols only, and word w strobes strobe_shifts[w] seconds
+    late."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     levels = prbs.prbs7_levels(lane.SYMBOLS)
     time = np.arange(0, DELAY + (lane.SYMBOLS + 2) * UI, STEP)
-    instants = DELAY + np.arange(lane.SYMBOLS) * UI + PHASE + np.where(np.arange(lane.SYMBOLS) % 2, -SKEW, SKEW)
+    instants = DELAY + np.arange(sampled) * UI + PHASE + np.where(np.arange(sampled) % 2, -SKEW, SKEW)
     ctle_voltage = ctle(time, levels, square)
     track_a, track_b = track(time, instants[0::2]), track(time, instants[1::2])
     table = np.column_stack([time, ctle_voltage, time, track_a, time, track_b])
@@ -115,6 +117,8 @@ def write(folder, square=SQUARE, wrong=(), lag=LAG, fill=pipeline_fill):
     # word w carries symbols 16 w + lag on
     values = word_stream(levels, lag, wrong, fill)
     strobes = DELAY + (np.arange(len(values)) * words.SYMBOLS_PER_WORD + lag) * UI + ARRIVAL + LATENCY
+    for word, shift in (strobe_shifts or {}).items():
+        strobes[word] += shift
     write_vcd(folder / "words.vcd", values, strobes)
     return dict(folder=folder, supply_current=SUPPLY_CURRENT, vdd=VDD, levels=levels, offset=OFFSET,
                 pulse=model_pulse(), arrival=ARRIVAL)
