@@ -37,6 +37,7 @@ TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
+DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "unresolved_decisions", "reversed_decisions")
 
 
 class Setting:
@@ -125,7 +126,23 @@ def threshold_table(figures):
     """Signed DAC codes and their input-referred thresholds in volts, sorted by code.
 
     Every point must come with the width of the bracket that the slicer bench found around it, two
-    opposite decisions at most BRACKET_LIMIT_MV apart, and every code of TABLE_CODES must be there."""
+    opposite decisions at most BRACKET_LIMIT_MV apart, and every code of TABLE_CODES must be there.
+    The bench's decision counts must say that every point was bracketed and then confirmed by two
+    more resolved decisions at its ends. A reversed or unresolved decision during the search is no
+    fault, because the bench reopens the bracket or skips the decision."""
+    counts = {}
+    for name in DECISION_COUNTS:
+        if name not in figures:
+            raise ValueError(f"the slicer bench printed no {name}")
+        counts[name] = spice.number("slicer", name, figures[name])
+        if counts[name] < 0 or counts[name] != round(counts[name]):
+            raise ValueError(f"the slicer bench printed {name} = {figures[name]}, not a count")
+    if counts["points_unbracketed"]:
+        raise ValueError(f"the slicer bench printed points_unbracketed = {counts['points_unbracketed']:.0f}, so a "
+                         f"point has no resolved decision on one side")
+    if counts["points_unfinished"]:
+        raise ValueError(f"the slicer bench printed points_unfinished = {counts['points_unfinished']:.0f}, so a "
+                         f"bracket was not confirmed by two agreeing decisions at its ends")
     columns = {"threshold": {}, "bracket": {}}
     for name, value in figures.items():
         found = TABLE_NAME.match(name)

@@ -7,7 +7,8 @@ from quoinrx import lane, measure, model, prbs, words
 
 
 def table_figures(scale=3.5, compression=0.0, bracket=0.12):
-    figures = {"dac_lsb_mv": scale, "bracket_worst_mv": bracket}
+    figures = {"dac_lsb_mv": scale, "bracket_worst_mv": bracket, "points_unbracketed": 0.0, "points_unfinished": 0.0,
+               "unresolved_decisions": 0.0, "reversed_decisions": 0.0}
     for code in lane.TABLE_CODES:
         name = f"{'m' if code < 0 else 'p'}{abs(code)}"
         figures[f"threshold_mv_{name}"] = scale * code - compression * code ** 3 / 63 ** 2
@@ -72,6 +73,49 @@ def test_threshold_table_refuses_a_falling_table():
     flipped = {name: (-value if name.startswith("threshold") else value) for name, value in table_figures().items()}
     with pytest.raises(ValueError, match="rise"):
         lane.threshold_table(flipped)
+
+
+def test_threshold_table_refuses_a_code_printed_twice():
+    figures = table_figures()
+    figures["threshold_mv_p08"] = figures["threshold_mv_p8"]
+    with pytest.raises(ValueError, match="twice"):
+        lane.threshold_table(figures)
+
+
+def test_threshold_table_reads_a_search_that_reversed_and_confirmed():
+    # as at tt, where one reversed decision reopened a bracket and every point was still confirmed
+    figures = table_figures()
+    figures.update(reversed_decisions=1.0, unresolved_decisions=2.0)
+    codes, _ = lane.threshold_table(figures)
+    assert len(codes) == len(lane.TABLE_CODES)
+
+
+def test_threshold_table_refuses_a_point_left_unconfirmed_by_reversed_decisions():
+    # the last reversal reopened a bracket that narrowed again but was not confirmed before the cycles ran out
+    figures = table_figures()
+    figures.update(reversed_decisions=3.0, points_unfinished=1.0)
+    with pytest.raises(ValueError, match="points_unfinished = 1,"):
+        lane.threshold_table(figures)
+
+
+def test_threshold_table_refuses_a_point_left_unbracketed_by_unresolved_decisions():
+    # the count refuses the table by itself, even with every bracket printed
+    figures = table_figures()
+    figures.update(unresolved_decisions=6.0, points_unbracketed=1.0, points_unfinished=1.0)
+    with pytest.raises(ValueError, match="points_unbracketed = 1,"):
+        lane.threshold_table(figures)
+
+
+@pytest.mark.parametrize("name", lane.DECISION_COUNTS)
+@pytest.mark.parametrize("value", [None, -1.0, 0.5, float("nan"), "missing"])
+def test_threshold_table_refuses_a_missing_or_garbled_count(name, value):
+    figures = table_figures()
+    if value == "missing":
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises(ValueError, match=name):
+        lane.threshold_table(figures)
 
 
 @pytest.mark.parametrize("wanted, code", [(0.0875, 25), (-0.0875, -25), (0.0, 0), (0.1435, 41), (0.3, 63), (-0.3, -63)])
