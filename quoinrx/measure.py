@@ -76,31 +76,39 @@ def best_phase(time, differential_voltage, ui, symbols, delay, phases=None, leve
     return float(phases[best]), heights[best]
 
 
-def open_width(phases, smallest):
-    """Span of the open run (smallest eye above zero) that holds the scan's largest eye, each end
-    interpolated to its zero crossing, in the units of phases. Zero where no phase is open."""
+def open_span(phases, heights):
+    """First and last phase of the open run (height above zero) that holds the scan's largest
+    height, each end interpolated to its zero crossing, in the units of phases. None where no phase
+    is open."""
     phases = np.asarray(phases, dtype=float)
-    smallest = np.asarray(smallest, dtype=float)
-    if phases.ndim != 1 or phases.shape != smallest.shape or phases.size < 3:
+    heights = np.asarray(heights, dtype=float)
+    if phases.ndim != 1 or phases.shape != heights.shape or phases.size < 3:
         raise MeasurementError("a phase scan needs at least three phases and one height each")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(smallest))) or np.any(np.diff(phases) <= 0):
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(heights))) or np.any(np.diff(phases) <= 0):
         raise MeasurementError("the phase scan is garbled")
-    best = int(np.argmax(smallest))
-    if smallest[best] <= 0:
-        return 0.0
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return None
     left = best
-    while left > 0 and smallest[left - 1] > 0:
+    while left > 0 and heights[left - 1] > 0:
         left -= 1
     right = best
-    while right < smallest.size - 1 and smallest[right + 1] > 0:
+    while right < heights.size - 1 and heights[right + 1] > 0:
         right += 1
-    if left == 0 or right == smallest.size - 1:
+    if left == 0 or right == heights.size - 1:
         raise MeasurementError("the eye is still open at an end of the phase scan")
 
     def crossing(before, after):
-        return phases[before] - smallest[before] * (phases[after] - phases[before]) / (smallest[after] - smallest[before])
+        return phases[before] - heights[before] * (phases[after] - phases[before]) / (heights[after] - heights[before])
 
-    return float(crossing(right, right + 1) - crossing(left - 1, left))
+    return float(crossing(left - 1, left)), float(crossing(right, right + 1))
+
+
+def open_width(phases, smallest):
+    """Span of the open run (smallest eye above zero) that holds the scan's largest eye, each end
+    interpolated to its zero crossing, in the units of phases. Zero where no phase is open."""
+    span = open_span(phases, smallest)
+    return 0.0 if span is None else span[1] - span[0]
 
 
 def eye_width(time, differential_voltage, ui, symbols, delay, centre, resolution=1 / 250, levels=LEVELS):
@@ -109,6 +117,15 @@ def eye_width(time, differential_voltage, ui, symbols, delay, centre, resolution
     phases = centre + np.arange(-1, 1, resolution)
     smallest = [smallest_eye(time, differential_voltage, ui, phase, symbols, delay, levels) for phase in phases]
     return open_width(phases, smallest)
+
+
+def eye_centres(time, differential_voltage, ui, symbols, delay, centre, resolution=1 / 250, levels=LEVELS):
+    """Middle of the open phases of the lower, middle and upper eye, each from its own height, in UI
+    from a symbol's start at delay, from a scan one UI either side of centre. None for a closed eye."""
+    phases = centre + np.arange(-1, 1, resolution)
+    heights = np.array([eye_heights(time, differential_voltage, ui, phase, symbols, delay, levels) for phase in phases])
+    spans = [open_span(phases, heights[:, eye]) for eye in range(heights.shape[1])]
+    return tuple(None if span is None else (span[0] + span[1]) / 2 for span in spans)
 
 
 def cursors(time, differential_voltage, ui, phase, symbols, delay, rows, lags, levels=LEVELS):

@@ -1,0 +1,137 @@
+import argparse
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from quoinrx import eye, lane, measure, model, prbs, spice
+
+WORKERS = 5
+OFFSET_ROW = "offset_trimmed"
+SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
+SLICER_NOISE_POINTS = ("p0", "p41", "m41")
+
+
+def setting_for(corner):
+    """The lane's setting, which reads the signoff environment, with a folder of its own by hand."""
+    setting = lane.Setting.from_environment(corner)
+    if setting.folder == spice.ROOT / "build" / "lane" / corner:
+        setting.folder = spice.ROOT / "build" / "model" / corner
+    return setting
+
+
+def specified_offset(limits=spice.LIMITS):
+    """The slicer row's limit on the offset after trim, in volts."""
+    rows = [row for row in tomllib.loads(limits.read_text()).get("spec", []) if row.get("name") == OFFSET_ROW]
+    if len(rows) != 1 or rows[0].get("unit") != "mV" or "max" not in rows[0]:
+        raise ValueError(f"{limits} holds no single row {OFFSET_ROW} with a maximum in mV")
+    return rows[0]["max"] * 1e-3
+
+
+def hold_figures(setting):
+    """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
+    from one run of the sample-and-hold bench."""
+    _, figures = setting.bench("sample_hold")
+    return tuple(fraction(figures, "sample_hold", name) for name in ("kickback_ctle_mv_per_v", "memory_mv_per_v"))
+
+
+def fraction(figures, bench, name):
+    if name not in figures:
+        raise spice.SimulationError(f"the {bench} bench printed no {name}")
+    return spice.number(bench, name, figures[name]) * 1e-3
+
+
+def worst_slicer_noise(figures):
+    """Largest slicer noise of the bench's points, in volts rms. Every point must be printed and be
+    positive."""
+    found = {}
+    for name, value in figures.items():
+        match = SLICER_NOISE.match(name)
+        if match:
+            found[match.group(1)] = spice.number("slicer noise", name, value)
+    missing = [point for point in SLICER_NOISE_POINTS if point not in found]
+    if missing:
+        raise ValueError(f"the slicer noise bench printed no slicer noise at {missing}")
+    if any(value <= 0 for value in found.values()):
+        raise ValueError("the slicer noise bench printed a noise that is not positive")
+    return max(found.values()) * 1e-3
+
+
+def slicer_noise(setting):
+    """The calibrated bias code and the worst slicer noise of the noise bench at that code."""
+    bias = lane.bias_code(setting)
+    _, figures = setting.simulate(lane.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
+    return bias, worst_slicer_noise(figures)
+
+
+def run(corner):
+    setting = setting_for(corner)
+    pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    offset = specified_offset()
+
+    # block benches side by side, one single-threaded ngspice each; the compression bench waits for
+    # the code, and the noise bench for the bias code
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        transfers = pool.submit(lane.ctle_transfers, setting)
+        load = pool.submit(lane.termination, setting)
+        hold = pool.submit(hold_figures, setting)
+        noise = pool.submit(slicer_noise, setting)
+        load = load.result()
+        kick, memory = hold.result()
+        pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers.result()]
+        conditions = dict(memory=memory, kickback=kick)
+        peak, _ = eye.choose(pulses, pattern, **conditions)
+        curve = pool.submit(lane.compression, setting, peak)
+        bias, bench_noise = noise.result()
+        curve = curve.result()
+
+    # eye at the spec's noise and jitter, at the phase it chooses, then with the slicer's noise added
+    specified = eye.evaluate(pulses[peak], pattern, offset=offset, curve=curve, **conditions)
+    total_noise = float(np.hypot(eye.INPUT_NOISE, bench_noise))
+    measured = eye.evaluate(pulses[peak], pattern, specified.phase, offset, noise=total_noise, curve=curve,
+                            **conditions)
+
+    print(f"note: the residual offset is the specification's slicer row of {offset * 1e3:g} mV, subtracted "
+          f"twice, because no bench of this run measures it")
+    print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
+          f"added in power to the input noise, because the smallest eye may lie at any slicer")
+    figures = {"peak_code": peak,
+               "sampling_phase_ps": specified.phase * 1e12,
+               "bias_code": bias,
+               "termination_ohm": load,
+               "kickback_mv_per_v": kick * 1e3,
+               "memory_mv_per_v": memory * 1e3,
+               "input_noise_mv_rms": eye.INPUT_NOISE * 1e3,
+               "jitter_ui_rms": eye.JITTER_UI,
+               "slicer_noise_mv_rms": bench_noise * 1e3,
+               "residual_offset_mv": offset * 1e3}
+    for name, height in zip(("lower", "middle", "upper"), specified.net_heights):
+        figures[f"eye_height_{name}_mv"] = height * 1e3
+    figures.update({"eye_height_mv": specified.height * 1e3,
+                    "eye_width_ui": specified.width,
+                    "eye_height_bench_noise_mv": measured.height * 1e3,
+                    "eye_width_bench_noise_ui": measured.width})
+    return figures
+
+
+FORMATS = {"peak_code": "d", "bias_code": "d", "jitter_ui_rms": ".3f", "eye_width_ui": ".4f",
+           "eye_width_bench_noise_ui": ".4f"}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="statistical eye of the model from the block benches at one corner")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    try:
+        figures = run(args.corner)
+    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError, KeyError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:{FORMATS.get(name, '.2f')}}")
+
+
+if __name__ == "__main__":
+    main()
