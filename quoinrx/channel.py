@@ -102,8 +102,10 @@ def shunt_admittance(frequency):
     return 1j * _angular(frequency) * capacitance() * permittivity(frequency) / PERMITTIVITY
 
 
-def network(frequency):
-    """One side pad to pad (pad, bump, stripline, bump, pad) with 50 ohm ports."""
+def network(frequency, length=LENGTH):
+    """One side pad to pad (pad, bump, stripline of length metres, bump, pad) with 50 ohm ports."""
+    if not np.isfinite(length) or length <= 0:
+        raise ValueError(f"a stripline of {length} m is not a channel")
     # take dc at 1 kHz because sqrt(Z / Y) is infinite at zero frequency
     frequency = np.maximum(np.asarray(frequency, dtype=float), 1e3)
     grid = skrf.Frequency.from_f(frequency, unit="hz")
@@ -113,17 +115,17 @@ def network(frequency):
                                       gamma=np.sqrt(impedance * admittance))
     pad = media.shunt_capacitor(PAD_CAPACITANCE)
     bump = media.resistor(BUMP_RESISTANCE) ** media.inductor(BUMP_INDUCTANCE)
-    return pad ** bump ** media.line(LENGTH, unit="m") ** bump ** pad
+    return pad ** bump ** media.line(length, unit="m") ** bump ** pad
 
 
-def transmission(frequency):
+def transmission(frequency, length=LENGTH):
     """Differential S21 (100 ohm reference), equal to the odd-mode S21 of one side."""
-    return network(frequency).s[:, 1, 0]
+    return network(frequency, length).s[:, 1, 0]
 
 
-def received(frequency, termination=MATCHED):
+def received(frequency, termination=MATCHED, length=LENGTH):
     """Differential voltage at the far pads over the voltage sent into a matched line, with the pads
-    ended in termination ohms differential and the sender matched.
+    ended in termination ohms differential, the sender matched and a stripline of length metres.
 
     Each side ends in half the termination, which reflects G = (Z - Z0) / (Z + Z0) against the
     reference Z0, so the pad voltage is S21 (1 + G) / (1 - S22 G) of the voltage sent. A matched
@@ -131,7 +133,7 @@ def received(frequency, termination=MATCHED):
     """
     if not termination > 0:
         raise ValueError(f"a termination of {termination} ohm is not a load")
-    scattering = network(frequency).s
+    scattering = network(frequency, length).s
     reflection = (termination / 2 - REFERENCE) / (termination / 2 + REFERENCE)
     return scattering[:, 1, 0] * (1 + reflection) / (1 - scattering[:, 1, 1] * reflection)
 

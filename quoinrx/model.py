@@ -72,14 +72,14 @@ def compress(linear, curve):
 
 
 def pulse_response(receiver=None, termination=channel.MATCHED, step=STEP, duration=DURATION,
-                   unit_interval=prbs.UNIT_INTERVAL, edge=prbs.EDGE):
+                   unit_interval=prbs.UNIT_INTERVAL, edge=prbs.EDGE, length=channel.LENGTH):
     """Differential response to a symbol-wide pulse that would give 1 V in a matched load, at the
-    channel's far pads ended in termination ohms differential, or behind the receiver transfer
-    (frequency, complex, from the pads) where one is given."""
+    far pads of a channel of length metres ended in termination ohms differential, or behind the
+    receiver transfer (frequency, complex, from the pads) where one is given."""
     points = int(round(duration / step))
     grid = np.fft.rfftfreq(points, step)
     spectrum = unit_interval * np.sinc(grid * unit_interval) * np.sinc(grid * edge)
-    spectrum = spectrum * np.exp(-1j * np.pi * grid * unit_interval) * channel.received(grid, termination)
+    spectrum = spectrum * np.exp(-1j * np.pi * grid * unit_interval) * channel.received(grid, termination, length)
     if receiver is not None:
         spectrum = spectrum * resample(*receiver, grid)
     return np.arange(points) * step, np.fft.irfft(spectrum, points) / step

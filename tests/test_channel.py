@@ -78,3 +78,37 @@ def test_pulse_rejects_bad_options(options):
 def test_ladder_rejects_uneven_spacing():
     with pytest.raises(ValueError):
         channel.ladder(sections=81)
+
+
+def test_default_length_is_the_20_mm_channel():
+    frequency = np.linspace(1e8, 32e9, 50)
+    assert channel.LENGTH == 20e-3
+    assert np.array_equal(channel.received(frequency, 115.0), channel.received(frequency, 115.0, 20e-3))
+
+
+def test_a_longer_line_is_shorter_lines_in_cascade(monkeypatch):
+    # without pads and bumps a 40 mm line is two 20 mm lines and an 80 mm line two 40 mm lines
+    for name in ("PAD_CAPACITANCE", "BUMP_RESISTANCE", "BUMP_INDUCTANCE"):
+        monkeypatch.setattr(channel, name, 0.0)
+    frequency = np.linspace(1e8, 32e9, 50)
+    for length in (20e-3, 40e-3):
+        half = channel.network(frequency, length)
+        assert channel.network(frequency, 2 * length).s == pytest.approx((half ** half).s, abs=1e-9)
+
+
+def test_longer_channels_lose_more_and_arrive_later():
+    frequency = np.array([8e9])
+    losses = [-20 * np.log10(abs(channel.received(frequency, length=length)[0])) for length in (20e-3, 40e-3, 80e-3)]
+    assert losses[0] == pytest.approx(7.0, abs=0.2)
+    assert losses[0] + 5 < losses[1] < losses[2] - 10
+    step = 0.5e-12
+    grid = np.fft.rfftfreq(16000, step)
+    peaks = [np.argmax(np.fft.irfft(channel.received(grid, length=length), 16000)) * step for length in (20e-3, 40e-3)]
+    flight = 20e-3 * np.sqrt(channel.PERMITTIVITY) / channel.SPEED_OF_LIGHT
+    assert peaks[1] - peaks[0] == pytest.approx(flight, abs=10e-12)
+
+
+@pytest.mark.parametrize("length", [0.0, -20e-3, float("nan")])
+def test_a_line_without_length_is_refused(length):
+    with pytest.raises(ValueError):
+        channel.received(np.array([1e9]), length=length)
