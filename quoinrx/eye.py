@@ -13,7 +13,7 @@ JITTER_UI = 0.01
 RESOLUTION = 0.25e-12
 # the jitter quadrature ends 9 sigma out, where the tail is 1e-19
 JITTER_REACH = 9.0
-BISECTIONS = 48
+BISECTIONS = 40
 UNIT_INTERVAL = prbs.UNIT_INTERVAL
 
 
@@ -56,7 +56,7 @@ def check_levels(levels, every_level=True):
     return levels.astype(float)
 
 
-def check_conditions(noise, jitter, memory, kickback, rate, allow_quiet=False):
+def check_conditions(noise, jitter, memory, kickback, allow_quiet=False):
     if not np.isfinite(noise) or noise < 0 or (noise == 0 and not allow_quiet):
         raise ValueError(f"an input noise of {noise} V rms is not allowed")
     if not np.isfinite(jitter) or jitter < 0:
@@ -65,8 +65,6 @@ def check_conditions(noise, jitter, memory, kickback, rate, allow_quiet=False):
         raise ValueError(f"a held-node memory of {memory} is not a fraction below 1")
     if not np.isfinite(kickback):
         raise ValueError(f"a kickback of {kickback} is not a number")
-    if not 0 < rate < 0.5:
-        raise ValueError(f"an error rate of {rate} is not a probability below one half")
 
 
 def held(samples, memory):
@@ -93,13 +91,19 @@ def jitter_weights(sigma, resolution):
     return taps, weights / weights.sum()
 
 
-def lower_edge(spread, weights, noise, rate):
+def edge_bounds(spread, weights, noise, rate):
+    """Bounds on each sample's lower edge. A tap of weight w alone reaches the rate at
+    y + noise ndtri(rate / w), which bounds the edge from above, and no tap passes rate / T (T taps)
+    below y + noise ndtri(rate / (T w)), which bounds it from below."""
+    with np.errstate(divide="ignore"):
+        alone = np.where(weights > rate, ndtri(np.minimum(rate / weights, 1.0)), np.inf)
+        shared = np.where(weights > rate / weights.size, ndtri(np.minimum(rate / (weights.size * weights), 1.0)), np.inf)
+    return (spread + noise * shared).min(axis=-1), (spread + noise * alone).min(axis=-1)
+
+
+def lower_edge(spread, weights, noise, rate, low, high):
     """Voltage below which each sample falls with probability rate, the sample being a mixture over
-    the jitter taps (last axis) of Gaussians of the given noise, found by bisection between the
-    bounds that the extreme taps set."""
-    quantile = -ndtri(rate)
-    low = spread.min(axis=-1) - quantile * noise
-    high = spread.max(axis=-1) - quantile * noise
+    the jitter taps (last axis) of Gaussians of the given noise, by bisection between low and high."""
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         below = ndtr((middle[..., np.newaxis] - spread) / noise) @ weights < rate
@@ -110,10 +114,13 @@ def lower_edge(spread, weights, noise, rate):
 
 def cloud_edge(spread, weights, noise, rate):
     """Lowest lower edge over the symbols of a cloud (second axis), at each phase. Only a symbol whose
-    lowest tap lies under every symbol's highest can hold the lowest edge, so only those are solved."""
-    ceiling = spread.max(axis=-1).min(axis=-1)
-    rows, columns = np.nonzero(spread.min(axis=-1) <= ceiling[:, np.newaxis])
-    edges = lower_edge(spread[rows, columns], weights, noise, rate)
+    lower bound lies under every symbol's upper bound can hold the lowest edge, so only those are
+    solved, each distinct one once."""
+    low, high = edge_bounds(spread, weights, noise, rate)
+    rows, columns = np.nonzero(low <= high.min(axis=-1, keepdims=True))
+    distinct, first, inverse = np.unique(spread[rows, columns], axis=0, return_index=True, return_inverse=True)
+    edges = lower_edge(distinct, weights, noise, rate, low[rows, columns][first], high[rows, columns][first])
+    edges = edges[inverse.reshape(-1)]
     lowest = np.full(spread.shape[0], np.inf)
     np.minimum.at(lowest, rows, edges)
     return lowest
@@ -134,7 +141,9 @@ def scan(pulse, levels, first, count, noise=INPUT_NOISE, jitter=JITTER_UI, memor
     term is taken at the same jitter as the present one."""
     pulse = check_pulse(pulse)
     levels = check_levels(levels)
-    check_conditions(noise, jitter, memory, kickback, rate)
+    check_conditions(noise, jitter, memory, kickback)
+    if not 0 < rate < 0.5:
+        raise ValueError(f"an error rate of {rate} is not a probability below one half")
     if not count >= 1 or not resolution > 0:
         raise ValueError("a scan needs at least one phase and a positive resolution")
     taps, weights = jitter_weights(jitter * unit_interval, resolution)
@@ -200,9 +209,10 @@ def ctle_centres(pulse, levels, centre, kickback=0.0, curve=None, resolution=RES
                  unit_interval=UNIT_INTERVAL):
     """Middle of the open phases of each of the three ISI-only eyes at the CTLE output, in seconds
     after the symbol start, scanned one UI either side of centre. None for a closed eye."""
+    pulse = check_pulse(pulse)
     phases = centre + np.arange(-unit_interval, unit_interval, resolution)
-    heights = np.array([model.eye_heights(model.symbol_samples(check_pulse(pulse), levels, phase, step,
-                                                               unit_interval, kickback=kickback, curve=curve), levels)
+    heights = np.array([model.eye_heights(model.symbol_samples(pulse, levels, phase, step, unit_interval,
+                                                               kickback=kickback, curve=curve), levels)
                         for phase in phases])
     spans = [measure.open_span(phases, heights[:, eye]) for eye in range(3)]
     return [None if span is None else (span[0] + span[1]) / 2 for span in spans]
@@ -222,7 +232,7 @@ def decisions(levels, pulse, phase, memory, kickback, table, code, offset, seed,
     every code, so a fixed seed gives the same decisions."""
     levels = check_levels(levels, every_level=False)
     pulse = check_pulse(pulse)
-    check_conditions(noise, jitter, memory, kickback, 0.25, allow_quiet=True)
+    check_conditions(noise, jitter, memory, kickback, allow_quiet=True)
     codes, thresholds = (np.asarray(part, dtype=float) for part in table)
     if codes.ndim != 1 or codes.shape != thresholds.shape or codes.size < 2:
         raise ValueError("the code-to-threshold table needs codes and thresholds of equal length")
@@ -246,7 +256,7 @@ def decisions(levels, pulse, phase, memory, kickback, table, code, offset, seed,
     lags, _ = model.cursors(pulse, phase, step, unit_interval)
     grid = np.arange(pulse.size) * step
     linear = np.zeros(levels.size)
-    for lag in lags:
+    for lag in lags[np.abs(lags) < levels.size]:
         shifted = np.zeros(levels.size)
         if lag >= 0:
             shifted[lag:] = levels[:levels.size - lag]

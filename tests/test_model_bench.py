@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from quoinrx import lane, model_bench, spice
+
+
+def noise_figures(p0=1.93, p41=2.29, m41=2.21):
+    return {"sample_hold_noise_mv_rms": 1.1, "summer_noise_mv_rms_p0": 1.6, "slicer_noise_mv_rms_p0": p0,
+            "slicer_noise_mv_rms_p41": p41, "slicer_noise_mv_rms_m41": m41, "dac_noise_mv_rms_p41": 1.24}
+
+
+@pytest.mark.parametrize("values, worst", [((1.93, 2.29, 2.21), 2.29), ((1.93, 2.21, 2.29), 2.29),
+                                           ((2.5, 2.29, 2.21), 2.5)])
+def test_worst_slicer_noise_is_the_largest_point(values, worst):
+    assert model_bench.worst_slicer_noise(noise_figures(*values)) == pytest.approx(worst * 1e-3)
+
+
+@pytest.mark.parametrize("change", [lambda figures: figures.pop("slicer_noise_mv_rms_m41"),
+                                    lambda figures: figures.clear(),
+                                    lambda figures: figures.update(slicer_noise_mv_rms_p0=float("nan")),
+                                    lambda figures: figures.update(slicer_noise_mv_rms_p41=0.0),
+                                    lambda figures: figures.update(slicer_noise_mv_rms_p41="2.2.9")])
+def test_worst_slicer_noise_refuses_a_missing_or_garbled_point(change):
+    figures = noise_figures()
+    change(figures)
+    with pytest.raises(ValueError):
+        model_bench.worst_slicer_noise(figures)
+
+
+def test_specified_offset_is_the_slicer_row():
+    assert model_bench.specified_offset() == pytest.approx(8e-3)
+
+
+@pytest.mark.parametrize("text", ["", '[[spec]]\nname = "offset_trimmed"\nmax = 8\nunit = "V"\n',
+                                  '[[spec]]\nname = "offset_trimmed"\nunit = "mV"\n'])
+def test_specified_offset_refuses_a_missing_row(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(ValueError):
+        model_bench.specified_offset(limits)
+
+
+class Bench:
+    def __init__(self, figures):
+        self.figures = figures
+
+    def bench(self, name):
+        return None, self.figures
+
+
+def test_hold_figures_read_kickback_and_memory_in_that_order():
+    kick, memory = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0}))
+    assert (kick, memory) == pytest.approx((0.015, 0.030))
+
+
+@pytest.mark.parametrize("figures", [{"kickback_ctle_mv_per_v": 15.0}, {"memory_mv_per_v": 30.0},
+                                     {"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": float("nan")}])
+def test_hold_figures_refuse_a_missing_or_garbled_figure(figures):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        model_bench.hold_figures(Bench(figures))
+
+
+def test_setting_by_hand_has_a_folder_of_its_own(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    setting = model_bench.setting_for("ss")
+    assert setting.folder == spice.ROOT / "build" / "model" / "ss"
+    assert "7nm_SS.pm" in setting.header
+
+
+def test_setting_from_signoff(monkeypatch, tmp_path):
+    (tmp_path / "header.sp").write_text(".param vdd=0.665\n")
+    (tmp_path / "netlist.sp").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    setting = model_bench.setting_for("tt")
+    assert (setting.corner, setting.folder, setting.netlist) == ("ss", tmp_path / "run", "* cells\n")
+
+
+def flat_benches(monkeypatch, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None):
+    """The model bench's block benches replaced by flat CTLE gains and fixed figures."""
+    frequency = np.logspace(6, 11, 200)
+    transfers = [(frequency, gain * np.ones(200, dtype=complex)) for gain in gains]
+
+    def failing(*arguments):
+        raise spice.SimulationError("the bench failed")
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(lane, "ctle_transfers", lambda setting: transfers)
+    monkeypatch.setattr(lane, "termination", lambda setting: 100.0)
+    monkeypatch.setattr(lane, "compression", lambda setting, peak: None)
+    monkeypatch.setattr(model_bench, "hold_figures", lambda setting: (0.0, 0.0))
+    monkeypatch.setattr(model_bench, "slicer_noise", lambda setting: (6, 2.29e-3))
+    if fail:
+        monkeypatch.setattr(*fail, failing)
+
+
+def test_bench_prints_its_figures(monkeypatch, capsys):
+    flat_benches(monkeypatch)
+    monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
+    model_bench.main()
+    output = capsys.readouterr().out
+    figures = spice.figures(output)
+    assert figures["peak_code"] == 4
+    assert figures["residual_offset_mv"] == 8.0
+    assert figures["slicer_noise_mv_rms"] == pytest.approx(2.29)
+    assert figures["eye_height_mv"] == pytest.approx(min(figures[f"eye_height_{name}_mv"]
+                                                         for name in ("lower", "middle", "upper")))
+    # the bench noise of 2.34 mV rms in all takes up to 2 Q (2.34 - 0.5) = 25.9 mV more than the input noise
+    # alone, less where the jitter's spread already widens the clouds
+    assert 20.7 < figures["eye_height_mv"] - figures["eye_height_bench_noise_mv"] < 26.0
+    assert 0 < figures["eye_width_bench_noise_ui"] < figures["eye_width_ui"] < 1
+    assert "specification's slicer row of 8 mV" in output
+
+
+@pytest.mark.parametrize("fail", [(lane, "ctle_transfers"), (lane, "termination"), (lane, "compression"),
+                                  (model_bench, "hold_figures"), (model_bench, "slicer_noise")])
+def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, fail):
+    flat_benches(monkeypatch, fail=fail)
+    monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main()
+    assert stop.value.code == 1
+    assert "eye_height_mv" not in capsys.readouterr().out
