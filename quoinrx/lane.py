@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quoinrx import channel, measure, model, prbs, spice, words
+from quoinrx.eye import ctle_centres
 
 START_SYMBOLS = 40
 COMPARED_SYMBOLS = 256
@@ -364,8 +365,10 @@ def print_figures(figures):
 COMPARE_WINDOW = 63
 CURSOR_LAGS = np.arange(-3, 7)
 CURSOR_EARLY = 9e-12
+EYES = ("lower", "middle", "upper")
 FORMATS = {"symbols": "d", "symbol_errors": "d", "lag_symbols": "d", "latency_ns": ".4f", "energy_pj_per_bit": ".4f",
-           "eye_width_ctle_ui": ".4f", "model_eye_width_ctle_ui": ".4f"}
+           "eye_width_ctle_ui": ".4f", "model_eye_width_ctle_ui": ".4f", "eye_centre_error_ui": ".4f",
+           **{f"{source}eye_centre_{name}_ctle_ui": ".4f" for source in ("", "model_") for name in EYES}}
 
 
 def read_table(path, vectors):
@@ -393,7 +396,9 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
     (height, width and the cursor 2 UI back), and the energy per bit. arrival is the time from a
     symbol's start at the transmitter to the peak of its pulse at the pads, kick the hold
     capacitors' kickback that the model adds, and curve the CTLE's large-signal curve that the
-    model's eye height and width pass through. The model's cursors are those of its pulse."""
+    model's eye height and width pass through. The model's cursors are those of its pulse. The centre
+    of each eye, the middle of its open phases, is in UI from the symbol's start at the transmitter,
+    as the sampling phase is, and is given only for an eye open in both."""
     folder = Path(folder)
     time, ctle, track_a, track_b = read_analog(folder / "lane_analog.txt")
 
@@ -413,6 +418,9 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
     pattern = levels[:prbs.PERIOD_SYMBOLS]
     model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase, kickback=kick, curve=curve), pattern).min()
     model_width = model.eye_width(pulse, pattern, phase, kickback=kick, curve=curve)
+    centres = measure.eye_centres(time, ctle, UNIT_INTERVAL, block, start, phase / UNIT_INTERVAL)
+    model_centres = [None if centre is None else centre / UNIT_INTERVAL
+                     for centre in ctle_centres(pulse, pattern, phase, kickback=kick, curve=curve)]
 
     # cursor 2 UI back, at the sampling phase and earlier
     rows = np.arange(START_SYMBOLS, START_SYMBOLS + COMPARED_SYMBOLS)
@@ -450,9 +458,22 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
                     "model_cursor_2ui_back_mv": model_back(pulse, phase, kick) * 1e3,
                     "model_cursor_2ui_back_early_mv": model_back(pulse, phase - CURSOR_EARLY, kick) * 1e3,
                     "energy_pj_per_bit": energy * 1e12})
+    for name, centre, model_centre in zip(EYES, centres, model_centres):
+        if centre is not None and model_centre is not None:
+            figures[f"eye_centre_{name}_ctle_ui"] = centre
+            figures[f"model_eye_centre_{name}_ctle_ui"] = model_centre
+    if None not in centres and None not in model_centres:
+        figures["eye_centre_error_ui"] = centre_error(centres, model_centres)
     if eye > 0:
         figures["model_error_pct"] = abs(model_eye - eye) / eye * 100
     return figures
+
+
+def centre_error(centres, model_centres):
+    """Largest difference between the transistors' and the model's centres of the same eye."""
+    if len(centres) != len(EYES) or len(model_centres) != len(EYES):
+        raise measure.MeasurementError("an eye centre is missing")
+    return max(abs(centre - model_centre) for centre, model_centre in zip(centres, model_centres))
 
 
 def model_back(pulse, phase, kick):

@@ -39,6 +39,11 @@ KNOWN = {
     "model_cursor_2ui_back_early_mv": (-0.5, 1e-6),
     # 20 mA from 0.7 V at 32 Gb/s
     "energy_pj_per_bit": (0.4375, 1e-9),
+    # every eye opens at an own share of 3/4 either side of the crossfades' middle, 190 ps, where neither
+    # the cursor 2 UI back nor the compression reaches, and the model's 4 ps later
+    **{f"eye_centre_{name}_ctle_ui": (190 / 62.5, 1e-4) for name in lane.EYES},
+    **{f"model_eye_centre_{name}_ctle_ui": (194 / 62.5, 1e-6) for name in lane.EYES},
+    "eye_centre_error_ui": (4 / 62.5, 1e-4),
 }
 
 
@@ -181,3 +186,27 @@ def test_model_eye_passes_through_the_compression_curve(tmp_path):
     assert figures["model_error_pct"] == pytest.approx((65.5 - 54.4) / 54.4 * 100, abs=1e-6)
     # the eye closes below the bend, so its width stays
     assert figures["model_eye_width_ctle_ui"] == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centre_error_is_the_largest_difference_either_way(order):
+    centres = [3.0, 3.1, 3.2][::order]
+    model_centres = [3.05, 3.1, 3.0][::order]
+    assert lane.centre_error(centres, model_centres) == pytest.approx(0.2)
+    assert lane.centre_error(model_centres, centres) == pytest.approx(0.2)
+
+
+def test_centre_error_takes_the_size_of_a_negative_difference():
+    assert lane.centre_error([3.0, 3.1, 3.1], [3.05, 3.1, 3.3]) == pytest.approx(0.2)
+
+
+def test_centre_error_refuses_a_missing_eye():
+    with pytest.raises(measure.MeasurementError):
+        lane.centre_error([3.0, 3.1], [3.0, 3.1, 3.2])
+
+
+def test_closed_model_eyes_give_no_centre(tmp_path):
+    arguments = synthetic.write(tmp_path)
+    arguments["pulse"] = -arguments["pulse"]
+    figures = lane.analyse(**arguments)
+    assert not [name for name in figures if "centre" in name]

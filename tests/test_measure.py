@@ -188,6 +188,69 @@ def test_open_width_refuses_a_clipped_or_garbled_scan(phases, smallest):
         measure.open_width(phases, smallest)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_open_span_gives_both_crossings(order):
+    phases = np.linspace(0, 1, 11)
+    smallest = np.array([-3, -2, -1, 1, 3, 4, 2, 1, -1, -2, -3.0])[::order]
+    # crossings at 0.25 and 0.75 whichever way round, and at 0.25 and 0.4 + 0.1 * 2 / 3 for an uneven run
+    assert measure.open_span(phases, smallest) == pytest.approx((0.25, 0.75))
+    uneven = np.array([-3, -2, -1, 1, 2, -1, -2, -2, -2, -2, -3.0])[::order]
+    assert measure.open_span(phases, uneven) == pytest.approx((0.25, 0.4 + 0.2 / 3) if order == 1 else (0.6 - 0.2 / 3, 0.75))
+
+
+def test_open_span_of_a_closed_scan_is_none():
+    assert measure.open_span(np.linspace(0, 1, 11), -np.ones(11)) is None
+
+
+# each level's samples spread by A |phase - centre| / 0.25 either way about its own centre, so the eye between
+# levels a and a + 2 opens for 0.5 UI around the mean of their centres
+LEVEL_CENTRES = {-3: 0.40, -1: 0.50, 1: 0.46, 3: 0.60}
+
+
+def v_shaped(symbols, amplitude=0.05, reach=0.25, step=0.125e-12):
+    time = np.arange(0, DELAY + (len(symbols) + 2) * UI, step)
+    slot = np.floor((time - DELAY) / UI).astype(int)
+    phase = (time - DELAY) / UI - slot
+    inside = (slot >= 0) & (slot < len(symbols))
+    levels = np.zeros(time.size)
+    levels[inside] = np.asarray(symbols)[slot[inside]]
+    # alternate the sign of the spread on successive symbols of the same level
+    order = np.zeros(len(symbols), dtype=int)
+    for level in CENTRE:
+        where = np.flatnonzero(np.asarray(symbols) == level)
+        order[where] = np.arange(where.size) % 2
+    sign = np.where(inside, 1 - 2 * order[np.clip(slot, 0, len(symbols) - 1)], 0)
+    centre = np.vectorize(lambda level: LEVEL_CENTRES.get(level, 0.5))(levels)
+    voltage = amplitude * levels + sign * amplitude * np.abs(phase - centre) / reach
+    return time, np.where(inside, voltage, 0.0)
+
+
+def test_eye_centres_of_unequal_eyes():
+    time, voltage = v_shaped(SYMBOLS)
+    centres = measure.eye_centres(time, voltage, UI, SYMBOLS, DELAY, 0.5)
+    assert centres == pytest.approx((0.45, 0.48, 0.53), abs=1e-9)
+
+
+def test_eye_centres_in_the_mirrored_order():
+    time, voltage = v_shaped(-SYMBOLS)
+    centres = measure.eye_centres(time, -voltage, UI, SYMBOLS, DELAY, 0.5)
+    assert centres == pytest.approx((0.53, 0.48, 0.45), abs=1e-9)
+
+
+def test_eye_centres_of_closed_eyes_are_none():
+    time, voltage = v_shaped(SYMBOLS)
+    assert measure.eye_centres(time, -voltage, UI, SYMBOLS, DELAY, 0.5) == (None, None, None)
+
+
+def test_eye_centres_refuse_a_garbled_waveform():
+    time, voltage = v_shaped(SYMBOLS)
+    voltage[1000] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_centres(time, voltage, UI, SYMBOLS, DELAY, 0.5)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_centres(time, voltage[:-1], UI, SYMBOLS, DELAY, 0.5)
+
+
 # pulse in volts a unit of level at the knots 25 ps + k UI for k = -2 to 3, zero beyond
 KNOTS = {-2: 0.0, -1: 3e-3, 0: 40e-3, 1: -6e-3, 2: 2.5e-3, 3: 0.0}
 

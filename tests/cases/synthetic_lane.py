@@ -13,6 +13,8 @@ CUBIC = 6.25
 SQUARE = 0.25
 OFFSET = 186e-12
 PHASE = 192e-12
+CENTRE = 190e-12
+MODEL_CENTRE = 194e-12
 SKEW = 0.4e-12
 LAG = 14
 LAST_SYMBOL = 301
@@ -46,17 +48,18 @@ def ctle(time, levels, square):
     late = np.zeros(time.size)
     for n, level in enumerate(levels):
         x = time - DELAY - n * UI
-        linear += LEVEL_STEP * level * trapezoid(x, 190e-12, 25e-12, 37.5e-12)
+        linear += LEVEL_STEP * level * trapezoid(x, CENTRE, 25e-12, 37.5e-12)
         late += level * late_cursor(x - 2 * UI)
     return linear - CUBIC * linear ** 3 + square * linear ** 2 + late
 
 
 def model_pulse():
-    """Pulse whose cursors are 0.6 flat from 171.25 to 208.75 ps with 25 ps ramps, and -0.015 at
-    317 ps, the cursor 2 UI back at 192 ps, that is -1 mV a unit of level."""
+    """Pulse whose cursors are 0.6 flat from 175.25 to 212.75 ps with 25 ps ramps, so its eyes are
+    centred 4 ps later than the ctle's, and -0.015 at 317 ps, the cursor 2 UI back at 192 ps, that is
+    -1 mV a unit of level."""
     time = np.arange(int(round(model.DURATION / STEP))) * STEP
     tail = knots(time, [(299e-12, 0.0), (317e-12, -0.015), (330e-12, 0.0)])
-    return 0.6 * trapezoid(time, 190e-12, 37.5e-12, 25e-12) + tail
+    return 0.6 * trapezoid(time, MODEL_CENTRE, 37.5e-12, 25e-12) + tail
 
 
 def track(time, instants):
