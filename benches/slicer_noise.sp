@@ -6,6 +6,9 @@ slicer input-referred noise, sampled kT/C of the sample-hold and the summer over
 .param cm={vdd-0.15}
 .param drop=0.075
 .option rshunt=1e12 noopiter
+* at ff and bias code 2 gmin stepping met a singular matrix on the summers' tail gates, so they start
+* near the 0.28 v that the operating point gives there
+.nodeset v(xp0.xintegrator.local)=0.28 v(xp41.xintegrator.local)=0.28 v(xm41.xintegrator.local)=0.28
 vdd vdd 0 {vdd}
 
 * ctle output common mode, code 0 behind rx_term with the far end idle at 0.45 v
