@@ -71,8 +71,8 @@ def run(corner):
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     offset = specified_offset()
 
-    # block benches side by side, one single-threaded ngspice each; the compression bench waits for
-    # the code, and the noise bench for the bias code
+    # block benches side by side, one single-threaded ngspice each. The compression bench waits for the
+    # chosen code and the noise bench for the bias code
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         transfers = pool.submit(lane.ctle_transfers, setting)
         load = pool.submit(lane.termination, setting)
@@ -87,7 +87,7 @@ def run(corner):
         bias, bench_noise = noise.result()
         curve = curve.result()
 
-    # eye at the spec's noise and jitter, at the phase it chooses, then with the slicer's noise added
+    # eye at the specified noise and jitter, then with the slicer's noise added at the same phase
     specified = eye.evaluate(pulses[peak], pattern, offset=offset, curve=curve, **conditions)
     total_noise = float(np.hypot(eye.INPUT_NOISE, bench_noise))
     measured = eye.evaluate(pulses[peak], pattern, specified.phase, offset, noise=total_noise, curve=curve,
