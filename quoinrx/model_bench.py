@@ -96,7 +96,8 @@ def run(corner):
     print(f"note: the residual offset is the specification's slicer row of {offset * 1e3:g} mV, subtracted "
           f"twice, because no bench of this run measures it")
     print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
-          f"added in power to the input noise, because the smallest eye may lie at any slicer")
+          f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
+          f"also carry the DAC's noise")
     figures = {"peak_code": peak,
                "sampling_phase_ps": specified.phase * 1e12,
                "bias_code": bias,
