@@ -3,14 +3,24 @@ CORNER ?= tt
 DECK ?=
 CONFIG = signoff/quoinrx.toml
 
-.PHONY: all rtl channel tables bench blocks plots lane test check train eye wireload datasheet clean
+.PHONY: all rtl lint channel tables bench blocks plots lane test check train eye wireload datasheet clean
 
 BLOCK_BENCHES = rx_term_trim bias_calibration ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
 	slicer_history clock_buffer bias bias_startup backend
 
+LOGIC_RTL = rtl/rx_word.sv rtl/rx_regs.sv rtl/rx_ctrl.sv rtl/cal_integrator.sv rtl/cal_offset.sv rtl/cal_level.sv \
+	rtl/prbs7_gen.sv rtl/prbs7_check.sv rtl/rx_logic.sv
+
 all: rtl
 
-rtl: build/rtl/rx_word_cosim.vvp build/rtl/rx_word_replay.vvp
+rtl: build/rtl/rx_word_cosim.vvp build/rtl/rx_word_replay.vvp build/rtl/rx_logic.vvp
+
+build/rtl/rx_logic.vvp: $(LOGIC_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -s rx_logic -o $@ $(LOGIC_RTL)
+
+lint:
+	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
 
 build/rtl/rx_word_cosim.vvp: rtl/rx_word.sv rtl/rx_word_cosim.sv
 	mkdir -p build/rtl
