@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module cal_level #(
-    parameter int LOOP_CYCLES = 8
+    parameter int LOOP_CYCLES = 6
 ) (
     input  logic            ck1,
     input  logic            rst_n,
@@ -16,8 +16,11 @@ module cal_level #(
     output logic            limit
 );
 
+    // a level change passes the outer, code and output registers before the loop, and the
+    // word counts one more
+    localparam int WAIT = LOOP_CYCLES + 4;
     localparam int COUNTED_WORDS = 2;
-    localparam int INTERVAL = LOOP_CYCLES + COUNTED_WORDS;
+    localparam int INTERVAL = WAIT + COUNTED_WORDS;
     localparam int SAMPLES = 16 * COUNTED_WORDS;
     localparam int REVERSALS = 4;
     localparam int AVERAGED = 64;
@@ -26,43 +29,67 @@ module cal_level #(
 
     typedef enum logic [1:0] {IDLE, SPREAD, MEDIAN, FINISHED} state_t;
 
-    state_t      state;
-    logic [3:0]  count;
-    logic [5:0]  above;
-    logic [5:0]  outer;
-    logic [5:0]  outer_above;
-    logic [5:0]  above_total;
-    logic [5:0]  outer_total;
-    logic [5:0]  outer_above_total;
-    logic        up;
-    logic        down;
-    logic        last_up;
-    logic        moved;
-    logic [2:0]  reversals;
-    logic [6:0]  updates;
-    logic [11:0] sum;
-    logic [5:0]  stepped;
-    logic [5:0]  average;
-    logic [11:0] product;
-    logic [5:0]  offset;
-    logic [7:0]  clamped;
+    state_t            state;
+    logic [3:0]        count;
+    logic [15:0]       plus_three;
+    logic [15:0]       plus_three_above;
+    logic [4:0]        word_above;
+    logic [4:0]        word_outer;
+    logic [4:0]        word_outer_above;
+    logic [5:0]        above;
+    logic [5:0]        outer;
+    logic [5:0]        outer_above;
+    logic [5:0]        above_total;
+    logic [5:0]        outer_total;
+    logic [5:0]        outer_above_total;
+    logic              up;
+    logic              down;
+    logic              last_up;
+    logic              moved;
+    logic [2:0]        reversals;
+    logic [6:0]        updates;
+    logic [11:0]       sum;
+    logic [5:0]        stepped;
+    logic [5:0]        average;
+    logic [11:0]       product;
+    logic [5:0]        offset;
+    logic [7:0][6:0]   next_codes;
+    logic [7:0]        next_clamped;
+    logic [7:0]        clamped;
     logic signed [7:0] target [4];
     logic signed [7:0] total;
-    logic [6:0]  trim;
+    logic [6:0]        trim;
+
+    // word counts
+    always_comb begin
+        for (int j = 0; j < 16; j++)
+            plus_three[j] = word[2 * j +: 2] == PLUS_THREE;
+    end
+
+    // a named vector, because Icarus miscounts an expression
+    assign plus_three_above = plus_three & error;
+
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            word_above       <= '0;
+            word_outer       <= '0;
+            word_outer_above <= '0;
+        end else begin
+            word_above       <= 5'($countones(error));
+            word_outer       <= 5'($countones(plus_three));
+            word_outer_above <= 5'($countones(plus_three_above));
+        end
+    end
 
     // counts after the loop latency
     always_comb begin
         above_total = above;
         outer_total = outer;
         outer_above_total = outer_above;
-        if (count >= 4'(LOOP_CYCLES)) begin
-            for (int j = 0; j < 16; j++) begin
-                above_total = above_total + {5'd0, error[j]};
-                if (word[2 * j +: 2] == PLUS_THREE) begin
-                    outer_total = outer_total + 6'd1;
-                    outer_above_total = outer_above_total + {5'd0, error[j]};
-                end
-            end
+        if (count >= 4'(WAIT)) begin
+            above_total = above + {1'b0, word_above};
+            outer_total = outer + {1'b0, word_outer};
+            outer_above_total = outer_above + {1'b0, word_outer_above};
         end
     end
 
@@ -83,12 +110,10 @@ module cal_level #(
             stepped = level - 6'd1;
     end
 
-    assign average = 6'(({1'b0, sum} + {7'd0, stepped} + 13'd32) >> 6);
+    assign average = 6'((sum + 12'd32) >> 6);
 
     // thresholds from level and trims
     assign product = ratio * level;
-    assign offset = 6'((product + 12'd32) >> 6);
-
     assign target[0] = -$signed({2'b0, offset});
     assign target[1] = '0;
     assign target[2] = $signed({2'b0, offset});
@@ -99,14 +124,26 @@ module cal_level #(
             for (int s = 0; s < 4; s++) begin
                 trim = trims[4 * h + s];
                 total = 8'($signed(trim)) + target[s];
-                clamped[4 * h + s] = total > 8'sd63 || total < -8'sd63;
+                next_clamped[4 * h + s] = total > 8'sd63 || total < -8'sd63;
                 if (total > 8'sd63)
-                    codes[4 * h + s] = 7'sd63;
+                    next_codes[4 * h + s] = 7'sd63;
                 else if (total < -8'sd63)
-                    codes[4 * h + s] = -7'sd63;
+                    next_codes[4 * h + s] = -7'sd63;
                 else
-                    codes[4 * h + s] = 7'(total);
+                    next_codes[4 * h + s] = 7'(total);
             end
+        end
+    end
+
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            offset  <= '0;
+            codes   <= '0;
+            clamped <= '0;
+        end else begin
+            offset  <= 6'((product + 12'd32) >> 6);
+            codes   <= next_codes;
+            clamped <= next_clamped;
         end
     end
 
@@ -165,19 +202,30 @@ module cal_level #(
                                         state <= MEDIAN;
                                 end
                             end
-                        end else if (updates == 7'(AVERAGED - 1)) begin
-                            level <= average;
-                            state <= FINISHED;
                         end else begin
-                            sum     <= sum + {6'd0, stepped};
                             updates <= updates + 7'd1;
+                            if (updates == 7'(AVERAGED - 1))
+                                state <= FINISHED;
                         end
+                    end else if (state == MEDIAN && count == '0 && updates != '0) begin
+                        sum <= sum + {6'd0, level};
                     end
                 end
 
+                // the last level joins the sum, the mean is applied, and its clamps arrive two
+                // cycles later
                 FINISHED: begin
-                    done  <= 1'b1;
-                    limit <= level == 6'd0 || level == 6'd63 || clamped != '0;
+                    count <= count + 4'd1;
+                    case (count)
+                        4'd0: sum <= sum + {6'd0, level};
+                        4'd1: level <= average;
+                        4'd4: begin
+                            count <= count;
+                            done  <= 1'b1;
+                            limit <= level == 6'd0 || level == 6'd63 || clamped != '0;
+                        end
+                        default: ;
+                    endcase
                 end
 
                 default: ;

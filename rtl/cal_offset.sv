@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module cal_offset #(
-    parameter int LOOP_CYCLES = 8
+    parameter int LOOP_CYCLES = 6
 ) (
     input  logic            ck1,
     input  logic            rst_n,
@@ -14,8 +14,10 @@ module cal_offset #(
     output logic            limit
 );
 
+    // a trial passes the output register before the loop, and the word counts one more
+    localparam int WAIT = LOOP_CYCLES + 2;
     localparam int STEP_CYCLES = 16;
-    localparam int SAMPLES = 8 * (STEP_CYCLES - LOOP_CYCLES);
+    localparam int SAMPLES = 8 * (STEP_CYCLES - WAIT);
     localparam logic [6:0] PLUS_FULL = 7'sd63;
     localparam logic [6:0] MINUS_FULL = -7'sd63;
     localparam logic [6:0] MIDDLE = 7'd64;
@@ -35,6 +37,10 @@ module cal_offset #(
     logic [1:0][6:0] data_kept;
     logic [1:0][6:0] error_kept;
     logic            counted;
+    logic [15:0]     decisions;
+    logic [15:0]     error_decisions;
+    logic [1:0][3:0] word_ones;
+    logic [1:0][3:0] word_error_ones;
     logic [6:0]      tested;
 
     function automatic logic [6:0] signed_code(input logic [6:0] trial);
@@ -47,22 +53,43 @@ module cal_offset #(
     endfunction
 
     // decisions under trim
-    assign counted = count >= 4'(LOOP_CYCLES);
+    always_comb begin
+        for (int h = 0; h < 2; h++) begin
+            for (int k = 0; k < 8; k++) begin
+                // the pins leave t_low on the lsb, t_mid on the msb and t_high inverted on the lsb
+                case (pass)
+                    2'd0: decisions[8 * h + k] = word[4 * k + 2 * h];
+                    2'd1: decisions[8 * h + k] = word[4 * k + 2 * h + 1];
+                    default: decisions[8 * h + k] = ~word[4 * k + 2 * h];
+                endcase
+                error_decisions[8 * h + k] = error[2 * k + h];
+            end
+        end
+    end
+
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            word_ones       <= '0;
+            word_error_ones <= '0;
+        end else begin
+            // constant selects, because Icarus miscounts a variable one
+            word_ones[0]       <= 4'($countones(decisions[7:0]));
+            word_ones[1]       <= 4'($countones(decisions[15:8]));
+            word_error_ones[0] <= 4'($countones(error_decisions[7:0]));
+            word_error_ones[1] <= 4'($countones(error_decisions[15:8]));
+        end
+    end
+
+    // counts after the loop latency
+    assign counted = count >= 4'(WAIT);
 
     always_comb begin
         for (int h = 0; h < 2; h++) begin
             data_total[h] = data_ones[h];
             error_total[h] = error_ones[h];
             if (counted) begin
-                for (int k = 0; k < 8; k++) begin
-                    // the pins leave t_low on the lsb, t_mid on the msb and t_high inverted on the lsb
-                    case (pass)
-                        2'd0: data_total[h] = data_total[h] + {6'd0, word[4 * k + 2 * h]};
-                        2'd1: data_total[h] = data_total[h] + {6'd0, word[4 * k + 2 * h + 1]};
-                        default: data_total[h] = data_total[h] + {6'd0, ~word[4 * k + 2 * h]};
-                    endcase
-                    error_total[h] = error_total[h] + {6'd0, error[2 * k + h]};
-                end
+                data_total[h] = data_ones[h] + {3'd0, word_ones[h]};
+                error_total[h] = error_ones[h] + {3'd0, word_error_ones[h]};
             end
         end
     end

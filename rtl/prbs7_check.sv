@@ -15,6 +15,9 @@ module prbs7_check (
 
     logic [6:0]  history;
     logic [38:0] stream;
+    logic [31:0] predicted;
+    logic [31:0] mismatched;
+    logic        zero;
     logic [5:0]  mismatches;
     logic        clean;
     logic [5:0]  clean_run;
@@ -24,28 +27,39 @@ module prbs7_check (
     // each bit is predicted from the bits 7 and 6 before it, across the word boundary
     always_comb begin
         stream = {32'd0, history};
-        mismatches = '0;
-        for (int k = 0; k < 32; k++) begin
+        for (int k = 0; k < 32; k++)
             stream[k + 7] = word[k ^ 1];
-            if (stream[k + 7] != (stream[k] ^ stream[k + 1]))
-                mismatches = mismatches + 6'd1;
+        for (int k = 0; k < 32; k++)
+            predicted[k] = stream[k] ^ stream[k + 1];
+    end
+
+    // mismatches counted a cycle after they are found, and judged a cycle later
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            history    <= '0;
+            mismatched <= '0;
+            zero       <= 1'b1;
+            mismatches <= '0;
+            clean      <= 1'b0;
+        end else begin
+            history    <= 7'(stream >> 32);
+            mismatched <= 32'(stream >> 7) ^ predicted;
+            zero       <= word == '0;
+            mismatches <= 6'($countones(mismatched));
+            // an all-zero stream satisfies the recurrence, so a zero word never counts as clean
+            clean      <= mismatched == '0 && !zero;
         end
     end
 
-    // an all-zero stream satisfies the recurrence, so a zero word never counts as clean
-    assign clean = (mismatches == 0) && (word != '0);
     assign total = {1'b0, errors} + {11'd0, mismatches};
 
     always_ff @(posedge ck1 or negedge rst_n) begin
         if (!rst_n) begin
-            history     <= '0;
             clean_run   <= '0;
             errored_run <= '0;
             lock        <= 1'b0;
             errors      <= '0;
         end else begin
-            history <= 7'(stream >> 32);
-
             if (clear) begin
                 clean_run   <= '0;
                 errored_run <= '0;

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module rx_ctrl #(
-    parameter int LOOP_CYCLES = 8
+    parameter int LOOP_CYCLES = 6
 ) (
     input  logic       ck1,
     input  logic       rst_n,
@@ -45,6 +45,10 @@ module rx_ctrl #(
     localparam int OFFSET_TIMEOUT = 1024;
     localparam int LEVEL_TIMEOUT = 2048;
     localparam int LOCK_TIMEOUT = 256;
+
+    // the final thresholds reach the output registers before this step starts, and the checker
+    // judges a word two cycles after it arrives
+    localparam int CHECK_WAIT = LOOP_CYCLES + 2;
 
     logic [11:0] count;
     logic [11:0] timeout;
@@ -94,7 +98,7 @@ module rx_ctrl #(
     assign ready = step == READY;
     assign waiting = step == CLOCK;
     assign trim = step == OFFSET;
-    assign checker_clear = !(step == READY || (step == LOCK && count >= 12'(LOOP_CYCLES)));
+    assign checker_clear = !(step == READY || (step == LOCK && count >= 12'(CHECK_WAIT)));
     assign flag = train_failed || limits != '0;
 
     always_ff @(posedge ck1 or negedge rst_n) begin

@@ -40,9 +40,9 @@ module rx_logic (
     output logic [31:0] pattern
 );
 
-    // the loop from a code register to the word takes 4 to 5 cycles, so 8 leaves room for the
-    // output register and a slow corner
-    localparam int LOOP_CYCLES = 8;
+    // the loop from the output registers through the slicers and rx_word to the word takes 4 to
+    // 5 cycles, and each calibration adds its own registers to this safe figure
+    localparam int LOOP_CYCLES = 6;
 
     logic [31:0]     word;
     logic [15:0]     error;

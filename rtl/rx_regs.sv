@@ -63,6 +63,9 @@ module rx_regs (
     logic       write;
     logic [2:0] block;
     logic [2:0] slicer;
+    logic       pending;
+    logic [7:0] written_address;
+    logic [8:0] written_data;
 
     assign access = psel && penable;
     assign aligned = paddr[1:0] == 2'b00;
@@ -135,6 +138,27 @@ module rx_regs (
     assign pslverr = access && (!known || (pwrite && !(writable && in_range)));
     assign write = access && pwrite && known && writable && in_range;
 
+    // an accepted write lands a cycle after its access
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            pending         <= 1'b0;
+            written_address <= '0;
+            written_data    <= '0;
+        end else begin
+            pending <= write;
+            if (write) begin
+                written_address <= paddr;
+                written_data    <= pwdata[8:0];
+            end
+        end
+    end
+
+    assign peaking_written = pending && written_address == PEAKING;
+    assign rate_written = pending && written_address == RATE;
+    assign ratio_written = pending && written_address == RATIO;
+    assign confirm_written = pending && written_address == CLOCK_STABLE;
+    assign errors_cleared = pending && written_address == PRBS_ERRORS;
+
     always_ff @(posedge ck1 or negedge rst_n) begin
         if (!rst_n) begin
             peaking         <= '0;
@@ -143,30 +167,18 @@ module rx_regs (
             override        <= '0;
             bias_override   <= '0;
             slicer_override <= {8{PLUS_ZERO}};
-            peaking_written <= 1'b0;
-            rate_written    <= 1'b0;
-            ratio_written   <= 1'b0;
-            confirm_written <= 1'b0;
-            errors_cleared  <= 1'b0;
-        end else begin
-            peaking_written <= write && paddr == PEAKING;
-            rate_written    <= write && paddr == RATE;
-            ratio_written   <= write && paddr == RATIO;
-            confirm_written <= write && paddr == CLOCK_STABLE;
-            errors_cleared  <= write && paddr == PRBS_ERRORS;
-            if (write) begin
-                if (block == SLICER_OVERRIDE) begin
-                    slicer_override[slicer] <= pwdata[6:0];
-                end else begin
-                    case (paddr)
-                        PEAKING:       peaking <= pwdata[2:0];
-                        RATE:          rate <= pwdata[0];
-                        RATIO:         ratio <= pwdata[5:0];
-                        OVERRIDE:      override <= pwdata[8:0];
-                        BIAS_OVERRIDE: bias_override <= pwdata[3:0];
-                        default: ;
-                    endcase
-                end
+        end else if (pending) begin
+            if (written_address[7:5] == SLICER_OVERRIDE) begin
+                slicer_override[written_address[4:2]] <= written_data[6:0];
+            end else begin
+                case (written_address)
+                    PEAKING:       peaking <= written_data[2:0];
+                    RATE:          rate <= written_data[0];
+                    RATIO:         ratio <= written_data[5:0];
+                    OVERRIDE:      override <= written_data;
+                    BIAS_OVERRIDE: bias_override <= written_data[3:0];
+                    default: ;
+                endcase
             end
         end
     end
