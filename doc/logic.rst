@@ -349,10 +349,10 @@ start code. A cycle is 1 ns at 16 GBd and 2 ns at 8 GBd.
      - 0.68 (2.05)
    * - 4
      - outer level, two phases
-     - 803
+     - 943
      - 2048
-     - 0.80 (2.05)
-     - 1.61 (4.10)
+     - 0.94 (2.05)
+     - 1.89 (4.10)
    * - 5
      - thresholds applied, PRBS checker lock
      - 41
@@ -373,10 +373,10 @@ start code. A cycle is 1 ns at 16 GBd and 2 ns at 8 GBd.
      - 
    * -
      - reset to ready
-     - 1634
+     - 1774
      - 4160
-     - 1.63 (4.16)
-     - 3.27 (8.32)
+     - 1.77 (4.16)
+     - 3.55 (8.32)
 
 The figures in parentheses are the time-outs. A step that times out stops training in step 7 with
 ready low, sets the train-failed bit, records the step and raises the flag.
@@ -402,10 +402,19 @@ Every write counts, so writing the same peaking code again reruns its calibratio
 Calibrations
 ------------
 
-The calibrations that act through the word wait LOOP_CYCLES = 8 cycles after each change of a code
-before they count a decision. The loop from a code register through the DAC, the slicer, the
-demux and rx_word back to the logic takes 4 to 5 cycles, and 8 leaves room for the output
-register and a slow corner. No decision made before a change is ever counted after it.
+The loop from the output registers through the DACs, the slicers, the demuxes and rx_word back to
+the word takes 4 to 5 cycles, and the logic takes LOOP_CYCLES = 6 as its safe figure. Each
+calibration that acts through the word adds its own registers to it and counts no decision before
+that wait has passed since its last change, so no decision made before a change is ever counted
+after it.
+
+========================= ======================================= ==============
+Calibration               Registers added                         Wait (cycles)
+========================= ======================================= ==============
+offset trim               output, word count                      8
+outer level               outer threshold, code, output, count    10
+PRBS checker lock         mismatch, count                         8
+========================= ======================================= ==============
 
 Integrator bias (cal_integrator)
   The search runs once with chop low and once with chop high. Each is a 4-step binary search of
@@ -432,7 +441,7 @@ Offset trim (cal_offset)
   ============ ======= ======= ======= ==================
 
 Outer level (cal_level)
-  The level is a 6-bit code that starts at 32 and moves by one code at most once every 10 cycles,
+  The level is a 6-bit code that starts at 32 and moves by one code at most once every 12 cycles,
   on the 32 samples of the last 2 words of each interval. The first phase counts every error bit
   and steps up by 7 for each sample above the level and down by 1 for each below, so the level
   moves up when more than 4 of the 32 lie above it and settles where one sample in eight does. It
@@ -463,9 +472,9 @@ PRBS7 generator and checker
 The pattern is x^7 + x^6 + 1 from a register of seven ones, two consecutive bits a symbol with
 the first as msb, and 16 symbols a word with symbol 0 first. prbs7_gen gives one word a cycle.
 prbs7_check predicts each bit of the word from the bits 7 and 6 before it, across the word
-boundary, so it needs no alignment. It locks after 32 consecutive words without a mismatch and
-unlocks after 4 consecutive words with one. An all-zero word satisfies the recurrence and is never
-counted as clean. While locked, every mismatch adds to the error count, and one wrong bit on the
+boundary, so it needs no alignment, and judges each word two cycles after it arrives. It locks
+after 32 consecutive words without a mismatch and unlocks after 4 consecutive words with one. An
+all-zero word satisfies the recurrence and is never counted as clean. While locked, every mismatch adds to the error count, and one wrong bit on the
 line gives 3 mismatches.
 
 Verification
