@@ -3,7 +3,7 @@ Logic
 
 The logic of quoinrx is synthesisable SystemVerilog in ``rtl/``, one module a file, with
 ``rx_logic`` as its top. It runs on the word clock ck1, which is 1 GHz at 16 GBd and 500 MHz at
-8 GBd, and is timed at 1 GHz. Every flop is reset asynchronously while rst_n is low. The top takes
+8 GBd, and its timing target is 1 GHz at both rates. Every flop is reset asynchronously while rst_n is low. The top takes
 the two halves' demux outputs and the replica comparator L1, drives the peaking code, the rate bit,
 the integrator bias code, trim, chop and the threshold code of every slicer, and holds the APB
 register block, the training sequencer and the PRBS7 generator and checker.
@@ -42,18 +42,18 @@ setup and 236 ps of hold at the ck1 edge at tt, which covers a ck1 tree delay of
 
 Each half delivers four symbols as 12 bits, slot i holding msb, lsb and the error bit in bits
 3i+2, 3i+1 and 3i. Symbol j of the word sits in word bits 2j+1 (msb) and 2j (lsb) with its error
-bit in error bit j, symbol 0 being the oldest. The even symbols come from half a and the odd ones
-from half b, as follows.
+bit in error bit j, symbol 0 being the oldest.
 
-=================== ================================= ======================================
-Word symbols        Half and slot                     Present at the inputs
-=================== ================================= ======================================
-0 to 7              half a slot j/2, half b (j-1)/2   before the falling edge of ck1
-8 to 15             half a slot (j-8)/2, half b       before the rising edge that registers
-                    (j-9)/2                           the word
-=================== ================================= ======================================
+============== ====== ========== =========================================
+Word symbols   Half   Slot       Set up before
+============== ====== ========== =========================================
+0, 2, 4, 6     a      j/2        the falling edge of ck1
+1, 3, 5, 7     b      (j-1)/2    the falling edge of ck1
+8, 10, 12, 14  a      (j-8)/2    the rising edge that registers the word
+9, 11, 13, 15  b      (j-9)/2    the rising edge that registers the word
+============== ====== ========== =========================================
 
-A testbench drives the word therefore by setting half_a and half_b twice a cycle, after each edge
+A testbench therefore drives the word by setting half_a and half_b twice a cycle, after each edge
 of ck1, from a model of the slicers that reads the codes on the outputs.
 
 Ports of rx_logic
@@ -474,8 +474,8 @@ the first as msb, and 16 symbols a word with symbol 0 first. prbs7_gen gives one
 prbs7_check predicts each bit of the word from the bits 7 and 6 before it, across the word
 boundary, so it needs no alignment, and judges each word two cycles after it arrives. It locks
 after 32 consecutive words without a mismatch and unlocks after 4 consecutive words with one. An
-all-zero word satisfies the recurrence and is never counted as clean. While locked, every mismatch adds to the error count, and one wrong bit on the
-line gives 3 mismatches.
+all-zero word satisfies the recurrence and is never counted as clean. While locked, every
+mismatch adds to the error count, and one wrong bit on the line gives 3 mismatches.
 
 Verification
 ------------
@@ -491,8 +491,12 @@ without reset, gives 3.
 
 ``tests/cases/rx_logic_training.sv`` closes the loops around the behavioural slicer model with
 a loop delay of 3 cycles ahead of the word, slicer offsets from -30 to 18 mV and an L1 offset of
-2.5 codes. The tests in ``tests/test_logic.py`` check the training cycles, the bias code, trims
-within one code of each offset, the level within one code of the +3 level, the threshold codes,
-the refused writes, the peaking, rate and confirm sequences, the checker's count of a flipped bit
-and a closed eye that times out in step 5 with the flag raised. The closed-loop testbench around
+2.5 codes. The two words after each code change at the DACs read all ones during offset trim and
+the level search, so a calibration that counted them would fail. The tests in
+``tests/test_logic.py`` check the training cycles, the bias code, trims within one code of each
+offset, the level within one code of the +3 level and equal to the rounded mean of its last 64
+updates, the threshold codes,
+the refused writes, the peaking, rate and confirm sequences, the checker's count of a flipped bit,
+a closed eye that times out in step 5 with the flag raised, and zero words in the lock step,
+which never lock. The closed-loop testbench around
 the project's model is not built yet.

@@ -150,6 +150,14 @@ def test_trims_cancel_each_offset_within_one_code(training):
         assert abs(training[f"trim_{slicer}"] + offset / LSB_MV) < 1.0, slicer
 
 
+def test_level_is_the_mean_of_the_median_phase(training):
+    # the first update of the spread phase is from the start code, so at least 64 more follow
+    assert training["level_updates"] > 64
+    mean = training["level_sum_of_last_64"] / 64
+    assert abs(mean - OUTER_MV / LSB_MV) <= 1
+    assert training["level"] == (training["level_sum_of_last_64"] + 32) // 64
+
+
 def test_codes_follow_level_ratio_and_trims(training):
     level = training["level"]
     assert abs(level - OUTER_MV / LSB_MV) <= 1

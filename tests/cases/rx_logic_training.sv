@@ -73,6 +73,7 @@ module rx_logic_training;
     real l1_offset = 2.5;
     integer seed = 7;
     bit corrupt = 1'b0;
+    int settling = 0;
     bit zero_in_lock = 1'b0;
     int delayed [DELAY][8];
     int current [8];
@@ -141,11 +142,23 @@ module rx_logic_training;
     endtask
 
     // rx_word takes the early half-word at the falling edge and the late one at the rising edge
+    // two words after a code reaches the dacs read all ones, as a settling slicer might, and a
+    // calibration must not count them
     always @(posedge ck1) begin
+        settling = settling > 0 ? settling - 1 : 0;
+        for (int i = 0; i < 8; i++)
+            if (delayed[DELAY - 1][i] != delayed[DELAY - 2][i])
+                settling = 2;
         for (int d = DELAY - 1; d >= 0; d--)
             for (int i = 0; i < 8; i++)
                 delayed[d][i] = d > 0 ? delayed[d - 1][i] : current[i];
         decide(symbols, trim);
+        if (settling > 0 && rst_n && (core.step == 3'd3 || core.step == 3'd4)) begin
+            early_a = '1;
+            early_b = '1;
+            late_a = '1;
+            late_b = '1;
+        end
         #200;
         half_a = early_a;
         half_b = early_b;
@@ -162,9 +175,22 @@ module rx_logic_training;
         #137 l1 = chop ? (l1_offset - above_vref > 0.0) : (above_vref + l1_offset > 0.0);
     end
 
+    bit trained_once = 1'b0;
+
+    // the level after each update of the first training, the last 64 kept
+    int level_history [64];
+    int level_updates = 0;
+
+    always @(posedge ck1) begin
+        if (rst_n && !trained_once && core.step == 3'd4 && core.level_calibration.count == 4'd0
+                && core.level_calibration.state != 2'd0) begin
+            level_history[level_updates % 64] = core.level;
+            level_updates++;
+        end
+    end
+
     // cycles spent in each step of the power-up training, and trim cycles
     int step_cycles [8];
-    bit trained_once = 1'b0;
     int trim_cycles = 0;
 
     always @(posedge ck1)
@@ -202,6 +228,7 @@ module rx_logic_training;
     logic        error;
     int          cycles;
     int          failures = 0;
+    int          level_sum;
 
     task automatic read(input logic [7:0] address, output logic [31:0] data);
         logic refused;
@@ -254,6 +281,11 @@ module rx_logic_training;
         $display("bias_code = %0d", value);
         read(LEVEL, value);
         $display("level = %0d", value);
+        level_sum = 0;
+        for (int i = 0; i < 64; i++)
+            level_sum += level_history[i];
+        $display("level_updates = %0d", level_updates);
+        $display("level_sum_of_last_64 = %0d", level_sum);
         for (int i = 0; i < 8; i++) begin
             read(TRIM + 8'(4 * i), value);
             $display("trim_%0d = %0d", i, from_sign_magnitude(value));
