@@ -1,0 +1,227 @@
+import argparse
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from unittest import mock
+
+import numpy as np
+
+from quoinrx import channel, lane, measure, model, prbs, spice
+
+CASES = spice.ROOT / "tests" / "cases"
+LENGTHS_MM = (20, 40, 80)
+RATES = {16: prbs.UNIT_INTERVAL, 8: 2 * prbs.UNIT_INTERVAL}
+BIAS_CODES = range(lane.BIAS_CODES)
+# cursors smaller than this are left out of the file
+CURSOR_FLOOR_MV = 0.005
+WORKERS = 3
+STEP_MV = 400.0
+PULSE = re.compile(r"^(\w+ \w+ \w+ pulse\(\S+ \S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.MULTILINE)
+
+
+def folder_name(corner):
+    return spice.ROOT / "build" / "logic_cases" / corner
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise OSError("git rev-parse HEAD failed, so the file cannot name its commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with local changes" if dirty else "")
+
+
+def stretch_pulse(match):
+    """A clock pulse of the 16 GBd deck at 8 GBd: every edge's middle at twice its time, edges unchanged."""
+    head, delay, rise, fall, width, period = match.group(1), *(float(value) for value in match.groups()[1:])
+    first = 2 * (delay + rise / 2) - rise / 2
+    second = 2 * (delay + rise + width + fall / 2) - fall / 2
+    return f"{head} {first:g}p {rise:g}p {fall:g}p {second - first - rise:g}p {2 * period:g}p)"
+
+
+def bias_sweep_deck(rate):
+    """The bias calibration bench's circuit, stepped through every bias code at the given rate, printing
+    the replica's end common mode against vref at each."""
+    circuit, marker, _ = (spice.ROOT / "benches" / "bias_calibration.sp").read_text().partition(".control")
+    if not marker or circuit.count("Rrate rate 0 1k") != 1 or len(PULSE.findall(circuit)) != 5:
+        raise ValueError("benches/bias_calibration.sp no longer has the circuit that the sweep expects")
+    scale = 16 // rate
+    if rate == 8:
+        circuit = PULSE.sub(stretch_pulse, circuit)
+        circuit = circuit.replace("Rrate rate 0 1k", "Rrate rate vdd 1k")
+    body = circuit.partition("\n")[2]
+    lines = [f"replica end common mode against vref at every integrator bias code at {rate} gbd", body,
+             ".control",
+             "setplot const",
+             "let ctle_cm = 0",
+             "let target = 0",
+             "let level = 0",
+             "let error = 0",
+             "op",
+             "let ctle_cm = (v(ctle_p)+v(ctle_n))/2",
+             "let target = v(vref)",
+             "alter vinput_p dc = $&ctle_cm",
+             "alter vinput_n dc = $&ctle_cm",
+             f"foreach trial {' '.join(str(code) for code in BIAS_CODES)}"]
+    for bit, weight in enumerate((8, 4, 2, 1)):
+        lines += [f"  let level = @vdd[dc]*(floor($trial/{weight})-2*floor($trial/{2 * weight}))",
+                  f"  alter vcode{3 - bit} dc = $&level"]
+    lines += [f"  tran 0.5p {335 * scale}p",
+              "  let half = @vdd[dc]/2",
+              "  let local_integ = v(xslicer.xintegrator.integ_local)",
+              f"  meas tran local_end when local_integ=$&half fall=1 td={312.5 * scale}p",
+              "  let common = (v(xslicer.sum_p)+v(xslicer.sum_n))/2",
+              "  meas tran end_cm find common at=$&local_end",
+              "  let error = 1000*(end_cm-target)",
+              "  echo \"end_cm_error_mv_$trial = $&error\"",
+              "end",
+              "echo \"vref_v = $&target\"",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_sweep(setting, rate):
+    """End common mode less vref in mV at every bias code, from the replica summer of the bias
+    calibration bench."""
+    _, figures = setting.simulate(bias_sweep_deck(rate), f"bias_sweep_{rate}")
+    missing = [code for code in BIAS_CODES if f"end_cm_error_mv_{code}" not in figures]
+    if missing:
+        raise spice.SimulationError(f"the bias sweep at rate {rate} printed no end common mode at codes {missing}")
+    return [round(figures[f"end_cm_error_mv_{code}"], 3) for code in BIAS_CODES]
+
+
+def search(errors):
+    """The code that the bias calibration bench's binary search settles on, over a table of errors."""
+    code = 0
+    for weight in (8, 4, 2, 1):
+        if errors[code + weight] > 0:
+            code += weight
+    return code
+
+
+def slicer_noise(setting, bias):
+    _, figures = setting.simulate(lane.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
+    names = [f"slicer_noise_mv_rms_{point}" for point in ("p0", "p41", "m41")]
+    if any(name not in figures for name in names):
+        raise spice.SimulationError("the slicer noise bench printed no slicer noise at codes 0 and +-41")
+    return {name: figures[name] for name in names}
+
+
+def sample_hold(setting):
+    """Kickback at the CTLE output and the held node's memory of the sample before, each as a fraction
+    of the held voltage, and where the memory comes from."""
+    _, figures = setting.bench("sample_hold")
+    if "kickback_ctle_mv_per_v" not in figures:
+        raise spice.SimulationError("the sample-hold bench printed no kickback_ctle_mv_per_v")
+    if "memory_mv_per_v" in figures:
+        return figures["kickback_ctle_mv_per_v"] * 1e-3, figures["memory_mv_per_v"] * 1e-3, "memory_mv_per_v"
+    if "settle_memory_mv" not in figures:
+        raise spice.SimulationError("the sample-hold bench printed neither memory_mv_per_v nor settle_memory_mv")
+    return (figures["kickback_ctle_mv_per_v"] * 1e-3, figures["settle_memory_mv"] / STEP_MV,
+            f"settle_memory_mv over the bench's {STEP_MV:g} mV step")
+
+
+def received_pulse(transfer, termination, length_mm, unit_interval):
+    # the channel model reads its line length at each call, so the length is patched around the call
+    with mock.patch.object(channel, "LENGTH", length_mm * 1e-3):
+        return model.pulse_response(transfer, termination, unit_interval=unit_interval)
+
+
+def pulse_cursors(pulse, pattern, kick, unit_interval):
+    """The model's sampling phase for one pulse and the cursors there in mV for one unit of level."""
+    phase, height = model.best_phase(pulse, pattern, unit_interval=unit_interval, kickback=kick)
+    lags, values = model.cursors(pulse, phase, unit_interval=unit_interval)
+    values = values * prbs.SWING / 6.0 * 1e3
+    kept = np.flatnonzero(np.abs(values) >= CURSOR_FLOOR_MV)
+    lags, values = lags[kept[0]:kept[-1] + 1], values[kept[0]:kept[-1] + 1]
+    return {"phase_ps": round(phase * 1e12, 3), "eye_mv": round(height * 1e3, 3), "first_lag": int(lags[0]),
+            "cursors_mv": [round(float(value), 4) for value in values]}
+
+
+def channel_entries(transfers, termination, kick):
+    """Cursors at every peaking code for every length and rate, and the code the model chooses."""
+    entries = {}
+    for length in LENGTHS_MM:
+        for rate, unit_interval in RATES.items():
+            pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+            codes = [pulse_cursors(received_pulse(transfer, termination, length, unit_interval)[1], pattern, kick,
+                                   unit_interval) for transfer in transfers]
+            chosen = int(np.argmax([code["eye_mv"] for code in codes]))
+            entries[f"{length}mm_{rate}gbd"] = {"peak_code": chosen, "codes": codes}
+    return entries
+
+
+def curve_entry(curve):
+    points, values = curve
+    return {"linear_mv": [round(float(value) * 1e3, 3) for value in points],
+            "output_mv": [round(float(value) * 1e3, 3) for value in values]}
+
+
+def generate(corner):
+    setting = lane.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
+    limits = spice.corners()[corner]
+
+    # block benches, at most three ngspice at once
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        transfers = pool.submit(lane.ctle_transfers, setting)
+        table = pool.submit(lane.calibrated_table, setting)
+        hold = pool.submit(sample_hold, setting)
+        load = pool.submit(lane.termination, setting)
+        sweeps = {rate: pool.submit(bias_sweep, setting, rate) for rate in RATES}
+        bias, table_figures = table.result()
+        noise = pool.submit(slicer_noise, setting, bias)
+        transfers, (kick, memory, memory_source), load = transfers.result(), hold.result(), load.result()
+        sweeps = {rate: sweep.result() for rate, sweep in sweeps.items()}
+        noise = noise.result()
+    codes, thresholds = lane.threshold_table(table_figures)
+    if search(sweeps[16]) != bias:
+        raise measure.MeasurementError(f"the bias sweep gives code {search(sweeps[16])} where the calibration "
+                                       f"bench found {bias}")
+
+    channels = channel_entries(transfers, load, kick)
+    chosen = sorted({entry["peak_code"] for entry in channels.values()})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        curves = dict(zip(chosen, pool.map(lambda code: lane.compression(setting, code), chosen)))
+
+    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner} on commit {commit()}, "
+                         "not edited by hand",
+            "corner": corner,
+            "vdd": limits["vdd"],
+            "temperature": limits["temp"],
+            "termination_ohm": round(load, 3),
+            "kickback": round(kick, 6),
+            "memory": round(memory, 6),
+            "memory_source": memory_source,
+            "bias_code": bias,
+            "bias_note": "end common mode less vref at every bias code, from the bias calibration bench's "
+                         "circuit stepped through each code, at 8 GBd with its clocks stretched and the rate bit set",
+            "end_cm_error_mv": {str(rate): sweep for rate, sweep in sweeps.items()},
+            "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",
+            "table_codes": [int(code) for code in codes],
+            "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
+            "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
+            "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
+            "channels": channels,
+            "compression": {str(code): curve_entry(curve) for code, curve in curves.items()}}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the model's parameters at one corner for the logic bench")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    args = parser.parse_args()
+    try:
+        cases = generate(args.corner)
+    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        sys.exit(1)
+    path = CASES / f"logic_model_{args.corner}.json"
+    path.write_text(json.dumps(cases, indent=1) + "\n")
+    print(f"wrote {path.relative_to(spice.ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
