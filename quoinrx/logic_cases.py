@@ -12,6 +12,8 @@ from quoinrx import channel, lane, measure, model, prbs, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 LENGTHS_MM = (20, 40, 80)
+# the 80 mm eye is closed and its signal small, so it takes the curve of the nearest code measured
+CURVE_LENGTHS_MM = (20, 40)
 RATES = {16: prbs.UNIT_INTERVAL, 8: 2 * prbs.UNIT_INTERVAL}
 BIAS_CODES = range(lane.BIAS_CODES)
 # cursors smaller than this are left out of the file
@@ -155,6 +157,14 @@ def channel_entries(transfers, termination, kick):
     return entries
 
 
+def compression(setting, peak):
+    """The CTLE's large-signal curve at one peaking code, each code in a folder of its own so that the
+    codes can run side by side."""
+    deck = lane.set_parameter("ctle_compression", "peak_code", peak)
+    _, figures = setting.simulate(deck, f"ctle_compression_{peak}")
+    return model.compression_curve(figures)
+
+
 def curve_entry(curve):
     points, values = curve
     return {"linear_mv": [round(float(value) * 1e3, 3) for value in points],
@@ -183,9 +193,9 @@ def generate(corner):
                                        f"bench found {bias}")
 
     channels = channel_entries(transfers, load, kick)
-    chosen = sorted({entry["peak_code"] for entry in channels.values()})
+    chosen = sorted({channels[f"{length}mm_{rate}gbd"]["peak_code"] for length in CURVE_LENGTHS_MM for rate in RATES})
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        curves = dict(zip(chosen, pool.map(lambda code: lane.compression(setting, code), chosen)))
+        curves = dict(zip(chosen, pool.map(lambda code: compression(setting, code), chosen)))
 
     return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner} on commit {commit()}, "
                          "not edited by hand",
