@@ -4,11 +4,10 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from unittest import mock
 
 import numpy as np
 
-from quoinrx import channel, lane, measure, model, prbs, spice
+from quoinrx import lane, measure, model, prbs, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 LENGTHS_MM = (20, 40, 80)
@@ -128,9 +127,7 @@ def sample_hold(setting):
 
 
 def received_pulse(transfer, termination, length_mm, unit_interval):
-    # the channel model reads its line length at each call, so the length is patched around the call
-    with mock.patch.object(channel, "LENGTH", length_mm * 1e-3):
-        return model.pulse_response(transfer, termination, unit_interval=unit_interval)
+    return model.pulse_response(transfer, termination, unit_interval=unit_interval, length=length_mm * 1e-3)
 
 
 def pulse_cursors(pulse, pattern, kick, unit_interval):
@@ -172,6 +169,7 @@ def curve_entry(curve):
 
 
 def generate(corner):
+    source = commit()
     setting = lane.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
     limits = spice.corners()[corner]
 
@@ -197,7 +195,7 @@ def generate(corner):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         curves = dict(zip(chosen, pool.map(lambda code: compression(setting, code), chosen)))
 
-    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner} on commit {commit()}, "
+    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner} on commit {source}, "
                          "not edited by hand",
             "corner": corner,
             "vdd": limits["vdd"],
