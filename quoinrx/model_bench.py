@@ -71,8 +71,8 @@ def run(corner):
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     offset = specified_offset()
 
-    # block benches side by side, one single-threaded ngspice each; the compression bench waits for
-    # the code, and the noise bench for the bias code
+    # block benches side by side, one single-threaded ngspice each. The compression bench waits for the
+    # chosen code and the noise bench for the bias code
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         transfers = pool.submit(lane.ctle_transfers, setting)
         load = pool.submit(lane.termination, setting)
@@ -87,7 +87,7 @@ def run(corner):
         bias, bench_noise = noise.result()
         curve = curve.result()
 
-    # eye at the spec's noise and jitter, at the phase it chooses, then with the slicer's noise added
+    # eye at the specified noise and jitter, then with the slicer's noise added at the same phase
     specified = eye.evaluate(pulses[peak], pattern, offset=offset, curve=curve, **conditions)
     total_noise = float(np.hypot(eye.INPUT_NOISE, bench_noise))
     measured = eye.evaluate(pulses[peak], pattern, specified.phase, offset, noise=total_noise, curve=curve,
@@ -96,7 +96,8 @@ def run(corner):
     print(f"note: the residual offset is the specification's slicer row of {offset * 1e3:g} mV, subtracted "
           f"twice, because no bench of this run measures it")
     print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
-          f"added in power to the input noise, because the smallest eye may lie at any slicer")
+          f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
+          f"also carry the DAC's noise")
     figures = {"peak_code": peak,
                "sampling_phase_ps": specified.phase * 1e12,
                "bias_code": bias,
