@@ -177,27 +177,28 @@ def ideal_code(corner, threshold, offset):
 
 
 def level_mean(history, count=64, shortest=3):
-    """Mean of the last count updates of a level sampled once a cycle over its search, the final
-    update left out because it applies the logic's own average.
+    """Mean of the last count updates of a level sampled once a cycle over its search.
 
-    Updates fall on a fixed grid of cycles, so the grid's spacing is the shortest distance between two
-    changes and its phase that of every change. An update that leaves the level where it was still
-    counts, read at its grid point. Two changes closer than shortest cycles, the loop from code to
-    word, are refused."""
+    Updates fall on a fixed grid of cycles, whose spacing is the commonest distance between two
+    changes and whose phase is that of the changes. Every grid point counts as an update, read at
+    that point, whether or not the level moved there. Only the last change may lie off the grid,
+    because it applies the logic's own average. A spacing shorter than shortest cycles, the loop
+    from code to word, is refused."""
     history = np.asarray(history, dtype=float)
     if history.ndim != 1 or not np.all(np.isfinite(history)):
         raise ModelError("the level history is garbled")
     changes = np.flatnonzero(np.diff(history)) + 1
-    if changes.size < 2:
-        raise ModelError("the level changed less than twice")
-    interval = int(np.min(np.diff(changes)))
+    if changes.size < 3:
+        raise ModelError("the level changed fewer than three times")
+    spacings, counts = np.unique(np.diff(changes), return_counts=True)
+    interval = int(spacings[np.argmax(counts)])
     if interval < shortest:
-        raise ModelError(f"the level changed twice within {interval} cycles, inside the loop of {shortest}")
-    if np.any((changes - changes[0]) % interval):
+        raise ModelError(f"the level changes every {interval} cycles, inside the loop of {shortest}")
+    phase = changes[0] % interval
+    if np.any((changes[:-1] - phase) % interval):
         raise ModelError(f"the level changed off a grid of {interval} cycles")
-    final = changes[-1] + (history.size - 1 - changes[-1]) // interval * interval
-    points = final - interval * np.arange(count, 0, -1)
-    if points[0] < 0:
+    points = np.arange(phase, history.size, interval)[-count:]
+    if points.size < count or points[0] < changes[0]:
         raise ModelError(f"the level history holds fewer than {count} updates")
     return float(history[points].mean())
 

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from quoinrx import logic_model, prbs, words
+from quoinrx import eye, logic_model, prbs, words
 from quoinrx.logic_model import PATTERN
 
 
@@ -160,14 +160,15 @@ def test_ideal_codes_follow_the_table_and_the_offset_sign():
     assert logic_model.ideal_code(corner, 70.0, -7.0) == pytest.approx(22.0)
 
 
-def dither(values, interval=10, start=3, lead=(30, 31, 33), final=None):
-    """A level history: a lead-in, then one update every interval cycles, then the final average."""
-    updates = list(lead) + list(values)
+def dither(values, interval=10, start=3, lead=(30, 31, 33), final=None, delay=2, tail=4):
+    """A level history: a lead-in, then one update every interval cycles, then the final average
+    delay cycles after the last update."""
     history = [32] * start
-    for value in updates:
+    for value in list(lead) + list(values):
         history += [value] * interval
+    history = history[:len(history) - interval + delay]
     if final is not None:
-        history += [final] * 2
+        history += [final] * tail
     return history
 
 
@@ -182,10 +183,11 @@ def test_level_mean_leaves_out_the_final_average_and_the_lead():
     values = [50] * 32 + [52] * 32
     assert logic_model.level_mean(dither(values, final=45)) == pytest.approx(51.0)
     assert logic_model.level_mean(dither(values[::-1], final=45)) == pytest.approx(51.0)
+    assert logic_model.level_mean(dither(values, final=45, delay=10, tail=3)) == pytest.approx((31 * 50 + 32 * 52 + 45) / 64)
 
 
 @pytest.mark.parametrize("history", [dither([40, 41] * 10, final=40), [32] * 100, [32, float("nan")] * 80,
-                                     [[32, 33]] * 100])
+                                     [[32, 33]] * 100, [32, 33] * 400])
 def test_level_mean_refuses_a_short_or_garbled_history(history):
     with pytest.raises(logic_model.ModelError):
         logic_model.level_mean(history)
@@ -197,9 +199,11 @@ def test_level_mean_refuses_changes_off_the_grid():
     shifted[206:210] = [55] * 4
     with pytest.raises(logic_model.ModelError, match="grid"):
         logic_model.level_mean(shifted)
-    history[204] = 55
-    with pytest.raises(logic_model.ModelError, match="within 1 cycles"):
-        logic_model.level_mean(history)
+
+
+def test_level_mean_refuses_updates_inside_the_loop():
+    with pytest.raises(logic_model.ModelError, match="every 2 cycles"):
+        logic_model.level_mean(dither([40, 41] * 40, interval=2, final=40))
 
 
 def test_signed_code_from_sign_and_magnitude():
@@ -207,3 +211,27 @@ def test_signed_code_from_sign_and_magnitude():
     assert logic_model.signed_code(0, 5) == -5
     with pytest.raises(logic_model.ModelError):
         logic_model.signed_code(1, 64)
+
+
+def test_receiver_agrees_with_the_eye_decisions(monkeypatch):
+    monkeypatch.setattr(logic_model, "INPUT_NOISE_MV", 0.0)
+    data = corner_data(cursors=(3.0, 40.0, 8.0, -2.0), kickback=0.02, memory=0.03)
+    corner = logic_model.Corner(data)
+    codes = {key: code + 2 for key, code in ideal_codes(corner).items()}
+    offsets = {key: 0.0 for key in codes}
+    offsets[("a", "error")] = offsets[("b", "error")] = 6.0
+    receiver = logic_model.Receiver(corner, 20, 1, offsets=offsets)
+    periods = 4
+    mine = np.concatenate([receiver.decide(16 * k, codes, 0, 16, trim=False)[2]
+                           for k in range(periods * PATTERN.size // 16)])
+
+    unit = logic_model.UNIT_INTERVALS[16]
+    pulse = np.array(data["channels"]["20mm_16gbd"]["codes"][0]["cursors_mv"])
+    pulse = pulse * 1e-3 / (prbs.SWING / 6.0)
+    table = (np.array(data["table_codes"]), np.array(data["table_thresholds_mv"]) * 1e-3)
+    levels = np.tile(PATTERN, periods)[:mine.size]
+    theirs = eye.decisions(levels, pulse, unit, 0.03, 0.02, table, codes[("a", "error")], -6e-3, 1, noise=0.0,
+                           jitter=0.0, step=unit, unit_interval=unit)
+    settled = slice(2 * PATTERN.size, mine.size)
+    assert np.array_equal(mine[settled], theirs[settled])
+    assert 0 < mine[settled].mean() < 0.5
