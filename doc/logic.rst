@@ -495,4 +495,4 @@ a loop delay of 3 cycles ahead of the word, slicer offsets from -30 to 18 mV and
 within one code of each offset, the level within one code of the +3 level, the threshold codes,
 the refused writes, the peaking, rate and confirm sequences, the checker's count of a flipped bit
 and a closed eye that times out in step 5 with the flag raised. The closed-loop testbench around
-the project's model is not built yet.
+the project's model is described in Logic bench.

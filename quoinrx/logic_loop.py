@@ -58,13 +58,11 @@ class Bench:
         self.receiver = logic_model.Receiver(self.corner, length, seed, offsets, l1_offset)
         self.clock_rate = 16
         self.driver = None
-        self.cycle = 0
         self.symbol = 0
         self.snapshots = deque(maxlen=DEMUX_CYCLES + 1)
         self.records = []
         self.released_ps = None
         self.errors = []
-        self.checks = []
         self.figures = {}
 
     def period(self):
@@ -79,6 +77,7 @@ class Bench:
         self.driver.start()
 
     def outputs(self):
+        # level and step are nets inside rx_logic, read through the hierarchy
         dut = self.dut
         codes = {}
         for half in HALVES:
@@ -202,7 +201,6 @@ class Bench:
         return None
 
     def check(self, passed, reason):
-        self.checks.append(reason)
         if not passed:
             self.errors.append(reason)
 
@@ -278,13 +276,13 @@ class Bench:
                 ideal = logic_model.ideal_trim(corner, offset)
                 worst["trim"] = max(worst["trim"], abs(trim - ideal))
                 self.check(abs(trim - ideal) <= TRIM_BOUND, f"trim {half} {slicer} {trim} against {ideal:.2f}")
+                code = found[f"code_{half}_{slicer}"]
+                ideal = logic_model.ideal_code(corner, thresholds.get(slicer, medians[3]), offset)
+                worst["code"] = max(worst["code"], abs(code - ideal))
+                self.check(abs(code - ideal) <= CODE_BOUND, f"code {half} {slicer} {code} against {ideal:.2f}")
                 if slicer in thresholds:
-                    code = found[f"code_{half}_{slicer}"]
-                    ideal = logic_model.ideal_code(corner, thresholds[slicer], offset)
-                    worst["code"] = max(worst["code"], abs(code - ideal))
-                    self.check(abs(code - ideal) <= CODE_BOUND, f"code {half} {slicer} {code} against {ideal:.2f}")
                     continue
-                ideal = logic_model.ideal_code(corner, medians[3], offset) - trim
+                ideal -= trim
                 if level is None:
                     continue
                 self.figures[f"level_error_{half}_lsb"] = round(level - ideal, 3)
