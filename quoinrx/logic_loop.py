@@ -220,8 +220,11 @@ class Bench:
         peak = self.corner.chosen_peak(self.length, rate) if peak is None else peak
         await self.write(PEAKING, peak)
         waited = await self.until("ready", 1, TIMEOUT_CYCLES)
-        self.check(waited is not None, f"ready never rose within {TIMEOUT_CYCLES} cycles")
         if waited is None:
+            found = await self.registers()
+            self.check(False, f"ready never rose within {TIMEOUT_CYCLES} cycles, step {(found['status'] >> 8) & 7} "
+                              f"failed, flag register 0x{found['flag']:x}, level {found['level']}, error codes "
+                              f"{found['code_a_error']} and {found['code_b_error']}")
             return None
         ready_us = (cocotb.utils.get_sim_time("ps") - self.released_ps) * 1e-6
         self.figures["ready_us"] = round(ready_us, 4)
