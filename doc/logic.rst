@@ -499,4 +499,4 @@ updates, the threshold codes,
 the refused writes, the peaking, rate and confirm sequences, the checker's count of a flipped bit,
 a closed eye that times out in step 5 with the flag raised, and zero words in the lock step,
 which never lock. The closed-loop testbench around
-the project's model is not built yet.
+the project's model is described in Logic bench.
