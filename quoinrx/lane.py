@@ -180,6 +180,8 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
 
     peak_nodes = [level((peak >> bit) & 1) for bit in (2, 1, 0)]
     bias_nodes = [level((bias >> bit) & 1) for bit in (3, 2, 1, 0)]
+    # chop stays low and the replica's decision open until the calibration logic drives them
+    chop_node = level(0)
     code_nodes = []
     for half in "ab":
         for slicer in SLICERS:
@@ -194,6 +196,7 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              ".include $ROOT/benches/channel.sp",
              ".include $ROOT/spice/slicer.sp",
              ".include $ROOT/spice/half_path.sp",
+             ".include $ROOT/spice/replica.sp",
              ".include $ROOT/spice/rx_top.sp", "",
              "* far end, 50 ohm per side",
              prbs.pwl_source("tx_p", "tx_source_p", "0", time, plus),
@@ -212,7 +215,7 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + prbs.EDGE:.4e} {{vdd}})",
              "rreset reset_source rst_n 1k", "",
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
-                        + code_nodes + outputs + ["ck1", "vdd", "0", "rx_top"]), "",
+                        + [chop_node] + code_nodes + outputs + ["ck1", "replica_decision", "vdd", "0", "rx_top"]), "",
              ".options " + options] + (nodesets or []) + [
              ".control",
              *(["op", "wrnodev nodes.txt"] if nodesets is None else [

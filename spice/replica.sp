@@ -5,7 +5,7 @@
 * capacitor holds it against the switch charge of the sample-and-hold.
 Rtap_p inp common {40k*res_scale}
 Rtap_n inn common {40k*res_scale}
-Ctap common vss {0.5p*cap_scale}
+Ctap common vss {0.5p*cap_scale} $ tap within 1.6 mv of the ctle output cm at the local integ edge, replica bench
 
 * summer at threshold code zero
 * its outputs are tied, so the node is the summer's common mode itself and a pair offset cancels
@@ -19,7 +19,8 @@ Rtie sum sum_n {10*res_scale}
 * l1 against vref through the chopper
 * l1 fires two gate stages after the latch clock, once the summer's drain switches have opened. On
 * the latch clock itself it caught the common mode still falling, and at tt it still decided above
-* vref with the end common mode 33 mv under it.
+* vref with the end common mode 33 mv under it. Delayed, it changes its decision at bias codes 4, 6
+* and 2 at tt, ss and ff, the codes at which a data slicer's end common mode crosses vref.
 Xdelay latch latch_late vdd vss latch_delay
 Xchopper sum vref chopped_p chopped_n chop vdd vss cal_chopper
 Xlatch chopped_p chopped_n arm_p arm_n latch_late vdd vss strongarm

@@ -204,3 +204,35 @@ def test_compression_fails_on_a_bench_that_printed_no_curve():
 
     with pytest.raises(ValueError, match="no pad or no output"):
         lane.compression(Quiet(), 1)
+
+
+def lane_ports(deck):
+    """Nodes of the deck's Xrx line with the rx_top ports that they meet, from spice/rx_top.sp."""
+    def joined(text, start):
+        lines = text.splitlines()
+        first = next(index for index, line in enumerate(lines) if line.startswith(start))
+        words_list = lines[first].split()
+        for line in lines[first + 1:]:
+            if not line.startswith("+"):
+                break
+            words_list += line[1:].split()
+        return words_list
+
+    ports = joined((lane.spice.ROOT / "spice" / "rx_top.sp").read_text(), ".subckt rx_top")[2:]
+    nodes = joined(deck, "Xrx")[1:-1]
+    assert len(nodes) == len(ports)
+    return dict(zip(ports, nodes))
+
+
+def test_lane_deck_ties_chop_low_and_leaves_the_decision_open():
+    codes = {"low": -30, "mid": 2, "high": 29, "error": 44}
+    deck = lane.lane_deck(lane.prbs.prbs7_levels(lane.SYMBOLS), 5, 6, codes, 3e-9)
+    ports = lane_ports(deck)
+    assert ports["chop"] == "0"
+    assert ports["replica_decision"] == "replica_decision"
+    assert deck.count("replica_decision") == 1
+    assert [ports[f"code{bit}"] for bit in (3, 2, 1, 0)] == ["0", "vdd", "vdd", "0"]
+    assert [ports[f"peak{bit}"] for bit in (2, 1, 0)] == ["vdd", "0", "vdd"]
+    assert ports["b_error_sign"] == "vdd" and ports["a_low_sign"] == "0" and ports["a_low_mag4"] == "vdd"
+    assert ports["ck1"] == "ck1" and ports["b_q0"] == "b_q0" and ports["vss"] == "0"
+    assert ".include $ROOT/spice/replica.sp" in deck
