@@ -51,24 +51,32 @@ Ncross2_nn phase_p phase_n vss vss nmos_lvt l=20n nfin=8 $ a sixth of the phase 
 Ncross2_np phase_p phase_n vdd vdd pmos_lvt l=20n nfin=8 $ a sixth of the phase driver
 
 * half-UI delay lines
-* the window must open only after the strongarm has resolved 1 mv. at ss it opens
-* 33.4 ps after the latch clock, 3.2 ps after the strongarm (window bench)
+* the reset opens only after the strongarm has resolved 1 mv, but tracking waits only for the
+* integrator's drain switches to open, so track and trackb take a shorter branch of their own
 Ndelay1_pn delay1_p phase_p vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay1_pp delay1_p phase_p vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_pn delay2_p delay1_p vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_pp delay2_p delay1_p vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
-Ndelay3_pn delay3_p delay2_p vss vss nmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
-Ndelay3_pp delay3_p delay2_p vdd vdd pmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
-Ndelay4_pn late_p delay3_p vss vss nmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
-Ndelay4_pp late_p delay3_p vdd vdd pmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
+Ndelay3_pn delay3_p delay2_p vss vss nmos_lvt l=20n nfin=1 $ reset opens 31.0 ps after the latch clock at ss, window bench
+Ndelay3_pp delay3_p delay2_p vdd vdd pmos_lvt l=20n nfin=1 $ reset opens 31.0 ps after the latch clock at ss, window bench
+Ndelay4_pn late_p delay3_p vss vss nmos_lvt l=20n nfin=4 $ fanout 9 into the rstb gates alone, FO4 table
+Ndelay4_pp late_p delay3_p vdd vdd pmos_lvt l=20n nfin=4 $ fanout 9 into the rstb gates alone, FO4 table
+Nearly1_pn early1_p phase_p vss vss nmos_lvt l=20n nfin=3 $ track opens 20.6 ps after the latch clock at ss, window bench
+Nearly1_pp early1_p phase_p vdd vdd pmos_lvt l=20n nfin=3 $ track opens 20.6 ps after the latch clock at ss, window bench
+Nearly2_pn early_p early1_p vss vss nmos_lvt l=20n nfin=10 $ fanout 3.8 into the track and trackb gates, FO4 table
+Nearly2_pp early_p early1_p vdd vdd pmos_lvt l=20n nfin=10 $ fanout 3.8 into the track and trackb gates, FO4 table
 Ndelay1_nn delay1_n phase_n vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay1_np delay1_n phase_n vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_nn delay2_n delay1_n vss vss nmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
 Ndelay2_np delay2_n delay1_n vdd vdd pmos_lvt l=20n nfin=2 $ narrow stages set most of the half-UI delay, clock bench
-Ndelay3_nn delay3_n delay2_n vss vss nmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
-Ndelay3_np delay3_n delay2_n vdd vdd pmos_lvt l=20n nfin=3 $ sets a 30.2 ps window at ss, clock bench
-Ndelay4_nn late_n delay3_n vss vss nmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
-Ndelay4_np late_n delay3_n vdd vdd pmos_lvt l=20n nfin=12 $ sharp late edge into six gate inputs
+Ndelay3_nn delay3_n delay2_n vss vss nmos_lvt l=20n nfin=1 $ reset opens 31.0 ps after the latch clock at ss, window bench
+Ndelay3_np delay3_n delay2_n vdd vdd pmos_lvt l=20n nfin=1 $ reset opens 31.0 ps after the latch clock at ss, window bench
+Ndelay4_nn late_n delay3_n vss vss nmos_lvt l=20n nfin=4 $ fanout 9 into the rstb gates alone, FO4 table
+Ndelay4_np late_n delay3_n vdd vdd pmos_lvt l=20n nfin=4 $ fanout 9 into the rstb gates alone, FO4 table
+Nearly1_nn early1_n phase_n vss vss nmos_lvt l=20n nfin=3 $ track opens 20.6 ps after the latch clock at ss, window bench
+Nearly1_np early1_n phase_n vdd vdd pmos_lvt l=20n nfin=3 $ track opens 20.6 ps after the latch clock at ss, window bench
+Nearly2_nn early_n early1_n vss vss nmos_lvt l=20n nfin=10 $ fanout 3.8 into the track and trackb gates, FO4 table
+Nearly2_np early_n early1_n vdd vdd pmos_lvt l=20n nfin=10 $ fanout 3.8 into the track and trackb gates, FO4 table
 
 * half A
 Ninteg_a_n integ_a phase_p vss vss nmos_lvt l=20n nfin=24 $ edge under 6 ps on four slicers, clock bench
@@ -76,17 +84,17 @@ Ninteg_a_p integ_a phase_p vdd vdd pmos_lvt l=20n nfin=24 $ edge under 6 ps on f
 Nlatch_a_n latch_a phase_n vss vss nmos_lvt l=20n nfin=24 $ edge under 6 ps on four slicers, clock bench
 Nlatch_a_p latch_a phase_n vdd vdd pmos_lvt l=20n nfin=24 $ edge under 6 ps on four slicers, clock bench
 Ntrackb_a_p1 trackb_a phase_p vdd vdd pmos_lvt l=20n nfin=28 $ one device makes the sampling edge
-Ntrackb_a_p2 trackb_a late_p vdd vdd pmos_lvt l=20n nfin=16 $ late input makes no timing edge
+Ntrackb_a_p2 trackb_a early_p vdd vdd pmos_lvt l=20n nfin=16 $ early input makes no timing edge
 Ntrackb_a_n1 trackb_a phase_p trackb_a_x vss nmos_lvt l=20n nfin=20 $ series pair opens the window
-Ntrackb_a_n2 trackb_a_x late_p vss vss nmos_lvt l=20n nfin=20 $ series pair opens the window
+Ntrackb_a_n2 trackb_a_x early_p vss vss nmos_lvt l=20n nfin=20 $ series pair opens the window
 Nrstb_a_p1 rstb_a phase_p vdd vdd pmos_lvt l=20n nfin=28 $ one device makes the sampling edge
 Nrstb_a_p2 rstb_a late_p vdd vdd pmos_lvt l=20n nfin=16 $ late input makes no timing edge
 Nrstb_a_n1 rstb_a phase_p rstb_a_x vss nmos_lvt l=20n nfin=20 $ series pair opens the window
 Nrstb_a_n2 rstb_a_x late_p vss vss nmos_lvt l=20n nfin=20 $ series pair opens the window
 Ntrack_a_n1 track_a phase_n vss vss nmos_lvt l=20n nfin=16 $ one device makes the sampling edge
-Ntrack_a_n2 track_a late_n vss vss nmos_lvt l=20n nfin=16 $ one device makes the sampling edge
+Ntrack_a_n2 track_a early_n vss vss nmos_lvt l=20n nfin=16 $ one device makes the sampling edge
 Ntrack_a_p1 track_a phase_n track_a_x vdd pmos_lvt l=20n nfin=24 $ series pair, wider to open with the nand
-Ntrack_a_p2 track_a_x late_n vdd vdd pmos_lvt l=20n nfin=24 $ series pair, wider to open with the nand
+Ntrack_a_p2 track_a_x early_n vdd vdd pmos_lvt l=20n nfin=24 $ series pair, wider to open with the nand
 
 * half B
 Ninteg_b_n integ_b phase_n vss vss nmos_lvt l=20n nfin=24 $ edge under 6 ps on four slicers, clock bench
@@ -94,17 +102,17 @@ Ninteg_b_p integ_b phase_n vdd vdd pmos_lvt l=20n nfin=24 $ edge under 6 ps on f
 Nlatch_b_n latch_b phase_p vss vss nmos_lvt l=20n nfin=24 $ edge under 6 ps on four slicers, clock bench
 Nlatch_b_p latch_b phase_p vdd vdd pmos_lvt l=20n nfin=24 $ edge under 6 ps on four slicers, clock bench
 Ntrackb_b_p1 trackb_b phase_n vdd vdd pmos_lvt l=20n nfin=28 $ one device makes the sampling edge
-Ntrackb_b_p2 trackb_b late_n vdd vdd pmos_lvt l=20n nfin=16 $ late input makes no timing edge
+Ntrackb_b_p2 trackb_b early_n vdd vdd pmos_lvt l=20n nfin=16 $ early input makes no timing edge
 Ntrackb_b_n1 trackb_b phase_n trackb_b_x vss nmos_lvt l=20n nfin=20 $ series pair opens the window
-Ntrackb_b_n2 trackb_b_x late_n vss vss nmos_lvt l=20n nfin=20 $ series pair opens the window
+Ntrackb_b_n2 trackb_b_x early_n vss vss nmos_lvt l=20n nfin=20 $ series pair opens the window
 Nrstb_b_p1 rstb_b phase_n vdd vdd pmos_lvt l=20n nfin=28 $ one device makes the sampling edge
 Nrstb_b_p2 rstb_b late_n vdd vdd pmos_lvt l=20n nfin=16 $ late input makes no timing edge
 Nrstb_b_n1 rstb_b phase_n rstb_b_x vss nmos_lvt l=20n nfin=20 $ series pair opens the window
 Nrstb_b_n2 rstb_b_x late_n vss vss nmos_lvt l=20n nfin=20 $ series pair opens the window
 Ntrack_b_n1 track_b phase_p vss vss nmos_lvt l=20n nfin=16 $ one device makes the sampling edge
-Ntrack_b_n2 track_b late_p vss vss nmos_lvt l=20n nfin=16 $ one device makes the sampling edge
+Ntrack_b_n2 track_b early_p vss vss nmos_lvt l=20n nfin=16 $ one device makes the sampling edge
 Ntrack_b_p1 track_b phase_p track_b_x vdd pmos_lvt l=20n nfin=24 $ series pair, wider to open with the nand
-Ntrack_b_p2 track_b_x late_p vdd vdd pmos_lvt l=20n nfin=24 $ series pair, wider to open with the nand
+Ntrack_b_p2 track_b_x early_p vdd vdd pmos_lvt l=20n nfin=24 $ series pair, wider to open with the nand
 
 * full-swing copies
 Nck8_n ck8 phase_n vss vss nmos_lvt l=20n nfin=6 $ six flip-flop clock pins, FO4 table
@@ -131,10 +139,14 @@ Cw_delay1_p delay1_p vss {0.15f*wire_scale}
 Cw_delay2_p delay2_p vss {0.15f*wire_scale}
 Cw_delay3_p delay3_p vss {0.15f*wire_scale}
 Cw_late_p late_p vss {0.15f*wire_scale}
+Cw_early1_p early1_p vss {0.15f*wire_scale}
+Cw_early_p early_p vss {0.15f*wire_scale}
 Cw_delay1_n delay1_n vss {0.15f*wire_scale}
 Cw_delay2_n delay2_n vss {0.15f*wire_scale}
 Cw_delay3_n delay3_n vss {0.15f*wire_scale}
 Cw_late_n late_n vss {0.15f*wire_scale}
+Cw_early1_n early1_n vss {0.15f*wire_scale}
+Cw_early_n early_n vss {0.15f*wire_scale}
 Cw_trackb_a_x trackb_a_x vss {0.15f*wire_scale}
 Cw_rstb_a_x rstb_a_x vss {0.15f*wire_scale}
 Cw_track_a_x track_a_x vss {0.15f*wire_scale}
