@@ -42,9 +42,10 @@ Cwire_ck8b ck8b 0 {2f*wire_scale}
 
 * sample_a and sample_b are the sampling instants of the measured periods for a 33 ps clock delay
 .subckt drive outp outn held=0 next=0 at=0
-* differential source standing in for the ctle, 50 ohm a side, the other half's symbol steps in the measured period only
-vp sourcep 0 pwl(0 {cm+held/2} {at+23.5p} {cm+held/2} {at+38.5p} {cm+(held+next)/2} {at+86.5p} {cm+(held+next)/2} {at+101.5p} {cm+held/2})
-vn sourcen 0 pwl(0 {cm-held/2} {at+23.5p} {cm-held/2} {at+38.5p} {cm-(held+next)/2} {at+86.5p} {cm-(held+next)/2} {at+101.5p} {cm-held/2})
+* differential source standing in for the ctle, 50 ohm a side. the next symbol steps in the measured
+* period and stays for the one after it, which this half tracks while its strongarm decides
+vp sourcep 0 pwl(0 {cm+held/2} {at+23.5p} {cm+held/2} {at+38.5p} {cm+(held+next)/2})
+vn sourcen 0 pwl(0 {cm-held/2} {at+23.5p} {cm-held/2} {at+38.5p} {cm-(held+next)/2})
 Rp sourcep outp 50
 Rn sourcen outn 50
 .ends drive
@@ -108,6 +109,7 @@ meas tran latch_a_rise when v(latch_a)=$&half rise=1 td=$&track_a_fall
 meas tran rstb_a_fall when v(rstb_a)=$&half fall=1 td=$&latch_a_rise
 meas tran rstb_a_rise when v(rstb_a)=$&half rise=1 td=$&rstb_a_fall
 meas tran track_a_rise when v(track_a)=$&half rise=1 td=$&latch_a_rise
+meas tran trackb_a_fall when v(trackb_a)=$&half fall=1 td=$&latch_a_rise
 meas tran track_a_next when v(track_a)=$&half fall=1 td=$&track_a_rise
 meas tran track_b_fall when v(track_b)=$&half fall=1 td=$&track_a_fall
 meas tran latch_b_rise when v(latch_b)=$&half rise=1 td=$&track_b_fall
@@ -115,16 +117,16 @@ meas tran latch_b_next when v(latch_b)=$&half rise=2 td=$&track_b_fall
 meas tran rstb_b_fall when v(rstb_b)=$&half fall=1 td=$&latch_b_rise
 let reset_after_latch_ps = (rstb_a_fall - latch_a_rise)*1e12
 let track_after_latch_ps = (track_a_rise - latch_a_rise)*1e12
-let window_open_ps = reset_after_latch_ps
-if track_after_latch_ps < reset_after_latch_ps
-  let window_open_ps = track_after_latch_ps
-end
+let trackb_after_latch_ps = (trackb_a_fall - latch_a_rise)*1e12
 let track_window_ps = (track_a_next - track_a_rise)*1e12
 let reset_window_ps = (rstb_a_rise - rstb_a_fall)*1e12
-let window_ps = track_window_ps
-if reset_window_ps < track_window_ps
-  let window_ps = reset_window_ps
-end
+
+* integrator drain switches open and dumps close behind its local integ chain
+meas tran switch_a_open when v(xflat.xintegrator.integ_local)=$&half fall=1 td=$&latch_a_rise
+meas tran dump_a_close when v(xflat.xintegrator.integb_late)=$&half rise=1 td=$&latch_a_rise
+let switch_open_ps = (switch_a_open - latch_a_rise)*1e12
+let dump_close_ps = (dump_a_close - latch_a_rise)*1e12
+let track_after_switch_ps = track_after_latch_ps - switch_open_ps
 
 * strongarm, 1 mv of either sign to 90% of the supply
 meas tran arm_half when v(xflat.arm_p)=$&half rise=1 td=$&latch_a_rise
@@ -136,7 +138,7 @@ let resolve_neg_ps = (arm_neg - latch_a_rise)*1e12
 if resolve_neg_ps > resolve_full_ps
   let resolve_full_ps = resolve_neg_ps
 end
-let window_margin_ps = window_open_ps - resolve_full_ps
+let window_margin_ps = reset_after_latch_ps - resolve_full_ps
 
 * sr latch output, both directions, settling on 1 mv and changing on 200 mv
 meas tran q_small_1 when v(q_small)=$&half cross=1 td=$&latch_b_rise
@@ -171,6 +173,21 @@ let disturb_up = abs((up_p - up_n) - (flat_p - flat_n))
 let disturb_down = abs((down_p - down_n) - (flat_p - flat_n))
 let disturbance_mv = 1000*max(disturb_up, disturb_down)/gain
 
+* tracking disturbance at the latch input, not referred to the slicer input. after the latch
+* clock only the tracking of the next symbol moves the difference between the slicers
+let arm_done = latch_a_rise + resolve_full_ps*1e-12
+let shift_up = (v(xup.sum_p) - v(xup.sum_n)) - (v(xflat.sum_p) - v(xflat.sum_n))
+let shift_down = (v(xdown.sum_p) - v(xdown.sum_n)) - (v(xflat.sum_p) - v(xflat.sum_n))
+meas tran shift_up_start find shift_up at=$&latch_a_rise
+meas tran shift_up_max max shift_up from=$&latch_a_rise to=$&arm_done
+meas tran shift_up_min min shift_up from=$&latch_a_rise to=$&arm_done
+meas tran shift_down_start find shift_down at=$&latch_a_rise
+meas tran shift_down_max max shift_down from=$&latch_a_rise to=$&arm_done
+meas tran shift_down_min min shift_down from=$&latch_a_rise to=$&arm_done
+let track_disturbance_mv = 1000*max(abs(shift_up_max - shift_up_start), abs(shift_up_min - shift_up_start))
+let track_disturbance_mv = max(track_disturbance_mv, 1000*abs(shift_down_max - shift_down_start))
+let track_disturbance_mv = max(track_disturbance_mv, 1000*abs(shift_down_min - shift_down_start))
+
 * sample-and-hold and integrator reset on the 200 mv symbols
 let held_large = v(xlarge.held_p)-v(xlarge.held_n)
 let input_large = v(inp_large)-v(inn_large)
@@ -201,10 +218,12 @@ let decision_m1mv = (q_neg_up_end lt half) and (q_neg_down_end lt half)
 
 echo "reset_after_latch_ps = $&reset_after_latch_ps"
 echo "track_after_latch_ps = $&track_after_latch_ps"
-echo "window_open_ps = $&window_open_ps"
+echo "trackb_after_latch_ps = $&trackb_after_latch_ps"
+echo "switch_open_ps = $&switch_open_ps"
+echo "dump_close_ps = $&dump_close_ps"
+echo "track_after_switch_ps = $&track_after_switch_ps"
 echo "track_window_ps = $&track_window_ps"
 echo "reset_window_ps = $&reset_window_ps"
-echo "window_ps = $&window_ps"
 echo "resolve_ps = $&resolve_ps"
 echo "resolve_full_ps = $&resolve_full_ps"
 echo "window_margin_ps = $&window_margin_ps"
@@ -216,6 +235,7 @@ echo "track_error_mv = $&track_error_mv"
 echo "droop_mv = $&droop_mv"
 echo "reset_error_mv = $&reset_error_mv"
 echo "disturbance_mv = $&disturbance_mv"
+echo "track_disturbance_mv = $&track_disturbance_mv"
 echo "decision_p1mv = $&decision_p1mv"
 echo "decision_m1mv = $&decision_m1mv"
 .endc
