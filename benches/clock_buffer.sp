@@ -98,10 +98,8 @@ let delay_ckp_to_ck8_ps = (ck8_fall-crossing_a)*1e12
 let latch_duty_error_ps = (latch_a_fall-latch_a_rise)*1e12-62.5
 let half_skew_ps = (track_b_fall-track_a_fall)*1e12-62.5
 let window_a_ps = (track_a_next-track_a_rise)*1e12
-let window_open_ps = (track_a_open-latch_a_rise)*1e12
-if rstb_a_open < track_a_open
-  let window_open_ps = (rstb_a_open-latch_a_rise)*1e12
-end
+let track_open_ps = (track_a_open-latch_a_rise)*1e12
+let reset_open_ps = (rstb_a_open-latch_a_rise)*1e12
 let window_b_ps = (track_b_next-track_b_rise)*1e12
 let reset_window_a_ps = (rstb_a_next-rstb_a_fall)*1e12
 let track_fall_ps = (track_a_low-track_a_high)*1e12
@@ -112,7 +110,7 @@ let integ_after_reset_ps = (integ_a_rise-rstb_a_rise)*1e12
 let integ_b_after_a_ps = (integ_b_rise-integ_a_rise)*1e12-62.5
 let supply_power_mw = -supply_current*supply_voltage*1e3
 print delay_ckp_to_track_ps delay_ckp_to_ck8_ps latch_duty_error_ps half_skew_ps
-print window_a_ps window_b_ps reset_window_a_ps window_open_ps
+print window_a_ps window_b_ps reset_window_a_ps track_open_ps reset_open_ps
 print track_fall_ps trackb_rise_ps trackb_to_track_ps integ_after_track_ps integ_after_reset_ps integ_b_after_a_ps
 print supply_power_mw
 .endc
