@@ -1,5 +1,5 @@
 .subckt sample_hold inp inn outp outn track trackb vdd vss
-Npass_np inp track outp vss nmos_slvt l=20n nfin=14 $ a 400 mv step settles to 11.6 mv at ss, sample_hold bench
+Npass_np inp track outp vss nmos_slvt l=20n nfin=14 $ a 400 mv step settles to 2.2 mv at ss in a 35 ps window, sample_hold bench
 Npass_pp inp trackb outp vdd pmos_slvt l=20n nfin=20 $ carries most of the current at 0.55 v cm
 Npass_nn inn track outn vss nmos_slvt l=20n nfin=14 $ matches Npass_np
 Npass_pn inn trackb outn vdd pmos_slvt l=20n nfin=20 $ matches Npass_pp
