@@ -38,10 +38,10 @@ Vdrain_reference drain_reference 0 0.3
 Iprobe 0 vcm dc 0 ac 1
 
 .nodeset v(iref)=0.3 v(reference)=0.5 v(ibias_ctle)=0.5 v(ibias_dac)=0.5 v(ibias_int)=0.5
-.nodeset v(xbias.reference_ctle)=0.5 v(xbias.reference_dac)=0.5 v(xbias.reference_int)=0.5
-.nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_dac)=0.42 v(xbias.gate_int)=0.42
-.nodeset v(xbias.load_ctle)=0.43 v(xbias.load_dac)=0.43 v(xbias.load_int)=0.43
-.nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_dac)=0.24 v(xbias.tail_int)=0.24
+.nodeset v(xbias.reference_ctle)=0.5 v(xbias.reference_int)=0.5
+.nodeset v(xbias.gate_ctle)=0.42 v(xbias.gate_int)=0.42
+.nodeset v(xbias.load_ctle)=0.43 v(xbias.load_int)=0.43
+.nodeset v(xbias.tail_ctle)=0.24 v(xbias.tail_int)=0.24
 
 * source stepping only, because a gmin stepping warning fails the runner
 .options gminsteps=0
@@ -64,7 +64,7 @@ ac lin 1 1k 1k
 let vcm_rout_kohm = mag(v(vcm))/1e3
 print vcm_rout_kohm
 
-* the rate must leave the integrator line alone, and the code the dac line
+* the rate must leave the integrator line alone, and the dac line follows the code only through the replica pair's gm
 setplot const
 let int_rate0 = 0
 let int_rate1 = 0

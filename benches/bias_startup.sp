@@ -43,16 +43,16 @@ Nload_settled_int drain_int settled_int 0 0 nmos_lvt l=20n nfin=10
 Nload_settled_dac drain_dac settled_dac 0 0 nmos_lvt l=20n nfin=10
 
 .nodeset v(iref_settled)=0.3 v(settled_ctle)=0.5 v(settled_dac)=0.5 v(settled_int)=0.5
-.nodeset v(xsettled.reference_ctle)=0.5 v(xsettled.reference_dac)=0.5 v(xsettled.reference_int)=0.5
-.nodeset v(xsettled.gate_ctle)=0.42 v(xsettled.gate_dac)=0.42 v(xsettled.gate_int)=0.42
-.nodeset v(xsettled.load_ctle)=0.43 v(xsettled.load_dac)=0.43 v(xsettled.load_int)=0.43
-.nodeset v(xsettled.tail_ctle)=0.24 v(xsettled.tail_dac)=0.24 v(xsettled.tail_int)=0.24
+.nodeset v(xsettled.reference_ctle)=0.5 v(xsettled.reference_int)=0.5
+.nodeset v(xsettled.gate_ctle)=0.42 v(xsettled.gate_int)=0.42
+.nodeset v(xsettled.load_ctle)=0.43 v(xsettled.load_int)=0.43
+.nodeset v(xsettled.tail_ctle)=0.24 v(xsettled.tail_int)=0.24
 
 .options gminsteps=0
 .control
 save v(ibias_ctle) v(ibias_int) v(ibias_dac) v(settled_ctle) v(settled_int) v(settled_dac)
-save @n.xbias.nctle_start[ideff] @n.xbias.nint_start[ideff] @n.xbias.ndac_start[ideff]
-save @n.xbias.nctle_kick[ideff] @n.xbias.nint_kick[ideff] @n.xbias.ndac_kick[ideff]
+save @n.xbias.nctle_start[ideff] @n.xbias.nint_start[ideff]
+save @n.xbias.nctle_kick[ideff] @n.xbias.nint_kick[ideff]
 
 * the corner's own temperature, then both ends of the range
 foreach temperature -1 0 105
@@ -70,9 +70,13 @@ foreach temperature -1 0 105
     let {$line}_settled{$suffix}_v = settled
     let {$line}_end_error{$suffix}_mv = (v(ibias_$line)[last]-settled)*1e3
     let {$line}_overshoot{$suffix}_mv = (vecmax(v(ibias_$line))-settled)*1e3
+    print {$line}_settle{$suffix}_ns {$line}_settled{$suffix}_v {$line}_end_error{$suffix}_mv {$line}_overshoot{$suffix}_mv
+  end
+* the dac line has no loop and so no start-up devices
+  foreach line ctle int
     let {$line}_start{$suffix}_na = @n.xbias.n{$line}_start[ideff][last]*1e9
     let {$line}_kick{$suffix}_na = @n.xbias.n{$line}_kick[ideff][last]*1e9
-    print {$line}_settle{$suffix}_ns {$line}_settled{$suffix}_v {$line}_end_error{$suffix}_mv {$line}_overshoot{$suffix}_mv {$line}_start{$suffix}_na {$line}_kick{$suffix}_na
+    print {$line}_start{$suffix}_na {$line}_kick{$suffix}_na
   end
 end
 .endc

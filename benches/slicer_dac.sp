@@ -48,13 +48,14 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
-* each slicer gets its own bias lines, a fin of the bias block's lines at bias_code, which carry 10/18
-* of 20 ua at code 0 and 1/18 more a code. They are held stiff, because the tail switching pulls a
-* 200 ff line 17 mv down within 3.8 ns at tt, which moves the code 41 threshold by millivolts
+* each slicer gets its own bias lines, a fin of the bias block's lines at bias_code. The integrator line
+* carries 10/18 of 20 ua at code 0 and 1/18 more a code, and the dac line is set to the sense fin's
+* current before the transient. They are held stiff, because the tail switching pulls a 200 ff line
+* 17 mv down within 3.8 ns at tt, which moves the code 41 threshold by millivolts
 Iint vdd ibias_int {20u*(10+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac {20u*(10+bias_code)/18}
+Idac vdd ibias_dac 20u
 Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
@@ -62,6 +63,18 @@ Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3
 Nqb_p qb_load qb vdd vdd pmos_lvt l=20n nfin=3
 .ends point
+
+* bias block at bias_code, its dac line read by a fin whose drain follows its gate, so the fin carries
+* what a fin of the line's diode does
+Iref vdd iref 20u
+Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
+Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
+Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
+Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
+Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port bias_ctle bias_int dac_line bias_vref bias_vcm vdd 0 bias
+Esense sense_drive 0 dac_line 0 1
+Vsense sense_drive sense 0
+Nsense sense dac_line 0 0 nmos_lvt l=20n nfin=1
 
 Xp0 q_p0 qb_p0 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
 Xp8 q_p8 qb_p8 0 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
@@ -99,6 +112,17 @@ Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source 
 
 .control
 set points = ( p0 p8 m8 p16 m16 p24 m24 p32 m32 p40 m40 p41 m41 p48 m48 p56 m56 p63 m63 )
+
+* dac line from the bias block's operating point. Vectors made after it go back to the const plot,
+* where they outlive each analysis
+op
+let line = i(vsense)
+foreach point $points
+  alter i.x{$point}.idac dc = $&line
+end
+let dac_line_ua = 1e6*line
+echo "dac_line_ua = $&dac_line_ua"
+setplot const
 let search_codes = vector(19)
 let index = 0
 foreach code 0 8 -8 16 -16 24 -24 32 -32 40 -40 41 -41 48 -48 56 -56 63 -63

@@ -1,7 +1,7 @@
 .subckt bias iref code3 code2 code1 code0 rate ibias_ctle ibias_int ibias_dac vref vcm vdd vss
 
 * master
-Nmaster iref iref vss vss nmos_lvt l=20n nfin=8 $ 2.5 ua a fin, so a 1-fin unit is the dac lsb
+Nmaster iref iref vss vss nmos_lvt l=20n nfin=8 $ 2.5 ua a fin
 Cmaster iref vss {200f*cap_scale}
 
 * integrator line
@@ -38,32 +38,24 @@ Nint_pull_n pull_int reference_int vss vss nmos_lvt l=20n nfin=4
 Nint_start gate_int pull_int vss vss nmos_rvt l=20n nfin=8 $ 3.3 na after settling at ff 105 c against 24.8 na for lvt, and 4 fins settled 1.4 ns later at ss
 
 * threshold dac line
-Ndac_unit_base dac_unit_base iref vss vss nmos_lvt l=20n nfin=10
-Ndac_switch_base reference_dac vdd dac_unit_base vss nmos_lvt l=20n nfin=10
-Ndac_unit0 dac_unit0 iref vss vss nmos_lvt l=20n nfin=1
-Ndac_switch0 reference_dac code0 dac_unit0 vss nmos_lvt l=20n nfin=1
-Ndac_unit1 dac_unit1 iref vss vss nmos_lvt l=20n nfin=2
-Ndac_switch1 reference_dac code1 dac_unit1 vss nmos_lvt l=20n nfin=2
-Ndac_unit2 dac_unit2 iref vss vss nmos_lvt l=20n nfin=4
-Ndac_switch2 reference_dac code2 dac_unit2 vss nmos_lvt l=20n nfin=4
-Ndac_unit3 dac_unit3 iref vss vss nmos_lvt l=20n nfin=8
-Ndac_switch3 reference_dac code3 dac_unit3 vss nmos_lvt l=20n nfin=8
-Ndac_reference reference_dac gate_dac vdd vdd pmos_lvt l=20n nfin=56 $ ratio as the integrator line
-Ndac_tail tail_dac iref vss vss nmos_lvt l=20n nfin=2
-Ndac_sense load_dac reference_dac tail_dac vss nmos_lvt l=20n nfin=2
-Ndac_feedback gate_dac ibias_dac tail_dac vss nmos_lvt l=20n nfin=2
-Ndac_load load_dac load_dac vdd vdd pmos_lvt l=20n nfin=2
-Ndac_mirror gate_dac load_dac vdd vdd pmos_lvt l=20n nfin=2
-Cdac_gate gate_dac vdd {2p*cap_scale}
-Ndac_copy ibias_dac gate_dac vdd vdd pmos_lvt l=20n nfin=120 $ 100 ua at code 8
-Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=5
+* a quarter-scale replica of the integrator pair on its own bias line, with a fixed fraction of vdd across
+* its inputs, so the dac current follows the pair's gm and not the bias code
+Nreplica_sink replica_fold ibias_int vss vss nmos_lvt l=20n nfin=1 $ as the integrator's reference sink
+Nreplica_fold replica_fold replica_fold vdd vdd pmos_lvt l=20n nfin=8
+Nreplica_copy replica_local replica_fold vdd vdd pmos_lvt l=20n nfin=8
+Nreplica_diode replica_local replica_local vss vss nmos_lvt l=20n nfin=8
+Nreplica_tail_high replica_source_high replica_local vss vss nmos_lvt l=20n nfin=6 $ a quarter of the integrator's tail
+Nreplica_tail_low replica_source_low replica_local vss vss nmos_lvt l=20n nfin=6
+Nreplica_high replica_drain_high replica_gate_high replica_source_high vss nmos_slvt l=20n nfin=2 $ a quarter of the integrator's pair
+Nreplica_low replica_drain_low replica_gate_low replica_source_low vss nmos_slvt l=20n nfin=2
+Rreplica replica_source_high replica_source_low {9.6k*res_scale} $ four times the integrator's degeneration
+* the low side's copy feeds the high drain, so the high load carries the difference current
+Nreplica_load_low replica_drain_low replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
+Nreplica_mirror replica_drain_high replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
+Nreplica_load_high replica_drain_high replica_drain_high vdd vdd pmos_slvt l=20n nfin=4
+Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=16
+Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=2
 Cdac ibias_dac vss {2p*cap_scale}
-Ndac_start_p start_dac ibias_dac vdd vdd pmos_rvt l=20n nfin=1
-Ndac_start_n start_dac ibias_dac vss vss nmos_lvt l=20n nfin=4
-Ndac_kick vdd start_dac ibias_dac vss nmos_lvt l=20n nfin=8
-Ndac_pull_p pull_dac reference_dac vdd vdd pmos_rvt l=20n nfin=1
-Ndac_pull_n pull_dac reference_dac vss vss nmos_lvt l=20n nfin=4
-Ndac_start gate_dac pull_dac vss vss nmos_rvt l=20n nfin=8
 
 * ctle line
 Nctle_unit ctle_unit iref vss vss nmos_lvt l=20n nfin=8 $ 20 ua
@@ -86,8 +78,10 @@ Nctle_pull_n pull_ctle reference_ctle vss vss nmos_lvt l=20n nfin=4
 Nctle_start gate_ctle pull_ctle vss vss nmos_rvt l=20n nfin=8
 
 * references
-Rref_top vdd vref {15k*res_scale}
-Rref_bottom vref vss {55k*res_scale} $ 0.786 vdd
+Rref_top vdd replica_gate_high {10k*res_scale}
+Rref_upper replica_gate_high vref {5k*res_scale}
+Rref_lower vref replica_gate_low {5k*res_scale}
+Rref_bottom replica_gate_low vss {50k*res_scale} $ vref at 0.786 vdd, the replica inputs 0.143 vdd apart
 Cref vref vss {1p*cap_scale}
 Rcm_top vdd vcm {8k*res_scale}
 Rcm_bottom vcm vss {14.4k*res_scale} $ 0.45 v at 0.70 v, 5.1 kohm out
@@ -95,16 +89,9 @@ Ccm vcm vss {2p*cap_scale} $ holds vcm against the trim ties' kicks
 
 * wire loads
 Cw_ctle_unit ctle_unit vss {0.15f*wire_scale}
-Cw_dac_unit0 dac_unit0 vss {0.15f*wire_scale}
-Cw_dac_unit1 dac_unit1 vss {0.15f*wire_scale}
-Cw_dac_unit2 dac_unit2 vss {0.15f*wire_scale}
-Cw_dac_unit3 dac_unit3 vss {0.15f*wire_scale}
-Cw_dac_unit_base dac_unit_base vss {0.15f*wire_scale}
 Cw_gate_ctle gate_ctle vss {0.15f*wire_scale}
-Cw_gate_dac gate_dac vss {0.15f*wire_scale}
 Cw_gate_int gate_int vss {0.15f*wire_scale}
 Cw_ibias_ctle ibias_ctle vss {0.15f*wire_scale}
-Cw_ibias_dac ibias_dac vss {0.15f*wire_scale}
 Cw_ibias_int ibias_int vss {0.15f*wire_scale}
 Cw_int_unit0 int_unit0 vss {0.15f*wire_scale}
 Cw_int_unit1 int_unit1 vss {0.15f*wire_scale}
@@ -112,20 +99,24 @@ Cw_int_unit2 int_unit2 vss {0.15f*wire_scale}
 Cw_int_unit3 int_unit3 vss {0.15f*wire_scale}
 Cw_int_unit_base int_unit_base vss {0.15f*wire_scale}
 Cw_load_ctle load_ctle vss {0.15f*wire_scale}
-Cw_load_dac load_dac vss {0.15f*wire_scale}
 Cw_load_int load_int vss {0.15f*wire_scale}
 Cw_pull_ctle pull_ctle vss {0.15f*wire_scale}
-Cw_pull_dac pull_dac vss {0.15f*wire_scale}
 Cw_pull_int pull_int vss {0.15f*wire_scale}
 Cw_reference_ctle reference_ctle vss {0.15f*wire_scale}
-Cw_reference_dac reference_dac vss {0.15f*wire_scale}
 Cw_reference_int reference_int vss {0.15f*wire_scale}
 Cw_start_ctle start_ctle vss {0.15f*wire_scale}
-Cw_start_dac start_dac vss {0.15f*wire_scale}
 Cw_start_int start_int vss {0.15f*wire_scale}
 Cw_tail_ctle tail_ctle vss {0.15f*wire_scale}
-Cw_tail_dac tail_dac vss {0.15f*wire_scale}
 Cw_tail_int tail_int vss {0.15f*wire_scale}
 Cw_vcm vcm vss {0.15f*wire_scale}
 Cw_vref vref vss {0.15f*wire_scale}
+Cw_ibias_dac ibias_dac vss {0.15f*wire_scale}
+Cw_replica_fold replica_fold vss {0.15f*wire_scale}
+Cw_replica_local replica_local vss {0.15f*wire_scale}
+Cw_replica_source_high replica_source_high vss {0.15f*wire_scale}
+Cw_replica_source_low replica_source_low vss {0.15f*wire_scale}
+Cw_replica_drain_high replica_drain_high vss {0.15f*wire_scale}
+Cw_replica_drain_low replica_drain_low vss {0.15f*wire_scale}
+Cw_replica_gate_high replica_gate_high vss {0.15f*wire_scale}
+Cw_replica_gate_low replica_gate_low vss {0.15f*wire_scale}
 .ends bias
