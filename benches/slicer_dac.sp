@@ -37,7 +37,7 @@ Vrate rate_port 0 {rate*vdd}
 * clocked through 50 ohm and loaded by the decoder's inverters
 * the code bits sit on the rails as in the lane. Through a shared 1 kohm tie the steering kicks moved the
 * code 41 threshold by about 5 mv
-.subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source vdd
+.subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source vdd line
 Vsource_p source_p 0 {cm}
 Vsource_n source_n 0 {cm}
 Rsource_p source_p inp {160*res_scale}
@@ -49,13 +49,13 @@ Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
 * each slicer gets its own bias lines, a fin of the bias block's lines at bias_code. The integrator line
-* carries 10/18 of 20 ua at code 0 and 1/18 more a code, and the dac line is set to the sense fin's
-* current before the transient. They are held stiff, because the tail switching pulls a 200 ff line
-* 17 mv down within 3.8 ns at tt, which moves the code 41 threshold by millivolts
+* carries 10/18 of 20 ua at code 0 and 1/18 more a code, and the dac line copies the sense fin's current.
+* They are held stiff, because the tail switching pulls a 200 ff line 17 mv down within 3.8 ns at tt,
+* which moves the code 41 threshold by millivolts
 Iint vdd ibias_int {20u*(10+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac 20u
+Gdac vdd ibias_dac line 0 1e-4
 Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
@@ -65,7 +65,7 @@ Nqb_p qb_load qb vdd vdd pmos_lvt l=20n nfin=3
 .ends point
 
 * bias block at bias_code, its dac line read by a fin whose drain follows its gate, so the fin carries
-* what a fin of the line's diode does
+* what a fin of the line's diode does. line_sense is 10 kohm times its current
 Iref vdd iref 20u
 Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
 Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
@@ -75,26 +75,27 @@ Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port bias_ctle bias_
 Esense sense_drive 0 dac_line 0 1
 Vsense sense_drive sense 0
 Nsense sense dac_line 0 0 nmos_lvt l=20n nfin=1
+Hline line_sense 0 Vsense 1e4
 
-Xp0 q_p0 qb_p0 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp8 q_p8 qb_p8 0 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm8 q_m8 qb_m8 0 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp16 q_p16 qb_p16 0 vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm16 q_m16 qb_m16 0 vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp24 q_p24 qb_p24 0 vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm24 q_m24 qb_m24 0 vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp32 q_p32 qb_p32 vdd 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm32 q_m32 qb_m32 vdd 0 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp40 q_p40 qb_p40 vdd 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm40 q_m40 qb_m40 vdd 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp41 q_p41 qb_p41 vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm41 q_m41 qb_m41 vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp48 q_p48 qb_p48 vdd vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm48 q_m48 qb_m48 vdd vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp56 q_p56 qb_p56 vdd vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm56 q_m56 qb_m56 vdd vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xp63 q_p63 qb_p63 vdd vdd vdd vdd vdd vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
-Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xp0 q_p0 qb_p0 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp8 q_p8 qb_p8 0 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm8 q_m8 qb_m8 0 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp16 q_p16 qb_p16 0 vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm16 q_m16 qb_m16 0 vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp24 q_p24 qb_p24 0 vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm24 q_m24 qb_m24 0 vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp32 q_p32 qb_p32 vdd 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm32 q_m32 qb_m32 vdd 0 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp40 q_p40 qb_p40 vdd 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm40 q_m40 qb_m40 vdd 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp41 q_p41 qb_p41 vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm41 q_m41 qb_m41 vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp48 q_p48 qb_p48 vdd vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm48 q_m48 qb_m48 vdd vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp56 q_p56 qb_p56 vdd vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm56 q_m56 qb_m56 vdd vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp63 q_p63 qb_p63 vdd vdd vdd vdd vdd vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
 
 * One transient holds every search, so the slicers run clocked throughout and the operating point is
 * solved once. The run stops 10 ps after each track edge, while every sample-hold holds, reads the
@@ -113,16 +114,6 @@ Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source 
 .control
 set points = ( p0 p8 m8 p16 m16 p24 m24 p32 m32 p40 m40 p41 m41 p48 m48 p56 m56 p63 m63 )
 
-* dac line from the bias block's operating point. Vectors made after it go back to the const plot,
-* where they outlive each analysis
-op
-let line = i(vsense)
-foreach point $points
-  alter i.x{$point}.idac dc = $&line
-end
-let dac_line_ua = 1e6*line
-echo "dac_line_ua = $&dac_line_ua"
-setplot const
 let search_codes = vector(19)
 let index = 0
 foreach code 0 8 -8 16 -16 24 -24 32 -32 40 -40 41 -41 48 -48 56 -56 63 -63
@@ -141,7 +132,7 @@ let cycle_limit = 48
 let warm_up = 2
 let stop_time = first_hold + 2*unit_interval*(cycle_limit + 1)
 
-save ctle_p ctle_n
+save ctle_p ctle_n line_sense
 foreach point $points
   save q_{$point} qb_{$point}
 end
@@ -325,6 +316,7 @@ let ratio_p41 = slope_p41/slope_zero
 let ratio_m41 = slope_m41/slope_zero
 let lsb = (threshold_p63 - threshold_m63)/126
 let common_mv = 1e3*common
+let line_ua = 100*line_sense[length(line_sense) - 1]
 echo "bracket_worst_mv = $&worst"
 echo "points_unbracketed = $&unbracketed"
 echo "points_unfinished = $&unfinished"
@@ -332,6 +324,7 @@ echo "search_cycles = $&cycle"
 echo "unresolved_decisions = $&unresolved"
 echo "reversed_decisions = $&reversals"
 echo "input_cm_mv = $&common_mv"
+echo "dac_line_ua = $&line_ua"
 echo "slope_zero_mv_per_code = $&slope_zero"
 echo "slope_p41_mv_per_code = $&slope_p41"
 echo "slope_m41_mv_per_code = $&slope_m41"

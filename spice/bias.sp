@@ -53,7 +53,7 @@ Rreplica replica_source_high replica_source_low {9.6k*res_scale} $ four times th
 Nreplica_load_low replica_drain_low replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
 Nreplica_mirror replica_drain_high replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
 Nreplica_load_high replica_drain_high replica_drain_high vdd vdd pmos_slvt l=20n nfin=4
-Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=16
+Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=15
 Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=2
 Cdac ibias_dac vss {2p*cap_scale}
 
