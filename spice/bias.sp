@@ -52,9 +52,9 @@ Rreplica replica_source_high replica_source_low {9.6k*res_scale} $ four times th
 * the low side's copy feeds the high drain, so the high load carries the difference current
 Nreplica_load_low replica_drain_low replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
 Nreplica_mirror replica_drain_high replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
-Nreplica_load_high replica_drain_high replica_drain_high vdd vdd pmos_slvt l=20n nfin=4
-Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=15
-Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=2
+Nreplica_load_high replica_drain_high replica_drain_high vdd vdd pmos_slvt l=20n nfin=4 $ the low load's density at tt, drains 13 mv apart there and 44 mv at ss
+Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=15 $ 14 left tt short of range at 8 gbd, 16 bent the ff slope at +-41 to 1.108
+Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=2 $ a fin carries one dac unit current
 Cdac ibias_dac vss {2p*cap_scale}
 
 * ctle line

@@ -4,8 +4,8 @@
 Nreference_sink fold ibias vss vss nmos_lvt l=20n nfin=1
 Nreference_fold fold fold vdd vdd pmos_lvt l=20n nfin=4
 Nreference_copy unit fold vdd vdd pmos_lvt l=20n nfin=4
-Nunit unit unit unit_source vss nmos_lvt l=20n nfin=13 $ lsb 3.20 mv at tt, 3.95 at ss and 2.65 at ff
-Runit unit_source vss {13.8k*res_scale} $ 0.20 v of degeneration at tt and 0.22 at ss, as in every cell
+Nunit unit unit unit_source vss nmos_lvt l=20n nfin=13 $ lsb over +-63 3.24 mv at tt, 3.22 at ss and 3.84 at ff
+Runit unit_source vss {13.8k*res_scale} $ 0.22 v of degeneration at tt, 0.21 at ss and 0.23 at ff, as in every cell
 Rfilter unit unit_gate {100k*res_scale} $ 5 ns filter, gate share 0.16 mv rms at +-41 at ss
 Cfilter unit_gate vss {50f*cap_scale}
 
@@ -70,7 +70,7 @@ Rkeeper_return keeper_return_source vss {30k*res_scale}
 * return reference with its drain held about 60 mv below vdd, so it sees the returns' drain voltage
 Nreturn_reference return_drain return vdd vdd pmos_lvt l=20n nfin=40
 Nreturn_level return return return_drain vdd pmos_slvt l=20n nfin=40
-Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=42 $ end cm at +-63 within 19 mv of code 0 at tt, 37 at ss
+Nreturn_p return_p return vdd vdd pmos_lvt l=20n nfin=42 $ end cm at +-63 28.9 mv under code 0 at ss, 16 gbd
 Nreturn_n return_n return vdd vdd pmos_lvt l=20n nfin=42 $ matches Nreturn_p
 Nreturn_switch_p outp integb return_p vdd pmos_slvt l=20n nfin=8
 Nreturn_switch_n outn integb return_n vdd pmos_slvt l=20n nfin=8
