@@ -458,3 +458,121 @@ benches/bias.sp gave no nodesets for the rate gate and its inverter, so every ra
 fell back to source stepping, and at ff one step met a singular matrix at the node rate, which the
 bench runner refuses. Nodesets on both nodes that follow the rate let all 41 operating points
 converge by Newton at tt, ss and ff.
+
+CTLE input pole printed twice
+-----------------------------
+benches/ctle_ac.sp measured the input pole in Hz and echoed it in GHz under the same name,
+input_pole_ghz, and the figure reader kept the last. Once the reader refused a name printed twice,
+the bench failed. The measurement now goes into input_pole and only the GHz figure is printed.
+
+Slicer noise bench at ff
+------------------------
+At ff and bias code 2 the slicer noise bench met a singular matrix at the summers' tail gate during
+gmin stepping, which the bench runner refuses, so the model bench stopped at ff. Nodesets of 0.28 V
+on the three tail gates, their operating-point value at ff, remove it with the same noise figures.
+
+Population counts in Icarus
+---------------------------
+The first training testbench trimmed a slicer to +8 codes where -2 was right, lost the PRBS lock and
+never raised ready. Icarus returned wrong counts from $countones on an expression or a variable
+part-select (12 where 2 was right). The counts now take named vectors and constant selects.
+
+Logic at 1 GHz
+--------------
+The first logic mapped to the ASAP7 slow libraries missed 1 GHz by 1816 ps at ss before repair and
+by 58 ps after it, through chained increments in the word counts, the level average in the update
+path and the APB decode. Registered word counts, threshold registers, a sum one cycle later and an
+APB write stage give +37.6 ps in a Yosys and OpenROAD estimate with no placement. The level update
+interval grew from 10 to 12 word cycles.
+
+Logic tests too weak
+--------------------
+Three of 22 one-line changes of the logic first passed every test of the training testbench (the
+level's counting window, the 64th update left out of the mean, the point where a peaking write
+reruns). Settling words after each code change, a check of the level's mean and a count of the trim
+cycles now catch them. Three more still pass (the bias search's tie rule, no wait before the lock
+check, a peaking write during the level step).
+
+Logic cases in one folder
+-------------------------
+The first generator of the logic bench's corner files ran the CTLE compression bench for several
+peaking codes side by side in one folder, where they overwrote each other, and ngspice stopped
+after 19.2 CPU minutes at tt. Each code now runs in a folder of its own.
+
+Channel length in the logic cases
+---------------------------------
+The generator first set the stripline length in a way that the model's length parameter did not
+see, so 40 and 80 mm would have been computed at 20 mm without an error. A test caught it, and the
+generator now passes the length to the model's pulse response.
+
+Demux capture on the latch edge
+-------------------------------
+Each half's demux captured on the ck8 edge that also fires its latch, while the SR latch output
+moves 12.7 ps (ff) to 36.6 ps (ss, 1 mV input) after that edge. The backend bench drove the decoder
+47.5 ps after it, which hid about 30 ps of missing hold, leaving about 2 ps at tt by arithmetic. The
+capture flops now take the opposite ck8 edge, half a clock after the latch edge, and the backend
+bench drives the decoders at the window bench's earliest and latest output times.
+
+Backend bench first word
+------------------------
+With the earlier capture edge the backend bench's first two symbols fell into a word whose slots had
+not been loaded since the divider started, so one error bit read 1 and no latency was printed. The
+stimulus now starts one ck8 period later.
+
+Replica comparator clock
+------------------------
+Fired by the data slicers' latch clock, the replica's comparator still decided above vref with the
+end common mode 33.3 mV under it at tt, because the summer integrates for two local gate stages after
+integ falls. A NOR of integ and track fired 2.1 ps too early and gave code 7 at tt, and an AND of
+latch and rstb gave 4 and 5 at tt and ss. The comparator is now fired by latch_delay, two inverters
+after the local integ edge (3.5, 4.7 and 2.7 ps at tt, ss and ff), which gives codes 4, 6 and 2.
+
+Replica outputs tied
+--------------------
+Tying the replica summer's two outputs together put the equalising device's drain and source on one
+node, and the operating point met a singular matrix. The outputs are tied through 10 ohm.
+
+Track branch from the delay line
+--------------------------------
+Taking the early track opening from the first or second stage of the reset delay line opened
+tracking only 1 to 2 ps earlier at ss, because each lvt stage costs about 7 ps and the track gates
+switch 10 to 13 ps after their input. Driving the early input beside the gate output made trackb
+later and moved the sampling edge by 0.7 ps. Both ran on a clock deck with lumped slicer loads. The
+track gates now open from a branch of two stages of their own off the phase node.
+
+Track branch too late
+---------------------
+With 2 and 5 fins in the track branch, track and trackb opened 24.7 and 27.5 ps after the latch
+clock at ss and the hold node kept 16.5 mV a volt of the sample before (benches/sample_hold.sp at
+ss). The CTLE output that four hold capacitors share settles slowly, so every picosecond of window
+counts. With 3 and 10 fins trackb opens at 21.4 ps and the memory falls to 7.65 mV a volt.
+
+Tracking error at ss
+--------------------
+With the early track window the held value at ss is within 0.6 mV of the input at the sampling edge
+and then steps 3.3 mV on the charge of the sampling edge, so the tracking error of
+benches/slicer_window.sp rose from 0.49 to 3.55 mV. The old 0.49 mV was about 3 mV of unsettled
+tracking cancelling that step. At ff the error is 8.23 mV against 8.35 before, all of it that step.
+
+Threshold DAC range at ff
+-------------------------
+Code +63 gave 166.1 mV at ff against the 174.6 mV that the outer level plus three sigma of offset
+needs, because the DAC line followed the calibrated bias code, so the LSB fell with the tail at ff
+(2.65 mV) and rose at ss (3.95 mV). The DAC line now comes from a quarter-scale replica of the
+integrator pair with 0.143 vdd across its inputs, which follows the pair's gm. benches/slicer_dac.sp
+gives 242.2 mV at ff and 202.9 mV at ss at +63, and benches/slicer_summer.sp leaves the end common
+mode at +-63 at ss 24.9 mV from its target.
+
+DAC replica line scale
+----------------------
+With a 14-fin copy of the replica's current, the table at tt and 8 GBd reached 192.2 mV at +63, and
+with 16 fins the ff table reached 259.8 mV with a slope ratio of 1.108 at +-41, outside the 10% that
+adding trims in codes needs. The replica's line rises about 23% from tt to ff while the full scale
+needed only about 7% more there. A 15-fin copy is used. At tt and 8 GBd it gives 201.1 mV against
+the 204.9 mV needed, so the range is still 3.8 mV short there.
+
+Table bench operating point
+---------------------------
+Reading the DAC line from a separate operating point in the table bench met a singular matrix in
+source stepping at ff, which the runner refuses. The line is now copied inside the transient's own
+operating point.
