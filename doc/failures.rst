@@ -507,17 +507,16 @@ generator now passes the length to the model's pulse response.
 
 Demux capture on the latch edge
 -------------------------------
-Each half's demux captured on the ck8 edge that also fires its latch, while the SR latch output
-moves 12.7 ps (ff) to 36.6 ps (ss, 1 mV input) after that edge. The backend bench drove the decoder
-47.5 ps after it, which hid about 30 ps of missing hold, leaving about 2 ps at tt by arithmetic. The
-capture flops now take the opposite ck8 edge, half a clock after the latch edge, and the backend
-bench drives the decoders at the window bench's earliest and latest output times.
-
-Backend bench first word
-------------------------
-With the earlier capture edge the backend bench's first two symbols fell into a word whose slots had
-not been loaded since the divider started, so one error bit read 1 and no latency was printed. The
-stimulus now starts one ck8 period later.
+Each half's demux captures on the ck8 edge that also fires its latch, while the SR latch output
+moves 12.7 ps (ff) to 36.6 ps (ss, 1 mV input) after that edge. The backend bench drives the decoder
+47.5 ps after it, which hides about 30 ps of missing hold, leaving about 2 ps at tt by arithmetic.
+Capture flops on the opposite ck8 edge, half a clock after the latch edge, gave at least 25.1 ps of
+setup and 52.3 ps of hold at tt, ss and ff on a backend bench that drove the decoders at the window
+bench's earliest and latest output times, with the fixed latency 0.125 ns shorter. With them the
+lane's operating point at tt failed in gmin and source stepping under the lane's first option set
+after 21 minutes, with or without the replica, and nodesets on the six capture flops did not help,
+while the same deck with the latch-edge demux converged in 2.3 minutes. The latch-edge capture stays
+until the operating point is mended.
 
 Replica comparator clock
 ------------------------
