@@ -160,10 +160,14 @@ class Receiver:
         return msb, lsb, decisions[:, 3]
 
     def l1(self, rate, bias_code, chop):
-        """L1's output, 1 when its input reads the replica's end common mode above vref. The chopper
-        swaps the input, not the offset."""
-        difference = self.corner.end_cm(rate, bias_code) * (-1 if chop else 1)
-        return int(difference + self.l1_offset + self.random.normal(0.0, self.corner.slicer_noise) > 0)
+        return l1_reading(self.corner.end_cm(rate, bias_code), chop, self.l1_offset,
+                          self.random.normal(0.0, self.corner.slicer_noise))
+
+
+def l1_reading(difference, chop, offset=0.0, noise=0.0):
+    """L1's output, 1 when its input reads the replica's end common mode above vref by difference mV.
+    The chopper swaps the input, not the offset."""
+    return int(difference * (-1 if chop else 1) + offset + noise > 0)
 
 
 def ideal_trim(corner, offset):

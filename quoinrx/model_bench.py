@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 import tomllib
@@ -6,9 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from quoinrx import eye, lane, measure, model, prbs, spice
+from quoinrx import eye, lane, logic, logic_cases, logic_model, measure, model, prbs, spice, training
 
-WORKERS = 5
+WORKERS = 3
 OFFSET_ROW = "offset_trimmed"
 SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
 SLICER_NOISE_POINTS = ("p0", "p41", "m41")
@@ -59,33 +60,57 @@ def worst_slicer_noise(figures):
     return max(found.values()) * 1e-3
 
 
-def slicer_noise(setting):
-    """The calibrated bias code and the worst slicer noise of the noise bench at that code."""
-    bias = lane.bias_code(setting)
+def slicer_noise(setting, bias):
+    """The slicer noise bench's points at the bias code, in mV rms."""
     _, figures = setting.simulate(lane.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
-    return bias, worst_slicer_noise(figures)
+    worst_slicer_noise(figures)
+    return {f"slicer_noise_mv_rms_{point}": figures[f"slicer_noise_mv_rms_{point}"] for point in SLICER_NOISE_POINTS}
+
+
+def replica_sweep(setting):
+    return logic_cases.bias_sweep(setting, training.RATE)
+
+
+def threshold_table(setting, bias):
+    """Signed codes and thresholds in volts of the table bench at the bias code."""
+    _, figures = setting.simulate(lane.set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+    return lane.threshold_table(figures)
+
+
+def command(corner):
+    if "SIGNOFF_HEADER" in os.environ:
+        return f"python3 -m quoinrx.model_bench under signoff at corner {corner}"
+    return f"python3 -m quoinrx.model_bench --corner {corner}"
 
 
 def run(corner):
     setting = setting_for(corner)
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     offset = specified_offset()
+    folder = setting.folder / "training"
 
-    # block benches side by side, one single-threaded ngspice each. The compression bench waits for the
-    # chosen code and the noise bench for the bias code
+    # replica sweep first, beside the benches that need no bias code, at most three ngspice at once
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweep = pool.submit(replica_sweep, setting)
         transfers = pool.submit(lane.ctle_transfers, setting)
-        load = pool.submit(lane.termination, setting)
         hold = pool.submit(hold_figures, setting)
-        noise = pool.submit(slicer_noise, setting)
+        errors = sweep.result()
+
+        # bias code from cal_integrator in Icarus, then the benches at that code
+        bias = training.bias_search(setting.corner, errors, folder)
+        table = pool.submit(threshold_table, setting, bias)
+        noise = pool.submit(slicer_noise, setting, bias)
+        load = pool.submit(lane.termination, setting)
+        delay = pool.submit(lane.clock_delay, setting)
         load = load.result()
         kick, memory = hold.result()
-        pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers.result()]
+        transfers = transfers.result()
+        pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers]
         conditions = dict(memory=memory, kickback=kick)
         peak, _ = eye.choose(pulses, pattern, **conditions)
         curve = pool.submit(lane.compression, setting, peak)
-        bias, bench_noise = noise.result()
-        curve = curve.result()
+        table, noise, delay, curve = table.result(), noise.result(), delay.result(), curve.result()
+    bench_noise = worst_slicer_noise(noise)
 
     # eye at the specified noise and jitter, then with the slicer's noise added at the same phase
     specified = eye.evaluate(pulses[peak], pattern, offset=offset, curve=curve, **conditions)
@@ -93,17 +118,29 @@ def run(corner):
     measured = eye.evaluate(pulses[peak], pattern, specified.phase, offset, noise=total_noise, curve=curve,
                             **conditions)
 
+    # training from reset to ready on this run's figures
+    channel = training.channel_entry(transfers, load, kick, peak)
+    data = training.parameters(setting.corner, setting.vdd(), load, kick, memory, errors, bias, table, noise, channel,
+                               peak, curve, command(setting.corner))
+    trained = training.train(training.write_parameters(folder, data), folder)
+    if trained["bias_code"] != bias or trained["peak_code"] != peak:
+        raise training.TrainingError(f"the training ended at bias code {trained['bias_code']} and peaking code "
+                                     f"{trained['peak_code']}, where the benches ran at {bias} and {peak}")
+
     print(f"note: the residual offset is the specification's slicer row of {offset * 1e3:g} mV, subtracted "
           f"twice, because no bench of this run measures it")
     print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
           f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
           f"also carry the DAC's noise")
+    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch, as "
+          "in the lane deck")
     figures = {"peak_code": peak,
                "sampling_phase_ps": specified.phase * 1e12,
                "bias_code": bias,
                "termination_ohm": load,
                "kickback_mv_per_v": kick * 1e3,
                "memory_mv_per_v": memory * 1e3,
+               "clock_delay_ps": delay * 1e12,
                "input_noise_mv_rms": eye.INPUT_NOISE * 1e3,
                "jitter_ui_rms": eye.JITTER_UI,
                "slicer_noise_mv_rms": bench_noise * 1e3,
@@ -114,20 +151,25 @@ def run(corner):
                     "eye_width_ui": specified.width,
                     "eye_height_bench_noise_mv": measured.height * 1e3,
                     "eye_width_bench_noise_ui": measured.width})
+    figures.update({f"code_{half}_{slicer}": trained[f"code_{half}_{slicer}"]
+                    for half in logic_model.HALVES for slicer in logic_model.SLICERS})
+    figures.update({"level_code": trained["level"], "ready_us": trained["ready_us"]})
     return figures
 
 
-FORMATS = {"peak_code": "d", "bias_code": "d", "jitter_ui_rms": ".3f", "eye_width_ui": ".4f",
-           "eye_width_bench_noise_ui": ".4f"}
+FORMATS = {"peak_code": "d", "bias_code": "d", "level_code": "d", "jitter_ui_rms": ".3f", "eye_width_ui": ".4f",
+           "eye_width_bench_noise_ui": ".4f", "ready_us": ".4f",
+           **{f"code_{half}_{slicer}": "d" for half in logic_model.HALVES for slicer in logic_model.SLICERS}}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="statistical eye of the model from the block benches at one corner")
+    parser = argparse.ArgumentParser(description="block benches, statistical eye and training of the model at one corner")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     try:
         figures = run(args.corner)
-    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError, KeyError) as problem:
+    except (spice.SimulationError, measure.MeasurementError, training.TrainingError, logic.LogicError, ValueError,
+            OSError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

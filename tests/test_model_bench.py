@@ -78,7 +78,16 @@ def test_setting_from_signoff(monkeypatch, tmp_path):
     assert (setting.corner, setting.folder, setting.netlist) == ("ss", tmp_path / "run", "* cells\n")
 
 
-def flat_benches(monkeypatch, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None):
+SWEEP = [47.1, 36.7, 26.5, 16.6, 6.8, -2.7, -12.1, -21.2, -30.0, -38.7, -47.2, -55.5, -63.7, -71.6, -79.4, -87.0]
+TABLE = (np.array([-63, 0, 63]), np.array([-0.22, 0.0005, 0.22]))
+
+
+def folder_setting(corner, folder):
+    setting = lane.Setting(corner, ".param vdd=0.665\n", "", folder)
+    return setting
+
+
+def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None):
     """The model bench's block benches replaced by flat CTLE gains and fixed figures."""
     frequency = np.logspace(6, 11, 200)
     transfers = [(frequency, gain * np.ones(200, dtype=complex)) for gain in gains]
@@ -89,15 +98,19 @@ def flat_benches(monkeypatch, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fa
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(lane, "ctle_transfers", lambda setting: transfers)
     monkeypatch.setattr(lane, "termination", lambda setting: 100.0)
-    monkeypatch.setattr(lane, "compression", lambda setting, peak: None)
+    monkeypatch.setattr(lane, "compression", lambda setting, peak: (np.linspace(-1, 1, 9), np.linspace(-1, 1, 9)))
     monkeypatch.setattr(model_bench, "hold_figures", lambda setting: (0.0, 0.0))
-    monkeypatch.setattr(model_bench, "slicer_noise", lambda setting: (6, 2.29e-3))
+    monkeypatch.setattr(model_bench, "slicer_noise", lambda setting, bias: noise_figures())
+    monkeypatch.setattr(model_bench, "replica_sweep", lambda setting: SWEEP)
+    monkeypatch.setattr(model_bench, "threshold_table", lambda setting, bias: TABLE)
+    monkeypatch.setattr(lane, "clock_delay", lambda setting: 30e-12)
+    monkeypatch.setattr(model_bench, "setting_for", lambda corner: folder_setting(corner, tmp_path))
     if fail:
         monkeypatch.setattr(*fail, failing)
 
 
-def test_bench_prints_its_figures(monkeypatch, capsys):
-    flat_benches(monkeypatch)
+def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
+    flat_benches(monkeypatch, tmp_path)
     monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
     model_bench.main()
     output = capsys.readouterr().out
@@ -116,8 +129,8 @@ def test_bench_prints_its_figures(monkeypatch, capsys):
 
 @pytest.mark.parametrize("fail", [(lane, "ctle_transfers"), (lane, "termination"), (lane, "compression"),
                                   (model_bench, "hold_figures"), (model_bench, "slicer_noise")])
-def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, fail):
-    flat_benches(monkeypatch, fail=fail)
+def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, tmp_path, fail):
+    flat_benches(monkeypatch, tmp_path, fail=fail)
     monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
     with pytest.raises(SystemExit) as stop:
         model_bench.main()

@@ -1,0 +1,120 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from quoinrx import logic, logic_bench, logic_cases, prbs, spice
+
+TEST_MODULE = "quoinrx.training_loop"
+RATE = 16
+LENGTH_MM = 20
+PARAMETERS = "logic_model_{corner}.json"
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def channel_entry(transfers, termination, kick, peak):
+    """Cursors at every peaking code on the 20 mm channel at 16 GBd, with the eye's peaking code as the
+    one chosen."""
+    pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
+    unit_interval = logic_cases.RATES[RATE]
+    codes = [logic_cases.pulse_cursors(logic_cases.received_pulse(transfer, termination, LENGTH_MM, unit_interval)[1],
+                                       pattern, kick, unit_interval) for transfer in transfers]
+    return {"peak_code": int(peak), "codes": codes}
+
+
+def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, channel, peak, curve, command):
+    """The model's parameters of this run, in the form that the logic cases generator writes."""
+    codes, thresholds = table
+    return {"generated": f"written by {command}, not edited by hand",
+            "corner": corner,
+            "vdd": vdd,
+            "termination_ohm": round(load, 3),
+            "kickback": round(kick, 6),
+            "memory": round(memory, 6),
+            "memory_source": "memory_mv_per_v",
+            "bias_code": int(bias),
+            "bias_note": "end common mode less vref at every bias code, from the bias calibration bench's "
+                         "circuit stepped through each code at 16 GBd",
+            "end_cm_error_mv": {str(RATE): list(errors)},
+            "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",
+            "table_codes": [int(code) for code in codes],
+            "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
+            "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
+            "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
+            "channels": {f"{LENGTH_MM}mm_{RATE}gbd": channel},
+            "compression": {str(peak): logic_cases.curve_entry(curve)}}
+
+
+def write_parameters(folder, data):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / PARAMETERS.format(corner=data["corner"])
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+def simulate(case, toplevel, sources, parameters_path, folder):
+    """Run one cocotb case of the training loop module in Icarus and return its recorded figures."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as problem:
+        raise TrainingError(f"cocotb is not installed: {problem}") from None
+    for name in ("iverilog", "vvp"):
+        if shutil.which(name) is None:
+            raise TrainingError(f"{name} is not installed")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    results = folder / "results.json"
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=folder, timescale=("1ps", "1ps"),
+                 log_file=folder / "build.log")
+    environment = {"TRAINING_PARAMETERS": str(Path(parameters_path).resolve()), "TRAINING_RESULTS": str(results),
+                   "PYTHONPATH": os.pathsep.join([str(spice.ROOT.resolve()), os.environ.get("PYTHONPATH", "")])}
+    try:
+        xml = runner.test(test_module=TEST_MODULE, hdl_toplevel=toplevel, build_dir=folder, test_dir=folder,
+                          testcase=case, extra_env=environment, results_xml=str(folder / "results.xml"),
+                          log_file=folder / "test.log", seed=1)
+    except SystemExit as problem:
+        raise TrainingError(f"the cocotb run of {case} stopped with {problem.code}") from None
+    try:
+        passed = logic_bench.outcomes(xml)
+    except logic_bench.BenchError as problem:
+        raise TrainingError(str(problem)) from None
+    recorded = json.loads(results.read_text()).get(case) if results.exists() else None
+    return judged(case, passed, recorded, folder)
+
+
+def judged(case, passed, recorded, folder):
+    """The figures of a case that ran to its end and passed its checks."""
+    if case not in passed:
+        raise TrainingError(f"{case} did not run to its end, see {Path(folder) / 'test.log'}")
+    if recorded is None:
+        raise TrainingError(f"{case} recorded no result: {passed[case][1]}")
+    if not passed[case][0] or not recorded["passed"]:
+        raise TrainingError(f"{case} failed: {'; '.join(recorded['errors']) or passed[case][1]}")
+    return recorded["figures"]
+
+
+def bias_search(corner, errors, folder):
+    """The bias code that cal_integrator alone finds in Icarus on the replica sweep at 16 GBd."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "replica_sweep.json"
+    path.write_text(json.dumps({"corner": corner, "end_cm_error_mv": {str(RATE): list(errors)}}, indent=1) + "\n")
+    sources = [path for path in logic.sources(logic.RTL) if path.stem == "cal_integrator"]
+    return int(simulate("bias_search", "cal_integrator", sources, path, folder / "cal_integrator")["bias_code"])
+
+
+def train(parameters_path, folder):
+    """ready_us and every trained code of rx_logic from reset to ready in Icarus."""
+    figures = simulate("train_model", "rx_logic", logic.sources(logic.RTL), parameters_path, Path(folder) / "rx_logic")
+    if "ready_us" not in figures or "level" not in figures:
+        raise TrainingError("the training recorded no ready_us or no trained codes")
+    return figures
