@@ -4,6 +4,7 @@ import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -33,9 +34,14 @@ def specified_offset(limits=spice.LIMITS):
 
 def hold_figures(setting):
     """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
-    from one run of the sample-and-hold bench."""
+    from one run of the sample-and-hold bench, and where the memory comes from. A bench that prints
+    no memory_mv_per_v gives it as settle_memory_mv over its step."""
     _, figures = setting.bench("sample_hold")
-    return tuple(fraction(figures, "sample_hold", name) for name in ("kickback_ctle_mv_per_v", "memory_mv_per_v"))
+    kick = fraction(figures, "sample_hold", "kickback_ctle_mv_per_v")
+    if "memory_mv_per_v" in figures or "settle_memory_mv" not in figures:
+        return kick, fraction(figures, "sample_hold", "memory_mv_per_v"), "memory_mv_per_v"
+    memory = fraction(figures, "sample_hold", "settle_memory_mv") / (logic_cases.STEP_MV * 1e-3)
+    return kick, memory, f"settle_memory_mv over the bench's {logic_cases.STEP_MV:g} mV step"
 
 
 def fraction(figures, bench, name):
@@ -83,8 +89,9 @@ def command(corner):
     return f"python3 -m quoinrx.model_bench --corner {corner}"
 
 
-def run(corner):
-    setting = setting_for(corner)
+def walk(setting):
+    """One corner through the flow: the replica sweep, the bias search in Icarus, the block benches at
+    its code, the statistical eye and the training from reset to ready."""
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     offset = specified_offset()
     folder = setting.folder / "training"
@@ -103,7 +110,7 @@ def run(corner):
         load = pool.submit(lane.termination, setting)
         delay = pool.submit(lane.clock_delay, setting)
         load = load.result()
-        kick, memory = hold.result()
+        kick, memory, memory_source = hold.result()
         transfers = transfers.result()
         pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers]
         conditions = dict(memory=memory, kickback=kick)
@@ -120,20 +127,13 @@ def run(corner):
 
     # training from reset to ready on this run's figures
     channel = training.channel_entry(transfers, load, kick, peak)
-    data = training.parameters(setting.corner, setting.vdd(), load, kick, memory, errors, bias, table, noise, channel,
+    data = training.parameters(setting.corner, setting.vdd(), load, kick, (memory, memory_source), errors, bias, table, noise, channel,
                                peak, curve, command(setting.corner))
     trained = training.train(training.write_parameters(folder, data), folder)
     if trained["bias_code"] != bias or trained["peak_code"] != peak:
         raise training.TrainingError(f"the training ended at bias code {trained['bias_code']} and peaking code "
                                      f"{trained['peak_code']}, where the benches ran at {bias} and {peak}")
 
-    print(f"note: the residual offset is the specification's slicer row of {offset * 1e3:g} mV, subtracted "
-          f"twice, because no bench of this run measures it")
-    print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
-          f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
-          f"also carry the DAC's noise")
-    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch, as "
-          "in the lane deck")
     figures = {"peak_code": peak,
                "sampling_phase_ps": specified.phase * 1e12,
                "bias_code": bias,
@@ -154,7 +154,20 @@ def run(corner):
     figures.update({f"code_{half}_{slicer}": trained[f"code_{half}_{slicer}"]
                     for half in logic_model.HALVES for slicer in logic_model.SLICERS})
     figures.update({"level_code": trained["level"], "ready_us": trained["ready_us"]})
-    return figures
+    return SimpleNamespace(figures=figures, bias=bias, peak=peak, phase=specified.phase, pulse=pulses[peak], curve=curve,
+                           kick=kick, memory=memory, load=load, delay=delay, trained=trained)
+
+
+def run(corner):
+    found = walk(setting_for(corner))
+    print(f"note: the residual offset is the specification's slicer row of {specified_offset() * 1e3:g} mV, "
+          f"subtracted twice, because no bench of this run measures it")
+    print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
+          f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
+          f"also carry the DAC's noise")
+    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch, as "
+          "in the lane deck")
+    return found.figures
 
 
 FORMATS = {"peak_code": "d", "bias_code": "d", "level_code": "d", "jitter_ui_rms": ".3f", "eye_width_ui": ".4f",

@@ -1,6 +1,6 @@
 import json
-import os
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -28,15 +28,17 @@ def channel_entry(transfers, termination, kick, peak):
 
 
 def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, channel, peak, curve, command):
-    """The model's parameters of this run, in the form that the logic cases generator writes."""
+    """The model's parameters of this run, in the form that the logic cases generator writes. memory is
+    the fraction and where it comes from."""
     codes, thresholds = table
+    memory, memory_source = memory
     return {"generated": f"written by {command}, not edited by hand",
             "corner": corner,
             "vdd": vdd,
             "termination_ohm": round(load, 3),
             "kickback": round(kick, 6),
             "memory": round(memory, 6),
-            "memory_source": "memory_mv_per_v",
+            "memory_source": memory_source,
             "bias_code": int(bias),
             "bias_note": "end common mode less vref at every bias code, from the bias calibration bench's "
                          "circuit stepped through each code at 16 GBd",
@@ -75,14 +77,19 @@ def simulate(case, toplevel, sources, parameters_path, folder):
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=folder, timescale=("1ps", "1ps"),
                  log_file=folder / "build.log")
-    environment = {"TRAINING_PARAMETERS": str(Path(parameters_path).resolve()), "TRAINING_RESULTS": str(results),
-                   "PYTHONPATH": os.pathsep.join([str(spice.ROOT.resolve()), os.environ.get("PYTHONPATH", "")])}
+    environment = {"TRAINING_PARAMETERS": str(Path(parameters_path).resolve()), "TRAINING_RESULTS": str(results)}
+
+    # the runner hands the simulator this process's sys.path as its PYTHONPATH and drops any other, so
+    # the package's root goes on sys.path, or a run started from outside the tree finds no quoinrx
+    if str(spice.ROOT) not in sys.path:
+        sys.path.insert(0, str(spice.ROOT))
+    xml = folder / "results.xml"
     try:
-        xml = runner.test(test_module=TEST_MODULE, hdl_toplevel=toplevel, build_dir=folder, test_dir=folder,
-                          testcase=case, extra_env=environment, results_xml=str(folder / "results.xml"),
-                          log_file=folder / "test.log", seed=1)
-    except SystemExit as problem:
-        raise TrainingError(f"the cocotb run of {case} stopped with {problem.code}") from None
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=toplevel, build_dir=folder, test_dir=folder, testcase=case,
+                    extra_env=environment, results_xml=str(xml), log_file=folder / "test.log", seed=1)
+    except SystemExit:
+        # the runner exits on a failed case, and the results below give its reasons
+        pass
     try:
         passed = logic_bench.outcomes(xml)
     except logic_bench.BenchError as problem:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import lane, model_bench, spice
+from quoinrx import lane, model_bench, spice, training
 
 
 def noise_figures(p0=1.93, p41=2.29, m41=2.21):
@@ -49,12 +49,20 @@ class Bench:
 
 
 def test_hold_figures_read_kickback_and_memory_in_that_order():
-    kick, memory = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0}))
-    assert (kick, memory) == pytest.approx((0.015, 0.030))
+    kick, memory, source = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0,
+                                                           "settle_memory_mv": 12.0}))
+    assert (kick, memory, source) == (pytest.approx(0.015), pytest.approx(0.030), "memory_mv_per_v")
+
+
+def test_hold_figures_take_the_settling_memory_over_the_step_without_memory_mv_per_v():
+    kick, memory, source = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.2, "settle_memory_mv": 12.0}))
+    assert (kick, memory) == pytest.approx((0.0152, 0.030))
+    assert source.startswith("settle_memory_mv")
 
 
 @pytest.mark.parametrize("figures", [{"kickback_ctle_mv_per_v": 15.0}, {"memory_mv_per_v": 30.0},
-                                     {"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": float("nan")}])
+                                     {"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": float("nan")},
+                                     {"kickback_ctle_mv_per_v": 15.0, "settle_memory_mv": "1.2.0"}])
 def test_hold_figures_refuse_a_missing_or_garbled_figure(figures):
     with pytest.raises((spice.SimulationError, ValueError)):
         model_bench.hold_figures(Bench(figures))
@@ -99,7 +107,7 @@ def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4
     monkeypatch.setattr(lane, "ctle_transfers", lambda setting: transfers)
     monkeypatch.setattr(lane, "termination", lambda setting: 100.0)
     monkeypatch.setattr(lane, "compression", lambda setting, peak: (np.linspace(-1, 1, 9), np.linspace(-1, 1, 9)))
-    monkeypatch.setattr(model_bench, "hold_figures", lambda setting: (0.0, 0.0))
+    monkeypatch.setattr(model_bench, "hold_figures", lambda setting: (0.0, 0.0, "memory_mv_per_v"))
     monkeypatch.setattr(model_bench, "slicer_noise", lambda setting, bias: noise_figures())
     monkeypatch.setattr(model_bench, "replica_sweep", lambda setting: SWEEP)
     monkeypatch.setattr(model_bench, "threshold_table", lambda setting, bias: TABLE)
@@ -126,9 +134,22 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
     assert 0 < figures["eye_width_bench_noise_ui"] < figures["eye_width_ui"] < 1
     assert "specification's slicer row of 8 mV" in output
 
+    # trained on the sweep's last code above vref, thresholds at 43/64 of the level around a 0.5 mV offset
+    assert figures["bias_code"] == 4
+    assert 1.0 < figures["ready_us"] < 5.0
+    level = figures["level_code"]
+    assert 40 < level < 63
+    for half in "ab":
+        assert abs(figures[f"code_{half}_mid"]) <= 1
+        assert abs(figures[f"code_{half}_high"] - 43 / 64 * level) <= 1.5
+        assert abs(figures[f"code_{half}_low"] + 43 / 64 * level) <= 1.5
+        assert abs(figures[f"code_{half}_error"] - level) <= 2
+
 
 @pytest.mark.parametrize("fail", [(lane, "ctle_transfers"), (lane, "termination"), (lane, "compression"),
-                                  (model_bench, "hold_figures"), (model_bench, "slicer_noise")])
+                                  (lane, "clock_delay"), (model_bench, "hold_figures"), (model_bench, "slicer_noise"),
+                                  (model_bench, "replica_sweep"), (model_bench, "threshold_table"),
+                                  (training, "bias_search"), (training, "train")])
 def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, tmp_path, fail):
     flat_benches(monkeypatch, tmp_path, fail=fail)
     monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
@@ -136,3 +157,14 @@ def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, tmp_path, 
         model_bench.main()
     assert stop.value.code == 1
     assert "eye_height_mv" not in capsys.readouterr().out
+
+
+def test_bench_exits_non_zero_when_the_training_ends_at_another_bias_code(monkeypatch, capsys, tmp_path):
+    flat_benches(monkeypatch, tmp_path)
+    monkeypatch.setattr(training, "train", lambda path, folder: {"bias_code": 5, "peak_code": 4, "level": 50,
+                                                                  "ready_us": 1.9})
+    monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main()
+    assert stop.value.code == 1
+    assert "ready_us" not in capsys.readouterr().out
