@@ -1,6 +1,4 @@
 import argparse
-import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quoinrx import channel, measure, model, prbs, spice, words
+from quoinrx import blocks, channel, measure, model, prbs, spice, words
 from quoinrx.eye import ctle_centres
 
 START_SYMBOLS = 40
@@ -18,9 +16,7 @@ SYMBOLS = START_SYMBOLS + COMPARED_SYMBOLS + LATENCY_SYMBOLS
 UNIT_INTERVAL = prbs.UNIT_INTERVAL
 BIT_RATE = 2 / UNIT_INTERVAL
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
-CODES = 8
 THRESHOLD_RATIO = 43 / 64
-BIAS_CODES = 16
 TRANSMIT_DELAY = 1.0e-9
 RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
@@ -35,136 +31,6 @@ OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "rshunt=1e9", "gminsteps=0 noopite
 # gear, because at ff the trapezoidal rule stopped on a step of 2.5e-24 s, at 1.374 ns with the
 # bridges of the old deck and at 2.31 ns in the channel ladder without them
 TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
-TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
-TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
-BRACKET_LIMIT_MV = 0.2
-DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "unresolved_decisions", "reversed_decisions")
-
-
-class Setting:
-    def __init__(self, corner, header, netlist, folder):
-        self.corner = corner
-        self.header = header
-        self.netlist = netlist
-        self.folder = Path(folder)
-
-    @classmethod
-    def from_environment(cls, corner):
-        if "SIGNOFF_HEADER" in os.environ:
-            return cls(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                       Path(os.environ["SIGNOFF_NETLIST"]).read_text(), os.environ["SIGNOFF_DIR"])
-        return cls(corner, spice.header(corner), spice.netlist(), spice.ROOT / "build" / "lane" / corner)
-
-    def vdd(self):
-        return float(re.search(r"^\.param vdd\s*=\s*([0-9.]+)", self.header, re.MULTILINE).group(1))
-
-    def simulate(self, deck_text, name):
-        folder = self.folder / name
-        log = spice.run(spice.compose(deck_text, self.header, self.netlist), folder, name)
-        return folder, spice.figures(log, spice.loop_measures(deck_text))
-
-    def bench(self, name):
-        return self.simulate((spice.ROOT / "benches" / f"{name}.sp").read_text(), name)
-
-
-def ctle_transfers(setting):
-    folder, _ = setting.bench("ctle_ac")
-    return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
-
-
-def set_parameter(bench, name, value):
-    """The text of a bench with its one default line .param name=... set to value."""
-    deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
-    lines = re.findall(rf"^\.param {name}=\S+\n", deck, re.MULTILINE)
-    if len(lines) != 1:
-        raise ValueError(f"benches/{bench}.sp sets no single line .param {name}=")
-    return deck.replace(lines[0], f".param {name}={value}\n")
-
-
-def compression(setting, peak):
-    _, figures = setting.simulate(set_parameter("ctle_compression", "peak_code", peak), "ctle_compression")
-    return model.compression_curve(figures)
-
-
-def bias_code(setting):
-    """Integrator bias code that the calibration bench finds at 16 GBd."""
-    code = bench_figure(setting, "bias_calibration", "bias_code")
-    if code != round(code) or not 0 <= code < BIAS_CODES:
-        raise spice.SimulationError(f"the bias calibration bench printed bias_code = {code}")
-    return int(code)
-
-
-def calibrated_table(setting):
-    """The calibrated bias code, and the figures of the code-to-threshold table bench on bias lines at
-    that code."""
-    bias = bias_code(setting)
-    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
-    return bias, figures
-
-
-def bench_figure(setting, name, figure):
-    _, figures = setting.bench(name)
-    if figure not in figures:
-        raise spice.SimulationError(f"{name} bench printed no {figure}")
-    return figures[figure]
-
-
-def clock_delay(setting):
-    return bench_figure(setting, "clock_buffer", "delay_ckp_to_track_ps") * 1e-12
-
-
-def kickback(setting):
-    return bench_figure(setting, "sample_hold", "kickback_ctle_mv_per_v") * 1e-3
-
-
-def termination(setting):
-    """Differential resistance at the pads at 10 MHz, of rx_term with the CTLE and eight sample-holds
-    behind it. The model takes no capacitance of the termination."""
-    return bench_figure(setting, "rx_term_trim", "term_ohm_dc")
-
-
-def threshold_table(figures):
-    """Signed DAC codes and their input-referred thresholds in volts, sorted by code.
-
-    Every point must come with the width of the bracket that the slicer bench found around it, two
-    opposite decisions at most BRACKET_LIMIT_MV apart, and every code of TABLE_CODES must be there.
-    The bench's decision counts must say that every point was bracketed and then confirmed by two
-    more resolved decisions at its ends. A reversed or unresolved decision during the search is no
-    fault, because the bench reopens the bracket or skips the decision."""
-    counts = {}
-    for name in DECISION_COUNTS:
-        if name not in figures:
-            raise ValueError(f"the slicer bench printed no {name}")
-        counts[name] = spice.number("slicer", name, figures[name])
-        if counts[name] < 0 or counts[name] != round(counts[name]):
-            raise ValueError(f"the slicer bench printed {name} = {figures[name]}, not a count")
-    if counts["points_unbracketed"]:
-        raise ValueError(f"the slicer bench printed points_unbracketed = {counts['points_unbracketed']:.0f}, so a "
-                         f"point has no resolved decision on one side")
-    if counts["points_unfinished"]:
-        raise ValueError(f"the slicer bench printed points_unfinished = {counts['points_unfinished']:.0f}, so a "
-                         f"bracket was not confirmed by two agreeing decisions at its ends")
-    columns = {"threshold": {}, "bracket": {}}
-    for name, value in figures.items():
-        found = TABLE_NAME.match(name)
-        if not found:
-            continue
-        code = int(found.group(3)) * (-1 if found.group(2) == "m" else 1)
-        if code in columns[found.group(1)]:
-            raise ValueError(f"the slicer bench printed {name} twice")
-        columns[found.group(1)][code] = spice.number("slicer", name, value)
-    table, brackets = columns["threshold"], columns["bracket"]
-    missing = sorted((set(TABLE_CODES) | set(table) | set(brackets)) - (set(table) & set(brackets)))
-    if missing:
-        raise ValueError(f"the slicer bench printed no threshold or no bracket at codes {missing}")
-    loose = sorted(code for code, width in brackets.items() if not 0 < width <= BRACKET_LIMIT_MV)
-    if loose:
-        raise ValueError(f"the thresholds at codes {loose} are not bracketed within {BRACKET_LIMIT_MV} mV")
-    codes = np.array(sorted(table))
-    thresholds = np.array([table[code] for code in codes]) * 1e-3
-    if np.any(np.diff(thresholds) <= 0):
-        raise ValueError("the measured threshold does not rise with the code")
-    return codes, thresholds
 
 
 def code_for(threshold, codes, thresholds):
@@ -321,27 +187,27 @@ def pad_arrival(termination=channel.MATCHED, step=model.STEP):
 
 
 def run(corner):
-    setting = Setting.from_environment(corner)
+    setting = blocks.Setting.from_environment(corner)
     vdd = setting.vdd()
     levels = prbs.prbs7_levels(SYMBOLS)
 
     # block benches are independent, one single-threaded ngspice each, except the table bench, which
     # runs at the calibrated bias code
     with ThreadPoolExecutor(max_workers=4) as pool:
-        transfers = pool.submit(ctle_transfers, setting)
-        delay = pool.submit(clock_delay, setting)
-        dac = pool.submit(calibrated_table, setting)
-        kick = pool.submit(kickback, setting)
-        load = pool.submit(termination, setting)
+        transfers = pool.submit(blocks.ctle_transfers, setting)
+        delay = pool.submit(blocks.clock_delay, setting)
+        dac = pool.submit(blocks.calibrated_table, setting)
+        kick = pool.submit(blocks.kickback, setting)
+        load = pool.submit(blocks.termination, setting)
         transfers, delay, (bias, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
         load = load.result()
-    codes_table, thresholds_table = threshold_table(dac_figures)
+    codes_table, thresholds_table = blocks.threshold_table(dac_figures)
 
     # outer level in the middle of the +3 cloud, where the level search settles, with the CTLE's
     # large-signal curve at the chosen code
     pattern = levels[:prbs.PERIOD_SYMBOLS]
     peak, offset, _, pulse = choose(transfers, pattern, kick, load)
-    curve = compression(setting, peak)
+    curve = blocks.compression(setting, peak)
     linear = model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean()
     outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick, curve=curve)[pattern == 3].mean())
     threshold = THRESHOLD_RATIO * outer

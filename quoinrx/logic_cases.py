@@ -1,25 +1,21 @@
 import argparse
 import json
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from quoinrx import lane, measure, model, prbs, spice
+from quoinrx import blocks, measure, model, prbs, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 LENGTHS_MM = (20, 40, 80)
 # the 80 mm eye is closed and its signal small, so it takes the curve of the nearest code measured
 CURVE_LENGTHS_MM = (20, 40)
 RATES = {16: prbs.UNIT_INTERVAL, 8: 2 * prbs.UNIT_INTERVAL}
-BIAS_CODES = range(lane.BIAS_CODES)
 # cursors smaller than this are left out of the file
 CURSOR_FLOOR_MV = 0.005
 WORKERS = 3
-STEP_MV = 400.0
-PULSE = re.compile(r"^(\w+ \w+ \w+ pulse\(\S+ \S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.MULTILINE)
 
 
 def folder_name(corner):
@@ -35,66 +31,6 @@ def commit():
     return result.stdout.strip() + (" with local changes" if dirty else "")
 
 
-def stretch_pulse(match):
-    """A clock pulse of the 16 GBd deck at 8 GBd: every edge's middle at twice its time, edges unchanged."""
-    head, delay, rise, fall, width, period = match.group(1), *(float(value) for value in match.groups()[1:])
-    first = 2 * (delay + rise / 2) - rise / 2
-    second = 2 * (delay + rise + width + fall / 2) - fall / 2
-    return f"{head} {first:g}p {rise:g}p {fall:g}p {second - first - rise:g}p {2 * period:g}p)"
-
-
-def bias_sweep_deck(rate):
-    """The bias calibration bench's circuit, stepped through every bias code at the given rate, printing
-    the replica's end common mode against vref at each."""
-    circuit, marker, _ = (spice.ROOT / "benches" / "bias_calibration.sp").read_text().partition(".control")
-    if not marker or circuit.count("Rrate rate 0 1k") != 1 or len(PULSE.findall(circuit)) != 5:
-        raise ValueError("benches/bias_calibration.sp no longer has the circuit that the sweep expects")
-    scale = 16 // rate
-    if rate == 8:
-        circuit = PULSE.sub(stretch_pulse, circuit)
-        circuit = circuit.replace("Rrate rate 0 1k", "Rrate rate vdd 1k")
-    body = circuit.partition("\n")[2]
-    lines = [f"replica end common mode against vref at every integrator bias code at {rate} gbd", body,
-             ".control",
-             "setplot const",
-             "let ctle_cm = 0",
-             "let target = 0",
-             "let level = 0",
-             "let error = 0",
-             "op",
-             "let ctle_cm = (v(ctle_p)+v(ctle_n))/2",
-             "let target = v(vref)",
-             "alter vinput_p dc = $&ctle_cm",
-             "alter vinput_n dc = $&ctle_cm",
-             f"foreach trial {' '.join(str(code) for code in BIAS_CODES)}"]
-    for bit, weight in enumerate((8, 4, 2, 1)):
-        lines += [f"  let level = @vdd[dc]*(floor($trial/{weight})-2*floor($trial/{2 * weight}))",
-                  f"  alter vcode{3 - bit} dc = $&level"]
-    lines += [f"  tran 0.5p {335 * scale}p",
-              "  let half = @vdd[dc]/2",
-              "  let local_integ = v(xslicer.xintegrator.integ_local)",
-              f"  meas tran local_end when local_integ=$&half fall=1 td={312.5 * scale}p",
-              "  let common = (v(xslicer.sum_p)+v(xslicer.sum_n))/2",
-              "  meas tran end_cm find common at=$&local_end",
-              "  let error = 1000*(end_cm-target)",
-              "  echo \"end_cm_error_mv_$trial = $&error\"",
-              "end",
-              "echo \"vref_v = $&target\"",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bias_sweep(setting, rate):
-    """End common mode less vref in mV at every bias code, from the replica summer of the bias
-    calibration bench."""
-    _, figures = setting.simulate(bias_sweep_deck(rate), f"bias_sweep_{rate}")
-    missing = [code for code in BIAS_CODES if f"end_cm_error_mv_{code}" not in figures]
-    if missing:
-        raise spice.SimulationError(f"the bias sweep at rate {rate} printed no end common mode at codes {missing}")
-    return [round(figures[f"end_cm_error_mv_{code}"], 3) for code in BIAS_CODES]
-
-
 def search(errors):
     """The code that the bias calibration bench's binary search settles on, over a table of errors."""
     code = 0
@@ -105,7 +41,7 @@ def search(errors):
 
 
 def slicer_noise(setting, bias):
-    _, figures = setting.simulate(lane.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
+    _, figures = setting.simulate(blocks.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
     names = [f"slicer_noise_mv_rms_{point}" for point in ("p0", "p41", "m41")]
     if any(name not in figures for name in names):
         raise spice.SimulationError("the slicer noise bench printed no slicer noise at codes 0 and +-41")
@@ -122,8 +58,8 @@ def sample_hold(setting):
         return figures["kickback_ctle_mv_per_v"] * 1e-3, figures["memory_mv_per_v"] * 1e-3, "memory_mv_per_v"
     if "settle_memory_mv" not in figures:
         raise spice.SimulationError("the sample-hold bench printed neither memory_mv_per_v nor settle_memory_mv")
-    return (figures["kickback_ctle_mv_per_v"] * 1e-3, figures["settle_memory_mv"] / STEP_MV,
-            f"settle_memory_mv over the bench's {STEP_MV:g} mV step")
+    return (figures["kickback_ctle_mv_per_v"] * 1e-3, figures["settle_memory_mv"] / blocks.STEP_MV,
+            f"settle_memory_mv over the bench's {blocks.STEP_MV:g} mV step")
 
 
 def received_pulse(transfer, termination, length_mm, unit_interval):
@@ -157,7 +93,7 @@ def channel_entries(transfers, termination, kick):
 def compression(setting, peak):
     """The CTLE's large-signal curve at one peaking code, each code in a folder of its own so that the
     codes can run side by side."""
-    deck = lane.set_parameter("ctle_compression", "peak_code", peak)
+    deck = blocks.set_parameter("ctle_compression", "peak_code", peak)
     _, figures = setting.simulate(deck, f"ctle_compression_{peak}")
     return model.compression_curve(figures)
 
@@ -170,22 +106,22 @@ def curve_entry(curve):
 
 def generate(corner):
     source = commit()
-    setting = lane.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
+    setting = blocks.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
     limits = spice.corners()[corner]
 
     # block benches, at most three ngspice at once
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        transfers = pool.submit(lane.ctle_transfers, setting)
-        table = pool.submit(lane.calibrated_table, setting)
+        transfers = pool.submit(blocks.ctle_transfers, setting)
+        table = pool.submit(blocks.calibrated_table, setting)
         hold = pool.submit(sample_hold, setting)
-        load = pool.submit(lane.termination, setting)
-        sweeps = {rate: pool.submit(bias_sweep, setting, rate) for rate in RATES}
+        load = pool.submit(blocks.termination, setting)
+        sweeps = {rate: pool.submit(blocks.bias_sweep, setting, rate) for rate in RATES}
         bias, table_figures = table.result()
         noise = pool.submit(slicer_noise, setting, bias)
         transfers, (kick, memory, memory_source), load = transfers.result(), hold.result(), load.result()
         sweeps = {rate: sweep.result() for rate, sweep in sweeps.items()}
         noise = noise.result()
-    codes, thresholds = lane.threshold_table(table_figures)
+    codes, thresholds = blocks.threshold_table(table_figures)
     if search(sweeps[16]) != bias:
         raise measure.MeasurementError(f"the bias sweep gives code {search(sweeps[16])} where the calibration "
                                        f"bench found {bias}")

@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -8,17 +7,15 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from quoinrx import eye, lane, logic, logic_cases, logic_model, measure, model, prbs, spice, training
+from quoinrx import blocks, eye, logic, logic_model, measure, model, prbs, spice, training
 
 WORKERS = 3
 OFFSET_ROW = "offset_trimmed"
-SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
-SLICER_NOISE_POINTS = ("p0", "p41", "m41")
 
 
 def setting_for(corner):
     """The lane's setting, which reads the signoff environment, with a folder of its own by hand."""
-    setting = lane.Setting.from_environment(corner)
+    setting = blocks.Setting.from_environment(corner)
     if setting.folder == spice.ROOT / "build" / "lane" / corner:
         setting.folder = spice.ROOT / "build" / "model" / corner
     return setting
@@ -30,57 +27,6 @@ def specified_offset(limits=spice.LIMITS):
     if len(rows) != 1 or rows[0].get("unit") != "mV" or "max" not in rows[0]:
         raise ValueError(f"{limits} holds no single row {OFFSET_ROW} with a maximum in mV")
     return rows[0]["max"] * 1e-3
-
-
-def hold_figures(setting):
-    """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
-    from one run of the sample-and-hold bench, and where the memory comes from. A bench that prints
-    no memory_mv_per_v gives it as settle_memory_mv over its step."""
-    _, figures = setting.bench("sample_hold")
-    kick = fraction(figures, "sample_hold", "kickback_ctle_mv_per_v")
-    if "memory_mv_per_v" in figures or "settle_memory_mv" not in figures:
-        return kick, fraction(figures, "sample_hold", "memory_mv_per_v"), "memory_mv_per_v"
-    memory = fraction(figures, "sample_hold", "settle_memory_mv") / (logic_cases.STEP_MV * 1e-3)
-    return kick, memory, f"settle_memory_mv over the bench's {logic_cases.STEP_MV:g} mV step"
-
-
-def fraction(figures, bench, name):
-    if name not in figures:
-        raise spice.SimulationError(f"the {bench} bench printed no {name}")
-    return spice.number(bench, name, figures[name]) * 1e-3
-
-
-def worst_slicer_noise(figures):
-    """Largest slicer noise of the bench's points, in volts rms. Every point must be printed and be
-    positive."""
-    found = {}
-    for name, value in figures.items():
-        match = SLICER_NOISE.match(name)
-        if match:
-            found[match.group(1)] = spice.number("slicer noise", name, value)
-    missing = [point for point in SLICER_NOISE_POINTS if point not in found]
-    if missing:
-        raise ValueError(f"the slicer noise bench printed no slicer noise at {missing}")
-    if any(value <= 0 for value in found.values()):
-        raise ValueError("the slicer noise bench printed a noise that is not positive")
-    return max(found.values()) * 1e-3
-
-
-def slicer_noise(setting, bias):
-    """The slicer noise bench's points at the bias code, in mV rms."""
-    _, figures = setting.simulate(lane.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
-    worst_slicer_noise(figures)
-    return {f"slicer_noise_mv_rms_{point}": figures[f"slicer_noise_mv_rms_{point}"] for point in SLICER_NOISE_POINTS}
-
-
-def replica_sweep(setting):
-    return logic_cases.bias_sweep(setting, training.RATE)
-
-
-def threshold_table(setting, bias):
-    """Signed codes and thresholds in volts of the table bench at the bias code."""
-    _, figures = setting.simulate(lane.set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
-    return lane.threshold_table(figures)
 
 
 def command(corner):
@@ -98,26 +44,26 @@ def walk(setting):
 
     # replica sweep first, beside the benches that need no bias code, at most three ngspice at once
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweep = pool.submit(replica_sweep, setting)
-        transfers = pool.submit(lane.ctle_transfers, setting)
-        hold = pool.submit(hold_figures, setting)
+        sweep = pool.submit(blocks.replica_sweep, setting)
+        transfers = pool.submit(blocks.ctle_transfers, setting)
+        hold = pool.submit(blocks.hold_figures, setting)
         errors = sweep.result()
 
         # bias code from cal_integrator in Icarus, then the benches at that code
         bias = training.bias_search(setting.corner, errors, folder)
-        table = pool.submit(threshold_table, setting, bias)
-        noise = pool.submit(slicer_noise, setting, bias)
-        load = pool.submit(lane.termination, setting)
-        delay = pool.submit(lane.clock_delay, setting)
+        table = pool.submit(blocks.table_at, setting, bias)
+        noise = pool.submit(blocks.slicer_noise, setting, bias)
+        load = pool.submit(blocks.termination, setting)
+        delay = pool.submit(blocks.clock_delay, setting)
         load = load.result()
         kick, memory, memory_source = hold.result()
         transfers = transfers.result()
         pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers]
         conditions = dict(memory=memory, kickback=kick)
         peak, _ = eye.choose(pulses, pattern, **conditions)
-        curve = pool.submit(lane.compression, setting, peak)
+        curve = pool.submit(blocks.compression, setting, peak)
         table, noise, delay, curve = table.result(), noise.result(), delay.result(), curve.result()
-    bench_noise = worst_slicer_noise(noise)
+    bench_noise = blocks.worst_slicer_noise(noise)
 
     # eye at the specified noise and jitter, then with the slicer's noise added at the same phase
     specified = eye.evaluate(pulses[peak], pattern, offset=offset, curve=curve, **conditions)
@@ -162,8 +108,8 @@ def run(corner):
     found = walk(setting_for(corner))
     print(f"note: the residual offset is the specification's slicer row of {specified_offset() * 1e3:g} mV, "
           f"subtracted twice, because no bench of this run measures it")
-    print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
-          f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
+    print(f"note: the bench noise is the largest of the slicer noise bench's points "
+          f"{', '.join(blocks.SLICER_NOISE_POINTS)}, added in power to the input noise, because one figure serves the three eyes and the outer slicers "
           f"also carry the DAC's noise")
     print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch, as "
           "in the lane deck")

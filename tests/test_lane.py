@@ -3,13 +3,13 @@ import functools
 import numpy as np
 import pytest
 
-from quoinrx import lane, measure, model, prbs, words
+from quoinrx import blocks, lane, measure, model, prbs, words
 
 
 def table_figures(scale=3.5, compression=0.0, bracket=0.12):
     figures = {"dac_lsb_mv": scale, "bracket_worst_mv": bracket, "points_unbracketed": 0.0, "points_unfinished": 0.0,
                "unresolved_decisions": 0.0, "reversed_decisions": 0.0}
-    for code in lane.TABLE_CODES:
+    for code in blocks.TABLE_CODES:
         name = f"{'m' if code < 0 else 'p'}{abs(code)}"
         figures[f"threshold_mv_{name}"] = scale * code - compression * code ** 3 / 63 ** 2
         figures[f"bracket_mv_{name}"] = bracket
@@ -20,8 +20,8 @@ def test_threshold_table_reads_signed_codes_in_volts():
     figures = table_figures(compression=0.5)
     figures["threshold_mv_p41"] = 141.25
     figures["threshold_mv_m41"] = -139.5
-    codes, thresholds = lane.threshold_table(figures)
-    assert list(codes) == sorted(lane.TABLE_CODES)
+    codes, thresholds = blocks.threshold_table(figures)
+    assert list(codes) == sorted(blocks.TABLE_CODES)
     assert thresholds[list(codes).index(41)] == pytest.approx(0.14125, rel=1e-9)
     assert thresholds[list(codes).index(-41)] == pytest.approx(-0.1395, rel=1e-9)
     assert thresholds[list(codes).index(-8)] == pytest.approx(-0.028 + 0.5 * 8 ** 3 / 63 ** 2 * 1e-3, rel=1e-9)
@@ -29,8 +29,8 @@ def test_threshold_table_reads_signed_codes_in_volts():
 
 
 def test_threshold_table_takes_a_bracket_at_the_limit():
-    codes, _ = lane.threshold_table(table_figures(bracket=lane.BRACKET_LIMIT_MV))
-    assert len(codes) == len(lane.TABLE_CODES)
+    codes, _ = blocks.threshold_table(table_figures(bracket=blocks.BRACKET_LIMIT_MV))
+    assert len(codes) == len(blocks.TABLE_CODES)
 
 
 @pytest.mark.parametrize("width", [0.21, 0.4, 0.0, -0.1])
@@ -38,7 +38,7 @@ def test_threshold_table_refuses_an_unbracketed_point(width):
     figures = table_figures()
     figures["bracket_mv_m41"] = width
     with pytest.raises(ValueError, match="bracket"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 @pytest.mark.parametrize("name", ["threshold_mv_p41", "bracket_mv_p41", "threshold_mv_m63", "bracket_mv_p0"])
@@ -46,14 +46,14 @@ def test_threshold_table_refuses_a_missing_point(name):
     figures = table_figures()
     del figures[name]
     with pytest.raises(ValueError, match="no threshold or no bracket"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_refuses_a_threshold_without_its_bracket():
     figures = table_figures()
     figures["threshold_mv_p9"] = 31.5
     with pytest.raises(ValueError, match="no threshold or no bracket"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 @pytest.mark.parametrize("name, value", [("threshold_mv_p16", float("nan")), ("threshold_mv_m24", "-84.0.1"),
@@ -62,32 +62,32 @@ def test_threshold_table_refuses_a_garbled_value(name, value):
     figures = table_figures()
     figures[name] = value
     with pytest.raises(ValueError, match="not a number"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_refuses_a_falling_table():
     figures = table_figures()
     figures["threshold_mv_p40"], figures["threshold_mv_p41"] = figures["threshold_mv_p41"], figures["threshold_mv_p40"]
     with pytest.raises(ValueError, match="rise"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
     flipped = {name: (-value if name.startswith("threshold") else value) for name, value in table_figures().items()}
     with pytest.raises(ValueError, match="rise"):
-        lane.threshold_table(flipped)
+        blocks.threshold_table(flipped)
 
 
 def test_threshold_table_refuses_a_code_printed_twice():
     figures = table_figures()
     figures["threshold_mv_p08"] = figures["threshold_mv_p8"]
     with pytest.raises(ValueError, match="twice"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_reads_a_search_that_reversed_and_confirmed():
     # as at tt, where one reversed decision reopened a bracket and every point was still confirmed
     figures = table_figures()
     figures.update(reversed_decisions=1.0, unresolved_decisions=2.0)
-    codes, _ = lane.threshold_table(figures)
-    assert len(codes) == len(lane.TABLE_CODES)
+    codes, _ = blocks.threshold_table(figures)
+    assert len(codes) == len(blocks.TABLE_CODES)
 
 
 def test_threshold_table_refuses_a_point_left_unconfirmed_by_reversed_decisions():
@@ -95,7 +95,7 @@ def test_threshold_table_refuses_a_point_left_unconfirmed_by_reversed_decisions(
     figures = table_figures()
     figures.update(reversed_decisions=3.0, points_unfinished=1.0)
     with pytest.raises(ValueError, match="points_unfinished = 1,"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_refuses_a_point_left_unbracketed_by_unresolved_decisions():
@@ -103,10 +103,10 @@ def test_threshold_table_refuses_a_point_left_unbracketed_by_unresolved_decision
     figures = table_figures()
     figures.update(unresolved_decisions=6.0, points_unbracketed=1.0, points_unfinished=1.0)
     with pytest.raises(ValueError, match="points_unbracketed = 1,"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
-@pytest.mark.parametrize("name", lane.DECISION_COUNTS)
+@pytest.mark.parametrize("name", blocks.DECISION_COUNTS)
 @pytest.mark.parametrize("value", [None, -1.0, 0.5, float("nan"), "missing"])
 def test_threshold_table_refuses_a_missing_or_garbled_count(name, value):
     figures = table_figures()
@@ -115,25 +115,25 @@ def test_threshold_table_refuses_a_missing_or_garbled_count(name, value):
     else:
         figures[name] = value
     with pytest.raises(ValueError, match=name):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 @pytest.mark.parametrize("wanted, code", [(0.0875, 25), (-0.0875, -25), (0.0, 0), (0.1435, 41), (0.3, 63), (-0.3, -63)])
 def test_code_for_nearest_threshold(wanted, code):
-    codes, thresholds = lane.threshold_table(table_figures())
+    codes, thresholds = blocks.threshold_table(table_figures())
     assert lane.code_for(wanted, codes, thresholds) == code
 
 
 def test_code_for_follows_compression():
-    codes, thresholds = lane.threshold_table(table_figures(compression=1.0))
-    linear = lane.code_for(0.15, *lane.threshold_table(table_figures()))
+    codes, thresholds = blocks.threshold_table(table_figures(compression=1.0))
+    linear = lane.code_for(0.15, *blocks.threshold_table(table_figures()))
     assert lane.code_for(0.15, codes, thresholds) > linear
 
 
 def test_code_for_follows_a_step_between_points():
     figures = table_figures()
     figures["threshold_mv_p41"] = 140.0 + 5.5
-    codes, thresholds = lane.threshold_table(figures)
+    codes, thresholds = blocks.threshold_table(figures)
     assert lane.code_for(0.1455, codes, thresholds) == 41
     assert lane.code_for(0.1410, codes, thresholds) == 40
 
@@ -202,10 +202,10 @@ def test_replay_refuses_a_missing_or_short_table(tmp_path):
 
 
 def test_set_parameter_sets_the_peak_and_bias_codes():
-    deck = lane.set_parameter("ctle_compression", "peak_code", 5)
+    deck = blocks.set_parameter("ctle_compression", "peak_code", 5)
     assert ".param peak_code=5\n" in deck
     assert ".param peak_code=0\n" not in deck
-    deck = lane.set_parameter("slicer_dac", "bias_code", 6)
+    deck = blocks.set_parameter("slicer_dac", "bias_code", 6)
     assert ".param bias_code=6\n" in deck
     assert ".param bias_code=8\n" not in deck
 
@@ -215,13 +215,13 @@ def test_set_parameter_refuses_a_bench_without_the_line(tmp_path, monkeypatch):
     (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code = 0\n.end\n")
     monkeypatch.setattr(lane.spice, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="peak_code"):
-        lane.set_parameter("ctle_compression", "peak_code", 3)
+        blocks.set_parameter("ctle_compression", "peak_code", 3)
     (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code=0\n.param peak_code=1\n.end\n")
     with pytest.raises(ValueError, match="peak_code"):
-        lane.set_parameter("ctle_compression", "peak_code", 3)
+        blocks.set_parameter("ctle_compression", "peak_code", 3)
     (tmp_path / "benches" / "ctle_compression.sp").unlink()
     with pytest.raises(OSError):
-        lane.set_parameter("ctle_compression", "peak_code", 3)
+        blocks.set_parameter("ctle_compression", "peak_code", 3)
 
 
 class Calibration:
@@ -234,13 +234,13 @@ class Calibration:
 
 
 def test_bias_code_reads_the_calibration():
-    assert lane.bias_code(Calibration({"bias_code": 6.0, "end_cm_error_mv": 5.1})) == 6
+    assert blocks.bias_code(Calibration({"bias_code": 6.0, "end_cm_error_mv": 5.1})) == 6
 
 
 @pytest.mark.parametrize("figures", [{}, {"bias_code": 16.0}, {"bias_code": -1.0}, {"bias_code": 4.5}])
 def test_bias_code_refuses_a_missing_or_impossible_code(figures):
     with pytest.raises(lane.spice.SimulationError):
-        lane.bias_code(Calibration(figures))
+        blocks.bias_code(Calibration(figures))
 
 
 def test_compression_fails_on_a_bench_that_printed_no_curve():
@@ -249,7 +249,7 @@ def test_compression_fails_on_a_bench_that_printed_no_curve():
             return None, {"output_high": 0.1, "output_low": -0.1}
 
     with pytest.raises(ValueError, match="no pad or no output"):
-        lane.compression(Quiet(), 1)
+        blocks.compression(Quiet(), 1)
 
 
 FREQUENCY = np.linspace(1e6, 200e9, 4000)

@@ -3,19 +3,19 @@ import re
 import numpy as np
 import pytest
 
-from quoinrx import logic_cases, model, prbs
+from quoinrx import blocks, logic_cases, model, prbs
 
 
 def test_stretched_pulse_doubles_every_edge_middle():
     line = "vinteg integ_source 0 pulse(0 {vdd} 120p 10p 10p 52.5p 125p)"
-    stretched = logic_cases.PULSE.sub(logic_cases.stretch_pulse, line)
+    stretched = blocks.PULSE.sub(blocks.stretch_pulse, line)
     assert stretched == "vinteg integ_source 0 pulse(0 {vdd} 245p 10p 10p 115p 250p)"
     line = "vlatch latch_source 0 pulse(0 {vdd} 57.5p 10p 10p 52.5p 125p)"
-    assert logic_cases.PULSE.sub(logic_cases.stretch_pulse, line).endswith("120p 10p 10p 115p 250p)")
+    assert blocks.PULSE.sub(blocks.stretch_pulse, line).endswith("120p 10p 10p 115p 250p)")
 
 
 def test_bias_sweep_deck_steps_every_code_at_both_rates():
-    fast, slow = logic_cases.bias_sweep_deck(16), logic_cases.bias_sweep_deck(8)
+    fast, slow = blocks.bias_sweep_deck(16), blocks.bias_sweep_deck(8)
     for deck in (fast, slow):
         assert re.search(r"^foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$", deck, re.MULTILINE)
         assert deck.count("alter vcode") == 4

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import lane, model_bench, spice, training
+from quoinrx import blocks, model_bench, spice, training
 
 
 def noise_figures(p0=1.93, p41=2.29, m41=2.21):
@@ -12,7 +12,7 @@ def noise_figures(p0=1.93, p41=2.29, m41=2.21):
 @pytest.mark.parametrize("values, worst", [((1.93, 2.29, 2.21), 2.29), ((1.93, 2.21, 2.29), 2.29),
                                            ((2.5, 2.29, 2.21), 2.5)])
 def test_worst_slicer_noise_is_the_largest_point(values, worst):
-    assert model_bench.worst_slicer_noise(noise_figures(*values)) == pytest.approx(worst * 1e-3)
+    assert blocks.worst_slicer_noise(noise_figures(*values)) == pytest.approx(worst * 1e-3)
 
 
 @pytest.mark.parametrize("change", [lambda figures: figures.pop("slicer_noise_mv_rms_m41"),
@@ -24,7 +24,7 @@ def test_worst_slicer_noise_refuses_a_missing_or_garbled_point(change):
     figures = noise_figures()
     change(figures)
     with pytest.raises(ValueError):
-        model_bench.worst_slicer_noise(figures)
+        blocks.worst_slicer_noise(figures)
 
 
 def test_specified_offset_is_the_slicer_row():
@@ -49,13 +49,13 @@ class Bench:
 
 
 def test_hold_figures_read_kickback_and_memory_in_that_order():
-    kick, memory, source = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0,
+    kick, memory, source = blocks.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0,
                                                            "settle_memory_mv": 12.0}))
     assert (kick, memory, source) == (pytest.approx(0.015), pytest.approx(0.030), "memory_mv_per_v")
 
 
 def test_hold_figures_take_the_settling_memory_over_the_step_without_memory_mv_per_v():
-    kick, memory, source = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.2, "settle_memory_mv": 12.0}))
+    kick, memory, source = blocks.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.2, "settle_memory_mv": 12.0}))
     assert (kick, memory) == pytest.approx((0.0152, 0.030))
     assert source.startswith("settle_memory_mv")
 
@@ -65,7 +65,7 @@ def test_hold_figures_take_the_settling_memory_over_the_step_without_memory_mv_p
                                      {"kickback_ctle_mv_per_v": 15.0, "settle_memory_mv": "1.2.0"}])
 def test_hold_figures_refuse_a_missing_or_garbled_figure(figures):
     with pytest.raises((spice.SimulationError, ValueError)):
-        model_bench.hold_figures(Bench(figures))
+        blocks.hold_figures(Bench(figures))
 
 
 def test_setting_by_hand_has_a_folder_of_its_own(monkeypatch):
@@ -90,13 +90,18 @@ SWEEP = [47.1, 36.7, 26.5, 16.6, 6.8, -2.7, -12.1, -21.2, -30.0, -38.7, -47.2, -
 TABLE = (np.array([-63, 0, 63]), np.array([-0.22, 0.0005, 0.22]))
 
 
+TRAINED = {"ready_us": 1.93, "peak_code": 4, "bias_code": 4, "level": 54,
+           **{f"code_{half}_{slicer}": code for half in "ab"
+              for slicer, code in zip(("low", "mid", "high", "error"), (-37, -1, 36, 53))}}
+
+
 def folder_setting(corner, folder):
-    setting = lane.Setting(corner, ".param vdd=0.665\n", "", folder)
-    return setting
+    return blocks.Setting(corner, ".param vdd=0.665\n", "", folder)
 
 
-def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None):
-    """The model bench's block benches replaced by flat CTLE gains and fixed figures."""
+def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None, icarus=False):
+    """The model bench's block benches replaced by flat CTLE gains and fixed figures, and without icarus
+    its bias search and training by their answers on those figures."""
     frequency = np.logspace(6, 11, 200)
     transfers = [(frequency, gain * np.ones(200, dtype=complex)) for gain in gains]
 
@@ -104,21 +109,24 @@ def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4
         raise spice.SimulationError("the bench failed")
 
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.setattr(lane, "ctle_transfers", lambda setting: transfers)
-    monkeypatch.setattr(lane, "termination", lambda setting: 100.0)
-    monkeypatch.setattr(lane, "compression", lambda setting, peak: (np.linspace(-1, 1, 9), np.linspace(-1, 1, 9)))
-    monkeypatch.setattr(model_bench, "hold_figures", lambda setting: (0.0, 0.0, "memory_mv_per_v"))
-    monkeypatch.setattr(model_bench, "slicer_noise", lambda setting, bias: noise_figures())
-    monkeypatch.setattr(model_bench, "replica_sweep", lambda setting: SWEEP)
-    monkeypatch.setattr(model_bench, "threshold_table", lambda setting, bias: TABLE)
-    monkeypatch.setattr(lane, "clock_delay", lambda setting: 30e-12)
+    monkeypatch.setattr(blocks, "ctle_transfers", lambda setting: transfers)
+    monkeypatch.setattr(blocks, "termination", lambda setting: 100.0)
+    monkeypatch.setattr(blocks, "compression", lambda setting, peak: (np.linspace(-1, 1, 9), np.linspace(-1, 1, 9)))
+    monkeypatch.setattr(blocks, "hold_figures", lambda setting: (0.0, 0.0, "memory_mv_per_v"))
+    monkeypatch.setattr(blocks, "slicer_noise", lambda setting, bias: noise_figures())
+    monkeypatch.setattr(blocks, "replica_sweep", lambda setting: SWEEP)
+    monkeypatch.setattr(blocks, "table_at", lambda setting, bias: TABLE)
+    monkeypatch.setattr(blocks, "clock_delay", lambda setting: 30e-12)
     monkeypatch.setattr(model_bench, "setting_for", lambda corner: folder_setting(corner, tmp_path))
+    if not icarus:
+        monkeypatch.setattr(training, "bias_search", lambda corner, errors, folder: 4)
+        monkeypatch.setattr(training, "train", lambda path, folder: dict(TRAINED))
     if fail:
         monkeypatch.setattr(*fail, failing)
 
 
 def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
-    flat_benches(monkeypatch, tmp_path)
+    flat_benches(monkeypatch, tmp_path, icarus=True)
     monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
     model_bench.main()
     output = capsys.readouterr().out
@@ -146,9 +154,9 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
         assert abs(figures[f"code_{half}_error"] - level) <= 2
 
 
-@pytest.mark.parametrize("fail", [(lane, "ctle_transfers"), (lane, "termination"), (lane, "compression"),
-                                  (lane, "clock_delay"), (model_bench, "hold_figures"), (model_bench, "slicer_noise"),
-                                  (model_bench, "replica_sweep"), (model_bench, "threshold_table"),
+@pytest.mark.parametrize("fail", [(blocks, "ctle_transfers"), (blocks, "termination"), (blocks, "compression"),
+                                  (blocks, "clock_delay"), (blocks, "hold_figures"), (blocks, "slicer_noise"),
+                                  (blocks, "replica_sweep"), (blocks, "table_at"),
                                   (training, "bias_search"), (training, "train")])
 def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, tmp_path, fail):
     flat_benches(monkeypatch, tmp_path, fail=fail)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import channel, lane, model
+from quoinrx import blocks, channel, model
 
 # at 1 kHz the channel is its series resistance, so each side divides the sent voltage twice over
 # the sender's 50 ohm, the line and half the termination
@@ -31,7 +31,7 @@ def test_lane_reads_the_termination_of_the_rx_term_bench():
             assert name == "rx_term_trim"
             return None, {"term_ohm_dc": 85.0, "term_ohm_8g": 84.46}
 
-    assert lane.termination(Setting()) == 85.0
+    assert blocks.termination(Setting()) == 85.0
 
 
 def test_received_refuses_a_termination_that_is_no_load():

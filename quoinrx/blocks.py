@@ -1,0 +1,255 @@
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from quoinrx import model, spice
+
+CODES = 8
+BIAS_CODES = 16
+TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
+TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
+BRACKET_LIMIT_MV = 0.2
+DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "unresolved_decisions", "reversed_decisions")
+STEP_MV = 400.0
+PULSE = re.compile(r"^(\w+ \w+ \w+ pulse\(\S+ \S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.MULTILINE)
+SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
+SLICER_NOISE_POINTS = ("p0", "p41", "m41")
+
+
+class Setting:
+    def __init__(self, corner, header, netlist, folder):
+        self.corner = corner
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder)
+
+    @classmethod
+    def from_environment(cls, corner):
+        if "SIGNOFF_HEADER" in os.environ:
+            return cls(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                       Path(os.environ["SIGNOFF_NETLIST"]).read_text(), os.environ["SIGNOFF_DIR"])
+        return cls(corner, spice.header(corner), spice.netlist(), spice.ROOT / "build" / "lane" / corner)
+
+    def vdd(self):
+        return float(re.search(r"^\.param vdd\s*=\s*([0-9.]+)", self.header, re.MULTILINE).group(1))
+
+    def simulate(self, deck_text, name):
+        folder = self.folder / name
+        log = spice.run(spice.compose(deck_text, self.header, self.netlist), folder, name)
+        return folder, spice.figures(log, spice.loop_measures(deck_text))
+
+    def bench(self, name):
+        return self.simulate((spice.ROOT / "benches" / f"{name}.sp").read_text(), name)
+
+
+def ctle_transfers(setting):
+    folder, _ = setting.bench("ctle_ac")
+    return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
+
+
+def set_parameter(bench, name, value):
+    """The text of a bench with its one default line .param name=... set to value."""
+    deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
+    lines = re.findall(rf"^\.param {name}=\S+\n", deck, re.MULTILINE)
+    if len(lines) != 1:
+        raise ValueError(f"benches/{bench}.sp sets no single line .param {name}=")
+    return deck.replace(lines[0], f".param {name}={value}\n")
+
+
+def compression(setting, peak):
+    _, figures = setting.simulate(set_parameter("ctle_compression", "peak_code", peak), "ctle_compression")
+    return model.compression_curve(figures)
+
+
+def bias_code(setting):
+    """Integrator bias code that the calibration bench finds at 16 GBd."""
+    code = bench_figure(setting, "bias_calibration", "bias_code")
+    if code != round(code) or not 0 <= code < BIAS_CODES:
+        raise spice.SimulationError(f"the bias calibration bench printed bias_code = {code}")
+    return int(code)
+
+
+def calibrated_table(setting):
+    """The calibrated bias code, and the figures of the code-to-threshold table bench on bias lines at
+    that code."""
+    bias = bias_code(setting)
+    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+    return bias, figures
+
+
+def bench_figure(setting, name, figure):
+    _, figures = setting.bench(name)
+    if figure not in figures:
+        raise spice.SimulationError(f"{name} bench printed no {figure}")
+    return figures[figure]
+
+
+def clock_delay(setting):
+    return bench_figure(setting, "clock_buffer", "delay_ckp_to_track_ps") * 1e-12
+
+
+def kickback(setting):
+    return bench_figure(setting, "sample_hold", "kickback_ctle_mv_per_v") * 1e-3
+
+
+def termination(setting):
+    """Differential resistance at the pads at 10 MHz, of rx_term with the CTLE and eight sample-holds
+    behind it. The model takes no capacitance of the termination."""
+    return bench_figure(setting, "rx_term_trim", "term_ohm_dc")
+
+
+def threshold_table(figures):
+    """Signed DAC codes and their input-referred thresholds in volts, sorted by code.
+
+    Every point must come with the width of the bracket that the slicer bench found around it, two
+    opposite decisions at most BRACKET_LIMIT_MV apart, and every code of TABLE_CODES must be there.
+    The bench's decision counts must say that every point was bracketed and then confirmed by two
+    more resolved decisions at its ends. A reversed or unresolved decision during the search is no
+    fault, because the bench reopens the bracket or skips the decision."""
+    counts = {}
+    for name in DECISION_COUNTS:
+        if name not in figures:
+            raise ValueError(f"the slicer bench printed no {name}")
+        counts[name] = spice.number("slicer", name, figures[name])
+        if counts[name] < 0 or counts[name] != round(counts[name]):
+            raise ValueError(f"the slicer bench printed {name} = {figures[name]}, not a count")
+    if counts["points_unbracketed"]:
+        raise ValueError(f"the slicer bench printed points_unbracketed = {counts['points_unbracketed']:.0f}, so a "
+                         f"point has no resolved decision on one side")
+    if counts["points_unfinished"]:
+        raise ValueError(f"the slicer bench printed points_unfinished = {counts['points_unfinished']:.0f}, so a "
+                         f"bracket was not confirmed by two agreeing decisions at its ends")
+    columns = {"threshold": {}, "bracket": {}}
+    for name, value in figures.items():
+        found = TABLE_NAME.match(name)
+        if not found:
+            continue
+        code = int(found.group(3)) * (-1 if found.group(2) == "m" else 1)
+        if code in columns[found.group(1)]:
+            raise ValueError(f"the slicer bench printed {name} twice")
+        columns[found.group(1)][code] = spice.number("slicer", name, value)
+    table, brackets = columns["threshold"], columns["bracket"]
+    missing = sorted((set(TABLE_CODES) | set(table) | set(brackets)) - (set(table) & set(brackets)))
+    if missing:
+        raise ValueError(f"the slicer bench printed no threshold or no bracket at codes {missing}")
+    loose = sorted(code for code, width in brackets.items() if not 0 < width <= BRACKET_LIMIT_MV)
+    if loose:
+        raise ValueError(f"the thresholds at codes {loose} are not bracketed within {BRACKET_LIMIT_MV} mV")
+    codes = np.array(sorted(table))
+    thresholds = np.array([table[code] for code in codes]) * 1e-3
+    if np.any(np.diff(thresholds) <= 0):
+        raise ValueError("the measured threshold does not rise with the code")
+    return codes, thresholds
+
+
+def stretch_pulse(match):
+    """A clock pulse of the 16 GBd deck at 8 GBd: every edge's middle at twice its time, edges unchanged."""
+    head, delay, rise, fall, width, period = match.group(1), *(float(value) for value in match.groups()[1:])
+    first = 2 * (delay + rise / 2) - rise / 2
+    second = 2 * (delay + rise + width + fall / 2) - fall / 2
+    return f"{head} {first:g}p {rise:g}p {fall:g}p {second - first - rise:g}p {2 * period:g}p)"
+
+
+def bias_sweep_deck(rate):
+    """The bias calibration bench's circuit, stepped through every bias code at the given rate, printing
+    the replica's end common mode against vref at each."""
+    circuit, marker, _ = (spice.ROOT / "benches" / "bias_calibration.sp").read_text().partition(".control")
+    if not marker or circuit.count("Rrate rate 0 1k") != 1 or len(PULSE.findall(circuit)) != 5:
+        raise ValueError("benches/bias_calibration.sp no longer has the circuit that the sweep expects")
+    scale = 16 // rate
+    if rate == 8:
+        circuit = PULSE.sub(stretch_pulse, circuit)
+        circuit = circuit.replace("Rrate rate 0 1k", "Rrate rate vdd 1k")
+    body = circuit.partition("\n")[2]
+    lines = [f"replica end common mode against vref at every integrator bias code at {rate} gbd", body,
+             ".control",
+             "setplot const",
+             "let ctle_cm = 0",
+             "let target = 0",
+             "let level = 0",
+             "let error = 0",
+             "op",
+             "let ctle_cm = (v(ctle_p)+v(ctle_n))/2",
+             "let target = v(vref)",
+             "alter vinput_p dc = $&ctle_cm",
+             "alter vinput_n dc = $&ctle_cm",
+             f"foreach trial {' '.join(str(code) for code in range(BIAS_CODES))}"]
+    for bit, weight in enumerate((8, 4, 2, 1)):
+        lines += [f"  let level = @vdd[dc]*(floor($trial/{weight})-2*floor($trial/{2 * weight}))",
+                  f"  alter vcode{3 - bit} dc = $&level"]
+    lines += [f"  tran 0.5p {335 * scale}p",
+              "  let half = @vdd[dc]/2",
+              "  let local_integ = v(xslicer.xintegrator.integ_local)",
+              f"  meas tran local_end when local_integ=$&half fall=1 td={312.5 * scale}p",
+              "  let common = (v(xslicer.sum_p)+v(xslicer.sum_n))/2",
+              "  meas tran end_cm find common at=$&local_end",
+              "  let error = 1000*(end_cm-target)",
+              "  echo \"end_cm_error_mv_$trial = $&error\"",
+              "end",
+              "echo \"vref_v = $&target\"",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_sweep(setting, rate):
+    """End common mode less vref in mV at every bias code, from the replica summer of the bias
+    calibration bench."""
+    _, figures = setting.simulate(bias_sweep_deck(rate), f"bias_sweep_{rate}")
+    missing = [code for code in range(BIAS_CODES) if f"end_cm_error_mv_{code}" not in figures]
+    if missing:
+        raise spice.SimulationError(f"the bias sweep at rate {rate} printed no end common mode at codes {missing}")
+    return [round(figures[f"end_cm_error_mv_{code}"], 3) for code in range(BIAS_CODES)]
+
+
+def hold_figures(setting):
+    """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
+    from one run of the sample-and-hold bench, and where the memory comes from. A bench that prints
+    no memory_mv_per_v gives it as settle_memory_mv over its step."""
+    _, figures = setting.bench("sample_hold")
+    kick = fraction(figures, "sample_hold", "kickback_ctle_mv_per_v")
+    if "memory_mv_per_v" in figures or "settle_memory_mv" not in figures:
+        return kick, fraction(figures, "sample_hold", "memory_mv_per_v"), "memory_mv_per_v"
+    memory = fraction(figures, "sample_hold", "settle_memory_mv") / (STEP_MV * 1e-3)
+    return kick, memory, f"settle_memory_mv over the bench's {STEP_MV:g} mV step"
+
+
+def fraction(figures, bench, name):
+    if name not in figures:
+        raise spice.SimulationError(f"the {bench} bench printed no {name}")
+    return spice.number(bench, name, figures[name]) * 1e-3
+
+
+def worst_slicer_noise(figures):
+    """Largest slicer noise of the bench's points, in volts rms. Every point must be printed and be
+    positive."""
+    found = {}
+    for name, value in figures.items():
+        match = SLICER_NOISE.match(name)
+        if match:
+            found[match.group(1)] = spice.number("slicer noise", name, value)
+    missing = [point for point in SLICER_NOISE_POINTS if point not in found]
+    if missing:
+        raise ValueError(f"the slicer noise bench printed no slicer noise at {missing}")
+    if any(value <= 0 for value in found.values()):
+        raise ValueError("the slicer noise bench printed a noise that is not positive")
+    return max(found.values()) * 1e-3
+
+
+def slicer_noise(setting, bias):
+    """The slicer noise bench's points at the bias code, in mV rms."""
+    _, figures = setting.simulate(set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
+    worst_slicer_noise(figures)
+    return {f"slicer_noise_mv_rms_{point}": figures[f"slicer_noise_mv_rms_{point}"] for point in SLICER_NOISE_POINTS}
+
+
+def replica_sweep(setting):
+    return bias_sweep(setting, 16)
+
+
+def table_at(setting, bias):
+    """Signed codes and thresholds in volts of the table bench at the bias code."""
+    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+    return threshold_table(figures)
