@@ -13,6 +13,9 @@ TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 5
 BRACKET_LIMIT_MV = 0.2
 DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "unresolved_decisions", "reversed_decisions")
 STEP_MV = 400.0
+# the first half a sampling edge after 1.2 ns falls at 1.205 ns and track_a about 40 ps later
+CLOCK_STOP_NS = 1.7
+CLOCK_SHORT_NS = 1.3
 PULSE = re.compile(r"^(\w+ \w+ \w+ pulse\(\S+ \S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.MULTILINE)
 SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
 SLICER_NOISE_POINTS = ("p0", "p41", "m41")
@@ -86,8 +89,33 @@ def bench_figure(setting, name, figure):
     return figures[figure]
 
 
+def clock_delay_deck():
+    """The clock buffer bench's circuit and loads, run only to the first track edge after the bias has
+    settled, printing the delay from the ckp crossing to it."""
+    circuit, marker, _ = (spice.ROOT / "benches" / "clock_buffer.sp").read_text().partition(".control")
+    if not marker or circuit.count(f".tran 0.5p {CLOCK_STOP_NS:g}n\n") != 1:
+        raise ValueError("benches/clock_buffer.sp no longer has the circuit that the clock delay deck expects")
+    circuit = circuit.replace(f".tran 0.5p {CLOCK_STOP_NS:g}n\n", f".tran 0.5p {CLOCK_SHORT_NS:g}n\n")
+    lines = ["clock delay from the ckp crossing to track_a falling", circuit.partition("\n")[2],
+             ".control",
+             "run",
+             "meas tran supply_voltage avg v(vdd_clock) from=0 to=100p",
+             "let half = supply_voltage/2",
+             "let differential = v(ckp)-v(ckn)",
+             "meas tran crossing_a when differential=0 fall=1 td=1.2n",
+             "meas tran track_a_fall when v(track_a)=half fall=1 td=crossing_a",
+             "let delay_ckp_to_track_ps = (track_a_fall-crossing_a)*1e12",
+             "print delay_ckp_to_track_ps",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def clock_delay(setting):
-    return bench_figure(setting, "clock_buffer", "delay_ckp_to_track_ps") * 1e-12
+    _, figures = setting.simulate(clock_delay_deck(), "clock_delay")
+    if "delay_ckp_to_track_ps" not in figures:
+        raise spice.SimulationError("the clock delay deck printed no delay_ckp_to_track_ps")
+    return spice.number("clock delay", "delay_ckp_to_track_ps", figures["delay_ckp_to_track_ps"]) * 1e-12
 
 
 def kickback(setting):
