@@ -1,12 +1,11 @@
 import argparse
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from quoinrx import blocks, channel, measure, model, prbs, spice, words
+from quoinrx import blocks, channel, logic, measure, model, model_bench, prbs, spice, training, words
 from quoinrx.eye import ctle_centres
 
 START_SYMBOLS = 40
@@ -16,7 +15,6 @@ SYMBOLS = START_SYMBOLS + COMPARED_SYMBOLS + LATENCY_SYMBOLS
 UNIT_INTERVAL = prbs.UNIT_INTERVAL
 BIT_RATE = 2 / UNIT_INTERVAL
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
-THRESHOLD_RATIO = 43 / 64
 TRANSMIT_DELAY = 1.0e-9
 RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
@@ -33,27 +31,9 @@ OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "rshunt=1e9", "gminsteps=0 noopite
 TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 
 
-def code_for(threshold, codes, thresholds):
-    """Signed code whose interpolated threshold lies nearest the wanted one."""
-    every = np.arange(codes[0], codes[-1] + 1)
-    return int(every[np.argmin(np.abs(np.interp(every, codes, thresholds) - threshold))])
-
-
 def code_bits(code):
     magnitude = min(abs(code), 2 ** MAGNITUDE_BITS - 1)
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)] + [int(code >= 0)]
-
-
-def choose(transfers, levels, kick=0.0, termination=channel.MATCHED):
-    """Peaking code and sampling offset of the largest smallest ISI-only eye at the CTLE output, on
-    the CTLE's small-signal transfers, with the channel ended in termination ohms differential."""
-    best = None
-    for code, transfer in enumerate(transfers):
-        _, pulse = model.pulse_response(transfer, termination)
-        offset, height = model.best_phase(pulse, levels, kickback=kick)
-        if best is None or height > best[2]:
-            best = (code, offset, height, pulse)
-    return best
 
 
 def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS):
@@ -67,7 +47,7 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
     code_nodes = []
     for half in "ab":
         for slicer in SLICERS:
-            code_nodes += [level(bit) for bit in code_bits(codes[slicer])]
+            code_nodes += [level(bit) for bit in code_bits(codes[(half, slicer)])]
     outputs = [f"{half}_q{bit}" for half in "ab" for bit in range(11, -1, -1)]
     time, plus, minus = prbs.transmitter_waveform(levels, TRANSMIT_DELAY)
     stop = TRANSMIT_DELAY + (len(levels) + 2) * UNIT_INTERVAL
@@ -191,36 +171,21 @@ def run(corner):
     vdd = setting.vdd()
     levels = prbs.prbs7_levels(SYMBOLS)
 
-    # block benches are independent, one single-threaded ngspice each, except the table bench, which
-    # runs at the calibrated bias code
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        transfers = pool.submit(blocks.ctle_transfers, setting)
-        delay = pool.submit(blocks.clock_delay, setting)
-        dac = pool.submit(blocks.calibrated_table, setting)
-        kick = pool.submit(blocks.kickback, setting)
-        load = pool.submit(blocks.termination, setting)
-        transfers, delay, (bias, dac_figures), kick = transfers.result(), delay.result(), dac.result(), kick.result()
-        load = load.result()
-    codes_table, thresholds_table = blocks.threshold_table(dac_figures)
+    # the model bench's walk through the corner, whose trained codes the deck takes
+    found = model_bench.walk(setting)
+    peak, bias, offset, pulse, kick, curve = found.peak, found.bias, found.phase, found.pulse, found.kick, found.curve
+    codes = {(half, slicer): found.trained[f"code_{half}_{slicer}"] for half in "ab" for slicer in SLICERS}
 
-    # outer level in the middle of the +3 cloud, where the level search settles, with the CTLE's
-    # large-signal curve at the chosen code
+    # outer level in the middle of the +3 cloud, with the CTLE's large-signal curve at the chosen code
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    peak, offset, _, pulse = choose(transfers, pattern, kick, load)
-    curve = blocks.compression(setting, peak)
     linear = model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean()
     outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick, curve=curve)[pattern == 3].mean())
-    threshold = THRESHOLD_RATIO * outer
-    codes = {"low": code_for(-threshold, codes_table, thresholds_table),
-             "mid": code_for(0.0, codes_table, thresholds_table),
-             "high": code_for(threshold, codes_table, thresholds_table),
-             "error": code_for(outer, codes_table, thresholds_table)}
 
-    # sample half a's symbols at their best instant, the first a whole clock period after reset
+    # sample half a's symbols at the model's phase, the first a whole clock period after reset
     first_sample = TRANSMIT_DELAY + offset
-    while first_sample - delay < RESET_RELEASE + 2 * CLOCK_PERIOD:
+    while first_sample - found.delay < RESET_RELEASE + 2 * CLOCK_PERIOD:
         first_sample += CLOCK_PERIOD
-    clock_fall = first_sample - delay
+    clock_fall = first_sample - found.delay
 
     nodesets = operating_point(setting, lambda options: lane_deck(levels, peak, bias, codes, clock_fall, options=options))
     folder, figures = setting.simulate(lane_deck(levels, peak, bias, codes, clock_fall, nodesets), "lane")
@@ -229,14 +194,14 @@ def run(corner):
     print(f"peak_code = {peak}")
     print(f"bias_code = {bias}")
     print(f"sampling_offset_ps = {offset * 1e12:.2f}")
-    print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    print(f"clock_delay_ps = {found.delay * 1e12:.2f}")
     print(f"outer_level_mv = {outer * 1e3:.2f}")
     print(f"outer_compression_pct = {(1 - outer / linear) * 100:.2f}")
     print(f"kickback_mv_per_v = {kick * 1e3:.2f}")
-    print(f"termination_ohm = {load:.2f}")
-    for slicer in SLICERS:
-        print(f"code_{slicer} = {codes[slicer]}")
-    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(load), kick,
+    print(f"termination_ohm = {found.load:.2f}")
+    for (half, slicer), code in codes.items():
+        print(f"code_{half}_{slicer} = {code}")
+    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(found.load), kick,
                           curve))
 
 
@@ -370,7 +335,8 @@ def main():
     args = parser.parse_args()
     try:
         run(args.corner)
-    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError, KeyError) as problem:
+    except (spice.SimulationError, measure.MeasurementError, training.TrainingError, logic.LogicError, ValueError,
+            OSError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)
 

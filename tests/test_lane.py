@@ -1,9 +1,9 @@
-import functools
+import types
 
 import numpy as np
 import pytest
 
-from quoinrx import blocks, lane, measure, model, prbs, words
+from quoinrx import blocks, lane, measure, model, model_bench, prbs, spice, words
 
 
 def table_figures(scale=3.5, compression=0.0, bracket=0.12):
@@ -116,26 +116,6 @@ def test_threshold_table_refuses_a_missing_or_garbled_count(name, value):
         figures[name] = value
     with pytest.raises(ValueError, match=name):
         blocks.threshold_table(figures)
-
-
-@pytest.mark.parametrize("wanted, code", [(0.0875, 25), (-0.0875, -25), (0.0, 0), (0.1435, 41), (0.3, 63), (-0.3, -63)])
-def test_code_for_nearest_threshold(wanted, code):
-    codes, thresholds = blocks.threshold_table(table_figures())
-    assert lane.code_for(wanted, codes, thresholds) == code
-
-
-def test_code_for_follows_compression():
-    codes, thresholds = blocks.threshold_table(table_figures(compression=1.0))
-    linear = lane.code_for(0.15, *blocks.threshold_table(table_figures()))
-    assert lane.code_for(0.15, codes, thresholds) > linear
-
-
-def test_code_for_follows_a_step_between_points():
-    figures = table_figures()
-    figures["threshold_mv_p41"] = 140.0 + 5.5
-    codes, thresholds = blocks.threshold_table(figures)
-    assert lane.code_for(0.1455, codes, thresholds) == 41
-    assert lane.code_for(0.1410, codes, thresholds) == 40
 
 
 def test_code_bits_magnitude_then_sign():
@@ -263,30 +243,52 @@ def transfer(gain, echo=0.0):
     return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.UNIT_INTERVAL))
 
 
-@functools.cache
-def eye(gain, echo=0.0, kick=0.0):
-    return model.best_phase(model.pulse_response(transfer(gain, echo))[1], PATTERN, kickback=kick)[1]
+
+def deck_ports(deck):
+    """The port nodes of the rx_top instance in a lane deck, in order."""
+    text = deck.split("\nXrx ", 1)[1].split("\n\n", 1)[0].replace("\n+", " ")
+    return text.split()
 
 
-@pytest.mark.parametrize("gains, best", [((0.5, 1.0, 2.0), 2), ((2.0, 1.0, 0.5), 0), ((1.0, 2.0, 0.5), 1)])
-def test_choose_keeps_the_largest_eye(gains, best):
-    code, _, height, _ = lane.choose([transfer(gain) for gain in gains], PATTERN)
-    assert code == best
-    # the channel's eye is open at every gain, so the eye grows with the gain
-    assert 0 < eye(0.5) < eye(1.0) < eye(2.0)
-    assert height == pytest.approx(eye(2.0), rel=1e-9)
+def test_lane_deck_takes_each_half_its_own_codes():
+    codes = {(half, slicer): 0 for half in "ab" for slicer in lane.SLICERS}
+    codes[("a", "low")] = -5
+    codes[("b", "low")] = 63
+    codes[("b", "error")] = 40
+    ports = deck_ports(lane.lane_deck(PATTERN[:8], 5, 6, codes, 1e-9))
+    levels = {"vdd": 1, "0": 0}
+    assert [levels[node] for node in ports[8:11]] == [1, 0, 1]
+    assert [levels[node] for node in ports[11:15]] == [0, 1, 1, 0]
+    assert [levels[node] for node in ports[15:22]] == lane.code_bits(-5)
+    assert [levels[node] for node in ports[43:50]] == lane.code_bits(63)
+    assert [levels[node] for node in ports[64:71]] == lane.code_bits(40)
+    assert ports[71] == "a_q11"
 
 
-@pytest.mark.parametrize("reverse", [False, True], ids=["flat_first", "echo_first"])
-def test_kickback_changes_the_choice(reverse):
-    # an echo of -15% 2 UI later cancels a kickback of 15%, which costs the flat transfer most of its eye
-    transfers = [transfer(*FLAT), transfer(*ECHO)]
-    flat_code, echo_code = (1, 0) if reverse else (0, 1)
-    if reverse:
-        transfers.reverse()
-    assert eye(*FLAT) > eye(*ECHO)
-    assert eye(*FLAT, kick=0.15) < eye(*ECHO, kick=0.15)
-    assert lane.choose(transfers, PATTERN)[0] == flat_code
-    code, _, height, _ = lane.choose(transfers, PATTERN, kick=0.15)
-    assert code == echo_code
-    assert height == pytest.approx(eye(*ECHO, kick=0.15), rel=1e-9)
+TRAINED = {f"code_{half}_{slicer}": code for half, offset in (("a", 0), ("b", 1))
+           for slicer, code in zip(lane.SLICERS, (-25 + offset, offset, 23 + offset, 35))}
+
+
+def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch, tmp_path):
+    walked = types.SimpleNamespace(peak=3, bias=6, phase=186e-12, delay=37.4e-12, kick=0.015, load=115.0, curve=None,
+                                   pulse=model.pulse_response(transfer(1.0))[1], trained=TRAINED)
+    monkeypatch.setattr(model_bench, "walk", lambda setting: walked)
+    monkeypatch.setattr(blocks.Setting, "from_environment",
+                        classmethod(lambda cls, corner: blocks.Setting(corner, ".param vdd=0.665\n", "", tmp_path)))
+    decks = []
+
+    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None):
+        decks.append((peak, bias, codes, clock_fall))
+        raise spice.SimulationError("the deck is not run here")
+
+    monkeypatch.setattr(lane, "lane_deck", deck)
+    with pytest.raises(spice.SimulationError):
+        lane.run("ss")
+    peak, bias, codes, clock_fall = decks[-1]
+    assert (peak, bias) == (3, 6)
+    assert codes == {(half, slicer): TRAINED[f"code_{half}_{slicer}"] for half in "ab" for slicer in lane.SLICERS}
+    # half a samples at the model's phase, whole clock periods after the symbols start
+    sample = clock_fall + 37.4e-12
+    periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / lane.CLOCK_PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * lane.CLOCK_PERIOD

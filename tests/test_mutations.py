@@ -84,4 +84,4 @@ def test_a_patch_that_does_not_apply_fails(tmp_path):
     folder = copy_project(tmp_path)
     with pytest.raises(RuntimeError, match="does not apply"):
         apply(MUTATIONS / "garbled.diff", folder)
-    assert (folder / "quoinrx" / "lane.py").read_text() == (ROOT / "quoinrx" / "lane.py").read_text()
+    assert (folder / "quoinrx" / "eye.py").read_text() == (ROOT / "quoinrx" / "eye.py").read_text()
