@@ -42,19 +42,20 @@ def walk(setting):
     offset = specified_offset()
     folder = setting.folder / "training"
 
-    # replica sweep first, beside the benches that need no bias code, at most three ngspice at once
+    # replica sweep first, beside the benches that need no bias code, at most three ngspice at once.
+    # The clock delay deck is the longest of these, so it starts at once
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sweep = pool.submit(blocks.replica_sweep, setting)
-        transfers = pool.submit(blocks.ctle_transfers, setting)
+        delay = pool.submit(blocks.clock_delay, setting)
         hold = pool.submit(blocks.hold_figures, setting)
+        transfers = pool.submit(blocks.ctle_transfers, setting)
+        load = pool.submit(blocks.termination, setting)
         errors = sweep.result()
 
         # bias code from cal_integrator in Icarus, then the benches at that code
         bias = training.bias_search(setting.corner, errors, folder)
         table = pool.submit(blocks.table_at, setting, bias)
         noise = pool.submit(blocks.slicer_noise, setting, bias)
-        load = pool.submit(blocks.termination, setting)
-        delay = pool.submit(blocks.clock_delay, setting)
         load = load.result()
         kick, memory, memory_source = hold.result()
         transfers = transfers.result()
