@@ -1,0 +1,79 @@
+Model bench
+===========
+
+The model bench walks one corner through the training flow and prints the statistical eye, every
+trained code and ``ready_us``. ``python3 -m quoinrx.model_bench --corner ss`` runs it by hand into
+``build/model/ss``. Under signoff it reads ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``,
+``$SIGNOFF_CORNER`` and writes into ``$SIGNOFF_DIR``. Benches share no results, so the bench
+measures every block it reads in its own run folder, with at most three ngspice at once. It exits
+non-zero with no figure when any bench, the bias search or the training fails.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 60
+
+   * - Step
+     - Module
+     - Work
+   * - 1
+     - ``quoinrx/blocks.py``
+     - The replica's end common mode less vref at each of the 16 bias codes at 16 GBd, from the
+       circuit of ``benches/bias_calibration.sp`` stepped through every code.
+   * - 2
+     - ``quoinrx/training.py``
+     - cal_integrator alone in Icarus under cocotb, its l1 input driven by the model's L1 reading
+       that sweep without offset or noise, giving the bias code. Ending at a code limit fails.
+   * - 3
+     - ``quoinrx/blocks.py``
+     - At that bias code the code-to-threshold table (``benches/slicer_dac.sp``) and the slicer
+       noise. Without it the sample-and-hold's kickback and memory, the CTLE transfers and its
+       compression at the chosen peaking code, the termination, and the clock delay from a deck of
+       the clock buffer bench's circuit cut at 1.3 ns, after the first settled track edge.
+   * - 4
+     - ``quoinrx/model_bench.py``
+     - The peaking code and phase of the largest statistical eye, ``eye_height_mv`` and
+       ``eye_width_ui``, and the same eye with the slicer noise bench's worst point added.
+   * - 5
+     - ``quoinrx/training.py``
+     - rx_logic from reset to ready in Icarus at 16 GBd on the 20 mm channel, through the logic
+       bench's loop and slicer model, on this run's parameters.
+
+The benches of step 3 that need no bias code start beside the replica sweep. The parameters of
+step 5 are written as ``training/logic_model_<corner>.json`` in the run folder, in the form of the
+logic cases, with the eye's peaking code as the chosen one. The slicers and L1 carry no mismatch
+there, as in the lane deck, while the input and slicer noise stay. The case must pass the logic
+bench's own checks of the trained codes, the level and the symbols after ready. The bench then
+fails when the trained bias code or peaking code differs from the one that the block benches ran
+at.
+
+Printed figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - peak_code, sampling_phase_ps
+     - Peaking code and sampling phase of the statistical eye, from the symbol start at the
+       transmitter.
+   * - bias_code
+     - Integrator bias code of step 2, equal to the trained one.
+   * - eye_height_mv, eye_width_ui
+     - Smallest eye at 1e-12 with the specified noise and jitter, net of twice the slicer row's
+       offset limit.
+   * - eye_height_bench_noise_mv, eye_width_bench_noise_ui
+     - The same with the slicer noise added in power.
+   * - code_a_low to code_b_error
+     - Signed code of each slicer of each half after training, read over APB.
+   * - level_code
+     - Trained outer level in DAC codes.
+   * - ready_us
+     - Reset release to ready.
+
+The lane bench, ``python3 -m quoinrx.lane``, makes the same walk and then runs the transistor deck
+with the trained codes of each half and the bias code, at the eye's peaking code and phase.
