@@ -1,22 +1,21 @@
 import argparse
-import re
+import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 
 import numpy as np
 
-from quoinrx import eye, lane, measure, model, prbs, spice
+from quoinrx import blocks, eye, logic, logic_model, measure, model, prbs, spice, training
 
-WORKERS = 5
+WORKERS = 3
 OFFSET_ROW = "offset_trimmed"
-SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
-SLICER_NOISE_POINTS = ("p0", "p41", "m41")
 
 
 def setting_for(corner):
     """The lane's setting, which reads the signoff environment, with a folder of its own by hand."""
-    setting = lane.Setting.from_environment(corner)
+    setting = blocks.Setting.from_environment(corner)
     if setting.folder == spice.ROOT / "build" / "lane" / corner:
         setting.folder = spice.ROOT / "build" / "model" / corner
     return setting
@@ -30,62 +29,42 @@ def specified_offset(limits=spice.LIMITS):
     return rows[0]["max"] * 1e-3
 
 
-def hold_figures(setting):
-    """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
-    from one run of the sample-and-hold bench."""
-    _, figures = setting.bench("sample_hold")
-    return tuple(fraction(figures, "sample_hold", name) for name in ("kickback_ctle_mv_per_v", "memory_mv_per_v"))
+def command(corner):
+    if "SIGNOFF_HEADER" in os.environ:
+        return f"python3 -m quoinrx.model_bench under signoff at corner {corner}"
+    return f"python3 -m quoinrx.model_bench --corner {corner}"
 
 
-def fraction(figures, bench, name):
-    if name not in figures:
-        raise spice.SimulationError(f"the {bench} bench printed no {name}")
-    return spice.number(bench, name, figures[name]) * 1e-3
-
-
-def worst_slicer_noise(figures):
-    """Largest slicer noise of the bench's points, in volts rms. Every point must be printed and be
-    positive."""
-    found = {}
-    for name, value in figures.items():
-        match = SLICER_NOISE.match(name)
-        if match:
-            found[match.group(1)] = spice.number("slicer noise", name, value)
-    missing = [point for point in SLICER_NOISE_POINTS if point not in found]
-    if missing:
-        raise ValueError(f"the slicer noise bench printed no slicer noise at {missing}")
-    if any(value <= 0 for value in found.values()):
-        raise ValueError("the slicer noise bench printed a noise that is not positive")
-    return max(found.values()) * 1e-3
-
-
-def slicer_noise(setting):
-    """The calibrated bias code and the worst slicer noise of the noise bench at that code."""
-    bias = lane.bias_code(setting)
-    _, figures = setting.simulate(lane.set_parameter("slicer_noise", "bias_code", bias), "slicer_noise")
-    return bias, worst_slicer_noise(figures)
-
-
-def run(corner):
-    setting = setting_for(corner)
+def walk(setting):
+    """One corner through the flow: the replica sweep, the bias search in Icarus, the block benches at
+    its code, the statistical eye and the training from reset to ready."""
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     offset = specified_offset()
+    folder = setting.folder / "training"
 
-    # block benches side by side, one single-threaded ngspice each. The compression bench waits for the
-    # chosen code and the noise bench for the bias code
+    # replica sweep first, beside the benches that need no bias code, at most three ngspice at once.
+    # The clock delay deck is the longest of these, so it starts at once
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        transfers = pool.submit(lane.ctle_transfers, setting)
-        load = pool.submit(lane.termination, setting)
-        hold = pool.submit(hold_figures, setting)
-        noise = pool.submit(slicer_noise, setting)
+        sweep = pool.submit(blocks.replica_sweep, setting)
+        delay = pool.submit(blocks.clock_delay, setting)
+        hold = pool.submit(blocks.hold_figures, setting)
+        transfers = pool.submit(blocks.ctle_transfers, setting)
+        load = pool.submit(blocks.termination, setting)
+        errors = sweep.result()
+
+        # bias code from cal_integrator in Icarus, then the benches at that code
+        bias = training.bias_search(setting.corner, errors, folder)
+        table = pool.submit(blocks.table_at, setting, bias)
+        noise = pool.submit(blocks.slicer_noise, setting, bias)
         load = load.result()
-        kick, memory = hold.result()
-        pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers.result()]
+        kick, memory, memory_source = hold.result()
+        transfers = transfers.result()
+        pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers]
         conditions = dict(memory=memory, kickback=kick)
         peak, _ = eye.choose(pulses, pattern, **conditions)
-        curve = pool.submit(lane.compression, setting, peak)
-        bias, bench_noise = noise.result()
-        curve = curve.result()
+        curve = pool.submit(blocks.compression, setting, peak)
+        table, noise, delay, curve = table.result(), noise.result(), delay.result(), curve.result()
+    bench_noise = blocks.worst_slicer_noise(noise)
 
     # eye at the specified noise and jitter, then with the slicer's noise added at the same phase
     specified = eye.evaluate(pulses[peak], pattern, offset=offset, curve=curve, **conditions)
@@ -93,17 +72,22 @@ def run(corner):
     measured = eye.evaluate(pulses[peak], pattern, specified.phase, offset, noise=total_noise, curve=curve,
                             **conditions)
 
-    print(f"note: the residual offset is the specification's slicer row of {offset * 1e3:g} mV, subtracted "
-          f"twice, because no bench of this run measures it")
-    print(f"note: the bench noise is the largest of the slicer noise bench's points {', '.join(SLICER_NOISE_POINTS)}, "
-          f"added in power to the input noise, because one figure serves the three eyes and the outer slicers "
-          f"also carry the DAC's noise")
+    # training from reset to ready on this run's figures
+    channel = training.channel_entry(transfers, load, kick, peak)
+    data = training.parameters(setting.corner, setting.vdd(), load, kick, (memory, memory_source), errors, bias, table, noise, channel,
+                               peak, curve, command(setting.corner))
+    trained = training.train(training.write_parameters(folder, data), folder)
+    if trained["bias_code"] != bias or trained["peak_code"] != peak:
+        raise training.TrainingError(f"the training ended at bias code {trained['bias_code']} and peaking code "
+                                     f"{trained['peak_code']}, where the benches ran at {bias} and {peak}")
+
     figures = {"peak_code": peak,
                "sampling_phase_ps": specified.phase * 1e12,
                "bias_code": bias,
                "termination_ohm": load,
                "kickback_mv_per_v": kick * 1e3,
                "memory_mv_per_v": memory * 1e3,
+               "clock_delay_ps": delay * 1e12,
                "input_noise_mv_rms": eye.INPUT_NOISE * 1e3,
                "jitter_ui_rms": eye.JITTER_UI,
                "slicer_noise_mv_rms": bench_noise * 1e3,
@@ -114,20 +98,38 @@ def run(corner):
                     "eye_width_ui": specified.width,
                     "eye_height_bench_noise_mv": measured.height * 1e3,
                     "eye_width_bench_noise_ui": measured.width})
-    return figures
+    figures.update({f"code_{half}_{slicer}": trained[f"code_{half}_{slicer}"]
+                    for half in logic_model.HALVES for slicer in logic_model.SLICERS})
+    figures.update({"level_code": trained["level"], "ready_us": trained["ready_us"]})
+    return SimpleNamespace(figures=figures, bias=bias, peak=peak, phase=specified.phase, pulse=pulses[peak], curve=curve,
+                           kick=kick, memory=memory, load=load, delay=delay, trained=trained)
 
 
-FORMATS = {"peak_code": "d", "bias_code": "d", "jitter_ui_rms": ".3f", "eye_width_ui": ".4f",
-           "eye_width_bench_noise_ui": ".4f"}
+def run(corner):
+    found = walk(setting_for(corner))
+    print(f"note: the residual offset is the specification's slicer row of {specified_offset() * 1e3:g} mV, "
+          f"subtracted twice, because no bench of this run measures it")
+    print(f"note: the bench noise is the largest of the slicer noise bench's points "
+          f"{', '.join(blocks.SLICER_NOISE_POINTS)}, added in power to the input noise, because one figure serves the three eyes and the outer slicers "
+          f"also carry the DAC's noise")
+    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch, as "
+          "in the lane deck")
+    return found.figures
+
+
+FORMATS = {"peak_code": "d", "bias_code": "d", "level_code": "d", "jitter_ui_rms": ".3f", "eye_width_ui": ".4f",
+           "eye_width_bench_noise_ui": ".4f", "ready_us": ".4f",
+           **{f"code_{half}_{slicer}": "d" for half in logic_model.HALVES for slicer in logic_model.SLICERS}}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="statistical eye of the model from the block benches at one corner")
+    parser = argparse.ArgumentParser(description="block benches, statistical eye and training of the model at one corner")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     try:
         figures = run(args.corner)
-    except (spice.SimulationError, measure.MeasurementError, ValueError, OSError, KeyError) as problem:
+    except (spice.SimulationError, measure.MeasurementError, training.TrainingError, logic.LogicError, ValueError,
+            OSError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

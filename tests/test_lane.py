@@ -1,15 +1,15 @@
-import functools
+import types
 
 import numpy as np
 import pytest
 
-from quoinrx import lane, measure, model, prbs, words
+from quoinrx import blocks, lane, measure, model, model_bench, prbs, spice, words
 
 
 def table_figures(scale=3.5, compression=0.0, bracket=0.12):
     figures = {"dac_lsb_mv": scale, "bracket_worst_mv": bracket, "points_unbracketed": 0.0, "points_unfinished": 0.0,
                "unresolved_decisions": 0.0, "reversed_decisions": 0.0}
-    for code in lane.TABLE_CODES:
+    for code in blocks.TABLE_CODES:
         name = f"{'m' if code < 0 else 'p'}{abs(code)}"
         figures[f"threshold_mv_{name}"] = scale * code - compression * code ** 3 / 63 ** 2
         figures[f"bracket_mv_{name}"] = bracket
@@ -20,8 +20,8 @@ def test_threshold_table_reads_signed_codes_in_volts():
     figures = table_figures(compression=0.5)
     figures["threshold_mv_p41"] = 141.25
     figures["threshold_mv_m41"] = -139.5
-    codes, thresholds = lane.threshold_table(figures)
-    assert list(codes) == sorted(lane.TABLE_CODES)
+    codes, thresholds = blocks.threshold_table(figures)
+    assert list(codes) == sorted(blocks.TABLE_CODES)
     assert thresholds[list(codes).index(41)] == pytest.approx(0.14125, rel=1e-9)
     assert thresholds[list(codes).index(-41)] == pytest.approx(-0.1395, rel=1e-9)
     assert thresholds[list(codes).index(-8)] == pytest.approx(-0.028 + 0.5 * 8 ** 3 / 63 ** 2 * 1e-3, rel=1e-9)
@@ -29,8 +29,8 @@ def test_threshold_table_reads_signed_codes_in_volts():
 
 
 def test_threshold_table_takes_a_bracket_at_the_limit():
-    codes, _ = lane.threshold_table(table_figures(bracket=lane.BRACKET_LIMIT_MV))
-    assert len(codes) == len(lane.TABLE_CODES)
+    codes, _ = blocks.threshold_table(table_figures(bracket=blocks.BRACKET_LIMIT_MV))
+    assert len(codes) == len(blocks.TABLE_CODES)
 
 
 @pytest.mark.parametrize("width", [0.21, 0.4, 0.0, -0.1])
@@ -38,7 +38,7 @@ def test_threshold_table_refuses_an_unbracketed_point(width):
     figures = table_figures()
     figures["bracket_mv_m41"] = width
     with pytest.raises(ValueError, match="bracket"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 @pytest.mark.parametrize("name", ["threshold_mv_p41", "bracket_mv_p41", "threshold_mv_m63", "bracket_mv_p0"])
@@ -46,14 +46,14 @@ def test_threshold_table_refuses_a_missing_point(name):
     figures = table_figures()
     del figures[name]
     with pytest.raises(ValueError, match="no threshold or no bracket"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_refuses_a_threshold_without_its_bracket():
     figures = table_figures()
     figures["threshold_mv_p9"] = 31.5
     with pytest.raises(ValueError, match="no threshold or no bracket"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 @pytest.mark.parametrize("name, value", [("threshold_mv_p16", float("nan")), ("threshold_mv_m24", "-84.0.1"),
@@ -62,32 +62,32 @@ def test_threshold_table_refuses_a_garbled_value(name, value):
     figures = table_figures()
     figures[name] = value
     with pytest.raises(ValueError, match="not a number"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_refuses_a_falling_table():
     figures = table_figures()
     figures["threshold_mv_p40"], figures["threshold_mv_p41"] = figures["threshold_mv_p41"], figures["threshold_mv_p40"]
     with pytest.raises(ValueError, match="rise"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
     flipped = {name: (-value if name.startswith("threshold") else value) for name, value in table_figures().items()}
     with pytest.raises(ValueError, match="rise"):
-        lane.threshold_table(flipped)
+        blocks.threshold_table(flipped)
 
 
 def test_threshold_table_refuses_a_code_printed_twice():
     figures = table_figures()
     figures["threshold_mv_p08"] = figures["threshold_mv_p8"]
     with pytest.raises(ValueError, match="twice"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_reads_a_search_that_reversed_and_confirmed():
     # as at tt, where one reversed decision reopened a bracket and every point was still confirmed
     figures = table_figures()
     figures.update(reversed_decisions=1.0, unresolved_decisions=2.0)
-    codes, _ = lane.threshold_table(figures)
-    assert len(codes) == len(lane.TABLE_CODES)
+    codes, _ = blocks.threshold_table(figures)
+    assert len(codes) == len(blocks.TABLE_CODES)
 
 
 def test_threshold_table_refuses_a_point_left_unconfirmed_by_reversed_decisions():
@@ -95,7 +95,7 @@ def test_threshold_table_refuses_a_point_left_unconfirmed_by_reversed_decisions(
     figures = table_figures()
     figures.update(reversed_decisions=3.0, points_unfinished=1.0)
     with pytest.raises(ValueError, match="points_unfinished = 1,"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
 def test_threshold_table_refuses_a_point_left_unbracketed_by_unresolved_decisions():
@@ -103,10 +103,10 @@ def test_threshold_table_refuses_a_point_left_unbracketed_by_unresolved_decision
     figures = table_figures()
     figures.update(unresolved_decisions=6.0, points_unbracketed=1.0, points_unfinished=1.0)
     with pytest.raises(ValueError, match="points_unbracketed = 1,"):
-        lane.threshold_table(figures)
+        blocks.threshold_table(figures)
 
 
-@pytest.mark.parametrize("name", lane.DECISION_COUNTS)
+@pytest.mark.parametrize("name", blocks.DECISION_COUNTS)
 @pytest.mark.parametrize("value", [None, -1.0, 0.5, float("nan"), "missing"])
 def test_threshold_table_refuses_a_missing_or_garbled_count(name, value):
     figures = table_figures()
@@ -115,27 +115,7 @@ def test_threshold_table_refuses_a_missing_or_garbled_count(name, value):
     else:
         figures[name] = value
     with pytest.raises(ValueError, match=name):
-        lane.threshold_table(figures)
-
-
-@pytest.mark.parametrize("wanted, code", [(0.0875, 25), (-0.0875, -25), (0.0, 0), (0.1435, 41), (0.3, 63), (-0.3, -63)])
-def test_code_for_nearest_threshold(wanted, code):
-    codes, thresholds = lane.threshold_table(table_figures())
-    assert lane.code_for(wanted, codes, thresholds) == code
-
-
-def test_code_for_follows_compression():
-    codes, thresholds = lane.threshold_table(table_figures(compression=1.0))
-    linear = lane.code_for(0.15, *lane.threshold_table(table_figures()))
-    assert lane.code_for(0.15, codes, thresholds) > linear
-
-
-def test_code_for_follows_a_step_between_points():
-    figures = table_figures()
-    figures["threshold_mv_p41"] = 140.0 + 5.5
-    codes, thresholds = lane.threshold_table(figures)
-    assert lane.code_for(0.1455, codes, thresholds) == 41
-    assert lane.code_for(0.1410, codes, thresholds) == 40
+        blocks.threshold_table(figures)
 
 
 def test_code_bits_magnitude_then_sign():
@@ -202,10 +182,10 @@ def test_replay_refuses_a_missing_or_short_table(tmp_path):
 
 
 def test_set_parameter_sets_the_peak_and_bias_codes():
-    deck = lane.set_parameter("ctle_compression", "peak_code", 5)
+    deck = blocks.set_parameter("ctle_compression", "peak_code", 5)
     assert ".param peak_code=5\n" in deck
     assert ".param peak_code=0\n" not in deck
-    deck = lane.set_parameter("slicer_dac", "bias_code", 6)
+    deck = blocks.set_parameter("slicer_dac", "bias_code", 6)
     assert ".param bias_code=6\n" in deck
     assert ".param bias_code=8\n" not in deck
 
@@ -215,13 +195,13 @@ def test_set_parameter_refuses_a_bench_without_the_line(tmp_path, monkeypatch):
     (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code = 0\n.end\n")
     monkeypatch.setattr(lane.spice, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="peak_code"):
-        lane.set_parameter("ctle_compression", "peak_code", 3)
+        blocks.set_parameter("ctle_compression", "peak_code", 3)
     (tmp_path / "benches" / "ctle_compression.sp").write_text("title\n.param peak_code=0\n.param peak_code=1\n.end\n")
     with pytest.raises(ValueError, match="peak_code"):
-        lane.set_parameter("ctle_compression", "peak_code", 3)
+        blocks.set_parameter("ctle_compression", "peak_code", 3)
     (tmp_path / "benches" / "ctle_compression.sp").unlink()
     with pytest.raises(OSError):
-        lane.set_parameter("ctle_compression", "peak_code", 3)
+        blocks.set_parameter("ctle_compression", "peak_code", 3)
 
 
 class Calibration:
@@ -234,13 +214,13 @@ class Calibration:
 
 
 def test_bias_code_reads_the_calibration():
-    assert lane.bias_code(Calibration({"bias_code": 6.0, "end_cm_error_mv": 5.1})) == 6
+    assert blocks.bias_code(Calibration({"bias_code": 6.0, "end_cm_error_mv": 5.1})) == 6
 
 
 @pytest.mark.parametrize("figures", [{}, {"bias_code": 16.0}, {"bias_code": -1.0}, {"bias_code": 4.5}])
 def test_bias_code_refuses_a_missing_or_impossible_code(figures):
     with pytest.raises(lane.spice.SimulationError):
-        lane.bias_code(Calibration(figures))
+        blocks.bias_code(Calibration(figures))
 
 
 def test_compression_fails_on_a_bench_that_printed_no_curve():
@@ -249,7 +229,7 @@ def test_compression_fails_on_a_bench_that_printed_no_curve():
             return None, {"output_high": 0.1, "output_low": -0.1}
 
     with pytest.raises(ValueError, match="no pad or no output"):
-        lane.compression(Quiet(), 1)
+        blocks.compression(Quiet(), 1)
 
 
 FREQUENCY = np.linspace(1e6, 200e9, 4000)
@@ -263,33 +243,25 @@ def transfer(gain, echo=0.0):
     return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.UNIT_INTERVAL))
 
 
-@functools.cache
-def eye(gain, echo=0.0, kick=0.0):
-    return model.best_phase(model.pulse_response(transfer(gain, echo))[1], PATTERN, kickback=kick)[1]
 
+def test_lane_deck_takes_each_half_its_own_codes():
+    codes = {(half, slicer): 0 for half in "ab" for slicer in lane.SLICERS}
+    codes[("a", "low")] = -5
+    codes[("b", "low")] = 63
+    codes[("b", "error")] = 40
+    ports = lane_ports(lane.lane_deck(PATTERN[:8], 5, 6, codes, 1e-9))
+    levels = {"vdd": 1, "0": 0}
 
-@pytest.mark.parametrize("gains, best", [((0.5, 1.0, 2.0), 2), ((2.0, 1.0, 0.5), 0), ((1.0, 2.0, 0.5), 1)])
-def test_choose_keeps_the_largest_eye(gains, best):
-    code, _, height, _ = lane.choose([transfer(gain) for gain in gains], PATTERN)
-    assert code == best
-    # the channel's eye is open at every gain, so the eye grows with the gain
-    assert 0 < eye(0.5) < eye(1.0) < eye(2.0)
-    assert height == pytest.approx(eye(2.0), rel=1e-9)
+    def bits(prefix):
+        return [levels[ports[f"{prefix}_mag{bit}"]] for bit in range(5, -1, -1)] + [levels[ports[f"{prefix}_sign"]]]
 
-
-@pytest.mark.parametrize("reverse", [False, True], ids=["flat_first", "echo_first"])
-def test_kickback_changes_the_choice(reverse):
-    # an echo of -15% 2 UI later cancels a kickback of 15%, which costs the flat transfer most of its eye
-    transfers = [transfer(*FLAT), transfer(*ECHO)]
-    flat_code, echo_code = (1, 0) if reverse else (0, 1)
-    if reverse:
-        transfers.reverse()
-    assert eye(*FLAT) > eye(*ECHO)
-    assert eye(*FLAT, kick=0.15) < eye(*ECHO, kick=0.15)
-    assert lane.choose(transfers, PATTERN)[0] == flat_code
-    code, _, height, _ = lane.choose(transfers, PATTERN, kick=0.15)
-    assert code == echo_code
-    assert height == pytest.approx(eye(*ECHO, kick=0.15), rel=1e-9)
+    assert [levels[ports[f"peak{bit}"]] for bit in (2, 1, 0)] == [1, 0, 1]
+    assert [levels[ports[f"code{bit}"]] for bit in (3, 2, 1, 0)] == [0, 1, 1, 0]
+    assert bits("a_low") == lane.code_bits(-5)
+    assert bits("b_low") == lane.code_bits(63)
+    assert bits("b_error") == lane.code_bits(40)
+    assert bits("a_error") == lane.code_bits(0)
+    assert ports["a_q11"] == "a_q11"
 
 
 def lane_ports(deck):
@@ -311,7 +283,7 @@ def lane_ports(deck):
 
 
 def test_lane_deck_ties_chop_low_and_leaves_the_decision_open():
-    codes = {"low": -30, "mid": 2, "high": 29, "error": 44}
+    codes = {(half, slicer): code for half in "ab" for slicer, code in zip(lane.SLICERS, (-30, 2, 29, 44))}
     deck = lane.lane_deck(lane.prbs.prbs7_levels(lane.SYMBOLS), 5, 6, codes, 3e-9)
     ports = lane_ports(deck)
     assert ports["chop"] == "0"
@@ -322,3 +294,32 @@ def test_lane_deck_ties_chop_low_and_leaves_the_decision_open():
     assert ports["b_error_sign"] == "vdd" and ports["a_low_sign"] == "0" and ports["a_low_mag4"] == "vdd"
     assert ports["ck1"] == "ck1" and ports["b_q0"] == "b_q0" and ports["vss"] == "0"
     assert ".include $ROOT/spice/replica.sp" in deck
+
+
+TRAINED = {f"code_{half}_{slicer}": code for half, offset in (("a", 0), ("b", 1))
+           for slicer, code in zip(lane.SLICERS, (-25 + offset, offset, 23 + offset, 35))}
+
+
+def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch, tmp_path):
+    walked = types.SimpleNamespace(peak=3, bias=6, phase=186e-12, delay=37.4e-12, kick=0.015, load=115.0, curve=None,
+                                   pulse=model.pulse_response(transfer(1.0))[1], trained=TRAINED)
+    monkeypatch.setattr(model_bench, "walk", lambda setting: walked)
+    monkeypatch.setattr(blocks.Setting, "from_environment",
+                        classmethod(lambda cls, corner: blocks.Setting(corner, ".param vdd=0.665\n", "", tmp_path)))
+    decks = []
+
+    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None):
+        decks.append((peak, bias, codes, clock_fall))
+        raise spice.SimulationError("the deck is not run here")
+
+    monkeypatch.setattr(lane, "lane_deck", deck)
+    with pytest.raises(spice.SimulationError):
+        lane.run("ss")
+    peak, bias, codes, clock_fall = decks[-1]
+    assert (peak, bias) == (3, 6)
+    assert codes == {(half, slicer): TRAINED[f"code_{half}_{slicer}"] for half in "ab" for slicer in lane.SLICERS}
+    # half a samples at the model's phase, whole clock periods after the symbols start
+    sample = clock_fall + 37.4e-12
+    periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / lane.CLOCK_PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * lane.CLOCK_PERIOD

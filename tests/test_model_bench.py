@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import lane, model_bench, spice
+from quoinrx import blocks, model_bench, spice, training
 
 
 def noise_figures(p0=1.93, p41=2.29, m41=2.21):
@@ -12,7 +12,7 @@ def noise_figures(p0=1.93, p41=2.29, m41=2.21):
 @pytest.mark.parametrize("values, worst", [((1.93, 2.29, 2.21), 2.29), ((1.93, 2.21, 2.29), 2.29),
                                            ((2.5, 2.29, 2.21), 2.5)])
 def test_worst_slicer_noise_is_the_largest_point(values, worst):
-    assert model_bench.worst_slicer_noise(noise_figures(*values)) == pytest.approx(worst * 1e-3)
+    assert blocks.worst_slicer_noise(noise_figures(*values)) == pytest.approx(worst * 1e-3)
 
 
 @pytest.mark.parametrize("change", [lambda figures: figures.pop("slicer_noise_mv_rms_m41"),
@@ -24,7 +24,7 @@ def test_worst_slicer_noise_refuses_a_missing_or_garbled_point(change):
     figures = noise_figures()
     change(figures)
     with pytest.raises(ValueError):
-        model_bench.worst_slicer_noise(figures)
+        blocks.worst_slicer_noise(figures)
 
 
 def test_specified_offset_is_the_slicer_row():
@@ -49,15 +49,23 @@ class Bench:
 
 
 def test_hold_figures_read_kickback_and_memory_in_that_order():
-    kick, memory = model_bench.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0}))
-    assert (kick, memory) == pytest.approx((0.015, 0.030))
+    kick, memory, source = blocks.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": 30.0,
+                                                           "settle_memory_mv": 12.0}))
+    assert (kick, memory, source) == (pytest.approx(0.015), pytest.approx(0.030), "memory_mv_per_v")
+
+
+def test_hold_figures_take_the_settling_memory_over_the_step_without_memory_mv_per_v():
+    kick, memory, source = blocks.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.2, "settle_memory_mv": 12.0}))
+    assert (kick, memory) == pytest.approx((0.0152, 0.030))
+    assert source.startswith("settle_memory_mv")
 
 
 @pytest.mark.parametrize("figures", [{"kickback_ctle_mv_per_v": 15.0}, {"memory_mv_per_v": 30.0},
-                                     {"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": float("nan")}])
+                                     {"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": float("nan")},
+                                     {"kickback_ctle_mv_per_v": 15.0, "settle_memory_mv": "1.2.0"}])
 def test_hold_figures_refuse_a_missing_or_garbled_figure(figures):
     with pytest.raises((spice.SimulationError, ValueError)):
-        model_bench.hold_figures(Bench(figures))
+        blocks.hold_figures(Bench(figures))
 
 
 def test_setting_by_hand_has_a_folder_of_its_own(monkeypatch):
@@ -78,8 +86,22 @@ def test_setting_from_signoff(monkeypatch, tmp_path):
     assert (setting.corner, setting.folder, setting.netlist) == ("ss", tmp_path / "run", "* cells\n")
 
 
-def flat_benches(monkeypatch, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None):
-    """The model bench's block benches replaced by flat CTLE gains and fixed figures."""
+SWEEP = [47.1, 36.7, 26.5, 16.6, 6.8, -2.7, -12.1, -21.2, -30.0, -38.7, -47.2, -55.5, -63.7, -71.6, -79.4, -87.0]
+TABLE = (np.array([-63, 0, 63]), np.array([-0.22, 0.0005, 0.22]))
+
+
+TRAINED = {"ready_us": 1.93, "peak_code": 4, "bias_code": 4, "level": 54,
+           **{f"code_{half}_{slicer}": code for half in "ab"
+              for slicer, code in zip(("low", "mid", "high", "error"), (-37, -1, 36, 53))}}
+
+
+def folder_setting(corner, folder):
+    return blocks.Setting(corner, ".param vdd=0.665\n", "", folder)
+
+
+def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fail=None, icarus=False):
+    """The model bench's block benches replaced by flat CTLE gains and fixed figures, and without icarus
+    its bias search and training by their answers on those figures."""
     frequency = np.logspace(6, 11, 200)
     transfers = [(frequency, gain * np.ones(200, dtype=complex)) for gain in gains]
 
@@ -87,17 +109,24 @@ def flat_benches(monkeypatch, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4, 1.0), fa
         raise spice.SimulationError("the bench failed")
 
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.setattr(lane, "ctle_transfers", lambda setting: transfers)
-    monkeypatch.setattr(lane, "termination", lambda setting: 100.0)
-    monkeypatch.setattr(lane, "compression", lambda setting, peak: None)
-    monkeypatch.setattr(model_bench, "hold_figures", lambda setting: (0.0, 0.0))
-    monkeypatch.setattr(model_bench, "slicer_noise", lambda setting: (6, 2.29e-3))
+    monkeypatch.setattr(blocks, "ctle_transfers", lambda setting: transfers)
+    monkeypatch.setattr(blocks, "termination", lambda setting: 100.0)
+    monkeypatch.setattr(blocks, "compression", lambda setting, peak: (np.linspace(-1, 1, 9), np.linspace(-1, 1, 9)))
+    monkeypatch.setattr(blocks, "hold_figures", lambda setting: (0.0, 0.0, "memory_mv_per_v"))
+    monkeypatch.setattr(blocks, "slicer_noise", lambda setting, bias: noise_figures())
+    monkeypatch.setattr(blocks, "replica_sweep", lambda setting: SWEEP)
+    monkeypatch.setattr(blocks, "table_at", lambda setting, bias: TABLE)
+    monkeypatch.setattr(blocks, "clock_delay", lambda setting: 30e-12)
+    monkeypatch.setattr(model_bench, "setting_for", lambda corner: folder_setting(corner, tmp_path))
+    if not icarus:
+        monkeypatch.setattr(training, "bias_search", lambda corner, errors, folder: 4)
+        monkeypatch.setattr(training, "train", lambda path, folder: dict(TRAINED))
     if fail:
         monkeypatch.setattr(*fail, failing)
 
 
-def test_bench_prints_its_figures(monkeypatch, capsys):
-    flat_benches(monkeypatch)
+def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
+    flat_benches(monkeypatch, tmp_path, icarus=True)
     monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
     model_bench.main()
     output = capsys.readouterr().out
@@ -113,13 +142,37 @@ def test_bench_prints_its_figures(monkeypatch, capsys):
     assert 0 < figures["eye_width_bench_noise_ui"] < figures["eye_width_ui"] < 1
     assert "specification's slicer row of 8 mV" in output
 
+    # trained on the sweep's last code above vref, thresholds at 43/64 of the level around a 0.5 mV offset
+    assert figures["bias_code"] == 4
+    assert 1.0 < figures["ready_us"] < 5.0
+    level = figures["level_code"]
+    assert 40 < level < 63
+    for half in "ab":
+        assert abs(figures[f"code_{half}_mid"]) <= 1
+        assert abs(figures[f"code_{half}_high"] - 43 / 64 * level) <= 1.5
+        assert abs(figures[f"code_{half}_low"] + 43 / 64 * level) <= 1.5
+        assert abs(figures[f"code_{half}_error"] - level) <= 2
 
-@pytest.mark.parametrize("fail", [(lane, "ctle_transfers"), (lane, "termination"), (lane, "compression"),
-                                  (model_bench, "hold_figures"), (model_bench, "slicer_noise")])
-def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, fail):
-    flat_benches(monkeypatch, fail=fail)
+
+@pytest.mark.parametrize("fail", [(blocks, "ctle_transfers"), (blocks, "termination"), (blocks, "compression"),
+                                  (blocks, "clock_delay"), (blocks, "hold_figures"), (blocks, "slicer_noise"),
+                                  (blocks, "replica_sweep"), (blocks, "table_at"),
+                                  (training, "bias_search"), (training, "train")])
+def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, tmp_path, fail):
+    flat_benches(monkeypatch, tmp_path, fail=fail)
     monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
     with pytest.raises(SystemExit) as stop:
         model_bench.main()
     assert stop.value.code == 1
     assert "eye_height_mv" not in capsys.readouterr().out
+
+
+def test_bench_exits_non_zero_when_the_training_ends_at_another_bias_code(monkeypatch, capsys, tmp_path):
+    flat_benches(monkeypatch, tmp_path)
+    monkeypatch.setattr(training, "train", lambda path, folder: {"bias_code": 5, "peak_code": 4, "level": 50,
+                                                                  "ready_us": 1.9})
+    monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "ss"])
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main()
+    assert stop.value.code == 1
+    assert "ready_us" not in capsys.readouterr().out
