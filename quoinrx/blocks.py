@@ -12,7 +12,6 @@ TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
 DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "unresolved_decisions", "reversed_decisions")
-STEP_MV = 400.0
 # the first half a sampling edge after 1.2 ns falls at 1.205 ns and track_a about 40 ps later
 CLOCK_STOP_NS = 1.7
 CLOCK_SHORT_NS = 1.3
@@ -234,14 +233,10 @@ def bias_sweep(setting, rate):
 
 def hold_figures(setting):
     """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
-    from one run of the sample-and-hold bench, and where the memory comes from. A bench that prints
-    no memory_mv_per_v gives it as settle_memory_mv over its step."""
+    from one run of the sample-and-hold bench, and the figure that the memory comes from."""
     _, figures = setting.bench("sample_hold")
     kick = fraction(figures, "sample_hold", "kickback_ctle_mv_per_v")
-    if "memory_mv_per_v" in figures or "settle_memory_mv" not in figures:
-        return kick, fraction(figures, "sample_hold", "memory_mv_per_v"), "memory_mv_per_v"
-    memory = fraction(figures, "sample_hold", "settle_memory_mv") / (STEP_MV * 1e-3)
-    return kick, memory, f"settle_memory_mv over the bench's {STEP_MV:g} mV step"
+    return kick, fraction(figures, "sample_hold", "memory_mv_per_v"), "memory_mv_per_v"
 
 
 def fraction(figures, bench, name):

@@ -48,20 +48,6 @@ def slicer_noise(setting, bias):
     return {name: figures[name] for name in names}
 
 
-def sample_hold(setting):
-    """Kickback at the CTLE output and the held node's memory of the sample before, each as a fraction
-    of the held voltage, and where the memory comes from."""
-    _, figures = setting.bench("sample_hold")
-    if "kickback_ctle_mv_per_v" not in figures:
-        raise spice.SimulationError("the sample-hold bench printed no kickback_ctle_mv_per_v")
-    if "memory_mv_per_v" in figures:
-        return figures["kickback_ctle_mv_per_v"] * 1e-3, figures["memory_mv_per_v"] * 1e-3, "memory_mv_per_v"
-    if "settle_memory_mv" not in figures:
-        raise spice.SimulationError("the sample-hold bench printed neither memory_mv_per_v nor settle_memory_mv")
-    return (figures["kickback_ctle_mv_per_v"] * 1e-3, figures["settle_memory_mv"] / blocks.STEP_MV,
-            f"settle_memory_mv over the bench's {blocks.STEP_MV:g} mV step")
-
-
 def received_pulse(transfer, termination, length_mm, unit_interval):
     return model.pulse_response(transfer, termination, unit_interval=unit_interval, length=length_mm * 1e-3)
 
@@ -113,7 +99,7 @@ def generate(corner):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         transfers = pool.submit(blocks.ctle_transfers, setting)
         table = pool.submit(blocks.calibrated_table, setting)
-        hold = pool.submit(sample_hold, setting)
+        hold = pool.submit(blocks.hold_figures, setting)
         load = pool.submit(blocks.termination, setting)
         sweeps = {rate: pool.submit(blocks.bias_sweep, setting, rate) for rate in RATES}
         bias, table_figures = table.result()

@@ -54,15 +54,10 @@ def test_hold_figures_read_kickback_and_memory_in_that_order():
     assert (kick, memory, source) == (pytest.approx(0.015), pytest.approx(0.030), "memory_mv_per_v")
 
 
-def test_hold_figures_take_the_settling_memory_over_the_step_without_memory_mv_per_v():
-    kick, memory, source = blocks.hold_figures(Bench({"kickback_ctle_mv_per_v": 15.2, "settle_memory_mv": 12.0}))
-    assert (kick, memory) == pytest.approx((0.0152, 0.030))
-    assert source.startswith("settle_memory_mv")
-
-
 @pytest.mark.parametrize("figures", [{"kickback_ctle_mv_per_v": 15.0}, {"memory_mv_per_v": 30.0},
                                      {"kickback_ctle_mv_per_v": 15.0, "memory_mv_per_v": float("nan")},
-                                     {"kickback_ctle_mv_per_v": 15.0, "settle_memory_mv": "1.2.0"}])
+                                     {"kickback_ctle_mv_per_v": 15.0, "settle_memory_mv": "1.2.0"},
+                                     {"kickback_ctle_mv_per_v": 15.2, "settle_memory_mv": 12.0}])
 def test_hold_figures_refuse_a_missing_or_garbled_figure(figures):
     with pytest.raises((spice.SimulationError, ValueError)):
         blocks.hold_figures(Bench(figures))
