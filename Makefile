@@ -51,12 +51,15 @@ lane: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: lint test
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-train eye wireload datasheet:
+eye: rtl
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+train wireload datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2
 	@exit 1
 
