@@ -250,3 +250,114 @@ on the pending list.
      - On a clean clone of commit 06c527b, ``taskset -c 0,1 bash .ci/run`` ended in SIGNOFF OPEN in
        84.3 minutes and 135 CPU minutes. The lane is still above 1.5 CPU s a bit (R13), listed as
        pending.
+   * - R18
+     - The threshold DAC was short at ff (166.1 mV at +63 against an outer level of 144.6 mV), so an
+       error-slicer offset past -2.15 sigma could not be trimmed.
+     - high
+     - The DAC line comes from a quarter-scale replica of the integrator pair with 0.143 vdd across
+       its inputs, so the LSB follows the pair's gm rather than the bias code.
+     - ``benches/slicer_dac.sp`` at the calibrated code: +63 gives 242.2 mV (ff, 16 GBd), 235.2 mV
+       (ff, 8 GBd), 204.4 mV (tt, 16 GBd), 201.1 mV (tt, 8 GBd) and 202.9 mV (ss, 16 GBd), against
+       the model's outer level plus 30 mV of 174.6, 195.3, 184.6, 204.9 and 170.6 mV. The tt table at
+       8 GBd is 3.8 mV short, listed as pending. The ss and ff tables at 8 GBd at their own
+       calibrated codes are not run. The slope at +-41 against zero is 1.086 at ff. LOGIC_R18
+   * - R19
+     - The hold node kept 5.6% of the sample before at ss, because tracking opened late in the reset
+       window.
+     - high
+     - The track gates open from a two-stage branch of their own off the clock buffer's phase node,
+       about 10 ps before the reset, with the sampling edge unchanged. The model reads the held
+       node's memory (``memory_mv_per_v``) and the kickback from ``benches/sample_hold.sp``.
+     - ``benches/sample_hold.sp`` on the real clock buffer: the held sample keeps 0.36 (tt), 7.65
+       (ss) and 0.01 (ff) mV a volt of the sample before, under the 10 mV a volt of 1%.
+       ``benches/clock_buffer.sp`` moves the sampling edge by under 0.3 ps at every corner.
+   * - R20
+     - Half A's demux captured on the edge that fires its latch, and the backend bench hid about
+       30 ps of missing hold.
+     - high
+     - Open. Capture flops on the opposite edge of ck8 gave at least 25.1 ps of setup and 52.3 ps of
+       hold at tt, ss and ff, but the lane's operating point did not converge with them, and the
+       change was taken out (design failures).
+     - Backend bench with the window bench's earliest (12.7 ps, ff) and latest (36.6 ps, ss) output
+       times, run on the falling-edge demux. Listed as pending.
+   * - R21
+     - The slicer's own noise at ss costs much more eye at 1e-12 than the specification's 0.5 mV.
+     - medium
+     - The model bench prints the eye with the specification's noise (the row) and again with the
+       worst slicer noise of ``benches/slicer_noise.sp`` at that corner, under names of its own.
+     - MODEL_R21
+   * - R22
+     - The level search raised no flag on a channel too long to train, and ready rose on a closed eye.
+     - high
+     - Ready rises only after the PRBS checker locks with the trained thresholds. Every step has a
+       time-out, and a time-out sets train-failed and the flag.
+     - Logic bench: the 40 mm channel trains at tt, and the 80 mm channel at ss times out in the lock
+       step with the flag raised and ready low.
+   * - R23
+     - Unequal steps in the level's second phase and an update every cycle left the level up to
+       2.7 LSB off the +3 mean.
+     - medium
+     - Equal steps in the second phase, one update every 12 word cycles (twice the logic's 6-cycle
+       loop figure), and the mean of the last 64 updates applied.
+     - Logic bench: the mean of the last 64 updates lies within 0.57 LSB of the model's +3 median at
+       worst over the training cases.
+   * - R24
+     - The plan's benches priced at about 744 CPU minutes.
+     - high
+     - Lean benches. The model measures only what it reads.
+     - CI_R24
+   * - R25
+     - Nine of 77 one-line mutations of the lane's analysis, the model and rx_word passed every test,
+       and the figure reader kept the last of a name printed twice.
+     - high
+     - Tests with unequal values in both orders for the latency, a synthetic lane with kickback, the
+       nearest sampled symbol, the compare's tie-breaks, unknown word bits refused, and a figure
+       reader that refuses a repeated name.
+     - ``tests/test_mutations.py`` applies the planted patches of ``tests/cases/mutations/`` to a
+       copy of the package, and each fails its named tests. The review's own 77 mutations are not in
+       the project, so its cases are written again from their descriptions. The two patches of the
+       lane's code choice went with the choice itself, which the model bench now makes on the
+       statistical eye.
+   * - R26
+     - Pending reasons and README figures were not what their commands print, and pending named none
+       of the unbuilt logic modules.
+     - medium
+     - Each figure names the command that gives it, and the pending list names every part not built.
+     - The README and ``signoff/pending`` as CI prints them.
+   * - R27
+     - Tracking opened 10 ps after the latch clock would reach the integrator before its drain
+       switches open.
+     - medium
+     - Tracking opens after the drain switches and the dumps. At ss the switches open 10.9 ps and the
+       dumps close 15.9 ps after the latch clock, earlier than the plan's 17 and 26 ps, and track
+       opens at 20.6 ps.
+     - ``benches/slicer_window.sp``: tracking moves the latch input by 0.0045 mV at ss and 0.00007 mV
+       at ff, under 1 mV, and +-1 mV is decided right at tt, ss and ff.
+   * - R28
+     - Scaling the DAC for ff while its line followed the bias code would push the end common mode at
+       +-63 at ss close to the row.
+     - medium
+     - See R18. The DAC line no longer follows the bias code.
+     - ``benches/slicer_summer.sp`` at ss: end common mode at +-63 24.9 mV (16 GBd) and 10.4 mV
+       (8 GBd) from its target, against 40 mV.
+   * - R29
+     - The logic bench had no corners while its slicers must decide as at tt, ss or ff.
+     - medium
+     - ``python3 -m quoinrx.logic_cases --corner C`` writes the model's figures at each corner into
+       ``tests/cases/logic_model_C.json``, naming its command and commit, and each case of the logic
+       bench names its corner.
+     - Logic bench cases at tt, ss and ff.
+   * - R30
+     - The table, noise and window benches need the calibrated bias code, which training on the
+       model gives.
+     - medium
+     - The model bench sweeps the replica summer's end common mode over every bias code, runs
+       cal_integrator in Icarus on it, runs the block benches at the code it finds, builds the eye
+       and trains rx_logic in Icarus from reset to ready. The lane bench does the same and runs the
+       transistor deck on those codes.
+     - MODEL_R30
+   * - R31
+     - The CI budget did not add up, and the two-core run could not meet CI's limit.
+     - medium
+     - make check priced near 250 CPU minutes, the two-core time recorded and not gated.
+     - CI_R31
