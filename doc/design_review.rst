@@ -21,8 +21,9 @@ on the pending list.
      - Thresholds applied only after the outer level was found let the level stop anywhere between
        the +1 and +3 clouds.
      - high
-     - Thresholds applied after every update, two-phase level search.
-     - Not run. The calibration logic is not built.
+     - Thresholds applied after every update, two-phase level search (cal_level).
+     - Logic bench with the 20 mm channel at tt, ss and ff and the 40 mm channel at tt: the level's
+       mean of its last 64 updates lies within 0.57 LSB of the model's +3 median at worst.
    * - DR2
      - A fixed source resistor with a switched capacitor bank cannot lower the CTLE's DC gain.
      - high
@@ -57,8 +58,10 @@ on the pending list.
    * - DR7
      - Chopped L1 decisions in a noiseless transient stopped the search at the L1 offset.
      - medium
-     - One search in each chopper polarity, mean code applied.
-     - Not run. cal_chopper and the calibration logic are not built.
+     - One search in each chopper polarity, mean code applied (cal_integrator behind cal_chopper).
+     - ``benches/replica.sp`` flips the comparator's decision with the chopper at tt, ss and ff. The
+       logic bench's L1 offsets of +3 and -3 sigma at tt train to within 1.63 codes of the model's
+       ideal codes. The summer bench's seeds are not built.
    * - DR8
      - 2kT/C on a 4 fF hold capacitor exceeded the noise budget.
      - medium
@@ -84,7 +87,8 @@ on the pending list.
        stays high.
      - high
      - A write to the peaking code drops ready and reruns offset and level calibration.
-     - Not built. The rule stands in the logic's description and on the pending list.
+     - Logic bench case of a peaking write after ready at tt: ready drops, offset and level are
+       trained again and ready rises 1.423 us later.
    * - S2
      - The DAC's PMOS return has no headroom near vdd, and calibration at code zero hides it.
      - high
@@ -100,8 +104,10 @@ on the pending list.
    * - S4
      - A rate change can train at the old clock frequency.
      - high
-     - Training after a rate change waits for the user to confirm a stable clock.
-     - Not built. The rule stands in the logic's description and on the pending list.
+     - A rate write drops ready and holds training until the clock-stable confirm is written, in
+       either order.
+     - Logic bench cases at tt with the rate written first and with the confirm written first, each
+       holding ready low until the confirm and then training.
    * - R1
      - At 8 GBd the integrator tail halved while the DAC kept its current, so full scale exceeded the
        tail and the end common mode fell 74 mV at +-63.
