@@ -66,6 +66,37 @@ def simulate(bench, top, rtl, folder):
     return ran.stdout
 
 
+def cocotb_runner(error):
+    """cocotb's Icarus runner, or error when cocotb, iverilog or vvp is missing."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as problem:
+        raise error(f"cocotb is not installed: {problem}") from None
+    for name in ("iverilog", "vvp"):
+        if shutil.which(name) is None:
+            raise error(f"{name} is not installed")
+    return get_runner("icarus")
+
+
+def run_cocotb(runner, module, top, paths, folder, environment, case=None):
+    """Build top from paths under Icarus in a cleared folder, run the cases of the test module with environment
+    and return the runner's results file. The runner raises SystemExit when the simulator stops with an error."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    runner.build(sources=paths, hdl_toplevel=top, build_dir=folder, timescale=("1ps", "1ps"),
+                 log_file=folder / "build.log")
+
+    # the runner hands the simulator this process's sys.path as its PYTHONPATH and drops any other, so
+    # the package's root goes on sys.path, or a run started from outside the tree finds no quoinrx
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    return runner.test(test_module=module, hdl_toplevel=top, build_dir=folder, test_dir=folder, testcase=case,
+                       extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "test.log",
+                       seed=1)
+
+
 def figures(text, names):
     found = {}
     for name, value in FIGURE.findall(text):

@@ -1,8 +1,6 @@
 import argparse
 import json
-import os
 import re
-import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -60,29 +58,14 @@ def misses(expected, passed, results):
 
 def simulate(rtl, folder):
     """Build rx_logic under Icarus and run every case of the loop module through cocotb."""
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as problem:
-        raise BenchError(f"cocotb is not installed: {problem}") from None
-    for name in ("iverilog", "vvp"):
-        if shutil.which(name) is None:
-            raise BenchError(f"{name} is not installed")
+    runner = logic.cocotb_runner(BenchError)
     for corner in CORNERS:
         logic_model.load(corner)
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     results = folder / "cases.json"
-    runner = get_runner("icarus")
-    runner.build(sources=logic.sources(rtl), hdl_toplevel="rx_logic", build_dir=folder, timescale=("1ps", "1ps"),
-                 log_file=folder / "build.log")
-    environment = {"LOGIC_RESULTS": str(results),
-                   "PYTHONPATH": os.pathsep.join([str(spice.ROOT), os.environ.get("PYTHONPATH", "")])}
     try:
-        xml = runner.test(test_module=TEST_MODULE, hdl_toplevel="rx_logic", build_dir=folder, test_dir=folder,
-                          extra_env=environment, results_xml=str(folder / "results.xml"),
-                          log_file=folder / "test.log", seed=1)
+        xml = logic.run_cocotb(runner, TEST_MODULE, "rx_logic", logic.sources(rtl), folder,
+                               {"LOGIC_RESULTS": str(results)})
     except SystemExit as problem:
         raise BenchError(f"the cocotb run stopped with {problem.code}") from None
     passed = outcomes(xml)

@@ -1,11 +1,9 @@
 import json
-import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from quoinrx import logic, logic_bench, logic_cases, prbs, spice
+from quoinrx import logic, logic_bench, logic_cases, prbs
 
 TEST_MODULE = "quoinrx.training_loop"
 RATE = 16
@@ -63,34 +61,16 @@ def write_parameters(folder, data):
 
 def simulate(case, toplevel, sources, parameters_path, folder):
     """Run one cocotb case of the training loop module in Icarus and return its recorded figures."""
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as problem:
-        raise TrainingError(f"cocotb is not installed: {problem}") from None
-    for name in ("iverilog", "vvp"):
-        if shutil.which(name) is None:
-            raise TrainingError(f"{name} is not installed")
+    runner = logic.cocotb_runner(TrainingError)
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     results = folder / "results.json"
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=folder, timescale=("1ps", "1ps"),
-                 log_file=folder / "build.log")
     environment = {"TRAINING_PARAMETERS": str(Path(parameters_path).resolve()), "TRAINING_RESULTS": str(results)}
-
-    # the runner hands the simulator this process's sys.path as its PYTHONPATH and drops any other, so
-    # the package's root goes on sys.path, or a run started from outside the tree finds no quoinrx
-    if str(spice.ROOT) not in sys.path:
-        sys.path.insert(0, str(spice.ROOT))
-    xml = folder / "results.xml"
     try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=toplevel, build_dir=folder, test_dir=folder, testcase=case,
-                    extra_env=environment, results_xml=str(xml), log_file=folder / "test.log", seed=1)
+        logic.run_cocotb(runner, TEST_MODULE, toplevel, sources, folder, environment, case)
     except SystemExit:
         # the runner exits on a failed case, and the results below give its reasons
         pass
+    xml = folder / "results.xml"
     try:
         passed = logic_bench.outcomes(xml)
     except logic_bench.BenchError as problem:
