@@ -34,8 +34,7 @@ the commit that wrote it. It runs at most three ngspice at once, and took 18.3, 
      - The CTLE's large-signal curve from ``benches/ctle_compression.sp`` at each code chosen for
        20 and 40 mm. Any other code takes the curve of the nearest code measured.
    * - kickback, memory
-     - ``benches/sample_hold.sp``. The memory is ``memory_mv_per_v`` where the bench prints it, or
-       else ``settle_memory_mv`` over the bench's 400 mV step, and the file says which.
+     - ``benches/sample_hold.sp``, its ``kickback_ctle_mv_per_v`` and ``memory_mv_per_v``.
    * - table_codes, table_thresholds_mv
      - ``benches/slicer_dac.sp`` at the bias code that ``benches/bias_calibration.sp`` finds, at
        16 GBd. The threshold at code 0 is the slicer's offset without mismatch.
