@@ -560,7 +560,9 @@ needs, because the DAC line followed the calibrated bias code, so the LSB fell w
 (2.65 mV) and rose at ss (3.95 mV). The DAC line now comes from a quarter-scale replica of the
 integrator pair with 0.143 vdd across its inputs, which follows the pair's gm. benches/slicer_dac.sp
 gives 242.2 mV at ff and 202.9 mV at ss at +63, and benches/slicer_summer.sp leaves the end common
-mode at +-63 at ss 24.9 mV from its target.
+mode at +-63 at ss 24.9 mV from its target. With the old line the logic bench's error slicer at
+-3 sigma at ff drove the level to code 63 and timed out in the level step with the flag raised. On
+the logic cases of the new line it trains.
 
 DAC replica line scale
 ----------------------
@@ -575,3 +577,10 @@ Table bench operating point
 Reading the DAC line from a separate operating point in the table bench met a singular matrix in
 source stepping at ff, which the runner refuses. The line is now copied inside the transient's own
 operating point.
+
+Icarus runs without the package
+-------------------------------
+The first training runs under cocotb found no quoinrx when started from the tree's root, because
+the cocotb runner hands the simulator the calling process's sys.path as its PYTHONPATH and drops
+any other, and an empty entry there names the simulator's own folder. The runner now puts the
+package's root on sys.path before every run.
