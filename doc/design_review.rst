@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed by reading before any circuit was drawn, and read again later for a second
 set of cases (S1 to S4). The first lane was then read as a design review, which gave the cases R1
-to R17. Each row gives the failing case, its severity, the fix and the test or run
-that covers it in this design. All figures are schematic figures from the benches named, run with
+to R17, and the repairs after it gave R18 to R26, with R27 to R31 from a second reading of the
+updated plan. Each row gives the failing case, its severity, the fix and the test or run that
+covers it in this design. All figures are schematic figures from the benches named, run with
 ``make bench DECK=... CORNER=...``. A case marked not run has no test in the project yet and stands
 on the pending list.
 
@@ -52,9 +53,9 @@ on the pending list.
    * - DR6
      - Tracking started on the edge that fires the StrongARM and disturbed its input.
      - medium
-     - The sample-and-hold tracks only in the reset window.
-     - ``benches/slicer_window.sp``: the next symbol's full step moves the decision input by at most
-       0.0074 mV at ss, limit 1 mV.
+     - The sample-and-hold tracks only after the integrator's drain switches have opened (R19, R27).
+     - ``benches/slicer_window.sp``: tracking the next symbol moves the latch input by at most
+       0.0045 mV at ss, limit 1 mV.
    * - DR7
      - Chopped L1 decisions in a noiseless transient stopped the search at the L1 offset.
      - medium
@@ -74,9 +75,9 @@ on the pending list.
      - The DAC range scaled as 1/gm and clipped the error slicer.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
-     - ``benches/slicer_dac.sp`` in the lane bench gives 200.6 mV (tt), 240.4 mV (ss) and 166.1 mV
-       (ff) at +63 at 16 GBd, against outer levels of 154.6, 140.6 and 144.6 mV in the lane. The
-       8 GBd range is not run.
+     - See R18. ``benches/slicer_dac.sp`` gives 204.4 mV (tt), 202.9 mV (ss) and 242.2 mV (ff) at +63
+       at 16 GBd, against outer levels of 154.8, 140.8 and 144.6 mV in the lanes of the CI run on
+       commit afbcd64, and 201.1 mV (tt) and 235.2 mV (ff) at 8 GBd.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
@@ -142,8 +143,8 @@ on the pending list.
      - The lane's analysis had no test, and most one-line mutations of it passed.
      - medium
      - A generated synthetic lane output with known figures in ``tests/cases/``.
-     - ``tests/test_analyse.py``. Each of the review's mutations, applied by hand to a copy, failed at
-       least one test.
+     - ``tests/test_analyse.py``, and ``tests/test_mutations.py``, which applies each planted patch of
+       ``tests/cases/mutations/`` to a copy of the package and needs its named tests to fail.
    * - R5
      - The compare accepted any lag in +-64 and never printed it, and the word reader gave a latency
        for a stream with mismatches.
@@ -151,7 +152,7 @@ on the pending list.
      - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
        which exits non-zero with no latency on any mismatch.
      - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane printed a lag of -16
-       symbols at tt, ss and ff (CI lanes on commit 06c527b).
+       symbols at tt, ss and ff (CI lanes on commit afbcd64).
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
@@ -176,8 +177,8 @@ on the pending list.
      - medium
      - Comments now carry the figures of ``benches/sample_hold.sp``. A design that met the settling
        memory failed with the real clock buffer and was returned (design failures).
-     - ``benches/sample_hold.sp`` at ss: 11.6 mV settling error on 400 mV, 3.7 mV droop, 26.9 GHz.
-       Listed as pending.
+     - ``benches/sample_hold.sp`` at ss on its pulse clocks with tracking from 90 ps: 2.22 mV settling
+       error on 400 mV, 2.02 mV droop (commit 23e8f66). Listed as pending.
    * - R9
      - The CTLE's peaking spanned 0.83 to 8.35 dB at tt.
      - high
@@ -199,17 +200,19 @@ on the pending list.
      - high
      - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
      - ``tests/test_model.py`` with a known pre-cursor, and ``tests/test_termination.py`` for the
-       termination. The CI lanes on commit 06c527b give a model error of 3.57% (tt), 6.00% (ss) and
-       5.13% (ff).
+       termination. The CI lanes on commit afbcd64, with the model's phase and codes, give a model
+       error of 1.64% (tt), 1.56% (ss) and 5.07% (ff).
    * - R12
      - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
        symbol of 2 UI before to the CTLE output.
      - medium
-     - The lane prints both eye widths and both cursors 2 UI back, and the model adds the kickback
-       that ``benches/sample_hold.sp`` measures at the corner (15.3 mV a volt held at ss).
-     - CI lanes on commit 06c527b: widths 0.622 against 0.654 UI (tt), 0.690 against 0.614 (ss) and
-       0.683 against 0.683 (ff), and the cursor 2 UI back -1.09, -1.00 and -1.21 mV against the
-       model's -0.88, -0.97 and -1.17 mV.
+     - The lane prints both eye widths, the centres of the three eyes and both cursors 2 UI back. The
+       model adds the kickback that ``benches/sample_hold.sp`` measures at the corner (3.0 mV a volt
+       held at ss with the early track window) and the statistical eye adds the held node's memory.
+     - CI lanes on commit afbcd64: widths 0.664 against 0.649 UI (tt), 0.623 against 0.604 (ss) and
+       0.678 against 0.681 (ff), the largest eye centre difference 0.041, 0.054 and 0.030 UI against
+       the plan's 0.05 (ss listed as pending), and the cursor 2 UI back -1.14, -1.49 and -1.20 mV
+       against the model's -1.20, -1.57 and -1.26 mV.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
@@ -222,18 +225,20 @@ on the pending list.
        A demux on single-phase flip-flops took 16.8% off the transient at tt with the same figures,
        but the clock bench found no operating point with it (design failures). With the split-tail
        summer the lane bench at ss took 41.9 CPU minutes (make lane CORNER=ss on commit cd637d5).
-       Listed as pending.
+       With the model bench's walk ahead of the deck, ``python3 -m quoinrx.lane`` on commit c05a61d
+       took 57.9 (tt), 55.1 (ss) and 57.3 (ff) CPU minutes on shared cores. Listed as pending.
    * - R14
      - The half period did not hold 1 UI of integration, the StrongARM and the window at ss.
      - medium
      - StrongARM widened, window opened after it.
      - ``benches/slicer_window.sp`` behind the clock buffer at ss, with the split-tail summer at bias
-       code 6: 1 mV resolves to full swing in 32.4 ps, and +-1 mV is decided right, but the window
-       opens 31.2 ps after the latch clock, 1.2 ps before the StrongARM's full swing, and lasts
-       30.0 ps. The first-cut summer gave 30.2 and 33.4 ps. Two attempts in the clock buffer are
-       recorded (design failures). Listed as pending. The integrator reset leaves 2.6 mV 25 ps after
-       the local reset falls at ss and 16 GBd (``benches/slicer_summer.sp``), and 29.8 mV at 8 GBd,
-       against 5 mV, listed as pending.
+       code 6 and the early track window (commit 23e8f66): 1 mV resolves to full swing in 32.4 ps,
+       and +-1 mV is decided right, but the reset opens 31.0 ps after the latch clock, 1.42 ps before
+       the StrongARM's full swing. Before the early track window it opened at 31.2 ps, and the
+       first-cut summer gave 30.2 and 33.4 ps. Two attempts in the clock buffer are recorded (design
+       failures). Listed as pending. The integrator reset leaves 2.6 mV 25 ps after the local reset
+       falls at ss and 16 GBd (``benches/slicer_summer.sp``), and 28.1 mV at 8 GBd, against 5 mV,
+       listed as pending.
    * - R15
      - Halving the DAC current at 8 GBd kept the common mode but not the LSB.
      - medium
@@ -266,7 +271,9 @@ on the pending list.
        (ff, 8 GBd), 204.4 mV (tt, 16 GBd), 201.1 mV (tt, 8 GBd) and 202.9 mV (ss, 16 GBd), against
        the model's outer level plus 30 mV of 174.6, 195.3, 184.6, 204.9 and 170.6 mV. The tt table at
        8 GBd is 3.8 mV short, listed as pending. The ss and ff tables at 8 GBd at their own
-       calibrated codes are not run. The slope at +-41 against zero is 1.086 at ff. LOGIC_R18
+       calibrated codes are not run. The slope at +-41 against zero is 1.086 at ff. The logic
+       bench's error slicer at -3 sigma at ff, which timed out in the level step on the old DAC line,
+       trains on the logic cases of the new one.
    * - R19
      - The hold node kept 5.6% of the sample before at ss, because tracking opened late in the reset
        window.
@@ -291,7 +298,9 @@ on the pending list.
      - medium
      - The model bench prints the eye with the specification's noise (the row) and again with the
        worst slicer noise of ``benches/slicer_noise.sp`` at that corner, under names of its own.
-     - MODEL_R21
+     - The model bench in the CI run on commit afbcd64 at ss: 46.32 mV and 0.386 UI at 1e-12 with
+       the specification's noise, and 22.25 mV and 0.269 UI with the slicer's 2.29 mV rms, both with
+       16 mV of residual offset taken off.
    * - R22
      - The level search raised no flag on a channel too long to train, and ready rose on a closed eye.
      - high
@@ -311,7 +320,9 @@ on the pending list.
      - The plan's benches priced at about 744 CPU minutes.
      - high
      - Lean benches. The model measures only what it reads.
-     - CI_R24
+     - ``bash .ci/run`` on a clean clone of commit afbcd64 with eight cores: make check took
+       58.4 minutes and 233.6 CPU minutes in all, within the 250 CPU minutes aimed at. The lane bench
+       took 52.6 minutes of its 110 and the model bench about 16 of its 40.
    * - R25
      - Nine of 77 one-line mutations of the lane's analysis, the model and rx_word passed every test,
        and the figure reader kept the last of a name printed twice.
@@ -361,9 +372,14 @@ on the pending list.
        cal_integrator in Icarus on it, runs the block benches at the code it finds, builds the eye
        and trains rx_logic in Icarus from reset to ready. The lane bench does the same and runs the
        transistor deck on those codes.
-     - MODEL_R30
+     - The model bench in the CI run on commit afbcd64 trains to ready in 1.857 us (tt), 1.809 us
+       (ss) and 1.857 us (ff) at bias codes 4, 6 and 2, and the lanes run on those codes. The walk
+       took 15.3 to 18.6 CPU minutes a corner on shared cores (``python3 -m quoinrx.model_bench``),
+       against about 12, listed as pending. The replica sweep still runs on the summer of
+       ``benches/bias_calibration.sp``, listed as pending.
    * - R31
      - The CI budget did not add up, and the two-core run could not meet CI's limit.
      - medium
      - make check priced near 250 CPU minutes, the two-core time recorded and not gated.
-     - CI_R31
+     - See R24. The two-core run was not made on commit afbcd64, because about 234 CPU minutes on two
+       cores run past CI's 120 minutes. The README records the eight-core run.

@@ -6,117 +6,149 @@ quoinrx is a 32 Gb/s PAM4 receiver slice for chiplet links on an organic package
 pre-layout transistor-level design on the ASAP7 predictive FinFET models at 0.70 V ±5% over 0 to
 105 °C. Each of its two half-rate paths has three data slicers and one error slicer, each a
 passgate sample-and-hold ahead of a current-integrating summer with a 6-bit threshold DAC, a
-StrongARM latch and an SR latch.
+StrongARM latch and an SR latch. The receiver trains itself: rx_logic calibrates the integrator
+bias on a replica summer, trims every slicer's offset and finds the outer level, and raises ready
+only once its PRBS7 checker has locked on the trained thresholds.
 
 ```
  padp/padn -> rx_term -> ctle --+--> half A: 4 x slicer -> thermometer_decoder -> demux_1to4 --+
    (100 ohm, trim)  (3-bit      |    (falling edge of ck)                                      |
-                     peaking)   +--> half B: 4 x slicer -> thermometer_decoder -> demux_1to4 --+--> rx_word --> word[31:0]
-                                     (falling edge of ckb)                        2 GHz        |    (RTL 2:1)   error[15:0]
- slicer = sample_hold -> integrator (+ threshold_dac) -> strongarm -> sr_latch                  |    1 GHz
+                     peaking)   +--> half B: 4 x slicer -> thermometer_decoder -> demux_1to4 --+--> rx_logic
+                                |                                                 2 GHz        |    (rx_word, training,
+                                +--> replica (comparator L1 behind cal_chopper, against vref)  |    regs, PRBS7) 1 GHz
+ slicer = sample_hold -> integrator (+ threshold_dac) -> strongarm -> sr_latch
  ckp/ckn 8 GHz -> clock_buffer (integ, latch, rstb, track per half) -> clock_divider (4, 2, 1 GHz)
- iref -> bias (ctle tail, integrator and DAC references, vref, vcm)
+ iref -> bias (ctle tail, integrator code, DAC line from a replica pair, vref, vcm)
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout exists), simulated in ngspice on the ASAP7
-models, with `make bench DECK=... CORNER=...`. The lane bench (`make lane CORNER=...`, the command
-`python3 -m quoinrx.lane` that `signoff` runs) sends 328 PAM4 PRBS7 symbols (656 bits) from the
-far-end transmitter through the channel and compares 256 of them with the words out of rx_word. It
-prints the symbols compared, the errors, the lag and latency of the words, the eye height and width
-at the CTLE output beside the model's, the cursor 2 UI back, and the energy. The lane figures below
-come from the lane bench of `.ci/run` on a clean clone of commit 06c527b, which ended in SIGNOFF
-OPEN. The model ends the channel in the termination that `benches/rx_term_trim.sp` measures at the
-corner and passes each sample through the CTLE's compression curve of `benches/ctle_compression.sp`.
-The lane's codes come from the lane script, and its integrator bias code from
-`benches/bias_calibration.sp`, because the calibration logic is not built yet. The
-lane integrates with gear, which on a short tt deck lowered the CTLE eye by 5.9 mV against the
-trapezoidal rule (design failures). A run of 256 symbols proves no low error rate.
+Every figure below says whether it is a schematic figure, simulated in ngspice on the ASAP7 models
+(no layout exists), or a model figure. The lane figures and the model and logic bench figures come
+from `.ci/run` on a clean clone of commit afbcd64, which ended in SIGNOFF OPEN with exit 0.
 
-| Lane figure | tt | ss | ff | Limit |
+The lane bench (`make lane CORNER=...`, the command `python3 -m quoinrx.lane` that `signoff` runs)
+first walks the corner through the model bench's flow: the end common mode at every bias code of
+the replica summer of `benches/bias_calibration.sp` (not yet `spice/replica.sp`), cal_integrator in
+Icarus on it, the block benches at the bias code found, the statistical eye,
+which chooses the peaking code and the sampling phase, and rx_logic trained in Icarus from reset to
+ready. It then runs the transistor deck of the corner on exactly the codes that rx_logic trained,
+each half on its own, with the replica in the deck and chop held low. It sends 328 PAM4 PRBS7
+symbols (656 bits) from the far-end transmitter through the channel and compares 256 of them with
+the words out of rx_word. The deck carries no mismatch, so the model that trains it takes each
+slicer's offset without mismatch, as the table bench measures it. A run of 256 symbols proves no
+low error rate. The lane integrates with gear, which on a short tt deck lowered the CTLE eye by
+5.9 mV against the trapezoidal rule (design failures).
+
+| Lane figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | symbols compared, errors | 256, 0 | 256, 0 | 256, 0 | at least 254, none |
-| peaking code | 1 | 2 | 1 | |
-| integrator bias code | 4 | 6 | 2 | |
+| peaking code, integrator bias code | 1, 4 | 2, 6 | 1, 2 | |
+| threshold codes of half a, low, mid, high, error | -33, -1, 32, 48 | -31, -1, 29, 44 | -28, -1, 27, 41 | |
 | termination, differential (ohm) | 100 | 115 | 85 | |
-| smallest CTLE eye, transistors (mV) | 80.36 | 68.39 | 78.36 | at least 30 at ss |
-| smallest CTLE eye, model (mV) | 83.22 | 72.49 | 82.38 | |
-| model error (%) | 3.57 | 6.00 | 5.13 | at most 20 |
-| CTLE eye width, transistors and model (UI) | 0.622, 0.654 | 0.690, 0.614 | 0.683, 0.683 | |
-| cursor 2 UI back, transistors and model (mV) | -1.09, -0.88 | -1.00, -0.97 | -1.21, -1.17 | |
+| smallest CTLE eye, transistors (mV) | 80.10 | 68.15 | 77.86 | at least 30 at ss |
+| smallest CTLE eye, model (mV) | 81.42 | 69.22 | 81.81 | |
+| model error (%) | 1.64 | 1.56 | 5.07 | at most 20 |
+| CTLE eye width, transistors and model (UI) | 0.664, 0.649 | 0.623, 0.604 | 0.678, 0.681 | |
+| largest eye centre difference, model against transistors (UI) | 0.041 | 0.054 | 0.030 | 0.05 in the plan |
+| cursor 2 UI back, transistors and model (mV) | -1.14, -1.20 | -1.49, -1.57 | -1.20, -1.26 | |
 | lag (symbols) | -16 | -16 | -16 | one value |
-| pad to word (ns) | 1.472 | 1.482 | 1.465 | |
-| energy (pJ/bit) | 0.195 | 0.169 | 0.226 | at most 0.6 at tt |
+| pad to word (ns) | 1.471 | 1.481 | 1.465 | |
+| energy (pJ/bit) | 0.204 | 0.175 | 0.239 | at most 0.6 at tt |
 
-| Figure | tt | ss | ff | Limit | Source |
+The model bench (`make eye CORNER=...`, the command `python3 -m quoinrx.model_bench`) measures only
+the blocks that the model reads and prints the statistical eye at 1e-12. It is an estimate with the
+specification's 0.5 mV rms input noise and 0.01 UI rms jitter, the held node's memory and the
+kickback of `benches/sample_hold.sp`, every cursor of the pulse over the PRBS7 period, and the
+specification's 8 mV of residual offset taken twice off the height, because the slicer bench is not
+built. It is printed again with the worst slicer noise of `benches/slicer_noise.sp` at that corner.
+
+| Model bench figure (model) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| eye height at 1e-12, net of offset (mV) | 56.45 | 46.32 | 57.73 | at least 10 at ss |
+| eye width at 1e-12 (UI) | 0.439 | 0.386 | 0.474 | at least 0.2 at ss |
+| the same with the slicer noise (mV, UI) | 37.40, 0.374 | 22.25, 0.269 | 39.36, 0.420 | |
+| reset to ready at 16 GBd (us) | 1.857 | 1.809 | 1.857 | at most 5 |
+
+The logic bench (`python3 -m quoinrx.logic_bench`) runs rx_logic in Icarus under cocotb with its
+loops closed around the model's slicers, at tt, ss and ff from the files that
+`python3 -m quoinrx.logic_cases` writes into `tests/cases/`. Its 13 cases cover the 20 mm channel at
+every corner, 40 mm, an 80 mm channel that must time out with the flag raised and ready low, L1
+offsets of +3 and -3 sigma, an error slicer at -3 sigma at ff, a peaking write after ready, both
+orders of a rate write and its clock confirm, a reset in mid-training and APB errors. In the CI run
+it gave no failure, with ready 1.857 us after reset in its 20 mm ss case. The reset test gave no unknown output. `doc/logic_bench.rst` gives the cases and
+their bounds, and `doc/logic.rst` the logic.
+
+| Block figure (schematic) | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | CTLE peaking at 8 GHz, code 0 to 7 (dB) | -0.06 to 6.18 | -0.40 to 4.99 | 0.12 to 6.68 | 0 to 6 at tt | `benches/ctle_ac.sp` |
 | CTLE bandwidth at code 0 with eight sample-holds (GHz) | 27.7 | 22.3 | 34.9 | at least 10 | `benches/ctle_ac.sp` |
-| threshold table, widest bracket (mV) | 0.165 | 0.180 | 0.186 | at most 0.2 | `benches/slicer_dac.sp` |
-| threshold slope at +41 against zero | 0.995 | 0.944 | 1.008 | within 10% | `benches/slicer_dac.sp` |
-| threshold at code +63 (mV) | 200.6 | 240.4 | 166.1 | | `benches/slicer_dac.sp` |
-| hold capacitor kickback at the CTLE output (mV a volt held) | 6.15 | 15.25 | 1.88 | | `benches/sample_hold.sp` |
-| summer end common mode at codes 0 and +-63, worst of both rates (mV) | 14.1 | 32.4 | 12.9 | within 40 | `benches/slicer_summer.sp` |
+| threshold at code +63, 16 GBd (mV) | 204.4 | 202.9 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold at code +63, 8 GBd (mV) | 201.1 | | 235.2 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero, 16 GBd | 0.999 | 0.935 | 1.086 | within 10% | `benches/slicer_dac.sp` |
+| summer end common mode at codes 0 and +-63, 16 and 8 GBd (mV) | | 24.9, 10.4 | | within 40 | `benches/slicer_summer.sp` |
+| held node's memory of the sample before (mV a volt) | 0.36 | 7.65 | 0.01 | under 10 | `benches/sample_hold.sp` |
+| track opening after the latch clock (ps) | 15.6 | 20.6 | 12.8 | after the drain switches | `benches/slicer_window.sp` |
+| reset opening and StrongARM full swing after the latch clock (ps) | 23.8, 22.3 | 31.0, 32.4 | 19.5, 18.1 | reset after full swing | `benches/slicer_window.sp` |
+| latch input moved by tracking (mV) | 0.0002 | 0.0045 | 0.0001 | under 1 | `benches/slicer_window.sp` |
+| replica comparator's bias code, 16 GBd | 4 | 6 | 2 | | `benches/replica.sp` |
 | DAC noise at +-41, input-referred (mV rms) | | 1.24 | | at most 0.5 | `benches/slicer_noise.sp` |
-| StrongARM, 1 mV to full swing (ps) | 22.3 | 32.4 | 18.1 | at most 35 at ss | `benches/slicer_window.sp` |
-| reset and track window, opening after the latch clock (ps) | 24.1 | 31.2 | 20.0 | after the StrongARM | `benches/slicer_window.sp` |
-| reset and track window, length (ps) | 37.6 | 30.0 | 41.8 | at least 25 at ss | `benches/slicer_window.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
-| bias power-up, slowest line to 2%, worst of 0 and 105 °C (ns) | 22.7 | 34.3 | 16.3 | | `benches/bias_startup.sp` |
 
-The table bench and kickback figures come from their runs inside the lane bench of the same CI run,
-at the calibrated bias code. The summer, noise and window figures come from those benches run on
-the netlist of commit 06c527b with their bias lines at the calibrated code (`.param bias_code`),
-and the bias power-up figures from `make bench DECK=benches/bias_startup.sp` at each corner on the
-circuit of commit 8deb73b. The rows not met, and every part not built, are listed in
-`signoff/pending`. The model's statistical eye at 1e-12 (0.5 mV rms noise and 0.01 UI rms jitter)
-is not built, so no error-rate estimate is given. The eye plot below is from the first lane design.
+The block figures come from `make bench DECK=... CORNER=...` (the table, window and summer benches
+with `.param bias_code` at the calibrated code, 4, 6 and 2, and `.param rate`). The table and
+summer figures ran on the replica DAC line of commit d48ed7c, the memory and window figures on the
+early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
+figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The ss
+table at 8 GBd is not run. The rows not met, and every part not built, are listed in
+`signoff/pending`. The eye plot below is from the first lane design.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
 
 ## Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
-with OSDI and XSPICE d_cosim, Icarus Verilog, the ASAP7 kit in `$PDK_ROOT` (`/opt/pdk` by default)
-and Python 3.11 with the packages in `requirements.txt`. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`, which `make check` prints.
+with OSDI and XSPICE d_cosim, Icarus Verilog, Verilator, git, the ASAP7 kit in `$PDK_ROOT`
+(`/opt/pdk` by default) and Python 3.11 with the packages in `requirements.txt` (cocotb among
+them). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
+that every failing item stands in `signoff/pending`, which `make check` prints.
 
 | Command | Result |
 |---|---|
-| `make lane` | PAM4 PRBS7 from pad to word at tt through `signoff sim`, printing the symbols compared and the errors (`CORNER=ss` or `ff` for the other corners) |
-| `make check` | the Icarus build of rx_word, the tests, `signoff run signoff/quoinrx.toml` and the pending list |
+| `make lane` | the model bench's walk, then PAM4 PRBS7 from pad to word on the trained codes at tt through `signoff sim`, printing the symbols compared and the errors (`CORNER=ss` or `ff` for the other corners) |
+| `make eye` | the model bench at tt through `signoff sim`: the statistical eye, every trained code and the time to ready (`CORNER=ss` or `ff`) |
+| `make check` | the Verilator lint of rx_logic, the Icarus builds, the tests, `signoff run signoff/quoinrx.toml` and the pending list |
+| `make lint` | `verilator --lint-only -Wall` on rx_logic |
 | `make blocks CORNER=tt` | every block bench at one corner |
 | `make bench DECK=benches/ctle_ac.sp CORNER=ss` | one bench at one corner, in `build/bench/` |
 | `make tables` | the gm/ID and FO4 tables in `doc/tables/` at tt, ss and ff |
 | `make channel` | the channel ladder `benches/channel.sp`, its AC check and `doc/plots/channel_loss.png` |
+| `python3 -m quoinrx.logic_cases --corner ss` | the logic bench's model file of one corner, in `tests/cases/` |
+| `python3 -m quoinrx.logic_bench` | the logic bench and the reset test |
 
-`make train`, `make eye`, `make wireload` and `make datasheet` are not built yet and fail with a
-message. CI (`.ci/run`) installs the Python packages, checks that the tools are present and runs
-`make check` with an empty HOME. Two runs on clean clones of commit 06c527b went side by side,
-each pinned to its own cores, and both ended in SIGNOFF OPEN with exit 0 and the same lane figures.
+`make train`, `make wireload` and `make datasheet` are not built yet and fail with a message. CI
+(`.ci/run`) checks for Python 3.11 and the tools, installs the Python packages and runs
+`make check` with an empty HOME.
 
-| CI run | make check wall (s) | .ci/run wall (min) | .ci/run CPU (min) |
+| CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
-| `taskset -c 2-7 bash .ci/run`, six cores | 2431 | 40.6 | 137.9 |
-| `taskset -c 0,1 bash .ci/run`, two cores | 5054 | 84.3 | 135.1 |
+| `bash .ci/run`, eight cores, commit afbcd64 | 58.4 | 58.5 | 233.6 |
 
-The lane bench runs five block benches side by side, the table bench after the bias calibration
-bench, then the CTLE compression bench at the chosen peaking code, the operating point as a plain
-.op, and the lane deck from that operating point, and `signoff` runs the corners side by side, as
-many as there are cores. The lane bench at ss took 41.9 CPU minutes (`make lane CORNER=ss` on commit
-cd637d5, shared cores), block benches included, against the 16 CPU minutes a corner (1.5 CPU s a
-bit) that the design aims at.
+The two-core run (`taskset -c 0,1 bash .ci/run`) was not made on this commit. On commit 06c527b,
+with 135 CPU minutes of work, it took 84.3 minutes, and the work has grown since, so it would run
+past CI's 120 minutes. The lane bench took 57.9 (tt), 55.1 (ss) and 57.3 (ff) CPU minutes
+(`python3 -m quoinrx.lane` on commit c05a61d, shared cores, the model bench's walk included),
+against the 16 CPU minutes a corner (1.5 CPU s a bit) that the design aims at, and the model bench
+15.3 to 18.6 CPU minutes a corner.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one leaf block a file, named as its subcircuit, and the parents `slicer`, `half_path` and `rx_top` |
-| `benches/` | ngspice decks of the blocks, the channel and the tables |
-| `rtl/` | rx_word, its cosimulation wrapper and the replay bench that runs it on the lane's recorded demux outputs, in SystemVerilog |
-| `quoinrx/` | the lane script, the model, the channel, the measurements and the bench runner |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `spice/` | one leaf block a file, named as its subcircuit, and the parents `slicer`, `half_path`, `replica` and `rx_top` |
+| `benches/` | ngspice decks of the blocks, the replica, the channel and the tables |
+| `rtl/` | rx_logic and its modules, rx_word with its cosimulation wrapper and the replay bench that runs it on the lane's recorded demux outputs, in SystemVerilog |
+| `quoinrx/` | the block measurements, the model and its statistical eye, the training in Icarus, the model, lane and logic benches, the channel and the bench runner |
+| `tests/` | pytest tests, with their inputs, the logic cases and the planted mutations in `tests/cases/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review, the design failures, the logic rules, the tables and the plots |
+| `doc/` | the design review, the design failures, the logic, the logic and model benches, the tables and the plots |
