@@ -117,10 +117,6 @@ def clock_delay(setting):
     return spice.number("clock delay", "delay_ckp_to_track_ps", figures["delay_ckp_to_track_ps"]) * 1e-12
 
 
-def kickback(setting):
-    return bench_figure(setting, "sample_hold", "kickback_ctle_mv_per_v") * 1e-3
-
-
 def termination(setting):
     """Differential resistance at the pads at 10 MHz, of rx_term with the CTLE and eight sample-holds
     behind it. The model takes no capacitance of the termination."""
