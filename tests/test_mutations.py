@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 MUTATIONS = Path(__file__).parent / "cases" / "mutations"
 PATCHES = sorted(MUTATIONS.glob("*.patch"))
-COPIED = ("quoinrx", "tests", "benches")
+COPIED = ("quoinrx", "rtl", "tests", "benches")
+PATCHED = {"quoinrx": "*.py", "rtl": "*.sv"}
 NAMED = re.compile(r"^Tests: (.+)$", re.MULTILINE)
 TIMEOUT = 300
 
@@ -23,7 +24,7 @@ def named_tests(patch):
 
 
 def copy_project(folder):
-    """The package and what its tests read, in folder, without caches."""
+    """The package, the logic and what their tests read, in folder, without caches."""
     for part in COPIED:
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
     return folder
@@ -31,7 +32,7 @@ def copy_project(folder):
 
 def apply(patch, folder):
     """Apply patch to the copy in folder, or raise if any part of it does not apply or it changes nothing."""
-    before = {path: path.read_bytes() for path in (folder / "quoinrx").rglob("*.py")}
+    before = {path: path.read_bytes() for part, pattern in PATCHED.items() for path in (folder / part).rglob(pattern)}
     # git must not find a repository above the copy, where it would patch paths relative to that one
     environment = dict(os.environ, GIT_CEILING_DIRECTORIES=str(folder.parent))
     result = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=folder, env=environment,
@@ -39,7 +40,7 @@ def apply(patch, folder):
     if result.returncode != 0:
         raise RuntimeError(f"{patch.name} does not apply: {result.stderr.strip()[-400:]}")
     if all(path.read_bytes() == text for path, text in before.items()):
-        raise RuntimeError(f"{patch.name} changed nothing in quoinrx")
+        raise RuntimeError(f"{patch.name} changed nothing in quoinrx or rtl")
 
 
 def run_tests(folder, tests):
