@@ -492,11 +492,17 @@ without reset, gives 3.
 ``tests/cases/rx_logic_training.sv`` closes the loops around the behavioural slicer model with
 a loop delay of 3 cycles ahead of the word, slicer offsets from -30 to 18 mV and an L1 offset of
 2.5 codes. The two words after each code change at the DACs read all ones during offset trim and
-the level search, so a calibration that counted them would fail. The tests in
-``tests/test_logic.py`` check the training cycles, the bias code, trims within one code of each
+the level search, so a calibration that counted them would fail. L1 reads high and low on
+alternate cycles while the replica sits exactly at VREF, so 16 decisions there tie at 8. The tests
+in ``tests/test_logic.py`` check the training cycles, the bias code, trims within one code of each
 offset, the level within one code of the +3 level and equal to the rounded mean of its last 64
-updates, the threshold codes,
-the refused writes, the peaking, rate and confirm sequences, the checker's count of a flipped bit,
-a closed eye that times out in step 5 with the flag raised, and zero words in the lock step,
-which never lock. The closed-loop testbench around
-the project's model is described in Logic bench.
+updates, and the threshold codes. They also check the refused writes, the peaking, rate and
+confirm sequences, the checker's count of a flipped bit, a closed eye that times out in step 5
+with the flag raised, and zero words in the lock step, which never lock. A peaking write halfway
+through the level's second phase must rerun a whole offset trim and end at the new level. The lock
+step must last at least the checker's wait and its run of clean words. With the L1 offset removed
+and the replica at VREF at code 9, both bias searches tie there and the applied code must be 8.
+``tests/test_mutations.py`` applies the three planted changes of the RTL in
+``tests/cases/mutations/`` (a tie that keeps the bit, no wait before the lock check, and a peaking
+write ignored in the level step) to a copy, and each fails its test. The closed-loop testbench
+around the project's model is described in Logic bench.

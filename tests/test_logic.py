@@ -16,6 +16,8 @@ OFFSETS_MV = (12.0, -20.0, 7.0, -25.0, -9.0, 15.0, -30.0, 18.0)
 OUTER_MV = 140.0
 LOWER_OUTER_MV = 100.0
 RATIO = 43
+LOCK_WAIT_CYCLES = 8
+LOCK_WORDS = 32
 
 
 def printed_figure(out):
@@ -145,6 +147,11 @@ def test_bias_search_cancels_the_comparator_offset(training):
     assert training["bias_code"] == 9
 
 
+def test_bias_search_drops_the_bit_on_a_tie(training):
+    # the replica sits at vref at code 9 in both polarities, so both searches tie there and end at 8
+    assert training["tie_bias_code"] == 8
+
+
 def test_trims_cancel_each_offset_within_one_code(training):
     for slicer, offset in enumerate(OFFSETS_MV):
         assert abs(training[f"trim_{slicer}"] + offset / LSB_MV) < 1.0, slicer
@@ -188,6 +195,13 @@ def test_peaking_write_reruns_level(training):
     assert abs(training["peaking_level"] - LOWER_OUTER_MV / LSB_MV) <= 1
 
 
+def test_peaking_write_in_the_level_step_reruns_offset_trim(training):
+    assert training["level_write_step"] == 4
+    assert training["level_write_trim_cycles"] == training["offset_cycles"]
+    assert 0 < training["level_write_ready_cycles"] < 4160
+    assert abs(training["level_write_level"] - LOWER_OUTER_MV / LSB_MV) <= 1
+
+
 def test_rate_write_waits_for_the_confirm(training):
     assert training["rate_waiting_step"] == 1
     assert training["rate_waiting_ready"] == 0
@@ -201,6 +215,10 @@ def test_closed_eye_times_out_with_the_flag(training):
     assert training["closed_failed"] == 1
     assert training["closed_failed_step"] == 5
     assert training["closed_flag"] == 1
+
+
+def test_lock_counts_no_word_before_its_wait(training):
+    assert training["lock_cycles"] >= LOCK_WAIT_CYCLES + LOCK_WORDS
 
 
 def test_zero_words_never_lock(training):

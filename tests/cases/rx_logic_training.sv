@@ -168,11 +168,14 @@ module rx_logic_training;
         half_b = late_b;
     end
 
-    // replica comparator, l1 high while the end common mode with its offset lies above vref
+    // replica comparator, l1 high while the end common mode with its offset lies above vref, and
+    // high and low on alternate cycles while the two are equal, as noise would leave it
     always @(posedge ck1) begin
         real above_vref;
+        real margin;
         above_vref = bias_point - real'(bias_code);
-        #137 l1 = chop ? (l1_offset - above_vref > 0.0) : (above_vref + l1_offset > 0.0);
+        #137 margin = chop ? l1_offset - above_vref : above_vref + l1_offset;
+        l1 = margin == 0.0 ? !l1 : margin > 0.0;
     end
 
     bit trained_once = 1'b0;
@@ -195,6 +198,11 @@ module rx_logic_training;
 
     always @(posedge ck1)
         if (trim) trim_cycles++;
+
+    int written_step;
+
+    always @(posedge ck1)
+        if (core.peaking_written) written_step = core.step;
 
     always @(posedge ck1) begin
         if (rst_n && !trained_once) begin
@@ -379,6 +387,29 @@ module rx_logic_training;
         read(STATUS, value);
         $display("zero_ready = %0d", value[0]);
         $display("zero_failed_step = %0d", value[10:8]);
+
+        // a peaking write halfway through the median phase of the level
+        zero_in_lock = 1'b0;
+        write(PEAKING, 32'd0);
+        wait (core.step == 3'd4 && core.level_calibration.updates == 7'd32);
+        trim_cycles = 0;
+        write(PEAKING, 32'd5);
+        outer_mv = 100.0;
+        wait_ready(8000, cycles);
+        $display("level_write_step = %0d", written_step);
+        $display("level_write_ready_cycles = %0d", cycles);
+        $display("level_write_trim_cycles = %0d", trim_cycles);
+        read(LEVEL, value);
+        $display("level_write_level = %0d", value);
+
+        // a replica at vref at code 9 in both chopper polarities
+        bias_point = 9.0;
+        l1_offset = 0.0;
+        @(posedge ck1);
+        #100 rst_n = 1'b0;
+        #2200 rst_n = 1'b1;
+        wait (core.step == 3'd3);
+        $display("tie_bias_code = %0d", bias_code);
         $display("access_failures = %0d", failures);
         $finish;
     end
