@@ -1,4 +1,4 @@
-ctle ac response from the pads at every peaking code, behind rx_term and loaded by eight sample-holds
+ctle ac response from the pads at every peaking code, behind rx_term and loaded by eight sample-holds, then by one half tracking
 .param wire_scale=1
 
 vdd vdd 0 {vdd}
@@ -23,6 +23,10 @@ Vhigh high_source 0 {vdd}
 Rtrim low_source trim 1k
 Rtrack high_source track 1k
 Rtrackb low_source trackb 1k
+Vtrack_second track_second_source 0 {vdd}
+Vtrackb_second trackb_second_source 0 0
+Rtrack_second track_second_source track_second 1k
+Rtrackb_second trackb_second_source trackb_second 1k
 Vpeak0 peak0_source 0 0
 Vpeak1 peak1_source 0 0
 Vpeak2 peak2_source 0 0
@@ -33,15 +37,15 @@ Rpeak2 peak2_source peak2 1k
 Xterm padp padn inp inn trim vcm vdd 0 rx_term
 Xctle inp inn outp outn peak2 peak1 peak0 ibias_ctle vdd 0 ctle
 
-* eight sample-holds, all tracking
+* eight sample-holds, all tracking until the second half is switched to hold
 Xhold1 outp outn hold1p hold1n track trackb vdd 0 sample_hold
 Xhold2 outp outn hold2p hold2n track trackb vdd 0 sample_hold
 Xhold3 outp outn hold3p hold3n track trackb vdd 0 sample_hold
 Xhold4 outp outn hold4p hold4n track trackb vdd 0 sample_hold
-Xhold5 outp outn hold5p hold5n track trackb vdd 0 sample_hold
-Xhold6 outp outn hold6p hold6n track trackb vdd 0 sample_hold
-Xhold7 outp outn hold7p hold7n track trackb vdd 0 sample_hold
-Xhold8 outp outn hold8p hold8n track trackb vdd 0 sample_hold
+Xhold5 outp outn hold5p hold5n track_second trackb_second vdd 0 sample_hold
+Xhold6 outp outn hold6p hold6n track_second trackb_second vdd 0 sample_hold
+Xhold7 outp outn hold7p hold7n track_second trackb_second vdd 0 sample_hold
+Xhold8 outp outn hold8p hold8n track_second trackb_second vdd 0 sample_hold
 
 .nodeset v(ibias_ctle)=0.49
 
@@ -131,5 +135,22 @@ let peaking_step_min_db = $step_min
 let gain_8g_spread_db = $gain_high - $gain_low
 let gain_8g_below_gm_rl_db = $gm_rl_value - $gain_low
 print peaking_step_min_db gain_8g_spread_db gain_8g_below_gm_rl_db
+
+* one half tracking
+* the model takes these transfers, because the two halves' track windows never overlap in the
+* lane, so at each sampling instant the ctle drives four tracking sample-holds and four holding
+alter vtrack_second dc = 0
+alter vtrackb_second dc = $supply_value
+foreach code 0 1 2 3 4 5 6 7
+  let level0 = ($code % 2)*$supply_value
+  let level1 = (floor($code/2) % 2)*$supply_value
+  let level2 = (floor($code/4) % 2)*$supply_value
+  alter vpeak0 dc = level0
+  alter vpeak1 dc = level1
+  alter vpeak2 dc = level2
+  ac dec 20 1e7 40e9
+  let transfer = (v(outp)-v(outn))/(v(padp)-v(padn))
+  wrdata ctle_half_{$code}.txt transfer
+end
 .endc
 .end
