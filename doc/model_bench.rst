@@ -29,9 +29,10 @@ Flow
    * - 3
      - ``quoinrx/blocks.py``
      - At that bias code the code-to-threshold table (``benches/slicer_dac.sp``) and the slicer
-       noise. Without it the sample-and-hold's kickback and memory, the CTLE transfers and its
-       compression at the chosen peaking code, the termination, and the clock delay from a deck of
-       the clock buffer bench's circuit cut at 1.3 ns, after the first settled track edge.
+       noise. Without it the sample-and-hold's kickback and memory, the CTLE transfers with one
+       half's sample-holds tracking and the other's holding, its compression at the chosen peaking
+       code, the termination, and the clock delay from a deck of the clock buffer bench's circuit
+       cut at 1.3 ns, after the first settled track edge.
    * - 4
      - ``quoinrx/model_bench.py``
      - The peaking code and phase of the largest statistical eye, ``eye_height_mv`` and
@@ -41,7 +42,13 @@ Flow
      - rx_logic from reset to ready in Icarus at 16 GBd on the 20 mm channel, through the logic
        bench's loop and slicer model, on this run's parameters.
 
-The benches of step 3 that need no bias code start beside the replica sweep. The parameters of
+The benches of step 3 that need no bias code start beside the replica sweep. The two halves'
+track windows never overlap, so at each sampling instant the CTLE drives four tracking
+sample-holds. The model therefore takes the transfers that ``benches/ctle_ac.sp`` writes after
+switching one half to hold, and not the ones with all eight tracking that its printed figures
+come from. With all eight tracking, the CTLE's delay was 3.0 ps longer at 1 GHz and 2.4 ps longer
+at 8 GHz at ss, and the model's eye centres came out 0.03 to 0.054 UI later than the
+transistors'. The parameters of
 step 5 are written as ``training/logic_model_<corner>.json`` in the run folder, in the form of the
 logic cases, with the eye's peaking code as the chosen one. The slicers and L1 carry no mismatch
 there, as in the lane deck, while the input and slicer noise stay. The case must pass the logic

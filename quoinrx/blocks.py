@@ -47,8 +47,10 @@ class Setting:
 
 
 def ctle_transfers(setting):
+    """The CTLE's transfer from the pads at every peaking code, with one half's sample-holds tracking
+    and the other half's holding, the load of each sampling instant in the lane."""
     folder, _ = setting.bench("ctle_ac")
-    return [model.read_transfer(folder / f"ctle_ac_{code}.txt") for code in range(CODES)]
+    return [model.read_transfer(folder / f"ctle_half_{code}.txt") for code in range(CODES)]
 
 
 def set_parameter(bench, name, value):
