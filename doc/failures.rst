@@ -584,3 +584,31 @@ The first training runs under cocotb found no quoinrx when started from the tree
 the cocotb runner hands the simulator the calling process's sys.path as its PYTHONPATH and drops
 any other, and an empty entry there names the simulator's own folder. The runner now puts the
 package's root on sys.path before every run.
+
+Logic mutations that outlived the tests
+---------------------------------------
+The bias search's tie rule, no wait before the lock check and a peaking write during the level step
+passed the training testbench (21 of 21) and the logic bench (failures 0) on commit d369ff4. No
+case tied the comparator's 16 decisions, no test bounded the lock step from below, and the only
+peaking write came after ready. The training testbench now has a replica at vref that ties at code
+9, a lower bound of 40 cycles on the lock step and a peaking write halfway through the level's
+second phase, and tests/test_mutations.py plants all three as patches of the RTL. The logic bench
+still catches none of the three.
+
+Model CTLE loaded by eight tracking sample-holds
+------------------------------------------------
+The clean-clone CI run of commit afbcd64 put the model's eye centres 0.046 to 0.054 UI later than
+the transistors' at ss (eye_centre_error_ui 0.0541). The model's pulse came from CTLE transfers with
+all eight sample-holds tracking, while in the lane the two halves' track windows never overlap, so
+the CTLE drives four at each sampling instant, with 2.4 to 3.0 ps less delay at ss. benches/ctle_ac.sp
+now also writes the transfers with one half holding, and the model takes those. Recomputed offline
+on the stored waveforms of that run, the centre error is 0.0030, 0.0084 and 0.0028 UI at tt, ss and
+ff. The compression bench still loads the CTLE with eight tracking sample-holds.
+
+Kickback at the track opening
+-----------------------------
+On the stored lane waveforms at ss the CTLE output is pulled toward the reopening half's held sample
+by 146 mV a volt 8 ps after tracking opens, decaying with about 10 ps to 3 mV a volt at the sampling
+instant. Adding that shape to the model moved the ss centre error only from 0.054 to 0.050 UI and
+made it slightly worse once the load was mended, so the model keeps the figure at the sampling
+instant alone.
