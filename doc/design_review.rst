@@ -331,10 +331,12 @@ on the pending list.
        nearest sampled symbol, the compare's tie-breaks, unknown word bits refused, and a figure
        reader that refuses a repeated name.
      - ``tests/test_mutations.py`` applies the planted patches of ``tests/cases/mutations/`` to a
-       copy of the package, and each fails its named tests. The review's own 77 mutations are not in
-       the project, so its cases are written again from their descriptions. The two patches of the
-       lane's code choice went with the choice itself, which the model bench now makes on the
-       statistical eye.
+       copy of the package and the RTL, and each fails its named tests. The review's own 77 mutations
+       are not in the project, so its cases are written again from their descriptions. The two
+       patches of the lane's code choice went with the choice itself, which the model bench now makes
+       on the statistical eye. Three patches of the logic (the bias search's tie rule, no wait before
+       the lock check, a peaking write in the level step) fail new cases of the training testbench,
+       while the logic bench catches none of them.
    * - R26
      - Pending reasons and README figures were not what their commands print, and pending named none
        of the unbuilt logic modules.
