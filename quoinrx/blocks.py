@@ -15,9 +15,12 @@ DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "unresolved_decisi
 # the first half a sampling edge after 1.2 ns falls at 1.205 ns and track_a about 40 ps later
 CLOCK_STOP_NS = 1.7
 CLOCK_SHORT_NS = 1.3
-PULSE = re.compile(r"^(\w+ \w+ \w+ pulse\(\S+ \S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.MULTILINE)
 SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
 SLICER_NOISE_POINTS = ("p0", "p41", "m41")
+# l1 fires 2.7 to 4.7 ps after the local integ edge, so the sweep stops well after it
+REPLICA_STOP_PS = 20
+# ngspice reports a failed meas of a control loop and goes on with the old value
+FAILED_MEASURE = re.compile(r"^\s*meas\s.*\bfailed\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
 class Setting:
@@ -167,66 +170,6 @@ def threshold_table(figures):
     return codes, thresholds
 
 
-def stretch_pulse(match):
-    """A clock pulse of the 16 GBd deck at 8 GBd: every edge's middle at twice its time, edges unchanged."""
-    head, delay, rise, fall, width, period = match.group(1), *(float(value) for value in match.groups()[1:])
-    first = 2 * (delay + rise / 2) - rise / 2
-    second = 2 * (delay + rise + width + fall / 2) - fall / 2
-    return f"{head} {first:g}p {rise:g}p {fall:g}p {second - first - rise:g}p {2 * period:g}p)"
-
-
-def bias_sweep_deck(rate):
-    """The bias calibration bench's circuit, stepped through every bias code at the given rate, printing
-    the replica's end common mode against vref at each."""
-    circuit, marker, _ = (spice.ROOT / "benches" / "bias_calibration.sp").read_text().partition(".control")
-    if not marker or circuit.count("Rrate rate 0 1k") != 1 or len(PULSE.findall(circuit)) != 5:
-        raise ValueError("benches/bias_calibration.sp no longer has the circuit that the sweep expects")
-    scale = 16 // rate
-    if rate == 8:
-        circuit = PULSE.sub(stretch_pulse, circuit)
-        circuit = circuit.replace("Rrate rate 0 1k", "Rrate rate vdd 1k")
-    body = circuit.partition("\n")[2]
-    lines = [f"replica end common mode against vref at every integrator bias code at {rate} gbd", body,
-             ".control",
-             "setplot const",
-             "let ctle_cm = 0",
-             "let target = 0",
-             "let level = 0",
-             "let error = 0",
-             "op",
-             "let ctle_cm = (v(ctle_p)+v(ctle_n))/2",
-             "let target = v(vref)",
-             "alter vinput_p dc = $&ctle_cm",
-             "alter vinput_n dc = $&ctle_cm",
-             f"foreach trial {' '.join(str(code) for code in range(BIAS_CODES))}"]
-    for bit, weight in enumerate((8, 4, 2, 1)):
-        lines += [f"  let level = @vdd[dc]*(floor($trial/{weight})-2*floor($trial/{2 * weight}))",
-                  f"  alter vcode{3 - bit} dc = $&level"]
-    lines += [f"  tran 0.5p {335 * scale}p",
-              "  let half = @vdd[dc]/2",
-              "  let local_integ = v(xslicer.xintegrator.integ_local)",
-              f"  meas tran local_end when local_integ=$&half fall=1 td={312.5 * scale}p",
-              "  let common = (v(xslicer.sum_p)+v(xslicer.sum_n))/2",
-              "  meas tran end_cm find common at=$&local_end",
-              "  let error = 1000*(end_cm-target)",
-              "  echo \"end_cm_error_mv_$trial = $&error\"",
-              "end",
-              "echo \"vref_v = $&target\"",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bias_sweep(setting, rate):
-    """End common mode less vref in mV at every bias code, from the replica summer of the bias
-    calibration bench."""
-    _, figures = setting.simulate(bias_sweep_deck(rate), f"bias_sweep_{rate}")
-    missing = [code for code in range(BIAS_CODES) if f"end_cm_error_mv_{code}" not in figures]
-    if missing:
-        raise spice.SimulationError(f"the bias sweep at rate {rate} printed no end common mode at codes {missing}")
-    return [round(figures[f"end_cm_error_mv_{code}"], 3) for code in range(BIAS_CODES)]
-
-
 def hold_figures(setting):
     """Kickback on the CTLE output and memory of the sample before, each a fraction of the volt held,
     from one run of the sample-and-hold bench, and the figure that the memory comes from."""
@@ -264,8 +207,64 @@ def slicer_noise(setting, bias):
     return {f"slicer_noise_mv_rms_{point}": figures[f"slicer_noise_mv_rms_{point}"] for point in SLICER_NOISE_POINTS}
 
 
-def replica_sweep(setting):
-    return bias_sweep(setting, 16)
+def replica_sweep_deck(rate):
+    """The replica bench's circuit, stepped through every bias code at the given rate with chop low,
+    printing L1's differential input at its own clock edge."""
+    circuit, marker, _ = set_parameter("replica", "rate", int(rate == 8)).partition(".control")
+    if not marker or "Xreplica " not in circuit or "Vchop chop_source 0 0\n" not in circuit:
+        raise ValueError("benches/replica.sp no longer has the circuit that the replica sweep expects")
+    lines = [f"replica l1 input against vref at its own clock edge at every bias code at {rate} gbd",
+             circuit.partition("\n")[2],
+             ".control",
+             "setplot const",
+             "let stretch = 1",
+             "let edge = 0",
+             "let stop = 0",
+             "let step = 0",
+             "let level = 0",
+             "let input_mv = 0",
+             "op",
+             "let stretch = 1+@vrate[dc]/@vdd[dc]",
+             "let edge = 312.5e-12*stretch",
+             f"let stop = edge+{REPLICA_STOP_PS}e-12",
+             "let step = 0.5e-12*stretch",
+             f"foreach trial {' '.join(str(code) for code in range(BIAS_CODES))}"]
+    for bit, weight in enumerate((8, 4, 2, 1)):
+        lines += [f"  let level = @vdd[dc]*(floor($trial/{weight})-2*floor($trial/{2 * weight}))",
+                  f"  alter vcode{3 - bit} dc = $&level"]
+    lines += ["  tran $&step $&stop",
+              "  let half = @vdd[dc]/2",
+              "  meas tran l1_edge when v(xreplica.latch_late)=$&half rise=1 td=$&edge",
+              "  let l1_input = v(xreplica.chopped_p)-v(xreplica.chopped_n)",
+              "  meas tran input_at_edge find l1_input at=$&l1_edge",
+              "  let input_mv = 1000*input_at_edge",
+              "  echo \"l1_input_mv_$trial = $&input_mv\"",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replica_inputs(figures, log_text):
+    """L1's input in mV at every bias code, which must fall from code to code."""
+    if FAILED_MEASURE.search(log_text):
+        raise spice.SimulationError(f"the replica sweep failed a measurement: {FAILED_MEASURE.search(log_text).group(0).strip()}")
+    missing = [code for code in range(BIAS_CODES) if f"l1_input_mv_{code}" not in figures]
+    if missing:
+        raise spice.SimulationError(f"the replica sweep printed no l1 input at codes {missing}")
+    inputs = [spice.number("replica sweep", f"l1_input_mv_{code}", figures[f"l1_input_mv_{code}"])
+              for code in range(BIAS_CODES)]
+    if np.any(np.diff(inputs) >= 0):
+        raise ValueError("the replica's l1 input does not fall from one bias code to the next")
+    return [round(value, 3) for value in inputs]
+
+
+def replica_sweep(setting, rate=16):
+    """L1's differential input in mV at its own clock edge at every bias code, from the replica of the
+    lane deck. Its sign is the decision that cal_integrator reads."""
+    name = f"replica_sweep_{rate}"
+    folder, figures = setting.simulate(replica_sweep_deck(rate), name)
+    return replica_inputs(figures, (folder / f"{name}.log").read_text())
 
 
 def table_at(setting, bias):

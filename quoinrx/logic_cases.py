@@ -32,7 +32,7 @@ def commit():
 
 
 def search(errors):
-    """The code that the bias calibration bench's binary search settles on, over a table of errors."""
+    """The code that the bias calibration bench's binary search settles on, over a table of l1 inputs."""
     code = 0
     for weight in (8, 4, 2, 1):
         if errors[code + weight] > 0:
@@ -101,7 +101,7 @@ def generate(corner):
         table = pool.submit(blocks.calibrated_table, setting)
         hold = pool.submit(blocks.hold_figures, setting)
         load = pool.submit(blocks.termination, setting)
-        sweeps = {rate: pool.submit(blocks.bias_sweep, setting, rate) for rate in RATES}
+        sweeps = {rate: pool.submit(blocks.replica_sweep, setting, rate) for rate in RATES}
         bias, table_figures = table.result()
         noise = pool.submit(slicer_noise, setting, bias)
         transfers, (kick, memory, memory_source), load = transfers.result(), hold.result(), load.result()
@@ -109,7 +109,7 @@ def generate(corner):
         noise = noise.result()
     codes, thresholds = blocks.threshold_table(table_figures)
     if search(sweeps[16]) != bias:
-        raise measure.MeasurementError(f"the bias sweep gives code {search(sweeps[16])} where the calibration "
+        raise measure.MeasurementError(f"the replica sweep gives code {search(sweeps[16])} where the calibration "
                                        f"bench found {bias}")
 
     channels = channel_entries(transfers, load, kick)
@@ -127,7 +127,7 @@ def generate(corner):
             "memory": round(memory, 6),
             "memory_source": memory_source,
             "bias_code": bias,
-            "bias_note": "end common mode less vref at every bias code, from the bias calibration bench's "
+            "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica bench's "
                          "circuit stepped through each code, at 8 GBd with its clocks stretched and the rate bit set",
             "end_cm_error_mv": {str(rate): sweep for rate, sweep in sweeps.items()},
             "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",

@@ -48,7 +48,7 @@ class Corner:
             raise ModelError("the code-to-threshold table does not rise over every code")
         self.end_cm_error = {int(rate): np.array(errors, dtype=float) for rate, errors in data["end_cm_error_mv"].items()}
         if any(errors.size != 16 or np.any(np.diff(errors) >= 0) for errors in self.end_cm_error.values()):
-            raise ModelError("the replica's end common mode does not fall over 16 bias codes")
+            raise ModelError("the replica's l1 input does not fall over 16 bias codes")
         self.slicer_noise = max(data["slicer_noise_mv_rms"].values())
         self.channels = data["channels"]
         self.curves = {int(code): (np.array(curve["linear_mv"]) * 1e-3, np.array(curve["output_mv"]) * 1e-3)
@@ -165,7 +165,7 @@ class Receiver:
 
 
 def l1_reading(difference, chop, offset=0.0, noise=0.0):
-    """L1's output, 1 when its input reads the replica's end common mode above vref by difference mV.
+    """L1's output, 1 when the replica's summer lies above vref at its input by difference mV.
     The chopper swaps the input, not the offset."""
     return int(difference * (-1 if chop else 1) + offset + noise > 0)
 

@@ -38,9 +38,9 @@ def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, chan
             "memory": round(memory, 6),
             "memory_source": memory_source,
             "bias_code": int(bias),
-            "bias_note": "end common mode less vref at every bias code, from the bias calibration bench's "
-                         "circuit stepped through each code at 16 GBd, and the code that cal_integrator finds on "
-                         "it in Icarus",
+            "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica "
+                         "bench's circuit stepped through each code at 16 GBd, and the code that cal_integrator "
+                         "finds on it in Icarus",
             "end_cm_error_mv": {str(RATE): list(errors)},
             "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",
             "table_codes": [int(code) for code in codes],

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from quoinrx import blocks, spice
@@ -38,3 +40,75 @@ def test_clock_delay_reads_picoseconds():
 def test_clock_delay_refuses_a_missing_or_garbled_figure(figures):
     with pytest.raises((spice.SimulationError, ValueError)):
         blocks.clock_delay(Deck(figures))
+
+
+def test_replica_sweep_deck_steps_every_code_at_both_rates():
+    fast, slow = blocks.replica_sweep_deck(16), blocks.replica_sweep_deck(8)
+    for deck in (fast, slow):
+        assert re.search(r"^foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$", deck, re.MULTILINE)
+        assert deck.count("alter vcode") == 4 and deck.count(".control") == 1
+        assert "meas tran l1_edge when v(xreplica.latch_late)=$&half rise=1 td=$&edge" in deck
+        assert "let l1_input = v(xreplica.chopped_p)-v(xreplica.chopped_n)" in deck
+        assert "let stop = edge+20e-12" in deck and "decision_code" not in deck
+        assert "Vchop chop_source 0 0\n" in deck
+    assert re.search(r"^\.param rate=0$", fast, re.MULTILINE) and not re.search(r"^\.param rate=1$", fast, re.MULTILINE)
+    assert re.search(r"^\.param rate=1$", slow, re.MULTILINE) and not re.search(r"^\.param rate=0$", slow, re.MULTILINE)
+
+
+def test_replica_sweep_deck_refuses_a_changed_bench(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    text = (spice.ROOT / "benches" / "replica.sp").read_text()
+    (tmp_path / "benches" / "replica.sp").write_text(text.replace("Xreplica ", "Xcomparator "))
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="replica"):
+        blocks.replica_sweep_deck(16)
+
+
+def replica_figures(values):
+    return {f"l1_input_mv_{code}": value for code, value in enumerate(values)}
+
+
+FALLING = [43.457 - 8.6 * code for code in range(16)]
+
+
+class Replica:
+    def __init__(self, folder, figures, log="l1_input_mv_0 = 43.457\n"):
+        self.folder, self.figures, self.log = folder, figures, log
+        self.names = []
+
+    def simulate(self, deck, name):
+        self.names.append(name)
+        (self.folder / f"{name}.log").write_text(self.log)
+        return self.folder, self.figures
+
+
+def test_replica_sweep_reads_every_code_in_order(tmp_path):
+    replica = Replica(tmp_path, replica_figures(FALLING))
+    inputs = blocks.replica_sweep(replica)
+    assert replica.names == ["replica_sweep_16"]
+    assert len(inputs) == 16
+    assert inputs[0] == pytest.approx(43.457) and inputs[5] == pytest.approx(0.457) and inputs[6] == pytest.approx(-8.143)
+    blocks.replica_sweep(replica, 8)
+    assert replica.names[-1] == "replica_sweep_8"
+
+
+@pytest.mark.parametrize("values", [FALLING[:5] + [FALLING[6], FALLING[5]] + FALLING[7:],
+                                    FALLING[:5] + [FALLING[5], FALLING[5]] + FALLING[7:],
+                                    FALLING[::-1]])
+def test_replica_sweep_refuses_inputs_that_do_not_fall(tmp_path, values):
+    with pytest.raises(ValueError, match="does not fall"):
+        blocks.replica_sweep(Replica(tmp_path, replica_figures(values)))
+
+
+@pytest.mark.parametrize("figures", [{}, {name: value for name, value in replica_figures(FALLING).items()
+                                          if name != "l1_input_mv_9"},
+                                     {**replica_figures(FALLING), "l1_input_mv_3": float("nan")}])
+def test_replica_sweep_refuses_missing_or_garbled_figures(tmp_path, figures):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        blocks.replica_sweep(Replica(tmp_path, figures))
+
+
+def test_replica_sweep_refuses_a_failed_measurement(tmp_path):
+    log = " meas tran l1_edge when v(xreplica.latch_late)=3.500000e-01 rise=1 td=3.125e-10 failed!\n"
+    with pytest.raises(spice.SimulationError, match="failed a measurement"):
+        blocks.replica_sweep(Replica(tmp_path, replica_figures(FALLING), log))

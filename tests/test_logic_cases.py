@@ -1,27 +1,7 @@
-import re
-
 import numpy as np
 import pytest
 
-from quoinrx import blocks, logic_cases, model, prbs
-
-
-def test_stretched_pulse_doubles_every_edge_middle():
-    line = "vinteg integ_source 0 pulse(0 {vdd} 120p 10p 10p 52.5p 125p)"
-    stretched = blocks.PULSE.sub(blocks.stretch_pulse, line)
-    assert stretched == "vinteg integ_source 0 pulse(0 {vdd} 245p 10p 10p 115p 250p)"
-    line = "vlatch latch_source 0 pulse(0 {vdd} 57.5p 10p 10p 52.5p 125p)"
-    assert blocks.PULSE.sub(blocks.stretch_pulse, line).endswith("120p 10p 10p 115p 250p)")
-
-
-def test_bias_sweep_deck_steps_every_code_at_both_rates():
-    fast, slow = blocks.bias_sweep_deck(16), blocks.bias_sweep_deck(8)
-    for deck in (fast, slow):
-        assert re.search(r"^foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$", deck, re.MULTILINE)
-        assert deck.count("alter vcode") == 4
-    assert "Rrate rate 0 1k" in fast and "tran 0.5p 335p" in fast and "td=312.5p" in fast
-    assert "Rrate rate vdd 1k" in slow and "tran 0.5p 670p" in slow and "td=625.0p" in slow
-    assert "pulse(0 {vdd} 245p 10p 10p 115p 250p)" in slow
+from quoinrx import logic_cases, model, prbs
 
 
 def test_search_follows_the_calibration_bench():
