@@ -41,9 +41,9 @@ the commit that wrote it. It runs at most three ngspice at once, and took 18.3, 
    * - slicer_noise_mv_rms
      - ``benches/slicer_noise.sp`` at that bias code. The bench takes the largest of the three.
    * - end_cm_error_mv
-     - The replica's end common mode less vref at each of the 16 bias codes, from the circuit of
-       ``benches/bias_calibration.sp`` stepped through every code. At 8 GBd its clocks are stretched
-       to 8 GBd and the rate bit is set.
+     - L1's differential input at its own clock edge at each of the 16 bias codes, from the
+       replica of ``benches/replica.sp`` stepped through every code with chop low. At 8 GBd its
+       clocks are stretched and the rate bit is set.
 
 Slicer and replica model
 ------------------------
@@ -56,9 +56,9 @@ early. The four slicers of a half share the specification's 0.5 mV rms input noi
 the slicer noise of its corner. With trim asserted the input is zero. Each slicer's offset is drawn
 from a 10 mV sigma Gaussian from the case's seed unless the case forces it, and so is L1's.
 
-L1 reads the replica's end common mode less vref at the applied bias code and rate bit, plus its
-offset and the slicer noise, and gives 1 when the sum is positive. The chopper inverts the end
-common mode and leaves the offset. A code, the trim, the peaking code and the chopper reach the
+L1 reads its input from the replica sweep at the applied bias code and rate bit, plus its offset
+and the slicer noise, and gives 1 when the sum is positive. The chopper inverts the input and
+leaves the offset. A code, the trim, the peaking code and the chopper reach the
 demux outputs two cycles after the ck1 edge that registers them, and rx_word adds one more, so the
 loop from a code register to the word is three cycles. The samples follow the channel at the
 bench's clock rate, and the threshold table is the 16 GBd table at both rates.
@@ -81,7 +81,7 @@ fed while ready, and reads every code, trim, the bias code and the level over AP
    * - symbols after ready
      - no symbol error in the 256 cycles
    * - bias code
-     - within 1 code of the code whose end common mode lies nearest vref
+     - within 1 code of the code whose L1 input lies nearest zero
    * - trims
      - within 2 codes of the code that cancels the slicer's offset
    * - slicer codes

@@ -20,8 +20,9 @@ Flow
      - Work
    * - 1
      - ``quoinrx/blocks.py``
-     - The replica's end common mode less vref at each of the 16 bias codes at 16 GBd, from the
-       circuit of ``benches/bias_calibration.sp`` stepped through every code.
+     - L1's differential input at its own clock edge at each of the 16 bias codes at 16 GBd, from
+       the replica of ``benches/replica.sp`` stepped through every code with chop low and stopped
+       20 ps after the local integ edge. Its sign is the replica comparator's decision.
    * - 2
      - ``quoinrx/training.py``
      - cal_integrator alone in Icarus under cocotb, its l1 input driven by the model's L1 reading
