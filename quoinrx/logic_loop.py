@@ -51,11 +51,12 @@ def from_register(value):
 class Bench:
     """rx_logic driven each cycle by the model's slicers and L1 at one corner and channel."""
 
-    def __init__(self, dut, corner, length, seed, offsets=None, l1_offset=None, folder=logic_model.CASES):
+    def __init__(self, dut, corner, length, seed, offsets=None, l1_offset=None, folder=logic_model.CASES,
+                 l1_noise=True):
         self.dut = dut
         self.corner = logic_model.load(corner, folder)
         self.length = length
-        self.receiver = logic_model.Receiver(self.corner, length, seed, offsets, l1_offset)
+        self.receiver = logic_model.Receiver(self.corner, length, seed, offsets, l1_offset, l1_noise)
         self.clock_rate = 16
         self.driver = None
         self.symbol = 0

@@ -129,8 +129,9 @@ class Receiver:
     offset. The four slicers of a half sample the same symbol, so they share the input noise, and each
     adds its own noise. In trim the input is shorted, so only offset and noise remain."""
 
-    def __init__(self, corner, length, seed, offsets=None, l1_offset=None):
+    def __init__(self, corner, length, seed, offsets=None, l1_offset=None, l1_noise=True):
         self.corner = corner
+        self.l1_noise = l1_noise
         self.length = length
         self.random = np.random.default_rng(seed)
         drawn = self.random.normal(0.0, MISMATCH_SIGMA_MV, (len(HALVES), len(SLICERS)))
@@ -160,8 +161,8 @@ class Receiver:
         return msb, lsb, decisions[:, 3]
 
     def l1(self, rate, bias_code, chop):
-        return l1_reading(self.corner.end_cm(rate, bias_code), chop, self.l1_offset,
-                          self.random.normal(0.0, self.corner.slicer_noise))
+        noise = self.random.normal(0.0, self.corner.slicer_noise) if self.l1_noise else 0.0
+        return l1_reading(self.corner.end_cm(rate, bias_code), chop, self.l1_offset, noise)
 
 
 def l1_reading(difference, chop, offset=0.0, noise=0.0):

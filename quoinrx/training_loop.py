@@ -68,11 +68,14 @@ async def bias_search(dut):
 @cocotb.test()
 async def train_model(dut):
     """rx_logic from reset to ready on this run's parameters, every slicer without mismatch and L1
-    without offset, as in the lane deck."""
+    without offset or noise, as in the lane deck."""
     path = parameters_path()
     corner = json.loads(path.read_text())["corner"]
     offsets = {(half, slicer): 0.0 for half in HALVES for slicer in SLICERS}
-    bench = logic_loop.Bench(dut, corner, LENGTH_MM, SEED, offsets=offsets, l1_offset=0.0, folder=path.parent)
+    # l1 reads the replica sweep as the bias search does. At tt the replica lies 0.9 mV under vref at
+    # code 5, so the slicer noise on l1 would move the trained code off the lane's
+    bench = logic_loop.Bench(dut, corner, LENGTH_MM, SEED, offsets=offsets, l1_offset=0.0, folder=path.parent,
+                             l1_noise=False)
     await bench.start()
     peak = bench.corner.chosen_peak(LENGTH_MM, RATE)
     ready = await bench.train(RATE, peak)

@@ -146,6 +146,16 @@ def test_receiver_l1_chop_swaps_the_input_not_the_offset():
     assert receiver.l1(16, 1, chop=0) == 1
 
 
+def test_receiver_l1_without_noise_reads_only_the_sweep():
+    corner = logic_model.Corner(corner_data(noise=20.0))
+    quiet = logic_model.Receiver(corner, 20, 1, l1_offset=0.0, l1_noise=False)
+    assert {quiet.l1(16, 3, chop=0) for _ in range(200)} == {1}
+    assert {quiet.l1(16, 5, chop=0) for _ in range(200)} == {0}
+    assert {quiet.l1(16, 3, chop=1) for _ in range(200)} == {0}
+    noisy = logic_model.Receiver(corner, 20, 1, l1_offset=0.0)
+    assert {noisy.l1(16, 3, chop=0) for _ in range(200)} == {0, 1}
+
+
 def test_receiver_is_the_same_for_a_fixed_seed():
     corner = logic_model.Corner(corner_data(noise=5.0))
     runs = [logic_model.Receiver(corner, 20, seed).decide(0, ideal_codes(corner), 0, 16, trim=True) for seed in (3, 3, 4)]
