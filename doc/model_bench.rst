@@ -42,14 +42,13 @@ Flow
      - rx_logic from reset to ready in Icarus at 16 GBd on the 20 mm channel, through the logic
        bench's loop and slicer model, on this run's parameters.
 
-The benches of step 3 that need no bias code start beside the replica sweep. The parameters of
-step 5 are written as ``training/logic_model_<corner>.json`` in the run folder, in the form of the
-logic cases, with the eye's peaking code as the chosen one. The slicers and L1 carry no mismatch
-there, as in the lane deck, and the slicers keep the input and slicer noise. L1 reads the replica
-sweep without noise, as in step 2, because the lane deck's replica has none. The case must pass the logic
-bench's own checks of the trained codes, the level and the symbols after ready. The bench then
-fails when the trained bias code or peaking code differs from the one that the block benches ran
-at.
+The benches of step 3 that need no bias code start beside the replica sweep. The parameters of step
+5 are written as ``training/logic_model_<corner>.json`` in the run folder, in the form of the logic
+cases, with the eye's peaking code as the chosen one. The slicers and L1 carry no mismatch there, as
+in the lane deck, and the slicers keep the input and slicer noise. L1 reads the replica sweep
+without noise, as in step 2, because the lane deck's replica has none. The case must pass the logic
+bench's own checks of the trained codes, the level and the symbols after ready. The bench then fails
+when the trained bias code or peaking code differs from the one that the block benches ran at.
 
 Printed figures
 ---------------

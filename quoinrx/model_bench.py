@@ -112,8 +112,8 @@ def run(corner):
     print(f"note: the bench noise is the largest of the slicer noise bench's points "
           f"{', '.join(blocks.SLICER_NOISE_POINTS)}, added in power to the input noise, because one figure serves the three eyes and the outer slicers "
           f"also carry the DAC's noise")
-    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch, as "
-          "in the lane deck")
+    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch and L1 "
+          "without noise, as in the lane deck")
     return found.figures
 
 
