@@ -20,8 +20,9 @@ Flow
      - Work
    * - 1
      - ``quoinrx/blocks.py``
-     - The replica's end common mode less vref at each of the 16 bias codes at 16 GBd, from the
-       circuit of ``benches/bias_calibration.sp`` stepped through every code.
+     - L1's differential input at its own clock edge at each of the 16 bias codes at 16 GBd, from
+       the replica of ``benches/replica.sp`` stepped through every code with chop low and stopped
+       20 ps after the local integ edge. Its sign is the replica comparator's decision.
    * - 2
      - ``quoinrx/training.py``
      - cal_integrator alone in Icarus under cocotb, its l1 input driven by the model's L1 reading
@@ -48,13 +49,15 @@ sample-holds. The model therefore takes the transfers that ``benches/ctle_ac.sp`
 switching one half to hold, and not the ones with all eight tracking that its printed figures
 come from. With all eight tracking, the CTLE's delay was 3.0 ps longer at 1 GHz and 2.4 ps longer
 at 8 GHz at ss, and the model's eye centres came out 0.03 to 0.054 UI later than the
-transistors'. The parameters of
-step 5 are written as ``training/logic_model_<corner>.json`` in the run folder, in the form of the
-logic cases, with the eye's peaking code as the chosen one. The slicers and L1 carry no mismatch
-there, as in the lane deck, while the input and slicer noise stay. The case must pass the logic
-bench's own checks of the trained codes, the level and the symbols after ready. The bench then
-fails when the trained bias code or peaking code differs from the one that the block benches ran
-at.
+transistors'.
+
+The parameters of step 5 are written as ``training/logic_model_<corner>.json`` in the run folder,
+in the form of the logic cases, with the eye's peaking code as the chosen one. The slicers and L1
+carry no mismatch there, as in the lane deck, and the slicers keep the input and slicer noise. L1
+reads the replica sweep without noise, as in step 2, because the lane deck's replica has none. The
+case must pass the logic bench's own checks of the trained codes, the level and the symbols after
+ready. The bench then fails when the trained bias code or peaking code differs from the one that
+the block benches ran at.
 
 Printed figures
 ---------------

@@ -48,7 +48,7 @@ class Corner:
             raise ModelError("the code-to-threshold table does not rise over every code")
         self.end_cm_error = {int(rate): np.array(errors, dtype=float) for rate, errors in data["end_cm_error_mv"].items()}
         if any(errors.size != 16 or np.any(np.diff(errors) >= 0) for errors in self.end_cm_error.values()):
-            raise ModelError("the replica's end common mode does not fall over 16 bias codes")
+            raise ModelError("the replica's l1 input does not fall over 16 bias codes")
         self.slicer_noise = max(data["slicer_noise_mv_rms"].values())
         self.channels = data["channels"]
         self.curves = {int(code): (np.array(curve["linear_mv"]) * 1e-3, np.array(curve["output_mv"]) * 1e-3)
@@ -129,8 +129,9 @@ class Receiver:
     offset. The four slicers of a half sample the same symbol, so they share the input noise, and each
     adds its own noise. In trim the input is shorted, so only offset and noise remain."""
 
-    def __init__(self, corner, length, seed, offsets=None, l1_offset=None):
+    def __init__(self, corner, length, seed, offsets=None, l1_offset=None, l1_noise=True):
         self.corner = corner
+        self.l1_noise = l1_noise
         self.length = length
         self.random = np.random.default_rng(seed)
         drawn = self.random.normal(0.0, MISMATCH_SIGMA_MV, (len(HALVES), len(SLICERS)))
@@ -160,12 +161,12 @@ class Receiver:
         return msb, lsb, decisions[:, 3]
 
     def l1(self, rate, bias_code, chop):
-        return l1_reading(self.corner.end_cm(rate, bias_code), chop, self.l1_offset,
-                          self.random.normal(0.0, self.corner.slicer_noise))
+        noise = self.random.normal(0.0, self.corner.slicer_noise) if self.l1_noise else 0.0
+        return l1_reading(self.corner.end_cm(rate, bias_code), chop, self.l1_offset, noise)
 
 
 def l1_reading(difference, chop, offset=0.0, noise=0.0):
-    """L1's output, 1 when its input reads the replica's end common mode above vref by difference mV.
+    """L1's output, 1 when the replica's summer lies above vref at its input by difference mV.
     The chopper swaps the input, not the offset."""
     return int(difference * (-1 if chop else 1) + offset + noise > 0)
 
