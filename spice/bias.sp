@@ -53,8 +53,14 @@ Rreplica replica_source_high replica_source_low {9.6k*res_scale} $ four times th
 Nreplica_load_low replica_drain_low replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
 Nreplica_mirror replica_drain_high replica_drain_low vdd vdd pmos_slvt l=20n nfin=3
 Nreplica_load_high replica_drain_high replica_drain_high vdd vdd pmos_slvt l=20n nfin=4 $ the low load's density at tt, drains 13 mv apart there and 44 mv at ss
-Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=15 $ 14 left tt short of range at 8 gbd, 16 bent the ff slope at +-41 to 1.108
-Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=2 $ a fin carries one dac unit current
+Ndac_copy ibias_dac replica_drain_high vdd vdd pmos_slvt l=20n nfin=30 $ as 15 over 2 diode fins. 14 left tt short at 8 gbd, 16 bent the ff slope at +-41 to 1.108
+Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=4 $ a fin carries one dac unit current
+* the rate bit adds a thirtieth at 8 gbd, where the tt table fell 1.6% under its 16 gbd figure while
+* the outer level rose 11%
+Nrate_p rateb rate vdd vdd pmos_lvt l=20n nfin=1
+Nrate_n rateb rate vss vss nmos_lvt l=20n nfin=1
+Ndac_copy_slow dac_slow replica_drain_high vdd vdd pmos_slvt l=20n nfin=1 $ tt at 8 gbd 201.1 mv at +63 without it, 205.7 with it, against 204.9
+Ndac_switch ibias_dac rateb dac_slow vdd pmos_lvt l=20n nfin=2 $ two fins, so the switch takes little of the copy's headroom
 Cdac ibias_dac vss {2p*cap_scale}
 
 * ctle line
@@ -111,6 +117,8 @@ Cw_tail_int tail_int vss {0.15f*wire_scale}
 Cw_vcm vcm vss {0.15f*wire_scale}
 Cw_vref vref vss {0.15f*wire_scale}
 Cw_ibias_dac ibias_dac vss {0.15f*wire_scale}
+Cw_dac_slow dac_slow vss {0.15f*wire_scale}
+Cw_rateb rateb vss {0.15f*wire_scale}
 Cw_replica_fold replica_fold vss {0.15f*wire_scale}
 Cw_replica_local replica_local vss {0.15f*wire_scale}
 Cw_replica_source_high replica_source_high vss {0.15f*wire_scale}
