@@ -59,8 +59,10 @@ Ndac_diode ibias_dac ibias_dac vss vss nmos_lvt l=20n nfin=4 $ a fin carries one
 * the outer level rose 11%
 Nrate_p rateb rate vdd vdd pmos_lvt l=20n nfin=1
 Nrate_n rateb rate vss vss nmos_lvt l=20n nfin=1
-Ndac_copy_slow dac_slow replica_drain_high vdd vdd pmos_slvt l=20n nfin=1 $ tt at 8 gbd 201.1 mv at +63 without it, 205.7 with it, against 204.9
-Ndac_switch ibias_dac rateb dac_slow vdd pmos_lvt l=20n nfin=2 $ two fins, so the switch takes little of the copy's headroom
+* the switch sits at the copy's source, because at its drain the bias bench's operating point met a
+* singular matrix at tt
+Ndac_switch dac_slow rateb vdd vdd pmos_lvt l=20n nfin=4 $ the copy gives 2.6% at tt, 2.4% with 2 fins
+Ndac_copy_slow ibias_dac replica_drain_high dac_slow vdd pmos_slvt l=20n nfin=1 $ tt at 8 gbd 201.1 mv at +63 without it, against 204.9
 Cdac ibias_dac vss {2p*cap_scale}
 
 * ctle line
