@@ -108,8 +108,9 @@ Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source 
 * 0.2 mV or narrower the input alternates between its ends, and the point is finished after two
 * decisions there agree with it. A decision against the bracket reopens it 0.5 mV on that side.
 * gmin stepping meets a singular matrix on the trackb line of the last slicer at ss, so a 1 gohm shunt
-* holds every node and source stepping runs alone
-.option rshunt=1e9 gminsteps=0
+* holds every node and source stepping runs alone. The plain newton start met a singular matrix on a
+* point's integrator line at ff and 8 gbd, so it is skipped, which leaves the operating point unchanged
+.option rshunt=1e9 gminsteps=0 noopiter
 
 .control
 set points = ( p0 p8 m8 p16 m16 p24 m24 p32 m32 p40 m40 p41 m41 p48 m48 p56 m56 p63 m63 )
