@@ -77,7 +77,7 @@ on the pending list.
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
      - See R18. ``benches/slicer_dac.sp`` gives 204.4 mV (tt), 202.9 mV (ss) and 242.2 mV (ff) at +63
        at 16 GBd, against outer levels of 154.8, 140.8 and 144.6 mV in the lanes of the CI run on
-       commit afbcd64, and 201.1 mV (tt) and 235.2 mV (ff) at 8 GBd.
+       commit afbcd64, and 205.5, 204.0 and 242.2 mV at 8 GBd.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
@@ -266,14 +266,15 @@ on the pending list.
        error-slicer offset past -2.15 sigma could not be trimmed.
      - high
      - The DAC line comes from a quarter-scale replica of the integrator pair with 0.143 vdd across
-       its inputs, so the LSB follows the pair's gm rather than the bias code.
-     - ``benches/slicer_dac.sp`` at the calibrated code: +63 gives 242.2 mV (ff, 16 GBd), 235.2 mV
-       (ff, 8 GBd), 204.4 mV (tt, 16 GBd), 201.1 mV (tt, 8 GBd) and 202.9 mV (ss, 16 GBd), against
-       the model's outer level plus 30 mV of 174.6, 195.3, 184.6, 204.9 and 170.6 mV. The tt table at
-       8 GBd is 3.8 mV short, listed as pending. The ss and ff tables at 8 GBd at their own
-       calibrated codes are not run. The slope at +-41 against zero is 1.086 at ff. The logic
-       bench's error slicer at -3 sigma at ff, which timed out in the level step on the old DAC line,
-       trains on the logic cases of the new one.
+       its inputs, so the LSB follows the pair's gm rather than the bias code. At 8 GBd the rate bit
+       adds a thirtieth to the line, because the outer level rises 11% there at tt while the table
+       falls 1.6%. This departs from the plan's unchanged currents at 8 GBd for the DAC line alone.
+     - ``benches/slicer_dac.sp`` at the calibrated code: +63 gives 204.4, 202.9 and 242.2 mV at
+       16 GBd (tt, ss, ff) and 205.5, 204.0 and 242.2 mV at 8 GBd, against the model's outer level
+       plus 30 mV of 184.6, 170.6 and 174.6 mV and of 204.9, 192.8 and 195.3 mV. The tt table at
+       8 GBd has 0.6 mV to spare. The slope at +-41 against zero is 1.086 (16 GBd) and 1.090
+       (8 GBd) at ff. The logic bench's error slicer at -3 sigma at ff, which timed out in the level
+       step on the old DAC line, trains on the logic cases of the new one.
    * - R19
      - The hold node kept 5.6% of the sample before at ss, because tracking opened late in the reset
        window.
@@ -357,8 +358,8 @@ on the pending list.
        +-63 at ss close to the row.
      - medium
      - See R18. The DAC line no longer follows the bias code.
-     - ``benches/slicer_summer.sp`` at ss: end common mode at +-63 24.9 mV (16 GBd) and 10.4 mV
-       (8 GBd) from its target, against 40 mV.
+     - ``benches/slicer_summer.sp`` at ss: end common mode at +-63 24.9 mV (16 GBd) and 11.0 mV
+       (8 GBd) from its target, against 40 mV, on the rate-switched DAC line.
    * - R29
      - The logic bench had no corners while its slicers must decide as at tt, ss or ff.
      - medium

@@ -612,3 +612,24 @@ by 146 mV a volt 8 ps after tracking opens, decaying with about 10 ps to 3 mV a 
 instant. Adding that shape to the model moved the ss centre error only from 0.054 to 0.050 UI and
 made it slightly worse once the load was mended, so the model keeps the figure at the sampling
 instant alone.
+
+Threshold DAC range at tt and 8 GBd
+-----------------------------------
+The fourth attempt on the range. At tt and 8 GBd code +63 gave 201.1 mV against the 204.9 mV
+needed (benches/slicer_dac.sp, bias code 6, 15-fin copy, commit d48ed7c), because the table falls
+1.6% from its 16 GBd figure while the model's outer level rises 11%, and a larger copy for every
+rate bends the ff slope (16 fins gave 1.108). The copy is now 30 fins over a doubled diode, and the
+rate bit switches one more fin in at 8 GBd, which gives 205.5 mV at tt and a slope of 1.090 at ff.
+
+Rate switch of the DAC copy
+---------------------------
+With the switch at the copy's drain the bias bench met a singular matrix at tt in source stepping.
+At its source a 2-fin switch ran at every corner but gave 2.44% against 2.73%, and an 8-fin switch
+failed at ff, as did a second switch steering the copy to ground at 16 GBd. A 4-fin switch at the
+source gives 2.59% at tt.
+
+DAC table bench start at ff and 8 GBd
+-------------------------------------
+On the rate-switched line the table bench's plain Newton start met a singular matrix at ff and
+8 GBd, which the runner refuses. The bench now goes straight to source stepping (noopiter), and the
+operating point is the same at every corner and rate.

@@ -28,9 +28,9 @@ Every figure below says whether it is a schematic figure, simulated in ngspice o
 from `.ci/run` on a clean clone of commit afbcd64, which ended in SIGNOFF OPEN with exit 0.
 
 The lane bench (`make lane CORNER=...`, the command `python3 -m quoinrx.lane` that `signoff` runs)
-first walks the corner through the model bench's flow: the end common mode at every bias code of
-the replica summer of `benches/bias_calibration.sp` (not yet `spice/replica.sp`), cal_integrator in
-Icarus on it, the block benches at the bias code found, the statistical eye,
+first walks the corner through the model bench's flow: the input of the replica's comparator at its
+own clock edge at every bias code, from the deck of `benches/replica.sp`, cal_integrator in Icarus
+on it, the block benches at the bias code found, the statistical eye,
 which chooses the peaking code and the sampling phase, and rx_logic trained in Icarus from reset to
 ready. It then runs the transistor deck of the corner on exactly the codes that rx_logic trained,
 each half on its own, with the replica in the deck and chop held low. It sends 328 PAM4 PRBS7
@@ -84,9 +84,10 @@ their bounds, and `doc/logic.rst` the logic.
 | CTLE peaking at 8 GHz, code 0 to 7 (dB) | -0.06 to 6.18 | -0.40 to 4.99 | 0.12 to 6.68 | 0 to 6 at tt | `benches/ctle_ac.sp` |
 | CTLE bandwidth at code 0 with eight sample-holds (GHz) | 27.7 | 22.3 | 34.9 | at least 10 | `benches/ctle_ac.sp` |
 | threshold at code +63, 16 GBd (mV) | 204.4 | 202.9 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
-| threshold at code +63, 8 GBd (mV) | 201.1 | | 235.2 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold at code +63, 8 GBd (mV) | 205.5 | 204.0 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
 | threshold slope at +41 against zero, 16 GBd | 0.999 | 0.935 | 1.086 | within 10% | `benches/slicer_dac.sp` |
-| summer end common mode at codes 0 and +-63, 16 and 8 GBd (mV) | | 24.9, 10.4 | | within 40 | `benches/slicer_summer.sp` |
+| threshold slope at +41 against zero, 8 GBd | 1.007 | 0.961 | 1.090 | within 10% | `benches/slicer_dac.sp` |
+| summer end common mode at codes 0 and +-63, 16 and 8 GBd (mV) | | 24.9, 11.0 | | within 40 | `benches/slicer_summer.sp` |
 | held node's memory of the sample before (mV a volt) | 0.36 | 7.65 | 0.01 | under 10 | `benches/sample_hold.sp` |
 | track opening after the latch clock (ps) | 15.6 | 20.6 | 12.8 | after the drain switches | `benches/slicer_window.sp` |
 | reset opening and StrongARM full swing after the latch clock (ps) | 23.8, 22.3 | 31.0, 32.4 | 19.5, 18.1 | reset after full swing | `benches/slicer_window.sp` |
@@ -96,11 +97,14 @@ their bounds, and `doc/logic.rst` the logic.
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 
 The block figures come from `make bench DECK=... CORNER=...` (the table, window and summer benches
-with `.param bias_code` at the calibrated code, 4, 6 and 2, and `.param rate`). The table and
-summer figures ran on the replica DAC line of commit d48ed7c, the memory and window figures on the
+with `.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 and 3 at 8 GBd, and
+`.param rate`). The outer level plus 30 mV that the range needs is a model figure from the logic
+cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 204.9, 192.8 and 195.3 mV at 8 GBd (tt, ss,
+ff). The table figures ran on the rate-switched DAC line of commits e253c2f (tt and ss at 8 GBd) and
+3fa4cd3 (ff), and at 16 GBd at tt and ss on commit 82afa77, whose line at 16 GBd is the same. The
+summer figures ran on commit 3fa4cd3, the memory and window figures on the
 early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
-figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The ss
-table at 8 GBd is not run. The rows not met, and every part not built, are listed in
+figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The rows not met, and every part not built, are listed in
 `signoff/pending`. The eye plot below is from the first lane design.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
