@@ -26,6 +26,10 @@ MAXIMUM_STEP = 2e-12
 # stepping fails on the bias loops, so source stepping goes alone first, and a shunt on every node
 # (under 1 nA a node) keeps it off floating nodes
 OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8")
+# the operating point is the end of a supply ramp in these steps, with the resting clock and the
+# reference current following the supply, because ngspice's own source stepping failed at ff
+RAMP_START = 0.1
+RAMP_STEP = 2.5e-3
 # gear, because at ff the trapezoidal rule stopped on a step of 2.5e-24 s, at 1.374 ns with the
 # bridges of the old deck and at 2.31 ns in the channel ladder without them
 TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
@@ -36,9 +40,12 @@ def code_bits(code):
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)] + [int(code >= 0)]
 
 
-def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS):
-    """The lane's transient from the given nodesets, or without them its operating point alone, whose
-    node voltages go to nodes.txt."""
+def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS, supply=None):
+    """The lane's transient from the given nodesets, or without them its operating point alone, reached
+    by a supply ramp to supply volts, whose node voltages go to nodes.txt."""
+    if nodesets is None and supply is None:
+        raise ValueError("the lane's operating point needs the corner's supply for its ramp")
+
     def level(bit):
         return "vdd" if bit else "0"
 
@@ -54,6 +61,19 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
     time, plus, minus = prbs.transmitter_waveform(levels, TRANSMIT_DELAY)
     stop = TRANSMIT_DELAY + (len(levels) + 2) * UNIT_INTERVAL
     half_period = CLOCK_PERIOD / 2
+    clock_start = clock_fall - prbs.EDGE / 2 - half_period
+    if nodesets is None:
+        clock = ["* bench clock at rest, both sides at the supply as it ramps",
+                 "eck_p ck_source_p 0 vdd 0 1",
+                 "eck_n ck_source_n 0 vdd 0 1"]
+        reference = "giref vdd iref vdd 0 {20u/vdd}"
+    else:
+        clock = ["* both sides rest high until ckn first falls, like a cml driver with its tail off",
+                 f"vck_p ck_source_p 0 pulse({{vdd}} 0 {clock_start + half_period:.6e} {prbs.EDGE:.3e} "
+                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
+                 f"vck_n ck_source_n 0 pulse({{vdd}} 0 {clock_start:.6e} {prbs.EDGE:.3e} "
+                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})"]
+        reference = "iref vdd iref 20u"
     lines = ["quoinrx lane, PAM4 PRBS7 at 16 GBd from the far-end transmitter to the 32-bit word",
              ".param wire_scale=1",
              "vdd vdd 0 {vdd}",
@@ -69,20 +89,17 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              "rtx_n tx_source_n txn 50",
              "xchannel txp txn padp padn 0 channel", "",
              "* bench clock through 50 ohm per side, ckp falling at the chosen instant",
-             f"vck_p ck_source_p 0 pulse(0 {{vdd}} {clock_fall - prbs.EDGE / 2 - half_period:.6e} {prbs.EDGE:.3e} "
-             f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
-             f"vck_n ck_source_n 0 pulse({{vdd}} 0 {clock_fall - prbs.EDGE / 2 - half_period:.6e} {prbs.EDGE:.3e} "
-             f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
+             *clock,
              "rck_p ck_source_p ckp 50",
              "rck_n ck_source_n ckn 50",
-             "iref vdd iref 20u",
+             reference,
              f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + prbs.EDGE:.4e} {{vdd}})",
              "rreset reset_source rst_n 1k", "",
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
                         + [chop_node] + code_nodes + outputs + ["ck1", "replica_decision", "vdd", "0", "rx_top"]), "",
              ".options " + options] + (nodesets or []) + [
              ".control",
-             *(["op", "wrnodev nodes.txt"] if nodesets is None else [
+             *([f"dc vdd {RAMP_START:.4g} {supply:.4f} {RAMP_STEP:.4g}", "wrnodev nodes.txt"] if nodesets is None else [
                  f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
                  "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
                  f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL:.6e} "
@@ -190,7 +207,10 @@ def run(corner):
         first_sample += CLOCK_PERIOD
     clock_fall = first_sample - found.delay
 
-    nodesets = operating_point(setting, lambda options: lane_deck(levels, peak, bias, codes, clock_fall, options=options))
+    def operating_deck(options):
+        return lane_deck(levels, peak, bias, codes, clock_fall, options=options, supply=vdd)
+
+    nodesets = operating_point(setting, operating_deck)
     folder, figures = setting.simulate(lane_deck(levels, peak, bias, codes, clock_fall, nodesets), "lane")
     replay_words(folder, vdd)
 

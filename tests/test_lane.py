@@ -249,7 +249,7 @@ def test_lane_deck_takes_each_half_its_own_codes():
     codes[("a", "low")] = -5
     codes[("b", "low")] = 63
     codes[("b", "error")] = 40
-    ports = lane_ports(lane.lane_deck(PATTERN[:8], 5, 6, codes, 1e-9))
+    ports = lane_ports(lane.lane_deck(PATTERN[:8], 5, 6, codes, 1e-9, supply=0.7))
     levels = {"vdd": 1, "0": 0}
 
     def bits(prefix):
@@ -284,7 +284,7 @@ def lane_ports(deck):
 
 def test_lane_deck_ties_chop_low_and_leaves_the_decision_open():
     codes = {(half, slicer): code for half in "ab" for slicer, code in zip(lane.SLICERS, (-30, 2, 29, 44))}
-    deck = lane.lane_deck(lane.prbs.prbs7_levels(lane.SYMBOLS), 5, 6, codes, 3e-9)
+    deck = lane.lane_deck(lane.prbs.prbs7_levels(lane.SYMBOLS), 5, 6, codes, 3e-9, supply=0.7)
     ports = lane_ports(deck)
     assert ports["chop"] == "0"
     assert ports["replica_decision"] == "replica_decision"
@@ -294,6 +294,62 @@ def test_lane_deck_ties_chop_low_and_leaves_the_decision_open():
     assert ports["b_error_sign"] == "vdd" and ports["a_low_sign"] == "0" and ports["a_low_mag4"] == "vdd"
     assert ports["ck1"] == "ck1" and ports["b_q0"] == "b_q0" and ports["vss"] == "0"
     assert ".include $ROOT/spice/replica.sp" in deck
+
+
+ZERO_CODES = {(half, slicer): 0 for half in "ab" for slicer in lane.SLICERS}
+
+
+def clock_level(deck, name, instant, vdd=0.7):
+    """The bench clock source's voltage at an instant, from its pulse line."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+    first, second, delay, rise, fall, width, period = line.split("pulse(")[1].rstrip(")").split()
+    first, second = (vdd if value == "{vdd}" else float(value) for value in (first, second))
+    delay, rise, fall, width, period = map(float, (delay, rise, fall, width, period))
+    if instant < delay:
+        return first
+    phase = (instant - delay) % period
+    if phase < rise:
+        return first + (second - first) * phase / rise
+    if phase < rise + width:
+        return second
+    if phase < rise + width + fall:
+        return second + (first - second) * (phase - rise - width) / fall
+    return first
+
+
+def test_transient_clock_rests_high_on_both_sides_and_ckp_falls_at_the_chosen_instant():
+    clock_fall = 1.152e-9
+    deck = lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, clock_fall, nodesets=[".nodeset v(vdd)=0.7"])
+    assert clock_level(deck, "vck_p", 0.0) == 0.7 and clock_level(deck, "vck_n", 0.0) == 0.7
+    assert clock_level(deck, "vck_p", clock_fall) == pytest.approx(0.35)
+    assert clock_level(deck, "vck_p", clock_fall + 5e-12) < 0.35 < clock_level(deck, "vck_n", clock_fall + 5e-12)
+    # ckn leaves its rest one half period earlier, and both then swap every half period
+    half_period = lane.CLOCK_PERIOD / 2
+    assert clock_level(deck, "vck_n", clock_fall - half_period) == pytest.approx(0.35)
+    assert clock_level(deck, "vck_n", clock_fall - half_period + 10e-12) < 0.1
+    for periods in (1, 7):
+        later = clock_fall + periods * lane.CLOCK_PERIOD
+        assert clock_level(deck, "vck_p", later) == pytest.approx(0.35)
+        assert clock_level(deck, "vck_p", later - 20e-12) == 0.7 and clock_level(deck, "vck_n", later - 20e-12) == 0.0
+    assert "tran 1p" in deck and "dc vdd" not in deck
+
+
+def test_operating_point_ramps_the_supply_with_the_resting_clock_and_the_reference():
+    deck = lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, 1.152e-9, supply=0.665)
+    lines = deck.splitlines()
+    assert "eck_p ck_source_p 0 vdd 0 1" in lines and "eck_n ck_source_n 0 vdd 0 1" in lines
+    assert "giref vdd iref vdd 0 {20u/vdd}" in lines
+    assert not any(line.startswith(("vck_", "iref ")) for line in lines)
+    sweep = next(line for line in lines if line.startswith("dc vdd"))
+    start, stop, step = map(float, sweep.split()[2:])
+    assert stop == 0.665 and 0 < start < 0.3 and 0 < step <= 0.005
+    assert lines[lines.index(sweep) + 1] == "wrnodev nodes.txt"
+    assert "tran 1p" not in deck
+
+
+def test_operating_point_deck_needs_the_supply():
+    with pytest.raises(ValueError, match="supply"):
+        lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, 1.152e-9)
 
 
 TRAINED = {f"code_{half}_{slicer}": code for half, offset in (("a", 0), ("b", 1))
@@ -308,7 +364,7 @@ def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch,
                         classmethod(lambda cls, corner: blocks.Setting(corner, ".param vdd=0.665\n", "", tmp_path)))
     decks = []
 
-    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None):
+    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None, supply=None):
         decks.append((peak, bias, codes, clock_fall))
         raise spice.SimulationError("the deck is not run here")
 
