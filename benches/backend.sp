@@ -15,23 +15,27 @@ xbuffer ckp ckn ck8 ck8b integ_a latch_a rstb_a track_a trackb_a integ_b latch_b
 vreset reset_source 0 pwl(0 0 1037.5p 0 1052.5p {vdd})
 rreset reset_source rst_n 1k
 
-* slicer outputs for 128 PRBS7 symbols from the seed 0x7F, symbol 0 sampled at 1170 ps
-* each value crosses mid-level 110 ps after its sampling instant and holds for 125 ps
-vt_low_a t_low_a_source 0 pwl(0 0 1647.5p 0 1662.5p {vdd} 1772.5p {vdd} 1787.5p 0 1897.5p 0 1912.5p {vdd} 2147.5p {vdd} 2162.5p 0 2397.5p 0 2412.5p {vdd} 3022.5p {vdd} 3037.5p 0 3147.5p 0 3162.5p {vdd} 3272.5p {vdd} 3287.5p 0 3397.5p 0 3412.5p {vdd} 4647.5p {vdd} 4662.5p 0 4897.5p 0 4912.5p {vdd} 5272.5p {vdd} 5287.5p 0 5397.5p 0 5412.5p {vdd} 5522.5p {vdd} 5537.5p 0 5647.5p 0 5662.5p {vdd} 5897.5p {vdd} 5912.5p 0 6022.5p 0 6037.5p {vdd} 7022.5p {vdd} 7037.5p 0 7147.5p 0 7162.5p {vdd} 8272.5p {vdd} 8287.5p 0 8397.5p 0 8412.5p {vdd})
+* slicer outputs for 128 PRBS7 symbols from the seed 0x7F and error flags from the seed 0x63,
+* written by python3 -m quoinrx.backend --earliest 12.7p --latest 36.6p
+* symbol 0 is sampled at 1295 ps, so that its word is loaded after the divider has started
+* each decision crosses mid-level after its latch clock, 62.5 ps after sampling, by the 1 mv settling
+* time of the window bench at ss and bias code 6 up to symbol 64 and by the 200 mv change time at ff
+* and bias code 2 from then on, so setup is read in the first part and hold in the second
+vt_low_a t_low_a_source 0 pwl(0 0 1761.6p 0 1776.6p {vdd} 1886.6p {vdd} 1901.6p 0 2011.6p 0 2026.6p {vdd} 2261.6p {vdd} 2276.6p 0 2511.6p 0 2526.6p {vdd} 3136.6p {vdd} 3151.6p 0 3261.6p 0 3276.6p {vdd} 3386.6p {vdd} 3401.6p 0 3511.6p 0 3526.6p {vdd} 4761.6p {vdd} 4776.6p 0 5011.6p 0 5026.6p {vdd} 5362.7p {vdd} 5377.7p 0 5487.7p 0 5502.7p {vdd} 5612.7p {vdd} 5627.7p 0 5737.7p 0 5752.7p {vdd} 5987.7p {vdd} 6002.7p 0 6112.7p 0 6127.7p {vdd} 7112.7p {vdd} 7127.7p 0 7237.7p 0 7252.7p {vdd} 8362.7p {vdd} 8377.7p 0 8487.7p 0 8502.7p {vdd})
 rt_low_a t_low_a_source t_low_a 1k
-vt_mid_a t_mid_a_source 0 pwl(0 0 1647.5p 0 1662.5p {vdd} 1772.5p {vdd} 1787.5p 0 1897.5p 0 1912.5p {vdd} 2147.5p {vdd} 2162.5p 0 2397.5p 0 2412.5p {vdd} 2772.5p {vdd} 2787.5p 0 2897.5p 0 2912.5p {vdd} 3022.5p {vdd} 3037.5p 0 3147.5p 0 3162.5p {vdd} 3272.5p {vdd} 3287.5p 0 3522.5p 0 3537.5p {vdd} 4147.5p {vdd} 4162.5p 0 4272.5p 0 4287.5p {vdd} 4397.5p {vdd} 4412.5p 0 4897.5p 0 4912.5p {vdd} 5272.5p {vdd} 5287.5p 0 5647.5p 0 5662.5p {vdd} 5772.5p {vdd} 5787.5p 0 6022.5p 0 6037.5p {vdd} 6147.5p {vdd} 6162.5p 0 6397.5p 0 6412.5p {vdd} 6647.5p {vdd} 6662.5p 0 6772.5p 0 6787.5p {vdd} 7022.5p {vdd} 7037.5p 0 7147.5p 0 7162.5p {vdd} 7272.5p {vdd} 7287.5p 0 7397.5p 0 7412.5p {vdd} 7647.5p {vdd} 7662.5p 0 7772.5p 0 7787.5p {vdd} 8272.5p {vdd} 8287.5p 0 8397.5p 0 8412.5p {vdd} 8647.5p {vdd} 8662.5p 0 9022.5p 0 9037.5p {vdd})
+vt_mid_a t_mid_a_source 0 pwl(0 0 1761.6p 0 1776.6p {vdd} 1886.6p {vdd} 1901.6p 0 2011.6p 0 2026.6p {vdd} 2261.6p {vdd} 2276.6p 0 2511.6p 0 2526.6p {vdd} 2886.6p {vdd} 2901.6p 0 3011.6p 0 3026.6p {vdd} 3136.6p {vdd} 3151.6p 0 3261.6p 0 3276.6p {vdd} 3386.6p {vdd} 3401.6p 0 3636.6p 0 3651.6p {vdd} 4261.6p {vdd} 4276.6p 0 4386.6p 0 4401.6p {vdd} 4511.6p {vdd} 4526.6p 0 5011.6p 0 5026.6p {vdd} 5362.7p {vdd} 5377.7p 0 5737.7p 0 5752.7p {vdd} 5862.7p {vdd} 5877.7p 0 6112.7p 0 6127.7p {vdd} 6237.7p {vdd} 6252.7p 0 6487.7p 0 6502.7p {vdd} 6737.7p {vdd} 6752.7p 0 6862.7p 0 6877.7p {vdd} 7112.7p {vdd} 7127.7p 0 7237.7p 0 7252.7p {vdd} 7362.7p {vdd} 7377.7p 0 7487.7p 0 7502.7p {vdd} 7737.7p {vdd} 7752.7p 0 7862.7p 0 7877.7p {vdd} 8362.7p {vdd} 8377.7p 0 8487.7p 0 8502.7p {vdd} 8737.7p {vdd} 8752.7p 0 9112.7p 0 9127.7p {vdd})
 rt_mid_a t_mid_a_source t_mid_a 1k
-vt_high_a t_high_a_source 0 pwl(0 0 1897.5p 0 1912.5p {vdd} 2022.5p {vdd} 2037.5p 0 2647.5p 0 2662.5p {vdd} 2772.5p {vdd} 2787.5p 0 3647.5p 0 3662.5p {vdd} 3772.5p {vdd} 3787.5p 0 4272.5p 0 4287.5p {vdd} 4397.5p {vdd} 4412.5p 0 4897.5p 0 4912.5p {vdd} 5022.5p {vdd} 5037.5p 0 5647.5p 0 5662.5p {vdd} 5772.5p {vdd} 5787.5p 0 6397.5p 0 6412.5p {vdd} 6522.5p {vdd} 6537.5p 0 6897.5p 0 6912.5p {vdd} 7022.5p {vdd} 7037.5p 0 7397.5p 0 7412.5p {vdd} 7647.5p {vdd} 7662.5p 0 7772.5p 0 7787.5p {vdd} 7897.5p {vdd} 7912.5p 0 8022.5p 0 8037.5p {vdd} 8147.5p {vdd} 8162.5p 0)
+vt_high_a t_high_a_source 0 pwl(0 0 2011.6p 0 2026.6p {vdd} 2136.6p {vdd} 2151.6p 0 2761.6p 0 2776.6p {vdd} 2886.6p {vdd} 2901.6p 0 3761.6p 0 3776.6p {vdd} 3886.6p {vdd} 3901.6p 0 4386.6p 0 4401.6p {vdd} 4511.6p {vdd} 4526.6p 0 5011.6p 0 5026.6p {vdd} 5136.6p {vdd} 5151.6p 0 5737.7p 0 5752.7p {vdd} 5862.7p {vdd} 5877.7p 0 6487.7p 0 6502.7p {vdd} 6612.7p {vdd} 6627.7p 0 6987.7p 0 7002.7p {vdd} 7112.7p {vdd} 7127.7p 0 7487.7p 0 7502.7p {vdd} 7737.7p {vdd} 7752.7p 0 7862.7p 0 7877.7p {vdd} 7987.7p {vdd} 8002.7p 0 8112.7p 0 8127.7p {vdd} 8237.7p {vdd} 8252.7p 0)
 rt_high_a t_high_a_source t_high_a 1k
-vflag_a flag_a_source 0 pwl(0 0 1522.5p 0 1537.5p {vdd} 2147.5p {vdd} 2162.5p 0 2272.5p 0 2287.5p {vdd} 2397.5p {vdd} 2412.5p 0 2897.5p 0 2912.5p {vdd} 3272.5p {vdd} 3287.5p 0 3647.5p 0 3662.5p {vdd} 3772.5p {vdd} 3787.5p 0 4022.5p 0 4037.5p {vdd} 4147.5p {vdd} 4162.5p 0 4397.5p 0 4412.5p {vdd} 4647.5p {vdd} 4662.5p 0 4772.5p 0 4787.5p {vdd} 5022.5p {vdd} 5037.5p 0 5147.5p 0 5162.5p {vdd} 5272.5p {vdd} 5287.5p 0 5397.5p 0 5412.5p {vdd} 5647.5p {vdd} 5662.5p 0 5772.5p 0 5787.5p {vdd} 6272.5p {vdd} 6287.5p 0 6397.5p 0 6412.5p {vdd} 6647.5p {vdd} 6662.5p 0 7022.5p 0 7037.5p {vdd} 7272.5p {vdd} 7287.5p 0 7397.5p 0 7412.5p {vdd} 7522.5p {vdd} 7537.5p 0 7772.5p 0 7787.5p {vdd} 7897.5p {vdd} 7912.5p 0 8022.5p 0 8037.5p {vdd} 8397.5p {vdd} 8412.5p 0 8522.5p 0 8537.5p {vdd} 8897.5p {vdd} 8912.5p 0 9147.5p 0 9162.5p {vdd})
+vflag_a flag_a_source 0 pwl(0 0 1636.6p 0 1651.6p {vdd} 2261.6p {vdd} 2276.6p 0 2386.6p 0 2401.6p {vdd} 2511.6p {vdd} 2526.6p 0 3011.6p 0 3026.6p {vdd} 3386.6p {vdd} 3401.6p 0 3761.6p 0 3776.6p {vdd} 3886.6p {vdd} 3901.6p 0 4136.6p 0 4151.6p {vdd} 4261.6p {vdd} 4276.6p 0 4511.6p 0 4526.6p {vdd} 4761.6p {vdd} 4776.6p 0 4886.6p 0 4901.6p {vdd} 5136.6p {vdd} 5151.6p 0 5261.6p 0 5276.6p {vdd} 5362.7p {vdd} 5377.7p 0 5487.7p 0 5502.7p {vdd} 5737.7p {vdd} 5752.7p 0 5862.7p 0 5877.7p {vdd} 6362.7p {vdd} 6377.7p 0 6487.7p 0 6502.7p {vdd} 6737.7p {vdd} 6752.7p 0 7112.7p 0 7127.7p {vdd} 7362.7p {vdd} 7377.7p 0 7487.7p 0 7502.7p {vdd} 7612.7p {vdd} 7627.7p 0 7862.7p 0 7877.7p {vdd} 7987.7p {vdd} 8002.7p 0 8112.7p 0 8127.7p {vdd} 8487.7p {vdd} 8502.7p 0 8612.7p 0 8627.7p {vdd} 8987.7p {vdd} 9002.7p 0 9237.7p 0 9252.7p {vdd})
 rflag_a flag_a_source flag_a 1k
-vt_low_b t_low_b_source 0 pwl(0 0 1460p 0 1475p {vdd} 1585p {vdd} 1600p 0 1835p 0 1850p {vdd} 1960p {vdd} 1975p 0 2085p 0 2100p {vdd} 2460p {vdd} 2475p 0 2585p 0 2600p {vdd} 3085p {vdd} 3100p 0 3210p 0 3225p {vdd} 3460p {vdd} 3475p 0 3585p 0 3600p {vdd} 4085p {vdd} 4100p 0 4210p 0 4225p {vdd} 5335p {vdd} 5350p 0 5585p 0 5600p {vdd} 5710p {vdd} 5725p 0 5835p 0 5850p {vdd} 6210p {vdd} 6225p 0 6335p 0 6350p {vdd} 6710p {vdd} 6725p 0 6835p 0 6850p {vdd} 7210p {vdd} 7225p 0 7460p 0 7475p {vdd} 8085p {vdd} 8100p 0 8210p 0 8225p {vdd} 9210p {vdd} 9225p 0)
+vt_low_b t_low_b_source 0 pwl(0 0 1574.1p 0 1589.1p {vdd} 1699.1p {vdd} 1714.1p 0 1949.1p 0 1964.1p {vdd} 2074.1p {vdd} 2089.1p 0 2199.1p 0 2214.1p {vdd} 2574.1p {vdd} 2589.1p 0 2699.1p 0 2714.1p {vdd} 3199.1p {vdd} 3214.1p 0 3324.1p 0 3339.1p {vdd} 3574.1p {vdd} 3589.1p 0 3699.1p 0 3714.1p {vdd} 4199.1p {vdd} 4214.1p 0 4324.1p 0 4339.1p {vdd} 5425.2p {vdd} 5440.2p 0 5675.2p 0 5690.2p {vdd} 5800.2p {vdd} 5815.2p 0 5925.2p 0 5940.2p {vdd} 6300.2p {vdd} 6315.2p 0 6425.2p 0 6440.2p {vdd} 6800.2p {vdd} 6815.2p 0 6925.2p 0 6940.2p {vdd} 7300.2p {vdd} 7315.2p 0 7550.2p 0 7565.2p {vdd} 8175.2p {vdd} 8190.2p 0 8300.2p 0 8315.2p {vdd} 9300.2p {vdd} 9315.2p 0)
 rt_low_b t_low_b_source t_low_b 1k
-vt_mid_b t_mid_b_source 0 pwl(0 0 1460p 0 1475p {vdd} 1585p {vdd} 1600p 0 1835p 0 1850p {vdd} 1960p {vdd} 1975p 0 2085p 0 2100p {vdd} 2460p {vdd} 2475p 0 2585p 0 2600p {vdd} 2960p {vdd} 2975p 0 3210p 0 3225p {vdd} 3460p {vdd} 3475p 0 3710p 0 3725p {vdd} 3835p {vdd} 3850p 0 3960p 0 3975p {vdd} 4085p {vdd} 4100p 0 4210p 0 4225p {vdd} 4335p {vdd} 4350p 0 4460p 0 4475p {vdd} 5335p {vdd} 5350p 0 6085p 0 6100p {vdd} 6210p {vdd} 6225p 0 6835p 0 6850p {vdd} 7085p {vdd} 7100p 0 7585p 0 7600p {vdd} 7710p {vdd} 7725p 0 7835p 0 7850p {vdd} 7960p {vdd} 7975p 0 8335p 0 8350p {vdd} 8835p {vdd} 8850p 0 9085p 0 9100p {vdd} 9210p {vdd} 9225p 0)
+vt_mid_b t_mid_b_source 0 pwl(0 0 1574.1p 0 1589.1p {vdd} 1699.1p {vdd} 1714.1p 0 1949.1p 0 1964.1p {vdd} 2074.1p {vdd} 2089.1p 0 2199.1p 0 2214.1p {vdd} 2574.1p {vdd} 2589.1p 0 2699.1p 0 2714.1p {vdd} 3074.1p {vdd} 3089.1p 0 3324.1p 0 3339.1p {vdd} 3574.1p {vdd} 3589.1p 0 3824.1p 0 3839.1p {vdd} 3949.1p {vdd} 3964.1p 0 4074.1p 0 4089.1p {vdd} 4199.1p {vdd} 4214.1p 0 4324.1p 0 4339.1p {vdd} 4449.1p {vdd} 4464.1p 0 4574.1p 0 4589.1p {vdd} 5425.2p {vdd} 5440.2p 0 6175.2p 0 6190.2p {vdd} 6300.2p {vdd} 6315.2p 0 6925.2p 0 6940.2p {vdd} 7175.2p {vdd} 7190.2p 0 7675.2p 0 7690.2p {vdd} 7800.2p {vdd} 7815.2p 0 7925.2p 0 7940.2p {vdd} 8050.2p {vdd} 8065.2p 0 8425.2p 0 8440.2p {vdd} 8925.2p {vdd} 8940.2p 0 9175.2p 0 9190.2p {vdd} 9300.2p {vdd} 9315.2p 0)
 rt_mid_b t_mid_b_source t_mid_b 1k
-vt_high_b t_high_b_source 0 pwl(0 0 1460p 0 1475p {vdd} 1585p {vdd} 1600p 0 1835p 0 1850p {vdd} 1960p {vdd} 1975p 0 2210p 0 2225p {vdd} 2460p {vdd} 2475p 0 2585p 0 2600p {vdd} 2835p {vdd} 2850p 0 3210p 0 3225p {vdd} 3460p {vdd} 3475p 0 3710p 0 3725p {vdd} 3835p {vdd} 3850p 0 3960p 0 3975p {vdd} 4085p {vdd} 4100p 0 4210p 0 4225p {vdd} 4335p {vdd} 4350p 0 4835p 0 4850p {vdd} 5085p {vdd} 5100p 0 5210p 0 5225p {vdd} 5335p {vdd} 5350p 0 6085p 0 6100p {vdd} 6210p {vdd} 6225p 0 6960p 0 6975p {vdd} 7085p {vdd} 7100p 0 8335p 0 8350p {vdd} 8835p {vdd} 8850p 0)
+vt_high_b t_high_b_source 0 pwl(0 0 1574.1p 0 1589.1p {vdd} 1699.1p {vdd} 1714.1p 0 1949.1p 0 1964.1p {vdd} 2074.1p {vdd} 2089.1p 0 2324.1p 0 2339.1p {vdd} 2574.1p {vdd} 2589.1p 0 2699.1p 0 2714.1p {vdd} 2949.1p {vdd} 2964.1p 0 3324.1p 0 3339.1p {vdd} 3574.1p {vdd} 3589.1p 0 3824.1p 0 3839.1p {vdd} 3949.1p {vdd} 3964.1p 0 4074.1p 0 4089.1p {vdd} 4199.1p {vdd} 4214.1p 0 4324.1p 0 4339.1p {vdd} 4449.1p {vdd} 4464.1p 0 4949.1p 0 4964.1p {vdd} 5199.1p {vdd} 5214.1p 0 5324.1p 0 5339.1p {vdd} 5425.2p {vdd} 5440.2p 0 6175.2p 0 6190.2p {vdd} 6300.2p {vdd} 6315.2p 0 7050.2p 0 7065.2p {vdd} 7175.2p {vdd} 7190.2p 0 8425.2p 0 8440.2p {vdd} 8925.2p {vdd} 8940.2p 0)
 rt_high_b t_high_b_source t_high_b 1k
-vflag_b flag_b_source 0 pwl(0 0 1335p 0 1350p {vdd} 1460p {vdd} 1475p 0 1710p 0 1725p {vdd} 1835p {vdd} 1850p 0 1960p 0 1975p {vdd} 2085p {vdd} 2100p 0 2210p 0 2225p {vdd} 2335p {vdd} 2350p 0 2460p 0 2475p {vdd} 3335p {vdd} 3350p 0 4085p 0 4100p {vdd} 4210p {vdd} 4225p 0 4835p 0 4850p {vdd} 5085p {vdd} 5100p 0 5585p 0 5600p {vdd} 5710p {vdd} 5725p 0 5835p 0 5850p {vdd} 5960p {vdd} 5975p 0 6335p 0 6350p {vdd} 6835p {vdd} 6850p 0 7085p 0 7100p {vdd} 7210p {vdd} 7225p 0 7585p 0 7600p {vdd} 7710p {vdd} 7725p 0 7835p 0 7850p {vdd} 8085p {vdd} 8100p 0 8335p 0 8350p {vdd} 8710p {vdd} 8725p 0 8835p 0 8850p {vdd} 8960p {vdd} 8975p 0 9085p 0 9100p {vdd} 9210p {vdd} 9225p 0)
+vflag_b flag_b_source 0 pwl(0 0 1449.1p 0 1464.1p {vdd} 1574.1p {vdd} 1589.1p 0 1824.1p 0 1839.1p {vdd} 1949.1p {vdd} 1964.1p 0 2074.1p 0 2089.1p {vdd} 2199.1p {vdd} 2214.1p 0 2324.1p 0 2339.1p {vdd} 2449.1p {vdd} 2464.1p 0 2574.1p 0 2589.1p {vdd} 3449.1p {vdd} 3464.1p 0 4199.1p 0 4214.1p {vdd} 4324.1p {vdd} 4339.1p 0 4949.1p 0 4964.1p {vdd} 5199.1p {vdd} 5214.1p 0 5675.2p 0 5690.2p {vdd} 5800.2p {vdd} 5815.2p 0 5925.2p 0 5940.2p {vdd} 6050.2p {vdd} 6065.2p 0 6425.2p 0 6440.2p {vdd} 6925.2p {vdd} 6940.2p 0 7175.2p 0 7190.2p {vdd} 7300.2p {vdd} 7315.2p 0 7675.2p 0 7690.2p {vdd} 7800.2p {vdd} 7815.2p 0 7925.2p 0 7940.2p {vdd} 8175.2p {vdd} 8190.2p 0 8425.2p 0 8440.2p {vdd} 8800.2p {vdd} 8815.2p 0 8925.2p 0 8940.2p {vdd} 9050.2p {vdd} 9065.2p 0 9175.2p 0 9190.2p {vdd} 9300.2p {vdd} 9315.2p 0)
 rflag_b flag_b_source flag_b 1k
 
 xdecoder_a t_low_a t_mid_a t_high_a msb_a lsb_a vdd 0 thermometer_decoder
@@ -77,99 +81,144 @@ aword [rst_n_digital ck1_digital qb11_digital qb10_digital qb9_digital qb8_digit
 tran 1p 9.75n
 meas tran supply avg v(vdd) from=0 to=1n
 let level = supply / 2
-* decoder delay from the slicer grid, and capture at the demultiplexer inputs against the next rising edge of the local clock
-meas tran clock_a when v(xdemux_a.msb_capture_clock_p)=$&level rise=1 td=2n
-meas tran clock_b when v(xdemux_b.msb_capture_clock_p)=$&level rise=1 td=2n
+
+* the latch clocks move with ck8 and ck8b at each corner, and the slicer outputs with them, so each
+* data change is taken as late as this corner's clock lands after its nominal edge
+meas tran ck8_edge when v(ck8)=$&level rise=1 td=2n
+meas tran ck8b_edge when v(ck8b)=$&level rise=1 td=2n
+let shift_a = ck8_edge - 232.5p - 125p * floor((ck8_edge - 170p) / 125p)
+let shift_b = ck8b_edge - 295p - 125p * floor((ck8b_edge - 232.5p) / 125p)
+let clock_shift_a_ps = shift_a * 1e12
+let clock_shift_b_ps = shift_b * 1e12
+print clock_shift_a_ps clock_shift_b_ps
+
+* the master closes between the two phases of its clock pair, so setup is taken to the first and
+* hold to the second
+meas tran clock_a when v(xdemux_a.msb_capture_clock_p)=$&level fall=1 td=2n
+meas tran clock_a_late when v(xdemux_a.msb_capture_clock_n)=$&level rise=1 td=$&clock_a
+meas tran clock_b when v(xdemux_b.msb_capture_clock_p)=$&level fall=1 td=2n
+meas tran clock_b_late when v(xdemux_b.msb_capture_clock_n)=$&level rise=1 td=$&clock_b
+
+* late output instants of each half, from which the decoder delay is read
+meas tran grid_a when v(t_mid_a_source)=$&level rise=1 td=2n
+meas tran grid_b when v(t_mid_b_source)=$&level rise=1 td=2n
+
+* setup on the late outputs and hold on the early ones, at the demultiplexer inputs
 meas tran msb_a_rise when v(msb_a)=$&level rise=1 td=2n
-let edge = clock_a + 125p * ceil((msb_a_rise - clock_a) / 125p)
-let setup_msb_a_rise_ps = (edge - msb_a_rise) * 1e12
-let hold_msb_a_rise_ps = (msb_a_rise + 125p - edge) * 1e12
+let arrival = msb_a_rise + shift_a
+let setup_msb_a_rise_ps = (clock_a + 125p * ceil((arrival - clock_a) / 125p) - arrival) * 1e12
+meas tran msb_a_rise_early when v(msb_a)=$&level rise=1 td=5.5n
+let change = msb_a_rise_early + shift_a
+let hold_msb_a_rise_ps = (change - clock_a_late - 125p * floor((change - clock_a_late) / 125p)) * 1e12
 print setup_msb_a_rise_ps hold_msb_a_rise_ps
-let delay_msb_a_rise_ps = ((msb_a_rise - 1280p) - 125p * floor((msb_a_rise - 1280p) / 125p)) * 1e12
+let delay_msb_a_rise_ps = (msb_a_rise - grid_a - 125p * floor((msb_a_rise - grid_a) / 125p)) * 1e12
 print delay_msb_a_rise_ps
 meas tran msb_a_fall when v(msb_a)=$&level fall=1 td=2n
-let edge = clock_a + 125p * ceil((msb_a_fall - clock_a) / 125p)
-let setup_msb_a_fall_ps = (edge - msb_a_fall) * 1e12
-let hold_msb_a_fall_ps = (msb_a_fall + 125p - edge) * 1e12
+let arrival = msb_a_fall + shift_a
+let setup_msb_a_fall_ps = (clock_a + 125p * ceil((arrival - clock_a) / 125p) - arrival) * 1e12
+meas tran msb_a_fall_early when v(msb_a)=$&level fall=1 td=5.5n
+let change = msb_a_fall_early + shift_a
+let hold_msb_a_fall_ps = (change - clock_a_late - 125p * floor((change - clock_a_late) / 125p)) * 1e12
 print setup_msb_a_fall_ps hold_msb_a_fall_ps
-let delay_msb_a_fall_ps = ((msb_a_fall - 1280p) - 125p * floor((msb_a_fall - 1280p) / 125p)) * 1e12
+let delay_msb_a_fall_ps = (msb_a_fall - grid_a - 125p * floor((msb_a_fall - grid_a) / 125p)) * 1e12
 print delay_msb_a_fall_ps
 meas tran lsb_a_rise when v(lsb_a)=$&level rise=1 td=2n
-let edge = clock_a + 125p * ceil((lsb_a_rise - clock_a) / 125p)
-let setup_lsb_a_rise_ps = (edge - lsb_a_rise) * 1e12
-let hold_lsb_a_rise_ps = (lsb_a_rise + 125p - edge) * 1e12
+let arrival = lsb_a_rise + shift_a
+let setup_lsb_a_rise_ps = (clock_a + 125p * ceil((arrival - clock_a) / 125p) - arrival) * 1e12
+meas tran lsb_a_rise_early when v(lsb_a)=$&level rise=1 td=5.5n
+let change = lsb_a_rise_early + shift_a
+let hold_lsb_a_rise_ps = (change - clock_a_late - 125p * floor((change - clock_a_late) / 125p)) * 1e12
 print setup_lsb_a_rise_ps hold_lsb_a_rise_ps
-let delay_lsb_a_rise_ps = ((lsb_a_rise - 1280p) - 125p * floor((lsb_a_rise - 1280p) / 125p)) * 1e12
+let delay_lsb_a_rise_ps = (lsb_a_rise - grid_a - 125p * floor((lsb_a_rise - grid_a) / 125p)) * 1e12
 print delay_lsb_a_rise_ps
 meas tran lsb_a_fall when v(lsb_a)=$&level fall=1 td=2n
-let edge = clock_a + 125p * ceil((lsb_a_fall - clock_a) / 125p)
-let setup_lsb_a_fall_ps = (edge - lsb_a_fall) * 1e12
-let hold_lsb_a_fall_ps = (lsb_a_fall + 125p - edge) * 1e12
+let arrival = lsb_a_fall + shift_a
+let setup_lsb_a_fall_ps = (clock_a + 125p * ceil((arrival - clock_a) / 125p) - arrival) * 1e12
+meas tran lsb_a_fall_early when v(lsb_a)=$&level fall=1 td=5.5n
+let change = lsb_a_fall_early + shift_a
+let hold_lsb_a_fall_ps = (change - clock_a_late - 125p * floor((change - clock_a_late) / 125p)) * 1e12
 print setup_lsb_a_fall_ps hold_lsb_a_fall_ps
-let delay_lsb_a_fall_ps = ((lsb_a_fall - 1280p) - 125p * floor((lsb_a_fall - 1280p) / 125p)) * 1e12
+let delay_lsb_a_fall_ps = (lsb_a_fall - grid_a - 125p * floor((lsb_a_fall - grid_a) / 125p)) * 1e12
 print delay_lsb_a_fall_ps
 meas tran flag_a_rise when v(flag_a)=$&level rise=1 td=2n
-let edge = clock_a + 125p * ceil((flag_a_rise - clock_a) / 125p)
-let setup_flag_a_rise_ps = (edge - flag_a_rise) * 1e12
-let hold_flag_a_rise_ps = (flag_a_rise + 125p - edge) * 1e12
+let arrival = flag_a_rise + shift_a
+let setup_flag_a_rise_ps = (clock_a + 125p * ceil((arrival - clock_a) / 125p) - arrival) * 1e12
+meas tran flag_a_rise_early when v(flag_a)=$&level rise=1 td=5.5n
+let change = flag_a_rise_early + shift_a
+let hold_flag_a_rise_ps = (change - clock_a_late - 125p * floor((change - clock_a_late) / 125p)) * 1e12
 print setup_flag_a_rise_ps hold_flag_a_rise_ps
 meas tran flag_a_fall when v(flag_a)=$&level fall=1 td=2n
-let edge = clock_a + 125p * ceil((flag_a_fall - clock_a) / 125p)
-let setup_flag_a_fall_ps = (edge - flag_a_fall) * 1e12
-let hold_flag_a_fall_ps = (flag_a_fall + 125p - edge) * 1e12
+let arrival = flag_a_fall + shift_a
+let setup_flag_a_fall_ps = (clock_a + 125p * ceil((arrival - clock_a) / 125p) - arrival) * 1e12
+meas tran flag_a_fall_early when v(flag_a)=$&level fall=1 td=5.5n
+let change = flag_a_fall_early + shift_a
+let hold_flag_a_fall_ps = (change - clock_a_late - 125p * floor((change - clock_a_late) / 125p)) * 1e12
 print setup_flag_a_fall_ps hold_flag_a_fall_ps
 meas tran msb_b_rise when v(msb_b)=$&level rise=1 td=2n
-let edge = clock_b + 125p * ceil((msb_b_rise - clock_b) / 125p)
-let setup_msb_b_rise_ps = (edge - msb_b_rise) * 1e12
-let hold_msb_b_rise_ps = (msb_b_rise + 125p - edge) * 1e12
+let arrival = msb_b_rise + shift_b
+let setup_msb_b_rise_ps = (clock_b + 125p * ceil((arrival - clock_b) / 125p) - arrival) * 1e12
+meas tran msb_b_rise_early when v(msb_b)=$&level rise=1 td=5.5n
+let change = msb_b_rise_early + shift_b
+let hold_msb_b_rise_ps = (change - clock_b_late - 125p * floor((change - clock_b_late) / 125p)) * 1e12
 print setup_msb_b_rise_ps hold_msb_b_rise_ps
-let delay_msb_b_rise_ps = ((msb_b_rise - 1342.5p) - 125p * floor((msb_b_rise - 1342.5p) / 125p)) * 1e12
+let delay_msb_b_rise_ps = (msb_b_rise - grid_b - 125p * floor((msb_b_rise - grid_b) / 125p)) * 1e12
 print delay_msb_b_rise_ps
 meas tran msb_b_fall when v(msb_b)=$&level fall=1 td=2n
-let edge = clock_b + 125p * ceil((msb_b_fall - clock_b) / 125p)
-let setup_msb_b_fall_ps = (edge - msb_b_fall) * 1e12
-let hold_msb_b_fall_ps = (msb_b_fall + 125p - edge) * 1e12
+let arrival = msb_b_fall + shift_b
+let setup_msb_b_fall_ps = (clock_b + 125p * ceil((arrival - clock_b) / 125p) - arrival) * 1e12
+meas tran msb_b_fall_early when v(msb_b)=$&level fall=1 td=5.5n
+let change = msb_b_fall_early + shift_b
+let hold_msb_b_fall_ps = (change - clock_b_late - 125p * floor((change - clock_b_late) / 125p)) * 1e12
 print setup_msb_b_fall_ps hold_msb_b_fall_ps
-let delay_msb_b_fall_ps = ((msb_b_fall - 1342.5p) - 125p * floor((msb_b_fall - 1342.5p) / 125p)) * 1e12
+let delay_msb_b_fall_ps = (msb_b_fall - grid_b - 125p * floor((msb_b_fall - grid_b) / 125p)) * 1e12
 print delay_msb_b_fall_ps
 meas tran lsb_b_rise when v(lsb_b)=$&level rise=1 td=2n
-let edge = clock_b + 125p * ceil((lsb_b_rise - clock_b) / 125p)
-let setup_lsb_b_rise_ps = (edge - lsb_b_rise) * 1e12
-let hold_lsb_b_rise_ps = (lsb_b_rise + 125p - edge) * 1e12
+let arrival = lsb_b_rise + shift_b
+let setup_lsb_b_rise_ps = (clock_b + 125p * ceil((arrival - clock_b) / 125p) - arrival) * 1e12
+meas tran lsb_b_rise_early when v(lsb_b)=$&level rise=1 td=5.5n
+let change = lsb_b_rise_early + shift_b
+let hold_lsb_b_rise_ps = (change - clock_b_late - 125p * floor((change - clock_b_late) / 125p)) * 1e12
 print setup_lsb_b_rise_ps hold_lsb_b_rise_ps
-let delay_lsb_b_rise_ps = ((lsb_b_rise - 1342.5p) - 125p * floor((lsb_b_rise - 1342.5p) / 125p)) * 1e12
+let delay_lsb_b_rise_ps = (lsb_b_rise - grid_b - 125p * floor((lsb_b_rise - grid_b) / 125p)) * 1e12
 print delay_lsb_b_rise_ps
 meas tran lsb_b_fall when v(lsb_b)=$&level fall=1 td=2n
-let edge = clock_b + 125p * ceil((lsb_b_fall - clock_b) / 125p)
-let setup_lsb_b_fall_ps = (edge - lsb_b_fall) * 1e12
-let hold_lsb_b_fall_ps = (lsb_b_fall + 125p - edge) * 1e12
+let arrival = lsb_b_fall + shift_b
+let setup_lsb_b_fall_ps = (clock_b + 125p * ceil((arrival - clock_b) / 125p) - arrival) * 1e12
+meas tran lsb_b_fall_early when v(lsb_b)=$&level fall=1 td=5.5n
+let change = lsb_b_fall_early + shift_b
+let hold_lsb_b_fall_ps = (change - clock_b_late - 125p * floor((change - clock_b_late) / 125p)) * 1e12
 print setup_lsb_b_fall_ps hold_lsb_b_fall_ps
-let delay_lsb_b_fall_ps = ((lsb_b_fall - 1342.5p) - 125p * floor((lsb_b_fall - 1342.5p) / 125p)) * 1e12
+let delay_lsb_b_fall_ps = (lsb_b_fall - grid_b - 125p * floor((lsb_b_fall - grid_b) / 125p)) * 1e12
 print delay_lsb_b_fall_ps
 meas tran flag_b_rise when v(flag_b)=$&level rise=1 td=2n
-let edge = clock_b + 125p * ceil((flag_b_rise - clock_b) / 125p)
-let setup_flag_b_rise_ps = (edge - flag_b_rise) * 1e12
-let hold_flag_b_rise_ps = (flag_b_rise + 125p - edge) * 1e12
+let arrival = flag_b_rise + shift_b
+let setup_flag_b_rise_ps = (clock_b + 125p * ceil((arrival - clock_b) / 125p) - arrival) * 1e12
+meas tran flag_b_rise_early when v(flag_b)=$&level rise=1 td=5.5n
+let change = flag_b_rise_early + shift_b
+let hold_flag_b_rise_ps = (change - clock_b_late - 125p * floor((change - clock_b_late) / 125p)) * 1e12
 print setup_flag_b_rise_ps hold_flag_b_rise_ps
 meas tran flag_b_fall when v(flag_b)=$&level fall=1 td=2n
-let edge = clock_b + 125p * ceil((flag_b_fall - clock_b) / 125p)
-let setup_flag_b_fall_ps = (edge - flag_b_fall) * 1e12
-let hold_flag_b_fall_ps = (flag_b_fall + 125p - edge) * 1e12
+let arrival = flag_b_fall + shift_b
+let setup_flag_b_fall_ps = (clock_b + 125p * ceil((arrival - clock_b) / 125p) - arrival) * 1e12
+meas tran flag_b_fall_early when v(flag_b)=$&level fall=1 td=5.5n
+let change = flag_b_fall_early + shift_b
+let hold_flag_b_fall_ps = (change - clock_b_late - 125p * floor((change - clock_b_late) / 125p)) * 1e12
 print setup_flag_b_fall_ps hold_flag_b_fall_ps
+let capture_setup_ps = min(setup_msb_a_rise_ps, min(setup_msb_a_fall_ps, min(setup_lsb_a_rise_ps, min(setup_lsb_a_fall_ps, min(setup_flag_a_rise_ps, min(setup_flag_a_fall_ps, min(setup_msb_b_rise_ps, min(setup_msb_b_fall_ps, min(setup_lsb_b_rise_ps, min(setup_lsb_b_fall_ps, min(setup_flag_b_rise_ps, setup_flag_b_fall_ps)))))))))))
+let capture_hold_ps = min(hold_msb_a_rise_ps, min(hold_msb_a_fall_ps, min(hold_lsb_a_rise_ps, min(hold_lsb_a_fall_ps, min(hold_flag_a_rise_ps, min(hold_flag_a_fall_ps, min(hold_msb_b_rise_ps, min(hold_msb_b_fall_ps, min(hold_lsb_b_rise_ps, min(hold_lsb_b_fall_ps, min(hold_flag_b_rise_ps, hold_flag_b_fall_ps)))))))))))
+print capture_setup_ps capture_hold_ps
+
 * word capture, the later half's update before a ck1 edge and the earlier half's update after it
 meas tran update_b when v(xdemux_b.load)=$&level fall=1 td=3.3n
 meas tran word_edge when v(ck1)=$&level rise=1 td=3.5n
 meas tran update_a when v(xdemux_a.load)=$&level fall=1 td=3.7n
 * clock insertion, phase skew and clock to output of half a's msb capture flip-flop
-meas tran clock_a_late when v(xdemux_a.msb_capture_clock_n)=$&level fall=1 td=2n
 meas tran capture_a when v(xdemux_a.msb_capture)=$&level cross=1 td=2n
-meas tran ck8_edge when v(ck8)=$&level rise=1 td=2n
 meas tran ck8_fall when v(ck8)=$&level fall=1 td=2n
 meas tran ckp_fall when v(ckp)=$&level fall=1 td=2n
 let buffer_delay_ps = (ck8_fall - ckp_fall - 125p * floor((ck8_fall - ckp_fall) / 125p)) * 1e12
-let reference_shift_ps = (ck8_fall - 170p - 125p * floor((ck8_fall - 170p + 62.5p) / 125p)) * 1e12
-print buffer_delay_ps reference_shift_ps
-let insertion_ps = (clock_a - ck8_edge - 125p * floor((clock_a - ck8_edge) / 125p)) * 1e12
+print buffer_delay_ps
+let insertion_ps = (clock_a - ck8_fall - 125p * floor((clock_a - ck8_fall) / 125p)) * 1e12
 let phase_skew_ps = (clock_a_late - clock_a) * 1e12
 let clock_to_output_ps = (capture_a - clock_a - 125p * floor((capture_a - clock_a) / 125p)) * 1e12
 print insertion_ps phase_skew_ps clock_to_output_ps
@@ -188,6 +237,6 @@ meas tran supply_current avg i(vdd) from=1.2n to=9.75n
 let power_mw = -supply_current * supply * 1e3
 print power_mw
 eprvcd word31 word30 word29 word28 word27 word26 word25 word24 word23 word22 word21 word20 word19 word18 word17 word16 word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0 strobe error15 error14 error13 error12 error11 error10 error9 error8 error7 error6 error5 error4 error3 error2 error1 error0 > words.vcd
-shell PYTHONPATH=$ROOT python3 -m quoinrx.words words.vcd --sent 00020030022033020230322213310032021031223132301221131303022233320010012011013210112131103322013010212311233120310232321211113330 --errors 01001011101110011001010101111111000000100000110000101000111100100010110011101010011111010000111000100100110110101101111011000110 --first 1170p --period 62.5p
+shell PYTHONPATH=$ROOT python3 -m quoinrx.words words.vcd --sent 00020030022033020230322213310032021031223132301221131303022233320010012011013210112131103322013010212311233120310232321211113330 --errors 01001011101110011001010101111111000000100000110000101000111100100010110011101010011111010000111000100100110110101101111011000110 --first 1295p --period 62.5p
 .endc
 .end

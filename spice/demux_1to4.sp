@@ -74,9 +74,12 @@ Nselect_drive_p select_p select_n vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins, drives
 Nselect_drive_n select_p select_n vss vss nmos_lvt l=20n nfin=4 ; 4 fins, drives 12 multiplexer gates
 Cw_select_n select_n vss {0.15f*wire_scale}
 Cw_select_p select_p vss {0.15f*wire_scale}
-* msb capture at the rising edge, shift register and output slots, slot 0 the oldest symbol
+* the capture flops take the falling edge of ck8, half a period after their half's latch clock,
+* because the slicer outputs change shortly after the rising edge. the shift register and the
+* output slots take their output half a period later, on the rising edge.
+* msb capture at the falling edge, shift register and output slots, slot 0 the oldest symbol
 Xmsb_capture_clock clock_b msb_capture_clock_p msb_capture_clock_n vdd vss demux_clock
-Xmsb_capture d2 msb_capture msb_capture_clock_p msb_capture_clock_n vdd vss demux_flop
+Xmsb_capture d2 msb_capture msb_capture_clock_n msb_capture_clock_p vdd vss demux_flop ; falling edge, clock pair swapped
 Xmsb_shift1_clock clock_b msb_shift1_clock_p msb_shift1_clock_n vdd vss demux_clock
 Xmsb_shift1 msb_capture msb_shift1 msb_shift1_clock_p msb_shift1_clock_n vdd vss demux_flop
 Xmsb_shift2_clock clock_b msb_shift2_clock_p msb_shift2_clock_n vdd vss demux_clock
@@ -95,9 +98,9 @@ Xmsb_slot1 msb_slot1_next q5 msb_slot1_clock_p msb_slot1_clock_n vdd vss demux_f
 Xmsb_slot0_select msb_shift3 q2 msb_slot0_next select_p select_n vdd vss demux_select
 Xmsb_slot0_clock clock_b msb_slot0_clock_p msb_slot0_clock_n vdd vss demux_clock
 Xmsb_slot0 msb_slot0_next q2 msb_slot0_clock_p msb_slot0_clock_n vdd vss demux_flop
-* lsb capture at the rising edge, shift register and output slots, slot 0 the oldest symbol
+* lsb capture at the falling edge, shift register and output slots, slot 0 the oldest symbol
 Xlsb_capture_clock clock_b lsb_capture_clock_p lsb_capture_clock_n vdd vss demux_clock
-Xlsb_capture d1 lsb_capture lsb_capture_clock_p lsb_capture_clock_n vdd vss demux_flop
+Xlsb_capture d1 lsb_capture lsb_capture_clock_n lsb_capture_clock_p vdd vss demux_flop ; falling edge, clock pair swapped
 Xlsb_shift1_clock clock_b lsb_shift1_clock_p lsb_shift1_clock_n vdd vss demux_clock
 Xlsb_shift1 lsb_capture lsb_shift1 lsb_shift1_clock_p lsb_shift1_clock_n vdd vss demux_flop
 Xlsb_shift2_clock clock_b lsb_shift2_clock_p lsb_shift2_clock_n vdd vss demux_clock
@@ -116,9 +119,9 @@ Xlsb_slot1 lsb_slot1_next q4 lsb_slot1_clock_p lsb_slot1_clock_n vdd vss demux_f
 Xlsb_slot0_select lsb_shift3 q1 lsb_slot0_next select_p select_n vdd vss demux_select
 Xlsb_slot0_clock clock_b lsb_slot0_clock_p lsb_slot0_clock_n vdd vss demux_clock
 Xlsb_slot0 lsb_slot0_next q1 lsb_slot0_clock_p lsb_slot0_clock_n vdd vss demux_flop
-* error capture at the rising edge, shift register and output slots, slot 0 the oldest symbol
+* error capture at the falling edge, shift register and output slots, slot 0 the oldest symbol
 Xerror_capture_clock clock_b error_capture_clock_p error_capture_clock_n vdd vss demux_clock
-Xerror_capture d0 error_capture error_capture_clock_p error_capture_clock_n vdd vss demux_flop
+Xerror_capture d0 error_capture error_capture_clock_n error_capture_clock_p vdd vss demux_flop ; falling edge, clock pair swapped
 Xerror_shift1_clock clock_b error_shift1_clock_p error_shift1_clock_n vdd vss demux_clock
 Xerror_shift1 error_capture error_shift1 error_shift1_clock_p error_shift1_clock_n vdd vss demux_flop
 Xerror_shift2_clock clock_b error_shift2_clock_p error_shift2_clock_n vdd vss demux_clock
