@@ -26,8 +26,12 @@ MAXIMUM_STEP = 2e-12
 # stepping fails on the bias loops, so source stepping goes alone first, and a shunt on every node
 # (under 1 nA a node) keeps it off floating nodes
 OPERATING_POINTS = ("gminsteps=0 rshunt=1e9", "rshunt=1e9", "gminsteps=0 noopiter rshunt=1e8")
-# the operating point is the end of a supply ramp in these steps, with the resting clock and the
-# reference current following the supply, because ngspice's own source stepping failed at ff
+# the bench clock rests with both sides high, so that both halves' latches sit in reset at the
+# operating point. With one side high, one half's strongarms decided equal inputs there and left their
+# SR latches half-way, and the falling-edge demux capture behind them broke source stepping. The
+# operating point is then the end of a supply ramp, with the resting clock and the reference current
+# following the supply, because ngspice's own source stepping still failed at ff. A ramp from zero
+# failed at 52 mV at tt, so it starts at 0.1 V
 RAMP_START = 0.1
 RAMP_STEP = 2.5e-3
 # gear, because at ff the trapezoidal rule stopped on a step of 2.5e-24 s, at 1.374 ns with the
