@@ -289,11 +289,14 @@ on the pending list.
      - Half A's demux captured on the edge that fires its latch, and the backend bench hid about
        30 ps of missing hold.
      - high
-     - Open. Capture flops on the opposite edge of ck8 gave at least 25.1 ps of setup and 52.3 ps of
-       hold at tt, ss and ff, but the lane's operating point did not converge with them, and the
-       change was taken out (design failures).
-     - Backend bench with the window bench's earliest (12.7 ps, ff) and latest (36.6 ps, ss) output
-       times, run on the falling-edge demux. Listed as pending.
+     - The capture flops of the first demux stage take the edge of ck8 away from their half's latch
+       edge, and the phase flops keep sampling ck4. The lane's operating point, which did not
+       converge with them, is now the end of a supply ramp with the bench clock resting high on both
+       sides (design failures).
+     - ``benches/backend.sp`` with the window bench's earliest (12.7 ps, ff) and latest (36.6 ps, ss)
+       output times: capture setup 25.4, 25.8 and 25.1 ps and hold 57.7, 52.3 and 61.4 ps at tt, ss
+       and ff, with no mismatch over 128 symbols. The lane's operating point converges at every
+       corner.
    * - R21
      - The slicer's own noise at ss costs much more eye at 1e-12 than the specification's 0.5 mV.
      - medium

@@ -633,3 +633,18 @@ DAC table bench start at ff and 8 GBd
 On the rate-switched line the table bench's plain Newton start met a singular matrix at ff and
 8 GBd, which the runner refuses. The bench now goes straight to source stepping (noopiter), and the
 operating point is the same at every corner and rate.
+
+Lane operating point with the falling-edge capture
+--------------------------------------------------
+With the capture flops on the falling edge of ck8, the lane's operating point failed source
+stepping at tt under all three option sets, and at ff under all three even with the clock resting
+high. With one clock side high at DC, the StrongARMs of the half whose latch clock is high compare
+two equal reset levels, so their outputs sit at 0.275 V and the SR latches and decoders half-way,
+and the falling-edge capture masters of that half are transparent. In a supply sweep at tt the SR
+outputs fell from 0.505 to 0.279 V near 0.56 V, a capture master followed a decoder output that
+jumped to 0.543 V, and the sweep failed at 0.565 V. The converged latch-edge operating point also
+held phase flops at 0.337 V. The bench clock now rests with both sides high, which holds both
+halves' latches in reset, and the operating point is the end of a supply ramp from 0.1 V in 2.5 mV
+steps with the resting clock and the reference current following the supply. It converges in 26,
+25 and 27 CPU seconds at tt, ss and ff. A ramp from 0 V failed at 52.5 mV at tt, and ngspice's
+transient operating point ran 755 s into a NaN in the channel ladder.
