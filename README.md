@@ -33,7 +33,9 @@ own clock edge at every bias code, from the deck of `benches/replica.sp`, cal_in
 on it, the block benches at the bias code found, the statistical eye,
 which chooses the peaking code and the sampling phase, and rx_logic trained in Icarus from reset to
 ready. It then runs the transistor deck of the corner on exactly the codes that rx_logic trained,
-each half on its own, with the replica in the deck and chop held low. It sends 328 PAM4 PRBS7
+each half on its own, with the replica in the deck and chop held low. Its operating point is the end
+of a supply ramp with the bench clock resting high on both sides, which holds both halves' latches
+in reset, and the clock starts with the first fall of ckn. It sends 328 PAM4 PRBS7
 symbols (656 bits) from the far-end transmitter through the channel and compares 256 of them with
 the words out of rx_word. The deck carries no mismatch, so the model that trains it takes each
 slicer's offset without mismatch, as the table bench measures it. A run of 256 symbols proves no
