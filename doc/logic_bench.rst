@@ -40,7 +40,7 @@ the commit that wrote it. It runs at most three ngspice at once, and took 18.3, 
        16 GBd. The threshold at code 0 is the slicer's offset without mismatch.
    * - slicer_noise_mv_rms
      - ``benches/slicer_noise.sp`` at that bias code. The bench takes the largest of the three.
-   * - end_cm_error_mv
+   * - l1_input_mv
      - L1's differential input at its own clock edge at each of the 16 bias codes, from the
        replica of ``benches/replica.sp`` stepped through every code with chop low. At 8 GBd its
        clocks are stretched and the rate bit is set.

@@ -129,7 +129,7 @@ def generate(corner):
             "bias_code": bias,
             "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica bench's "
                          "circuit stepped through each code, at 8 GBd with its clocks stretched and the rate bit set",
-            "end_cm_error_mv": {str(rate): sweep for rate, sweep in sweeps.items()},
+            "l1_input_mv": {str(rate): sweep for rate, sweep in sweeps.items()},
             "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",
             "table_codes": [int(code) for code in codes],
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],

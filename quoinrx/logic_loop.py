@@ -251,7 +251,7 @@ class Bench:
 
     def judge(self, found, rate, peak):
         corner, receiver = self.corner, self.receiver
-        ideal_bias = int(np.argmin(np.abs(corner.end_cm_error[rate])))
+        ideal_bias = int(np.argmin(np.abs(corner.l1_input[rate])))
         self.figures["bias_code"] = found["bias_code"]
         self.check(abs(found["bias_code"] - ideal_bias) <= BIAS_BOUND,
                    f"bias code {found['bias_code']} against the model's {ideal_bias}")

@@ -13,7 +13,7 @@ UNIT_INTERVALS = {16: prbs.UNIT_INTERVAL, 8: 2 * prbs.UNIT_INTERVAL}
 MISMATCH_SIGMA_MV = 10.0
 INPUT_NOISE_MV = 0.5
 FULL_SCALE = 63
-KEYS = ("generated", "corner", "kickback", "memory", "bias_code", "end_cm_error_mv", "table_codes",
+KEYS = ("generated", "corner", "kickback", "memory", "bias_code", "l1_input_mv", "table_codes",
         "table_thresholds_mv", "offset_mv", "slicer_noise_mv_rms", "channels", "compression")
 
 
@@ -46,8 +46,8 @@ class Corner:
                 or self.table_codes[0] > -FULL_SCALE or self.table_codes[-1] < FULL_SCALE
                 or np.any(np.diff(self.table_codes) <= 0) or np.any(np.diff(self.table_thresholds) <= 0)):
             raise ModelError("the code-to-threshold table does not rise over every code")
-        self.end_cm_error = {int(rate): np.array(errors, dtype=float) for rate, errors in data["end_cm_error_mv"].items()}
-        if any(errors.size != 16 or np.any(np.diff(errors) >= 0) for errors in self.end_cm_error.values()):
+        self.l1_input = {int(rate): np.array(errors, dtype=float) for rate, errors in data["l1_input_mv"].items()}
+        if any(errors.size != 16 or np.any(np.diff(errors) >= 0) for errors in self.l1_input.values()):
             raise ModelError("the replica's l1 input does not fall over 16 bias codes")
         self.slicer_noise = max(data["slicer_noise_mv_rms"].values())
         self.channels = data["channels"]
@@ -95,7 +95,7 @@ class Corner:
         return float(np.median(self.samples(length, rate, peak)[PATTERN == 3]))
 
     def end_cm(self, rate, code):
-        return float(self.end_cm_error[rate][code])
+        return float(self.l1_input[rate][code])
 
 
 def thermometer_bits(t_low, t_mid, t_high):

@@ -41,7 +41,7 @@ def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, chan
             "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica "
                          "bench's circuit stepped through each code at 16 GBd, and the code that cal_integrator "
                          "finds on it in Icarus",
-            "end_cm_error_mv": {str(RATE): list(errors)},
+            "l1_input_mv": {str(RATE): list(errors)},
             "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",
             "table_codes": [int(code) for code in codes],
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
@@ -95,7 +95,7 @@ def bias_search(corner, errors, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "replica_sweep.json"
-    path.write_text(json.dumps({"corner": corner, "end_cm_error_mv": {str(RATE): list(errors)}}, indent=1) + "\n")
+    path.write_text(json.dumps({"corner": corner, "l1_input_mv": {str(RATE): list(errors)}}, indent=1) + "\n")
     sources = [path for path in logic.sources(logic.RTL) if path.stem == "cal_integrator"]
     return int(simulate("bias_search", "cal_integrator", sources, path, folder / "cal_integrator")["bias_code"])
 

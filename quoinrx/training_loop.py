@@ -33,7 +33,7 @@ def record(name, figures, errors):
 async def bias_search(dut):
     """cal_integrator alone on the model's L1, which reads the replica sweep without offset or noise, as
     the lane deck's replica has neither."""
-    errors = json.loads(parameters_path().read_text())["end_cm_error_mv"][str(RATE)]
+    errors = json.loads(parameters_path().read_text())["l1_input_mv"][str(RATE)]
     period = logic_loop.WORD_PERIOD_PS[RATE]
     Clock(dut.ck1, period, unit="ps").start()
     dut.rst_n.value = 0

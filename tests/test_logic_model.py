@@ -14,7 +14,7 @@ def corner_data(cursors=(0.0, 10.0, 0.0), first_lag=-1, kickback=0.0, memory=0.0
     entry = {"peak_code": 0, "codes": [{"phase_ps": 0.0, "eye_mv": 1.0, "first_lag": first_lag,
                                         "cursors_mv": list(cursors)}]}
     return {"generated": "test", "corner": "tt", "kickback": kickback, "memory": memory, "bias_code": 4,
-            "end_cm_error_mv": {"16": [40.0 - 10.0 * code for code in range(16)]},
+            "l1_input_mv": {"16": [40.0 - 10.0 * code for code in range(16)]},
             "table_codes": codes, "table_thresholds_mv": [lsb * code for code in codes], "offset_mv": 0.0,
             "slicer_noise_mv_rms": {"slicer_noise_mv_rms_p0": noise, "slicer_noise_mv_rms_p41": noise / 2},
             "channels": {"20mm_16gbd": entry}, "compression": {"0": curve}}
@@ -38,7 +38,7 @@ def test_corner_refuses_garbled_parameters(change):
         data["table_codes"] = data["table_codes"][1:]
         data["table_thresholds_mv"] = data["table_thresholds_mv"][1:]
     elif change == "cm_rising":
-        data["end_cm_error_mv"]["16"][5] = 100.0
+        data["l1_input_mv"]["16"][5] = 100.0
     else:
         data["slicer_noise_mv_rms"] = {"slicer_noise_mv_rms_p0": float("nan")}
     with pytest.raises(logic_model.ModelError):
