@@ -76,8 +76,8 @@ on the pending list.
      - medium
      - LSB about 3.5 mV, DAC reference independent of the rate bit.
      - See R18. ``benches/slicer_dac.sp`` gives 204.4 mV (tt), 202.9 mV (ss) and 242.2 mV (ff) at +63
-       at 16 GBd, against outer levels of 154.8, 140.8 and 144.6 mV in the lanes of the CI run on
-       commit afbcd64, and 205.5, 204.0 and 242.2 mV at 8 GBd.
+       at 16 GBd, against outer levels of 156.3, 143.3 and 145.3 mV in the lanes of the CI run on
+       commit 8ed000d, and 205.5, 204.0 and 242.2 mV at 8 GBd.
    * - DR10
      - 600 bits a lane compared fewer symbols than the locked 254.
      - medium
@@ -151,8 +151,8 @@ on the pending list.
      - medium
      - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
        which exits non-zero with no latency on any mismatch.
-     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane printed a lag of -16
-       symbols at tt, ss and ff (CI lanes on commit afbcd64).
+     - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane printed a lag of -14
+       symbols at tt, ss and ff (CI lanes on commit 8ed000d).
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
@@ -200,8 +200,8 @@ on the pending list.
      - high
      - Every cursor is summed over the periodic pattern and the phase is chosen on that eye.
      - ``tests/test_model.py`` with a known pre-cursor, and ``tests/test_termination.py`` for the
-       termination. The CI lanes on commit afbcd64, with the model's phase and codes, give a model
-       error of 1.64% (tt), 1.56% (ss) and 5.07% (ff).
+       termination. The CI lanes on commit 8ed000d, with the model's phase and codes, give a model
+       error of 3.09% (tt), 2.86% (ss) and 3.35% (ff).
    * - R12
      - The agreement covered the eye's height at one phase only, and the hold capacitors returned the
        symbol of 2 UI before to the CTLE output.
@@ -209,10 +209,11 @@ on the pending list.
      - The lane prints both eye widths, the centres of the three eyes and both cursors 2 UI back. The
        model adds the kickback that ``benches/sample_hold.sp`` measures at the corner (3.0 mV a volt
        held at ss with the early track window) and the statistical eye adds the held node's memory.
-     - CI lanes on commit afbcd64: widths 0.664 against 0.649 UI (tt), 0.623 against 0.604 (ss) and
-       0.678 against 0.681 (ff), the largest eye centre difference 0.041, 0.054 and 0.030 UI against
-       the plan's 0.05 (ss listed as pending), and the cursor 2 UI back -1.14, -1.49 and -1.20 mV
-       against the model's -1.20, -1.57 and -1.26 mV.
+       The model's CTLE drives the four sample-holds of one half, as in the lane.
+     - CI lanes on commit 8ed000d: widths 0.666 against 0.682 UI (tt), 0.630 against 0.649 (ss) and
+       0.664 against 0.703 (ff), the largest eye centre difference 0.004, 0.012 and 0.005 UI against
+       the plan's 0.05, and the cursor 2 UI back -1.14, -1.50 and -1.22 mV against the model's
+       -1.21, -1.59 and -1.26 mV.
    * - R13
      - The ff lane ran past its time limit in CI.
      - high
@@ -302,8 +303,8 @@ on the pending list.
      - medium
      - The model bench prints the eye with the specification's noise (the row) and again with the
        worst slicer noise of ``benches/slicer_noise.sp`` at that corner, under names of its own.
-     - The model bench in the CI run on commit afbcd64 at ss: 46.32 mV and 0.386 UI at 1e-12 with
-       the specification's noise, and 22.25 mV and 0.269 UI with the slicer's 2.29 mV rms, both with
+     - The model bench in the CI run on commit 8ed000d at ss: 51.65 mV and 0.441 UI at 1e-12 with
+       the specification's noise, and 27.12 mV and 0.338 UI with the slicer's 2.29 mV rms, both with
        16 mV of residual offset taken off.
    * - R22
      - The level search raised no flag on a channel too long to train, and ready rose on a closed eye.
@@ -324,9 +325,9 @@ on the pending list.
      - The plan's benches priced at about 744 CPU minutes.
      - high
      - Lean benches. The model measures only what it reads.
-     - ``bash .ci/run`` on a clean clone of commit afbcd64 with eight cores: make check took
-       58.4 minutes and 233.6 CPU minutes in all, within the 250 CPU minutes aimed at. The lane bench
-       took 52.6 minutes of its 110 and the model bench about 16 of its 40.
+     - ``bash .ci/run`` on a clean clone of commit 8ed000d with eight cores: make check took
+       52.3 minutes and 209.0 CPU minutes in all, within the 250 CPU minutes aimed at. Each lane
+       bench took 46 to 47 minutes of its 110 and each model bench 11 to 13 of its 40.
    * - R25
      - Nine of 77 one-line mutations of the lane's analysis, the model and rx_word passed every test,
        and the figure reader kept the last of a name printed twice.
@@ -374,18 +375,18 @@ on the pending list.
      - The table, noise and window benches need the calibrated bias code, which training on the
        model gives.
      - medium
-     - The model bench sweeps the replica summer's end common mode over every bias code, runs
-       cal_integrator in Icarus on it, runs the block benches at the code it finds, builds the eye
+     - The model bench sweeps the replica's comparator input at its own clock edge over every bias
+       code, from the deck of ``benches/replica.sp``, runs cal_integrator in Icarus on it, runs the block benches at the code it finds, builds the eye
        and trains rx_logic in Icarus from reset to ready. The lane bench does the same and runs the
        transistor deck on those codes.
-     - The model bench in the CI run on commit afbcd64 trains to ready in 1.857 us (tt), 1.809 us
-       (ss) and 1.857 us (ff) at bias codes 4, 6 and 2, and the lanes run on those codes. The walk
-       took 15.3 to 18.6 CPU minutes a corner on shared cores (``python3 -m quoinrx.model_bench``),
-       against about 12, listed as pending. The replica sweep still runs on the summer of
-       ``benches/bias_calibration.sp``, listed as pending.
+     - The model bench in the CI run on commit 8ed000d trains to ready in 1.881 us (tt), 1.857 us
+       (ss) and 1.797 us (ff) at bias codes 4, 6 and 2, the codes at which the replica's comparator
+       decides in ``benches/replica.sp``, and the lanes run on those codes. The walk took 11.5 to
+       12.8 CPU minutes a corner on shared cores (``python3 -m quoinrx.model_bench`` on commit
+       f542687).
    * - R31
      - The CI budget did not add up, and the two-core run could not meet CI's limit.
      - medium
      - make check priced near 250 CPU minutes, the two-core time recorded and not gated.
-     - See R24. The two-core run was not made on commit afbcd64, because about 234 CPU minutes on two
-       cores run past CI's 120 minutes. The README records the eight-core run.
+     - See R24. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d369ff4 ended in SIGNOFF
+       OPEN with exit 0 in 93.4 minutes and 168.3 CPU minutes. The README records both runs.

@@ -144,11 +144,11 @@ the grid, and a spacing shorter than the three-cycle loop is refused.
 Results
 -------
 
-The figures below come from ``python3 -m quoinrx.logic_bench`` on commit be8791c, on the RTL and the
-model parameter files of that commit. They are model figures, and the run took 1.7 CPU minutes.
-It printed ``failures = 1``, ``unknown_outputs = 0`` and ``ready_us = 1.7368``. Ready is counted
-from the release of rst_n to its first rise at 16 GBd, and the errors are the largest over the
-slicers of both halves, in codes.
+The figures below come from ``python3 -m quoinrx.logic_bench`` in the clean-clone CI run of commit
+8ed000d, on the RTL and the model parameter files of that commit. They are model figures, and the
+simulation took 131 s of wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and
+``ready_us = 1.8327``. Ready is counted from the release of rst_n to its first rise at 16 GBd, and
+the errors are the largest over the slicers of both halves, in codes.
 
 .. list-table::
    :header-rows: 1
@@ -165,59 +165,59 @@ slicers of both halves, in codes.
    * - train_20mm_tt
      - tt
      - pass
-     - 1.857
+     - 1.905
      - 5
-     - 0.45
-     - 0.95
-     - 1.01
+     - 0.32
+     - 1.04
+     - 1.72
    * - train_20mm_ss
      - ss
      - pass
-     - 1.737
-     - 7
-     - 0.32
-     - 1.00
-     - 0.83
+     - 1.833
+     - 6
+     - 0.14
+     - 0.89
+     - 0.92
    * - train_20mm_ff
      - ff
      - pass
-     - 1.989
+     - 1.809
      - 2
-     - 0.43
-     - 0.89
-     - 0.94
+     - 0.11
+     - 0.82
+     - 1.05
    * - train_40mm_tt
      - tt
      - pass
-     - 1.749
+     - 1.761
      - 4
-     - 0.31
-     - 0.96
-     - 1.26
+     - 0.26
+     - 1.10
+     - 2.08
    * - l1_offset_plus3_tt
      - tt
      - pass
      - 1.881
      - 5
-     - 0.34
-     - 0.78
-     - 1.45
+     - 0.24
+     - 0.77
+     - 1.36
    * - l1_offset_minus3_tt
      - tt
      - pass
-     - 1.857
+     - 1.881
      - 5
-     - 0.14
-     - 0.93
+     - 0.12
+     - 0.96
      - 1.61
    * - error_offset_minus3_ff
      - ff
-     - miss
-     -
-     -
-     -
-     -
-     -
+     - pass
+     - 1.773
+     - 3
+     - 0.02
+     - 0.85
+     - 1.07
    * - untrainable_80mm_ss
      - ss
      - pass
@@ -231,50 +231,48 @@ slicers of both halves, in codes.
      - pass
      - 1.881
      - 5
-     - 0.57
-     - 0.92
-     - 1.14
+     - 0.19
+     - 0.66
+     - 1.44
    * - rate_write_first_tt
      - tt
      - pass
-     - 1.857
+     - 1.881
      - 6
-     - 0.21
-     - 0.78
-     - 1.02
+     - 0.23
+     - 0.77
+     - 0.88
    * - clock_confirm_first_tt
      - tt
      - pass
      - 1.881
      - 6
-     - 0.28
-     - 0.94
-     - 0.94
+     - 0.27
+     - 0.92
+     - 0.79
    * - reset_mid_training_tt
      - tt
      - pass
      - 1.881
-     - 4
-     - 0.57
-     - 0.97
-     - 1.08
+     - 5
+     - 0.55
+     - 0.95
+     - 0.99
    * - apb_errors_tt
      - tt
      - pass
      - 1.881
      - 5
-     - 0.51
-     - 0.97
-     - 1.63
+     - 0.50
+     - 1.01
+     - 1.65
 
 The codes and errors of peaking_write_tt and of the two rate cases are those of the second
-training, at the new peaking code or at 8 GBd, which took 1.423 µs after the peaking write. On
+training, at the new peaking code or at 8 GBd, which took 1.375 µs after the peaking write. On
 the 80 mm channel at ss the lock step timed out with the flag raised and ready low.
 
-error_offset_minus3_ff is a listed miss. With both error slicers at -30 mV, the level's first phase
-ran to code 63 and timed out, and the flag was raised with ready low. The threshold DAC gives
-166.1 mV at code +63 at ff, short of the +3 median of 144.8 mV plus the 30 mV that the trim must
-add.
+error_offset_minus3_ff was a listed miss on the DAC line that followed the bias code, where its
+level ran to code 63 and timed out. On the replica DAC line it trains.
 
 Copies of the RTL with one planted change each were run on the cases that cover them. A rate write
 that skips the clock confirm failed rate_write_first_tt, a bias search that keeps the first

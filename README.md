@@ -25,7 +25,7 @@ only once its PRBS7 checker has locked on the trained thresholds.
 
 Every figure below says whether it is a schematic figure, simulated in ngspice on the ASAP7 models
 (no layout exists), or a model figure. The lane figures and the model and logic bench figures come
-from `.ci/run` on a clean clone of commit afbcd64, which ended in SIGNOFF OPEN with exit 0.
+from `.ci/run` on a clean clone of commit 8ed000d, which ended in SIGNOFF OPEN with exit 0.
 
 The lane bench (`make lane CORNER=...`, the command `python3 -m quoinrx.lane` that `signoff` runs)
 first walks the corner through the model bench's flow: the input of the replica's comparator at its
@@ -46,17 +46,17 @@ low error rate. The lane integrates with gear, which on a short tt deck lowered 
 |---|---|---|---|---|
 | symbols compared, errors | 256, 0 | 256, 0 | 256, 0 | at least 254, none |
 | peaking code, integrator bias code | 1, 4 | 2, 6 | 1, 2 | |
-| threshold codes of half a, low, mid, high, error | -33, -1, 32, 48 | -31, -1, 29, 44 | -28, -1, 27, 41 | |
+| threshold codes of half a, low, mid, high, error | -34, -1, 33, 49 | -31, -1, 29, 44 | -28, -1, 27, 41 | |
 | termination, differential (ohm) | 100 | 115 | 85 | |
-| smallest CTLE eye, transistors (mV) | 80.10 | 68.15 | 77.86 | at least 30 at ss |
-| smallest CTLE eye, model (mV) | 81.42 | 69.22 | 81.81 | |
-| model error (%) | 1.64 | 1.56 | 5.07 | at most 20 |
-| CTLE eye width, transistors and model (UI) | 0.664, 0.649 | 0.623, 0.604 | 0.678, 0.681 | |
-| largest eye centre difference, model against transistors (UI) | 0.041 | 0.054 | 0.030 | 0.05 in the plan |
-| cursor 2 UI back, transistors and model (mV) | -1.14, -1.20 | -1.49, -1.57 | -1.20, -1.26 | |
-| lag (symbols) | -16 | -16 | -16 | one value |
-| pad to word (ns) | 1.471 | 1.481 | 1.465 | |
-| energy (pJ/bit) | 0.204 | 0.175 | 0.239 | at most 0.6 at tt |
+| smallest CTLE eye, transistors (mV) | 81.78 | 71.75 | 79.93 | at least 30 at ss |
+| smallest CTLE eye, model (mV) | 84.31 | 73.80 | 82.61 | |
+| model error (%) | 3.09 | 2.86 | 3.35 | at most 20 |
+| CTLE eye width, transistors and model (UI) | 0.666, 0.682 | 0.630, 0.649 | 0.664, 0.703 | |
+| largest eye centre difference, model against transistors (UI) | 0.004 | 0.012 | 0.005 | 0.05 in the plan |
+| cursor 2 UI back, transistors and model (mV) | -1.14, -1.21 | -1.50, -1.59 | -1.22, -1.26 | |
+| lag (symbols) | -14 | -14 | -14 | one value |
+| pad to word (ns) | 1.345 | 1.354 | 1.339 | |
+| energy (pJ/bit) | 0.205 | 0.175 | 0.240 | at most 0.6 at tt |
 
 The model bench (`make eye CORNER=...`, the command `python3 -m quoinrx.model_bench`) measures only
 the blocks that the model reads and prints the statistical eye at 1e-12. It is an estimate with the
@@ -67,10 +67,10 @@ built. It is printed again with the worst slicer noise of `benches/slicer_noise.
 
 | Model bench figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height at 1e-12, net of offset (mV) | 56.45 | 46.32 | 57.73 | at least 10 at ss |
-| eye width at 1e-12 (UI) | 0.439 | 0.386 | 0.474 | at least 0.2 at ss |
-| the same with the slicer noise (mV, UI) | 37.40, 0.374 | 22.25, 0.269 | 39.36, 0.420 | |
-| reset to ready at 16 GBd (us) | 1.857 | 1.809 | 1.857 | at most 5 |
+| eye height at 1e-12, net of offset (mV) | 60.28 | 51.65 | 58.94 | at least 10 at ss |
+| eye width at 1e-12 (UI) | 0.476 | 0.441 | 0.499 | at least 0.2 at ss |
+| the same with the slicer noise (mV, UI) | 40.34, 0.417 | 27.12, 0.338 | 40.07, 0.449 | |
+| reset to ready at 16 GBd (us) | 1.881 | 1.857 | 1.797 | at most 5 |
 
 The logic bench (`python3 -m quoinrx.logic_bench`) runs rx_logic in Icarus under cocotb with its
 loops closed around the model's slicers, at tt, ss and ff from the files that
@@ -78,7 +78,7 @@ loops closed around the model's slicers, at tt, ss and ff from the files that
 every corner, 40 mm, an 80 mm channel that must time out with the flag raised and ready low, L1
 offsets of +3 and -3 sigma, an error slicer at -3 sigma at ff, a peaking write after ready, both
 orders of a rate write and its clock confirm, a reset in mid-training and APB errors. In the CI run
-it gave no failure, with ready 1.857 us after reset in its 20 mm ss case. The reset test gave no unknown output. `doc/logic_bench.rst` gives the cases and
+it gave no failure, with ready 1.833 us after reset in its 20 mm ss case. The reset test gave no unknown output. `doc/logic_bench.rst` gives the cases and
 their bounds, and `doc/logic.rst` the logic.
 
 | Block figure (schematic) | tt | ss | ff | Limit | Source |
@@ -139,14 +139,16 @@ that every failing item stands in `signoff/pending`, which `make check` prints.
 
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
-| `bash .ci/run`, eight cores, commit afbcd64 | 58.4 | 58.5 | 233.6 |
+| `bash .ci/run`, eight cores, commit 8ed000d | 52.3 | 52.4 | 209.0 |
+| `taskset -c 0,1 bash .ci/run`, two cores, commit d369ff4 | 93.3 | 93.4 | 168.3 |
 
-The two-core run (`taskset -c 0,1 bash .ci/run`) was not made on this commit. On commit 06c527b,
-with 135 CPU minutes of work, it took 84.3 minutes, and the work has grown since, so it would run
-past CI's 120 minutes. The lane bench took 57.9 (tt), 55.1 (ss) and 57.3 (ff) CPU minutes
-(`python3 -m quoinrx.lane` on commit c05a61d, shared cores, the model bench's walk included),
-against the 16 CPU minutes a corner (1.5 CPU s a bit) that the design aims at, and the model bench
-15.3 to 18.6 CPU minutes a corner.
+Both runs ended in SIGNOFF OPEN with exit 0 and the same 11 of 17 rows met. The two-core run is
+recorded and not gated, and it ran on an earlier commit with the latch-edge demux and the model's
+eight-tracking CTLE load. In the eight-core run each lane bench took 46 to 47 minutes of wall time
+with its walk, and each model bench 11 to 13. The model bench took 11.5 to 12.8 CPU minutes a corner
+(`python3 -m quoinrx.model_bench` on commit f542687, shared cores). The lane is still above the
+16 CPU minutes a corner (1.5 CPU s a bit) that the design aims at, and make check above the 45
+minutes on eight cores.
 
 ## Layout
 
