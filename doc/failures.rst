@@ -648,3 +648,12 @@ halves' latches in reset, and the operating point is the end of a supply ramp fr
 steps with the resting clock and the reference current following the supply. It converges in 26,
 25 and 27 CPU seconds at tt, ss and ff. A ramp from 0 V failed at 52.5 mV at tt, and ngspice's
 transient operating point ran 755 s into a NaN in the channel ladder.
+
+Training's L1 noise against the replica sweep
+---------------------------------------------
+With the replica sweep in the walk, the model bench at tt stopped because the training ended at bias
+code 5 while the benches ran at 4. L1's input at code 5 lies only 0.91 mV under zero, and the
+training's L1 carried the slicers' 1.95 mV rms noise, so one search pass in about 25 ended at 5. The
+end common mode of the old sweep lay 2.7 mV under zero there and hid it. In the walk's training L1
+now reads the sweep without noise, as the bias search does and as the lane deck's replica has none,
+while the logic bench keeps L1's noise and offset.

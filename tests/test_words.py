@@ -6,11 +6,30 @@ import pytest
 from quoinrx import prbs, words
 
 CASES = Path(__file__).parent / "cases"
-TWO = CASES / "words_two.vcd"
 
 
-def test_reads_both_words_on_either_strobe_edge():
-    found = words.read_words(TWO)
+def two_word_trace():
+    """a strobe and 48 bits, with word 0x0123abcd and error 0x8001 at 2.6075 ns, then 0xffff0000 and
+    0x00f0 at 3.6075 ns on the strobe's falling edge"""
+    names = ["strobe"] + [f"error{bit}" for bit in range(15, -1, -1)] + [f"word{bit}" for bit in range(31, -1, -1)]
+    codes = [chr(33 + index) for index in range(len(names))]
+    lines = ["$timescale 1 fs $end", *(f"$var wire 1 {code} {name} $end" for code, name in zip(codes, names)),
+             "$enddefinitions $end", "$dumpvars", *(f"0{code}" for code in codes), "$end"]
+    for time, strobe, word, error in ((2607500, 1, 0x0123ABCD, 0x8001), (3607500, 0, 0xFFFF0000, 0x00F0)):
+        bits = [(error >> bit) & 1 for bit in range(15, -1, -1)] + [(word >> bit) & 1 for bit in range(31, -1, -1)]
+        lines += [f"#{time}", f"{strobe}!", *(f"{bit}{code}" for bit, code in reversed(list(zip(bits, codes[1:]))))]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def two(tmp_path_factory):
+    path = tmp_path_factory.mktemp("words") / "words_two.vcd"
+    path.write_text(two_word_trace())
+    return path
+
+
+def test_reads_both_words_on_either_strobe_edge(two):
+    found = words.read_words(two)
     assert [(word, error) for _, word, error in found] == [(0x0123ABCD, 0x8001), (0xFFFF0000, 0x00F0)]
     assert found[0][0] == pytest.approx(2.6075e-9, abs=1e-15)
     assert found[1][0] == pytest.approx(3.6075e-9, abs=1e-15)
@@ -53,41 +72,41 @@ def test_latencies_count_from_the_first_symbol_of_each_word():
         words.latencies(times, 40, 0.5e-9, 62.5e-12, 30)
 
 
-def test_main_prints_figures(capsys):
-    codes, errors = words.symbols(words.read_words(TWO))
+def test_main_prints_figures(two, capsys):
+    codes, errors = words.symbols(words.read_words(two))
     sent = "".join(map(str, codes[3:19]))
     flags = "".join(map(str, errors[3:19]))
-    assert words.main([str(TWO), "--sent", sent, "--errors", flags, "--first", "1p", "--period", "62.5p"]) == 0
+    assert words.main([str(two), "--sent", sent, "--errors", flags, "--first", "1p", "--period", "62.5p"]) == 0
     out = capsys.readouterr().out
     assert "symbol_mismatches = 0" in out
     assert "mismatched_error_bits = 0" in out
     assert "latency_ns = 2.7940" in out
 
 
-def test_main_gives_no_latency_for_a_wrong_symbol(capsys):
-    codes, errors = words.symbols(words.read_words(TWO))
+def test_main_gives_no_latency_for_a_wrong_symbol(two, capsys):
+    codes, errors = words.symbols(words.read_words(two))
     codes[20] ^= 1
     sent = "".join(map(str, codes))
     flags = "".join(map(str, errors))
-    assert words.main([str(TWO), "--sent", sent, "--errors", flags, "--first", "0", "--period", "62.5p"]) == 1
+    assert words.main([str(two), "--sent", sent, "--errors", flags, "--first", "0", "--period", "62.5p"]) == 1
     out = capsys.readouterr().out
     assert "symbol_mismatches = 1" in out
     assert "latency_ns" not in out
 
 
-def test_main_gives_no_latency_for_a_wrong_error_bit(capsys):
-    codes, errors = words.symbols(words.read_words(TWO))
+def test_main_gives_no_latency_for_a_wrong_error_bit(two, capsys):
+    codes, errors = words.symbols(words.read_words(two))
     errors[4] ^= 1
-    assert words.main([str(TWO), "--sent", "".join(map(str, codes)), "--errors", "".join(map(str, errors)),
+    assert words.main([str(two), "--sent", "".join(map(str, codes)), "--errors", "".join(map(str, errors)),
                        "--first", "0", "--period", "62.5p"]) == 1
     out = capsys.readouterr().out
     assert "mismatched_error_bits = 1" in out
     assert "latency_ns" not in out
 
 
-def test_main_fails_on_an_all_zero_stream(tmp_path, capsys):
-    codes, errors = words.symbols(words.read_words(TWO))
-    header, marker, body = TWO.read_text().partition("$enddefinitions")
+def test_main_fails_on_an_all_zero_stream(two, tmp_path, capsys):
+    codes, errors = words.symbols(words.read_words(two))
+    header, marker, body = two.read_text().partition("$enddefinitions")
     cleared = "\n".join("0" + line[1:] if line.startswith("1") and line[1:] != "!" else line for line in body.split("\n"))
     zeros = tmp_path / "zeros.vcd"
     zeros.write_text(header + marker + cleared)
@@ -106,8 +125,8 @@ def test_missing_file_fails(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("error:")
 
 
-def test_garbled_files_fail(tmp_path):
-    text = TWO.read_text()
+def test_garbled_files_fail(two, tmp_path):
+    text = two.read_text()
     cases = {
         "truncated": text[:200],
         "noise": text.replace("#3607500", "#3607500\nhello"),
@@ -123,9 +142,9 @@ def test_garbled_files_fail(tmp_path):
         assert str(path) in str(raised.value) or name == "truncated", name
 
 
-def test_garbled_sequence_fails(capsys):
-    assert words.main([str(TWO), "--sent", "01x3", "--errors", "0101", "--first", "0", "--period", "1p"]) == 1
-    assert words.main([str(TWO), "--sent", "0123", "--errors", "010", "--first", "0", "--period", "1p"]) == 1
+def test_garbled_sequence_fails(two, capsys):
+    assert words.main([str(two), "--sent", "01x3", "--errors", "0101", "--first", "0", "--period", "1p"]) == 1
+    assert words.main([str(two), "--sent", "0123", "--errors", "010", "--first", "0", "--period", "1p"]) == 1
 
 
 def group(m):
@@ -238,10 +257,10 @@ def test_unknown_word_bits_are_refused(tmp_path, line):
 
 @pytest.mark.parametrize("strobe, latency", [("#3707500", "2.7075"), ("#3507500", "2.6075")],
                          ids=["second_word_late", "first_word_late"])
-def test_main_prints_the_latest_word(tmp_path, capsys, strobe, latency):
+def test_main_prints_the_latest_word(two, tmp_path, capsys, strobe, latency):
     # both words start with a sent symbol, 2.6075 ns after it unless the second strobe moves
     trace = tmp_path / "moved.vcd"
-    trace.write_text(TWO.read_text().replace("#3607500", strobe))
+    trace.write_text(two.read_text().replace("#3607500", strobe))
     codes, errors = words.symbols(words.read_words(trace))
     assert words.main([str(trace), "--sent", "".join(map(str, codes)), "--errors", "".join(map(str, errors)),
                        "--first", "0", "--period", "62.5p"]) == 0
