@@ -94,7 +94,7 @@ class Corner:
     def plus_three_median(self, length, rate, peak):
         return float(np.median(self.samples(length, rate, peak)[PATTERN == 3]))
 
-    def end_cm(self, rate, code):
+    def l1_input_at(self, rate, code):
         return float(self.l1_input[rate][code])
 
 
@@ -162,7 +162,7 @@ class Receiver:
 
     def l1(self, rate, bias_code, chop):
         noise = self.random.normal(0.0, self.corner.slicer_noise) if self.l1_noise else 0.0
-        return l1_reading(self.corner.end_cm(rate, bias_code), chop, self.l1_offset, noise)
+        return l1_reading(self.corner.l1_input_at(rate, bias_code), chop, self.l1_offset, noise)
 
 
 def l1_reading(difference, chop, offset=0.0, noise=0.0):

@@ -30,7 +30,7 @@ def test_parameters_load_as_a_logic_case(tmp_path):
     assert data["offset_mv"] == pytest.approx(1.0)
     assert corner.slicer_noise == pytest.approx(2.1)
     assert corner.chosen_peak(20, 16) == 2
-    assert corner.end_cm(16, 4) == pytest.approx(6.8)
+    assert corner.l1_input_at(16, 4) == pytest.approx(6.8)
     assert corner.curve(2)[1][-1] == pytest.approx(0.28)
 
 
