@@ -140,9 +140,10 @@ that every failing item stands in `signoff/pending`, which `make check` prints.
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
 | `bash .ci/run`, eight cores, commit 8ed000d | 52.3 | 52.4 | 209.0 |
+| `bash .ci/run`, eight cores, commit ea8908e | 59.8 | 59.9 | 230.3 |
 | `taskset -c 0,1 bash .ci/run`, two cores, commit d369ff4 | 93.3 | 93.4 | 168.3 |
 
-Both runs ended in SIGNOFF OPEN with exit 0 and the same 11 of 17 rows met. The two-core run is
+Every run ended in SIGNOFF OPEN with exit 0 and the same 11 of 17 rows met. The run of commit ea8908e, whose changes after 8ed000d touch only tests, names and documents, printed the same lane figures. The two-core run is
 recorded and not gated, and it ran on an earlier commit with the latch-edge demux and the model's
 eight-tracking CTLE load. In the eight-core run each lane bench took 46 to 47 minutes of wall time
 with its walk, and each model bench 11 to 13. The model bench took 11.5 to 12.8 CPU minutes a corner
