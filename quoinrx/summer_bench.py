@@ -143,6 +143,17 @@ def limited(search):
     return bool({low, high} & {0, BIAS_CODES - 1})
 
 
+def summary(found, errors):
+    """The worst end common mode error over every case, then each case's code and worst error, and the
+    count of searches that ended at an end of the codes."""
+    figures = {"cm_error_mv": max(abs(worst(errors[applied].values())) for _, _, applied in found.values())}
+    for name, (_, _, applied) in found.items():
+        figures[f"bias_code_{name}"] = applied
+        figures[f"cm_error_mv_{name}"] = worst(errors[applied].values())
+    figures["limit_hits"] = sum(limited(search) for search in found.values())
+    return figures
+
+
 def simulate(setting, text, name):
     folder, figures = setting.simulate(text, name)
     failed = blocks.FAILED_MEASURE.search((folder / f"{name}.log").read_text())
@@ -159,12 +170,9 @@ def run(corner, rate):
     printed = simulate(setting, common_mode_deck(rate, codes), f"{COMMON_MODE}_{rate}")
     errors = common_mode_errors(printed, codes)
 
-    figures = {"cm_error_mv": max(abs(worst(errors[code].values())) for code in codes)}
-    for name, (low, high, applied) in found.items():
-        figures[f"bias_code_{name}"] = applied
-        figures[f"cm_error_mv_{name}"] = worst(errors[applied].values())
+    figures = summary(found, errors)
+    for name, (low, high, _) in found.items():
         print(f"note: {name} found code {low} with chop low and {high} with chop high")
-    figures["limit_hits"] = sum(limited(search) for search in found.values())
     if "ctle_cm_v" not in printed:
         raise ValueError("the common mode deck printed no ctle_cm_v")
     figures["ctle_cm_v"] = spice.number("common mode", "ctle_cm_v", printed["ctle_cm_v"])

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from quoinrx import summer_bench
+
+
+def search_figures(low=3, high=6, applied=5, unresolved=0):
+    figures = {"unresolved_decisions": unresolved}
+    for case, (case_low, case_high, case_applied) in enumerate([(1, 7, 4), (7, 1, 4), (low, high, applied)]):
+        figures.update({f"chop_low_code_{case}": case_low, f"chop_high_code_{case}": case_high,
+                        f"bias_code_{case}": case_applied})
+    return figures
+
+
+NAMES = ["plus_3_sigma", "minus_3_sigma", "seed_1"]
+
+
+@pytest.mark.parametrize("value, rate", [("16", 16), ("8", 8), ("8.0", 8)])
+def test_rate_comes_from_signoff_under_signoff(monkeypatch, value, rate):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_RATE", value)
+    assert summer_bench.rate_from("16" if rate == 8 else "8") == rate
+
+
+def test_rate_comes_from_the_command_line_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_RATE", "16")
+    assert summer_bench.rate_from("8") == 8
+
+
+@pytest.mark.parametrize("value", ["", "eight", "32", "nan"])
+def test_rate_refuses_a_garbled_or_unknown_rate(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.setenv("SIGNOFF_RATE", value)
+    with pytest.raises(ValueError):
+        summer_bench.rate_from("16")
+
+
+def test_rate_refuses_a_signoff_run_without_one(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.sp")
+    monkeypatch.delenv("SIGNOFF_RATE", raising=False)
+    with pytest.raises(ValueError):
+        summer_bench.rate_from("16")
+
+
+def test_draws_repeat_and_differ_from_seed_to_seed():
+    first, again = summer_bench.draws(), summer_bench.draws()
+    assert list(first) == list(summer_bench.SEEDS)
+    for name in first:
+        assert first[name].shape == (len(summer_bench.DEVICES),)
+        np.testing.assert_array_equal(first[name], again[name])
+    assert not np.allclose(first["seed_1"], first["seed_2"])
+
+
+def test_calibration_deck_appends_each_seed_after_the_forced_cases():
+    offsets = {"seed_1": np.arange(8) - 3.5, "seed_2": np.linspace(1, 2, 8)}
+    deck = summer_bench.calibration_deck(8, offsets)
+    assert ".param rate=1\n" in deck and ".param rate=0\n" not in deck
+    assert "compose input_p values (-2.12132) 2.12132 (-3.500000) (1.000000)\n" in deck
+    assert "compose integrator_n values 0 0 (3.500000) (2.000000)\n" in deck
+    assert "foreach case 0 1 2 3\n" in deck
+    assert ".param rate=0\n" in summer_bench.calibration_deck(16, offsets)
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("compose load_n values 0 0\n", ""),
+                                    lambda text: text.replace("compose load_n values 0 0\n", "compose load_n values 0\n"),
+                                    lambda text: text.replace("foreach case 0 1\n", ""),
+                                    lambda text: text.replace(".param rate=0\n", "")])
+def test_calibration_deck_refuses_a_deck_it_does_not_know(change):
+    text = (summer_bench.spice.ROOT / "benches" / "summer_calibration.sp").read_text()
+    with pytest.raises(ValueError):
+        summer_bench.calibration_deck(16, summer_bench.draws(), change(text))
+
+
+def test_common_mode_deck_runs_each_code_once():
+    deck = summer_bench.common_mode_deck(16, [6, 4, 6, 5])
+    assert "foreach code 4 5 6\n" in deck and ".param rate=0\n" in deck
+    with pytest.raises(ValueError):
+        summer_bench.common_mode_deck(16, [4], "no loop\n.param rate=0\n")
+
+
+def test_searches_read_each_case_and_check_the_rounding():
+    found = summer_bench.searches(search_figures(), NAMES)
+    assert found == {"plus_3_sigma": (1, 7, 4), "minus_3_sigma": (7, 1, 4), "seed_1": (3, 6, 5)}
+    assert summer_bench.searches(search_figures(5, 4, 5), NAMES)["seed_1"] == (5, 4, 5)
+
+
+@pytest.mark.parametrize("figures", [search_figures(3, 6, 4), search_figures(4, 5, 4), search_figures(unresolved=1),
+                                     search_figures(15, 15, 16), search_figures(3, 6, 5.5),
+                                     search_figures(3, "six", 5),
+                                     {key: value for key, value in search_figures().items() if key != "bias_code_2"},
+                                     {key: value for key, value in search_figures().items()
+                                      if key != "unresolved_decisions"}])
+def test_searches_refuse_a_wrong_missing_or_garbled_code(figures):
+    with pytest.raises(ValueError):
+        summer_bench.searches(figures, NAMES)
+
+
+def test_common_mode_errors_by_code_and_point():
+    figures = {"cm_zero_mv_4": 6.4, "cm_plus_mv_4": -13.8, "cm_minus_mv_4": -13.9, "cm_zero_mv_5": -3.0,
+               "cm_plus_mv_5": -20.1, "cm_minus_mv_5": -20.2}
+    errors = summer_bench.common_mode_errors(figures, [5, 4, 5])
+    assert errors == {4: {"zero": 6.4, "plus": -13.8, "minus": -13.9}, 5: {"zero": -3.0, "plus": -20.1, "minus": -20.2}}
+
+
+@pytest.mark.parametrize("figures", [{"cm_zero_mv_4": 6.4, "cm_plus_mv_4": -13.8},
+                                     {"cm_zero_mv_4": 6.4, "cm_plus_mv_4": -13.8, "cm_minus_mv_4": "-1.3.9"},
+                                     {"cm_zero_mv_4": 6.4, "cm_plus_mv_4": float("inf"), "cm_minus_mv_4": -13.9}])
+def test_common_mode_errors_refuse_a_missing_or_garbled_point(figures):
+    with pytest.raises(ValueError):
+        summer_bench.common_mode_errors(figures, [4])
+
+
+@pytest.mark.parametrize("values, found", [((6.4, -13.9), -13.9), ((-13.9, 6.4), -13.9), ((24.9, -13.9), 24.9),
+                                           ((-13.9, 24.9), 24.9)])
+def test_worst_keeps_the_sign_of_the_largest_magnitude(values, found):
+    assert summer_bench.worst(values) == found
+
+
+def test_worst_refuses_nothing_to_judge():
+    with pytest.raises(ValueError):
+        summer_bench.worst([])
+
+
+@pytest.mark.parametrize("search, hit", [((0, 6, 3), True), ((5, 15, 10), True), ((1, 14, 8), False)])
+def test_limited_flags_a_search_at_either_end(search, hit):
+    assert summer_bench.limited(search) is hit
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_case_in_either_order(order):
+    errors = {4: {"zero": 6.4, "plus": -13.8, "minus": -13.9}, 5: {"zero": 24.9, "plus": -20.1, "minus": -20.2}}
+    found = dict(list({"seed_1": (4, 5, 5), "seed_2": (0, 7, 4)}.items())[::order])
+    figures = summer_bench.summary(found, errors)
+    assert figures["cm_error_mv"] == pytest.approx(24.9)
+    assert figures["cm_error_mv_seed_1"] == pytest.approx(24.9)
+    assert figures["cm_error_mv_seed_2"] == pytest.approx(-13.9)
+    assert (figures["bias_code_seed_1"], figures["bias_code_seed_2"], figures["limit_hits"]) == (5, 4, 1)
+
+
+def test_summary_refuses_a_code_that_was_not_measured():
+    with pytest.raises(KeyError):
+        summer_bench.summary({"seed_1": (4, 5, 5)}, {4: {"zero": 6.4, "plus": -13.8, "minus": -13.9}})
