@@ -89,8 +89,8 @@ let ctle_cm = (v(ctle_p)+v(ctle_n))/2
 let target = v(vref)
 let stretch = 1+@vrate[dc]/@vdd[dc]
 
-* the second integration is read at l1's decision 55 ps after the local integ edge, before the
-* strongarm resets
+* l1's decision on the second integration is read 55 ps after the integ edge, before the strongarm
+* resets
 let edge = 312.5e-12*stretch
 let read_time = edge+55e-12
 let stop = read_time+5e-12
