@@ -64,20 +64,7 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
     outputs = [f"{half}_q{bit}" for half in "ab" for bit in range(11, -1, -1)]
     time, plus, minus = prbs.transmitter_waveform(levels, TRANSMIT_DELAY)
     stop = TRANSMIT_DELAY + (len(levels) + 2) * UNIT_INTERVAL
-    half_period = CLOCK_PERIOD / 2
-    clock_start = clock_fall - prbs.EDGE / 2 - half_period
-    if nodesets is None:
-        clock = ["* bench clock at rest, both sides at the supply as it ramps",
-                 "eck_p ck_source_p 0 vdd 0 1",
-                 "eck_n ck_source_n 0 vdd 0 1"]
-        reference = "giref vdd iref vdd 0 {20u/vdd}"
-    else:
-        clock = ["* both sides rest high until ckn first falls, like a cml driver with its tail off",
-                 f"vck_p ck_source_p 0 pulse({{vdd}} 0 {clock_start + half_period:.6e} {prbs.EDGE:.3e} "
-                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
-                 f"vck_n ck_source_n 0 pulse({{vdd}} 0 {clock_start:.6e} {prbs.EDGE:.3e} "
-                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})"]
-        reference = "iref vdd iref 20u"
+    resting = nodesets is None
     lines = ["quoinrx lane, PAM4 PRBS7 at 16 GBd from the far-end transmitter to the 32-bit word",
              ".param wire_scale=1",
              "vdd vdd 0 {vdd}",
@@ -93,11 +80,11 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              "rtx_n tx_source_n txn 50",
              "xchannel txp txn padp padn 0 channel", "",
              "* bench clock through 50 ohm per side, ckp falling at the chosen instant",
-             *clock,
+             *bench_clock(clock_fall, resting),
              "rck_p ck_source_p ckp 50",
              "rck_n ck_source_n ckn 50",
-             reference,
-             f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + prbs.EDGE:.4e} {{vdd}})",
+             bench_reference(resting),
+             reset_source(RESET_RELEASE),
              "rreset reset_source rst_n 1k", "",
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
                         + [chop_node] + code_nodes + outputs + ["ck1", "replica_decision", "vdd", "0", "rx_top"]), "",
@@ -112,6 +99,31 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bench_clock(clock_fall, resting):
+    """The bench clock's two sources, at rest with both sides following the supply, or running with ckp
+    falling at clock_fall."""
+    if resting:
+        return ["* bench clock at rest, both sides at the supply as it ramps",
+                "eck_p ck_source_p 0 vdd 0 1",
+                "eck_n ck_source_n 0 vdd 0 1"]
+    half_period = CLOCK_PERIOD / 2
+    clock_start = clock_fall - prbs.EDGE / 2 - half_period
+    return ["* both sides rest high until ckn first falls, like a cml driver with its tail off",
+            f"vck_p ck_source_p 0 pulse({{vdd}} 0 {clock_start + half_period:.6e} {prbs.EDGE:.3e} "
+            f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
+            f"vck_n ck_source_n 0 pulse({{vdd}} 0 {clock_start:.6e} {prbs.EDGE:.3e} "
+            f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})"]
+
+
+def bench_reference(resting):
+    """The 20 uA reference, following the supply while it ramps."""
+    return "giref vdd iref vdd 0 {20u/vdd}" if resting else "iref vdd iref 20u"
+
+
+def reset_source(release):
+    return f"vreset reset_source 0 pwl(0 0 {release:.4e} 0 {release + prbs.EDGE:.4e} {{vdd}})"
 
 
 def operating_point(setting, deck):
