@@ -208,3 +208,31 @@ def test_transient_deck_writes_every_vector_and_starts_the_far_end_at_its_first_
 def test_operating_point_deck_needs_the_supply():
     with pytest.raises(ValueError, match="supply"):
         bench.latency_deck(bench.pattern(20), DELAY, 6, None, None)
+
+
+def test_run_puts_the_bias_code_and_the_probe_placement_on_the_main_deck(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.blocks, "replica_sweep", lambda setting: [1.0, -1.0])
+    monkeypatch.setattr(bench.training, "bias_search", lambda corner, errors, folder: 9)
+    monkeypatch.setattr(bench.lane, "operating_point", lambda setting, deck: [".nodeset v(vdd)=0.665"])
+    monkeypatch.setattr(bench, "probe", lambda setting, bias, nodesets: (DELAY, DATA_SYMBOL))
+    monkeypatch.setattr(bench, "setting_for", lambda corner: bench.blocks.Setting(corner, ".param vdd=0.665\n", "",
+                                                                                   tmp_path))
+    decks = []
+
+    def simulate(self, deck, name):
+        decks.append((name, deck))
+        return tmp_path, {}
+
+    monkeypatch.setattr(bench.blocks.Setting, "simulate", simulate)
+    monkeypatch.setattr(bench, "analyse", lambda folder, vdd, delay, symbol: {"placed": (vdd, delay, symbol)})
+    figures = bench.run("ss")
+    assert figures == {"placed": (0.665, DELAY, DATA_SYMBOL), "bias_code": 9}
+    (name, deck), = decks
+    assert name == "latency" and "rbias3 bias3 vdd 1k" in deck and "rbias0 bias0 vdd 1k" in deck
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop == pytest.approx(DELAY + DATA_SYMBOL * UI + (bench.LAST_WORDS + 1.5) * bench.WORD_PERIOD, rel=1e-6)
+    # the marker's rising edge sits MARKER_LEAD symbols before the data on the probe's grid
+    lines = deck.splitlines()
+    first = lines.index("Vtx_p tx_source_p 0 PWL(")
+    times = [float(line.split()[1]) for line in lines[first + 1:first + 5]]
+    assert times[3] == pytest.approx(DELAY + (DATA_SYMBOL - bench.MARKER_LEAD) * UI - prbs.EDGE / 2)
