@@ -287,8 +287,9 @@ def main():
             OSError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)
-    print("note: the pad arrival is the peak of the isolated marker pulse at the pads, and half a samples the "
-          "first data symbol at its ctle peak")
+    print("note: the pad arrival is the peak of the isolated marker pulse at the pads, half a samples the first "
+          "data symbol at its ctle peak, and the transistor part ends at the later half-supply crossing of slot 0's "
+          "msb and error bit")
     for name, value in figures.items():
         print(f"{name} = {value:{FORMATS.get(name, '.2f')}}")
 
