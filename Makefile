@@ -58,6 +58,7 @@ check: lint test
 
 eye: rtl
 	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m quoinrx.plots --bathtub --corner $(CORNER)
 
 train wireload datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2

@@ -87,3 +87,18 @@ Printed figures
 
 The lane bench, ``python3 -m quoinrx.lane``, makes the same walk and then runs the transistor deck
 with the trained codes of each half and the bias code, at the eye's peaking code and phase.
+
+Bathtub
+-------
+
+``make eye`` runs the bench through ``signoff sim`` and then ``python3 -m quoinrx.plots --bathtub``,
+which draws ``doc/plots/bathtub_<corner>.png`` from the eye that the bench keeps in ``eye.npz`` in
+its run folder, ``build/signoff/quoinrx.sim.model/spec/model/<corner>`` under signoff. The file
+holds the chosen pulse, the compression curve, the kickback and memory, the phase, the offset, the
+noise and jitter and ``eye_width_ui``, and adds no printed figure.
+
+For each of the three eyes the plot gives, against the sampling phase, the error rate at which that
+eye closes, over one UI either side of the chosen phase. That rate is the lowest at which step 4
+finds the eye open, net of twice the offset, with each symbol held to the rate by itself. The
+worst of the three crosses 1e-12 at the ends of ``eye_width_ui``, and the plot command fails when
+its width there differs from the bench's by more than the 0.25 ps step of the scan.

@@ -14,6 +14,9 @@ RESOLUTION = 0.25e-12
 # the jitter quadrature ends 9 sigma out, where the tail is 1e-19
 JITTER_REACH = 9.0
 BISECTIONS = 40
+# the bathtub's threshold search starts 40 sigma outside the clouds, where the rate is below 1e-300
+THRESHOLD_REACH = 40.0
+THRESHOLD_BISECTIONS = 50
 UNIT_INTERVAL = prbs.UNIT_INTERVAL
 
 
@@ -144,6 +147,17 @@ def scan(pulse, levels, first, count, noise=INPUT_NOISE, jitter=JITTER_UI, memor
     check_conditions(noise, jitter, memory, kickback)
     if not 0 < rate < 0.5:
         raise ValueError(f"an error rate of {rate} is not a probability below one half")
+    phases, spread, weights = jittered_samples(pulse, levels, first, count, jitter, memory, kickback, curve,
+                                               resolution, step, unit_interval)
+    heights = [cloud_edge(spread[:, levels == upper], weights, noise, rate)
+               + cloud_edge(-spread[:, levels == lower], weights, noise, rate)
+               for lower, upper in zip(measure.LEVELS[:-1], measure.LEVELS[1:])]
+    return phases, np.column_stack(heights)
+
+
+def jittered_samples(pulse, levels, first, count, jitter, memory, kickback, curve, resolution, step, unit_interval):
+    """Phases first + i * resolution for i < count, the held sample of each symbol at each phase and
+    its jitter taps (phase, symbol, tap), and the taps' weights."""
     if not count >= 1 or not resolution > 0:
         raise ValueError("a scan needs at least one phase and a positive resolution")
     taps, weights = jitter_weights(jitter * unit_interval, resolution)
@@ -152,10 +166,64 @@ def scan(pulse, levels, first, count, noise=INPUT_NOISE, jitter=JITTER_UI, memor
     samples = np.array([model.symbol_samples(pulse, levels, phase, step, unit_interval, kickback=kickback,
                                              curve=curve) for phase in phases])
     spread = sliding_window_view(held(samples, memory), taps.size, axis=0)
-    heights = [cloud_edge(spread[:, levels == upper], weights, noise, rate)
-               + cloud_edge(-spread[:, levels == lower], weights, noise, rate)
-               for lower, upper in zip(measure.LEVELS[:-1], measure.LEVELS[1:])]
-    return phases[reach:reach + count], np.column_stack(heights)
+    return phases[reach:reach + count], spread, weights
+
+
+def worst_share(distance, weights, noise):
+    """Largest share over symbols (second axis) of a jitter mixture (last axis) of Gaussians that
+    lies beyond distance, at each phase."""
+    return (ndtr(distance / noise) @ weights).max(axis=-1)
+
+
+def closing_rate(upper, lower, weights, noise, offset):
+    """Error rate at which one eye closes at each phase: the smallest over thresholds of the larger
+    of two rates, that of the worst upper symbol falling below the threshold plus the offset and that
+    of the worst lower symbol rising above it less the offset. The two rates cross at that threshold,
+    which is found by bisection. A rate below about 1e-300 reads as zero."""
+    margin = offset + THRESHOLD_REACH * noise
+    low = np.minimum(upper.min(axis=(1, 2)), lower.min(axis=(1, 2))) - margin
+    high = np.maximum(upper.max(axis=(1, 2)), lower.max(axis=(1, 2))) + margin
+    for _ in range(THRESHOLD_BISECTIONS):
+        middle = (low + high) / 2
+        threshold = middle[:, np.newaxis, np.newaxis]
+        rising = worst_share(threshold + offset - upper, weights, noise) \
+            < worst_share(lower - threshold + offset, weights, noise)
+        low = np.where(rising, middle, low)
+        high = np.where(rising, high, middle)
+    threshold = ((low + high) / 2)[:, np.newaxis, np.newaxis]
+    return np.maximum(worst_share(threshold + offset - upper, weights, noise),
+                      worst_share(lower - threshold + offset, weights, noise))
+
+
+def bathtub(pulse, levels, first, count, offset=0.0, noise=INPUT_NOISE, jitter=JITTER_UI, memory=0.0, kickback=0.0,
+            curve=None, resolution=RESOLUTION, step=model.STEP, unit_interval=UNIT_INTERVAL):
+    """Phases first + i * resolution for i < count, and at each the error rate at which each of the
+    three eyes, net of twice the offset, closes. An eye that scan finds open at a rate is open at
+    every phase where its rate here lies below that rate, because the samples, noise and jitter are
+    those of scan and each symbol is held to the rate by itself."""
+    pulse = check_pulse(pulse)
+    levels = check_levels(levels)
+    check_conditions(noise, jitter, memory, kickback)
+    if not np.isfinite(offset) or offset < 0:
+        raise ValueError(f"a residual offset of {offset} V is not allowed")
+    phases, spread, weights = jittered_samples(pulse, levels, first, count, jitter, memory, kickback, curve,
+                                               resolution, step, unit_interval)
+    rates = [closing_rate(spread[:, levels == upper], spread[:, levels == lower], weights, noise, offset)
+             for lower, upper in zip(measure.LEVELS[:-1], measure.LEVELS[1:])]
+    return phases, np.column_stack(rates)
+
+
+def bathtub_width(phases, rates, rate=TARGET_RATE):
+    """Width, in the units of phases, of the open run of the worst eye at rate that holds the
+    lowest rate, each end interpolated on the logarithm of the rate."""
+    phases = np.asarray(phases, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if rates.ndim != 2 or rates.shape[0] != phases.size or phases.size < 2 or not 0 < rate < 0.5:
+        raise ValueError("a bathtub needs a rate for each eye at every phase and a target rate below one half")
+    if np.any(~np.isfinite(rates)) or np.any(rates < 0) or np.any(rates > 1) or np.any(np.diff(phases) <= 0):
+        raise ValueError("the bathtub's rates are not probabilities or its phases do not rise")
+    worst = np.maximum(rates.max(axis=1), np.finfo(float).tiny)
+    return measure.open_width(phases, np.log(rate) - np.log(worst))
 
 
 def heights_at(pulse, levels, phase, **conditions):

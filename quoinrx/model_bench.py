@@ -11,6 +11,7 @@ from quoinrx import blocks, eye, logic, logic_model, measure, model, prbs, spice
 
 WORKERS = 3
 OFFSET_ROW = "offset_trimmed"
+EYE_RECORD = "eye.npz"
 
 
 def setting_for(corner):
@@ -105,8 +106,19 @@ def walk(setting):
                            kick=kick, memory=memory, load=load, delay=delay, trained=trained)
 
 
+def keep_eye(path, found, corner):
+    """The walk's pulse, conditions and eye, for the bathtub plot."""
+    points, values = found.curve
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, corner=corner, pulse=found.pulse, curve_points=points, curve_values=values, kickback=found.kick,
+             memory=found.memory, phase=found.phase, offset=specified_offset(), noise=eye.INPUT_NOISE,
+             jitter=eye.JITTER_UI, width=found.figures["eye_width_ui"])
+
+
 def run(corner):
-    found = walk(setting_for(corner))
+    setting = setting_for(corner)
+    found = walk(setting)
+    keep_eye(setting.folder / EYE_RECORD, found, setting.corner)
     print(f"note: the residual offset is the specification's slicer row of {specified_offset() * 1e3:g} mV, "
           f"subtracted twice, because no bench of this run measures it")
     print(f"note: the bench noise is the largest of the slicer noise bench's points "

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.special import ndtr
 
 from quoinrx import eye, model, prbs
 
@@ -200,6 +201,82 @@ def test_choose_refuses_no_pulse():
     with pytest.raises(ValueError):
         eye.choose([], PATTERN)
 
+
+
+# bathtub
+def test_bathtub_of_a_flat_top_is_the_gaussian_tail_of_half_the_net_height():
+    # 80 mV eyes less 16 mV of offset, read against 5 mV of noise from the threshold halfway
+    _, rates = eye.bathtub(trapezoid_pulse(), PATTERN, 190e-12, 1, offset=8e-3, noise=5e-3)
+    assert rates[0] == pytest.approx([ndtr(-6.4)] * 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("cursors, first_lag", [([1.0, 0.25], 0), ([1.0, -0.25], 0), ([0.25, 1.0], -1)])
+def test_bathtub_takes_the_worst_symbol_of_each_cloud(cursors, first_lag):
+    # a cursor of 0.25 leaves an eye of half a unit, 33.3 mV
+    _, rates = eye.bathtub(cursor_pulse(cursors, first_lag=first_lag), PATTERN, PHASE, 1, offset=8e-3, noise=2e-3,
+                           **QUIET)
+    assert rates[0] == pytest.approx([ndtr(-(UNIT / 2 - 16e-3) / 4e-3)] * 3, rel=1e-6)
+
+
+def test_bathtub_without_jitter_follows_the_isi_only_eye():
+    pulse = trapezoid_pulse()
+    phases, rates = eye.bathtub(pulse, PATTERN, 209e-12, 24, offset=8e-3, noise=0.5e-3, **QUIET)
+    isi = np.array([model.eye_heights(model.symbol_samples(pulse, PATTERN, phase), PATTERN) for phase in phases])
+    expected = ndtr(-(isi - 16e-3) / 1e-3)
+    assert np.any((expected > 1e-20) & (expected < 1e-3))
+    assert rates == pytest.approx(expected, rel=1e-6, abs=1e-300)
+
+
+def test_bathtub_width_is_the_crossfade_less_noise_and_offset():
+    # the smallest eye grows 12.8 mV a ps from each crossing, and must clear 2 Q sigma and twice the offset
+    phases, rates = eye.bathtub(trapezoid_pulse(), PATTERN, 190e-12 - UI, 500, offset=8e-3, noise=0.5e-3, **QUIET)
+    expected = 0.8 - 2 * (2 * Q * 0.5e-3 + 16e-3) / 12.8e9 / UI
+    assert eye.bathtub_width(phases, rates) / UI == pytest.approx(expected, abs=1e-3)
+
+
+def test_bathtub_closes_where_the_scan_at_its_rate_closes():
+    # jitter, memory, kickback and compression together, on the falling wall of a pulse with ISI
+    pulse = trapezoid_pulse() + 0.1 * trapezoid_pulse(centre=190e-12 + UI) - 0.05 * trapezoid_pulse(centre=190e-12 - UI)
+    conditions = dict(noise=1e-3, jitter=0.01, memory=0.03, kickback=0.02,
+                      curve=(np.array([0, 0.1, 0.3]), np.array([0, 0.1, 0.24])))
+    phases, rates = eye.bathtub(pulse, PATTERN, 205e-12, 12, offset=4e-3, resolution=1e-12, **conditions)
+    checked = 0
+    for phase, row in zip(phases, rates):
+        for column, rate in enumerate(row):
+            if 1e-250 < rate < 0.4:
+                height = eye.heights_at(pulse, PATTERN, phase, rate=rate, resolution=1e-12, **conditions)[column]
+                assert height == pytest.approx(8e-3, abs=1e-6)
+                checked += 1
+    assert checked > 10
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bathtub_width_takes_the_worst_eye(order):
+    # log10 rates of -20 + 40 |x| and -20 + 80 |x| reach 1e-12 at 0.2 and 0.1
+    phases = np.linspace(-0.5, 0.5, 101)
+    rates = np.column_stack([10.0 ** (-20 + 40 * np.abs(phases)), 10.0 ** (-20 + 80 * np.abs(phases))]).clip(max=0.5)
+    assert eye.bathtub_width(phases, rates[:, ::order]) == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"pulse": np.full(100, np.nan)}, {"levels": [-3, -1, 1]}, {"noise": 0.0},
+                                    {"offset": -1e-3}, {"offset": np.nan}, {"count": 0}, {"jitter": -0.01}])
+def test_bathtub_refuses_garbled_input(change):
+    arguments = dict(pulse=cursor_pulse([1.0]), levels=PATTERN, first=PHASE, count=3, offset=8e-3, noise=0.5e-3)
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        eye.bathtub(**arguments)
+
+
+@pytest.mark.parametrize("phases, rates", [
+    (np.arange(5.0), np.full((5, 3), np.nan)),
+    (np.arange(5.0), np.full((5, 3), 1.5)),
+    (np.arange(5.0), np.full((4, 3), 1e-3)),
+    (np.arange(5.0)[::-1], np.full((5, 3), 1e-3)),
+    (np.arange(5.0), np.full(5, 1e-3)),
+])
+def test_bathtub_width_refuses_a_garbled_bathtub(phases, rates):
+    with pytest.raises(ValueError):
+        eye.bathtub_width(phases, rates)
 
 # decisions of one slicer
 TABLE = (np.array([-63, 0, 63]), np.array([-0.21, 0.0, 0.21]))
