@@ -102,3 +102,6 @@ eye closes, over one UI either side of the chosen phase. That rate is the lowest
 finds the eye open, net of twice the offset, with each symbol held to the rate by itself. The
 worst of the three crosses 1e-12 at the ends of ``eye_width_ui``, and the plot command fails when
 its width there differs from the bench's by more than the 0.25 ps step of the scan.
+
+``doc/plots/bathtub_tt.png`` was made by ``make eye CORNER=tt`` on commit 96277ac. It is a model
+figure. Its worst eye is open 0.4759 UI at 1e-12, against the bench's ``eye_width_ui`` of 0.4763.
