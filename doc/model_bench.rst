@@ -105,3 +105,19 @@ its width there differs from the bench's by more than the 0.25 ps step of the sc
 
 ``doc/plots/bathtub_tt.png`` was made by ``make eye CORNER=tt`` on commit 96277ac. It is a model
 figure. Its worst eye is open 0.4759 UI at 1e-12, against the bench's ``eye_width_ui`` of 0.4763.
+
+Planted fault
+-------------
+
+``tests/faults/termination_value.patch`` gives the two termination resistors of rx_term 10 ohm
+where they need 50. The pads then see 23 ohm and the signal into the CTLE falls to about a third.
+Applied to a copy of commit 32dc202, ``python3 -m quoinrx.model_bench --corner ss`` ran to its
+end and printed ``eye_height_mv = 3.53`` and ``eye_width_ui = 0.1687``, below the rows' 10 mV and
+0.2 UI, with the training still reaching ready at 1.8447 µs. Its ``[[fault]]`` entry names the
+eye height row.
+
+Two stronger slips were tried first and are not used, because the bench stops without figures on
+them. CTLE tails of 12 fins instead of 120 raised the CTLE's output common mode from 0.515 V to
+0.645 V in ``benches/ctle_ac.sp`` at ss, and the slicer DAC bench, which takes that common mode,
+left two points unbracketed. Termination resistors of 5 ohm left so small an eye that the
+training never reached ready.
