@@ -283,7 +283,7 @@ at tt and 0.82 LSB at ss, inside the 1 LSB bound, so the bound does not catch it
 
 ``tests/faults/level_ratio_scale.patch`` makes cal_level read the ratio register in 1/32 steps
 instead of 1/64, so the outer thresholds leave the ratio's fraction of the level. Applied to a copy
-of commit 32dc202, ``python3 -m quoinrx.logic_bench`` printed ``failures = 12``: every training
+of commit 150d391, ``python3 -m quoinrx.logic_bench`` printed ``failures = 12``: every training
 case ended with ready low and step 5 failed, and only untrainable_80mm_ss, which expects no ready,
 passed. Its ``[[fault]]`` entry names the logic bench row. The bench builds rx_logic from
 ``rtl/`` itself, so the entry needs no build.
