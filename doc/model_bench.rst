@@ -116,7 +116,7 @@ end and printed ``eye_height_mv = 3.53`` and ``eye_width_ui = 0.1687``, below th
 0.2 UI, with the training still reaching ready at 1.8447 µs. Its ``[[fault]]`` entry names the
 eye height row.
 
-Two stronger slips were tried first and are not used, because the bench stops without figures on
+Two other slips were tried first and are not used, because the bench stops without figures on
 them. CTLE tails of 12 fins instead of 120 raised the CTLE's output common mode from 0.515 V to
 0.645 V in ``benches/ctle_ac.sp`` at ss, and the slicer DAC bench, which takes that common mode,
 left two points unbracketed. Termination resistors of 5 ohm left so small an eye that the
