@@ -87,3 +87,37 @@ Printed figures
 
 The lane bench, ``python3 -m quoinrx.lane``, makes the same walk and then runs the transistor deck
 with the trained codes of each half and the bias code, at the eye's peaking code and phase.
+
+Bathtub
+-------
+
+``make eye`` runs the bench through ``signoff sim`` and then ``python3 -m quoinrx.plots --bathtub``,
+which draws ``doc/plots/bathtub_<corner>.png`` from the eye that the bench keeps in ``eye.npz`` in
+its run folder, ``build/signoff/quoinrx.sim.model/spec/model/<corner>`` under signoff. The file
+holds the chosen pulse, the compression curve, the kickback and memory, the phase, the offset, the
+noise and jitter and ``eye_width_ui``, and adds no printed figure.
+
+For each of the three eyes the plot gives, against the sampling phase, the error rate at which that
+eye closes, over one UI either side of the chosen phase. That rate is the lowest at which step 4
+finds the eye open, net of twice the offset, with each symbol held to the rate by itself. The
+worst of the three crosses 1e-12 at the ends of ``eye_width_ui``, and the plot command fails when
+its width there differs from the bench's by more than the 0.25 ps step of the scan.
+
+``doc/plots/bathtub_tt.png`` was made by ``make eye CORNER=tt`` on commit 96277ac. It is a model
+figure. Its worst eye is open 0.4759 UI at 1e-12, against the bench's ``eye_width_ui`` of 0.4763.
+
+Planted fault
+-------------
+
+``tests/faults/termination_value.patch`` gives the two termination resistors of rx_term 10 ohm
+where they need 50. The pads then see 23 ohm and the signal into the CTLE falls to about a third.
+Applied to a copy of commit 32dc202, ``python3 -m quoinrx.model_bench --corner ss`` ran to its
+end and printed ``eye_height_mv = 3.53`` and ``eye_width_ui = 0.1687``, below the rows' 10 mV and
+0.2 UI, with the training still reaching ready at 1.8447 µs. Its ``[[fault]]`` entry names the
+eye height row.
+
+Two other slips were tried first and are not used, because the bench stops without figures on
+them. CTLE tails of 12 fins instead of 120 raised the CTLE's output common mode from 0.515 V to
+0.645 V in ``benches/ctle_ac.sp`` at ss, and the slicer DAC bench, which takes that common mode,
+left two points unbracketed. Termination resistors of 5 ohm left so small an eye that the
+training never reached ready.
