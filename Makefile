@@ -1,7 +1,25 @@
 PYTHON ?= python3
 CORNER ?= tt
+RATE ?= 16
 DECK ?=
 CONFIG = signoff/quoinrx.toml
+CORNERS = tt ss ff
+RATES = 16 8
+
+# argument guards, checked while the makefile is read so that no recipe line runs
+ifneq ($(filter bench lane train eye,$(MAKECMDGOALS)),)
+ifneq ($(words $(CORNER))$(filter $(CORNERS),$(CORNER)),1$(CORNER))
+$(error CORNER must be one of $(CORNERS), not '$(CORNER)')
+endif
+ifneq ($(words $(RATE))$(filter $(RATES),$(RATE)),1$(RATE))
+$(error RATE must be one of $(RATES), not '$(RATE)')
+endif
+endif
+ifneq ($(filter bench,$(MAKECMDGOALS)),)
+ifneq ($(words $(DECK))$(wildcard $(filter %.sp,$(DECK))),1$(DECK))
+$(error DECK must name a deck that exists, one of $(wildcard benches/*.sp), not '$(DECK)')
+endif
+endif
 
 .PHONY: all rtl lint channel tables bench blocks plots lane test check train eye wireload datasheet clean
 
@@ -46,7 +64,11 @@ channel:
 	$(PYTHON) -m quoinrx.channel
 
 lane: rtl
+ifeq ($(RATE),16)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+else
+	$(PYTHON) -m quoinrx.lane --corner $(CORNER) --rate $(RATE)
+endif
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -59,7 +81,10 @@ check: lint test
 eye: rtl
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-train wireload datasheet:
+train: rtl
+	$(PYTHON) -m quoinrx.model_bench --corner $(CORNER) --rate $(RATE)
+
+wireload datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2
 	@exit 1
 
