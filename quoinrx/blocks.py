@@ -8,6 +8,7 @@ from quoinrx import model, spice
 
 CODES = 8
 BIAS_CODES = 16
+RATE_BITS = {16: 0, 8: 1}
 TABLE_NAME = re.compile(r"(threshold|bracket)_mv_([pm])(\d+)$")
 TABLE_CODES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40, 41, -41, 48, -48, 56, -56, 63, -63)
 BRACKET_LIMIT_MV = 0.2
@@ -56,9 +57,10 @@ def ctle_transfers(setting):
     return [model.read_transfer(folder / f"ctle_half_{code}.txt") for code in range(CODES)]
 
 
-def set_parameter(bench, name, value):
-    """The text of a bench with its one default line .param name=... set to value."""
-    deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
+def set_parameter(bench, name, value, deck=None):
+    """The text of a bench, or of deck where one is given, with its one default line .param name=... set to
+    value."""
+    deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text() if deck is None else deck
     lines = re.findall(rf"^\.param {name}=\S+\n", deck, re.MULTILINE)
     if len(lines) != 1:
         raise ValueError(f"benches/{bench}.sp sets no single line .param {name}=")
@@ -209,10 +211,17 @@ def slicer_noise(setting, bias):
     return {f"slicer_noise_mv_rms_{point}": figures[f"slicer_noise_mv_rms_{point}"] for point in SLICER_NOISE_POINTS}
 
 
+def rate_bit(rate):
+    """The level of a bench's rate parameter, 1 at 8 GBd and 0 at 16."""
+    if rate not in RATE_BITS:
+        raise ValueError(f"the benches run at 16 or 8 GBd, not {rate}")
+    return RATE_BITS[rate]
+
+
 def replica_sweep_deck(rate):
     """The replica bench's circuit, stepped through every bias code at the given rate with chop low,
     printing L1's differential input at its own clock edge."""
-    circuit, marker, _ = set_parameter("replica", "rate", int(rate == 8)).partition(".control")
+    circuit, marker, _ = set_parameter("replica", "rate", rate_bit(rate)).partition(".control")
     if not marker or "Xreplica " not in circuit or "Vchop chop_source 0 0\n" not in circuit:
         raise ValueError("benches/replica.sp no longer has the circuit that the replica sweep expects")
     lines = [f"replica l1 input against vref at its own clock edge at every bias code at {rate} gbd",
@@ -269,7 +278,8 @@ def replica_sweep(setting, rate=16):
     return replica_inputs(figures, (folder / f"{name}.log").read_text())
 
 
-def table_at(setting, bias):
-    """Signed codes and thresholds in volts of the table bench at the bias code."""
-    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+def table_at(setting, bias, rate=16):
+    """Signed codes and thresholds in volts of the table bench at the bias code and rate."""
+    deck = set_parameter("slicer_dac", "rate", rate_bit(rate), set_parameter("slicer_dac", "bias_code", bias))
+    _, figures = setting.simulate(deck, "slicer_dac")
     return threshold_table(figures)

@@ -5,16 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from quoinrx import blocks, channel, logic, measure, model, model_bench, prbs, spice, training, words
+from quoinrx import blocks, channel, logic, logic_model, measure, model, model_bench, prbs, spice, training, words
 from quoinrx.eye import ctle_centres
 
 START_SYMBOLS = 40
 COMPARED_SYMBOLS = 256
 LATENCY_SYMBOLS = 32
 SYMBOLS = START_SYMBOLS + COMPARED_SYMBOLS + LATENCY_SYMBOLS
-UNIT_INTERVAL = prbs.UNIT_INTERVAL
-BIT_RATE = 2 / UNIT_INTERVAL
-CLOCK_PERIOD = 2 * UNIT_INTERVAL
+RATES = (16, 8)
 TRANSMIT_DELAY = 1.0e-9
 RESET_RELEASE = 0.6e-9
 SLICERS = ("low", "mid", "high", "error")
@@ -39,16 +37,31 @@ RAMP_STEP = 2.5e-3
 TRANSIENT_OPTIONS = "gminsteps=0 rshunt=1e9 method=gear"
 
 
+class Timing:
+    """Symbol and bench clock timing of the lane at one rate in GBd, with the level of rx_top's rate pin."""
+
+    def __init__(self, rate):
+        if rate not in RATES:
+            raise ValueError(f"the lane runs at {' or '.join(map(str, RATES))} GBd, not {rate}")
+        self.rate = rate
+        self.unit_interval = logic_model.UNIT_INTERVALS[rate]
+        self.clock_period = 2 * self.unit_interval
+        self.bit_rate = 2 / self.unit_interval
+        self.rate_pin = "vdd" if rate == 8 else "0"
+
+
 def code_bits(code):
     magnitude = min(abs(code), 2 ** MAGNITUDE_BITS - 1)
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS - 1, -1, -1)] + [int(code >= 0)]
 
 
-def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS, supply=None):
+def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRANSIENT_OPTIONS, supply=None, rate=16):
     """The lane's transient from the given nodesets, or without them its operating point alone, reached
     by a supply ramp to supply volts, whose node voltages go to nodes.txt."""
     if nodesets is None and supply is None:
         raise ValueError("the lane's operating point needs the corner's supply for its ramp")
+    timing = Timing(rate)
+    unit_interval = timing.unit_interval
 
     def level(bit):
         return "vdd" if bit else "0"
@@ -62,9 +75,9 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
         for slicer in SLICERS:
             code_nodes += [level(bit) for bit in code_bits(codes[(half, slicer)])]
     outputs = [f"{half}_q{bit}" for half in "ab" for bit in range(11, -1, -1)]
-    time, plus, minus = prbs.transmitter_waveform(levels, TRANSMIT_DELAY)
-    stop = TRANSMIT_DELAY + (len(levels) + 2) * UNIT_INTERVAL
-    half_period = CLOCK_PERIOD / 2
+    time, plus, minus = prbs.transmitter_waveform(levels, TRANSMIT_DELAY, unit_interval)
+    stop = TRANSMIT_DELAY + (len(levels) + 2) * unit_interval
+    half_period = timing.clock_period / 2
     clock_start = clock_fall - prbs.EDGE / 2 - half_period
     if nodesets is None:
         clock = ["* bench clock at rest, both sides at the supply as it ramps",
@@ -74,11 +87,11 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
     else:
         clock = ["* both sides rest high until ckn first falls, like a cml driver with its tail off",
                  f"vck_p ck_source_p 0 pulse({{vdd}} 0 {clock_start + half_period:.6e} {prbs.EDGE:.3e} "
-                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})",
+                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {timing.clock_period:.6e})",
                  f"vck_n ck_source_n 0 pulse({{vdd}} 0 {clock_start:.6e} {prbs.EDGE:.3e} "
-                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {CLOCK_PERIOD:.6e})"]
+                 f"{prbs.EDGE:.3e} {half_period - prbs.EDGE:.6e} {timing.clock_period:.6e})"]
         reference = "iref vdd iref 20u"
-    lines = ["quoinrx lane, PAM4 PRBS7 at 16 GBd from the far-end transmitter to the 32-bit word",
+    lines = [f"quoinrx lane, PAM4 PRBS7 at {rate} GBd from the far-end transmitter to the 32-bit word",
              ".param wire_scale=1",
              "vdd vdd 0 {vdd}",
              ".include $ROOT/benches/channel.sp",
@@ -99,15 +112,15 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              reference,
              f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + prbs.EDGE:.4e} {{vdd}})",
              "rreset reset_source rst_n 1k", "",
-             spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", "0"] + peak_nodes + bias_nodes
+             spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", timing.rate_pin] + peak_nodes + bias_nodes
                         + [chop_node] + code_nodes + outputs + ["ck1", "replica_decision", "vdd", "0", "rx_top"]), "",
              ".options " + options] + (nodesets or []) + [
              ".control",
              *([f"dc vdd {RAMP_START:.4g} {supply:.4f} {RAMP_STEP:.4g}", "wrnodev nodes.txt"] if nodesets is None else [
                  f"tran 1p {stop:.6e} 0 {MAXIMUM_STEP:.1e}",
                  "wrdata lane_analog.txt v(xrx.ctle_p)-v(xrx.ctle_n) v(xrx.track_a) v(xrx.track_b)",
-                 f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL:.6e} "
-                 f"to={TRANSMIT_DELAY + (START_SYMBOLS + COMPARED_SYMBOLS) * UNIT_INTERVAL:.6e}",
+                 f"meas tran supply_current avg i(vdd) from={TRANSMIT_DELAY + START_SYMBOLS * unit_interval:.6e} "
+                 f"to={TRANSMIT_DELAY + (START_SYMBOLS + COMPARED_SYMBOLS) * unit_interval:.6e}",
                  "wrdata lane_outputs.txt " + " ".join(f"v({node})" for node in REPLAY_NODES)]),
              ".endc",
              ".end"]
@@ -183,39 +196,43 @@ def sampling_instants(time, track):
     return instants[~rising]
 
 
-def pad_arrival(termination=channel.MATCHED, step=model.STEP):
+def pad_arrival(termination=channel.MATCHED, step=model.STEP, rate=16):
     """Time from the start of a sent symbol to the peak of its pulse at the pads, from the channel model
     ended in termination ohms differential."""
-    _, pulse = model.pulse_response(termination=termination, step=step)
+    _, pulse = model.pulse_response(termination=termination, step=step, unit_interval=Timing(rate).unit_interval)
     return float(np.argmax(pulse) * step)
 
 
-def run(corner):
+def run(corner, rate=16):
+    timing = Timing(rate)
+    unit_interval = timing.unit_interval
     setting = blocks.Setting.from_environment(corner)
+    setting.folder = model_bench.rate_folder(setting.folder, rate)
     vdd = setting.vdd()
     levels = prbs.prbs7_levels(SYMBOLS)
 
     # the model bench's walk through the corner, whose trained codes the deck takes
-    found = model_bench.walk(setting)
+    found = model_bench.walk(setting, rate)
     peak, bias, offset, pulse, kick, curve = found.peak, found.bias, found.phase, found.pulse, found.kick, found.curve
     codes = {(half, slicer): found.trained[f"code_{half}_{slicer}"] for half in "ab" for slicer in SLICERS}
 
     # outer level in the middle of the +3 cloud, with the CTLE's large-signal curve at the chosen code
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    linear = model.symbol_samples(pulse, pattern, offset, kickback=kick)[pattern == 3].mean()
-    outer = float(model.symbol_samples(pulse, pattern, offset, kickback=kick, curve=curve)[pattern == 3].mean())
+    linear = model.symbol_samples(pulse, pattern, offset, unit_interval=unit_interval, kickback=kick)[pattern == 3].mean()
+    outer = float(model.symbol_samples(pulse, pattern, offset, unit_interval=unit_interval, kickback=kick,
+                                       curve=curve)[pattern == 3].mean())
 
     # sample half a's symbols at the model's phase, the first a whole clock period after reset
     first_sample = TRANSMIT_DELAY + offset
-    while first_sample - found.delay < RESET_RELEASE + 2 * CLOCK_PERIOD:
-        first_sample += CLOCK_PERIOD
+    while first_sample - found.delay < RESET_RELEASE + 2 * timing.clock_period:
+        first_sample += timing.clock_period
     clock_fall = first_sample - found.delay
 
     def operating_deck(options):
-        return lane_deck(levels, peak, bias, codes, clock_fall, options=options, supply=vdd)
+        return lane_deck(levels, peak, bias, codes, clock_fall, options=options, supply=vdd, rate=rate)
 
     nodesets = operating_point(setting, operating_deck)
-    folder, figures = setting.simulate(lane_deck(levels, peak, bias, codes, clock_fall, nodesets), "lane")
+    folder, figures = setting.simulate(lane_deck(levels, peak, bias, codes, clock_fall, nodesets, rate=rate), "lane")
     replay_words(folder, vdd)
 
     print(f"peak_code = {peak}")
@@ -228,8 +245,8 @@ def run(corner):
     print(f"termination_ohm = {found.load:.2f}")
     for (half, slicer), code in codes.items():
         print(f"code_{half}_{slicer} = {code}")
-    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse, pad_arrival(found.load), kick,
-                          curve))
+    print_figures(analyse(folder, figures["supply_current"], vdd, levels, offset, pulse,
+                          pad_arrival(found.load, rate=rate), kick, curve, rate))
 
 
 def print_figures(figures):
@@ -265,7 +282,7 @@ def read_analog(path):
     return tuple(read_table(path, 3))
 
 
-def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.0, curve=None):
+def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.0, curve=None, rate=16):
     """Figures of a finished lane run: the sampling phase, the symbol compare with its lag and the
     pad-to-word latency, the eye at the CTLE output against the model's at the same phase and node
     (height, width and the cursor 2 UI back), and the energy per bit. arrival is the time from a
@@ -274,33 +291,37 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
     model's eye height and width pass through. The model's cursors are those of its pulse. The centre
     of each eye, the middle of its open phases, is in UI from the symbol's start at the transmitter,
     as the sampling phase is, and is given only for an eye open in both."""
+    timing = Timing(rate)
+    unit_interval = timing.unit_interval
     folder = Path(folder)
     time, ctle, track_a, track_b = read_analog(folder / "lane_analog.txt")
 
     # sampling phase of the compared symbols
     instants = np.sort(np.concatenate([sampling_instants(time, track_a), sampling_instants(time, track_b)]))
-    index = np.round((instants - TRANSMIT_DELAY - offset) / UNIT_INTERVAL).astype(int)
+    index = np.round((instants - TRANSMIT_DELAY - offset) / unit_interval).astype(int)
     compared = (index >= START_SYMBOLS) & (index < START_SYMBOLS + COMPARED_SYMBOLS)
     if compared.sum() < COMPARED_SYMBOLS // 2:
         raise measure.MeasurementError("the track clocks sample too few of the compared symbols")
-    phase = float(np.median(instants[compared] - TRANSMIT_DELAY - index[compared] * UNIT_INTERVAL))
+    phase = float(np.median(instants[compared] - TRANSMIT_DELAY - index[compared] * unit_interval))
 
     # transistor eye at the CTLE output and the model's at the same phase
     block = levels[START_SYMBOLS:START_SYMBOLS + COMPARED_SYMBOLS]
-    start = TRANSMIT_DELAY + START_SYMBOLS * UNIT_INTERVAL
-    eye = measure.smallest_eye(time, ctle, UNIT_INTERVAL, phase / UNIT_INTERVAL, block, start)
-    width = measure.eye_width(time, ctle, UNIT_INTERVAL, block, start, phase / UNIT_INTERVAL)
+    start = TRANSMIT_DELAY + START_SYMBOLS * unit_interval
+    eye = measure.smallest_eye(time, ctle, unit_interval, phase / unit_interval, block, start)
+    width = measure.eye_width(time, ctle, unit_interval, block, start, phase / unit_interval)
     pattern = levels[:prbs.PERIOD_SYMBOLS]
-    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase, kickback=kick, curve=curve), pattern).min()
-    model_width = model.eye_width(pulse, pattern, phase, kickback=kick, curve=curve)
-    centres = measure.eye_centres(time, ctle, UNIT_INTERVAL, block, start, phase / UNIT_INTERVAL)
-    model_centres = [None if centre is None else centre / UNIT_INTERVAL
-                     for centre in ctle_centres(pulse, pattern, phase, kickback=kick, curve=curve)]
+    model_eye = model.eye_heights(model.symbol_samples(pulse, pattern, phase, unit_interval=unit_interval, kickback=kick,
+                                                       curve=curve), pattern).min()
+    model_width = model.eye_width(pulse, pattern, phase, unit_interval=unit_interval, kickback=kick, curve=curve)
+    centres = measure.eye_centres(time, ctle, unit_interval, block, start, phase / unit_interval)
+    model_centres = [None if centre is None else centre / unit_interval
+                     for centre in ctle_centres(pulse, pattern, phase, kickback=kick, curve=curve,
+                                                unit_interval=unit_interval)]
 
     # cursor 2 UI back, at the sampling phase and earlier
     rows = np.arange(START_SYMBOLS, START_SYMBOLS + COMPARED_SYMBOLS)
     back = int(np.flatnonzero(CURSOR_LAGS == 2)[0])
-    cursor, early = (measure.cursors(time, ctle, UNIT_INTERVAL, (phase - shift) / UNIT_INTERVAL, levels,
+    cursor, early = (measure.cursors(time, ctle, unit_interval, (phase - shift) / unit_interval, levels,
                                      TRANSMIT_DELAY, rows, CURSOR_LAGS)[back] for shift in (0.0, CURSOR_EARLY))
 
     # symbols from the words, their lag and latency
@@ -308,7 +329,7 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
     received_codes, _ = words.symbols(found)
     received = [prbs.GRAY_LEVEL[(code >> 1, code & 1)] for code in received_codes]
     comparison = measure.compare_symbols(block, received, window=COMPARE_WINDOW)
-    energy = -supply_current * vdd / BIT_RATE
+    energy = -supply_current * vdd / timing.bit_rate
     if energy <= 0:
         raise measure.MeasurementError("the supply current flows the wrong way")
 
@@ -318,7 +339,7 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
                "lag_symbols": START_SYMBOLS + comparison.lag}
     if comparison.errors == 0:
         delays = words.latencies([word_time for word_time, _, _ in found], comparison.lag, start + arrival,
-                                 UNIT_INTERVAL, COMPARED_SYMBOLS)
+                                 unit_interval, COMPARED_SYMBOLS)
         # a lag beyond the window is read a pattern off, which puts a word before its own symbols
         if min(delays) <= 0:
             raise measure.MeasurementError(f"a word is strobed before its first symbol reaches the pads, "
@@ -330,8 +351,8 @@ def analyse(folder, supply_current, vdd, levels, offset, pulse, arrival, kick=0.
                     "model_eye_width_ctle_ui": model_width,
                     "cursor_2ui_back_mv": cursor * 1e3,
                     "cursor_2ui_back_early_mv": early * 1e3,
-                    "model_cursor_2ui_back_mv": model_back(pulse, phase, kick) * 1e3,
-                    "model_cursor_2ui_back_early_mv": model_back(pulse, phase - CURSOR_EARLY, kick) * 1e3,
+                    "model_cursor_2ui_back_mv": model_back(pulse, phase, kick, unit_interval) * 1e3,
+                    "model_cursor_2ui_back_early_mv": model_back(pulse, phase - CURSOR_EARLY, kick, unit_interval) * 1e3,
                     "energy_pj_per_bit": energy * 1e12})
     for name, centre, model_centre in zip(EYES, centres, model_centres):
         if centre is not None and model_centre is not None:
@@ -351,17 +372,19 @@ def centre_error(centres, model_centres):
     return max(abs(centre - model_centre) for centre, model_centre in zip(centres, model_centres))
 
 
-def model_back(pulse, phase, kick):
+def model_back(pulse, phase, kick, unit_interval=logic_model.UNIT_INTERVALS[16]):
     """The model's cursor 2 UI back, the pulse's own and the kickback of that symbol's sample."""
-    return model.cursor(pulse, phase, 2) + kick * model.cursor(pulse, phase, 0)
+    return (model.cursor(pulse, phase, 2, unit_interval=unit_interval)
+            + kick * model.cursor(pulse, phase, 0, unit_interval=unit_interval))
 
 
 def main():
     parser = argparse.ArgumentParser(description="PAM4 PRBS7 lane from pad to word at one corner")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--rate", default=16, type=int, choices=RATES, help="symbol rate in GBd")
     args = parser.parse_args()
     try:
-        run(args.corner)
+        run(args.corner, args.rate)
     except (spice.SimulationError, measure.MeasurementError, training.TrainingError, logic.LogicError, ValueError,
             OSError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)

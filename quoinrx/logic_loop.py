@@ -36,6 +36,7 @@ TRIM = 0x80
 UNKNOWN_ADDRESS = 0x2C
 SLICER_OVERRIDE = 0x40
 BIAS_OVERRIDE = 0x14
+BIAS_STEP = 2
 LEVEL_STEP = 4
 
 
@@ -117,10 +118,19 @@ class Bench:
             groups = logic_model.pack_halves(msb, lsb, error)
             dut.half_a.value = groups[0]
             dut.half_b.value = groups[1]
-            dut.l1.value = self.receiver.l1(rate, applied["bias_code"], applied["chop"])
+            dut.l1.value = self.l1(rate, applied)
             await Timer(self.period() // 2, unit="ps")
             dut.half_a.value = groups[2]
             dut.half_b.value = groups[3]
+
+    def l1(self, rate, applied):
+        """L1's decision at the rate that the register sets. A training at 8 GBd holds the replica's figures
+        at 8 GBd alone, and runs a few cycles at rate 0 before its rate write, when cal_integrator is idle
+        and L1 is held low."""
+        if rate in self.corner.l1_input:
+            return self.receiver.l1(rate, applied["bias_code"], applied["chop"])
+        self.check(applied["step"] != BIAS_STEP, f"cal_integrator read L1 at {rate} GBd, where the model has no replica")
+        return 0
 
     def check_symbols(self, state, msb, lsb):
         """Symbol errors of the words fed while ready, against the pattern sent."""
@@ -131,7 +141,7 @@ class Bench:
         self.figures["symbols_checked"] = self.figures.get("symbols_checked", 0) + SYMBOLS_PER_WORD
         self.figures["symbol_errors"] = self.figures.get("symbol_errors", 0) + int(np.sum(received != PATTERN[index]))
 
-    async def start(self):
+    async def start(self, rate=16):
         dut = self.dut
         dut.rst_n.value = 0
         dut.half_a.value = 0
@@ -142,7 +152,7 @@ class Bench:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
-        self.clock(16)
+        self.clock(rate)
         cocotb.start_soon(self.loop())
         await self.reset(8)
 

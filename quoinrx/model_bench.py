@@ -11,13 +11,20 @@ from quoinrx import blocks, eye, logic, logic_model, measure, model, prbs, spice
 
 WORKERS = 3
 OFFSET_ROW = "offset_trimmed"
+RATES = (16, 8)
 
 
-def setting_for(corner):
+def rate_folder(folder, rate):
+    """A run's folder at 16 GBd, and beside it one of its own at any other rate."""
+    return folder if rate == 16 else folder.with_name(f"{folder.name}_{rate}gbd")
+
+
+def setting_for(corner, rate=16):
     """The lane's setting, which reads the signoff environment, with a folder of its own by hand."""
     setting = blocks.Setting.from_environment(corner)
     if setting.folder == spice.ROOT / "build" / "lane" / corner:
         setting.folder = spice.ROOT / "build" / "model" / corner
+    setting.folder = rate_folder(setting.folder, rate)
     return setting
 
 
@@ -29,15 +36,19 @@ def specified_offset(limits=spice.LIMITS):
     return rows[0]["max"] * 1e-3
 
 
-def command(corner):
+def command(corner, rate=16):
     if "SIGNOFF_HEADER" in os.environ:
         return f"python3 -m quoinrx.model_bench under signoff at corner {corner}"
-    return f"python3 -m quoinrx.model_bench --corner {corner}"
+    return f"python3 -m quoinrx.model_bench --corner {corner}" + ("" if rate == 16 else f" --rate {rate}")
 
 
-def walk(setting):
-    """One corner through the flow: the replica sweep, the bias search in Icarus, the block benches at
-    its code, the statistical eye and the training from reset to ready."""
+def walk(setting, rate=16):
+    """One corner through the flow at one rate: the replica sweep, the bias search in Icarus, the block
+    benches at its code, the statistical eye and the training from reset to ready. The CTLE, sample-hold,
+    clock and noise benches run at 16 GBd alone."""
+    if rate not in RATES:
+        raise ValueError(f"the model bench runs at 16 or 8 GBd, not {rate}")
+    unit_interval = logic_model.UNIT_INTERVALS[rate]
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
     offset = specified_offset()
     folder = setting.folder / "training"
@@ -45,7 +56,7 @@ def walk(setting):
     # replica sweep first, beside the benches that need no bias code, at most three ngspice at once.
     # The clock delay deck is the longest of these, so it starts at once
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweep = pool.submit(blocks.replica_sweep, setting)
+        sweep = pool.submit(blocks.replica_sweep, setting, rate)
         delay = pool.submit(blocks.clock_delay, setting)
         hold = pool.submit(blocks.hold_figures, setting)
         transfers = pool.submit(blocks.ctle_transfers, setting)
@@ -53,14 +64,15 @@ def walk(setting):
         errors = sweep.result()
 
         # bias code from cal_integrator in Icarus, then the benches at that code
-        bias = training.bias_search(setting.corner, errors, folder)
-        table = pool.submit(blocks.table_at, setting, bias)
+        bias = training.bias_search(setting.corner, errors, folder, rate)
+        table = pool.submit(blocks.table_at, setting, bias, rate)
         noise = pool.submit(blocks.slicer_noise, setting, bias)
         load = load.result()
         kick, memory, memory_source = hold.result()
         transfers = transfers.result()
-        pulses = [model.pulse_response(transfer, termination=load)[1] for transfer in transfers]
-        conditions = dict(memory=memory, kickback=kick)
+        pulses = [model.pulse_response(transfer, termination=load, unit_interval=unit_interval)[1]
+                  for transfer in transfers]
+        conditions = dict(memory=memory, kickback=kick, unit_interval=unit_interval)
         peak, _ = eye.choose(pulses, pattern, **conditions)
         curve = pool.submit(blocks.compression, setting, peak)
         table, noise, delay, curve = table.result(), noise.result(), delay.result(), curve.result()
@@ -73,9 +85,9 @@ def walk(setting):
                             **conditions)
 
     # training from reset to ready on this run's figures
-    channel = training.channel_entry(transfers, load, kick, peak)
-    data = training.parameters(setting.corner, setting.vdd(), load, kick, (memory, memory_source), errors, bias, table, noise, channel,
-                               peak, curve, command(setting.corner))
+    channel = training.channel_entry(transfers, load, kick, peak, rate)
+    data = training.parameters(setting.corner, setting.vdd(), load, kick, (memory, memory_source), errors, bias, table,
+                               noise, channel, peak, curve, command(setting.corner, rate), rate)
     trained = training.train(training.write_parameters(folder, data), folder)
     if trained["bias_code"] != bias or trained["peak_code"] != peak:
         raise training.TrainingError(f"the training ended at bias code {trained['bias_code']} and peaking code "
@@ -105,15 +117,15 @@ def walk(setting):
                            kick=kick, memory=memory, load=load, delay=delay, trained=trained)
 
 
-def run(corner):
-    found = walk(setting_for(corner))
+def run(corner, rate=16):
+    found = walk(setting_for(corner, rate), rate)
     print(f"note: the residual offset is the specification's slicer row of {specified_offset() * 1e3:g} mV, "
           f"subtracted twice, because no bench of this run measures it")
     print(f"note: the bench noise is the largest of the slicer noise bench's points "
           f"{', '.join(blocks.SLICER_NOISE_POINTS)}, added in power to the input noise, because one figure serves the three eyes and the outer slicers "
           f"also carry the DAC's noise")
-    print("note: the training runs on the 20 mm channel at 16 GBd with every slicer and L1 without mismatch and L1 "
-          "without noise, as in the lane deck")
+    print(f"note: the training runs on the 20 mm channel at {rate} GBd with every slicer and L1 without mismatch and "
+          "L1 without noise, as in the lane deck")
     return found.figures
 
 
@@ -124,10 +136,11 @@ FORMATS = {"peak_code": "d", "bias_code": "d", "level_code": "d", "jitter_ui_rms
 
 def main():
     parser = argparse.ArgumentParser(description="block benches, statistical eye and training of the model at one corner")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--rate", default=16, type=int, choices=RATES, help="symbol rate in GBd")
     args = parser.parse_args()
     try:
-        figures = run(args.corner)
+        figures = run(args.corner, args.rate)
     except (spice.SimulationError, measure.MeasurementError, training.TrainingError, logic.LogicError, ValueError,
             OSError, KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)

@@ -12,13 +12,14 @@ from quoinrx import lane, spice
 
 def eye(folder, path, start=lane.START_SYMBOLS, count=lane.COMPARED_SYMBOLS):
     """Overlays two-UI traces of the CTLE output from a lane run, with the sampling instants."""
+    unit_interval = lane.Timing(16).unit_interval
     time, ctle, track_a, track_b = lane.read_analog(Path(folder) / "lane_analog.txt")
     instants = np.sort(np.concatenate([lane.sampling_instants(time, track_a), lane.sampling_instants(time, track_b)]))
-    first = lane.TRANSMIT_DELAY + start * lane.UNIT_INTERVAL
-    last = first + count * lane.UNIT_INTERVAL
+    first = lane.TRANSMIT_DELAY + start * unit_interval
+    last = first + count * unit_interval
     instants = instants[(instants > first) & (instants < last)]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    grid = np.linspace(-lane.UNIT_INTERVAL, lane.UNIT_INTERVAL, 200)
+    grid = np.linspace(-unit_interval, unit_interval, 200)
     for instant in instants:
         axes.plot(grid * 1e12, np.interp(instant + grid, time, ctle) * 1e3, color="tab:blue", linewidth=0.5, antialiased=False)
     axes.axvline(0, color="tab:red", linewidth=0.8)

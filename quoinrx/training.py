@@ -6,7 +6,6 @@ import numpy as np
 from quoinrx import logic, logic_bench, logic_cases, prbs
 
 TEST_MODULE = "quoinrx.training_loop"
-RATE = 16
 LENGTH_MM = 20
 PARAMETERS = "logic_model_{corner}.json"
 
@@ -15,23 +14,31 @@ class TrainingError(RuntimeError):
     pass
 
 
-def channel_entry(transfers, termination, kick, peak):
-    """Cursors at every peaking code on the 20 mm channel at 16 GBd, with the eye's peaking code as the
+def unit_interval_at(rate):
+    if rate not in logic_cases.RATES:
+        raise TrainingError(f"the training runs at 16 or 8 GBd, not {rate}")
+    return logic_cases.RATES[rate]
+
+
+def channel_entry(transfers, termination, kick, peak, rate=16):
+    """Cursors at every peaking code on the 20 mm channel at the rate, with the eye's peaking code as the
     one chosen."""
     pattern = prbs.prbs7_levels(prbs.PERIOD_SYMBOLS)
-    unit_interval = logic_cases.RATES[RATE]
+    unit_interval = unit_interval_at(rate)
     codes = [logic_cases.pulse_cursors(logic_cases.received_pulse(transfer, termination, LENGTH_MM, unit_interval)[1],
                                        pattern, kick, unit_interval) for transfer in transfers]
     return {"peak_code": int(peak), "codes": codes}
 
 
-def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, channel, peak, curve, command):
-    """The model's parameters of this run, in the form that the logic cases generator writes. memory is
-    the fraction and where it comes from."""
+def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, channel, peak, curve, command, rate=16):
+    """The model's parameters of this run at one rate, in the form that the logic cases generator writes.
+    memory is the fraction and where it comes from."""
+    unit_interval_at(rate)
     codes, thresholds = table
     memory, memory_source = memory
     return {"generated": f"written by {command}, not edited by hand",
             "corner": corner,
+            "rate": rate,
             "vdd": vdd,
             "termination_ohm": round(load, 3),
             "kickback": round(kick, 6),
@@ -39,15 +46,15 @@ def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, chan
             "memory_source": memory_source,
             "bias_code": int(bias),
             "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica "
-                         "bench's circuit stepped through each code at 16 GBd, and the code that cal_integrator "
-                         "finds on it in Icarus",
-            "l1_input_mv": {str(RATE): list(errors)},
-            "table_note": f"code-to-threshold table at bias code {bias} and 16 GBd",
+                         f"bench's circuit stepped through each code at {rate} GBd, and the code that "
+                         "cal_integrator finds on it in Icarus",
+            "l1_input_mv": {str(rate): list(errors)},
+            "table_note": f"code-to-threshold table at bias code {bias} and {rate} GBd",
             "table_codes": [int(code) for code in codes],
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
             "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
             "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
-            "channels": {f"{LENGTH_MM}mm_{RATE}gbd": channel},
+            "channels": {f"{LENGTH_MM}mm_{rate}gbd": channel},
             "compression": {str(peak): logic_cases.curve_entry(curve)}}
 
 
@@ -90,12 +97,14 @@ def judged(case, passed, recorded, folder):
     return recorded["figures"]
 
 
-def bias_search(corner, errors, folder):
-    """The bias code that cal_integrator alone finds in Icarus on the replica sweep at 16 GBd."""
+def bias_search(corner, errors, folder, rate=16):
+    """The bias code that cal_integrator alone finds in Icarus on the replica sweep at the rate."""
+    unit_interval_at(rate)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "replica_sweep.json"
-    path.write_text(json.dumps({"corner": corner, "l1_input_mv": {str(RATE): list(errors)}}, indent=1) + "\n")
+    path.write_text(json.dumps({"corner": corner, "rate": rate, "l1_input_mv": {str(rate): list(errors)}}, indent=1)
+                    + "\n")
     sources = [path for path in logic.sources(logic.RTL) if path.stem == "cal_integrator"]
     return int(simulate("bias_search", "cal_integrator", sources, path, folder / "cal_integrator")["bias_code"])
 

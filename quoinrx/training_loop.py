@@ -9,7 +9,6 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from quoinrx import logic_loop, logic_model
 from quoinrx.logic_model import HALVES, SLICERS
 
-RATE = 16
 LENGTH_MM = 20
 SEED = 1
 RESET_CYCLES = 8
@@ -19,6 +18,14 @@ SEARCH_CYCLES = 768
 
 def parameters_path():
     return Path(os.environ["TRAINING_PARAMETERS"])
+
+
+def rate_of(data):
+    """The rate in GBd that the parameters were measured at, which must be given."""
+    rate = data["rate"]
+    if rate not in logic_loop.WORD_PERIOD_PS:
+        raise ValueError(f"the parameters name a rate of {rate} GBd")
+    return rate
 
 
 def record(name, figures, errors):
@@ -33,8 +40,10 @@ def record(name, figures, errors):
 async def bias_search(dut):
     """cal_integrator alone on the model's L1, which reads the replica sweep without offset or noise, as
     the lane deck's replica has neither."""
-    errors = json.loads(parameters_path().read_text())["l1_input_mv"][str(RATE)]
-    period = logic_loop.WORD_PERIOD_PS[RATE]
+    data = json.loads(parameters_path().read_text())
+    rate = rate_of(data)
+    errors = data["l1_input_mv"][str(rate)]
+    period = logic_loop.WORD_PERIOD_PS[rate]
     Clock(dut.ck1, period, unit="ps").start()
     dut.rst_n.value = 0
     dut.run.value = 0
@@ -70,15 +79,22 @@ async def train_model(dut):
     """rx_logic from reset to ready on this run's parameters, every slicer without mismatch and L1
     without offset or noise, as in the lane deck."""
     path = parameters_path()
-    corner = json.loads(path.read_text())["corner"]
+    data = json.loads(path.read_text())
+    corner, rate = data["corner"], rate_of(data)
     offsets = {(half, slicer): 0.0 for half in HALVES for slicer in SLICERS}
     # l1 reads the replica sweep as the bias search does. At tt the replica lies 0.9 mV under vref at
     # code 5, so the slicer noise on l1 would move the trained code off the lane's
     bench = logic_loop.Bench(dut, corner, LENGTH_MM, SEED, offsets=offsets, l1_offset=0.0, folder=path.parent,
                              l1_noise=False)
-    await bench.start()
-    peak = bench.corner.chosen_peak(LENGTH_MM, RATE)
-    ready = await bench.train(RATE, peak)
+    await bench.start(rate)
+
+    # at 8 GBd the bench clock runs at 4 GHz from reset, so the rate write is confirmed at once
+    if rate != 16:
+        await bench.write(logic_loop.RATE, 1)
+        await bench.write(logic_loop.CLOCK_STABLE, 1)
+
+    peak = bench.corner.chosen_peak(LENGTH_MM, rate)
+    ready = await bench.train(rate, peak)
     if ready is not None:
         found = await bench.registers()
         bench.figures.update({"peak_code": peak, "bias_code": found["bias_code"], "level": found["level"]})

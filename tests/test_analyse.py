@@ -130,7 +130,7 @@ def test_pad_arrival_is_the_flight_time_and_half_a_symbol():
     flight = channel.LENGTH * np.sqrt(channel.PERMITTIVITY) / channel.SPEED_OF_LIGHT
     arrival = lane.pad_arrival()
     # the pad capacitance and the loss delay the peak a little more
-    assert flight + lane.UNIT_INTERVAL / 2 < arrival < flight + lane.UNIT_INTERVAL / 2 + 40e-12
+    assert flight + lane.Timing(16).unit_interval / 2 < arrival < flight + lane.Timing(16).unit_interval / 2 + 40e-12
 
 
 def test_lag_at_the_edge_of_the_window(tmp_path):
@@ -159,7 +159,7 @@ def test_model_eye_is_the_smallest_of_three_unequal_ones(tmp_path):
     arguments = synthetic.write(tmp_path)
     time = np.arange(arguments["pulse"].size) * synthetic.STEP
     # cursors over six symbols, whose worst patterns PRBS7 does not all hold, make the model's eyes unequal
-    where = [192e-12 + k * lane.UNIT_INTERVAL for k in range(-2, 5)]
+    where = [192e-12 + k * lane.Timing(16).unit_interval for k in range(-2, 5)]
     pulse = np.interp(time, where, [0.0, 0.07, 0.6, 0.1, -0.05, 0.08, 0.0], left=0, right=0)
     arguments["pulse"] = pulse
     figures = lane.analyse(**arguments)

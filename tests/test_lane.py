@@ -240,7 +240,7 @@ ECHO = (0.9, 0.15)
 
 def transfer(gain, echo=0.0):
     """Flat gain less echo times the same signal 2 UI later."""
-    return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.UNIT_INTERVAL))
+    return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.Timing(16).unit_interval))
 
 
 
@@ -317,18 +317,20 @@ def clock_level(deck, name, instant, vdd=0.7):
     return first
 
 
-def test_transient_clock_rests_high_on_both_sides_and_ckp_falls_at_the_chosen_instant():
+@pytest.mark.parametrize("rate, period", [(16, 125e-12), (8, 250e-12)])
+def test_transient_clock_rests_high_on_both_sides_and_ckp_falls_at_the_chosen_instant(rate, period):
     clock_fall = 1.152e-9
-    deck = lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, clock_fall, nodesets=[".nodeset v(vdd)=0.7"])
+    deck = lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, clock_fall, nodesets=[".nodeset v(vdd)=0.7"], rate=rate)
     assert clock_level(deck, "vck_p", 0.0) == 0.7 and clock_level(deck, "vck_n", 0.0) == 0.7
     assert clock_level(deck, "vck_p", clock_fall) == pytest.approx(0.35)
     assert clock_level(deck, "vck_p", clock_fall + 5e-12) < 0.35 < clock_level(deck, "vck_n", clock_fall + 5e-12)
     # ckn leaves its rest one half period earlier, and both then swap every half period
-    half_period = lane.CLOCK_PERIOD / 2
+    assert lane.Timing(rate).clock_period == pytest.approx(period)
+    half_period = period / 2
     assert clock_level(deck, "vck_n", clock_fall - half_period) == pytest.approx(0.35)
     assert clock_level(deck, "vck_n", clock_fall - half_period + 10e-12) < 0.1
     for periods in (1, 7):
-        later = clock_fall + periods * lane.CLOCK_PERIOD
+        later = clock_fall + periods * period
         assert clock_level(deck, "vck_p", later) == pytest.approx(0.35)
         assert clock_level(deck, "vck_p", later - 20e-12) == 0.7 and clock_level(deck, "vck_n", later - 20e-12) == 0.0
     assert "tran 1p" in deck and "dc vdd" not in deck
@@ -356,26 +358,29 @@ TRAINED = {f"code_{half}_{slicer}": code for half, offset in (("a", 0), ("b", 1)
            for slicer, code in zip(lane.SLICERS, (-25 + offset, offset, 23 + offset, 35))}
 
 
-def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch, tmp_path):
+@pytest.mark.parametrize("rate, period", [(16, 125e-12), (8, 250e-12)])
+def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch, tmp_path, rate, period):
     walked = types.SimpleNamespace(peak=3, bias=6, phase=186e-12, delay=37.4e-12, kick=0.015, load=115.0, curve=None,
                                    pulse=model.pulse_response(transfer(1.0))[1], trained=TRAINED)
-    monkeypatch.setattr(model_bench, "walk", lambda setting: walked)
+    rates = []
+    monkeypatch.setattr(model_bench, "walk", lambda setting, rate: rates.append((setting.folder, rate)) or walked)
     monkeypatch.setattr(blocks.Setting, "from_environment",
                         classmethod(lambda cls, corner: blocks.Setting(corner, ".param vdd=0.665\n", "", tmp_path)))
     decks = []
 
-    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None, supply=None):
-        decks.append((peak, bias, codes, clock_fall))
+    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None, supply=None, rate=16):
+        decks.append((peak, bias, codes, clock_fall, rate))
         raise spice.SimulationError("the deck is not run here")
 
     monkeypatch.setattr(lane, "lane_deck", deck)
     with pytest.raises(spice.SimulationError):
-        lane.run("ss")
-    peak, bias, codes, clock_fall = decks[-1]
-    assert (peak, bias) == (3, 6)
+        lane.run("ss", rate)
+    peak, bias, codes, clock_fall, deck_rate = decks[-1]
+    assert (peak, bias, deck_rate) == (3, 6, rate)
+    assert rates == [(tmp_path if rate == 16 else tmp_path.with_name(f"{tmp_path.name}_8gbd"), rate)]
     assert codes == {(half, slicer): TRAINED[f"code_{half}_{slicer}"] for half in "ab" for slicer in lane.SLICERS}
     # half a samples at the model's phase, whole clock periods after the symbols start
     sample = clock_fall + 37.4e-12
-    periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / lane.CLOCK_PERIOD
+    periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / period
     assert periods == pytest.approx(round(periods), abs=1e-6)
-    assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * lane.CLOCK_PERIOD
+    assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * period

@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from quoinrx import blocks, model_bench, spice, training
+from quoinrx import blocks, model, model_bench, spice, training
 
 
 def noise_figures(p0=1.93, p41=2.29, m41=2.21):
@@ -109,12 +111,12 @@ def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4
     monkeypatch.setattr(blocks, "compression", lambda setting, peak: (np.linspace(-1, 1, 9), np.linspace(-1, 1, 9)))
     monkeypatch.setattr(blocks, "hold_figures", lambda setting: (0.0, 0.0, "memory_mv_per_v"))
     monkeypatch.setattr(blocks, "slicer_noise", lambda setting, bias: noise_figures())
-    monkeypatch.setattr(blocks, "replica_sweep", lambda setting: SWEEP)
-    monkeypatch.setattr(blocks, "table_at", lambda setting, bias: TABLE)
+    monkeypatch.setattr(blocks, "replica_sweep", lambda setting, rate: SWEEP)
+    monkeypatch.setattr(blocks, "table_at", lambda setting, bias, rate: TABLE)
     monkeypatch.setattr(blocks, "clock_delay", lambda setting: 30e-12)
-    monkeypatch.setattr(model_bench, "setting_for", lambda corner: folder_setting(corner, tmp_path))
+    monkeypatch.setattr(model_bench, "setting_for", lambda corner, rate: folder_setting(corner, tmp_path))
     if not icarus:
-        monkeypatch.setattr(training, "bias_search", lambda corner, errors, folder: 4)
+        monkeypatch.setattr(training, "bias_search", lambda corner, errors, folder, rate: 4)
         monkeypatch.setattr(training, "train", lambda path, folder: dict(TRAINED))
     if fail:
         monkeypatch.setattr(*fail, failing)
@@ -171,3 +173,50 @@ def test_bench_exits_non_zero_when_the_training_ends_at_another_bias_code(monkey
         model_bench.main()
     assert stop.value.code == 1
     assert "ready_us" not in capsys.readouterr().out
+
+
+def test_bench_at_8_gbd_runs_every_rated_bench_at_that_rate(monkeypatch, capsys, tmp_path):
+    flat_benches(monkeypatch, tmp_path, icarus=True)
+    rates = {}
+    monkeypatch.setattr(blocks, "replica_sweep", lambda setting, rate: rates.setdefault("sweep", rate) and SWEEP)
+    monkeypatch.setattr(blocks, "table_at", lambda setting, bias, rate: rates.setdefault("table", rate) and TABLE)
+    folders = []
+    monkeypatch.setattr(model_bench, "setting_for",
+                        lambda corner, rate: folders.append(rate) or folder_setting(corner, tmp_path))
+    monkeypatch.setattr("sys.argv", ["model_bench", "--corner", "tt", "--rate", "8"])
+    model_bench.main()
+    output = capsys.readouterr().out
+    figures = spice.figures(output)
+    assert rates == {"sweep": 8, "table": 8} and folders == [8]
+    assert figures["bias_code"] == 4
+    assert 1.0 < figures["ready_us"] < 10.0
+    assert "20 mm channel at 8 GBd" in output
+    data = json.loads((tmp_path / "training" / "logic_model_tt.json").read_text())
+    assert data["rate"] == 8 and list(data["l1_input_mv"]) == ["8"] and list(data["channels"]) == ["20mm_8gbd"]
+    assert "--rate 8" in data["generated"]
+
+    # the eye is at 125 ps a symbol, so its sampling phase lies near the 8 GBd pulse's peak
+    frequency = np.logspace(6, 11, 200)
+    _, pulse = model.pulse_response((frequency, 1.6 * np.ones(200, dtype=complex)), termination=100.0,
+                                    unit_interval=125e-12)
+    assert abs(figures["sampling_phase_ps"] - np.argmax(pulse) * model.STEP * 1e12) < 62.5
+
+
+@pytest.mark.parametrize("argument", [["--rate", "4"], ["--rate", "sixteen"], ["--corner", "nokit"]])
+def test_bench_refuses_a_wrong_rate_or_corner(monkeypatch, capsys, tmp_path, argument):
+    flat_benches(monkeypatch, tmp_path)
+    monkeypatch.setattr("sys.argv", ["model_bench", *argument])
+    with pytest.raises(SystemExit) as stop:
+        model_bench.main()
+    assert stop.value.code == 2
+    assert "eye_height_mv" not in capsys.readouterr().out
+
+
+def test_walk_refuses_a_rate_it_has_no_benches_for(tmp_path):
+    with pytest.raises(ValueError, match="not 4"):
+        model_bench.walk(folder_setting("tt", tmp_path), 4)
+
+
+def test_rate_folder_keeps_16_gbd_where_it_was():
+    assert model_bench.rate_folder(spice.ROOT / "build" / "model" / "tt", 16) == spice.ROOT / "build" / "model" / "tt"
+    assert model_bench.rate_folder(spice.ROOT / "build" / "model" / "tt", 8) == spice.ROOT / "build" / "model" / "tt_8gbd"

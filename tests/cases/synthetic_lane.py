@@ -6,7 +6,7 @@ import numpy as np
 from quoinrx import lane, model, prbs, words
 
 STEP = 0.5e-12
-UI = lane.UNIT_INTERVAL
+UI = lane.Timing(16).unit_interval
 DELAY = lane.TRANSMIT_DELAY
 LEVEL_STEP = 0.04
 CUBIC = 6.25
