@@ -87,3 +87,21 @@ Printed figures
 
 The lane bench, ``python3 -m quoinrx.lane``, makes the same walk and then runs the transistor deck
 with the trained codes of each half and the bias code, at the eye's peaking code and phase.
+
+Rate
+----
+
+The walk runs at 16 GBd unless ``--rate 8`` is given, and ``make train RATE=8 CORNER=tt`` runs it
+that way. At 8 GBd the replica sweep, the bias search, the code-to-threshold table, the pulses,
+the eye and the training all take the 8 GBd unit interval of 125 ps and the benches' rate bit.
+The training starts rx_logic on a 500 MHz word clock, writes the rate register and then the clock
+confirm, and only then lets it reach the bias step. The CTLE, sample-and-hold, clock delay and
+slicer noise benches have no rate parameter and run at 16 GBd in both modes. The run folder gets
+the suffix ``_8gbd``.
+
+``make lane CORNER=tt RATE=8`` runs ``python3 -m quoinrx.lane --rate 8`` directly, because no row of
+the specification judges the 8 GBd lane. Its deck holds rx_top's rate pin at the supply, drives a
+4 GHz bench clock and sends 125 ps symbols. The supply current is averaged over the same 256
+symbols and divided by 16 Gb/s. At 16 GBd the deck is the one the lane ran before the rate was added,
+as ``tests/cases/lane_deck_16gbd.json`` records.
+

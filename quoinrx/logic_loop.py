@@ -129,7 +129,8 @@ class Bench:
         and L1 is held low."""
         if rate in self.corner.l1_input:
             return self.receiver.l1(rate, applied["bias_code"], applied["chop"])
-        self.check(applied["step"] != BIAS_STEP, f"cal_integrator read L1 at {rate} GBd, where the model has no replica")
+        if applied["step"] == BIAS_STEP:
+            raise logic_model.ModelError(f"cal_integrator read L1 at {rate} GBd, where the model has no replica sweep")
         return 0
 
     def check_symbols(self, state, msb, lsb):

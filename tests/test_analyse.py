@@ -274,3 +274,54 @@ def test_closed_model_eyes_give_no_centre(tmp_path):
     arguments["pulse"] = -arguments["pulse"]
     figures = lane.analyse(**arguments)
     assert not [name for name in figures if "centre" in name]
+
+
+def stretched(folder):
+    """The synthetic lane at 8 GBd, every instant of its waveforms and strobes twice as far from the
+    transmitter's start and its pulse twice as long."""
+    arguments = synthetic.write(folder)
+    table = folder / "lane_analog.txt"
+    header = table.read_text().split("\n")[0].lstrip("# ")
+    columns = np.loadtxt(table)
+    columns[:, 0::2] = 2 * columns[:, 0::2] - lane.TRANSMIT_DELAY
+    np.savetxt(table, columns, fmt="%.9e", header=header)
+    vcd = folder / "words.vcd"
+    shift = int(round(lane.TRANSMIT_DELAY / 1e-15))
+    vcd.write_text("".join(f"#{2 * int(line[1:]) - shift}\n" if line.startswith("#") else line + "\n"
+                           for line in vcd.read_text().splitlines()))
+    time = np.arange(arguments["pulse"].size) * synthetic.STEP
+    arguments["pulse"] = np.interp(time / 2, time, arguments["pulse"])
+    arguments.update(offset=2 * arguments["offset"], arrival=2 * arguments["arrival"], rate=8)
+    return arguments
+
+
+# the figures in UI and in mV stay and every time doubles, but for the early cursors, read 9 ps early on
+# ramps twice as slow: the lane's 2 mV rising by 3 mV over 9 ps and the model's -1 mV falling to 0 over 18 ps
+STRETCHED = {**KNOWN,
+             "sampling_phase_ps": (384.0, 1e-6),
+             "latency_ns": (4.8, 1e-6),
+             "cursor_2ui_back_early_mv": (3.5, 0.02),
+             "model_cursor_2ui_back_early_mv": (-0.75, 1e-6),
+             # 20 mA from 0.7 V at 16 Gb/s
+             "energy_pj_per_bit": (0.875, 1e-9)}
+
+
+@pytest.fixture(scope="module")
+def slow(tmp_path_factory):
+    return lane.analyse(**stretched(tmp_path_factory.mktemp("slow")))
+
+
+@pytest.mark.parametrize("name", STRETCHED)
+def test_known_figure_at_8_gbd(slow, name):
+    value, tolerance = STRETCHED[name]
+    assert slow[name] == pytest.approx(value, abs=max(tolerance, 1e-4 if name.endswith("_ui") else 0))
+
+
+def test_no_other_figure_at_8_gbd(slow):
+    assert sorted(slow) == sorted(STRETCHED)
+
+
+@pytest.mark.parametrize("rate", [4, 32, None])
+def test_analyse_refuses_a_rate_it_has_no_timing_for(tmp_path, rate):
+    with pytest.raises(ValueError, match="GBd"):
+        lane.analyse(**dict(synthetic.write(tmp_path), rate=rate))

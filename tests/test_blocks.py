@@ -157,3 +157,40 @@ def test_replica_sweep_refuses_a_failed_measurement(tmp_path):
     log = " meas tran l1_edge when v(xreplica.latch_late)=3.500000e-01 rise=1 td=3.125e-10 failed!\n"
     with pytest.raises(spice.SimulationError, match="failed a measurement"):
         blocks.replica_sweep(Replica(tmp_path, replica_figures(FALLING), log))
+
+
+@pytest.mark.parametrize("rate", [4, 32, "8", None])
+def test_benches_refuse_a_rate_they_have_no_clocks_for(rate):
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        blocks.rate_bit(rate)
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        blocks.replica_sweep_deck(rate)
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        blocks.table_at(Table(), 6, rate)
+
+
+class Table:
+    def __init__(self):
+        self.decks = []
+
+    def simulate(self, deck, name):
+        self.decks.append((deck, name))
+        figures = {name: 0.0 for name in blocks.DECISION_COUNTS}
+        for code in blocks.TABLE_CODES:
+            point = f"{'m' if code < 0 else 'p'}{abs(code)}"
+            figures[f"threshold_mv_{point}"] = 3.5 * code
+            figures[f"bracket_mv_{point}"] = 0.1
+        return None, figures
+
+
+@pytest.mark.parametrize("rate, level", [(16, 0), (8, 1)])
+def test_table_bench_runs_at_the_bias_code_and_rate(rate, level):
+    bench = Table()
+    codes, thresholds = blocks.table_at(bench, 6, rate)
+    (deck, name), = bench.decks
+    assert name == "slicer_dac"
+    assert f"\n.param rate={level}\n" in deck and f"\n.param rate={1 - level}\n" not in deck
+    assert "\n.param bias_code=6\n" in deck and "\n.param bias_code=8\n" not in deck
+    assert thresholds[list(codes).index(-41)] == pytest.approx(-0.1435)
+    assert deck == (spice.ROOT / "benches" / "slicer_dac.sp").read_text().replace(
+        ".param bias_code=8\n", ".param bias_code=6\n").replace(".param rate=0\n", f".param rate={level}\n")

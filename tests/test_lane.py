@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import types
 
 import numpy as np
@@ -384,3 +386,78 @@ def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch,
     periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / period
     assert periods == pytest.approx(round(periods), abs=1e-6)
     assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * period
+
+
+GENERATOR = importlib.util.spec_from_file_location("lane_deck_16gbd", spice.ROOT / "tests" / "cases" / "lane_deck_16gbd.py")
+golden = importlib.util.module_from_spec(GENERATOR)
+GENERATOR.loader.exec_module(golden)
+GOLDEN = json.loads(golden.PATH.read_text())
+
+
+def golden_decks(rate=None):
+    options = {} if rate is None else {"rate": rate}
+    levels = prbs.prbs7_levels(golden.LEVELS)
+    codes = {tuple(name.split("_")): code for name, code in golden.CODES.items()}
+    return {"operating_point": lane.lane_deck(levels, golden.PEAK, golden.BIAS, codes, golden.CLOCK_FALL,
+                                              supply=golden.SUPPLY, **options),
+            "transient": lane.lane_deck(levels, golden.PEAK, golden.BIAS, codes, golden.CLOCK_FALL,
+                                        nodesets=golden.NODESETS, **options)}
+
+
+@pytest.mark.parametrize("rate", [None, 16])
+@pytest.mark.parametrize("kind", ["operating_point", "transient"])
+def test_lane_deck_at_16_gbd_is_the_deck_before_the_rate_came_in(rate, kind):
+    assert golden_decks(rate)[kind] == GOLDEN[kind]
+
+
+def test_lane_deck_at_8_gbd_differs_from_16_in_its_timing_and_rate_pin_alone():
+    decks = golden_decks(8)
+    for kind in ("operating_point", "transient"):
+        ports = lane_ports(decks[kind])
+        assert ports["rate"] == "vdd" and lane_ports(GOLDEN[kind])["rate"] == "0"
+        assert decks[kind].splitlines()[0] == GOLDEN[kind].splitlines()[0].replace("16 GBd", "8 GBd")
+
+    # every symbol of the transmitter lasts 125 ps, and the supply is averaged over twice the time
+    lines = decks["transient"].splitlines()
+    first = lines.index("Vtx_p tx_source_p 0 PWL(")
+    corners = [float(line.split()[1]) for line in lines[first + 1:lines.index("+ )", first)]]
+    levels = prbs.prbs7_levels(golden.LEVELS)
+    changes = np.concatenate([[0], np.flatnonzero(np.diff(levels)) + 1])
+    starts = np.array(corners[1::2]) + prbs.EDGE / 2
+    assert starts == pytest.approx(lane.TRANSMIT_DELAY + changes * 125e-12, abs=1e-15)
+    measure_line = next(line for line in lines if line.startswith("meas tran supply_current"))
+    assert "from=6.000000e-09" in measure_line and "to=3.800000e-08" in measure_line
+    assert f"tran 1p {lane.TRANSMIT_DELAY + (golden.LEVELS + 2) * 125e-12:.6e} 0 2.0e-12" in lines
+
+
+@pytest.mark.parametrize("rate, unit_interval, clock_period, bit_rate, pin",
+                         [(16, 62.5e-12, 125e-12, 32e9, "0"), (8, 125e-12, 250e-12, 16e9, "vdd")])
+def test_timing_of_each_rate(rate, unit_interval, clock_period, bit_rate, pin):
+    timing = lane.Timing(rate)
+    assert (timing.unit_interval, timing.clock_period, timing.bit_rate, timing.rate_pin) == (
+        pytest.approx(unit_interval), pytest.approx(clock_period), pytest.approx(bit_rate), pin)
+
+
+@pytest.mark.parametrize("rate", [4, 32, "8", None])
+def test_timing_refuses_a_rate_the_lane_has_not(rate):
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        lane.Timing(rate)
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, 1.152e-9, supply=0.7, rate=rate)
+
+
+def test_pad_arrival_at_8_gbd_is_the_flight_time_and_half_its_longer_symbol():
+    flight = lane.channel.LENGTH * np.sqrt(lane.channel.PERMITTIVITY) / lane.channel.SPEED_OF_LIGHT
+    arrival = lane.pad_arrival(rate=8)
+    # the loss delays the longer symbol's peak further than the shorter one's
+    assert flight + 62.5e-12 < arrival < flight + 62.5e-12 + 80e-12
+    assert arrival > lane.pad_arrival() + 31.25e-12
+
+
+@pytest.mark.parametrize("argument", [["--rate", "4"], ["--rate", "eight"], ["--corner", "nokit"]])
+def test_lane_refuses_a_wrong_rate_or_corner_before_it_runs(monkeypatch, argument):
+    monkeypatch.setattr(lane, "run", lambda corner, rate: pytest.fail("the lane ran"))
+    monkeypatch.setattr("sys.argv", ["lane", *argument])
+    with pytest.raises(SystemExit) as stop:
+        lane.main()
+    assert stop.value.code == 2
