@@ -1,5 +1,5 @@
 Model bench
-===========
+====
 
 The model bench walks one corner through the training flow and prints the statistical eye, every
 trained code and ``ready_us``. ``python3 -m quoinrx.model_bench --corner ss`` runs it by hand into
@@ -121,3 +121,21 @@ them. CTLE tails of 12 fins instead of 120 raised the CTLE's output common mode 
 0.645 V in ``benches/ctle_ac.sp`` at ss, and the slicer DAC bench, which takes that common mode,
 left two points unbracketed. Termination resistors of 5 ohm left so small an eye that the
 training never reached ready.
+
+Rate
+----
+
+The walk runs at 16 GBd unless ``--rate 8`` is given, and ``make train RATE=8 CORNER=tt`` runs it
+that way. At 8 GBd the replica sweep, the bias search, the code-to-threshold table, the pulses,
+the eye and the training all take the 8 GBd unit interval of 125 ps and the benches' rate bit.
+The training starts rx_logic on a 500 MHz word clock, writes the rate register and then the clock
+confirm, and only then lets it reach the bias step. The CTLE, sample-and-hold, clock delay and
+slicer noise benches have no rate parameter and run at 16 GBd in both modes. The run folder gets
+the suffix ``_8gbd``.
+
+``make lane CORNER=tt RATE=8`` runs ``python3 -m quoinrx.lane --rate 8`` directly, because no row of
+the specification judges the 8 GBd lane. Its deck holds rx_top's rate pin at the supply, drives a
+4 GHz bench clock and sends 125 ps symbols. The supply current is averaged over the same 256
+symbols and divided by 16 Gb/s. At 16 GBd the deck is the one the lane ran before the rate was added,
+as ``tests/cases/lane_deck_16gbd.json`` records.
+

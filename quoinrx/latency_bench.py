@@ -7,7 +7,7 @@ from quoinrx import blocks, lane, logic, measure, prbs, spice, training
 
 DECK = spice.ROOT / "benches" / "latency.sp"
 UNIT_INTERVAL = prbs.UNIT_INTERVAL
-CLOCK_PERIOD = lane.CLOCK_PERIOD
+CLOCK_PERIOD = lane.Timing(16).clock_period
 WORD_PERIOD = 8 * CLOCK_PERIOD
 # rx_word's early register takes half a's outputs at the falling edge of ck1, a quarter cycle after the
 # demux loads them, and its word register takes them half a cycle later at the rising edge

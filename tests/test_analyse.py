@@ -130,7 +130,7 @@ def test_pad_arrival_is_the_flight_time_and_half_a_symbol():
     flight = channel.LENGTH * np.sqrt(channel.PERMITTIVITY) / channel.SPEED_OF_LIGHT
     arrival = lane.pad_arrival()
     # the pad capacitance and the loss delay the peak a little more
-    assert flight + lane.UNIT_INTERVAL / 2 < arrival < flight + lane.UNIT_INTERVAL / 2 + 40e-12
+    assert flight + lane.Timing(16).unit_interval / 2 < arrival < flight + lane.Timing(16).unit_interval / 2 + 40e-12
 
 
 def test_lag_at_the_edge_of_the_window(tmp_path):
@@ -159,7 +159,7 @@ def test_model_eye_is_the_smallest_of_three_unequal_ones(tmp_path):
     arguments = synthetic.write(tmp_path)
     time = np.arange(arguments["pulse"].size) * synthetic.STEP
     # cursors over six symbols, whose worst patterns PRBS7 does not all hold, make the model's eyes unequal
-    where = [192e-12 + k * lane.UNIT_INTERVAL for k in range(-2, 5)]
+    where = [192e-12 + k * lane.Timing(16).unit_interval for k in range(-2, 5)]
     pulse = np.interp(time, where, [0.0, 0.07, 0.6, 0.1, -0.05, 0.08, 0.0], left=0, right=0)
     arguments["pulse"] = pulse
     figures = lane.analyse(**arguments)
@@ -274,3 +274,54 @@ def test_closed_model_eyes_give_no_centre(tmp_path):
     arguments["pulse"] = -arguments["pulse"]
     figures = lane.analyse(**arguments)
     assert not [name for name in figures if "centre" in name]
+
+
+def stretched(folder):
+    """The synthetic lane at 8 GBd, every instant of its waveforms and strobes twice as far from the
+    transmitter's start and its pulse twice as long."""
+    arguments = synthetic.write(folder)
+    table = folder / "lane_analog.txt"
+    header = table.read_text().split("\n")[0].lstrip("# ")
+    columns = np.loadtxt(table)
+    columns[:, 0::2] = 2 * columns[:, 0::2] - lane.TRANSMIT_DELAY
+    np.savetxt(table, columns, fmt="%.9e", header=header)
+    vcd = folder / "words.vcd"
+    shift = int(round(lane.TRANSMIT_DELAY / 1e-15))
+    vcd.write_text("".join(f"#{2 * int(line[1:]) - shift}\n" if line.startswith("#") else line + "\n"
+                           for line in vcd.read_text().splitlines()))
+    time = np.arange(arguments["pulse"].size) * synthetic.STEP
+    arguments["pulse"] = np.interp(time / 2, time, arguments["pulse"])
+    arguments.update(offset=2 * arguments["offset"], arrival=2 * arguments["arrival"], rate=8)
+    return arguments
+
+
+# the figures in UI and in mV stay and every time doubles, but for the early cursors, read 9 ps early on
+# ramps twice as slow: the lane's 2 mV rising by 3 mV over 9 ps and the model's -1 mV falling to 0 over 18 ps
+STRETCHED = {**KNOWN,
+             "sampling_phase_ps": (384.0, 1e-6),
+             "latency_ns": (4.8, 1e-6),
+             "cursor_2ui_back_early_mv": (3.5, 0.02),
+             "model_cursor_2ui_back_early_mv": (-0.75, 1e-6),
+             # 20 mA from 0.7 V at 16 Gb/s
+             "energy_pj_per_bit": (0.875, 1e-9)}
+
+
+@pytest.fixture(scope="module")
+def slow(tmp_path_factory):
+    return lane.analyse(**stretched(tmp_path_factory.mktemp("slow")))
+
+
+@pytest.mark.parametrize("name", STRETCHED)
+def test_known_figure_at_8_gbd(slow, name):
+    value, tolerance = STRETCHED[name]
+    assert slow[name] == pytest.approx(value, abs=max(tolerance, 1e-4 if name.endswith("_ui") else 0))
+
+
+def test_no_other_figure_at_8_gbd(slow):
+    assert sorted(slow) == sorted(STRETCHED)
+
+
+@pytest.mark.parametrize("rate", [4, 32, None])
+def test_analyse_refuses_a_rate_it_has_no_timing_for(tmp_path, rate):
+    with pytest.raises(ValueError, match="GBd"):
+        lane.analyse(**dict(synthetic.write(tmp_path), rate=rate))

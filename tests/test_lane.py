@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import types
 
 import numpy as np
@@ -240,7 +242,7 @@ ECHO = (0.9, 0.15)
 
 def transfer(gain, echo=0.0):
     """Flat gain less echo times the same signal 2 UI later."""
-    return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.UNIT_INTERVAL))
+    return FREQUENCY, gain * (1 - echo * np.exp(-2j * np.pi * FREQUENCY * 2 * lane.Timing(16).unit_interval))
 
 
 
@@ -317,18 +319,20 @@ def clock_level(deck, name, instant, vdd=0.7):
     return first
 
 
-def test_transient_clock_rests_high_on_both_sides_and_ckp_falls_at_the_chosen_instant():
+@pytest.mark.parametrize("rate, period", [(16, 125e-12), (8, 250e-12)])
+def test_transient_clock_rests_high_on_both_sides_and_ckp_falls_at_the_chosen_instant(rate, period):
     clock_fall = 1.152e-9
-    deck = lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, clock_fall, nodesets=[".nodeset v(vdd)=0.7"])
+    deck = lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, clock_fall, nodesets=[".nodeset v(vdd)=0.7"], rate=rate)
     assert clock_level(deck, "vck_p", 0.0) == 0.7 and clock_level(deck, "vck_n", 0.0) == 0.7
     assert clock_level(deck, "vck_p", clock_fall) == pytest.approx(0.35)
     assert clock_level(deck, "vck_p", clock_fall + 5e-12) < 0.35 < clock_level(deck, "vck_n", clock_fall + 5e-12)
     # ckn leaves its rest one half period earlier, and both then swap every half period
-    half_period = lane.CLOCK_PERIOD / 2
+    assert lane.Timing(rate).clock_period == pytest.approx(period)
+    half_period = period / 2
     assert clock_level(deck, "vck_n", clock_fall - half_period) == pytest.approx(0.35)
     assert clock_level(deck, "vck_n", clock_fall - half_period + 10e-12) < 0.1
     for periods in (1, 7):
-        later = clock_fall + periods * lane.CLOCK_PERIOD
+        later = clock_fall + periods * period
         assert clock_level(deck, "vck_p", later) == pytest.approx(0.35)
         assert clock_level(deck, "vck_p", later - 20e-12) == 0.7 and clock_level(deck, "vck_n", later - 20e-12) == 0.0
     assert "tran 1p" in deck and "dc vdd" not in deck
@@ -356,26 +360,104 @@ TRAINED = {f"code_{half}_{slicer}": code for half, offset in (("a", 0), ("b", 1)
            for slicer, code in zip(lane.SLICERS, (-25 + offset, offset, 23 + offset, 35))}
 
 
-def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch, tmp_path):
+@pytest.mark.parametrize("rate, period", [(16, 125e-12), (8, 250e-12)])
+def test_run_puts_the_trained_codes_and_the_model_phase_on_the_deck(monkeypatch, tmp_path, rate, period):
     walked = types.SimpleNamespace(peak=3, bias=6, phase=186e-12, delay=37.4e-12, kick=0.015, load=115.0, curve=None,
                                    pulse=model.pulse_response(transfer(1.0))[1], trained=TRAINED)
-    monkeypatch.setattr(model_bench, "walk", lambda setting: walked)
+    rates = []
+    monkeypatch.setattr(model_bench, "walk", lambda setting, rate: rates.append((setting.folder, rate)) or walked)
     monkeypatch.setattr(blocks.Setting, "from_environment",
                         classmethod(lambda cls, corner: blocks.Setting(corner, ".param vdd=0.665\n", "", tmp_path)))
     decks = []
 
-    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None, supply=None):
-        decks.append((peak, bias, codes, clock_fall))
+    def deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=None, supply=None, rate=16):
+        decks.append((peak, bias, codes, clock_fall, rate))
         raise spice.SimulationError("the deck is not run here")
 
     monkeypatch.setattr(lane, "lane_deck", deck)
     with pytest.raises(spice.SimulationError):
-        lane.run("ss")
-    peak, bias, codes, clock_fall = decks[-1]
-    assert (peak, bias) == (3, 6)
+        lane.run("ss", rate)
+    peak, bias, codes, clock_fall, deck_rate = decks[-1]
+    assert (peak, bias, deck_rate) == (3, 6, rate)
+    assert rates == [(tmp_path if rate == 16 else tmp_path.with_name(f"{tmp_path.name}_8gbd"), rate)]
     assert codes == {(half, slicer): TRAINED[f"code_{half}_{slicer}"] for half in "ab" for slicer in lane.SLICERS}
     # half a samples at the model's phase, whole clock periods after the symbols start
     sample = clock_fall + 37.4e-12
-    periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / lane.CLOCK_PERIOD
+    periods = (sample - lane.TRANSMIT_DELAY - 186e-12) / period
     assert periods == pytest.approx(round(periods), abs=1e-6)
-    assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * lane.CLOCK_PERIOD
+    assert sample - 37.4e-12 >= lane.RESET_RELEASE + 2 * period
+
+
+GENERATOR = importlib.util.spec_from_file_location("lane_deck_16gbd", spice.ROOT / "tests" / "cases" / "lane_deck_16gbd.py")
+golden = importlib.util.module_from_spec(GENERATOR)
+GENERATOR.loader.exec_module(golden)
+GOLDEN = json.loads(golden.PATH.read_text())
+
+
+def golden_decks(rate=None):
+    options = {} if rate is None else {"rate": rate}
+    levels = prbs.prbs7_levels(golden.LEVELS)
+    codes = {tuple(name.split("_")): code for name, code in golden.CODES.items()}
+    return {"operating_point": lane.lane_deck(levels, golden.PEAK, golden.BIAS, codes, golden.CLOCK_FALL,
+                                              supply=golden.SUPPLY, **options),
+            "transient": lane.lane_deck(levels, golden.PEAK, golden.BIAS, codes, golden.CLOCK_FALL,
+                                        nodesets=golden.NODESETS, **options)}
+
+
+@pytest.mark.parametrize("rate", [None, 16])
+@pytest.mark.parametrize("kind", ["operating_point", "transient"])
+def test_lane_deck_at_16_gbd_is_the_deck_before_the_rate_came_in(rate, kind):
+    assert golden_decks(rate)[kind] == GOLDEN[kind]
+
+
+def test_lane_deck_at_8_gbd_differs_from_16_in_its_timing_and_rate_pin_alone():
+    decks = golden_decks(8)
+    for kind in ("operating_point", "transient"):
+        ports = lane_ports(decks[kind])
+        assert ports["rate"] == "vdd" and lane_ports(GOLDEN[kind])["rate"] == "0"
+        assert decks[kind].splitlines()[0] == GOLDEN[kind].splitlines()[0].replace("16 GBd", "8 GBd")
+
+    # every symbol of the transmitter lasts 125 ps, and the supply is averaged over twice the time
+    lines = decks["transient"].splitlines()
+    first = lines.index("Vtx_p tx_source_p 0 PWL(")
+    corners = [float(line.split()[1]) for line in lines[first + 1:lines.index("+ )", first)]]
+    levels = prbs.prbs7_levels(golden.LEVELS)
+    changes = np.concatenate([[0], np.flatnonzero(np.diff(levels)) + 1])
+    starts = np.array(corners[1::2]) + prbs.EDGE / 2
+    assert starts == pytest.approx(lane.TRANSMIT_DELAY + changes * 125e-12, abs=1e-15)
+    measure_line = next(line for line in lines if line.startswith("meas tran supply_current"))
+    assert "from=6.000000e-09" in measure_line and "to=3.800000e-08" in measure_line
+    assert f"tran 1p {lane.TRANSMIT_DELAY + (golden.LEVELS + 2) * 125e-12:.6e} 0 2.0e-12" in lines
+
+
+@pytest.mark.parametrize("rate, unit_interval, clock_period, bit_rate, pin",
+                         [(16, 62.5e-12, 125e-12, 32e9, "0"), (8, 125e-12, 250e-12, 16e9, "vdd")])
+def test_timing_of_each_rate(rate, unit_interval, clock_period, bit_rate, pin):
+    timing = lane.Timing(rate)
+    assert (timing.unit_interval, timing.clock_period, timing.bit_rate, timing.rate_pin) == (
+        pytest.approx(unit_interval), pytest.approx(clock_period), pytest.approx(bit_rate), pin)
+
+
+@pytest.mark.parametrize("rate", [4, 32, "8", None])
+def test_timing_refuses_a_rate_the_lane_has_not(rate):
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        lane.Timing(rate)
+    with pytest.raises(ValueError, match="16 or 8 GBd"):
+        lane.lane_deck(PATTERN[:8], 5, 6, ZERO_CODES, 1.152e-9, supply=0.7, rate=rate)
+
+
+def test_pad_arrival_at_8_gbd_is_the_flight_time_and_half_its_longer_symbol():
+    flight = lane.channel.LENGTH * np.sqrt(lane.channel.PERMITTIVITY) / lane.channel.SPEED_OF_LIGHT
+    arrival = lane.pad_arrival(rate=8)
+    # the loss delays the longer symbol's peak further than the shorter one's
+    assert flight + 62.5e-12 < arrival < flight + 62.5e-12 + 80e-12
+    assert arrival > lane.pad_arrival() + 31.25e-12
+
+
+@pytest.mark.parametrize("argument", [["--rate", "4"], ["--rate", "eight"], ["--corner", "nokit"]])
+def test_lane_refuses_a_wrong_rate_or_corner_before_it_runs(monkeypatch, argument):
+    monkeypatch.setattr(lane, "run", lambda corner, rate: pytest.fail("the lane ran"))
+    monkeypatch.setattr("sys.argv", ["lane", *argument])
+    with pytest.raises(SystemExit) as stop:
+        lane.main()
+    assert stop.value.code == 2
