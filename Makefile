@@ -3,7 +3,7 @@ CORNER ?= tt
 DECK ?=
 CONFIG = signoff/quoinrx.toml
 
-.PHONY: all rtl lint channel tables bench blocks plots lane test check train eye wireload datasheet clean
+.PHONY: all rtl lint channel tables bench blocks corners thresholds plots lane test check train eye wireload datasheet clean
 
 BLOCK_BENCHES = rx_term_trim bias_calibration ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
 	slicer_history clock_buffer bias bias_startup backend
@@ -35,6 +35,12 @@ bench:
 
 blocks: rtl
 	for deck in $(BLOCK_BENCHES); do $(PYTHON) -m quoinrx.spice benches/$$deck.sp --corner $(CORNER) || exit 1; done
+
+corners: rtl
+	$(PYTHON) -m quoinrx.crossings
+
+thresholds:
+	$(PYTHON) -m quoinrx.thresholds
 
 plots:
 	$(PYTHON) -m quoinrx.plots --corner $(CORNER)

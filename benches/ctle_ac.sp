@@ -1,5 +1,6 @@
 ctle ac response from the pads at every peaking code, behind rx_term and loaded by eight sample-holds, then by one half tracking
 .param wire_scale=1
+.param far_cm=0.45
 
 vdd vdd 0 {vdd}
 * bias contract reference, 20 ua a fin on its own supply, and the 0.45 v input cm reference
@@ -12,8 +13,8 @@ Rcm vcm_source vcm 5.1k
 Ccm vcm 0 2p
 
 * far end, 50 ohm per side
-Vfar_p far_p 0 dc 0.45 ac 0.5
-Vfar_n far_n 0 dc 0.45 ac -0.5
+Vfar_p far_p 0 dc {far_cm} ac 0.5
+Vfar_n far_n 0 dc {far_cm} ac -0.5
 Rfar_p far_p padp 50
 Rfar_n far_n padn 50
 

@@ -1,5 +1,6 @@
 rx_term trim isolation with the far end sending, and differential termination
 .param wire_scale=1
+.param far_cm=0.45
 
 vdd vdd 0 {vdd}
 * bias contract reference, 20 ua a fin on its own supply, and the 0.45 v input cm reference
@@ -12,20 +13,20 @@ Rcm vcm_source vcm 5.1k
 Ccm vcm 0 2p
 
 * far end, pam4 pattern at 16 gbd, 0.4 vppd open circuit, 15 ps edges
-Vfar_p far_p 0 dc 0.45 ac 0.5 pwl
-+ 0p 0.5500 55p 0.5500 70p 0.3500 117.5p 0.3500 132.5p 0.4833 180p 0.4833
-+ 195p 0.4167 242.5p 0.4167 257.5p 0.5500 305p 0.5500 320p 0.5500 367.5p 0.5500
-+ 382.5p 0.3500 430p 0.3500 445p 0.4167 492.5p 0.4167 507.5p 0.4833 555p 0.4833
-+ 570p 0.3500 617.5p 0.3500 632.5p 0.5500 680p 0.5500 695p 0.4167 742.5p 0.4167
-+ 757.5p 0.3500 805p 0.3500 820p 0.4833 867.5p 0.4833 882.5p 0.5500 930p 0.5500
-+ 945p 0.3500
-Vfar_n far_n 0 dc 0.45 ac -0.5 pwl
-+ 0p 0.3500 55p 0.3500 70p 0.5500 117.5p 0.5500 132.5p 0.4167 180p 0.4167
-+ 195p 0.4833 242.5p 0.4833 257.5p 0.3500 305p 0.3500 320p 0.3500 367.5p 0.3500
-+ 382.5p 0.5500 430p 0.5500 445p 0.4833 492.5p 0.4833 507.5p 0.4167 555p 0.4167
-+ 570p 0.5500 617.5p 0.5500 632.5p 0.3500 680p 0.3500 695p 0.4833 742.5p 0.4833
-+ 757.5p 0.5500 805p 0.5500 820p 0.4167 867.5p 0.4167 882.5p 0.3500 930p 0.3500
-+ 945p 0.5500
+Vfar_p far_p 0 dc {far_cm} ac 0.5 pwl
++ 0p {far_cm+0.1} 55p {far_cm+0.1} 70p {far_cm-0.1} 117.5p {far_cm-0.1} 132.5p {far_cm+0.0333} 180p {far_cm+0.0333}
++ 195p {far_cm-0.0333} 242.5p {far_cm-0.0333} 257.5p {far_cm+0.1} 305p {far_cm+0.1} 320p {far_cm+0.1} 367.5p {far_cm+0.1}
++ 382.5p {far_cm-0.1} 430p {far_cm-0.1} 445p {far_cm-0.0333} 492.5p {far_cm-0.0333} 507.5p {far_cm+0.0333} 555p {far_cm+0.0333}
++ 570p {far_cm-0.1} 617.5p {far_cm-0.1} 632.5p {far_cm+0.1} 680p {far_cm+0.1} 695p {far_cm-0.0333} 742.5p {far_cm-0.0333}
++ 757.5p {far_cm-0.1} 805p {far_cm-0.1} 820p {far_cm+0.0333} 867.5p {far_cm+0.0333} 882.5p {far_cm+0.1} 930p {far_cm+0.1}
++ 945p {far_cm-0.1}
+Vfar_n far_n 0 dc {far_cm} ac -0.5 pwl
++ 0p {far_cm-0.1} 55p {far_cm-0.1} 70p {far_cm+0.1} 117.5p {far_cm+0.1} 132.5p {far_cm-0.0333} 180p {far_cm-0.0333}
++ 195p {far_cm+0.0333} 242.5p {far_cm+0.0333} 257.5p {far_cm-0.1} 305p {far_cm-0.1} 320p {far_cm-0.1} 367.5p {far_cm-0.1}
++ 382.5p {far_cm+0.1} 430p {far_cm+0.1} 445p {far_cm+0.0333} 492.5p {far_cm+0.0333} 507.5p {far_cm-0.0333} 555p {far_cm-0.0333}
++ 570p {far_cm+0.1} 617.5p {far_cm+0.1} 632.5p {far_cm-0.1} 680p {far_cm-0.1} 695p {far_cm+0.0333} 742.5p {far_cm+0.0333}
++ 757.5p {far_cm+0.1} 805p {far_cm+0.1} 820p {far_cm-0.0333} 867.5p {far_cm-0.0333} 882.5p {far_cm-0.1} 930p {far_cm-0.1}
++ 945p {far_cm+0.1}
 Rfar_p far_p padp 50
 Rfar_n far_n padn 50
 

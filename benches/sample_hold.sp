@@ -1,5 +1,6 @@
 sample_hold settling, pedestal, droop and bandwidth behind the ctle output impedance, and kickback into the real ctle
 .param wire_scale=1
+.param far_cm=0.45
 .param cm={vdd-0.15}
 .param step=0.4
 .param held=0.2
@@ -118,7 +119,7 @@ vckn ckn_source 0 pulse({vdd} 0 10p 15p 15p 47.5p 125p)
 * two fronts, identical but for the voltage that half A holds when its first window opens.
 * the held voltages are set with .ic, so the far end can stay still and the difference
 * between the fronts is the kickback alone, free of any cursor of the channel or the ctle
-vfar far 0 0.45
+vfar far 0 {far_cm}
 Xfront_high far far high_p high_n h1p h1n h2p h2n h3p h3n h4p h4n track_high trackb_high latch_high track_b_high
 + ckp_source ckn_source low_source vcm_source ibias_ctle ibias_int vdd front
 Xfront_low far far low_p low_n l1p l1n l2p l2n l3p l3n l4p l4n track_low trackb_low latch_low track_b_low

@@ -31,8 +31,11 @@ def corners():
 
 
 def header(corner_name):
-    corner = corners()[corner_name]
-    lines = [f"* {corner_name}",
+    return corner_header(corner_name, corners()[corner_name])
+
+
+def corner_header(name, corner):
+    lines = [f"* {name}",
              f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              ".option seed=1",
              f".temp {corner['temp']}",
@@ -137,10 +140,21 @@ def main():
     parser = argparse.ArgumentParser(description="run one bench deck at one corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", help="a crossing of benches/crossings.toml, run in place of the corner")
     args = parser.parse_args()
     deck = Path(args.deck)
-    folder = ROOT / "build" / "bench" / deck.stem / args.corner
-    text = compose(deck.read_text(), header(args.corner), netlist())
+    if args.crossing:
+        from quoinrx import crossings
+        try:
+            deck_text, header_text = crossings.prepare(deck, args.crossing)
+        except crossings.CrossingError as error:
+            print(error, file=sys.stderr)
+            sys.exit(1)
+        folder = ROOT / "build" / "corners" / deck.stem / args.crossing
+    else:
+        deck_text, header_text = deck.read_text(), header(args.corner)
+        folder = ROOT / "build" / "bench" / deck.stem / args.corner
+    text = compose(deck_text, header_text, netlist())
     try:
         found = figures(run(text, folder, deck.stem), loop_measures(text))
     except SimulationError as error:
