@@ -1,12 +1,13 @@
 integrator bias code, four-step search of the end common mode against vref at 16 gbd
 .include $ROOT/spice/slicer.sp
 .param wire_scale=1
+.param far_cm=0.45
 vdd vdd 0 {vdd}
 
 * ctle and the bias block, for the input common mode and vref of the corner
 Iref vdd iref 20u
 Xbias iref code3 code2 code1 code0 rate ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias
-Vfar far 0 0.45
+Vfar far 0 {far_cm}
 Rfar_p far padp 50
 Rfar_n far padn 50
 Xterm padp padn line_p line_n 0 vcm vdd 0 rx_term

@@ -2,8 +2,9 @@ import pytest
 
 from quoinrx import crossings, spice
 
-GOOD = """benches = ["divider"]
-far_end_benches = ["divider"]
+GOOD = """benches = ["bias_calibration", "divider"]
+far_end_benches = ["term"]
+calibrated_benches = ["divider"]
 
 [[crossing]]
 name = "cold"
@@ -33,6 +34,7 @@ far_cm = 0.4
 
 DECK = """far end common mode
 .param far_cm=0.45
+.param bias_code=8
 Vfar far 0 {far_cm}
 R1 far 0 1k
 .control
@@ -82,8 +84,24 @@ def test_far_end_crossing_refuses_a_deck_without_one_parameter(tmp_path, deck):
 
 
 def test_far_end_crossings_take_the_far_end_benches(tmp_path):
-    text = GOOD.replace('far_end_benches = ["divider"]', 'far_end_benches = ["term"]')
-    assert crossings.cases(write(tmp_path, text)) == [("divider", "cold"), ("divider", "hot"), ("term", "far_low")]
+    assert crossings.cases(write(tmp_path, GOOD)) == [("bias_calibration", "cold"), ("divider", "cold"),
+                                                       ("bias_calibration", "hot"), ("divider", "hot"),
+                                                       ("term", "far_low")]
+
+
+def test_calibrated_bench_takes_the_code_given(tmp_path):
+    text, _ = crossings.prepare(write(tmp_path, DECK, "deck.sp"), "cold", write(tmp_path, GOOD), bias=5)
+    assert ".param bias_code=5\n" in text and ".param bias_code=8" not in text
+    with pytest.raises(crossings.CrossingError, match="bias_code"):
+        crossings.prepare(write(tmp_path, DECK.replace(".param bias_code=8\n", ""), "deck.sp"), "cold",
+                          write(tmp_path, GOOD), bias=5)
+
+
+@pytest.mark.parametrize("code", [None, 4.5, 16, -1])
+def test_calibration_code_refuses_a_bad_figure(code):
+    with pytest.raises(crossings.CrossingError):
+        crossings.calibration_code({} if code is None else {"bias_code": code})
+    assert crossings.calibration_code({"bias_code": 6.0}) == 6
 
 
 @pytest.mark.parametrize("old, new", [
@@ -95,7 +113,11 @@ def test_far_end_crossings_take_the_far_end_benches(tmp_path):
     ("res_scale = 0.85", "res_scale = 0.7"),
     ("far_cm = 0.4", "far_cm = 0.9"),
     ('name = "hot"', 'name = "cold"'),
-    ('benches = ["divider"]\nfar', "far"),
+    ('benches = ["bias_calibration", "divider"]\nfar', "far"),
+    ('benches = ["bias_calibration", "divider"]', 'benches = ["divider", "bias_calibration"]'),
+    ('benches = ["bias_calibration", "divider"]', 'benches = ["divider"]'),
+    ('calibrated_benches = ["divider"]\n', ""),
+    ('far_end_benches = ["term"]', 'far_end_benches = ["divider"]'),
     ("[[crossing]]", "[[crossing"),
 ])
 def test_garbled_crossings_fail(tmp_path, old, new):
@@ -114,9 +136,12 @@ def test_unknown_crossing_and_missing_file_fail(tmp_path):
 
 def test_project_set_runs_on_existing_benches():
     found, lists = crossings.load()
-    for bench in lists["benches"] + lists["far_end_benches"]:
+    for bench in lists["benches"] + lists["far_end_benches"] + lists["calibrated_benches"]:
         assert (spice.ROOT / "benches" / f"{bench}.sp").exists()
     for bench in lists["far_end_benches"]:
         deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
         assert crossings.FAR_CM.findall(deck) == [".param far_cm=0.45\n"]
+    for bench in lists["calibrated_benches"]:
+        deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
+        assert len(crossings.BIAS_CODE.findall(deck)) == 1
     assert any("far_cm" in crossing for crossing in found.values())
