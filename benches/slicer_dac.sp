@@ -1,6 +1,7 @@
 slicer code-to-threshold table, every point bracketed by two opposite decisions
 .include $ROOT/spice/slicer.sp
 .param wire_scale=1
+.param far_cm=0.45
 .param rate=0
 .param bias_code=8
 .param unit={62.5e-12*(1+rate)}
@@ -9,7 +10,7 @@ slicer code-to-threshold table, every point bracketed by two opposite decisions
 .param cm={vdd-0.15}
 vdd vdd 0 {vdd}
 
-* ctle output common mode, code 0 behind rx_term with the far end idle at 0.45 v
+* ctle output common mode, code 0 behind rx_term with the far end idle at far_cm
 Vreference_supply reference_supply 0 {vdd}
 Ireference reference_supply ibias_ctle 80u
 Nreference ibias_ctle ibias_ctle 0 0 nmos_lvt l=20n nfin=4
@@ -17,8 +18,8 @@ Creference ibias_ctle 0 2p
 Vcm vcm_source 0 0.45
 Rcm vcm_source vcm 5.1k
 Ccm vcm 0 2p
-Vfar_p far_p 0 0.45
-Vfar_n far_n 0 0.45
+Vfar_p far_p 0 {far_cm}
+Vfar_n far_n 0 {far_cm}
 Rfar_p far_p padp 50
 Rfar_n far_n padn 50
 Xterm padp padn ctle_inp ctle_inn 0 vcm vdd 0 rx_term
