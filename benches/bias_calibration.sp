@@ -4,6 +4,10 @@ integrator bias code, four-step search of the end common mode against vref at 16
 .param far_cm=0.45
 vdd vdd 0 {vdd}
 
+* gmin stepping met a singular matrix on the bias block's start-up device with the far end at
+* 0.50 v, so source stepping goes alone
+.option gminsteps=0
+
 * ctle and the bias block, for the input common mode and vref of the corner
 Iref vdd iref 20u
 Xbias iref code3 code2 code1 code0 rate ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias
