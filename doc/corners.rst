@@ -443,7 +443,7 @@ Threshold DAC range at ss and 0 °C
    The table reaches 172.4 mV at +63 and -172.0 mV at -63, 2.7 and 3.0 mV short of the 175.1 mV
    that the ss outer level plus 30 mV needs, against 202.9 mV at the locked ss corner (design
    review, R18). The DAC line at bias code 8 is the same as at the locked ss corner (12.7 against
-   12.8 µA a fin in ``benches/bias.sp``), but the calibration takes code 8 at 0 °C against 6 at
+   12.8 µA a fin in the log of ``benches/bias.sp``), but the calibration takes code 8 at 0 °C against 6 at
    105 °C, so the pair runs at more current and a higher gm, and the LSB falls to 2.73 mV. The
    outer level at this crossing is not known, because the model runs only at the locked corners.
    The range is the subject of four recorded attempts (design failures) and is not changed here.
@@ -451,8 +451,8 @@ Threshold DAC range at ss and 0 °C
 Reset window at ff, 105 °C and 0.665 V
    The reset opens 23.2 ps after the latch clock, 3.26 ps before the StrongARM reaches full swing
    (26.4 ps), against 1.44 ps after it at the locked ff corner. From the locked ff corner the
-   StrongARM slows by 8.3 ps and the clock buffer's delay to the reset by only 3.7 ps, because the
-   StrongARM's tail and latch have less headroom at 0.665 V. With passives at -15% at ss the
+   StrongARM slows by 8.3 ps at 0.665 V and 105 °C, and the clock buffer's delay to the reset by
+   only 3.7 ps. With passives at -15% at ss the
    margin is -0.80 ps, against -1.42 ps at the locked ss corner. Both decisions of ±1 mV are right
    in every case. This is the window case of design review R14, which is pending.
 
@@ -461,8 +461,8 @@ Hold droop
    passives at -15%, against 1 mV. The slvt passgate leaks most at ff and 105 °C, and the hold
    capacitor is 15% smaller there. The sample-and-hold bench gives 7.67 mV of droop and 10.1 mV of
    pedestal at that crossing, against 2.85 and 8.46 mV at the locked ff corner
-   (``make bench DECK=benches/sample_hold.sp CORNER=ff`` on commit 16cf0d4). The locked corners
-   already miss both limits, and the sample-and-hold budget stands on the pending list.
+   (``make bench DECK=benches/sample_hold.sp CORNER=ff`` on commit 16cf0d4). The locked ss and ff
+   corners already miss both limits, and the sample-and-hold budget stands on the pending list.
 
 Integrator reset
    25 ps after the reset opens, the integrator is 11.3 mV (ss, 0 °C) and 16.4 mV (ss, passives
