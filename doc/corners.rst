@@ -443,10 +443,11 @@ Threshold DAC range at ss and 0 °C
    The table reaches 172.4 mV at +63 and -172.0 mV at -63, 2.7 and 3.0 mV short of the 175.1 mV
    that the ss outer level plus 30 mV needs, against 202.9 mV at the locked ss corner (design
    review, R18). The DAC line at bias code 8 is the same as at the locked ss corner (12.7 against
-   12.8 µA a fin in the log of ``benches/bias.sp``), but the calibration takes code 8 at 0 °C against 6 at
-   105 °C, so the pair runs at more current and a higher gm, and the LSB falls to 2.73 mV. The
-   outer level at this crossing is not known, because the model runs only at the locked corners.
-   The range is the subject of four recorded attempts (design failures) and is not changed here.
+   12.8 µA a fin in the log of ``benches/bias.sp``), but the calibration takes code 8 at 0 °C
+   against 6 at 105 °C, so the pair runs at more current and a higher gm, and the LSB falls to
+   2.73 mV. The outer level at this crossing is not known, because the model runs only at the
+   locked corners. The range is the subject of four recorded attempts (design failures) and is not
+   changed here.
 
 Reset window at ff, 105 °C and 0.665 V
    The reset opens 23.2 ps after the latch clock, 3.26 ps before the StrongARM reaches full swing
