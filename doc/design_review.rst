@@ -62,7 +62,11 @@ on the pending list.
      - One search in each chopper polarity, mean code applied (cal_integrator behind cal_chopper).
      - ``benches/replica.sp`` flips the comparator's decision with the chopper at tt, ss and ff. The
        logic bench's L1 offsets of +3 and -3 sigma at tt train to within 1.63 codes of the model's
-       ideal codes. The summer bench's seeds are not built.
+       ideal codes. The summer bench (``python3 -m quoinrx.summer_bench``) runs the search in both
+       polarities on the replica with L1 mismatch, over two seeds and forced L1 offsets of +30 and
+       -30 mV, at tt, ss and ff and both rates. The forced cases take codes 4, 6 and 3 at 16 GBd (tt,
+       ss, ff), and one polarity's search ends at a code limit at ss and 8 GBd and at ff (design
+       failures). The worst end common mode is 24.15 mV at ss and 16 GBd, against 40 mV.
    * - DR8
      - 2kT/C on a 4 fF hold capacitor exceeded the noise budget.
      - medium
@@ -152,7 +156,9 @@ on the pending list.
      - Window +-63, lag and pad-to-word latency printed, one aligner for the lane and the word reader,
        which exits non-zero with no latency on any mismatch.
      - Tests in ``tests/test_analyse.py`` and ``tests/test_words.py``. The lane printed a lag of -14
-       symbols at tt, ss and ff (CI lanes on commit 8ed000d).
+       symbols at tt, ss and ff (CI lanes on commit 8ed000d). The latency bench
+       (``python3 -m quoinrx.latency_bench``) gives 1.357 ns from the pads to the word register at
+       ss against the lane's 1.354 ns, with its measurement tested in ``tests/test_latency_bench.py``.
    * - R6
      - The threshold DAC's noise was in no budget.
      - medium
@@ -170,7 +176,9 @@ on the pending list.
        from a local reference at 24 fins each.
      - ``benches/slicer_summer.sp`` with the input 30 mV under the CTLE's output common mode moves the
        end drop by 1.52% (tt), 1.96% (ss) and 1.46% (ff) at 16 GBd. The table bench drives the slicer at 0.554 V
-       (tt), 0.515 V (ss) and 0.601 V (ff).
+       (tt), 0.515 V (ss) and 0.601 V (ff). The summer bench measures the CTLE's output common mode
+       from rx_term and the CTLE in its own deck (0.554, 0.515 and 0.598 V) and drives the data
+       slicer there.
    * - R8
      - The sample-and-hold comments carried figures never measured, and settling and droop missed
        their budgets.
@@ -363,7 +371,8 @@ on the pending list.
      - medium
      - See R18. The DAC line no longer follows the bias code.
      - ``benches/slicer_summer.sp`` at ss: end common mode at +-63 24.9 mV (16 GBd) and 11.0 mV
-       (8 GBd) from its target, against 40 mV, on the rate-switched DAC line.
+       (8 GBd) from its target, against 40 mV, on the rate-switched DAC line. The summer bench after
+       calibration with L1 mismatch gives 24.15 mV (16 GBd) and 15.60 mV (8 GBd) at ss.
    * - R29
      - The logic bench had no corners while its slicers must decide as at tt, ss or ff.
      - medium

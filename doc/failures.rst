@@ -657,3 +657,43 @@ training's L1 carried the slicers' 1.95 mV rms noise, so one search pass in abou
 end common mode of the old sweep lay 2.7 mV under zero there and hid it. In the walk's training L1
 now reads the sweep without noise, as the bias search does and as the lane deck's replica has none,
 while the logic bench keeps L1's noise and offset.
+
+Bias search at a code limit under a 3 sigma L1 offset
+-----------------------------------------------------
+On the summer bench, each forced L1 offset of +30 or -30 mV ends one chopper polarity's search at
+code 15 at ss and 8 GBd and at code 0 at ff at both rates, so cal_integrator would raise its limit
+flag. 30 mV is three to six bias codes of L1 input, and the nominal code sits near an end of the
+range (2 to 3 at ff, 8 to 9 at ss and 8 GBd). The clipped mean is one code off, which at ff and
+16 GBd gives an end common mode 14.69 mV from its target where the unclipped seed's code gives
+8.07 mV. The row of 40 mV still holds, and no change was made.
+
+Latency bench alignment
+-----------------------
+The first latency bench at ss stopped because the demux outputs matched the sent data at no
+alignment. It required 32 compared slots where the run held 28, and its data in runs of four held
+zero groups that matched the zeros ahead of the data two groups apart. The data are now groups of
+four from the pattern 1101, each the complement of the one before, and at least four groups are
+compared.
+
+Calibration bench start with the far end at 0.50 V
+--------------------------------------------------
+With the far end's common mode at 0.50 V, ``benches/bias_calibration.sp`` met a singular matrix in
+gmin stepping on the bias block's start-up device, and the runner refused a log that had given code
+4 and 7.9 mV. gmin stepping through the bias loops is the cause, as on the replica bench. The bench
+now uses source stepping alone, which gives the same codes and end common modes at tt, ss and ff
+within 0.012 mV.
+
+Bias bench at ss and 0 °C
+-------------------------
+At the ss crossing at 0 °C, ``benches/bias.sp`` printed every figure within its limit (largest code
+step 5.52%), but source stepping reported a singular matrix on the bench's own 10-fin load during
+the code sweep at rate 0 and code 6, and the runner refuses such a log. The bias block is not at
+fault. The bench is unchanged and the case is listed as missed in the crossed corners.
+
+Threshold DAC range at ss and 0 °C
+----------------------------------
+At the ss crossing at 0 °C, the calibration takes bias code 8 against 6 at the locked ss corner,
+while the DAC line stays at 12.7 uA a fin, so the LSB falls to 2.73 mV and +63 gives 172.4 mV
+against the 175.05 mV that the locked ss corner's outer level plus 30 mV needs. The outer level at
+this crossing is not known, because the model runs only at the locked corners. No fix was made,
+because it would be a fifth attempt on the range.
