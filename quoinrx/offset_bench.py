@@ -140,10 +140,10 @@ def residuals(seeded, reference):
 
 
 def worst(found):
-    """The residual of largest magnitude, with its sign."""
+    """The largest magnitude of the residuals."""
     if not found:
         raise ValueError("no residual to judge")
-    return max((value for value, _ in found.values()), key=abs)
+    return max(abs(value) for value, _ in found.values())
 
 
 def setting_for(corner):

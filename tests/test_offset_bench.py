@@ -44,12 +44,12 @@ def test_residual_is_the_seed_less_the_reference_at_the_same_slicer():
     assert printed["offset_forced_mv"] == pytest.approx(1.25)
     assert printed["offset_seed_low_1_mv"] == pytest.approx(0.5)
     assert printed["trim_seed_high_2"] == -7 and printed["trim_forced"] == 9 and printed["trim_seed_mid_3"] == 3
-    assert printed["offset_mv"] == pytest.approx(-2.5)
+    assert printed["offset_mv"] == pytest.approx(2.5)
     assert printed["limit_hits"] == 0 and notes == []
 
 
-@pytest.mark.parametrize("first, second, expected", [(4.1, -6.2, -6.2), (-6.2, 4.1, -6.2), (6.2, -4.1, 6.2),
-                                                     (-4.1, 6.2, 6.2)])
+@pytest.mark.parametrize("first, second, expected", [(4.1, -6.2, 6.2), (-6.2, 4.1, 6.2), (6.2, -4.1, 6.2),
+                                                     (-4.1, 6.2, 6.2), (-4.1, 3.0, 4.1)])
 def test_worst_is_the_largest_magnitude_in_either_order(first, second, expected):
     printed, _ = offset_bench.summary(reference_figures(), seeded_figures({"low_1": first, "error_2": second}))
     assert printed["offset_mv"] == pytest.approx(expected)
@@ -190,8 +190,10 @@ Xerror ctle_p ctle_n q_error trim_slicer offset={error}
 def mock_run(tmp_path, offsets, level=50):
     """The deck's own control section on ideal slicers, each a comparator whose threshold is its offset
     plus a linear dac's. A code acts 50 ps after it is set, before the next trim read, and an input
-    150 ps after, between the next search read and the one after, as the sample-hold makes it."""
+    150 ps after, between the next search read and the one after, as the sample-hold makes it. The
+    transient takes 5 ps steps, since the ideal slicers have no edges to follow."""
     control = offset_bench.DECK.read_text().partition(".control\n")[2]
+    control = offset_bench.replace_once(control, "tran 1e-12 10e-9 0 1e-12\n", "tran 5e-12 10e-9 0 5e-12\n")
     halves = "".join(f"X{half} ctle_p ctle_n trim_half " + " ".join(f"{slicer}={offset:g}" for slicer, offset in
                                                                     zip(offset_bench.SLICERS, offsets[half])) + "\n"
                      for half in "abc")
