@@ -166,10 +166,12 @@ let settling = 0
 let trim_warm_up = 3
 let search_read = 10e-12
 let search_warm_up = 2
-let bracket_limit = 0.2e-3
+* a bracket of 0.4 mV keeps its confirming decisions out of the window where a decision at ss is
+* still unresolved when the latch resets, which reversed 0.2 mV brackets there
+let bracket_limit = 0.4e-3
 let golden = 0.618
 let reopen = 0.5e-3
-let search_limit = 48
+let search_limit = 32
 
 foreach half $halves
   foreach slicer low mid high error

@@ -5,7 +5,8 @@ The slicer offset bench trims seeded slicers with cal_offset's search and measur
 keeps at its operating threshold. ``python3 -m quoinrx.offset_bench --corner ss`` runs it by hand
 into ``build/slicer/ss``, and signoff runs it as bench ``slicer`` through ``$SIGNOFF_HEADER``,
 ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_DIR``. It exits non-zero with one ``error:`` line when a
-simulation fails or a figure is missing, garbled, unbracketed or unresolved.
+simulation fails, a figure is missing or garbled, a threshold is not bracketed within 0.4 mV or a
+decision is unresolved at its read.
 
 Circuit
 -------
@@ -51,7 +52,7 @@ pairs, 7.07 mV on each device, from numpy's generator seeded with the CRC-32 of 
 integrator tails and the DAC cells stay nominal. The forced case sets +15 mV on the integrator's
 ``Nin_p`` and -15 mV on ``Nin_n``, an offset of -30 mV that the trim must reach with positive codes
 on top of the outer level. At tt, +15 mV on ``Nin_p`` alone moved the middle slicer's threshold from
--0.29 to -14.85 mV.
+-0.33 to -14.85 mV.
 
 Trim and measurement
 --------------------
@@ -92,8 +93,10 @@ clamped at ±63.
 
 After the trim the seeded run starts a transient of its own from the operating point at the
 operating codes, so the DAC has settled as it has in the chip once the level is trained. Each
-slicer's threshold is then bracketed within 0.2 mV by the table bench's search, and confirmed by two
-more decisions at the bracket's ends. The search input is a DC source in series with each slicer's
+slicer's threshold is then bracketed within 0.4 mV by the table bench's search, in at most 32
+periods. A threshold not confirmed by two more decisions at the bracket's ends is kept with a note.
+At ss a decision within about 0.1 mV of the threshold may still be unresolved when the latch resets,
+which left 0.2 mV brackets reversing there. The search input is a DC source in series with each slicer's
 inputs, so each slicer takes its own input while the four of a half still share the CTLE's output,
 its kickback and the far end's leakage. A seed's residual offset is its threshold less the
 reference's at the same slicer.

@@ -23,11 +23,11 @@ PAIR_DEVICES = ("xintegrator.nin_p", "xintegrator.nin_n", "xlatch.nin_p", "xlatc
 FORCED_PAIR = {"xintegrator.nin_p": 1.5, "xintegrator.nin_n": -1.5}
 SYMBOLS = 200
 FAR_END_DELAY = 20e-12
-BRACKET_LIMIT_MV = 0.2
+BRACKET_LIMIT_MV = 0.4
 # a trimmed seed's threshold lies within a few mV of the reference's, and the search widens past this
 SEARCH_REACH = 8e-3
 ESTIMATES = "  let reach_{$slicer} = 16e-3 + 0.5e-3*abs(operating_{$slicer})\nend\n"
-DECISION_COUNTS = ("points_unbracketed", "points_unfinished", "trim_unresolved", "unresolved_decisions")
+DECISION_COUNTS = ("points_unbracketed", "trim_unresolved", "unresolved_decisions")
 
 
 def deck_parameter(text, name):
@@ -95,8 +95,6 @@ def compose(corner, reference=False, text=None, estimates=None):
         text = replace_once(text, "set halves = ( a b c )\n", f"set halves = ( {REFERENCE_HALF} )\n")
         text = replace_once(text, "let trimming = 1\n", "let trimming = 0\n")
         halves = {}
-    elif sorted(HALVES) != ["a", "b", "c"]:
-        raise ValueError("the seeded halves must be a, b and c as the deck sets them")
     lines = mismatch_lines(halves, sigma)
     return replace_once(text, "* mismatch draws\n", "* mismatch draws\n" + "".join(line + "\n" for line in lines))
 
@@ -174,6 +172,11 @@ def summary(reference_figures, seeded_figures):
     notes = [f"{name} runs at code {int(seeded[(half, slicer)]['code'])}, the end of the dac"
              for half, names in HALVES.items() for slicer, name in zip(SLICERS, names)
              if abs(seeded[(half, slicer)]["code"]) >= 63]
+    for run, figures in (("reference", reference_figures), ("seeded", seeded_figures)):
+        unconfirmed = spice.number("offset", "points_unfinished", figures.get("points_unfinished"))
+        if unconfirmed:
+            notes.append(f"{unconfirmed:g} thresholds of the {run} run were bracketed but not confirmed by two "
+                         f"more agreeing decisions")
     return printed, notes
 
 

@@ -69,9 +69,9 @@ def test_a_trim_at_the_end_is_counted_and_kept():
                                     lambda figures: figures.pop("trim_unresolved"),
                                     lambda figures: figures.update(threshold_mv_c_error=float("nan")),
                                     lambda figures: figures.update(threshold_mv_a_low="1.2.3"),
-                                    lambda figures: figures.update(bracket_mv_a_high=0.35),
                                     lambda figures: figures.update(bracket_mv_a_high=0.0),
-                                    lambda figures: figures.update(points_unfinished=1),
+                                    lambda figures: figures.pop("points_unfinished"),
+                                    lambda figures: figures.update(bracket_mv_a_high=0.45),
                                     lambda figures: figures.update(unresolved_decisions=2),
                                     lambda figures: figures.update(trim_b_low=2.5),
                                     lambda figures: figures.update(trim_b_low=64),
@@ -232,3 +232,11 @@ def test_control_trims_and_measures_ideal_slicers_to_the_known_codes(tmp_path):
             assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx((offset + LSB * code) * 1e3, abs=0.2)
     assert figures["limit_hits"] == hits == 2
     assert figures["points_unfinished"] == 0 and figures["trim_unresolved"] == 0
+
+
+def test_an_unconfirmed_threshold_is_noted_and_kept():
+    seeded = seeded_figures({"mid_2": -1.5})
+    seeded["points_unfinished"] = 2
+    printed, notes = offset_bench.summary(reference_figures(), seeded)
+    assert printed["offset_seed_mid_2_mv"] == pytest.approx(-1.5)
+    assert notes == ["2 thresholds of the seeded run were bracketed but not confirmed by two more agreeing decisions"]
