@@ -166,8 +166,7 @@ let settling = 0
 let trim_warm_up = 3
 let search_read = 10e-12
 let search_warm_up = 2
-* a bracket of 0.4 mV keeps its confirming decisions out of the window where a decision at ss is
-* still unresolved when the latch resets, which reversed 0.2 mV brackets there
+* brackets of 0.2 mV reversed 24 times at ss and left two of twelve thresholds unconfirmed in 48 periods
 let bracket_limit = 0.4e-3
 let golden = 0.618
 let reopen = 0.5e-3

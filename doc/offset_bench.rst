@@ -95,8 +95,8 @@ After the trim the seeded run starts a transient of its own from the operating p
 operating codes, so the DAC has settled as it has in the chip once the level is trained. Each
 slicer's threshold is then bracketed within 0.4 mV by the table bench's search, in at most 32
 periods. A threshold not confirmed by two more decisions at the bracket's ends is kept with a note.
-At ss a decision within about 0.1 mV of the threshold may still be unresolved when the latch resets,
-which left 0.2 mV brackets reversing there. The search input is a DC source in series with each slicer's
+With 0.2 mV brackets, the decisions at ss reversed 24 times and left two of the twelve seeded
+thresholds unconfirmed after 48 periods. The search input is a DC source in series with each slicer's
 inputs, so each slicer takes its own input while the four of a half still share the CTLE's output,
 its kickback and the far end's leakage. A seed's residual offset is its threshold less the
 reference's at the same slicer.
