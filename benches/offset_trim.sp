@@ -162,7 +162,6 @@ end
 * counts from 8 ns after a code change, so in the chip the dac's unit gate has settled further than here.
 let trim_read = -15e-12
 let decisions_per_step = 1
-let settling = 0
 let trim_warm_up = 3
 let search_read = 10e-12
 let search_warm_up = 2
@@ -282,21 +281,19 @@ while finished eq 0
   * trim step
   if (searching eq 0)*(cycle gt trim_warm_up) gt 0
     let counted = counted + 1
-    if counted gt settling
-      foreach half $halves
-        foreach slicer low mid high error
-          let own_pass = trim_pass_{$slicer}
-          if own_pass eq pass
-            let decision = v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last]
-            if abs(decision) lt supply/2
-              let trim_unresolved = trim_unresolved + 1
-            end
-            let ones_{$half}_{$slicer} = ones_{$half}_{$slicer} + (decision gt 0)
+    foreach half $halves
+      foreach slicer low mid high error
+        let own_pass = trim_pass_{$slicer}
+        if own_pass eq pass
+          let decision = v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last]
+          if abs(decision) lt supply/2
+            let trim_unresolved = trim_unresolved + 1
           end
+          let ones_{$half}_{$slicer} = ones_{$half}_{$slicer} + (decision gt 0)
         end
       end
     end
-    if counted ge settling + decisions_per_step
+    if counted ge decisions_per_step
       let tested = 2^bit
       foreach half $halves
         foreach slicer low mid high error

@@ -120,3 +120,43 @@ Printed figures
      - The trim code that each search ended at.
    * - limit_hits
      - The number of searches that ended at -63 or +63. A seed at the end is still measured.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (schematic)
+     - tt
+     - ss
+     - ff
+   * - offset_mv, limit 8
+     - TT_WORST
+     - SS_WORST
+     - 10.77
+   * - worst seed
+     - TT_SEED
+     - SS_SEED
+     - error_1, -10.77
+   * - offset_forced_mv, trim_forced
+     - TT_FORCED
+     - SS_FORCED
+     - 3.03, 8
+   * - limit_hits
+     - TT_HITS
+     - SS_HITS
+     - 0
+   * - CPU minutes, whole command
+     - TT_CPU
+     - SS_CPU
+     - 10.4
+
+The row is missed at every corner by the error and low slicers, while every middle slicer keeps
+less than 3.3 mV. The trim cancels the offset at code 0, where the StrongARM's offset reaches the
+input through the integrator's gain there, and the integrator's gain is lower at the outer
+thresholds. A hand run of the reference deck at tt with +15 mV of delvtrand on the StrongARM's
+``Nin_p`` of every slicer moved the thresholds at codes -34, 0, 34 and 50 by -23.1, -15.1, -22.6
+and -26.8 mV, against -15.1, -14.4, -13.9 and -13.3 mV with it on the integrator's ``Nin_p``. The
+forced case, on the integrator's pair alone, keeps 3 mV or less.
