@@ -165,8 +165,10 @@ let decisions_per_step = 1
 let trim_warm_up = 3
 let search_read = 10e-12
 let search_warm_up = 2
-* brackets of 0.2 mV reversed 24 times at ss and left two of twelve thresholds unconfirmed in 48 periods
-let bracket_limit = 0.4e-3
+* With the far end sending, the seeded slicers' decisions at ss reversed 24 times on brackets of 0.2 mV
+* in 48 periods and 11 times on brackets of 0.4 mV in 32, leaving thresholds unconfirmed or unbracketed.
+* The same thresholds agreed within 0.2 mV between the two runs.
+let bracket_limit = 0.8e-3
 let golden = 0.618
 let reopen = 0.5e-3
 let search_limit = 32

@@ -5,7 +5,7 @@ The slicer offset bench trims seeded slicers with cal_offset's search and measur
 keeps at its operating threshold. ``python3 -m quoinrx.offset_bench --corner ss`` runs it by hand
 into ``build/slicer/ss``, and signoff runs it as bench ``slicer`` through ``$SIGNOFF_HEADER``,
 ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_DIR``. It exits non-zero with one ``error:`` line when a
-simulation fails, a figure is missing or garbled, a threshold is not bracketed within 0.4 mV or a
+simulation fails, a figure is missing or garbled, a threshold is not bracketed within 0.8 mV or a
 decision is unresolved at its read.
 
 Circuit
@@ -93,10 +93,11 @@ clamped at ±63.
 
 After the trim the seeded run starts a transient of its own from the operating point at the
 operating codes, so the DAC has settled as it has in the chip once the level is trained. Each
-slicer's threshold is then bracketed within 0.4 mV by the table bench's search, in at most 32
+slicer's threshold is then bracketed within 0.8 mV by the table bench's search, in at most 32
 periods. A threshold not confirmed by two more decisions at the bracket's ends is kept with a note.
-With 0.2 mV brackets, the decisions at ss reversed 24 times and left two of the twelve seeded
-thresholds unconfirmed after 48 periods. The search input is a DC source in series with each slicer's
+With the far end sending, the seeded decisions at ss reversed 24 times on 0.2 mV brackets and 11
+times on 0.4 mV brackets, and left thresholds unconfirmed or unbracketed, while the same thresholds
+agreed within 0.2 mV between the two runs. The search input is a DC source in series with each slicer's
 inputs, so each slicer takes its own input while the four of a half still share the CTLE's output,
 its kickback and the far end's leakage. A seed's residual offset is its threshold less the
 reference's at the same slicer.

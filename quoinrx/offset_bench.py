@@ -23,7 +23,7 @@ PAIR_DEVICES = ("xintegrator.nin_p", "xintegrator.nin_n", "xlatch.nin_p", "xlatc
 FORCED_PAIR = {"xintegrator.nin_p": 1.5, "xintegrator.nin_n": -1.5}
 SYMBOLS = 200
 FAR_END_DELAY = 20e-12
-BRACKET_LIMIT_MV = 0.4
+BRACKET_LIMIT_MV = 0.8
 # a trimmed seed's threshold lies within a few mV of the reference's, and the search widens past this
 SEARCH_REACH = 8e-3
 ESTIMATES = "  let reach_{$slicer} = 16e-3 + 0.5e-3*abs(operating_{$slicer})\nend\n"

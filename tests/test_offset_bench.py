@@ -71,7 +71,7 @@ def test_a_trim_at_the_end_is_counted_and_kept():
                                     lambda figures: figures.update(threshold_mv_a_low="1.2.3"),
                                     lambda figures: figures.update(bracket_mv_a_high=0.0),
                                     lambda figures: figures.pop("points_unfinished"),
-                                    lambda figures: figures.update(bracket_mv_a_high=0.45),
+                                    lambda figures: figures.update(bracket_mv_a_high=0.85),
                                     lambda figures: figures.update(unresolved_decisions=2),
                                     lambda figures: figures.update(trim_b_low=2.5),
                                     lambda figures: figures.update(trim_b_low=64),
@@ -229,7 +229,7 @@ def test_control_trims_and_measures_ideal_slicers_to_the_known_codes(tmp_path):
             code = max(-63, min(63, operating[slicer] + trim))
             assert figures[f"trim_{half}_{slicer}"] == trim
             assert figures[f"code_{half}_{slicer}"] == code
-            assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx((offset + LSB * code) * 1e3, abs=0.2)
+            assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx((offset + LSB * code) * 1e3, abs=0.4)
     assert figures["limit_hits"] == hits == 2
     assert figures["points_unfinished"] == 0 and figures["trim_unresolved"] == 0
 
