@@ -134,30 +134,31 @@ Results
      - ss
      - ff
    * - offset_mv, limit 8
-     - TT_WORST
-     - SS_WORST
+     - 12.55
+     - 10.67
      - 10.77
    * - worst seed
-     - TT_SEED
-     - SS_SEED
+     - error_1, -12.55
+     - error_1, -10.67
      - error_1, -10.77
    * - offset_forced_mv, trim_forced
-     - TT_FORCED
-     - SS_FORCED
+     - -1.35, 8
+     - -3.52, 8
      - 3.03, 8
    * - limit_hits
-     - TT_HITS
-     - SS_HITS
+     - 0
+     - 0
      - 0
    * - CPU minutes, whole command
-     - TT_CPU
-     - SS_CPU
+     - 10.6
+     - 12.3
      - 10.4
 
-The row is missed at every corner by the error and low slicers, while every middle slicer keeps
-less than 3.3 mV. The trim cancels the offset at code 0, where the StrongARM's offset reaches the
-input through the integrator's gain there, and the integrator's gain is lower at the outer
-thresholds. A hand run of the reference deck at tt with +15 mV of delvtrand on the StrongARM's
-``Nin_p`` of every slicer moved the thresholds at codes -34, 0, 34 and 50 by -23.1, -15.1, -22.6
-and -26.8 mV, against -15.1, -14.4, -13.9 and -13.3 mV with it on the integrator's ``Nin_p``. The
-forced case, on the integrator's pair alone, keeps 3 mV or less.
+The tt and ss columns ran on commit d707962 and the ff column on commit 53bac13, whose 0.4 mV
+brackets all closed at ff. The row is missed at every corner by error_1, and at tt also by error_2
+and low_3 and at ff by low_3. Every middle slicer keeps 3.3 mV or less, and the forced case, on the
+integrator's pair alone, 3.6 mV or less. The trim cancels the offset at code 0, and the StrongARM's
+offset reaches the input through a lower integrator gain at the outer thresholds. A hand run of the
+reference deck at tt with +15 mV of delvtrand on the StrongARM's ``Nin_p`` of every slicer moved the
+thresholds at codes -34, 0, 34 and 50 by -23.1, -15.1, -22.6 and -26.8 mV, against -15.1, -14.4,
+-13.9 and -13.3 mV with it on the integrator's ``Nin_p``.
