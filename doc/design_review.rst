@@ -44,7 +44,8 @@ on the pending list.
      - high
      - Series gates open during trim and the CTLE inputs tied to vcm.
      - ``benches/rx_term_trim.sp`` with the far end sending: residual input 2e-5 mV at tt,
-       0.008 mV at ss (limit 0.5 mV). Mismatch is not applied.
+       0.008 mV at ss (limit 0.5 mV). The slicer bench trims seeded slicers behind rx_term and the
+       CTLE in trim with the far end sending PAM4 PRBS7 (see R2).
    * - DR5
      - The reset started before the StrongARM had resolved a near-threshold input.
      - medium
@@ -134,7 +135,11 @@ on the pending list.
      - ``benches/slicer_summer.sp``: slope at +-41 against zero 1.025 (tt), 0.937 (ss) and 1.062 (ff)
        at 16 GBd and 1.016, 0.966 and 1.048 at 8 GBd. In the lane bench
        ``benches/slicer_dac.sp`` gives 0.995 (tt), 0.944 (ss) and 1.008 (ff) at +41 at 16 GBd.
-       The 8 GBd table is not run.
+       The slicer bench (``python3 -m quoinrx.offset_bench``) trims 11 seeded slicers and a forced
+       case by cal_offset's search and measures each at its operating threshold: the worst residual
+       is 12.55 mV (tt), 10.67 mV (ss) and 10.77 mV (ff), against 8 mV, because the StrongARM's
+       offset refers through a lower integrator gain at the outer thresholds (design failures).
+       Listed as pending.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.
      - medium
@@ -283,7 +288,10 @@ on the pending list.
        plus 30 mV of 184.6, 170.6 and 174.6 mV and of 204.9, 192.8 and 195.3 mV. The tt table at
        8 GBd has 0.6 mV to spare. The slope at +-41 against zero is 1.086 (16 GBd) and 1.090
        (8 GBd) at ff. The logic bench's error slicer at -3 sigma at ff, which timed out in the level
-       step on the old DAC line, trains on the logic cases of the new one.
+       step on the old DAC line, trains on the logic cases of the new one. The 8 GBd table of
+       ``python3 -m quoinrx.thresholds`` gives +63 at 205.51, 203.95 and 242.19 mV against 205.17,
+       191.83 and 195.52 mV, so tt has 0.34 mV to spare. The slicer bench's forced -3 sigma error
+       slicer trims to code 8 with a residual of 1.35 mV (tt), 3.52 mV (ss) and 3.03 mV (ff).
    * - R19
      - The hold node kept 5.6% of the sample before at ss, because tracking opened late in the reset
        window.

@@ -697,3 +697,23 @@ while the DAC line stays at 12.7 uA a fin, so the LSB falls to 2.73 mV and +63 g
 against the 175.05 mV that the locked ss corner's outer level plus 30 mV needs. The outer level at
 this crossing is not known, because the model runs only at the locked corners. No fix was made,
 because it would be a fifth attempt on the range.
+
+Trimmed offset at the outer thresholds
+--------------------------------------
+The slicer bench (``python3 -m quoinrx.offset_bench``) gives a worst residual offset of 12.55 mV
+at tt, 10.67 mV at ss and 10.77 mV at ff after trim, against 8 mV. The misses are on the error
+slicers and one low slicer, while the middle slicers stay within 3.3 mV and the forced -3 sigma
+case on the integrator pair within 3.6 mV. The StrongARM's offset reaches the input through the
+integrator's gain, which at codes of +-34 and 50 is 1.5 to 1.8 times lower than at code 0, while
+the integrator pair's own offset refers about one to one at every code. A trim found with the
+input shorted at code 0 therefore leaves part of the latch's offset at the operating thresholds,
+although the threshold transfer itself stays linear. No design change is made yet. A trim that
+acts at the operating threshold or ahead of the integrator, or more integrator gain at the outer
+thresholds, would remove it.
+
+Slicer bench brackets
+---------------------
+With threshold brackets of 0.2 mV and 0.4 mV, the seeded slicers at ss reversed their decision 24
+and 11 times and left thresholds unconfirmed or unbracketed, which the bench refuses. The cause was
+not found, and the same thresholds agreed within 0.2 mV between the two runs. The bench uses
+0.8 mV brackets, so each threshold is known to 0.4 mV.
