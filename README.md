@@ -122,18 +122,22 @@ that every failing item stands in `signoff/pending`, which `make check` prints.
 
 | Command | Result |
 |---|---|
-| `make lane` | the model bench's walk, then PAM4 PRBS7 from pad to word on the trained codes at tt through `signoff sim`, printing the symbols compared and the errors (`CORNER=ss` or `ff` for the other corners) |
-| `make eye` | the model bench at tt through `signoff sim`: the statistical eye, every trained code and the time to ready (`CORNER=ss` or `ff`) |
+| `make lane CORNER=tt RATE=16` | the model bench's walk, then PAM4 PRBS7 from pad to word on the trained codes through `signoff sim`, printing the symbols compared and the errors; `RATE=8` runs `python3 -m quoinrx.lane --rate 8` directly, as no row judges the 8 GBd lane |
+| `make train CORNER=tt RATE=8` | the model bench's walk at that rate: the bias, peaking, level and slicer codes that rx_logic trains in Icarus, and the time to ready |
+| `make eye CORNER=tt` | the model bench through `signoff sim`: the statistical eye, every trained code and the time to ready, and the bathtub plot `doc/plots/bathtub_CORNER.png` |
 | `make check` | the Verilator lint of rx_logic, the Icarus builds, the tests, `signoff run signoff/quoinrx.toml` and the pending list |
 | `make lint` | `verilator --lint-only -Wall` on rx_logic |
 | `make blocks CORNER=tt` | every block bench at one corner |
 | `make bench DECK=benches/ctle_ac.sp CORNER=ss` | one bench at one corner, in `build/bench/` |
+| `make corners` | the crossed corners of `benches/crossings.toml` on each leaf block's shortest bench, a long run outside CI (doc/corners.rst) |
+| `make thresholds` | the 8 GBd code-to-threshold table at tt, ss and ff, `doc/tables/thresholds_8gbd.md` |
 | `make tables` | the gm/ID and FO4 tables in `doc/tables/` at tt, ss and ff |
 | `make channel` | the channel ladder `benches/channel.sp`, its AC check and `doc/plots/channel_loss.png` |
 | `python3 -m quoinrx.logic_cases --corner ss` | the logic bench's model file of one corner, in `tests/cases/` |
 | `python3 -m quoinrx.logic_bench` | the logic bench and the reset test |
 
-`make train`, `make wireload` and `make datasheet` are not built yet and fail with a message. CI
+A wrong CORNER (tt, ss or ff) or RATE (16 or 8), or a DECK that does not exist, stops make with one
+line that names the valid values, before any recipe runs. `make wireload` and `make datasheet` are not built yet and fail with a message. CI
 (`.ci/run`) checks for Python 3.11 and the tools, installs the Python packages and runs
 `make check` with an empty HOME.
 
