@@ -341,9 +341,11 @@ on the pending list.
      - The plan's benches priced at about 744 CPU minutes.
      - high
      - Lean benches. The model measures only what it reads.
-     - ``bash .ci/run`` on a clean clone of commit 8ed000d with eight cores: make check took
-       52.3 minutes and 209.0 CPU minutes in all, within the 250 CPU minutes aimed at. Each lane
-       bench took 46 to 47 minutes of its 110 and each model bench 11 to 13 of its 40.
+     - ``bash .ci/run`` on a clean clone of commit 17e4af3 with eight cores, with the slicer,
+       summer and latency benches and three planted faults: make check took 62.4 minutes and
+       266.8 CPU minutes in all, above the 250 CPU minutes aimed at. Each lane bench took 42 to 44
+       minutes of its 110, each model bench 12 to 14 of its 40, each slicer bench 9 to 17 of its 30,
+       and the faults check 8.6 minutes. Listed as pending.
    * - R25
      - Nine of 77 one-line mutations of the lane's analysis, the model and rx_word passed every test,
        and the figure reader kept the last of a name printed twice.

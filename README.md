@@ -24,8 +24,10 @@ only once its PRBS7 checker has locked on the trained thresholds.
 ## Results
 
 Every figure below says whether it is a schematic figure, simulated in ngspice on the ASAP7 models
-(no layout exists), or a model figure. The lane figures and the model and logic bench figures come
-from `.ci/run` on a clean clone of commit 8ed000d, which ended in SIGNOFF OPEN with exit 0.
+(no layout exists), or a model figure. The lane, model, logic, slicer, summer and latency figures
+come from `bash .ci/run` (`make check`, which runs `signoff run signoff/quoinrx.toml`) on a clean
+clone of commit 17e4af3, which ended in SIGNOFF OPEN with exit 0, 13 of 17 rows met and the three
+planted faults caught.
 
 The lane bench (`make lane CORNER=...`, the command `python3 -m quoinrx.lane` that `signoff` runs)
 first walks the corner through the model bench's flow: the input of the replica's comparator at its
@@ -62,8 +64,9 @@ The model bench (`make eye CORNER=...`, the command `python3 -m quoinrx.model_be
 the blocks that the model reads and prints the statistical eye at 1e-12. It is an estimate with the
 specification's 0.5 mV rms input noise and 0.01 UI rms jitter, the held node's memory and the
 kickback of `benches/sample_hold.sp`, every cursor of the pulse over the PRBS7 period, and the
-specification's 8 mV of residual offset taken twice off the height, because the slicer bench is not
-built. It is printed again with the worst slicer noise of `benches/slicer_noise.sp` at that corner.
+specification's 8 mV of residual offset taken twice off the height, because benches share no
+results. It is printed again with the worst slicer noise of `benches/slicer_noise.sp` at that
+corner. `make eye` also draws the bathtub of the three eyes against the sampling phase.
 
 | Model bench figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -71,6 +74,32 @@ built. It is printed again with the worst slicer noise of `benches/slicer_noise.
 | eye width at 1e-12 (UI) | 0.476 | 0.441 | 0.499 | at least 0.2 at ss |
 | the same with the slicer noise (mV, UI) | 40.34, 0.417 | 27.12, 0.338 | 40.07, 0.449 | |
 | reset to ready at 16 GBd (us) | 1.881 | 1.857 | 1.797 | at most 5 |
+
+The slicer, summer and latency benches are command benches that `signoff` runs at each corner of
+their rows. The slicer bench (`python3 -m quoinrx.offset_bench`) trims eleven seeded slicers and a
+forced error slicer at -3 sigma behind rx_term and the CTLE in trim, with the far end sending, by
+cal_offset's search, and measures each at its operating threshold. Mismatch is drawn with
+delvtrand at 7.07 mV on each device of the integrator's input pair and the StrongARM's input, latch
+and load pairs (10 mV a pair). The summer bench (`python3 -m quoinrx.summer_bench`) runs
+cal_integrator's search in both chopper polarities on the replica with L1 mismatch, over two seeds
+and forced L1 offsets of +3 and -3 sigma, and measures a data slicer's end common mode at codes 0
+and +-63 at the CTLE's output common mode. The latency bench (`python3 -m quoinrx.latency_bench`)
+measures half a from the pads to its demux outputs and adds rx_word's fixed 0.75 cycle.
+
+| Bench row (schematic) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| slicer offset after trim, worst of the seeds and the forced case (mV) | 12.55 | 10.67 | 10.67 | at most 8 |
+| end common mode from its target after calibration, 16 GBd (mV) | 20.15 | 24.15 | 14.69 | within 40 |
+| end common mode from its target after calibration, 8 GBd (mV) | 2.41 | 15.60 | 7.65 | within 40 |
+| pad to word register (ns) | | 1.357 | | at most 3.0 at ss (stretch 2.5) |
+
+The slicer row is missed at every corner on the error slicers and one low slicer, because the
+StrongARM's offset refers to the input through a lower integrator gain at the outer thresholds than
+at code 0, where the trim is found (design failures).
+
+The 8 GBd lane (`make lane CORNER=tt RATE=8`, run once on commit 137d1ff) compared 256 symbols with
+no error, with a smallest CTLE eye of 103.90 mV against the model's 104.57 mV, 0.351 pJ/bit and
+2.654 ns from pad to word. It trained at peaking code 0 and bias code 6 and took 74.2 CPU minutes.
 
 The logic bench (`python3 -m quoinrx.logic_bench`) runs rx_logic in Icarus under cocotb with its
 loops closed around the model's slicers, at tt, ss and ff from the files that
@@ -89,7 +118,6 @@ their bounds, and `doc/logic.rst` the logic.
 | threshold at code +63, 8 GBd (mV) | 205.5 | 204.0 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
 | threshold slope at +41 against zero, 16 GBd | 0.999 | 0.935 | 1.086 | within 10% | `benches/slicer_dac.sp` |
 | threshold slope at +41 against zero, 8 GBd | 1.007 | 0.961 | 1.090 | within 10% | `benches/slicer_dac.sp` |
-| summer end common mode at codes 0 and +-63, 16 and 8 GBd (mV) | | 24.9, 11.0 | | within 40 | `benches/slicer_summer.sp` |
 | held node's memory of the sample before (mV a volt) | 0.36 | 7.65 | 0.01 | under 10 | `benches/sample_hold.sp` |
 | track opening after the latch clock (ps) | 15.6 | 20.6 | 12.8 | after the drain switches | `benches/slicer_window.sp` |
 | reset opening and StrongARM full swing after the latch clock (ps) | 23.8, 22.3 | 31.0, 32.4 | 19.5, 18.1 | reset after full swing | `benches/slicer_window.sp` |
@@ -105,12 +133,18 @@ with `.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 an
 cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 204.9, 192.8 and 195.3 mV at 8 GBd (tt, ss,
 ff). The table figures ran on the rate-switched DAC line of commits e253c2f (tt and ss at 8 GBd) and
 3fa4cd3 (ff), and at 16 GBd at tt and ss on commit 82afa77, whose line at 16 GBd is the same. The
-summer figures ran on commit 3fa4cd3, the backend figures on commit 45bdd26, the memory and window figures on the
+the backend figures on commit 45bdd26, the memory and window figures on the
 early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
 figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The rows not met, and every part not built, are listed in
 `signoff/pending`. The eye plot below is from the first lane design.
 
-![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png)
+![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png) ![bathtub at tt](doc/plots/bathtub_tt.png)
+
+The crossed corners (slow and cold, fast and hot at low supply, the passives against the process
+and the far end's common mode at 0.40 and 0.50 V) ran once outside CI on each leaf block's shortest
+bench, and `doc/corners.rst` records every case. The threshold DAC's range at ss and 0 °C, the
+slicer window, the sample-and-hold and the CTLE's peaking miss there, and `signoff/pending` lists
+them.
 
 ## Use
 
@@ -143,17 +177,18 @@ line that names the valid values, before any recipe runs. `make wireload` and `m
 
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
-| `bash .ci/run`, eight cores, commit 8ed000d | 52.3 | 52.4 | 209.0 |
+| `bash .ci/run`, eight cores, commit 17e4af3 | 62.4 | 62.4 | 266.8 |
 | `bash .ci/run`, eight cores, commit ea8908e | 59.8 | 59.9 | 230.3 |
 | `taskset -c 0,1 bash .ci/run`, two cores, commit d369ff4 | 93.3 | 93.4 | 168.3 |
 
-Every run ended in SIGNOFF OPEN with exit 0 and the same 11 of 17 rows met. The run of commit ea8908e, whose changes after 8ed000d touch only tests, names and documents, printed the same lane figures. The two-core run is
-recorded and not gated, and it ran on an earlier commit with the latch-edge demux and the model's
-eight-tracking CTLE load. In the eight-core run each lane bench took 46 to 47 minutes of wall time
-with its walk, and each model bench 11 to 13. The model bench took 11.5 to 12.8 CPU minutes a corner
-(`python3 -m quoinrx.model_bench` on commit f542687, shared cores). The lane is still above the
-16 CPU minutes a corner (1.5 CPU s a bit) that the design aims at, and make check above the 45
-minutes on eight cores.
+The run of commit 17e4af3 is the first with the slicer, summer and latency benches and the planted
+faults. In it the spec check took 44.4 minutes and the faults check 8.6 minutes, each lane bench 42
+to 44 minutes of wall time with its walk, each model bench 12 to 14, each slicer bench 9 to 17,
+each summer bench 2 to 3 and the latency bench 5. The earlier runs met 11 of 17 rows and printed
+the same lane figures. The two-core run is recorded and not gated, and it ran on an earlier commit
+with the latch-edge demux, before the block rows were added, so it is no measure of today's two-core
+time. The lane is still above the 16 CPU minutes a corner (1.5 CPU s a bit) that the design aims
+at, and make check above the 45 minutes on eight cores and the 250 CPU minutes.
 
 ## Layout
 
@@ -163,6 +198,6 @@ minutes on eight cores.
 | `benches/` | ngspice decks of the blocks, the replica, the channel and the tables |
 | `rtl/` | rx_logic and its modules, rx_word with its cosimulation wrapper and the replay bench that runs it on the lane's recorded demux outputs, in SystemVerilog |
 | `quoinrx/` | the block measurements, the model and its statistical eye, the training in Icarus, the model, lane and logic benches, the channel and the bench runner |
-| `tests/` | pytest tests, with their inputs, the logic cases and the planted mutations in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs, the logic cases and the planted mutations in `tests/cases/`, and the patches of the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review, the design failures, the logic, the logic and model benches, the tables and the plots |
+| `doc/` | the design review, the design failures, the logic, the logic, model, slicer, summer and latency benches, the crossed corners, the tables and the plots |
