@@ -32,11 +32,12 @@ class Setting:
         self.folder = Path(folder)
 
     @classmethod
-    def from_environment(cls, corner):
+    def from_environment(cls, corner, bench="lane"):
+        """The signoff environment's setting, or outside signoff the corner's in build/BENCH/CORNER."""
         if "SIGNOFF_HEADER" in os.environ:
             return cls(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                        Path(os.environ["SIGNOFF_NETLIST"]).read_text(), os.environ["SIGNOFF_DIR"])
-        return cls(corner, spice.header(corner), spice.netlist(), spice.ROOT / "build" / "lane" / corner)
+        return cls(corner, spice.header(corner), spice.netlist(), spice.ROOT / "build" / bench / corner)
 
     def vdd(self):
         return float(re.search(r"^\.param vdd\s*=\s*([0-9.]+)", self.header, re.MULTILINE).group(1))

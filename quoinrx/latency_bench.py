@@ -35,11 +35,7 @@ VECTORS = PROBE_VECTORS + ["v(ck1)"] + [f"v({node})" for node in OUTPUTS]
 
 
 def setting_for(corner):
-    """The signoff setting, or outside signoff a folder of the bench's own."""
-    setting = blocks.Setting.from_environment(corner)
-    if setting.folder == spice.ROOT / "build" / "lane" / corner:
-        setting.folder = spice.ROOT / "build" / "latency" / corner
-    return setting
+    return blocks.Setting.from_environment(corner, "latency")
 
 
 def data_bit(index):

@@ -21,10 +21,7 @@ def rate_folder(folder, rate):
 
 
 def setting_for(corner, rate=16):
-    """The lane's setting, which reads the signoff environment, with a folder of its own by hand."""
-    setting = blocks.Setting.from_environment(corner)
-    if setting.folder == spice.ROOT / "build" / "lane" / corner:
-        setting.folder = spice.ROOT / "build" / "model" / corner
+    setting = blocks.Setting.from_environment(corner, "model")
     setting.folder = rate_folder(setting.folder, rate)
     return setting
 

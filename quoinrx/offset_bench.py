@@ -145,11 +145,7 @@ def worst(found):
 
 
 def setting_for(corner):
-    """The signoff environment's setting, or by hand a folder of the bench's own."""
-    setting = blocks.Setting.from_environment(corner)
-    if setting.folder == spice.ROOT / "build" / "lane" / corner:
-        setting.folder = spice.ROOT / "build" / "slicer" / corner
-    return setting
+    return blocks.Setting.from_environment(corner, "slicer")
 
 
 def summary(reference_figures, seeded_figures):

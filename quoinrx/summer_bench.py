@@ -37,10 +37,7 @@ def rate_from(argument):
 
 
 def setting_for(corner):
-    setting = blocks.Setting.from_environment(corner)
-    if setting.folder == spice.ROOT / "build" / "lane" / corner:
-        setting.folder = spice.ROOT / "build" / "summer" / corner
-    return setting
+    return blocks.Setting.from_environment(corner, "summer")
 
 
 def draws(seeds=SEEDS):
@@ -60,7 +57,7 @@ def replace_once(text, pattern, replacement, deck):
 
 
 def with_rate(text, rate, deck):
-    return replace_once(text, r"^\.param rate=\S+\n", lambda line: f".param rate={int(rate == 8)}\n", deck)
+    return blocks.set_parameter(deck, "rate", blocks.rate_bit(rate), text)
 
 
 def calibration_deck(rate, offsets, text=None):
