@@ -63,7 +63,7 @@ Hline line_sense 0 Vsense 1e4
 .subckt trim_slicer ctle_p ctle_n q integ_source latch_source rstb_source track_source trackb_source rate line vdd
 Vinput_p ctle_p inp 0
 Vinput_n ctle_n inn 0
-Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb 0 rate ibias_int ibias_dac vdd 0 slicer
 Vmag_32 mag5 0 0
 Vmag_16 mag4 0 0
 Vmag_8 mag3 0 0

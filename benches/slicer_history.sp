@@ -38,7 +38,7 @@ Vsource_p source_p 0 {cm}
 Vsource_n source_n 0 {cm}
 Rsource_p source_p inp {160*res_scale}
 Rsource_n source_n inn {160*res_scale}
-Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb 0 rate ibias_int ibias_dac vdd 0 slicer
 Rinteg integ_source integ 50
 Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
