@@ -7,7 +7,7 @@ CORNERS = tt ss ff
 RATES = 16 8
 
 # argument guards, checked while the makefile is read so that no recipe line runs
-ifneq ($(filter bench lane train eye,$(MAKECMDGOALS)),)
+ifneq ($(filter bench lane train eye gain,$(MAKECMDGOALS)),)
 ifneq ($(words $(CORNER))$(filter $(CORNERS),$(CORNER)),1$(CORNER))
 $(error CORNER must be one of $(CORNERS), not '$(CORNER)')
 endif
@@ -21,7 +21,7 @@ $(error DECK must name a deck that exists, one of $(wildcard benches/*.sp), not 
 endif
 endif
 
-.PHONY: all rtl lint channel tables bench blocks corners thresholds plots lane test check train eye wireload datasheet clean
+.PHONY: all rtl lint channel tables bench blocks corners thresholds plots lane test check train eye gain wireload datasheet clean
 
 BLOCK_BENCHES = rx_term_trim bias_calibration ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
 	slicer_history clock_buffer bias bias_startup backend
@@ -90,6 +90,9 @@ eye: rtl
 
 train: rtl
 	$(PYTHON) -m quoinrx.model_bench --corner $(CORNER) --rate $(RATE)
+
+gain:
+	$(PYTHON) -m quoinrx.gain_bench --corner $(CORNER) --rate $(RATE)
 
 wireload datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2
