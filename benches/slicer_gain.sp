@@ -11,6 +11,10 @@ slicer gain from the input to the strongarm's input at threshold codes 0, +34, -
 .param bias_code_tt=4
 .param bias_code_ss=6
 .param bias_code_ff=2
+* and the codes that the summer bench takes at 8 gbd
+.param bias_code_tt_8=6
+.param bias_code_ss_8=8
+.param bias_code_ff_8=3
 .param bias_code=4
 
 * input steps around each slicer's threshold, about 3.4 mv a code

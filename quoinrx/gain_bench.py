@@ -9,12 +9,13 @@ DECK = spice.ROOT / "benches" / "slicer_gain.sp"
 NAMES = {0: "0", 34: "34", -34: "minus_34", 50: "50"}
 
 
-def bias_code(corner, text=None):
-    """The deck's trained integrator bias code of the corner."""
+def bias_code(corner, rate=16, text=None):
+    """The deck's integrator bias code of the corner at the rate."""
     text = DECK.read_text() if text is None else text
-    found = re.findall(rf"^\.param bias_code_{corner}=(\d+)\n", text, re.MULTILINE)
+    name = f"bias_code_{corner}" if rate == 16 else f"bias_code_{corner}_{rate}"
+    found = re.findall(rf"^\.param {name}=(\d+)\n", text, re.MULTILINE)
     if len(found) != 1:
-        raise ValueError(f"{DECK.name} sets no single line .param bias_code_{corner}=")
+        raise ValueError(f"{DECK.name} sets no single line .param {name}=")
     return int(found[0])
 
 
@@ -34,7 +35,7 @@ def summary(gains):
 
 def run(corner, rate=16):
     setting = blocks.Setting.from_environment(corner, "gain")
-    return summary(blocks.slicer_gains(setting, bias_code(setting.corner), rate))
+    return summary(blocks.slicer_gains(setting, bias_code(setting.corner, rate), rate))
 
 
 def main():

@@ -155,6 +155,7 @@ def test_summary_refuses_a_missing_or_bad_gain(gains):
 
 def test_bias_code_of_each_corner():
     assert [gain_bench.bias_code(corner) for corner in ("tt", "ss", "ff")] == [4, 6, 2]
+    assert [gain_bench.bias_code(corner, 8) for corner in ("tt", "ss", "ff")] == [6, 8, 3]
     with pytest.raises(ValueError):
         gain_bench.bias_code("sf")
 
