@@ -125,6 +125,8 @@ their bounds, and `doc/logic.rst` the logic.
 | replica comparator's bias code, 16 GBd | 4 | 6 | 2 | | `benches/replica.sp` |
 | demux capture setup and hold at the slicer's latest and earliest output (ps) | 25.4, 57.7 | 25.8, 52.3 | 25.1, 61.4 | | `benches/backend.sp` |
 | DAC noise at +-41, input-referred (mV rms) | | 1.24 | | at most 0.5 | `benches/slicer_noise.sp` |
+| slicer gain to the StrongARM's input at codes 0, +34 and +50, 16 GBd | 0.848, 0.565, 0.475 | 0.619, 0.468, 0.422 | 0.994, 0.578, 0.425 | | `benches/slicer_gain.sp` |
+| StrongARM slope k of G(0)/G(c) = 1 + k·\|c\|/1024, 16 GBd | 16 | 10 | 25 | | `benches/slicer_gain.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 
 The block figures come from `make bench DECK=... CORNER=...` (the table, window and summer benches
@@ -135,7 +137,9 @@ ff). The table figures ran on the rate-switched DAC line of commits e253c2f (tt 
 3fa4cd3 (ff), and at 16 GBd at tt and ss on commit 82afa77, whose line at 16 GBd is the same. The
 the backend figures on commit 45bdd26, the memory and window figures on the
 early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
-figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The rows not met, and every part not built, are listed in
+figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The gain figures
+come from `make gain CORNER=...` (`doc/gain_bench.rst`), tt on commit 76efe05 and ss and ff on
+commit 35f4098. The rows not met, and every part not built, are listed in
 `signoff/pending`. The eye plot below is from the first lane design.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png) ![bathtub at tt](doc/plots/bathtub_tt.png)
