@@ -194,3 +194,44 @@ def test_table_bench_runs_at_the_bias_code_and_rate(rate, level):
     assert thresholds[list(codes).index(-41)] == pytest.approx(-0.1435)
     assert deck == (spice.ROOT / "benches" / "slicer_dac.sp").read_text().replace(
         ".param bias_code=8\n", ".param bias_code=6\n").replace(".param rate=0\n", f".param rate={level}\n")
+
+
+SLICER_BENCHES = ("slicer_dac", "slicer_noise", "slicer_history")
+BIAS_PORTS = re.compile(r"^Xbias iref (\S+ ){5}ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias$", re.MULTILINE)
+
+
+def ideal_lines(deck):
+    """Element lines of a deck's circuit that stand in for a block: controlled sources, behavioural
+    sources, and current sources other than the reference into iref or with a formula for a value."""
+    circuit = deck.partition("\n.control")[0].splitlines()[1:]
+    found = []
+    for line in circuit:
+        words = line.split()
+        if not words or not words[0][0].isalpha():
+            continue
+        kind = words[0][0].lower()
+        if kind in "efghb" or (kind == "i" and (words[1:3] != ["vdd", "iref"] or "{" in line)):
+            found.append(line)
+    return found
+
+
+@pytest.mark.parametrize("bench", SLICER_BENCHES)
+def test_slicer_benches_take_their_bias_from_the_bias_block(bench):
+    deck = (spice.ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ideal_lines(deck) == []
+    assert len(BIAS_PORTS.findall(deck)) == 1
+
+
+@pytest.mark.parametrize("line", ["Gdac vdd ibias_dac line 0 1e-4", "Esense sense_drive 0 dac_line 0 1",
+                                  "Hline line_sense 0 Vsense 1e4", "Fcopy vdd line Vsense 1",
+                                  "Bline vdd line i=1u", "Iint vdd ibias_int {20u*(10+bias_code)/18}",
+                                  "Idac vdd ibias_dac 20u", "Iref vdd iref {20u*bias_code}"])
+def test_ideal_lines_finds_a_stand_in(line):
+    deck = f"title\nIref vdd iref 20u\n{line}\nR1 line 0 1k\n.control\nlet x = 1\n.endc\n"
+    assert ideal_lines(deck) == [line]
+
+
+def test_ideal_lines_passes_the_reference_and_passives():
+    deck = ("title\nIref vdd iref 20u\nVcode code 0 0.7\nRcode code 0 1k\nLhold middle outp 1\n"
+            "Nsense a b 0 0 nmos_lvt l=20n nfin=1\n* Gdac in a comment\n.control\nlet g = 1\n.endc\n")
+    assert ideal_lines(deck) == []
