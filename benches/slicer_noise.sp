@@ -6,6 +6,9 @@ slicer input-referred noise, sampled kT/C of the sample-hold and the summer over
 .param cm={vdd-0.15}
 .param drop=0.075
 .option rshunt=1e12 noopiter
+* gmin stepping fails on the bias block's loops before source stepping succeeds, so source stepping
+* goes alone
+.option gminsteps=0
 * at ff and bias code 2 gmin stepping met a singular matrix on the summers' tail gates, so they start
 * near the 0.28 v that the operating point gives there
 .nodeset v(xp0.xintegrator.local)=0.28 v(xp41.xintegrator.local)=0.28 v(xm41.xintegrator.local)=0.28
