@@ -114,29 +114,32 @@ their bounds, and `doc/logic.rst` the logic.
 |---|---|---|---|---|---|
 | CTLE peaking at 8 GHz, code 0 to 7 (dB) | -0.06 to 6.18 | -0.40 to 4.99 | 0.12 to 6.68 | 0 to 6 at tt | `benches/ctle_ac.sp` |
 | CTLE bandwidth at code 0 with eight sample-holds (GHz) | 27.7 | 22.3 | 34.9 | at least 10 | `benches/ctle_ac.sp` |
-| threshold at code +63, 16 GBd (mV) | 204.4 | 202.9 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
-| threshold at code +63, 8 GBd (mV) | 205.5 | 204.0 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
-| threshold slope at +41 against zero, 16 GBd | 0.999 | 0.935 | 1.086 | within 10% | `benches/slicer_dac.sp` |
-| threshold slope at +41 against zero, 8 GBd | 1.007 | 0.961 | 1.090 | within 10% | `benches/slicer_dac.sp` |
+| threshold at codes +63 and -63, 16 GBd (mV) | 203.95, -203.66 | 203.12, -202.67 | 239.85, -239.66 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold at codes +63 and -63, 8 GBd (mV) | 204.95, -204.85 | 204.06, -203.82 | 239.66, -239.53 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero, 16 GBd | 0.996 | 0.933 | 1.085 | within 10% | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero, 8 GBd | 1.004 | 0.961 | 1.085 | within 10% | `benches/slicer_dac.sp` |
+| DAC LSB over +-63, 16 GBd (mV) | 3.235 | 3.221 | 3.806 | | `benches/slicer_dac.sp` |
 | held node's memory of the sample before (mV a volt) | 0.36 | 7.65 | 0.01 | under 10 | `benches/sample_hold.sp` |
 | track opening after the latch clock (ps) | 15.6 | 20.6 | 12.8 | after the drain switches | `benches/slicer_window.sp` |
 | reset opening and StrongARM full swing after the latch clock (ps) | 23.8, 22.3 | 31.0, 32.4 | 19.5, 18.1 | reset after full swing | `benches/slicer_window.sp` |
 | latch input moved by tracking (mV) | 0.0002 | 0.0045 | 0.0001 | under 1 | `benches/slicer_window.sp` |
 | replica comparator's bias code, 16 GBd | 4 | 6 | 2 | | `benches/replica.sp` |
 | demux capture setup and hold at the slicer's latest and earliest output (ps) | 25.4, 57.7 | 25.8, 52.3 | 25.1, 61.4 | | `benches/backend.sp` |
-| DAC noise at +-41, input-referred (mV rms) | | 1.24 | | at most 0.5 | `benches/slicer_noise.sp` |
+| slicer noise without the StrongARM at 0 and +41, input-referred (mV rms) | 1.64, 1.97 | 1.94, 2.29 | 1.55, 1.87 | at most 1.6 | `benches/slicer_noise.sp` |
+| DAC noise at +-41, input-referred (mV rms) | 1.09 | 1.22 | 1.05 | at most 0.5 | `benches/slicer_noise.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 
-The block figures come from `make bench DECK=... CORNER=...` (the table, window and summer benches
-with `.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 and 3 at 8 GBd, and
-`.param rate`). The outer level plus 30 mV that the range needs is a model figure from the logic
-cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 204.9, 192.8 and 195.3 mV at 8 GBd (tt, ss,
-ff). The table figures ran on the rate-switched DAC line of commits e253c2f (tt and ss at 8 GBd) and
-3fa4cd3 (ff), and at 16 GBd at tt and ss on commit 82afa77, whose line at 16 GBd is the same. The
-the backend figures on commit 45bdd26, the memory and window figures on the
-early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
-figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The rows not met, and every part not built, are listed in
-`signoff/pending`. The eye plot below is from the first lane design.
+The block figures come from `make bench DECK=... CORNER=...` (the window and summer benches with
+`.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 and 3 at 8 GBd, and
+`.param rate`). The table and noise benches drive every slicer from the bias block's own lines with
+the StrongARM's swap straight. Their 16 GBd figures come from `python3 -m quoinrx.spice` on each
+bench with `.param bias_code` set to 4, 6 and 2, and the 8 GBd table from `make thresholds`, all on
+commit 9287878. The outer level plus 30 mV that the range needs is a model figure from the logic
+cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 205.17, 191.83 and 195.52 mV at 8 GBd (tt,
+ss, ff), so the tt table at 8 GBd is 0.22 mV short at +63 and 0.32 mV at -63. The backend figures
+ran on commit 45bdd26, the memory and window figures on the early track window of commit 23e8f66,
+the replica figures on commit 5ba6304, and the CTLE and channel figures on commit 06c527b. The rows
+not met, and every part not built, are listed in `signoff/pending`. The eye plot below is from the first lane design.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png) ![bathtub at tt](doc/plots/bathtub_tt.png)
 
