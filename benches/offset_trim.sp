@@ -17,6 +17,10 @@ slicer offset after trim, seeded slicers behind rx_term and the ctle in trim wit
 .param bias_code=4
 .csparam level_code={level_code}
 
+* strongarm gain slope in 1/1024 a code, the register that the trim's operating codes read
+.param strongarm_slope=16
+.csparam strongarm_slope={strongarm_slope}
+
 * delvtrand on each device of the integrator's input pair and of the strongarm's input, latch and load
 * pairs, the pairs whose imbalance is the decision's offset. The tails and the dac cells stay nominal, so
 * their share of the offset is not drawn.
@@ -43,27 +47,23 @@ Vtrackb trackb_source 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {1.5*unit-edg
 Vtrack_other track_other_source 0 pulse({vdd} 0 {first+unit-edge/2} {edge} {edge} {1.5*unit-edge} {2*unit})
 Vtrackb_other trackb_other_source 0 pulse(0 {vdd} {first+unit-edge/2} {edge} {edge} {1.5*unit-edge} {2*unit})
 
-* bias block at bias_code, its dac line read by a fin as in the table bench
-Iref vdd iref 20u
+* bias code and rate of every half's bias block
 Vrate rate_port 0 {rate*vdd}
 Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
 Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
 Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
 Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
-Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port bias_ctle bias_int dac_line bias_vref bias_vcm vdd 0 bias
-Esense sense_drive 0 dac_line 0 1
-Vsense sense_drive sense 0
-Nsense sense dac_line 0 0 nmos_lvt l=20n nfin=1
-Hline line_sense 0 Vsense 1e4
 
-* one slicer of a half, with its code bits on the rails, its own bias lines as in the table bench and the
-* decoder's inverters as its load. The search input is a dc source in series with each input, so each
-* slicer of a half takes its own input while all four share the ctle's output, its kickback and the far
-* end's leakage. Both sources stay at 0 v through the trim.
-.subckt trim_slicer ctle_p ctle_n q integ_source latch_source rstb_source track_source trackb_source rate line vdd
+* one slicer of a half, with its code bits on the rails, its half's bias lines and swap, and the decoder's
+* inverters as its load. The search input is a dc source in series with each input, so each slicer of a
+* half takes its own input while all four share the ctle's output, its kickback and the far end's
+* leakage. Both sources stay at 0 v through the trim.
+.subckt trim_slicer ctle_p ctle_n q integ_source latch_source rstb_source track_source trackb_source swap rate
++ ibias_int ibias_dac vdd
 Vinput_p ctle_p inp 0
 Vinput_n ctle_n inn 0
-Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb 0 rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb swap rate ibias_int ibias_dac
++ vdd 0 slicer
 Vmag_32 mag5 0 0
 Vmag_16 mag4 0 0
 Vmag_8 mag3 0 0
@@ -76,12 +76,6 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
-Iint vdd ibias_int {20u*(10+bias_code)/18}
-Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
-Cint ibias_int 0 1n
-Gdac vdd ibias_dac line 0 1e-4
-Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
-Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
 Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3
@@ -90,9 +84,11 @@ Nqb_p qb_load qb vdd vdd pmos_lvt l=20n nfin=3
 
 * a half in trim, rx_term's trim pin high through 1 kohm and the ctle at peaking code 0. The other half's
 * four sample-holds load the ctle on the opposite phase, without their slicers, since they hold while
-* this half tracks.
+* this half tracks. Each half has a bias block of its own, whose lines carry the kicks of four slicers
+* clocked together as in the chip, where the two halves sample on opposite phases, and which the
+* reference run, holding one half, keeps as the seeded run does.
 .subckt trim_half far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other trackb_other rate line vdd
++ track_other trackb_other bias_code3 bias_code2 bias_code1 bias_code0 rate vdd
 Rcm vcm_source vcm 5.1k
 Ccm vcm 0 2p
 Rfar_p far_p padp 50
@@ -101,10 +97,23 @@ Vtrim trim_source 0 {vdd}
 Rtrim trim_source trim 1k
 Xterm padp padn ctle_inp ctle_inn trim vcm vdd 0 rx_term
 Xctle ctle_inp ctle_inn ctle_p ctle_n 0 0 0 ibias_ctle vdd 0 ctle
-Xlow ctle_p ctle_n q_low integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
-Xmid ctle_p ctle_n q_mid integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
-Xhigh ctle_p ctle_n q_high integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
-Xerror ctle_p ctle_n q_error integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
+
+* bias block at bias_code
+Iref vdd iref 20u
+Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate bias_ctle ibias_int ibias_dac bias_vref bias_vcm vdd 0 bias
+
+* swap, low but while the trim searches its second polarity
+Vswap swap_source 0 0
+Rswap swap_source swap 1k
+
+Xlow ctle_p ctle_n q_low integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int ibias_dac
++ vdd trim_slicer
+Xmid ctle_p ctle_n q_mid integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int ibias_dac
++ vdd trim_slicer
+Xhigh ctle_p ctle_n q_high integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int
++ ibias_dac vdd trim_slicer
+Xerror ctle_p ctle_n q_error integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int
++ ibias_dac vdd trim_slicer
 Rtrack_other track_other track_other_local 50
 Rtrackb_other trackb_other trackb_other_local 50
 Xother1 ctle_p ctle_n other1_p other1_n track_other_local trackb_other_local vdd 0 sample_hold
@@ -114,11 +123,11 @@ Xother4 ctle_p ctle_n other4_p other4_n track_other_local trackb_other_local vdd
 .ends trim_half
 
 Xa far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other_source trackb_other_source rate_port line_sense vdd trim_half
++ track_other_source trackb_other_source bias_code3 bias_code2 bias_code1 bias_code0 rate_port vdd trim_half
 Xb far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other_source trackb_other_source rate_port line_sense vdd trim_half
++ track_other_source trackb_other_source bias_code3 bias_code2 bias_code1 bias_code0 rate_port vdd trim_half
 Xc far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other_source trackb_other_source rate_port line_sense vdd trim_half
++ track_other_source trackb_other_source bias_code3 bias_code2 bias_code1 bias_code0 rate_port vdd trim_half
 
 * the held nodes of the other half float at dc, so a 1 gohm shunt holds every node, and source stepping
 * runs alone as in the table bench
@@ -177,12 +186,15 @@ foreach half $halves
   foreach slicer low mid high error
     let trial_{$half}_{$slicer} = 64
     let trim_{$half}_{$slicer} = 0
+    let trim_swapped_{$half}_{$slicer} = 0
     let ones_{$half}_{$slicer} = 0
     let code_{$half}_{$slicer} = 0
     let limit_{$half}_{$slicer} = 0
   end
 end
+* each pass searches with swap low, then again with swap high
 let pass = 3*(1 - trimming)
+let swapped = 0
 let bit = 6
 let steps_done = 0
 let counted = 0
@@ -202,13 +214,20 @@ let searching = 1 - trimming
 let starting = 1 - trimming
 
 while finished eq 0
-  * codes of the pass, the others pinned at full scale as cal_offset pins them
+  * codes of the pass, the others pinned at full scale as cal_offset pins them. The operating code adds
+  * to the target and the swap-low trim the strongarm's part, (t0 - t1)/2, grown by the gain ratio
+  * 1 + slope |c|/1024, rounded half away from zero as cal_level rounds it.
   if codes_changed gt 0
     foreach half $halves
+      let level = supply*swapped
+      alter v.x{$half}.vswap dc = $&level
       foreach slicer low mid high error
         let own_pass = trim_pass_{$slicer}
         if pass eq 3
-          let code = trim_{$half}_{$slicer} + operating_{$slicer}
+          let target = operating_{$slicer}
+          let difference = trim_{$half}_{$slicer} - trim_swapped_{$half}_{$slicer}
+          let correction = floor((abs(difference)*strongarm_slope*abs(target) + 1024)/2048)
+          let code = target + trim_{$half}_{$slicer} + correction*(1 - 2*(difference lt 0))
           let code = (code gt 63)*63 - (code lt -63)*63 + (abs(code) le 63)*code
         else
           if own_pass eq pass
@@ -287,7 +306,8 @@ while finished eq 0
       foreach slicer low mid high error
         let own_pass = trim_pass_{$slicer}
         if own_pass eq pass
-          let decision = v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last]
+          * swap inverts the raw decision, and the logic inverts it back for the slicer under trim
+          let decision = (v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last])*(1 - 2*swapped)
           if abs(decision) lt supply/2
             let trim_unresolved = trim_unresolved + 1
           end
@@ -306,8 +326,11 @@ while finished eq 0
             if bit gt 0
               let trial = trial + tested/2
             else
-              let trim_{$half}_{$slicer} = -63*(trial eq 0) + (trial - 64)*(trial ne 0)
-              let limit_{$half}_{$slicer} = (trial le 1) + (trial eq 127)
+              let found = -63*(trial eq 0) + (trial - 64)*(trial ne 0)
+              let trim_{$half}_{$slicer} = swapped*trim_{$half}_{$slicer} + (1 - swapped)*found
+              let trim_swapped_{$half}_{$slicer} = (1 - swapped)*trim_swapped_{$half}_{$slicer} + swapped*found
+              let at_limit = (trial le 1) + (trial eq 127)
+              let limit_{$half}_{$slicer} = limit_{$half}_{$slicer} + at_limit - limit_{$half}_{$slicer}*at_limit
               let trial = 64
             end
             let trial_{$half}_{$slicer} = trial
@@ -322,9 +345,10 @@ while finished eq 0
         let bit = bit - 1
       else
         let bit = 6
-        let pass = pass + 1
+        let pass = pass + swapped
+        let swapped = 1 - swapped
       end
-      if steps_done ge 21
+      if steps_done ge 42
         let searching = 1
         let starting = 1
         let cycle = 0
@@ -461,6 +485,8 @@ foreach half $halves
     let unfinished = unfinished + (search_confirmed_{$half}_{$slicer} lt 2)
     let value = trim_{$half}_{$slicer}
     echo "trim_{$half}_{$slicer} = $&value"
+    let value = trim_swapped_{$half}_{$slicer}
+    echo "trim_swapped_{$half}_{$slicer} = $&value"
     let value = code_{$half}_{$slicer}
     echo "code_{$half}_{$slicer} = $&value"
     let limit_hits = limit_hits + limit_{$half}_{$slicer}*trimming
