@@ -9,18 +9,22 @@ from quoinrx import blocks, prbs, spice
 
 DECK = spice.ROOT / "benches" / "offset_trim.sp"
 SLICERS = ("low", "mid", "high", "error")
-# each seeded half trims its four slicers in cal_offset's order, and the third carries the forced case
+# each seeded half trims its four slicers in cal_offset's order, the second carries the forced strongarm
+# case and the third the forced pair case
 HALVES = {"a": ("low_1", "mid_1", "high_1", "error_1"),
-          "b": ("low_2", "mid_2", "high_2", "error_2"),
+          "b": ("low_2", "mid_2", "high_2", "forced_strongarm"),
           "c": ("low_3", "mid_3", "high_3", "forced")}
 REFERENCE_HALF = "a"
 FORCED = "forced"
+FORCED_STRONGARM = "forced_strongarm"
 # integrator input pair, then the strongarm's input, latch and load pairs
 PAIR_DEVICES = ("xintegrator.nin_p", "xintegrator.nin_n", "xlatch.nin_p", "xlatch.nin_n",
                 "xlatch.nlatch_p", "xlatch.nlatch_n", "xlatch.nload_p", "xlatch.nload_n")
 # +15 mV of delvtrand on the integrator's nin_p moved the middle slicer's threshold from -0.33 to -14.85 mV
 # at tt, so these signs put the forced offset below zero, where the trim must reach it with positive codes
 FORCED_PAIR = {"xintegrator.nin_p": 1.5, "xintegrator.nin_n": -1.5}
+# +15 mV on the strongarm's nin_p, an offset that reaches the error slicer's input through the gain at its code
+FORCED_LATCH = {"xlatch.nin_p": 1.5}
 SYMBOLS = 200
 FAR_END_DELAY = 20e-12
 BRACKET_LIMIT_MV = 0.8
@@ -28,6 +32,8 @@ BRACKET_LIMIT_MV = 0.8
 SEARCH_REACH = 8e-3
 ESTIMATES = "  let reach_{$slicer} = 16e-3 + 0.5e-3*abs(operating_{$slicer})\nend\n"
 DECISION_COUNTS = ("points_unbracketed", "trim_unresolved", "unresolved_decisions")
+# the slope register's 8 bits
+SLOPE_LIMIT = 255
 
 
 def deck_parameter(text, name):
@@ -50,17 +56,27 @@ def draws(name, sigma):
     return dict(zip(PAIR_DEVICES, values))
 
 
-def forced(sigma):
-    """The forced case, three sigma of the pair on the integrator's input pair alone."""
+def forced(sigma, devices=None):
+    """A forced case, in units of the pair's sigma on the devices given, by default the integrator's input
+    pair alone."""
     pair = sigma * np.sqrt(2.0)
-    return {device: FORCED_PAIR.get(device, 0.0) * pair for device in PAIR_DEVICES}
+    devices = FORCED_PAIR if devices is None else devices
+    return {device: devices.get(device, 0.0) * pair for device in PAIR_DEVICES}
+
+
+def case_draws(name, sigma):
+    if name == FORCED:
+        return forced(sigma)
+    if name == FORCED_STRONGARM:
+        return forced(sigma, FORCED_LATCH)
+    return draws(name, sigma)
 
 
 def mismatch_lines(halves, sigma):
     lines = []
     for half, names in halves.items():
         for slicer, name in zip(SLICERS, names):
-            values = forced(sigma) if name == FORCED else draws(name, sigma)
+            values = case_draws(name, sigma)
             lines += [f"alter @n.x{half}.x{slicer}.xslicer.{device}[delvtrand] = {value:.6e}"
                       for device, value in values.items() if value]
     return lines
@@ -71,10 +87,21 @@ def far_end():
     return prbs.pwl_source("far_p", "far_p", "0", time, plus) + prbs.pwl_source("far_n", "far_n", "0", time, minus)
 
 
-def compose(corner, reference=False, text=None, estimates=None):
+def check_slope(slope):
+    if slope != round(slope) or not 0 <= slope <= SLOPE_LIMIT:
+        raise ValueError(f"a strongarm slope of {slope} does not fit the 8-bit register")
+    return int(slope)
+
+
+def compose(corner, reference=False, text=None, estimates=None, slope=None):
     """The deck of one corner, the seeded halves with their draws or the reference half without mismatch.
-    estimates, the reference thresholds in volts by slicer, start each seeded search there."""
+    estimates, the reference thresholds in volts by slicer, start each seeded search there, and slope, in
+    1/1024 a code, replaces the deck's strongarm slope."""
     text = DECK.read_text() if text is None else text
+    default_slope = deck_parameter(text, "strongarm_slope")
+    if slope is not None:
+        text = replace_once(text, f".param strongarm_slope={default_slope:g}\n",
+                            f".param strongarm_slope={check_slope(slope)}\n")
     if estimates:
         lines = [f"let estimate_{slicer} = {estimates[slicer]:.6e}\nlet reach_{slicer} = {SEARCH_REACH:g}\n"
                  for slicer in SLICERS]
@@ -99,8 +126,24 @@ def compose(corner, reference=False, text=None, estimates=None):
     return replace_once(text, "* mismatch draws\n", "* mismatch draws\n" + "".join(line + "\n" for line in lines))
 
 
+def targets(level):
+    """Operating target code of each slicer at a level code, the outer ones at 43/64 of it rounded as
+    cal_level rounds them."""
+    outer = (level * 43 + 32) // 64
+    return {"low": -outer, "mid": 0, "high": outer, "error": level}
+
+
+def operating_code(target, trim, swapped, slope):
+    """cal_level's code at target c from the trims with swap low (t0) and high (t1) and the slope k:
+    c + t0 + (t0 - t1) k |c| / 2048, rounded half away from zero and clamped to the dac's range."""
+    difference = trim - swapped
+    correction = (abs(difference) * slope * abs(target) + 1024) // 2048
+    code = target + trim + (correction if difference >= 0 else -correction)
+    return max(-63, min(63, code))
+
+
 def read_halves(figures, halves, trimmed=True):
-    """Threshold in mV, bracket width, trim and applied code of each slicer of each half, checked."""
+    """Threshold in mV, bracket width, trims and applied code of each slicer of each half, checked."""
     for name in DECISION_COUNTS:
         if name not in figures:
             raise ValueError(f"the offset bench printed no {name}")
@@ -111,29 +154,39 @@ def read_halves(figures, halves, trimmed=True):
     for half in halves:
         for slicer in SLICERS:
             point = {}
-            for column in ("threshold_mv", "bracket_mv", "trim", "code"):
+            for column in ("threshold_mv", "bracket_mv", "trim", "trim_swapped", "code"):
                 name = f"{column}_{half}_{slicer}"
                 if name not in figures:
                     raise ValueError(f"the offset bench printed no {name}")
                 point[column] = spice.number("offset", name, figures[name])
             if not 0 < point["bracket_mv"] <= BRACKET_LIMIT_MV:
                 raise ValueError(f"the threshold of {half} {slicer} is not bracketed within {BRACKET_LIMIT_MV} mV")
-            for column in ("trim", "code"):
+            for column in ("trim", "trim_swapped", "code"):
                 if point[column] != round(point[column]) or abs(point[column]) > 63:
                     raise ValueError(f"the {column} of {half} {slicer} is {point[column]:g}, not a dac code")
-            if not trimmed and point["trim"] != 0:
+            if not trimmed and (point["trim"] != 0 or point["trim_swapped"] != 0):
                 raise ValueError(f"the reference slicer {half} {slicer} was trimmed")
             found[(half, slicer)] = point
     return found
 
 
+def check_codes(found, level, slope):
+    """Refuse a run whose applied codes are not cal_level's from its own trims."""
+    for (half, slicer), point in found.items():
+        expected = operating_code(targets(level)[slicer], int(point["trim"]), int(point["trim_swapped"]), slope)
+        if point["code"] != expected:
+            raise ValueError(f"{half} {slicer} ran at code {point['code']:g}, not the {expected} of its trims")
+
+
 def residuals(seeded, reference):
-    """Each seed's residual offset in mV against the reference slicer at the same operating code."""
+    """Each case's residual offset in mV against the reference slicer at the same target, with its trims
+    with swap low and high."""
     result = {}
     for half, names in HALVES.items():
         for slicer, name in zip(SLICERS, names):
             point, nominal = seeded[(half, slicer)], reference[(REFERENCE_HALF, slicer)]
-            result[name] = (point["threshold_mv"] - nominal["threshold_mv"], int(point["trim"]))
+            result[name] = (point["threshold_mv"] - nominal["threshold_mv"], int(point["trim"]),
+                            int(point["trim_swapped"]))
     return result
 
 
@@ -141,18 +194,22 @@ def worst(found):
     """The largest magnitude of the residuals."""
     if not found:
         raise ValueError("no residual to judge")
-    return max(abs(value) for value, _ in found.values())
+    return max(abs(value) for value, *_ in found.values())
 
 
 def setting_for(corner):
     return blocks.Setting.from_environment(corner, "slicer")
 
 
-def summary(reference_figures, seeded_figures):
-    """Printed figures from the two runs' figures: the worst residual, each seed's residual and trim, and
-    the count of trims that ended at the dac's end, with notes on operating codes clamped there."""
+def summary(reference_figures, seeded_figures, level, slope):
+    """Printed figures from the two runs' figures at a level code and slope: the worst residual, each
+    case's residual and trims, the count of slicers whose trims ended at the dac's end and the slope, with
+    notes on operating codes clamped there."""
+    slope = check_slope(slope)
     reference = read_halves(reference_figures, [REFERENCE_HALF], trimmed=False)
     seeded = read_halves(seeded_figures, HALVES)
+    check_codes(reference, level, slope)
+    check_codes(seeded, level, slope)
     if "limit_hits" not in seeded_figures:
         raise ValueError("the offset bench printed no limit_hits")
     hits = spice.number("offset", "limit_hits", seeded_figures["limit_hits"])
@@ -160,11 +217,13 @@ def summary(reference_figures, seeded_figures):
         raise ValueError(f"the offset bench printed limit_hits = {seeded_figures['limit_hits']}, not a count")
     found = residuals(seeded, reference)
     printed = {"offset_mv": worst(found)}
-    for name, (value, trim) in found.items():
-        label = "forced" if name == FORCED else f"seed_{name}"
+    for name, (value, trim, swapped) in found.items():
+        label = name if name in (FORCED, FORCED_STRONGARM) else f"seed_{name}"
         printed[f"offset_{label}_mv"] = value
         printed[f"trim_{label}"] = trim
+        printed[f"trim_swapped_{label}"] = swapped
     printed["limit_hits"] = int(hits)
+    printed["strongarm_slope"] = slope
     notes = [f"{name} runs at code {int(seeded[(half, slicer)]['code'])}, the end of the dac"
              for half, names in HALVES.items() for slicer, name in zip(SLICERS, names)
              if abs(seeded[(half, slicer)]["code"]) >= 63]
@@ -178,11 +237,19 @@ def summary(reference_figures, seeded_figures):
 
 def run(corner):
     setting = setting_for(corner)
-    _, reference = setting.simulate(compose(setting.corner, reference=True), "offset_reference")
+    text = DECK.read_text()
+    level = int(deck_parameter(text, f"level_code_{setting.corner}"))
+    bias = int(deck_parameter(text, f"bias_code_{setting.corner}"))
+
+    # slope measured at the corner's bias code, as the training writes it into the register
+    slope = check_slope(blocks.strongarm_slope(blocks.slicer_gains(setting, bias, rate=16)))
+
+    deck = compose(setting.corner, reference=True, slope=slope)
+    _, reference = setting.simulate(deck, "offset_reference")
     estimates = {slicer: point["threshold_mv"] * 1e-3
                  for (_, slicer), point in read_halves(reference, [REFERENCE_HALF], trimmed=False).items()}
-    _, seeded = setting.simulate(compose(setting.corner, estimates=estimates), "offset_trim")
-    return summary(reference, seeded)
+    _, seeded = setting.simulate(compose(setting.corner, estimates=estimates, slope=slope), "offset_trim")
+    return summary(reference, seeded, level, slope)
 
 
 def main():

@@ -7,19 +7,23 @@ import pytest
 from quoinrx import offset_bench, spice
 
 COUNTS = {"points_unbracketed": 0, "points_unfinished": 0, "trim_unresolved": 0, "unresolved_decisions": 0}
+LEVEL = 50
+SLOPE = 16
 OPERATING = {"low": -34, "mid": 0, "high": 34, "error": 50}
 NOMINAL = {"low": -107.5, "mid": -0.3, "high": 107.2, "error": 159.0}
 
 
-def half_figures(half, thresholds, trims=None, codes=None):
+def half_figures(half, thresholds, trims=None, swapped=None):
     trims = trims or {slicer: 0 for slicer in offset_bench.SLICERS}
-    codes = codes or {slicer: OPERATING[slicer] + trims[slicer] for slicer in offset_bench.SLICERS}
+    swapped = swapped or {slicer: 0 for slicer in offset_bench.SLICERS}
     figures = {}
     for slicer in offset_bench.SLICERS:
         figures[f"threshold_mv_{half}_{slicer}"] = thresholds[slicer]
         figures[f"bracket_mv_{half}_{slicer}"] = 0.15
         figures[f"trim_{half}_{slicer}"] = trims[slicer]
-        figures[f"code_{half}_{slicer}"] = codes[slicer]
+        figures[f"trim_swapped_{half}_{slicer}"] = swapped[slicer]
+        figures[f"code_{half}_{slicer}"] = offset_bench.operating_code(OPERATING[slicer], trims[slicer],
+                                                                       swapped[slicer], SLOPE)
     return figures
 
 
@@ -27,41 +31,80 @@ def reference_figures():
     return {**COUNTS, **half_figures(offset_bench.REFERENCE_HALF, NOMINAL)}
 
 
-def seeded_figures(shifts=None, trims=None, hits=0):
+def seeded_figures(shifts=None, trims=None, hits=0, swapped=None):
     shifts = shifts or {}
     figures = {**COUNTS, "limit_hits": hits}
     for half, names in offset_bench.HALVES.items():
         thresholds = {slicer: NOMINAL[slicer] + shifts.get(name, 0.5) for slicer, name in zip(offset_bench.SLICERS, names)}
         half_trims = {slicer: (trims or {}).get(name, 3) for slicer, name in zip(offset_bench.SLICERS, names)}
-        figures.update(half_figures(half, thresholds, half_trims))
+        half_swapped = {slicer: (swapped or {}).get(name, 1) for slicer, name in zip(offset_bench.SLICERS, names)}
+        figures.update(half_figures(half, thresholds, half_trims, half_swapped))
     return figures
 
 
+def summary(reference, seeded, level=LEVEL, slope=SLOPE):
+    return offset_bench.summary(reference, seeded, level, slope)
+
+
 def test_residual_is_the_seed_less_the_reference_at_the_same_slicer():
-    printed, notes = offset_bench.summary(reference_figures(), seeded_figures({"high_2": -2.5, "forced": 1.25},
-                                                                              {"high_2": -7, "forced": 9}))
+    printed, notes = summary(reference_figures(), seeded_figures({"high_2": -2.5, "forced": 1.25},
+                                                                 {"high_2": -7, "forced": 9}, swapped={"high_2": 4}))
     assert printed["offset_seed_high_2_mv"] == pytest.approx(-2.5)
     assert printed["offset_forced_mv"] == pytest.approx(1.25)
     assert printed["offset_seed_low_1_mv"] == pytest.approx(0.5)
     assert printed["trim_seed_high_2"] == -7 and printed["trim_forced"] == 9 and printed["trim_seed_mid_3"] == 3
+    assert printed["trim_swapped_seed_high_2"] == 4 and printed["trim_swapped_forced"] == 1
     assert printed["offset_mv"] == pytest.approx(2.5)
-    assert printed["limit_hits"] == 0 and notes == []
+    assert printed["limit_hits"] == 0 and printed["strongarm_slope"] == SLOPE and notes == []
+
+
+def test_the_forced_strongarm_case_is_printed_under_its_own_name():
+    printed, _ = summary(reference_figures(), seeded_figures({"forced_strongarm": -3.5}, {"forced_strongarm": 5},
+                                                             swapped={"forced_strongarm": -4}))
+    assert printed["offset_forced_strongarm_mv"] == pytest.approx(-3.5)
+    assert printed["trim_forced_strongarm"] == 5 and printed["trim_swapped_forced_strongarm"] == -4
+    assert printed["offset_mv"] == pytest.approx(3.5)
+    assert not any(name.startswith("offset_seed_error_2") for name in printed)
 
 
 @pytest.mark.parametrize("first, second, expected", [(4.1, -6.2, 6.2), (-6.2, 4.1, 6.2), (6.2, -4.1, 6.2),
                                                      (-4.1, 6.2, 6.2), (-4.1, 3.0, 4.1)])
 def test_worst_is_the_largest_magnitude_in_either_order(first, second, expected):
-    printed, _ = offset_bench.summary(reference_figures(), seeded_figures({"low_1": first, "error_2": second}))
+    printed, _ = summary(reference_figures(), seeded_figures({"low_1": first, "forced_strongarm": second}))
     assert printed["offset_mv"] == pytest.approx(expected)
 
 
 def test_a_trim_at_the_end_is_counted_and_kept():
     seeded = seeded_figures({"forced": 9.0}, {"forced": 63}, hits=1)
-    seeded["code_c_error"] = 63
-    printed, notes = offset_bench.summary(reference_figures(), seeded)
+    printed, notes = summary(reference_figures(), seeded)
+    assert seeded["code_c_error"] == 63
     assert printed["limit_hits"] == 1 and printed["trim_forced"] == 63
     assert printed["offset_mv"] == pytest.approx(9.0)
     assert any("forced" in note for note in notes)
+
+
+@pytest.mark.parametrize("target, trim, swapped, slope, code", [(34, 5, -3, 16, 41), (-34, -5, 3, 16, -41),
+                                                                (48, 2, -2, 16, 52), (-48, -2, 2, 16, -52),
+                                                                (48, -2, 2, 16, 44), (0, 7, -9, 40, 7),
+                                                                (50, 4, 4, 60, 54), (50, 3, -5, 0, 53),
+                                                                (-34, 6, -6, 20, -24), (50, 10, -10, 40, 63),
+                                                                (-50, -10, 10, 40, -63)])
+def test_operating_code_adds_the_strongarm_part_grown_by_the_slope(target, trim, swapped, slope, code):
+    assert offset_bench.operating_code(target, trim, swapped, slope) == code
+
+
+def test_operating_code_rounds_half_away_from_zero_and_tells_the_trims_apart():
+    # 4 * 16 * 48 / 2048 = 1.5 and 8 * 16 * 34 / 2048 = 2.125
+    assert offset_bench.operating_code(48, 2, -2, 16) == 48 + 2 + 2
+    assert offset_bench.operating_code(48, -2, 2, 16) == 48 - 2 - 2
+    assert offset_bench.operating_code(34, 5, -3, 16) == 34 + 5 + 2
+    assert offset_bench.operating_code(34, -3, 5, 16) == 34 - 3 - 2
+    assert all(offset_bench.operating_code(target, 6, -2, 0) == target + 6 for target in (-34, 0, 34, 50))
+
+
+@pytest.mark.parametrize("level, outer", [(50, 34), (45, 30), (42, 28), (48, 32), (1, 1)])
+def test_targets_take_43_64_of_the_level_rounded(level, outer):
+    assert offset_bench.targets(level) == {"low": -outer, "mid": 0, "high": outer, "error": level}
 
 
 @pytest.mark.parametrize("change", [lambda figures: figures.pop("threshold_mv_b_mid"),
@@ -75,23 +118,47 @@ def test_a_trim_at_the_end_is_counted_and_kept():
                                     lambda figures: figures.update(unresolved_decisions=2),
                                     lambda figures: figures.update(trim_b_low=2.5),
                                     lambda figures: figures.update(trim_b_low=64),
+                                    lambda figures: figures.pop("trim_swapped_b_low"),
+                                    lambda figures: figures.update(trim_swapped_a_error="-3x"),
+                                    lambda figures: figures.update(trim_swapped_c_mid=1.5),
+                                    lambda figures: figures.update(trim_swapped_c_mid=-64),
+                                    lambda figures: figures.update(trim_swapped_a_high=0),
+                                    lambda figures: figures.update(code_b_high=37),
                                     lambda figures: figures.update(limit_hits=-1),
                                     lambda figures: figures.clear()])
 def test_a_missing_or_garbled_seeded_figure_fails(change):
-    seeded = seeded_figures()
+    seeded = seeded_figures(swapped={"high_1": -5})
     change(seeded)
     with pytest.raises(ValueError):
-        offset_bench.summary(reference_figures(), seeded)
+        summary(reference_figures(), seeded)
+
+
+@pytest.mark.parametrize("slope", [256, -1, 2.5, float("nan")])
+def test_a_slope_outside_the_register_fails(slope):
+    with pytest.raises(ValueError):
+        summary(reference_figures(), seeded_figures(), slope=slope)
+    with pytest.raises(ValueError):
+        offset_bench.compose("tt", slope=slope)
+
+
+def test_codes_are_checked_at_the_run_slope_and_level():
+    seeded = seeded_figures(swapped={"high_1": -5})
+    with pytest.raises(ValueError):
+        summary(reference_figures(), seeded, slope=SLOPE + 8)
+    with pytest.raises(ValueError):
+        summary(reference_figures(), seeded, level=45)
 
 
 @pytest.mark.parametrize("change", [lambda figures: figures.pop("threshold_mv_a_error"),
                                     lambda figures: figures.update(trim_a_mid=1),
+                                    lambda figures: figures.update(trim_swapped_a_low=-1),
+                                    lambda figures: figures.pop("trim_swapped_a_mid"),
                                     lambda figures: figures.update(points_unbracketed=1)])
 def test_a_missing_or_trimmed_reference_fails(change):
     reference = reference_figures()
     change(reference)
     with pytest.raises(ValueError):
-        offset_bench.summary(reference, seeded_figures())
+        summary(reference, seeded_figures())
 
 
 def test_draws_follow_the_seed_name_and_the_sigma():
@@ -111,20 +178,72 @@ def test_forced_case_puts_thirty_millivolts_on_the_input_pair_alone():
     assert all(value == 0 for device, value in values.items() if not device.startswith("xintegrator"))
 
 
+def test_forced_strongarm_case_puts_fifteen_millivolts_on_the_strongarm_input_alone():
+    values = offset_bench.case_draws("forced_strongarm", 7.07e-3)
+    assert values["xlatch.nin_p"] == pytest.approx(15.0e-3, rel=1e-3)
+    assert all(value == 0 for device, value in values.items() if device != "xlatch.nin_p")
+
+
 @pytest.mark.parametrize("corner, level, bias", [("tt", 50, 4), ("ss", 45, 6), ("ff", 42, 2)])
 def test_seeded_deck_takes_the_corner_codes_and_every_draw(corner, level, bias):
     text = offset_bench.compose(corner)
     assert f"\n.param level_code={level}\n" in text and f"\n.param bias_code={bias}\n" in text
     assert "Vfar_p far_p 0 0.45" not in text and "Vfar_p far_p 0 PWL(" in text
     alters = re.findall(r"^alter @n\.x([abc])\.x(\w+)\.xslicer\.(\S+)\[delvtrand\] = (\S+)$", text, re.MULTILINE)
-    seeds = 11
-    assert len(alters) == seeds * len(offset_bench.PAIR_DEVICES) + 2
+    seeds = 10
+    assert len(alters) == seeds * len(offset_bench.PAIR_DEVICES) + 3
     forced = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("c", "error")}
     assert set(forced) == {"xintegrator.nin_p", "xintegrator.nin_n"}
     assert forced["xintegrator.nin_p"] == pytest.approx(15.0e-3, rel=1e-3)
+    latch = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("b", "error")}
+    assert latch == pytest.approx({"xlatch.nin_p": 15.0e-3}, rel=1e-3)
     low_1 = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("a", "low")}
     assert low_1 == pytest.approx(offset_bench.draws("low_1", 7.07e-3), rel=1e-5)
     assert "set halves = ( a b c )" in text and "let trimming = 1\n" in text
+
+
+def test_slope_reaches_the_deck_once():
+    text = offset_bench.compose("ss", slope=23)
+    assert "\n.param strongarm_slope=23\n" in text and text.count(".param strongarm_slope=") == 1
+    assert "\n.param strongarm_slope=16\n" in offset_bench.compose("ss")
+
+
+def test_every_slicer_runs_on_its_half_bias_block_and_swap():
+    text = offset_bench.DECK.read_text().partition("\n.control\n")[0]
+    assert re.findall(r"^[EFGH]\w* ", text, re.MULTILINE | re.IGNORECASE) == []
+    sources = re.findall(r"^I\w* .*$", text, re.MULTILINE | re.IGNORECASE)
+    assert sources and all("{" not in line for line in sources)
+    half = re.search(r"^\.subckt trim_half .*?^\.ends trim_half", text, re.MULTILINE | re.DOTALL).group(0)
+    assert re.search(r"^Xbias iref .* ibias_int ibias_dac .* bias$", half, re.MULTILINE)
+    assert re.search(r"^Vswap swap_source 0 0$", half, re.MULTILINE)
+    instances = re.findall(r"^X(low|mid|high|error) (.*(?:\n\+.*)*)", half, re.MULTILINE)
+    assert len(instances) == 4
+    assert all(" swap rate ibias_int ibias_dac vdd trim_slicer" in " ".join(line.replace("\n+", " ").split())
+               for _, line in instances)
+
+
+def test_run_measures_the_slope_at_the_corner_bias_code_first(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(offset_bench.blocks, "slicer_gains",
+                        lambda setting, bias, rate=16: calls.append((setting.corner, bias, rate)) or {0: 1.0},
+                        raising=False)
+    monkeypatch.setattr(offset_bench.blocks, "strongarm_slope", lambda gains: 27, raising=False)
+    decks = []
+
+    class Setting:
+        corner = "ss"
+
+        def simulate(self, deck, name):
+            decks.append(deck)
+            if name == "offset_reference":
+                return tmp_path, reference_figures()
+            raise offset_bench.spice.SimulationError("stop")
+
+    monkeypatch.setattr(offset_bench, "setting_for", lambda corner: Setting())
+    with pytest.raises(offset_bench.spice.SimulationError):
+        offset_bench.run("ss")
+    assert calls == [("ss", 6, 16)]
+    assert len(decks) == 2 and all("\n.param strongarm_slope=27\n" in deck for deck in decks)
 
 
 def test_reference_deck_holds_one_half_without_mismatch_or_trim():
@@ -157,7 +276,7 @@ def test_far_end_sends_every_pam4_level_through_the_whole_run():
 
 
 LSB = 3.5e-3
-MOCK_SLICER = """.subckt trim_slicer ctle_p ctle_n q offset=0
+MOCK_SLICER = """.subckt trim_slicer ctle_p ctle_n q swap offset=0 latch=0 growth=0
 Vinput_p ctle_p inp 0
 Vinput_n ctle_n inn 0
 Vmag_32 mag5 0 0
@@ -175,42 +294,48 @@ Binput input_source 0 v=2*(v(inp)-v(inn))
 Rinput_source input_source input_line 50
 Tinput input_line 0 input 0 z0=50 td=150p
 Rinput input 0 50
-Bq q 0 v=0.7*u(v(input)-offset-{lsb}*v(code))
+Bq q 0 v=0.7*u((1-2*v(swap)/0.7)*(v(input)-offset-{lsb}*v(code))+latch*(1+growth*abs(v(code))/1024))
 Bqb qb 0 v=0.7-v(q)
 .ends trim_slicer
-.subckt trim_half ctle_p ctle_n low=0 mid=0 high=0 error=0
-Xlow ctle_p ctle_n q_low trim_slicer offset={low}
-Xmid ctle_p ctle_n q_mid trim_slicer offset={mid}
-Xhigh ctle_p ctle_n q_high trim_slicer offset={high}
-Xerror ctle_p ctle_n q_error trim_slicer offset={error}
+.subckt trim_half ctle_p ctle_n low=0 mid=0 high=0 error=0 low_latch=0 mid_latch=0 high_latch=0 error_latch=0
++ growth=0
+Vswap swap 0 0
+Xlow ctle_p ctle_n q_low swap trim_slicer offset={low} latch={low_latch} growth={growth}
+Xmid ctle_p ctle_n q_mid swap trim_slicer offset={mid} latch={mid_latch} growth={growth}
+Xhigh ctle_p ctle_n q_high swap trim_slicer offset={high} latch={high_latch} growth={growth}
+Xerror ctle_p ctle_n q_error swap trim_slicer offset={error} latch={error_latch} growth={growth}
 .ends trim_half
 """
 
 
-def mock_run(tmp_path, offsets, level=50):
-    """The deck's own control section on ideal slicers, each a comparator whose threshold is its offset
-    plus a linear dac's. A code acts 50 ps after it is set, before the next trim read, and an input
-    150 ps after, between the next search read and the one after, as the sample-hold makes it. The
-    transient takes 5 ps steps, since the ideal slicers have no edges to follow."""
+def mock_run(tmp_path, offsets, latches, growth, slope, level=50):
+    """The deck's own control section on ideal slicers, each a comparator whose threshold is its pair
+    offset plus a linear dac's, less its latch offset grown by 1 + growth |code| / 1024, which swap adds
+    instead while it inverts the decision. A code acts 50 ps after it is set, before the next trim read,
+    and an input 150 ps after, between the next search read and the one after, as the sample-hold makes
+    it. The transient takes 5 ps steps, since the ideal slicers have no edges to follow."""
     control = offset_bench.DECK.read_text().partition(".control\n")[2]
     control = offset_bench.replace_once(control, "tran 1e-12 10e-9 0 1e-12\n", "tran 5e-12 10e-9 0 5e-12\n")
-    halves = "".join(f"X{half} ctle_p ctle_n trim_half " + " ".join(f"{slicer}={offset:g}" for slicer, offset in
-                                                                    zip(offset_bench.SLICERS, offsets[half])) + "\n"
-                     for half in "abc")
+    halves = "".join(f"X{half} ctle_p ctle_n trim_half "
+                     + " ".join(f"{slicer}={offset:g} {slicer}_latch={latch:g}" for slicer, offset, latch in
+                                zip(offset_bench.SLICERS, offsets[half], latches[half]))
+                     + f" growth={growth:g}\n" for half in "abc")
     deck = (f"mock slicers\n.param vdd=0.7\n.param lsb={LSB:g}\n.param level_code={level}\n"
-            f".csparam level_code={{level_code}}\nvdd vdd 0 0.7\nVp ctle_p 0 0.5\nVn ctle_n 0 0.5\n"
+            f".csparam level_code={{level_code}}\n.param strongarm_slope={slope}\n"
+            f".csparam strongarm_slope={{strongarm_slope}}\nvdd vdd 0 0.7\nVp ctle_p 0 0.5\nVn ctle_n 0 0.5\n"
             f"{MOCK_SLICER}{halves}.control\n{control}")
     (tmp_path / "mock.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     return spice.figures(result.stdout)
 
 
-def successive_approximation(offset):
-    """cal_offset's search on an ideal slicer: keep the tested bit while the slicer reads zero as high."""
+def successive_approximation(threshold):
+    """cal_offset's search on an ideal slicer whose threshold at a code is given: keep the tested bit while
+    the slicer reads zero as high."""
     trial = 64
     for bit in range(6, -1, -1):
         code = -63 if trial == 0 else trial - 64
-        if not offset + LSB * code < 0:
+        if not threshold(code) < 0:
             trial -= 1 << bit
         if bit:
             trial += 1 << (bit - 1)
@@ -219,24 +344,48 @@ def successive_approximation(offset):
 
 def test_control_trims_and_measures_ideal_slicers_to_the_known_codes(tmp_path):
     offsets = {"a": (10e-3, -4e-3, 0.6e-3, 7.9e-3), "b": (-25e-3, 30e-3, -1.7e-3, 2e-3), "c": (0.3, -0.12, 0.05, -0.3)}
-    figures = mock_run(tmp_path, offsets)
+    latches = {"a": (6e-3, -9e-3, 0.0, 12e-3), "b": (-4e-3, 0.0, 11e-3, -15e-3), "c": (0.0, 5e-3, -7e-3, 0.0)}
+    growth, slope = 20, 20
+    figures = mock_run(tmp_path, offsets, latches, growth, slope)
     operating = {"low": -34, "mid": 0, "high": 34, "error": 50}
     hits = 0
     for half in "abc":
-        for slicer, offset in zip(offset_bench.SLICERS, offsets[half]):
-            trim, at_end = successive_approximation(offset)
-            hits += at_end
-            code = max(-63, min(63, operating[slicer] + trim))
+        for slicer, offset, latch in zip(offset_bench.SLICERS, offsets[half], latches[half]):
+            def threshold(code, sign=-1):
+                return offset + LSB * code + sign * latch * (1 + growth * abs(code) / 1024)
+
+            trim, low_end = successive_approximation(threshold)
+            swapped, high_end = successive_approximation(lambda code: threshold(code, 1))
+            hits += low_end or high_end
+            code = offset_bench.operating_code(operating[slicer], trim, swapped, slope)
             assert figures[f"trim_{half}_{slicer}"] == trim
+            assert figures[f"trim_swapped_{half}_{slicer}"] == swapped
             assert figures[f"code_{half}_{slicer}"] == code
-            assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx((offset + LSB * code) * 1e3, abs=0.4)
+            assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx(threshold(code) * 1e3, abs=0.4)
+            if abs(offset) < 0.1 and latch:
+                assert trim != swapped
     assert figures["limit_hits"] == hits == 2
     assert figures["points_unfinished"] == 0 and figures["trim_unresolved"] == 0
+
+
+def test_control_applies_the_strongarm_part_that_cancels_a_grown_latch_offset(tmp_path):
+    # without the strongarm part the error slicers would sit 13.0 and 8.4 mV off, and the high ones 9.1
+    # and 5.0 mV
+    offsets = {half: (0.0, 0.0, 0.0, 0.0) for half in "abc"}
+    latches = {"a": (10.5e-3,) * 4, "b": (-9e-3,) * 4, "c": (0.0,) * 4}
+    figures = mock_run(tmp_path, offsets, latches, 24, 24)
+    expected = {"a": (3, -4, {"mid": 3, "high": 40, "error": 57}), "b": (-3, 2, {"mid": -3, "high": 29, "error": 44})}
+    for half, (trim, swapped, codes) in expected.items():
+        for slicer, code in codes.items():
+            assert figures[f"trim_{half}_{slicer}"] == trim and figures[f"trim_swapped_{half}_{slicer}"] == swapped
+            assert figures[f"code_{half}_{slicer}"] == code
+    for half, slicer, target in (("a", "error", 50), ("a", "high", 34), ("b", "error", 50), ("b", "high", 34)):
+        assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx(LSB * target * 1e3, abs=3.5)
 
 
 def test_an_unconfirmed_threshold_is_noted_and_kept():
     seeded = seeded_figures({"mid_2": -1.5})
     seeded["points_unfinished"] = 2
-    printed, notes = offset_bench.summary(reference_figures(), seeded)
+    printed, notes = summary(reference_figures(), seeded)
     assert printed["offset_seed_mid_2_mv"] == pytest.approx(-1.5)
     assert notes == ["2 thresholds of the seeded run were bracketed but not confirmed by two more agreeing decisions"]
