@@ -102,7 +102,7 @@ Xctle ctle_inp ctle_inn ctle_p ctle_n 0 0 0 ibias_ctle vdd 0 ctle
 Iref vdd iref 20u
 Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate bias_ctle ibias_int ibias_dac bias_vref bias_vcm vdd 0 bias
 
-* swap, low but while the trim searches its second polarity
+* swap, high only while the trim searches its second polarity
 Vswap swap_source 0 0
 Rswap swap_source swap 1k
 
@@ -171,6 +171,10 @@ end
 * counts from 8 ns after a code change, so in the chip the dac's unit gate has settled further than here.
 let trim_read = -15e-12
 let decisions_per_step = 1
+* The sr latch holds a decision until the next latch edge, and the logic takes it later than this read.
+* A decision still unresolved at the read is read again 60 ps later, 12.5 ps before the next latch edge,
+* where the codes are set. They then change during the next integration, so its decision is not counted.
+let recheck_delay = 60e-12
 let trim_warm_up = 3
 let search_read = 10e-12
 let search_warm_up = 2
@@ -200,6 +204,10 @@ let steps_done = 0
 let counted = 0
 let codes_changed = 1
 let trim_unresolved = 0
+let recheck = 0
+let waiting = 0
+let unsettled = 0
+let rechecked = 0
 let unresolved = 0
 let reversals = 0
 let search_cycle = 0
@@ -287,7 +295,7 @@ while finished eq 0
   if searching gt 0
     let instant = first_hold + period*cycle + search_read
   else
-    let instant = first_hold + period*cycle + trim_read
+    let instant = first_hold + period*(cycle - recheck) + trim_read + recheck*recheck_delay
   end
   delete all
   stop when time > $&instant
@@ -297,21 +305,43 @@ while finished eq 0
     resume
   end
   let last = length(time) - 1
-  let cycle = cycle + 1
+  let cycle = cycle + 1 - recheck
 
   * trim step
+  let stepping = 0
   if (searching eq 0)*(cycle gt trim_warm_up) gt 0
-    let counted = counted + 1
+    let unsettled = 0
     foreach half $halves
       foreach slicer low mid high error
         let own_pass = trim_pass_{$slicer}
         if own_pass eq pass
           * swap inverts the raw decision, and the logic inverts it back for the slicer under trim
-          let decision = (v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last])*(1 - 2*swapped)
-          if abs(decision) lt supply/2
-            let trim_unresolved = trim_unresolved + 1
-          end
-          let ones_{$half}_{$slicer} = ones_{$half}_{$slicer} + (decision gt 0)
+          let decision_{$half}_{$slicer} = (v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last])*(1 - 2*swapped)
+          let unsettled = unsettled + (abs(decision_{$half}_{$slicer}) lt supply/2)
+        end
+      end
+    end
+    if waiting gt 0
+      let waiting = 0
+    else
+      if unsettled*(1 - recheck) gt 0
+        let recheck = 1
+        let rechecked = rechecked + 1
+      else
+        let trim_unresolved = trim_unresolved + unsettled
+        let waiting = recheck
+        let recheck = 0
+        let stepping = 1
+      end
+    end
+  end
+  if stepping gt 0
+    let counted = counted + 1
+    foreach half $halves
+      foreach slicer low mid high error
+        let own_pass = trim_pass_{$slicer}
+        if own_pass eq pass
+          let ones_{$half}_{$slicer} = ones_{$half}_{$slicer} + (decision_{$half}_{$slicer} gt 0)
         end
       end
     end
@@ -496,6 +526,7 @@ echo "points_unbracketed = $&unbracketed"
 echo "points_unfinished = $&unfinished"
 echo "limit_hits = $&limit_hits"
 echo "trim_unresolved = $&trim_unresolved"
+echo "trim_rechecked = $&rechecked"
 echo "unresolved_decisions = $&unresolved"
 echo "reversed_decisions = $&reversals"
 echo "search_cycles = $&search_cycle"

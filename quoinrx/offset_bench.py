@@ -227,6 +227,13 @@ def summary(reference_figures, seeded_figures, level, slope):
     notes = [f"{name} runs at code {int(seeded[(half, slicer)]['code'])}, the end of the dac"
              for half, names in HALVES.items() for slicer, name in zip(SLICERS, names)
              if abs(seeded[(half, slicer)]["code"]) >= 63]
+    rechecked = spice.number("offset", "trim_rechecked", seeded_figures.get("trim_rechecked"))
+    if rechecked < 0 or rechecked != round(rechecked):
+        raise ValueError(f"the offset bench printed trim_rechecked = {seeded_figures.get('trim_rechecked')}, "
+                         f"not a count")
+    if rechecked:
+        notes.append(f"{rechecked:g} trim decisions unresolved at their read were read again before the next "
+                     f"latch edge")
     for run, figures in (("reference", reference_figures), ("seeded", seeded_figures)):
         unconfirmed = spice.number("offset", "points_unfinished", figures.get("points_unfinished"))
         if unconfirmed:

@@ -33,7 +33,7 @@ def reference_figures():
 
 def seeded_figures(shifts=None, trims=None, hits=0, swapped=None):
     shifts = shifts or {}
-    figures = {**COUNTS, "limit_hits": hits}
+    figures = {**COUNTS, "limit_hits": hits, "trim_rechecked": 0}
     for half, names in offset_bench.HALVES.items():
         thresholds = {slicer: NOMINAL[slicer] + shifts.get(name, 0.5) for slicer, name in zip(offset_bench.SLICERS, names)}
         half_trims = {slicer: (trims or {}).get(name, 3) for slicer, name in zip(offset_bench.SLICERS, names)}
@@ -125,6 +125,9 @@ def test_targets_take_43_64_of_the_level_rounded(level, outer):
                                     lambda figures: figures.update(trim_swapped_a_high=0),
                                     lambda figures: figures.update(code_b_high=37),
                                     lambda figures: figures.update(limit_hits=-1),
+                                    lambda figures: figures.pop("trim_rechecked"),
+                                    lambda figures: figures.update(trim_rechecked=0.5),
+                                    lambda figures: figures.update(trim_rechecked=float("nan")),
                                     lambda figures: figures.clear()])
 def test_a_missing_or_garbled_seeded_figure_fails(change):
     seeded = seeded_figures(swapped={"high_1": -5})
@@ -276,7 +279,7 @@ def test_far_end_sends_every_pam4_level_through_the_whole_run():
 
 
 LSB = 3.5e-3
-MOCK_SLICER = """.subckt trim_slicer ctle_p ctle_n q swap offset=0 latch=0 growth=0
+MOCK_SLICER = """.subckt trim_slicer ctle_p ctle_n q swap offset=0 latch=0 growth=0 stall=-1
 Vinput_p ctle_p inp 0
 Vinput_n ctle_n inn 0
 Vmag_32 mag5 0 0
@@ -294,13 +297,14 @@ Binput input_source 0 v=2*(v(inp)-v(inn))
 Rinput_source input_source input_line 50
 Tinput input_line 0 input 0 z0=50 td=150p
 Rinput input 0 50
-Bq q 0 v=0.7*u((1-2*v(swap)/0.7)*(v(input)-offset-{lsb}*v(code))+latch*(1+growth*abs(v(code))/1024))
+Bq q 0 v=(time>stall)*(time<stall+50p)*0.35+(1-(time>stall)*(time<stall+50p))*0.7*u((1-2*v(swap)/0.7)*(v(input)
++ -offset-{lsb}*v(code))+latch*(1+growth*abs(v(code))/1024))
 Bqb qb 0 v=0.7-v(q)
 .ends trim_slicer
 .subckt trim_half ctle_p ctle_n low=0 mid=0 high=0 error=0 low_latch=0 mid_latch=0 high_latch=0 error_latch=0
-+ growth=0
++ growth=0 stall=-1
 Vswap swap 0 0
-Xlow ctle_p ctle_n q_low swap trim_slicer offset={low} latch={low_latch} growth={growth}
+Xlow ctle_p ctle_n q_low swap trim_slicer offset={low} latch={low_latch} growth={growth} stall={stall}
 Xmid ctle_p ctle_n q_mid swap trim_slicer offset={mid} latch={mid_latch} growth={growth}
 Xhigh ctle_p ctle_n q_high swap trim_slicer offset={high} latch={high_latch} growth={growth}
 Xerror ctle_p ctle_n q_error swap trim_slicer offset={error} latch={error_latch} growth={growth}
@@ -308,7 +312,7 @@ Xerror ctle_p ctle_n q_error swap trim_slicer offset={error} latch={error_latch}
 """
 
 
-def mock_run(tmp_path, offsets, latches, growth, slope, level=50):
+def mock_run(tmp_path, offsets, latches, growth, slope, level=50, stall=None):
     """The deck's own control section on ideal slicers, each a comparator whose threshold is its pair
     offset plus a linear dac's, less its latch offset grown by 1 + growth |code| / 1024, which swap adds
     instead while it inverts the decision. A code acts 50 ps after it is set, before the next trim read,
@@ -319,7 +323,8 @@ def mock_run(tmp_path, offsets, latches, growth, slope, level=50):
     halves = "".join(f"X{half} ctle_p ctle_n trim_half "
                      + " ".join(f"{slicer}={offset:g} {slicer}_latch={latch:g}" for slicer, offset, latch in
                                 zip(offset_bench.SLICERS, offsets[half], latches[half]))
-                     + f" growth={growth:g}\n" for half in "abc")
+                     + f" growth={growth:g}" + (f" stall={stall:g}" if stall and half == "a" else "") + "\n"
+                     for half in "abc")
     deck = (f"mock slicers\n.param vdd=0.7\n.param lsb={LSB:g}\n.param level_code={level}\n"
             f".csparam level_code={{level_code}}\n.param strongarm_slope={slope}\n"
             f".csparam strongarm_slope={{strongarm_slope}}\nvdd vdd 0 0.7\nVp ctle_p 0 0.5\nVn ctle_n 0 0.5\n"
@@ -365,7 +370,7 @@ def test_control_trims_and_measures_ideal_slicers_to_the_known_codes(tmp_path):
             if abs(offset) < 0.1 and latch:
                 assert trim != swapped
     assert figures["limit_hits"] == hits == 2
-    assert figures["points_unfinished"] == 0 and figures["trim_unresolved"] == 0
+    assert figures["points_unfinished"] == 0 and figures["trim_unresolved"] == 0 and figures["trim_rechecked"] == 0
 
 
 def test_control_applies_the_strongarm_part_that_cancels_a_grown_latch_offset(tmp_path):
@@ -381,6 +386,27 @@ def test_control_applies_the_strongarm_part_that_cancels_a_grown_latch_offset(tm
             assert figures[f"code_{half}_{slicer}"] == code
     for half, slicer, target in (("a", "error", 50), ("a", "high", 34), ("b", "error", 50), ("b", "high", 34)):
         assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx(LSB * target * 1e3, abs=3.5)
+
+
+def test_a_rechecked_trim_decision_is_noted():
+    seeded = seeded_figures()
+    seeded["trim_rechecked"] = 1
+    _, notes = summary(reference_figures(), seeded)
+    assert notes == ["1 trim decisions unresolved at their read were read again before the next latch edge"]
+
+
+def test_control_reads_an_unresolved_trim_decision_again_before_the_next_latch_edge(tmp_path):
+    # the sixth read, at 650 ps, is a step of the low slicers' first search; a's low slicer sits at mid-rail
+    # from 640 to 690 ps
+    offsets = {"a": (10e-3, -4e-3, 0.6e-3, 7.9e-3), "b": (-25e-3, 30e-3, -1.7e-3, 2e-3), "c": (3e-3, 1e-3, 0.4e-3, -0.9e-3)}
+    latches = {half: (2e-3, 0.0, 0.0, -2e-3) for half in "abc"}
+    figures = mock_run(tmp_path, offsets, latches, 0, 0, stall=640e-12)
+    for half in "abc":
+        for slicer, offset, latch in zip(offset_bench.SLICERS, offsets[half], latches[half]):
+            trim, _ = successive_approximation(lambda code: offset + LSB * code - latch)
+            swapped, _ = successive_approximation(lambda code: offset + LSB * code + latch)
+            assert figures[f"trim_{half}_{slicer}"] == trim and figures[f"trim_swapped_{half}_{slicer}"] == swapped
+    assert figures["trim_rechecked"] == 1 and figures["trim_unresolved"] == 0
 
 
 def test_an_unconfirmed_threshold_is_noted_and_kept():
