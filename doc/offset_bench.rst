@@ -1,12 +1,13 @@
 Slicer offset bench
 ===================
 
-The slicer offset bench trims seeded slicers with cal_offset's search and measures what offset each
-keeps at its operating threshold. ``python3 -m quoinrx.offset_bench --corner ss`` runs it by hand
-into ``build/slicer/ss``, and signoff runs it as bench ``slicer`` through ``$SIGNOFF_HEADER``,
-``$SIGNOFF_NETLIST`` and ``$SIGNOFF_DIR``. It exits non-zero with one ``error:`` line when a
-simulation fails, a figure is missing or garbled, a threshold is not bracketed within 0.8 mV or a
-decision is unresolved at its read.
+The slicer offset bench trims seeded slicers with cal_offset's searches, in both polarities of the
+StrongARM's swap, and measures what offset each keeps at its operating threshold.
+``python3 -m quoinrx.offset_bench --corner ss`` runs it by hand into ``build/slicer/ss``, and signoff
+runs it as bench ``slicer`` through ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_DIR``.
+It exits non-zero with one ``error:`` line when a simulation fails, a figure is missing or garbled, a
+threshold is not bracketed within 0.8 mV, a decision is left unresolved, or an applied code is not
+the one that cal_level makes from the slicer's trims.
 
 Circuit
 -------
@@ -15,9 +16,15 @@ Circuit
 rx_term with its trim pin high, the CTLE at peaking code 0 with its inputs on the local 0.45 V, and
 the half's four slicers on the CTLE's outputs. The other half's four sample-holds load the CTLE on
 the opposite phase without their slicers. The far end sends PAM4 PRBS7 at 16 GBd, 0.4 V
-differential into a matched load with 15 ps edges, as the lane's transmitter does. The bias block
-runs at the corner's bias code, and each slicer has its own bias lines and decoder load as in the
-table bench.
+differential into a matched load with 15 ps edges, as the lane's transmitter does. Each slicer has the
+decoder's inverters as its load.
+
+Each half has a bias block of its own at the corner's bias code, fed by a 20 µA reference, and its four
+slicers take ``ibias_int`` and ``ibias_dac`` straight from the block as ``rx_top`` wires them. The chip
+has one bias block for its eight slicers and the replica. A block per half gives its lines the kicks of
+four slicers clocked together, as in the chip, where the two halves sample on opposite phases, and it
+gives the reference run, which holds one half, the same lines as each seeded half. The CTLE keeps the
+bench's own 80 µA reference. Each half drives its slicers' ``swap`` pin from a source through 1 kohm.
 
 The command makes two runs of the deck. The reference run holds one half without mismatch, at the
 operating codes from its operating point, and is never trimmed. The seeded run holds three halves.
@@ -40,7 +47,7 @@ operating codes from its operating point, and is never trimmed. The seeded run h
      - low_2
      - mid_2
      - high_2
-     - error_2
+     - forced StrongARM
    * - c
      - low_3
      - mid_3
@@ -52,23 +59,44 @@ pairs, 7.07 mV on each device, from numpy's generator seeded with the CRC-32 of 
 integrator tails and the DAC cells stay nominal. The forced case sets +15 mV on the integrator's
 ``Nin_p`` and -15 mV on ``Nin_n``, an offset of -30 mV that the trim must reach with positive codes
 on top of the outer level. At tt, +15 mV on ``Nin_p`` alone moved the middle slicer's threshold from
--0.33 to -14.85 mV.
+-0.33 to -14.85 mV. The forced StrongARM case sets +15 mV on the StrongARM's ``Nin_p`` of half b's
+error slicer alone, in place of the seed error_2, an offset that reaches the input through the gain
+at the error slicer's code.
 
 Trim and measurement
 --------------------
 
 The trim follows ``rtl/cal_offset.sv``. The low and error slicers are trimmed first, with the middle
 and high slicers pinned at +63, then the middle slicer with low at -63, then the high slicer with
-low and middle at -63. Each search runs seven steps from the top bit of a 7-bit offset-binary code
-and clears the tested bit unless more than half the decisions are ones. Offset-binary 0 is applied
-as -63. A step takes one decision, read 15 ps before the next hold edge, since every decision of a
-step is the same in a noiseless transient. The logic counts its decisions from 8 ns after a code
+low and middle at -63, while the error slicer holds its trim. Each pass searches twice, first with
+swap low, then with swap high and the same pins. Swap inverts every slicer's decision while the
+StrongARM's offset keeps its sign, so the decision of the slicer under trim is inverted back while
+swap is high, as the logic does. Each search runs seven steps from the top bit of a 7-bit
+offset-binary code and clears the tested bit unless more than half the decisions are ones.
+Offset-binary 0 is applied as -63. A slicer's search with swap low gives its trim t0 and the one with
+swap high gives t1.
+
+A step takes one decision, read 15 ps before the next hold edge, since every decision of a step is
+the same in a noiseless transient. A decision still unresolved there is read again 12.5 ps before
+the next latch edge, since the SR latch holds it until then and the logic takes it later. The codes
+then change during the next integration, so the decision that follows is not counted, and the
+command notes the number of such decisions. The logic counts its decisions from 8 ns after a code
 change, while a bench step is one period, so the DAC's unit gate filter (about 5 ns) has settled
 less here than in the chip.
 
-The operating codes are the trims plus 0 for the middle slicer, minus and plus 43/64 of the level,
-rounded as cal_level rounds it, for the low and high slicers, and the level for the error slicer,
-clamped at ±63.
+The operating code of a slicer at target code c is
+
+.. math::
+
+   \mathrm{code} = c + t_0 + \mathrm{round}\left(\frac{(t_0 - t_1)\,k\,|c|}{2048}\right),
+
+rounded half away from zero and clamped at ±63, as cal_level makes it. The targets are 0 for the
+middle slicer, minus and plus 43/64 of the level, rounded as cal_level rounds it, for the low and high
+slicers, and the level for the error slicer. (t0 + t1)/2 is the pair's part of the trim and
+(t0 - t1)/2 the StrongARM's, which grows with G(0)/G(c) = 1 + k|c|/1024, where G is the slicer's gain
+from its input to the StrongARM. The command first runs the gain bench at the corner's bias code at
+16 GBd and passes its ``strongarm_slope`` to the deck as k, as the training writes the corner's
+measured slope into the register. Swap is low while the thresholds are measured.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +145,18 @@ Printed figures
      - Each seed's residual offset at its operating threshold, with its sign.
    * - offset_forced_mv
      - The forced case's residual.
-   * - trim_seed_low_1 to trim_seed_high_3, trim_forced
-     - The trim code that each search ended at.
+   * - offset_forced_strongarm_mv
+     - The forced StrongARM case's residual.
+   * - trim_seed_low_1 to trim_seed_high_3, trim_forced, trim_forced_strongarm
+     - t0, the code that each search with swap low ended at.
+   * - trim_swapped_seed_low_1 to trim_swapped_seed_high_3, trim_swapped_forced,
+       trim_swapped_forced_strongarm
+     - t1, the code that each search with swap high ended at.
    * - limit_hits
-     - The number of searches that ended at -63 or +63. A seed at the end is still measured.
+     - The number of slicers with a search that ended at -63 or +63. A slicer at the end is still
+       measured.
+   * - strongarm_slope
+     - k from the gain bench, in 1/1024 a code.
 
 Results
 -------
@@ -134,31 +170,99 @@ Results
      - ss
      - ff
    * - offset_mv, limit 8
-     - 12.55
-     - 10.67
-     - 10.77
+     - 3.52
+     - 3.82
+     - 6.70
    * - worst seed
-     - error_1, -12.55
-     - error_1, -10.67
-     - error_1, -10.77
-   * - offset_forced_mv, trim_forced
-     - -1.35, 8
-     - -3.52, 8
-     - 3.03, 8
+     - high_1, -3.52 and mid_3, -3.52
+     - low_2, 3.82
+     - low_3, 6.70
+   * - offset_forced_mv, trim_forced, trim_swapped_forced
+     - -1.82, 8, 8
+     - -3.77, 8, 8
+     - 2.64, 8, 8
+   * - offset_forced_strongarm_mv, trim_forced_strongarm, trim_swapped_forced_strongarm
+     - -1.82, 4, -5
+     - -2.88, 6, -7
+     - 0.25, 3, -4
+   * - strongarm_slope
+     - 16
+     - 10
+     - 25
    * - limit_hits
      - 0
      - 0
      - 0
    * - CPU minutes, whole command
-     - 10.6
-     - 12.3
-     - 10.4
+     - 16.3
+     - 16.5
+     - 16.4
+   * - wall minutes, whole command
+     - 16.2
+     - 16.5
+     - 16.4
 
-The tt and ss columns ran on commit d707962 and the ff column on commit 53bac13, whose 0.4 mV
-brackets all closed at ff. The row is missed at every corner by error_1, and at tt also by error_2
-and low_3 and at ff by low_3. Every middle slicer keeps 3.3 mV or less, and the forced case, on the
-integrator's pair alone, 3.6 mV or less. The trim cancels the offset at code 0, and the StrongARM's
-offset reaches the input through a lower integrator gain at the outer thresholds. A hand run of the
-reference deck at tt with +15 mV of delvtrand on the StrongARM's ``Nin_p`` of every slicer moved the
-thresholds at codes -34, 0, 34 and 50 by -23.1, -15.1, -22.6 and -26.8 mV, against -15.1, -14.4,
--13.9 and -13.3 mV with it on the integrator's ``Nin_p``.
+.. list-table:: Residual offset in mV, then t0 and t1
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - low_1
+     - -1.35, -5, -3
+     - 2.96, -5, -2
+     - -4.02, -5, -3
+   * - mid_1
+     - -1.82, -7, 0
+     - -2.22, -8, 1
+     - -1.82, -6, 0
+   * - high_1
+     - -3.52, -5, 3
+     - -0.40, -6, 4
+     - -5.63, -4, 2
+   * - error_1
+     - 1.12, 8, -1
+     - -0.04, 10, -3
+     - 4.46, 7, -1
+   * - low_2
+     - -1.35, -1, 2
+     - 3.82, -1, 2
+     - -2.87, -1, 2
+   * - mid_2
+     - 0.65, 6, -4
+     - -1.82, 7, -5
+     - -0.99, 4, -3
+   * - high_2
+     - 2.18, -1, 0
+     - 2.64, -1, 0
+     - -5.63, -2, 0
+   * - forced strongarm
+     - -1.82, 4, -5
+     - -2.88, 6, -7
+     - 0.25, 3, -4
+   * - low_3
+     - 1.78, 4, -10
+     - 1.12, 7, -13
+     - 6.70, 3, -8
+   * - mid_3
+     - -3.52, -5, 1
+     - -1.82, -5, 1
+     - -2.51, -4, 0
+   * - high_3
+     - -2.52, 0, -1
+     - -3.77, 0, -1
+     - -2.51, 0, -1
+   * - forced
+     - -1.82, 8, 8
+     - -3.77, 8, 8
+     - 2.64, 8, 8
+
+Every column ran on commit d2a43d7 with ``python3 -m quoinrx.offset_bench --corner``, one corner at
+a time beside one other simulation. At ss one trim decision was unresolved at its read and settled
+when read again. Every residual is within 8 mV. The forced pair case ends at the same code in both
+polarities, and the forced StrongARM case at codes 7 to 13 apart. The largest residual, low_3 at ff,
+has the largest StrongARM part at that corner (t0 - t1 = 11), which the slope of 25 grows by 0.68 at
+code -28. Each search ends within one code of its threshold, so the StrongARM's part is known to about
+a code, and at ff the line 1 + k|c|/1024 lies 6.3% above the gain ratio at ±34.
