@@ -9,7 +9,9 @@ module cal_level #(
     input  logic [31:0]     word,
     input  logic [15:0]     error,
     input  logic [5:0]      ratio,
+    input  logic [7:0]      slope,
     input  logic [7:0][6:0] trims,
+    input  logic [7:0][6:0] swapped_trims,
     output logic [5:0]      level,
     output logic [7:0][6:0] codes,
     output logic            done,
@@ -29,36 +31,42 @@ module cal_level #(
 
     typedef enum logic [1:0] {IDLE, SPREAD, MEDIAN, FINISHED} state_t;
 
-    state_t            state;
-    logic [3:0]        count;
-    logic [15:0]       plus_three;
-    logic [15:0]       plus_three_above;
-    logic [4:0]        word_above;
-    logic [4:0]        word_outer;
-    logic [4:0]        word_outer_above;
-    logic [5:0]        above;
-    logic [5:0]        outer;
-    logic [5:0]        outer_above;
-    logic [5:0]        above_total;
-    logic [5:0]        outer_total;
-    logic [5:0]        outer_above_total;
-    logic              up;
-    logic              down;
-    logic              last_up;
-    logic              moved;
-    logic [2:0]        reversals;
-    logic [6:0]        updates;
-    logic [11:0]       sum;
-    logic [5:0]        stepped;
-    logic [5:0]        average;
-    logic [11:0]       product;
-    logic [5:0]        offset;
-    logic [7:0][6:0]   next_codes;
-    logic [7:0]        next_clamped;
-    logic [7:0]        clamped;
-    logic signed [7:0] target [4];
-    logic signed [7:0] total;
-    logic [6:0]        trim;
+    state_t             state;
+    logic [3:0]         count;
+    logic [15:0]        plus_three;
+    logic [15:0]        plus_three_above;
+    logic [4:0]         word_above;
+    logic [4:0]         word_outer;
+    logic [4:0]         word_outer_above;
+    logic [5:0]         above;
+    logic [5:0]         outer;
+    logic [5:0]         outer_above;
+    logic [5:0]         above_total;
+    logic [5:0]         outer_total;
+    logic [5:0]         outer_above_total;
+    logic               up;
+    logic               down;
+    logic               last_up;
+    logic               moved;
+    logic [2:0]         reversals;
+    logic [6:0]         updates;
+    logic [11:0]        sum;
+    logic [5:0]         stepped;
+    logic [5:0]         average;
+    logic [11:0]        product;
+    logic [5:0]         offset;
+    logic [7:0][6:0]    next_codes;
+    logic [7:0]         next_clamped;
+    logic [7:0]         clamped;
+    logic signed [7:0]  target [4];
+    logic [5:0]         magnitude [4];
+    logic [13:0]        scale [4];
+    logic signed [7:0]  difference;
+    logic [6:0]         size;
+    logic [20:0]        product_scaled;
+    logic [9:0]         correction;
+    logic signed [11:0] total;
+    logic [6:0]         trim;
 
     // word counts
     always_comb begin
@@ -119,15 +127,36 @@ module cal_level #(
     assign target[2] = $signed({2'b0, offset});
     assign target[3] = $signed({2'b0, level});
 
+    // the strongarm's part of the trims, (t0 - t1) / 2, grows with the gain ratio G(0) / G(c) =
+    // 1 + slope |c| / 1024 at target code c, so the code adds (t0 - t1) slope |c| / 2048, rounded
+    // half away from zero
+    assign magnitude[0] = offset;
+    assign magnitude[1] = '0;
+    assign magnitude[2] = offset;
+    assign magnitude[3] = level;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++)
+            scale[s] = slope * magnitude[s];
+    end
+
     always_comb begin
         for (int h = 0; h < 2; h++) begin
             for (int s = 0; s < 4; s++) begin
                 trim = trims[4 * h + s];
-                total = 8'($signed(trim)) + target[s];
-                next_clamped[4 * h + s] = total > 8'sd63 || total < -8'sd63;
-                if (total > 8'sd63)
+                difference = 8'($signed(trim)) - 8'($signed(swapped_trims[4 * h + s]));
+                size = 7'(difference < 0 ? -difference : difference);
+                product_scaled = size * scale[s];
+                correction = 10'((product_scaled + 21'd1024) >> 11);
+                total = 12'($signed(trim)) + 12'(target[s]);
+                if (difference < 0)
+                    total = total - $signed({2'b0, correction});
+                else
+                    total = total + $signed({2'b0, correction});
+                next_clamped[4 * h + s] = total > 12'sd63 || total < -12'sd63;
+                if (total > 12'sd63)
                     next_codes[4 * h + s] = 7'sd63;
-                else if (total < -8'sd63)
+                else if (total < -12'sd63)
                     next_codes[4 * h + s] = -7'sd63;
                 else
                     next_codes[4 * h + s] = 7'(total);

@@ -8,6 +8,7 @@ module rx_ctrl #(
     input  logic       peaking_written,
     input  logic       rate_written,
     input  logic       ratio_written,
+    input  logic       slope_written,
     input  logic       confirm_written,
     input  logic       bias_done,
     input  logic       bias_limit,
@@ -55,6 +56,7 @@ module rx_ctrl #(
     logic        request;
     logic [2:0]  restart;
     logic [2:0]  reached;
+    logic        level_written;
 
     always_comb begin
         case (step)
@@ -67,6 +69,7 @@ module rx_ctrl #(
 
     // a write reruns from its own step, unless training has yet to reach that step
     assign reached = step == FAILED ? failed_step : step;
+    assign level_written = ratio_written || slope_written;
 
     always_comb begin
         request = 1'b0;
@@ -83,10 +86,10 @@ module rx_ctrl #(
         end else if (peaking_written && step == FAILED) begin
             request = 1'b1;
             restart = failed_step;
-        end else if (ratio_written && reached > LEVEL) begin
+        end else if (level_written && reached > LEVEL) begin
             request = 1'b1;
             restart = LEVEL;
-        end else if (ratio_written && step == FAILED) begin
+        end else if (level_written && step == FAILED) begin
             request = 1'b1;
             restart = failed_step;
         end

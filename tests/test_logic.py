@@ -6,13 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from quoinrx import logic, prbs
+from quoinrx import logic, logic_model, prbs
 
 CASES = Path(__file__).parent / "cases"
 PLANTED = CASES / "logic_unreset_peaking.patch"
 TRAINING = CASES / "rx_logic_training.sv"
 LSB_MV = 3.5
 OFFSETS_MV = (12.0, -20.0, 7.0, -25.0, -9.0, 15.0, -30.0, 18.0)
+STRONGARM_MV = (6.0, -9.0, 8.0, 3.0, -7.0, 5.0, 10.0, -4.0)
+GAIN_SLOPE = 16
 OUTER_MV = 140.0
 LOWER_OUTER_MV = 100.0
 RATIO = 43
@@ -91,8 +93,9 @@ def test_missing_module_fails(tmp_path, capsys):
 
 
 def test_output_bits_sum_every_port():
-    # prdata 32, pready, pslverr, peaking 3, rate, bias 4, trim, chop, 8 slicers of 7, ready, flag, pattern 32
-    assert logic.output_bits(logic.RTL) == 32 + 2 + 3 + 1 + 4 + 2 + 8 * 7 + 2 + 32
+    # prdata 32, pready, pslverr, peaking 3, rate, bias 4, trim, chop, swap, 8 slicers of 7, ready, flag,
+    # pattern 32
+    assert logic.output_bits(logic.RTL) == 32 + 2 + 3 + 1 + 4 + 3 + 8 * 7 + 2 + 32
 
 
 def test_bench_that_misses_output_bits_fails(tmp_path, capsys):
@@ -103,7 +106,7 @@ def test_bench_that_misses_output_bits_fails(tmp_path, capsys):
     source.write_text(text.replace("output logic [31:0] pattern", "output logic [32:0] pattern"))
     status, out = run_main(capsys, "--rtl", str(rtl), "--build", str(tmp_path / "build"))
     assert status == 1
-    assert "rx_logic declares 135" in out
+    assert "rx_logic declares 136" in out
 
 
 def test_figures_refuse_a_repeated_or_missing_name():
@@ -132,6 +135,8 @@ def test_pattern_words_follow_the_prbs(training):
 def test_power_up_training_reaches_ready(training):
     assert training["settle_cycles"] == 64
     assert training["bias_cycles"] < 768
+    # six searches of 7 steps of 16 cycles, and a cycle each to start and to finish
+    assert training["offset_cycles"] == 6 * 7 * 16 + 2
     assert training["offset_cycles"] < 1024
     assert training["level_cycles"] < 2048
     assert training["lock_cycles"] < 256
@@ -152,9 +157,23 @@ def test_bias_search_drops_the_bit_on_a_tie(training):
     assert training["tie_bias_code"] == 8
 
 
-def test_trims_cancel_each_offset_within_one_code(training):
-    for slicer, offset in enumerate(OFFSETS_MV):
-        assert abs(training[f"trim_{slicer}"] + offset / LSB_MV) < 1.0, slicer
+def cancelling_code(pair, strongarm):
+    """Fractional code that cancels the testbench slicer's offsets, its StrongARM share grown at that
+    code."""
+    code = 0.0
+    for _ in range(50):
+        code = -(pair + strongarm * (1 + GAIN_SLOPE * abs(code) / 1024)) / LSB_MV
+    return code
+
+
+def test_trims_cancel_each_offset_within_one_code_in_both_swaps(training):
+    for slicer, (pair, strongarm) in enumerate(zip(OFFSETS_MV, STRONGARM_MV)):
+        assert abs(training[f"trim_{slicer}"] - cancelling_code(pair, strongarm)) < 1.0, slicer
+        assert abs(training[f"swapped_trim_{slicer}"] - cancelling_code(pair, -strongarm)) < 1.0, slicer
+
+
+def test_swap_rises_only_in_trim(training):
+    assert training["stray_swap_cycles"] == 0
 
 
 def test_level_is_the_mean_of_the_median_phase(training):
@@ -165,15 +184,30 @@ def test_level_is_the_mean_of_the_median_phase(training):
     assert training["level"] == (training["level_sum_of_last_64"] + 32) // 64
 
 
-def test_codes_follow_level_ratio_and_trims(training):
+def test_codes_follow_level_ratio_slope_and_both_trims(training):
     level = training["level"]
     assert abs(level - OUTER_MV / LSB_MV) <= 1
+    assert training["slope"] == GAIN_SLOPE
     outer = (RATIO * level + 32) >> 6
-    for half in (0, 4):
-        assert training[f"code_{half}"] == training[f"trim_{half}"] - outer
-        assert training[f"code_{half + 1}"] == training[f"trim_{half + 1}"]
-        assert training[f"code_{half + 2}"] == training[f"trim_{half + 2}"] + outer
-        assert training[f"code_{half + 3}"] == training[f"trim_{half + 3}"] + level
+    corrected = 0
+    for slicer, target in enumerate((-outer, 0, outer, level) * 2):
+        trim, swapped = training[f"trim_{slicer}"], training[f"swapped_trim_{slicer}"]
+        code = logic_model.threshold_code(trim, swapped, GAIN_SLOPE, target)
+        assert training[f"code_{slicer}"] == code, slicer
+        corrected += code != trim + target
+    assert corrected >= 4
+
+
+def test_slope_write_reruns_the_level_alone_and_zero_leaves_trim_plus_target(training):
+    assert training["slope_high_refused"] == 1
+    assert training["slope_ready_drop"] == 1
+    assert training["slope_trim_cycles"] == 0
+    assert 0 < training["slope_ready_cycles"] < 4160
+    level = training["slope_level"]
+    assert abs(level - LOWER_OUTER_MV / LSB_MV) <= 1
+    outer = (RATIO * level + 32) >> 6
+    for slicer, target in enumerate((-outer, 0, outer, level) * 2):
+        assert training[f"slope_code_{slicer}"] == training[f"slope_trim_{slicer}"] + target, slicer
 
 
 def test_checker_counts_a_flipped_bit_three_times(training):
