@@ -60,10 +60,11 @@ module cal_level #(
     logic [7:0]         clamped;
     logic signed [7:0]  target [4];
     logic [5:0]         magnitude [4];
-    logic [13:0]        scale [4];
-    logic signed [7:0]  difference;
-    logic [6:0]         size;
-    logic [20:0]        product_scaled;
+    logic signed [7:0]  difference [8];
+    logic [14:0]        next_spread [8];
+    logic [14:0]        spread [8];
+    logic [7:0]         negative;
+    logic [20:0]        scaled;
     logic [9:0]         correction;
     logic signed [11:0] total;
     logic [6:0]         trim;
@@ -135,21 +136,37 @@ module cal_level #(
     assign magnitude[2] = offset;
     assign magnitude[3] = level;
 
+    // |t0 - t1| slope is registered, because the trims and the slope hold through the level search and
+    // the product would lengthen the path from the level to the codes. A slope write reruns the level,
+    // whose first count comes long after the register follows
     always_comb begin
-        for (int s = 0; s < 4; s++)
-            scale[s] = slope * magnitude[s];
+        for (int i = 0; i < 8; i++) begin
+            difference[i] = 8'($signed(trims[i])) - 8'($signed(swapped_trims[i]));
+            next_spread[i] = 7'(difference[i] < 0 ? -difference[i] : difference[i]) * slope;
+        end
+    end
+
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int i = 0; i < 8; i++)
+                spread[i] <= '0;
+            negative <= '0;
+        end else begin
+            for (int i = 0; i < 8; i++) begin
+                spread[i]   <= next_spread[i];
+                negative[i] <= difference[i] < 0;
+            end
+        end
     end
 
     always_comb begin
         for (int h = 0; h < 2; h++) begin
             for (int s = 0; s < 4; s++) begin
                 trim = trims[4 * h + s];
-                difference = 8'($signed(trim)) - 8'($signed(swapped_trims[4 * h + s]));
-                size = 7'(difference < 0 ? -difference : difference);
-                product_scaled = size * scale[s];
-                correction = 10'((product_scaled + 21'd1024) >> 11);
+                scaled = spread[4 * h + s] * magnitude[s];
+                correction = 10'((scaled + 21'd1024) >> 11);
                 total = 12'($signed(trim)) + 12'(target[s]);
-                if (difference < 0)
+                if (negative[4 * h + s])
                     total = total - $signed({2'b0, correction});
                 else
                     total = total + $signed({2'b0, correction});
