@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from quoinrx import blocks, measure, model, prbs, spice
+from quoinrx import blocks, logic_model, measure, model, prbs, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 LENGTHS_MM = (20, 40, 80)
@@ -82,6 +82,16 @@ def compression(setting, peak):
     deck = blocks.set_parameter("ctle_compression", "peak_code", peak)
     _, figures = setting.simulate(deck, f"ctle_compression_{peak}")
     return model.compression_curve(figures)
+
+
+def gain_entry(gains):
+    """The gain bench's table of signed code to gain as the model reads it, refused where the model
+    would refuse it."""
+    try:
+        table = logic_model.gain_table(gains)
+    except logic_model.ModelError as problem:
+        raise measure.MeasurementError(str(problem)) from None
+    return {str(code): round(gain, 4) for code, gain in sorted(table.items())}
 
 
 def curve_entry(curve):
