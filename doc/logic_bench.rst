@@ -3,8 +3,8 @@ Logic bench
 
 The logic bench runs rx_logic in Icarus under cocotb with its loops closed around the model. Each
 word cycle it drives half_a and half_b, the two halves' demux outputs, with the decisions that the
-model's slicers make for the PRBS7 symbols sent, at the codes, trim and peaking code that rx_logic
-drove, and drives l1 with the decision of the replica's L1 at the bias code and chopper state that
+model's slicers make for the PRBS7 symbols sent, at the codes, trim, swap and peaking code that
+rx_logic drove, and drives l1 with the decision of the replica's L1 at the bias code and chopper state that
 rx_logic drove. ``python3 -m quoinrx.logic_bench`` builds rx_logic, runs every case of
 ``quoinrx/logic_loop.py`` and the reset test of ``python3 -m quoinrx.logic``, and prints
 ``failures``, ``unknown_outputs`` and ``ready_us``, with one ``miss:`` line for each case that
@@ -40,6 +40,9 @@ the commit that wrote it. It runs at most three ngspice at once, and took 18.3, 
        16 GBd. The threshold at code 0 is the slicer's offset without mismatch.
    * - slicer_noise_mv_rms
      - ``benches/slicer_noise.sp`` at that bias code. The bench takes the largest of the three.
+   * - slicer_gains
+     - The slicer's gain from its input to the StrongARM's input at codes 0, +34, -34 and +50, from
+       ``benches/slicer_gain.sp`` at that bias code and 16 GBd (Slicer gain bench).
    * - l1_input_mv
      - L1's differential input at its own clock edge at each of the 16 bias codes, from the
        replica of ``benches/replica.sp`` stepped through every code with chop low. At 8 GBd its
@@ -50,25 +53,33 @@ Slicer and replica model
 
 The input of a slicer is the cursor sum over the periodic pattern, passed through the compression
 curve, with the kickback of the sample 2 UI back added and the hold node's memory of its own sample
-before applied as in the statistical eye. A slicer decides 1 when its input plus noise exceeds the
-threshold of its code from the table plus its offset, so a negative offset makes it decide high
-early. The four slicers of a half share the specification's 0.5 mV rms input noise, and each adds
-the slicer noise of its corner. With trim asserted the input is zero. Each slicer's offset is drawn
-from a 10 mV sigma Gaussian from the case's seed unless the case forces it, and so is L1's.
+before applied as in the statistical eye. Each slicer has two offsets. The integrator pair's offset
+refers to the input alike at every code. The StrongARM's is given as referred to the input at code 0
+and grows at code c by the gain ratio G(0)/G(c), because the integrator's gain falls at the outer
+codes. The ratio is linear in |c| between the magnitudes of the gain table, with the gains at +c and
+-c averaged where both were measured, and continues along its last segment beyond the largest. With
+swap low a slicer decides 1 when its input plus noise exceeds the threshold of its code from the
+table plus the pair's offset plus the StrongARM's, so a negative offset makes it decide high early.
+With swap high the StrongARM's offset is subtracted instead and the decision is inverted. The four
+slicers of a half share the specification's 0.5 mV rms input noise, and each adds the slicer noise
+of its corner. With trim asserted the input is zero. From the case's seed the pair offsets are drawn
+first, then L1's offset and then the StrongARM offsets, each from a 10 mV sigma Gaussian, and a case
+that forces one offset leaves the other draws as they were.
 
 L1 reads its input from the replica sweep at the applied bias code and rate bit, plus its offset
 and the slicer noise, and gives 1 when the sum is positive. The chopper inverts the input and
-leaves the offset. A code, the trim, the peaking code and the chopper reach the
-demux outputs two cycles after the ck1 edge that registers them, and rx_word adds one more, so the
-loop from a code register to the word is three cycles. The samples follow the channel at the
-bench's clock rate, and the threshold table is the 16 GBd table at both rates.
+leaves the offset. A code, the trim, swap, the peaking code and the chopper reach the demux outputs
+two cycles after the ck1 edge that registers them, and rx_word adds one more, so the loop from a
+code register to the word is three cycles. The samples follow the channel at the bench's clock rate,
+and the threshold table is the 16 GBd table at both rates.
 
 Cases and bounds
 ----------------
 
 A training case writes the model's peaking code for its channel after reset and waits for ready.
 It then runs 256 cycles with ready held and the flag low, counts the symbol errors of the decisions
-fed while ready, and reads every code, trim, the bias code and the level over APB.
+fed while ready, and reads every code, both trims, the bias code, the level, the ratio and the slope
+over APB.
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +94,24 @@ fed while ready, and reads every code, trim, the bias code and the level over AP
    * - bias code
      - within 1 code of the code whose L1 input lies nearest zero
    * - trims
-     - within 2 codes of the code that cancels the slicer's offset
+     - t0 and t1 each within 2 codes of the code that cancels the slicer's offsets with swap low
+       and high
    * - slicer codes
-     - within 3 codes of the code that puts the slicer, offset included, halfway between the
+     - within 3 codes of the code that puts the slicer, offsets included, halfway between the
        medians of the adjacent clouds, or for the error slicer at the median of the +3 cloud
    * - level
-     - the mean of its last 64 updates, plus the error slicer's trim, within 1 code of the code that
-       puts the error slicer, offset included, at the median of the +3 cloud, for each half
+     - the mean of its last 64 updates, taken to the error slicer's code through the logic's
+       arithmetic between the codes of the two levels around it, within 1 code of the code that
+       puts the error slicer, offsets included, at the median of the +3 cloud, for each half
 
 The level is sampled every cycle of step 4. Its updates fall on a fixed grid whose spacing is the
 commonest distance between two changes, and each grid point counts as an update whether or not
 the level moved there. Only the last change, which applies the logic's own average, may fall off
 the grid, and a spacing shorter than the three-cycle loop is refused.
+
+Every training case also prints the offset left at each slicer, its threshold at the trained code
+with both offsets less the table's threshold at its target code (the level, 0 or the ratio's share
+of the level), which is the trimmed offset at the operating threshold.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +135,14 @@ the grid, and a spacing shorter than the three-cycle loop is refused.
      - L1 offset of +30 and -30 mV, training checks
    * - error_offset_minus3_ff
      - ff
-     - both error slicers at -30 mV, training checks
+     - both error slicers with a pair offset of -30 mV, training checks
+   * - strongarm_offset_3sigma_tt
+     - tt
+     - StrongARM offsets at code 0 of +30 mV on the a error slicer, -30 mV on the a high slicer and
+       +30 mV on the b high slicer, training checks, and the offset left at each of the three within
+       the slicer row's limit on trimmed offset, here at the operating codes. The error slicer takes
+       the sign that its range reaches, since at -30 mV its threshold at code 63 lies under the +3
+       level at tt
    * - peaking_write_tt
      - tt
      - after ready, the peaking code one step up: ready falls within 8 cycles, trim rises within 64,
@@ -138,8 +162,8 @@ the grid, and a spacing shorter than the three-cycle loop is refused.
    * - apb_errors_tt
      - tt
      - after ready, writes to an unknown address, a peaking code of 8, a rate of 2, a code register,
-       a slicer override of 128 and a bias override of 16: each answers PSLVERR, no register moves
-       and ready stays high
+       a slicer override of 128, a bias override of 16 and a slope of 256: each answers PSLVERR, no
+       register moves and ready stays high
 
 Results
 -------

@@ -100,13 +100,13 @@ def curve_entry(curve):
             "output_mv": [round(float(value) * 1e3, 3) for value in values]}
 
 
-def generate(corner):
+def generate(corner, workers=WORKERS):
     source = commit()
     setting = blocks.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
     limits = spice.corners()[corner]
 
-    # block benches, at most three ngspice at once
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    # block benches, at most workers ngspice at once
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         transfers = pool.submit(blocks.ctle_transfers, setting)
         table = pool.submit(blocks.calibrated_table, setting)
         hold = pool.submit(blocks.hold_figures, setting)
@@ -114,9 +114,10 @@ def generate(corner):
         sweeps = {rate: pool.submit(blocks.replica_sweep, setting, rate) for rate in RATES}
         bias, table_figures = table.result()
         noise = pool.submit(slicer_noise, setting, bias)
+        gains = pool.submit(blocks.slicer_gains, setting, bias)
         transfers, (kick, memory, memory_source), load = transfers.result(), hold.result(), load.result()
         sweeps = {rate: sweep.result() for rate, sweep in sweeps.items()}
-        noise = noise.result()
+        noise, gains = noise.result(), gains.result()
     codes, thresholds = blocks.threshold_table(table_figures)
     if search(sweeps[16]) != bias:
         raise measure.MeasurementError(f"the replica sweep gives code {search(sweeps[16])} where the calibration "
@@ -124,10 +125,11 @@ def generate(corner):
 
     channels = channel_entries(transfers, load, kick)
     chosen = sorted({channels[f"{length}mm_{rate}gbd"]["peak_code"] for length in CURVE_LENGTHS_MM for rate in RATES})
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         curves = dict(zip(chosen, pool.map(lambda code: compression(setting, code), chosen)))
 
-    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner} on commit {source}, "
+    option = "" if workers == WORKERS else f" --workers {workers}"
+    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner}{option} on commit {source}, "
                          "not edited by hand",
             "corner": corner,
             "vdd": limits["vdd"],
@@ -145,6 +147,9 @@ def generate(corner):
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
             "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
             "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
+            "gain_note": f"slicer gain from its input to the StrongARM's input at bias code {bias} and 16 GBd, "
+                         "from the gain bench's circuit",
+            "slicer_gains": gain_entry(gains),
             "channels": channels,
             "compression": {str(code): curve_entry(curve) for code, curve in curves.items()}}
 
@@ -152,9 +157,11 @@ def generate(corner):
 def main():
     parser = argparse.ArgumentParser(description="write the model's parameters at one corner for the logic bench")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1),
+                        help="ngspice runs at once")
     args = parser.parse_args()
     try:
-        cases = generate(args.corner)
+        cases = generate(args.corner, args.workers)
     except (spice.SimulationError, measure.MeasurementError, ValueError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -15,7 +15,6 @@ INPUT_NOISE_MV = 0.5
 FULL_SCALE = 63
 # the gain slope register, in 1/1024 a code
 SLOPE_SCALE = 1024
-SLOPE_LIMIT = 255
 KEYS = ("generated", "corner", "kickback", "memory", "bias_code", "l1_input_mv", "table_codes",
         "table_thresholds_mv", "offset_mv", "slicer_noise_mv_rms", "slicer_gains", "channels", "compression")
 
@@ -136,18 +135,6 @@ def gain_ratios(gains):
     ratios = [table[0] / np.mean([table[code] for code in {magnitude, -magnitude} if code in table])
               for magnitude in magnitudes]
     return np.array(magnitudes, dtype=float), np.array(ratios)
-
-
-def fitted_slope(gains):
-    """The gain slope register's value: a least-squares fit of G(0)/G(c) - 1 against |c| through zero
-    over every code of the table, in 1/1024 a code, rounded."""
-    table = gain_table(gains)
-    magnitudes = np.array([abs(code) for code in table if code], dtype=float)
-    excess = np.array([table[0] / gain - 1 for code, gain in table.items() if code])
-    slope = round(float(np.dot(magnitudes, excess) / np.dot(magnitudes, magnitudes)) * SLOPE_SCALE)
-    if not 0 <= slope <= SLOPE_LIMIT:
-        raise ModelError(f"the fitted gain slope of {slope}/{SLOPE_SCALE} a code lies outside the register")
-    return slope
 
 
 def threshold_code(trim, swapped_trim, slope, target):

@@ -56,7 +56,8 @@ def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, gain
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
             "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
             "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
-            "gain_note": f"slicer gain from its input to the StrongARM's input at bias code {bias} and {rate} GBd",
+            "gain_note": f"slicer gain from its input to the StrongARM's input at bias code {bias} and {rate} GBd, "
+                         "from the gain bench's circuit",
             "slicer_gains": gains,
             "channels": {f"{LENGTH_MM}mm_{rate}gbd": channel},
             "compression": {str(peak): logic_cases.curve_entry(curve)}}

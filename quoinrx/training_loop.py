@@ -6,7 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from quoinrx import logic_loop, logic_model
+from quoinrx import blocks, logic_loop, logic_model
 from quoinrx.logic_model import HALVES, SLICERS
 
 LENGTH_MM = 20
@@ -86,7 +86,7 @@ async def train_model(dut):
     # code 5, so the slicer noise on l1 would move the trained code off the lane's
     bench = logic_loop.Bench(dut, corner, LENGTH_MM, SEED, pair_offsets=offsets, strongarm_offsets=offsets,
                              l1_offset=0.0, folder=path.parent, l1_noise=False)
-    slope = logic_model.fitted_slope(data["slicer_gains"])
+    slope = blocks.strongarm_slope(logic_model.gain_table(data["slicer_gains"]))
     await bench.start(rate)
     await bench.write(logic_loop.SLOPE, slope)
 

@@ -326,17 +326,6 @@ def test_corner_refuses_parameters_without_a_gain_table():
         logic_model.Corner(data)
 
 
-def test_fitted_slope_of_the_review_gains_is_the_default():
-    # (34 * 0.5117 * 2 + 50 * 0.8265) / (34 * 34 * 2 + 50 * 50) = 0.01582 a code, 16.2 in 1/1024
-    assert logic_model.fitted_slope(GAINS) == 16
-    assert logic_model.fitted_slope({"0": 1.0, "20": 0.5}) == round(1024 / 20)
-    assert logic_model.fitted_slope({"0": 1.0, "-20": 0.8, "40": 0.5}) == round(1024 * (20 * 0.25 + 40) / 2000)
-    with pytest.raises(logic_model.ModelError, match="outside"):
-        logic_model.fitted_slope({"0": 1.0, "10": 2.0})
-    with pytest.raises(logic_model.ModelError):
-        logic_model.fitted_slope({"0": 1.0})
-
-
 @pytest.mark.parametrize("trim, swapped, slope, target, code", [
     # (t0 - t1) k |c| / 2048 = 8 * 16 * 40 / 2048 = 2.5, a tie rounded away from zero
     (5, -3, 16, 40, 48), (-3, 5, 16, 40, 34), (5, -3, 16, -40, -32), (-3, 5, 16, -40, -46),

@@ -2,7 +2,7 @@ import json
 import numpy as np
 import pytest
 
-from quoinrx import logic_model, training
+from quoinrx import blocks, logic_model, training
 
 GAINS = {0: 1.158, 34: 0.766, -34: 0.766, 50: 0.634}
 SWEEP = [47.1, 36.7, 26.5, 16.6, 6.8, -2.7, -12.1, -21.2, -30.0, -38.7, -47.2, -55.5, -63.7, -71.6, -79.4, -87.0]
@@ -90,7 +90,7 @@ def test_training_at_8_gbd_writes_the_rate_and_trains_on_its_own_figures(tmp_pat
     for half in "ab":
         assert abs(figures[f"code_{half}_error"] - figures["level"]) <= 2
         assert figures[f"code_{half}_low"] < figures[f"code_{half}_mid"] < figures[f"code_{half}_high"]
-    assert figures["slope"] == logic_model.fitted_slope(data["slicer_gains"])
+    assert figures["slope"] == blocks.strongarm_slope(logic_model.gain_table(data["slicer_gains"]))
 
 
 def test_training_writes_the_slope_fitted_to_its_gains(tmp_path):
