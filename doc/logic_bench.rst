@@ -4,8 +4,8 @@ Logic bench
 The logic bench runs rx_logic in Icarus under cocotb with its loops closed around the model. Each
 word cycle it drives half_a and half_b, the two halves' demux outputs, with the decisions that the
 model's slicers make for the PRBS7 symbols sent, at the codes, trim, swap and peaking code that
-rx_logic drove, and drives l1 with the decision of the replica's L1 at the bias code and chopper state that
-rx_logic drove. ``python3 -m quoinrx.logic_bench`` builds rx_logic, runs every case of
+rx_logic drove, and drives l1 with the decision of the replica's L1 at the bias code and chopper
+state that rx_logic drove. ``python3 -m quoinrx.logic_bench`` builds rx_logic, runs every case of
 ``quoinrx/logic_loop.py`` and the reset test of ``python3 -m quoinrx.logic``, and prints
 ``failures``, ``unknown_outputs`` and ``ready_us``, with one ``miss:`` line for each case that
 failed, naming its corner and every check that failed. It exits non-zero with no figure when
@@ -17,7 +17,10 @@ Model parameters
 
 ``python3 -m quoinrx.logic_cases --corner tt`` (ss, ff) runs the block benches that the model reads
 at that corner and writes ``tests/cases/logic_model_tt.json`` (ss, ff), which names the command and
-the commit that wrote it. It runs at most three ngspice at once, and took 18.3, 14.5 and 18.9 CPU minutes at tt, ss and ff.
+the commit that wrote it. It runs at most three ngspice at once, or as many as ``--workers`` gives,
+and took 18.3, 14.5 and 18.9 CPU minutes at tt, ss and ff before the gain table was added. It stops
+with an error when the code that the bias search finds on the replica sweep differs from the
+calibration bench's.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +171,13 @@ of the level), which is the trimmed offset at the operating threshold.
 Results
 -------
 
-The figures below come from ``python3 -m quoinrx.logic_bench`` in the clean-clone CI run of commit
-8ed000d, on the RTL and the model parameter files of that commit. They are model figures, and the
-simulation took 131 s of wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and
-``ready_us = 1.8327``. Ready is counted from the release of rst_n to its first rise at 16 GBd, and
-the errors are the largest over the slicers of both halves, in codes.
+The parameter files in ``tests/cases/`` were written before the gain table was added, so at this
+commit the bench stops with an error until they are written again. The figures below come from
+``python3 -m quoinrx.logic_bench`` in the clean-clone CI run of commit 8ed000d, on the RTL and the
+model parameter files of that commit, before the swap and strongarm_offset_3sigma_tt. They are model
+figures, and the simulation took 131 s of wall time. It printed ``failures = 0``, ``unknown_outputs
+= 0`` and ``ready_us = 1.8327``. Ready is counted from the release of rst_n to its first rise at 16
+GBd, and the errors are the largest over the slicers of both halves, in codes.
 
 .. list-table::
    :header-rows: 1
