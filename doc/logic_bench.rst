@@ -171,13 +171,15 @@ of the level), which is the trimmed offset at the operating threshold.
 Results
 -------
 
-The parameter files in ``tests/cases/`` were written before the gain table was added, so at this
-commit the bench stops with an error until they are written again. The figures below come from
-``python3 -m quoinrx.logic_bench`` in the clean-clone CI run of commit 8ed000d, on the RTL and the
-model parameter files of that commit, before the swap and strongarm_offset_3sigma_tt. They are model
-figures, and the simulation took 131 s of wall time. It printed ``failures = 0``, ``unknown_outputs
-= 0`` and ``ready_us = 1.8327``. Ready is counted from the release of rst_n to its first rise at 16
-GBd, and the errors are the largest over the slicers of both halves, in codes.
+The tt and ss parameter files in ``tests/cases/`` were written before the gain table was added, so
+at this commit the bench stops with an error until they are written again. On commit 3ba3e7a the
+generator stopped at tt and ss, where the bias search on the replica sweep gave codes 4 and 6 and
+the calibration bench 5 and 7. The figures below come from ``python3 -m quoinrx.logic_bench`` in the
+clean-clone CI run of commit 8ed000d, on the RTL and the model parameter files of that commit,
+before the swap and strongarm_offset_3sigma_tt. They are model figures, and the simulation took 131
+s of wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and ``ready_us = 1.8327``.
+Ready is counted from the release of rst_n to its first rise at 16 GBd, and the errors are the
+largest over the slicers of both halves, in codes.
 
 .. list-table::
    :header-rows: 1
