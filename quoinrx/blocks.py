@@ -86,14 +86,6 @@ def bias_code(setting):
     return int(code)
 
 
-def calibrated_table(setting):
-    """The calibrated bias code, and the figures of the code-to-threshold table bench on bias lines at
-    that code."""
-    bias = bias_code(setting)
-    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
-    return bias, figures
-
-
 def bench_figure(setting, name, figure):
     _, figures = setting.bench(name)
     if figure not in figures:

@@ -105,23 +105,26 @@ def generate(corner, workers=WORKERS):
     setting = blocks.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
     limits = spice.corners()[corner]
 
-    # block benches, at most workers ngspice at once
+    # block benches, at most workers ngspice at once. The slicer benches run at the code that the
+    # replica's search gives, as in the chip and the model bench, and the calibration bench's own search
+    # on a slicer is kept beside it, because the two part by a code at some corners
     with ThreadPoolExecutor(max_workers=workers) as pool:
         transfers = pool.submit(blocks.ctle_transfers, setting)
-        table = pool.submit(blocks.calibrated_table, setting)
+        calibration = pool.submit(blocks.bias_code, setting)
         hold = pool.submit(blocks.hold_figures, setting)
         load = pool.submit(blocks.termination, setting)
         sweeps = {rate: pool.submit(blocks.replica_sweep, setting, rate) for rate in RATES}
-        bias, table_figures = table.result()
+        bias = search(sweeps[16].result())
+        table = pool.submit(setting.simulate, blocks.set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
         noise = pool.submit(slicer_noise, setting, bias)
         gains = pool.submit(blocks.slicer_gains, setting, bias)
         transfers, (kick, memory, memory_source), load = transfers.result(), hold.result(), load.result()
         sweeps = {rate: sweep.result() for rate, sweep in sweeps.items()}
-        noise, gains = noise.result(), gains.result()
+        (_, table_figures), noise, gains, calibrated = table.result(), noise.result(), gains.result(), calibration.result()
     codes, thresholds = blocks.threshold_table(table_figures)
-    if search(sweeps[16]) != bias:
-        raise measure.MeasurementError(f"the replica sweep gives code {search(sweeps[16])} where the calibration "
-                                       f"bench found {bias}")
+    if calibrated != bias:
+        print(f"note: at {corner} the replica's search gives bias code {bias} and the calibration bench's search on a "
+              f"slicer {calibrated}", file=sys.stderr)
 
     channels = channel_entries(transfers, load, kick)
     chosen = sorted({channels[f"{length}mm_{rate}gbd"]["peak_code"] for length in CURVE_LENGTHS_MM for rate in RATES})
@@ -139,6 +142,7 @@ def generate(corner, workers=WORKERS):
             "memory": round(memory, 6),
             "memory_source": memory_source,
             "bias_code": bias,
+            "calibration_bench_bias_code": calibrated,
             "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica bench's "
                          "circuit stepped through each code, at 8 GBd with its clocks stretched and the rate bit set",
             "l1_input_mv": {str(rate): sweep for rate, sweep in sweeps.items()},
