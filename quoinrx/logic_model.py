@@ -15,6 +15,9 @@ INPUT_NOISE_MV = 0.5
 FULL_SCALE = 63
 # the gain slope register, in 1/1024 a code
 SLOPE_SCALE = 1024
+# offsets in 1/64 codes, reciprocals in 2^-30
+FRACTION = 64
+RECIPROCAL = 2**30
 KEYS = ("generated", "corner", "kickback", "memory", "bias_code", "l1_input_mv", "table_codes",
         "table_thresholds_mv", "offset_mv", "slicer_noise_mv_rms", "slicer_gains", "channels", "compression")
 
@@ -144,6 +147,34 @@ def threshold_code(trim, swapped_trim, slope, target):
     scaled = (trim - swapped_trim) * slope * abs(target)
     correction = (abs(scaled) + SLOPE_SCALE) // (2 * SLOPE_SCALE)
     code = target + trim + (correction if scaled >= 0 else -correction)
+    return max(-FULL_SCALE, min(FULL_SCALE, code))
+
+
+def divided(numerator, denominator):
+    """Integer quotient rounded half away from zero, for a positive denominator, as the logic rounds."""
+    quotient = (abs(numerator) + denominator // 2) // denominator
+    return quotient if numerator >= 0 else -quotient
+
+
+def solved_code(trim, swapped_trim, slope, target):
+    """The code at which a slicer's threshold lands on the plain DAC's threshold at target c, from the
+    trims found with swap low (t0) and high (t1) and the gain slope k, with every quantity in codes.
+
+    The threshold at code a and swap s is a + p + s S (1 + k|a|/1024), p the pair's offset and S the
+    StrongARM's, both referred to the input at code 0. The two trims give S = -(t0 - t1) 1024 / (2048
+    + k(|t0| + |t1|)) and p = -(t0 + t1)/2 - S k (|t0| - |t1|)/2048, and the code solves a + p + S + S k
+    |a|/1024 = c. S and p are held in 1/64 codes and the quotient by 1 + S k sign(a)/1024 is taken
+    through its reciprocal in 2^-30, as the logic takes it. A reciprocal whose divisor falls under a
+    half is taken at a half, and the code is clamped to the DAC's range."""
+    fraction = FRACTION
+    strongarm = divided(-(trim - swapped_trim) * SLOPE_SCALE * fraction,
+                        2 * SLOPE_SCALE + slope * (abs(trim) + abs(swapped_trim)))
+    pair = (divided(-(trim + swapped_trim) * fraction, 2)
+            - divided(strongarm * slope * (abs(trim) - abs(swapped_trim)), 2 * SLOPE_SCALE))
+    numerator = target * fraction - pair - strongarm
+    sign = 1 if numerator >= 0 else -1
+    divisor = max(SLOPE_SCALE * fraction + sign * strongarm * slope, SLOPE_SCALE * fraction // 2)
+    code = divided(numerator * divided(RECIPROCAL, divisor), RECIPROCAL // SLOPE_SCALE)
     return max(-FULL_SCALE, min(FULL_SCALE, code))
 
 

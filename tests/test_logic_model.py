@@ -366,3 +366,43 @@ def test_receiver_draws_ten_millivolt_pairs_and_strongarms_apart_from_what_a_cas
     assert forced.pair_offsets == free.pair_offsets
     assert forced.strongarm_offsets[("b", "high")] == free.strongarm_offsets[("b", "high")]
     assert forced.l1_offset == 3.0
+
+
+@pytest.mark.parametrize("target", [-63, -34, 0, 34, 50, 63])
+def test_solved_code_without_slope_adds_the_first_trim(target):
+    for trim, swapped in ((5, -3), (-7, 2), (0, 0), (12, 12)):
+        assert logic_model.solved_code(trim, swapped, 0, target) == max(-63, min(63, target + trim))
+
+
+def test_solved_code_tells_the_trims_and_the_target_sign_apart():
+    assert logic_model.solved_code(6, -2, 16, 50) == 59
+    assert logic_model.solved_code(-2, 6, 16, 50) == 45
+    assert logic_model.solved_code(6, -2, 16, -34) == -30
+    assert logic_model.solved_code(6, -2, 32, 50) != logic_model.solved_code(6, -2, 16, 50)
+
+
+def applied_trims(pair, strongarm, slope):
+    """Unrounded trims that put a slicer's threshold at zero with swap low and high."""
+    trims = []
+    for sign in (1, -1):
+        trim = 0.0
+        for _ in range(80):
+            trim = -pair - sign * strongarm * (1 + slope * abs(trim) / 1024)
+        trims.append(trim)
+    return trims
+
+
+def ideal_applied(pair, strongarm, slope, target):
+    code = float(target)
+    for _ in range(80):
+        code = target - pair - strongarm * (1 + slope * abs(code) / 1024)
+    return code
+
+
+@pytest.mark.parametrize("pair, strongarm, slope, target", [(2.0, 8.0, 25, 50), (-3.0, -9.0, 25, -34),
+                                                             (3.0, 10.0, 25, 50), (0.0, 9.0, 16, 50)])
+def test_solved_code_lands_on_the_threshold_where_the_first_order_code_misses(pair, strongarm, slope, target):
+    trim, swapped = (round(value) for value in applied_trims(pair, strongarm, slope))
+    ideal = ideal_applied(pair, strongarm, slope, target)
+    assert abs(logic_model.solved_code(trim, swapped, slope, target) - ideal) <= 1.5
+    assert abs(logic_model.threshold_code(trim, swapped, slope, target) - ideal) > 1.5
