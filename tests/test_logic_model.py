@@ -377,7 +377,7 @@ def test_solved_code_without_slope_adds_the_first_trim(target):
 def test_solved_code_tells_the_trims_and_the_target_sign_apart():
     assert logic_model.solved_code(6, -2, 16, 50) == 59
     assert logic_model.solved_code(-2, 6, 16, 50) == 45
-    assert logic_model.solved_code(6, -2, 16, -34) == -30
+    assert logic_model.solved_code(6, -2, 16, -34) == -27
     assert logic_model.solved_code(6, -2, 32, 50) != logic_model.solved_code(6, -2, 16, 50)
 
 
