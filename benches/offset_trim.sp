@@ -222,9 +222,9 @@ let searching = 1 - trimming
 let starting = 1 - trimming
 
 while finished eq 0
-  * codes of the pass, the others pinned at full scale as cal_offset pins them. The operating code adds
-  * to the target and the swap-low trim the strongarm's part, (t0 - t1)/2, grown by the gain ratio
-  * 1 + slope |c|/1024, rounded half away from zero as cal_level rounds it.
+  * codes of the pass, the others pinned at full scale as cal_offset pins them. The operating code is
+  * solved from both trims and the slope in cal_level's integers, each quotient rounded half away from
+  * zero through floor and abs. The integers stay far below 2^53, so the doubles hold them exactly.
   if codes_changed gt 0
     foreach half $halves
       let level = supply*swapped
@@ -233,9 +233,25 @@ while finished eq 0
         let own_pass = trim_pass_{$slicer}
         if pass eq 3
           let target = operating_{$slicer}
-          let difference = trim_{$half}_{$slicer} - trim_swapped_{$half}_{$slicer}
-          let correction = floor((abs(difference)*strongarm_slope*abs(target) + 1024)/2048)
-          let code = target + trim_{$half}_{$slicer} + correction*(1 - 2*(difference lt 0))
+          let trim = trim_{$half}_{$slicer}
+          let swapped_trim = trim_swapped_{$half}_{$slicer}
+
+          * strongarm offset in 1/64 codes
+          let dividend = -(trim - swapped_trim)*1024*64
+          let divisor = 2048 + strongarm_slope*(abs(trim) + abs(swapped_trim))
+          let strongarm = floor((abs(dividend) + floor(divisor/2))/divisor)*(1 - 2*(dividend lt 0))
+
+          * pair offset in 1/64 codes
+          let dividend = strongarm*strongarm_slope*(abs(trim) - abs(swapped_trim))
+          let pair = -(trim + swapped_trim)*32 - floor((abs(dividend) + 1024)/2048)*(1 - 2*(dividend lt 0))
+
+          * quotient by 1 + strongarm slope sign/1024 through its reciprocal in 2^-30, the divisor held at a half
+          let numerator = target*64 - pair - strongarm
+          let divisor = 65536 + (1 - 2*(numerator lt 0))*strongarm*strongarm_slope
+          let divisor = (divisor ge 32768)*divisor + (divisor lt 32768)*32768
+          let reciprocal = floor((2^30 + floor(divisor/2))/divisor)
+          let dividend = numerator*reciprocal
+          let code = floor((abs(dividend) + 2^19)/2^20)*(1 - 2*(dividend lt 0))
           let code = (code gt 63)*63 - (code lt -63)*63 + (abs(code) le 63)*code
         else
           if own_pass eq pass

@@ -5,7 +5,7 @@ import zlib
 
 import numpy as np
 
-from quoinrx import blocks, prbs, spice
+from quoinrx import blocks, logic_model, prbs, spice
 
 DECK = spice.ROOT / "benches" / "offset_trim.sp"
 SLICERS = ("low", "mid", "high", "error")
@@ -133,15 +133,6 @@ def targets(level):
     return {"low": -outer, "mid": 0, "high": outer, "error": level}
 
 
-def operating_code(target, trim, swapped, slope):
-    """cal_level's code at target c from the trims with swap low (t0) and high (t1) and the slope k:
-    c + t0 + (t0 - t1) k |c| / 2048, rounded half away from zero and clamped to the dac's range."""
-    difference = trim - swapped
-    correction = (abs(difference) * slope * abs(target) + 1024) // 2048
-    code = target + trim + (correction if difference >= 0 else -correction)
-    return max(-63, min(63, code))
-
-
 def read_halves(figures, halves, trimmed=True):
     """Threshold in mV, bracket width, trims and applied code of each slicer of each half, checked."""
     for name in DECISION_COUNTS:
@@ -171,9 +162,10 @@ def read_halves(figures, halves, trimmed=True):
 
 
 def check_codes(found, level, slope):
-    """Refuse a run whose applied codes are not cal_level's from its own trims."""
+    """Refuse a run whose applied codes are not cal_level's, solved from its own trims and the slope."""
     for (half, slicer), point in found.items():
-        expected = operating_code(targets(level)[slicer], int(point["trim"]), int(point["trim_swapped"]), slope)
+        expected = logic_model.solved_code(int(point["trim"]), int(point["trim_swapped"]), slope,
+                                           targets(level)[slicer])
         if point["code"] != expected:
             raise ValueError(f"{half} {slicer} ran at code {point['code']:g}, not the {expected} of its trims")
 
