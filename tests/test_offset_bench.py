@@ -1,10 +1,11 @@
+import itertools
 import re
 import subprocess
 
 import numpy as np
 import pytest
 
-from quoinrx import offset_bench, spice
+from quoinrx import logic_model, offset_bench, spice
 
 COUNTS = {"points_unbracketed": 0, "points_unfinished": 0, "trim_unresolved": 0, "unresolved_decisions": 0}
 LEVEL = 50
@@ -22,8 +23,8 @@ def half_figures(half, thresholds, trims=None, swapped=None):
         figures[f"bracket_mv_{half}_{slicer}"] = 0.15
         figures[f"trim_{half}_{slicer}"] = trims[slicer]
         figures[f"trim_swapped_{half}_{slicer}"] = swapped[slicer]
-        figures[f"code_{half}_{slicer}"] = offset_bench.operating_code(OPERATING[slicer], trims[slicer],
-                                                                       swapped[slicer], SLOPE)
+        figures[f"code_{half}_{slicer}"] = logic_model.solved_code(trims[slicer], swapped[slicer], SLOPE,
+                                                                   OPERATING[slicer])
     return figures
 
 
@@ -83,23 +84,21 @@ def test_a_trim_at_the_end_is_counted_and_kept():
     assert any("forced" in note for note in notes)
 
 
-@pytest.mark.parametrize("target, trim, swapped, slope, code", [(34, 5, -3, 16, 41), (-34, -5, 3, 16, -41),
-                                                                (48, 2, -2, 16, 52), (-48, -2, 2, 16, -52),
-                                                                (48, -2, 2, 16, 44), (0, 7, -9, 40, 7),
-                                                                (50, 4, 4, 60, 54), (50, 3, -5, 0, 53),
-                                                                (-34, 6, -6, 20, -24), (50, 10, -10, 40, 63),
-                                                                (-50, -10, 10, 40, -63)])
-def test_operating_code_adds_the_strongarm_part_grown_by_the_slope(target, trim, swapped, slope, code):
-    assert offset_bench.operating_code(target, trim, swapped, slope) == code
-
-
-def test_operating_code_rounds_half_away_from_zero_and_tells_the_trims_apart():
-    # 4 * 16 * 48 / 2048 = 1.5 and 8 * 16 * 34 / 2048 = 2.125
-    assert offset_bench.operating_code(48, 2, -2, 16) == 48 + 2 + 2
-    assert offset_bench.operating_code(48, -2, 2, 16) == 48 - 2 - 2
-    assert offset_bench.operating_code(34, 5, -3, 16) == 34 + 5 + 2
-    assert offset_bench.operating_code(34, -3, 5, 16) == 34 - 3 - 2
-    assert all(offset_bench.operating_code(target, 6, -2, 0) == target + 6 for target in (-34, 0, 34, 50))
+@pytest.mark.parametrize("case, trim, swapped, solved, first_order", [("high_1", -9, 4, 24, 22),
+                                                                   ("error_1", -9, 4, 38, 36),
+                                                                   ("low_3", 6, -8, -26, -24),
+                                                                   ("high_2", -4, 7, 28, 27)])
+def test_codes_are_checked_against_the_solved_code(case, trim, swapped, solved, first_order):
+    seeded = seeded_figures(trims={case: trim}, swapped={case: swapped})
+    half, slicer = next((half, slicer) for half, names in offset_bench.HALVES.items()
+                        for slicer, name in zip(offset_bench.SLICERS, names) if name == case)
+    assert seeded[f"code_{half}_{slicer}"] == solved
+    assert logic_model.threshold_code(trim, swapped, SLOPE, OPERATING[slicer]) == first_order
+    printed, _ = summary(reference_figures(), seeded)
+    assert printed[f"trim_seed_{case}"] == trim and printed[f"trim_swapped_seed_{case}"] == swapped
+    seeded[f"code_{half}_{slicer}"] = first_order
+    with pytest.raises(ValueError):
+        summary(reference_figures(), seeded)
 
 
 @pytest.mark.parametrize("level, outer", [(50, 34), (45, 30), (42, 28), (48, 32), (1, 1)])
@@ -334,6 +333,42 @@ def mock_run(tmp_path, offsets, latches, growth, slope, level=50, stall=None):
     return spice.figures(result.stdout)
 
 
+TRIMS = (-63, -20, -9, -6, -2, -1, 0, 1, 3, 6, 11, 40, 63)
+SLOPES = (0, 10, 16, 25, 255)
+TARGETS = (-63, -34, -28, 0, 28, 34, 50, 63)
+
+
+def deck_codes(tmp_path):
+    """The operating codes that the deck's own arithmetic makes for every trim pair, slope and target,
+    run alone in ngspice."""
+    control = offset_bench.DECK.read_text().partition("\n.control\n")[2]
+    arithmetic = re.search(r"^ *if pass eq 3\n(.*?)^ *else\n", control, re.MULTILINE | re.DOTALL)
+    assert arithmetic
+    loops = (f"foreach t0 {' '.join(map(str, TRIMS))}\nforeach t1 {' '.join(map(str, TRIMS))}\n"
+             f"foreach k {' '.join(map(str, SLOPES))}\nforeach c {' '.join(map(str, TARGETS))}\n")
+    deck = ("operating code arithmetic\n.control\nset half = x\nset slicer = low\nlet index = 0\n" + loops
+            + "let trim_x_low = $t0\nlet trim_swapped_x_low = $t1\nlet strongarm_slope = $k\n"
+            + "let operating_low = $c\n" + arithmetic.group(1)
+            + 'echo "code_$&index = $&code"\nlet index = index + 1\nend\nend\nend\nend\n.endc\n.end\n')
+    (tmp_path / "arithmetic.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "arithmetic.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    figures = spice.figures(result.stdout)
+    cases = list(itertools.product(TRIMS, TRIMS, SLOPES, TARGETS))
+    return [(case, figures.get(f"code_{index}")) for index, case in enumerate(cases)]
+
+
+def test_deck_arithmetic_is_the_solved_code(tmp_path):
+    found = deck_codes(tmp_path)
+    wrong = [(case, code) for case, code in found if code != logic_model.solved_code(*case)]
+    assert wrong == []
+    # the set reaches the clamp and many codes where the first-order code differs
+    assert sum(logic_model.solved_code(*case) != logic_model.threshold_code(*case) for case, _ in found) > 1000
+    assert {-63, 63} <= {code for _, code in found}
+    # a divisor of 21421 is held at 32768 here, which would otherwise give -63
+    assert ((-63, -9, 255, 0), -41) in found
+
+
 def successive_approximation(threshold):
     """cal_offset's search on an ideal slicer whose threshold at a code is given: keep the tested bit while
     the slicer reads zero as high."""
@@ -362,7 +397,7 @@ def test_control_trims_and_measures_ideal_slicers_to_the_known_codes(tmp_path):
             trim, low_end = successive_approximation(threshold)
             swapped, high_end = successive_approximation(lambda code: threshold(code, 1))
             hits += low_end or high_end
-            code = offset_bench.operating_code(operating[slicer], trim, swapped, slope)
+            code = logic_model.solved_code(trim, swapped, slope, operating[slicer])
             assert figures[f"trim_{half}_{slicer}"] == trim
             assert figures[f"trim_swapped_{half}_{slicer}"] == swapped
             assert figures[f"code_{half}_{slicer}"] == code
@@ -373,19 +408,22 @@ def test_control_trims_and_measures_ideal_slicers_to_the_known_codes(tmp_path):
     assert figures["points_unfinished"] == 0 and figures["trim_unresolved"] == 0 and figures["trim_rechecked"] == 0
 
 
-def test_control_applies_the_strongarm_part_that_cancels_a_grown_latch_offset(tmp_path):
-    # without the strongarm part the error slicers would sit 13.0 and 8.4 mV off, and the high ones 9.1
-    # and 5.0 mV
-    offsets = {half: (0.0, 0.0, 0.0, 0.0) for half in "abc"}
-    latches = {"a": (10.5e-3,) * 4, "b": (-9e-3,) * 4, "c": (0.0,) * 4}
+def test_control_applies_the_solved_code_that_cancels_a_grown_latch_offset(tmp_path):
+    # the first-order code would put b's high and error slicers at 29 and 44 and c's at 26 and 40, 2.4 to
+    # 6.1 mV off, and without the strongarm part a's error slicer would sit 13.0 mV off
+    offsets = {"a": (0.0,) * 4, "b": (0.0,) * 4, "c": (-6e-3,) * 4}
+    latches = {"a": (10.5e-3,) * 4, "b": (-9e-3,) * 4, "c": (-18e-3,) * 4}
     figures = mock_run(tmp_path, offsets, latches, 24, 24)
-    expected = {"a": (3, -4, {"mid": 3, "high": 40, "error": 57}), "b": (-3, 2, {"mid": -3, "high": 29, "error": 44})}
+    expected = {"a": (3, -4, {"low": -29, "mid": 3, "high": 40, "error": 57}),
+                "b": (-3, 2, {"low": -39, "mid": -3, "high": 30, "error": 45}),
+                "c": (-4, 7, {"low": -42, "mid": -4, "high": 27, "error": 42})}
     for half, (trim, swapped, codes) in expected.items():
         for slicer, code in codes.items():
             assert figures[f"trim_{half}_{slicer}"] == trim and figures[f"trim_swapped_{half}_{slicer}"] == swapped
             assert figures[f"code_{half}_{slicer}"] == code
-    for half, slicer, target in (("a", "error", 50), ("a", "high", 34), ("b", "error", 50), ("b", "high", 34)):
-        assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx(LSB * target * 1e3, abs=3.5)
+    for half in "abc":
+        for slicer, target in (("high", 34), ("error", 50)):
+            assert figures[f"threshold_mv_{half}_{slicer}"] == pytest.approx(LSB * target * 1e3, abs=2.2)
 
 
 def test_a_rechecked_trim_decision_is_noted():
