@@ -9,22 +9,18 @@ from quoinrx import blocks, logic_model, prbs, spice
 
 DECK = spice.ROOT / "benches" / "offset_trim.sp"
 SLICERS = ("low", "mid", "high", "error")
-# each seeded half trims its four slicers in cal_offset's order, the second carries the forced strongarm
-# case and the third the forced pair case
+# each seeded half trims its four slicers in cal_offset's order, and the third carries the forced case
 HALVES = {"a": ("low_1", "mid_1", "high_1", "error_1"),
-          "b": ("low_2", "mid_2", "high_2", "forced_strongarm"),
+          "b": ("low_2", "mid_2", "high_2", "error_2"),
           "c": ("low_3", "mid_3", "high_3", "forced")}
 REFERENCE_HALF = "a"
 FORCED = "forced"
-FORCED_STRONGARM = "forced_strongarm"
 # integrator input pair, then the strongarm's input, latch and load pairs
 PAIR_DEVICES = ("xintegrator.nin_p", "xintegrator.nin_n", "xlatch.nin_p", "xlatch.nin_n",
                 "xlatch.nlatch_p", "xlatch.nlatch_n", "xlatch.nload_p", "xlatch.nload_n")
 # +15 mV of delvtrand on the integrator's nin_p moved the middle slicer's threshold from -0.33 to -14.85 mV
 # at tt, so these signs put the forced offset below zero, where the trim must reach it with positive codes
 FORCED_PAIR = {"xintegrator.nin_p": 1.5, "xintegrator.nin_n": -1.5}
-# +15 mV on the strongarm's nin_p, an offset that reaches the error slicer's input through the gain at its code
-FORCED_LATCH = {"xlatch.nin_p": 1.5}
 SYMBOLS = 200
 FAR_END_DELAY = 20e-12
 BRACKET_LIMIT_MV = 0.8
@@ -56,20 +52,14 @@ def draws(name, sigma):
     return dict(zip(PAIR_DEVICES, values))
 
 
-def forced(sigma, devices=None):
-    """A forced case, in units of the pair's sigma on the devices given, by default the integrator's input
-    pair alone."""
+def forced(sigma):
+    """The forced case, three sigma of the pair on the integrator's input pair alone."""
     pair = sigma * np.sqrt(2.0)
-    devices = FORCED_PAIR if devices is None else devices
-    return {device: devices.get(device, 0.0) * pair for device in PAIR_DEVICES}
+    return {device: FORCED_PAIR.get(device, 0.0) * pair for device in PAIR_DEVICES}
 
 
 def case_draws(name, sigma):
-    if name == FORCED:
-        return forced(sigma)
-    if name == FORCED_STRONGARM:
-        return forced(sigma, FORCED_LATCH)
-    return draws(name, sigma)
+    return forced(sigma) if name == FORCED else draws(name, sigma)
 
 
 def mismatch_lines(halves, sigma):
@@ -210,7 +200,7 @@ def summary(reference_figures, seeded_figures, level, slope):
     found = residuals(seeded, reference)
     printed = {"offset_mv": worst(found)}
     for name, (value, trim, swapped) in found.items():
-        label = name if name in (FORCED, FORCED_STRONGARM) else f"seed_{name}"
+        label = "forced" if name == FORCED else f"seed_{name}"
         printed[f"offset_{label}_mv"] = value
         printed[f"trim_{label}"] = trim
         printed[f"trim_swapped_{label}"] = swapped

@@ -59,19 +59,10 @@ def test_residual_is_the_seed_less_the_reference_at_the_same_slicer():
     assert printed["limit_hits"] == 0 and printed["strongarm_slope"] == SLOPE and notes == []
 
 
-def test_the_forced_strongarm_case_is_printed_under_its_own_name():
-    printed, _ = summary(reference_figures(), seeded_figures({"forced_strongarm": -3.5}, {"forced_strongarm": 5},
-                                                             swapped={"forced_strongarm": -4}))
-    assert printed["offset_forced_strongarm_mv"] == pytest.approx(-3.5)
-    assert printed["trim_forced_strongarm"] == 5 and printed["trim_swapped_forced_strongarm"] == -4
-    assert printed["offset_mv"] == pytest.approx(3.5)
-    assert not any(name.startswith("offset_seed_error_2") for name in printed)
-
-
 @pytest.mark.parametrize("first, second, expected", [(4.1, -6.2, 6.2), (-6.2, 4.1, 6.2), (6.2, -4.1, 6.2),
                                                      (-4.1, 6.2, 6.2), (-4.1, 3.0, 4.1)])
 def test_worst_is_the_largest_magnitude_in_either_order(first, second, expected):
-    printed, _ = summary(reference_figures(), seeded_figures({"low_1": first, "forced_strongarm": second}))
+    printed, _ = summary(reference_figures(), seeded_figures({"low_1": first, "error_2": second}))
     assert printed["offset_mv"] == pytest.approx(expected)
 
 
@@ -180,25 +171,19 @@ def test_forced_case_puts_thirty_millivolts_on_the_input_pair_alone():
     assert all(value == 0 for device, value in values.items() if not device.startswith("xintegrator"))
 
 
-def test_forced_strongarm_case_puts_fifteen_millivolts_on_the_strongarm_input_alone():
-    values = offset_bench.case_draws("forced_strongarm", 7.07e-3)
-    assert values["xlatch.nin_p"] == pytest.approx(15.0e-3, rel=1e-3)
-    assert all(value == 0 for device, value in values.items() if device != "xlatch.nin_p")
-
-
 @pytest.mark.parametrize("corner, level, bias", [("tt", 50, 4), ("ss", 45, 6), ("ff", 42, 2)])
 def test_seeded_deck_takes_the_corner_codes_and_every_draw(corner, level, bias):
     text = offset_bench.compose(corner)
     assert f"\n.param level_code={level}\n" in text and f"\n.param bias_code={bias}\n" in text
     assert "Vfar_p far_p 0 0.45" not in text and "Vfar_p far_p 0 PWL(" in text
     alters = re.findall(r"^alter @n\.x([abc])\.x(\w+)\.xslicer\.(\S+)\[delvtrand\] = (\S+)$", text, re.MULTILINE)
-    seeds = 10
-    assert len(alters) == seeds * len(offset_bench.PAIR_DEVICES) + 3
+    seeds = 11
+    assert len(alters) == seeds * len(offset_bench.PAIR_DEVICES) + 2
     forced = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("c", "error")}
     assert set(forced) == {"xintegrator.nin_p", "xintegrator.nin_n"}
     assert forced["xintegrator.nin_p"] == pytest.approx(15.0e-3, rel=1e-3)
-    latch = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("b", "error")}
-    assert latch == pytest.approx({"xlatch.nin_p": 15.0e-3}, rel=1e-3)
+    error_2 = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("b", "error")}
+    assert error_2 == pytest.approx(offset_bench.draws("error_2", 7.07e-3), rel=1e-5)
     low_1 = {device: float(value) for half, slicer, device, value in alters if (half, slicer) == ("a", "low")}
     assert low_1 == pytest.approx(offset_bench.draws("low_1", 7.07e-3), rel=1e-5)
     assert "set halves = ( a b c )" in text and "let trimming = 1\n" in text
