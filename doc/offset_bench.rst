@@ -7,7 +7,7 @@ StrongARM's swap, and measures what offset each keeps at its operating threshold
 runs it as bench ``slicer`` through ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_DIR``.
 It exits non-zero with one ``error:`` line when a simulation fails, a figure is missing or garbled, a
 threshold is not bracketed within 0.8 mV, a decision is left unresolved, or an applied code is not
-the one that cal_level makes from the slicer's trims.
+the solved code of the slicer's trims and the slope.
 
 Circuit
 -------
@@ -84,18 +84,29 @@ command notes the number of such decisions. The logic counts its decisions from 
 change, while a bench step is one period, so the DAC's unit gate filter (about 5 ns) has settled
 less here than in the chip.
 
-The operating code of a slicer at target code c is
+A slicer's threshold at code a with swap low is a + p + S(1 + k|a|/1024) in codes, where p is the
+pair's offset and S the StrongARM's, both referred to the input at code 0, and 1 + k|a|/1024 is
+G(0)/G(a), G being the slicer's gain from its input to the StrongARM. Swap high turns the sign of the
+S term. Both trims put the threshold at zero, so the operating code solves them for S and p and then
+for the code whose threshold lands on the target code c. It is the logic model's solved code, in
+integers with S and p in 1/64 codes:
 
 .. math::
 
-   \mathrm{code} = c + t_0 + \mathrm{round}\left(\frac{(t_0 - t_1)\,k\,|c|}{2048}\right),
+   S &= \operatorname{div}\bigl(-65536\,(t_0 - t_1),\ 2048 + k\,(|t_0| + |t_1|)\bigr) \\
+   p &= \operatorname{div}\bigl(-64\,(t_0 + t_1),\ 2\bigr)
+        - \operatorname{div}\bigl(S\,k\,(|t_0| - |t_1|),\ 2048\bigr) \\
+   N &= 64\,c - p - S \\
+   D &= \max\bigl(65536 + \operatorname{sgn}(N)\,S\,k,\ 32768\bigr) \\
+   \mathrm{code} &= \operatorname{div}\bigl(N \operatorname{div}(2^{30}, D),\ 2^{20}\bigr)
 
-rounded half away from zero and clamped at ±63, as cal_level makes it. The targets are 0 for the
-middle slicer, minus and plus 43/64 of the level, rounded as cal_level rounds it, for the low and high
-slicers, and the level for the error slicer. (t0 + t1)/2 is the pair's part of the trim and
-(t0 - t1)/2 the StrongARM's, which grows with G(0)/G(c) = 1 + k|c|/1024, where G is the slicer's gain
-from its input to the StrongARM. The command first runs the gain bench at the corner's bias code at
-16 GBd and passes its ``strongarm_slope`` to the deck as k, as the training writes the corner's
+The quotient div rounds half away from zero, sgn(0) is +1 and the code is clamped at ±63. D is 1 + S k
+sgn(N)/1024 in 1/65536, with S in codes, and N is divided by it through its reciprocal in 2^-30, with D
+held at a half. With k at 0 the code is c + t0. The deck computes the code in ngspice's vectors, which
+hold these integers exactly, with floor and abs for the rounding. The targets are 0 for the middle
+slicer, minus and plus 43/64 of the level, rounded as cal_level rounds it, for the low and high
+slicers, and the level for the error slicer. The command first runs the gain bench at the corner's bias
+code at 16 GBd and passes its ``strongarm_slope`` to the deck as k, as the training writes the corner's
 measured slope into the register. Swap is low while the thresholds are measured.
 
 .. list-table::
@@ -170,13 +181,13 @@ Results
      - ss
      - ff
    * - offset_mv, limit 8
-     - 3.52
-     - 3.82
-     - 6.70
+     - 5.32
+     - 5.88
+     - 5.63
    * - worst seed
-     - high_1, -3.52 and mid_3, -3.52
-     - low_2, 3.82
-     - low_3, 6.70
+     - low_3, -5.32
+     - low_3, -5.88
+     - high_2, -5.63
    * - offset_forced_mv, trim_forced, trim_swapped_forced
      - -1.82, 8, 8
      - -3.77, 8, 8
@@ -194,13 +205,13 @@ Results
      - 0
      - 0
    * - CPU minutes, whole command
-     - 16.3
-     - 16.5
-     - 16.4
+     - 13.2
+     - 12.2
+     - 13.6
    * - wall minutes, whole command
-     - 16.2
-     - 16.5
-     - 16.4
+     - 13.2
+     - 12.1
+     - 13.5
 
 .. list-table:: Residual offset in mV, then t0 and t1
    :header-rows: 1
@@ -219,9 +230,9 @@ Results
      - -2.22, -8, 1
      - -1.82, -6, 0
    * - high_1
-     - -3.52, -5, 3
+     - -0.04, -5, 3
      - -0.40, -6, 4
-     - -5.63, -4, 2
+     - -1.82, -4, 2
    * - error_1
      - 1.12, 8, -1
      - -0.04, 10, -3
@@ -243,11 +254,11 @@ Results
      - -2.88, 6, -7
      - 0.25, 3, -4
    * - low_3
-     - 1.78, 4, -10
-     - 1.12, 7, -13
-     - 6.70, 3, -8
+     - -5.32, 4, -10
+     - -5.88, 7, -13
+     - -0.99, 3, -8
    * - mid_3
-     - -3.52, -5, 1
+     - -3.21, -5, 1
      - -1.82, -5, 1
      - -2.51, -4, 0
    * - high_3
@@ -259,10 +270,24 @@ Results
      - -3.77, 8, 8
      - 2.64, 8, 8
 
-Every column ran on commit d2a43d7 with ``python3 -m quoinrx.offset_bench --corner``, one corner at
-a time beside one other simulation. At ss one trim decision was unresolved at its read and settled
-when read again. Every residual is within 8 mV. The forced pair case ends at the same code in both
-polarities, and the forced StrongARM case at codes 7 to 13 apart. The largest residual, low_3 at ff,
-has the largest StrongARM part at that corner (t0 - t1 = 11), which the slope of 25 grows by 0.68 at
-code -28. Each search ends within one code of its threshold, so the StrongARM's part is known to about
-a code, and at ff the line 1 + k|c|/1024 lies 6.3% above the gain ratio at ±34.
+Every column ran on commit e8c189f with ``python3 -m quoinrx.offset_bench --corner``, tt and ff
+together and then ss, beside other simulations. At ss one trim decision was unresolved at its read and
+settled when read again. Every residual is within 8 mV. The forced pair case ends at the same code in
+both polarities, and the forced StrongARM case at codes 7 to 13 apart.
+
+An earlier version of the bench applied the first-order code c + t0 + round((t0 - t1) k |c|/2048). On
+commit d2a43d7 it gave offset_mv of 3.52 mV at tt, 3.82 mV at ss and 6.70 mV at ff, with the same trims
+as above. The solved code differs from it at high_1 at tt and ff, one code higher, and at low_3 at
+every corner, two codes lower. It takes high_1 from -3.52 to -0.04 mV at tt and from -5.63 to -1.82 mV
+at ff. At ff it takes low_3 from 6.70 to -0.99 mV, and the worst residual is now high_2, whose code is
+unchanged. At tt and ss it takes low_3 from 1.78 to -5.32 mV and from 1.12 to -5.88 mV, so offset_mv
+rises by 1.80 and 2.06 mV there. Every other residual is as before except mid_3 at tt, which moved by
+0.31 mV at the same code beside low_3 in its half.
+
+low_3 has the widest trims of each corner, 4 and -10 at tt and 7 and -13 at ss. Its residual moves 3.5
+mV a code, which puts its zero near code -26.5 at tt and -20.3 at ss, while the solved arithmetic
+without rounding gives -27.7 and -21.7. The excess comes from the trims and the gain line, not from the
+rounding. Each search ends within one code of its threshold, and a t0 one code higher gives -27 and
+-21. The line 1 + k|a|/1024 is fitted to the gain bench and not checked between the trims' codes and
+the operating code, and at ff it lies 6.3% above the gain ratio at ±34. At ff low_3's zero lies near
+-22.7, within 0.1 code of the solved arithmetic.
