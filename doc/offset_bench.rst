@@ -275,7 +275,7 @@ together and then ss, beside other simulations. At ss one trim decision was unre
 settled when read again. Every residual is within 8 mV. The forced pair case ends at the same code in
 both polarities, and the forced StrongARM case at codes 7 to 13 apart.
 
-An earlier version of the bench applied the first-order code c + t0 + round((t0 - t1) k |c|/2048). On
+An earlier version of the bench applied the first-order code c + t0 + round((t0 - t1) k|c|/2048). On
 commit d2a43d7 it gave offset_mv of 3.52 mV at tt, 3.82 mV at ss and 6.70 mV at ff, with the same trims
 as above. The solved code differs from it at high_1 at tt and ff, one code higher, and at low_3 at
 every corner, two codes lower. It takes high_1 from -3.52 to -0.04 mV at tt and from -5.63 to -1.82 mV
