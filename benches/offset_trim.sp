@@ -223,8 +223,8 @@ let starting = 1 - trimming
 
 while finished eq 0
   * codes of the pass, the others pinned at full scale as cal_offset pins them. The operating code is
-  * solved from both trims and the slope in cal_level's integers, each quotient rounded half away from
-  * zero through floor and abs. The integers stay far below 2^53, so the doubles hold them exactly.
+  * solved from both trims and the slope in the logic model's integers, each quotient rounded half away
+  * from zero through floor and abs. The integers stay far below 2^53, so the doubles hold them exactly.
   if codes_changed gt 0
     foreach half $halves
       let level = supply*swapped
