@@ -26,8 +26,8 @@ endif
 BLOCK_BENCHES = rx_term_trim bias_calibration ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
 	slicer_history clock_buffer bias bias_startup backend
 
-LOGIC_RTL = rtl/rx_word.sv rtl/rx_regs.sv rtl/rx_ctrl.sv rtl/cal_integrator.sv rtl/cal_offset.sv rtl/cal_level.sv \
-	rtl/prbs7_gen.sv rtl/prbs7_check.sv rtl/rx_logic.sv
+LOGIC_RTL = rtl/rx_word.sv rtl/rx_regs.sv rtl/rx_ctrl.sv rtl/cal_integrator.sv rtl/cal_offset.sv rtl/cal_solve.sv \
+	rtl/cal_code.sv rtl/cal_level.sv rtl/prbs7_gen.sv rtl/prbs7_check.sv rtl/rx_logic.sv
 
 all: rtl
 

@@ -3,22 +3,22 @@
 module cal_level #(
     parameter int LOOP_CYCLES = 6
 ) (
-    input  logic            ck1,
-    input  logic            rst_n,
-    input  logic            run,
-    input  logic [31:0]     word,
-    input  logic [15:0]     error,
-    input  logic [5:0]      ratio,
-    input  logic [7:0]      slope,
-    input  logic [7:0][6:0] trims,
-    input  logic [7:0][6:0] swapped_trims,
-    output logic [5:0]      level,
-    output logic [7:0][6:0] codes,
-    output logic            done,
-    output logic            limit
+    input  logic                  ck1,
+    input  logic                  rst_n,
+    input  logic                  run,
+    input  logic [31:0]           word,
+    input  logic [15:0]           error,
+    input  logic [5:0]            ratio,
+    input  logic [7:0][13:0]      bases,
+    input  logic [7:0][1:0][15:0] reciprocals,
+    input  logic [7:0][1:0]       floored,
+    output logic [5:0]            level,
+    output logic [7:0][6:0]       codes,
+    output logic                  done,
+    output logic                  limit
 );
 
-    // a level change passes the outer, code and output registers before the loop, and the
+    // a level change passes the numerator, code and output registers before the loop, and the
     // word counts one more
     localparam int WAIT = LOOP_CYCLES + 4;
     localparam int COUNTED_WORDS = 2;
@@ -55,19 +55,8 @@ module cal_level #(
     logic [5:0]         average;
     logic [11:0]        product;
     logic [5:0]         offset;
-    logic [7:0][6:0]    next_codes;
-    logic [7:0]         next_clamped;
+    logic [3:0][6:0]    targets;
     logic [7:0]         clamped;
-    logic signed [7:0]  target [4];
-    logic [5:0]         magnitude [4];
-    logic signed [7:0]  difference [8];
-    logic [14:0]        next_spread [8];
-    logic [14:0]        spread [8];
-    logic [7:0]         negative;
-    logic [20:0]        scaled;
-    logic [9:0]         correction;
-    logic signed [11:0] total;
-    logic [6:0]         trim;
 
     // word counts
     always_comb begin
@@ -121,76 +110,25 @@ module cal_level #(
 
     assign average = 6'((sum + 12'd32) >> 6);
 
-    // thresholds from level and trims
+    // targets from level and ratio, and each slicer's code solved from them in two registers
     assign product = ratio * level;
-    assign target[0] = -$signed({2'b0, offset});
-    assign target[1] = '0;
-    assign target[2] = $signed({2'b0, offset});
-    assign target[3] = $signed({2'b0, level});
+    assign offset = 6'((product + 12'd32) >> 6);
+    assign targets[0] = 7'd0 - {1'b0, offset};
+    assign targets[1] = '0;
+    assign targets[2] = {1'b0, offset};
+    assign targets[3] = {1'b0, level};
 
-    // the strongarm's part of the trims, (t0 - t1) / 2, grows with the gain ratio G(0) / G(c) =
-    // 1 + slope |c| / 1024 at target code c, so the code adds (t0 - t1) slope |c| / 2048, rounded
-    // half away from zero
-    assign magnitude[0] = offset;
-    assign magnitude[1] = '0;
-    assign magnitude[2] = offset;
-    assign magnitude[3] = level;
-
-    // |t0 - t1| slope is registered, because the trims and the slope hold through the level search and
-    // the product would lengthen the path from the level to the codes. A slope write reruns the level,
-    // whose first count comes long after the register follows
-    always_comb begin
-        for (int i = 0; i < 8; i++) begin
-            difference[i] = 8'($signed(trims[i])) - 8'($signed(swapped_trims[i]));
-            next_spread[i] = 7'(difference[i] < 0 ? -difference[i] : difference[i]) * slope;
-        end
-    end
-
-    always_ff @(posedge ck1 or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int i = 0; i < 8; i++)
-                spread[i] <= '0;
-            negative <= '0;
-        end else begin
-            for (int i = 0; i < 8; i++) begin
-                spread[i]   <= next_spread[i];
-                negative[i] <= difference[i] < 0;
-            end
-        end
-    end
-
-    always_comb begin
-        for (int h = 0; h < 2; h++) begin
-            for (int s = 0; s < 4; s++) begin
-                trim = trims[4 * h + s];
-                scaled = spread[4 * h + s] * magnitude[s];
-                correction = 10'((scaled + 21'd1024) >> 11);
-                total = 12'($signed(trim)) + 12'(target[s]);
-                if (negative[4 * h + s])
-                    total = total - $signed({2'b0, correction});
-                else
-                    total = total + $signed({2'b0, correction});
-                next_clamped[4 * h + s] = total > 12'sd63 || total < -12'sd63;
-                if (total > 12'sd63)
-                    next_codes[4 * h + s] = 7'sd63;
-                else if (total < -12'sd63)
-                    next_codes[4 * h + s] = -7'sd63;
-                else
-                    next_codes[4 * h + s] = 7'(total);
-            end
-        end
-    end
-
-    always_ff @(posedge ck1 or negedge rst_n) begin
-        if (!rst_n) begin
-            offset  <= '0;
-            codes   <= '0;
-            clamped <= '0;
-        end else begin
-            offset  <= 6'((product + 12'd32) >> 6);
-            codes   <= next_codes;
-            clamped <= next_clamped;
-        end
+    for (genvar i = 0; i < 8; i++) begin : solved
+        cal_code arithmetic (
+            .ck1         (ck1),
+            .rst_n       (rst_n),
+            .target      (targets[i % 4]),
+            .base        (bases[i]),
+            .reciprocals (reciprocals[i]),
+            .floored     (floored[i]),
+            .code        (codes[i]),
+            .clamped     (clamped[i])
+        );
     end
 
     always_ff @(posedge ck1 or negedge rst_n) begin

@@ -14,6 +14,7 @@ module rx_ctrl #(
     input  logic       bias_limit,
     input  logic       offset_done,
     input  logic       offset_limit,
+    input  logic       solve_done,
     input  logic       level_done,
     input  logic       level_limit,
     input  logic       lock,
@@ -89,6 +90,9 @@ module rx_ctrl #(
         end else if (level_written && reached > LEVEL) begin
             request = 1'b1;
             restart = LEVEL;
+        end else if (slope_written && step == LEVEL) begin
+            request = 1'b1;
+            restart = LEVEL;
         end else if (level_written && step == FAILED) begin
             request = 1'b1;
             restart = failed_step;
@@ -97,7 +101,8 @@ module rx_ctrl #(
 
     assign run_bias = step == BIAS;
     assign run_offset = step == OFFSET;
-    assign run_level = step == LEVEL;
+    // the level waits for the codes solved from the trims and the slope
+    assign run_level = step == LEVEL && solve_done;
     assign ready = step == READY;
     assign waiting = step == CLOCK;
     assign trim = step == OFFSET;

@@ -81,6 +81,10 @@ module rx_logic (
     logic            offset_swap;
     logic            offset_done;
     logic            offset_limit;
+    logic [7:0][13:0]      bases;
+    logic [7:0][1:0][15:0] reciprocals;
+    logic [7:0][1:0]       floored;
+    logic            solve_done;
     logic [5:0]      level;
     logic [7:0][6:0] level_codes;
     logic            level_done;
@@ -158,6 +162,7 @@ module rx_logic (
         .bias_limit      (bias_limit),
         .offset_done     (offset_done),
         .offset_limit    (offset_limit),
+        .solve_done      (solve_done),
         .level_done      (level_done),
         .level_limit     (level_limit),
         .lock            (lock),
@@ -201,6 +206,20 @@ module rx_logic (
         .limit         (offset_limit)
     );
 
+    // cal_offset holds done for a cycle after its step ends, so only its first cycle starts the solve
+    cal_solve code_solve (
+        .ck1           (ck1),
+        .rst_n         (rst_n),
+        .start         ((offset_done && run_offset) || slope_written),
+        .slope         (slope),
+        .trims         (trims),
+        .swapped_trims (swapped_trims),
+        .bases         (bases),
+        .reciprocals   (reciprocals),
+        .floored       (floored),
+        .done          (solve_done)
+    );
+
     cal_level #(.LOOP_CYCLES(LOOP_CYCLES)) level_calibration (
         .ck1           (ck1),
         .rst_n         (rst_n),
@@ -208,9 +227,9 @@ module rx_logic (
         .word          (word),
         .error         (error),
         .ratio         (ratio),
-        .slope         (slope),
-        .trims         (trims),
-        .swapped_trims (swapped_trims),
+        .bases         (bases),
+        .reciprocals   (reciprocals),
+        .floored       (floored),
         .level         (level),
         .codes         (level_codes),
         .done          (level_done),
