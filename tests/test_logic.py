@@ -11,6 +11,9 @@ from quoinrx import logic, logic_model, prbs
 CASES = Path(__file__).parent / "cases"
 PLANTED = CASES / "logic_unreset_peaking.patch"
 TRAINING = CASES / "rx_logic_training.sv"
+SOLVE_BENCH = CASES / "cal_solve_bench.sv"
+SOLVED = re.compile(r"^code (-?\d+) (-?\d+) (\d+) (-?\d+) (-?\d+) ([01])$", re.MULTILINE)
+SOLVE_CYCLES = 384
 LSB_MV = 3.5
 OFFSETS_MV = (12.0, -20.0, 7.0, -25.0, -9.0, 15.0, -30.0, 18.0)
 STRONGARM_MV = (6.0, -9.0, 8.0, 3.0, -7.0, 5.0, 10.0, -4.0)
@@ -192,7 +195,7 @@ def test_codes_follow_level_ratio_slope_and_both_trims(training):
     corrected = 0
     for slicer, target in enumerate((-outer, 0, outer, level) * 2):
         trim, swapped = training[f"trim_{slicer}"], training[f"swapped_trim_{slicer}"]
-        code = logic_model.threshold_code(trim, swapped, GAIN_SLOPE, target)
+        code = logic_model.solved_code(trim, swapped, GAIN_SLOPE, target)
         assert training[f"code_{slicer}"] == code, slicer
         corrected += code != trim + target
     assert corrected >= 4
@@ -258,3 +261,51 @@ def test_lock_counts_no_word_before_its_wait(training):
 def test_zero_words_never_lock(training):
     assert training["zero_ready"] == 0
     assert training["zero_failed_step"] == 5
+
+
+@pytest.fixture(scope="module")
+def solved(tmp_path_factory):
+    """Each (t0, t1, k, c, code, clamped) that cal_solve and cal_code gave in their bench, and its figures."""
+    text = logic.simulate(SOLVE_BENCH, "cal_solve_bench", logic.RTL, tmp_path_factory.mktemp("solve"))
+    rows = [tuple(int(value) for value in row) for row in SOLVED.findall(text)]
+    return rows, logic.figures(text, ("solve_cycles", "restarted_done"))
+
+
+def limited(trim, swapped, slope, target):
+    """Whether the reference's code was clamped at 63 or took its divisor at a half."""
+    divided = logic_model.divided
+    strongarm = divided(-(trim - swapped) * 65536, 2048 + slope * (abs(trim) + abs(swapped)))
+    pair = divided(-(trim + swapped) * 64, 2) - divided(strongarm * slope * (abs(trim) - abs(swapped)), 2048)
+    numerator = 64 * target - pair - strongarm
+    divisor = 65536 + (1 if numerator >= 0 else -1) * strongarm * slope
+    code = divided(numerator * divided(2**30, max(divisor, 32768)), 2**20)
+    return int(divisor < 32768 or abs(code) > 63)
+
+
+def test_solved_codes_match_the_reference(solved):
+    rows, _ = solved
+    assert len(rows) == 24 * 8 * 8
+    for trim, swapped, slope, target, code, _ in rows:
+        assert code == logic_model.solved_code(trim, swapped, slope, target), (trim, swapped, slope, target)
+
+
+def test_solved_codes_reach_the_extremes(solved):
+    rows, _ = solved
+    trims, swapped, slopes, targets, codes, _ = (set(column) for column in zip(*rows))
+    assert {-63, 63} <= trims and {-63, 63} <= swapped and {0, 255} <= slopes and {-63, 63} <= targets
+    assert {-63, 63} <= codes
+    assert len(slopes) > 10 and len(targets) > 100
+
+
+def test_solved_codes_flag_a_clamp_or_a_floored_divisor(solved):
+    rows, _ = solved
+    flags = [limited(*row[:4]) for row in rows]
+    assert [row[5] for row in rows] == flags
+    floored = [row for row, flag in zip(rows, flags) if flag and abs(row[4]) < 63]
+    assert floored and 0 < sum(flags) < len(rows)
+
+
+def test_solve_takes_its_cycles_and_restarts_on_a_start(solved):
+    _, figures = solved
+    assert figures["solve_cycles"] == SOLVE_CYCLES
+    assert figures["restarted_done"] == 0
