@@ -315,7 +315,7 @@ class Bench:
                 # the codes of the two levels around it
                 trim, swapped = found[f"trim_{half}_{slicer}"], found[f"swapped_trim_{half}_{slicer}"]
                 below = int(np.floor(level))
-                codes = [logic_model.threshold_code(trim, swapped, found["slope"], value) for value in (below, below + 1)]
+                codes = [logic_model.solved_code(trim, swapped, found["slope"], value) for value in (below, below + 1)]
                 reached = codes[0] + (level - below) * (codes[1] - codes[0])
                 self.figures[f"level_error_{half}_lsb"] = round(reached - ideal, 3)
                 self.check(abs(reached - ideal) <= LEVEL_BOUND,

@@ -140,16 +140,6 @@ def gain_ratios(gains):
     return np.array(magnitudes, dtype=float), np.array(ratios)
 
 
-def threshold_code(trim, swapped_trim, slope, target):
-    """The code that cal_level applies at a target code c, from the trims found with swap low (t0)
-    and high (t1) and the gain slope k: c + t0 + (t0 - t1) k |c| / 2048, the last term rounded half
-    away from zero, clamped to the DAC's range."""
-    scaled = (trim - swapped_trim) * slope * abs(target)
-    correction = (abs(scaled) + SLOPE_SCALE) // (2 * SLOPE_SCALE)
-    code = target + trim + (correction if scaled >= 0 else -correction)
-    return max(-FULL_SCALE, min(FULL_SCALE, code))
-
-
 def divided(numerator, denominator):
     """Integer quotient rounded half away from zero, for a positive denominator, as the logic rounds."""
     quotient = (abs(numerator) + denominator // 2) // denominator

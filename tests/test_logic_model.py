@@ -326,25 +326,6 @@ def test_corner_refuses_parameters_without_a_gain_table():
         logic_model.Corner(data)
 
 
-@pytest.mark.parametrize("trim, swapped, slope, target, code", [
-    # (t0 - t1) k |c| / 2048 = 8 * 16 * 40 / 2048 = 2.5, a tie rounded away from zero
-    (5, -3, 16, 40, 48), (-3, 5, 16, 40, 34), (5, -3, 16, -40, -32), (-3, 5, 16, -40, -46),
-    # 6 * 16 * 27 / 2048 = 1.27 and -1.27
-    (4, -2, 16, 27, 32), (-2, 4, 16, -27, -30),
-    # no slope, no size or no difference leaves c + t0
-    (5, -3, 0, 40, 45), (5, -3, 16, 0, 5), (7, 7, 255, 63, 63), (-7, -7, 255, 40, 33),
-    # clamped at the DAC's range
-    (20, -20, 16, 50, 63), (-20, 20, 16, -50, -63)])
-def test_threshold_code_follows_the_logic_arithmetic(trim, swapped, slope, target, code):
-    assert logic_model.threshold_code(trim, swapped, slope, target) == code
-
-
-def test_threshold_code_tells_the_trims_apart():
-    assert logic_model.threshold_code(6, -2, 16, 50) != logic_model.threshold_code(-2, 6, 16, 50)
-    assert logic_model.threshold_code(6, -2, 16, 50) == 50 + 6 + 3
-    assert logic_model.threshold_code(-2, 6, 16, 50) == 50 - 2 - 3
-
-
 def test_receiver_refuses_an_offset_for_no_slicer():
     corner = logic_model.Corner(corner_data())
     with pytest.raises(logic_model.ModelError):
@@ -404,5 +385,7 @@ def ideal_applied(pair, strongarm, slope, target):
 def test_solved_code_lands_on_the_threshold_where_the_first_order_code_misses(pair, strongarm, slope, target):
     trim, swapped = (round(value) for value in applied_trims(pair, strongarm, slope))
     ideal = ideal_applied(pair, strongarm, slope, target)
+    # the first-order code takes the gain ratio at the target code
+    first_order = target + (trim + swapped) / 2 + (trim - swapped) / 2 * (1 + slope * abs(target) / 1024)
     assert abs(logic_model.solved_code(trim, swapped, slope, target) - ideal) <= 1.5
-    assert abs(logic_model.threshold_code(trim, swapped, slope, target) - ideal) > 1.5
+    assert abs(first_order - ideal) > 1.5
