@@ -22,7 +22,7 @@ module cal_solve (
     localparam int STRONGARM_BITS = 12;
     localparam int RECIPROCAL_BITS = 16;
 
-    typedef enum logic [2:0] {IDLE, WEIGHT, STRONGARM, SCALE, SHARE, PAIR, ABOVE, BELOW} state_t;
+    typedef enum logic [3:0] {IDLE, LOAD, WEIGHT, NUMERATOR, STRONGARM, SCALE, SHARE, PAIR, ABOVE, BELOW} state_t;
 
     state_t             state;
     logic [2:0]         slicer;
@@ -39,6 +39,13 @@ module cal_solve (
     logic [5:0]         trim_size;
     logic [5:0]         swapped_size;
     logic signed [7:0]  difference;
+    logic signed [7:0]  next_total;
+    logic               next_falling;
+    logic [6:0]         next_difference_size;
+    logic [6:0]         next_sizes;
+    logic signed [6:0]  next_imbalance;
+    logic signed [7:0]  total;
+    logic               falling;
     logic [6:0]         difference_size;
     logic [6:0]         sizes;
     logic signed [6:0]  imbalance;
@@ -60,16 +67,18 @@ module cal_solve (
     logic [1:0]         next_floored;
     logic [1:0][16:0]   divisors;
 
-    // trims of the slicer in turn
+    // trims of the slicer in turn, registered in LOAD
     always_comb begin
         trim = $signed(trims[slicer]);
         swapped = $signed(swapped_trims[slicer]);
         trim_size = 6'(trim < 0 ? -trim : trim);
         swapped_size = 6'(swapped < 0 ? -swapped : swapped);
         difference = 8'(trim) - 8'(swapped);
-        difference_size = 7'(difference < 0 ? -difference : difference);
-        sizes = {1'b0, trim_size} + {1'b0, swapped_size};
-        imbalance = $signed({1'b0, trim_size}) - $signed({1'b0, swapped_size});
+        next_total = 8'(trim) + 8'(swapped);
+        next_falling = difference < 0;
+        next_difference_size = 7'(next_falling ? -difference : difference);
+        next_sizes = {1'b0, trim_size} + {1'b0, swapped_size};
+        next_imbalance = $signed({1'b0, trim_size}) - $signed({1'b0, swapped_size});
     end
 
     // shared multiplier, k (|t0| + |t1|), then S k, then S k (|t0| - |t1|)
@@ -93,7 +102,7 @@ module cal_solve (
 
     // S = -(t0 - t1) 65536 / (2048 + k (|t0| + |t1|)), its divisor's half added to round
     assign weight = WEIGHT_BASE + 16'(product);
-    assign dividend = {difference_size, 16'd0} + 23'(weight >> 1);
+    assign dividend = {difference_size, 16'd0} + 23'(divisor >> 1);
 
     // restoring divider, one quotient bit a cycle into low as the dividend shifts out
     assign shifted = {remainder, low[15]};
@@ -106,7 +115,7 @@ module cal_solve (
     always_comb begin
         shared_size = 23'(shared < 0 ? -shared : shared);
         share = 12'((shared_size + 23'd1024) >> 11);
-        pair = -(14'(trim) + 14'(swapped)) * 14'sd32;
+        pair = -(14'(total) * 14'sd32);
         if (shared < 0)
             pair = pair + $signed({2'b0, share});
         else
@@ -132,18 +141,36 @@ module cal_solve (
             scaled           <= '0;
             shared           <= '0;
             above_reciprocal <= '0;
+            total            <= '0;
+            falling          <= 1'b0;
+            difference_size  <= '0;
+            sizes            <= '0;
+            imbalance        <= '0;
             bases            <= '0;
             reciprocals      <= {16{16'd16384}};
             floored          <= '0;
             done             <= 1'b0;
         end else if (start) begin
-            state  <= WEIGHT;
+            state  <= LOAD;
             slicer <= '0;
             done   <= 1'b0;
         end else begin
             case (state)
+                LOAD: begin
+                    total           <= next_total;
+                    falling         <= next_falling;
+                    difference_size <= next_difference_size;
+                    sizes           <= next_sizes;
+                    imbalance       <= next_imbalance;
+                    state           <= WEIGHT;
+                end
+
                 WEIGHT: begin
-                    divisor   <= {1'b0, weight};
+                    divisor <= {1'b0, weight};
+                    state   <= NUMERATOR;
+                end
+
+                NUMERATOR: begin
                     remainder <= 17'(dividend >> STRONGARM_BITS);
                     low       <= {dividend[11:0], 4'd0};
                     step      <= 4'(STRONGARM_BITS - 1);
@@ -157,7 +184,7 @@ module cal_solve (
                     if (step == '0) begin
                         case (state)
                             STRONGARM: begin
-                                strongarm <= difference < 0 ? $signed({1'b0, quotient}) : -$signed({1'b0, quotient});
+                                strongarm <= falling ? $signed({1'b0, quotient}) : -$signed({1'b0, quotient});
                                 state     <= SCALE;
                             end
                             ABOVE: begin
@@ -171,7 +198,7 @@ module cal_solve (
                             default: begin
                                 reciprocals[slicer] <= {next_low, above_reciprocal};
                                 slicer              <= slicer + 3'd1;
-                                state               <= WEIGHT;
+                                state               <= LOAD;
                                 if (slicer == 3'd7) begin
                                     state <= IDLE;
                                     done  <= 1'b1;
