@@ -24,8 +24,14 @@ register block, the training sequencer and the PRBS7 generator and checker.
      - Integrator bias search on L1, once in each chopper polarity.
    * - cal_offset
      - Offset trim of every slicer with the CTLE input shorted, with swap low and high.
+   * - cal_solve
+     - Each slicer's StrongARM and pair offsets and two reciprocals, solved from its trims and the
+       slope by one serial divider.
+   * - cal_code
+     - One slicer's threshold code from its target code and what cal_solve found, in two registers.
    * - cal_level
-     - Sign-sign search of the outer level on the error slicers, and the threshold codes.
+     - Sign-sign search of the outer level on the error slicers, and the threshold codes through
+       eight cal_code.
    * - prbs7_gen
      - PRBS7 pattern, one 32-bit word a cycle.
    * - prbs7_check
@@ -371,11 +377,11 @@ start code. A cycle is 1 ns at 16 GBd and 2 ns at 8 GBd.
      - 0.67 (1.02)
      - 1.35 (2.05)
    * - 4
-     - outer level, two phases
-     - 967
+     - codes solved, then the outer level in two phases
+     - 1331
      - 2048
-     - 0.97 (2.05)
-     - 1.93 (4.10)
+     - 1.33 (2.05)
+     - 2.66 (4.10)
    * - 5
      - thresholds applied, PRBS checker lock
      - 41
@@ -396,14 +402,16 @@ start code. A cycle is 1 ns at 16 GBd and 2 ns at 8 GBd.
      - 
    * -
      - reset to ready
-     - 2134
+     - 2498
      - 4160
-     - 2.13 (4.16)
-     - 4.27 (8.32)
+     - 2.50 (4.16)
+     - 5.00 (8.32)
 
 The figures in parentheses are the time-outs. A step that times out stops training in step 7 with
 ready low, sets the train-failed bit, records the step and raises the flag. The offset trim always
-takes 674 cycles, so its time-out of 1024 is kept with 350 cycles of margin.
+takes 674 cycles, so its time-out of 1024 is kept with 350 cycles of margin. The level step starts
+with the code solve's 400 cycles and still ends 717 cycles inside its time-out of 2048 here, so
+that time-out is kept.
 
 Writes during and after training
 --------------------------------
@@ -415,7 +423,9 @@ Writes during and after training
   change the clock before or after the rate write, and confirms once the new clock is stable. A
   confirm written ahead of the rate write is held and used by that write. The whole training then
   reruns from step 0.
-* A write of the ratio or the slope drops ready and reruns the outer level.
+* A write of the ratio or the slope drops ready and reruns the outer level. A slope write also
+  solves the codes again, and in the level step it restarts that step, because the search waits
+  for the solve.
 * A write that arrives before training has reached the step that it reruns changes nothing, since
   training will run that step anyway. After a time-out, a write reruns from the step that it names
   or from the failed step, whichever comes first.
@@ -436,7 +446,7 @@ after it.
 Calibration               Registers added                         Wait (cycles)
 ========================= ======================================= ==============
 offset trim               output, word count                      8
-outer level               outer threshold, code, output, count    10
+outer level               numerator, code, output, count          10
 PRBS checker lock         mismatch, count                         8
 ========================= ======================================= ==============
 
@@ -482,16 +492,40 @@ Outer level (cal_level)
   the level is set to the mean of those 64 levels, rounded. The level limit is set when the level
   ends at 0 or 63 or a threshold is clamped.
 
-Thresholds
-  After every level update the codes are recomputed from the level L, the ratio r, the slope k and
-  each slicer's trims t0 and t1. The integrator pair's offset refers to the input alike at every
-  code, while the StrongARM's grows as G(0)/G(c), because the integrator's gain falls at the outer
-  codes. At target code c each slicer therefore takes
+Code solve (cal_solve)
+  The threshold at code a is a + p + S (1 + k|a|/1024) in codes with swap low and
+  a + p - S (1 + k|a|/1024) with swap high, where p is the integrator pair's offset and S the
+  StrongARM's, both referred to the input at code 0, and k the slope. The trims t0 and t1 put it
+  at zero with swap low and high, so
 
-      code = c + t0 + round((t0 - t1) k |c| / 2048),
+      S = -(t0 - t1) 1024 / (2048 + k (|t0| + |t1|)),
+      p = -(t0 + t1) / 2 - S k (|t0| - |t1|) / 2048.
 
-  which is c + (t0 + t1)/2 + (t0 - t1)/2 (1 + k|c|/1024). The rounding is half away from zero, and
-  the code is clamped to ±63.
+  S and p are held in 1/64 codes, and every quotient is rounded half away from zero. The code a
+  that puts the threshold at target code c solves a + p + S (1 + k|a|/1024) = c. The sign of a is
+  that of N = 64c - p - S, with S and p in 1/64 codes, so each slicer also holds the reciprocals
+  2^30 / (65536 + S k) for N of 0 or more and 2^30 / (65536 - S k) for N below 0. A divisor under
+  32768, where the threshold would move by less than half a code a code, is taken at 32768 and
+  marked.
+
+  cal_solve starts when the offset trim ends and when SLOPE is written, and a start during a solve
+  begins it again. It takes the slicers in turn with one multiplier and one restoring divider that
+  gives a quotient bit a cycle: a cycle to register the trims, two for the divisor and dividend of
+  S, 12 for S, three for S k, its product with |t0| - |t1| and p, and 16 for each reciprocal, 50
+  cycles a slicer and 400 in all. It holds
+  p + S and the two reciprocals of each slicer, and raises done at the end. The level search runs
+  only while done is high.
+
+Thresholds (cal_code)
+  After every level update the codes are recomputed from the level L and the ratio r. At target
+  code c each slicer takes
+
+      code = N reciprocal / 2^20,
+
+  with the reciprocal of N's sign, rounded half away from zero and clamped to ±63. The first
+  register holds |N|, its sign and the reciprocal, the second the code, so the target's rounding
+  and the multiplier never share a cycle. The level limit is also set when the code was clamped or
+  its divisor was taken at 32768.
 
   ========= ========================
   Slicer    Target code c
@@ -503,9 +537,8 @@ Thresholds
   ========= ========================
 
   Adding codes is right only where the DAC transfer is linear (design review, R2), and the ratio is
-  set from the slicer bench's code-to-threshold table where it compresses. The gain ratio is taken
-  at the target code, while the slicer's gain follows the applied code, which differs from it by the
-  trim and the correction.
+  set from the slicer bench's code-to-threshold table where it compresses. With k = 0 the code is
+  c + t0.
 
 PRBS7 generator and checker
 ---------------------------
@@ -539,14 +572,18 @@ reads high and low on alternate cycles while the replica sits exactly at VREF, s
 tie at 8. The tests in ``tests/test_logic.py`` check the training cycles, the bias code, both trims
 within one code of the code that cancels the offset in each swap, the level within one code of the
 +3 level and equal to the rounded mean of its last 64 updates, and every threshold code against the
-arithmetic above. A slope write must rerun the level without the offset trim, and at slope 0 every
+model's solved code. A slope write must rerun the level without the offset trim, and at slope 0 every
 code must be c + t0. Swap must never be high outside trim. They also check the refused writes, the
 peaking, rate and confirm sequences, the checker's count of a flipped bit, a closed eye that times
 out in step 5 with the flag raised, and zero words in the lock step, which never lock. A peaking
 write halfway through the level's second phase must rerun a whole offset trim and end at the new
 level. The lock step must last at least the checker's wait and its run of clean words. With the L1
 offset removed and the replica at VREF at code 9, both bias searches tie there and the applied code
-must be 8. ``tests/test_mutations.py`` applies the three planted changes of the RTL in
+must be 8. ``tests/cases/cal_solve_bench.sv`` drives cal_solve and eight cal_code over 24 solves at fixed
+seeds, with trims of ±63 and 0, slopes of 0, 16, 128 and 255 and drawn ones, and eight targets a
+slicer including ±63 and 0, 1536 codes in all, and a start in the middle of a solve. Every code
+must equal the model's solved code and every limit bit the model's clamp or floored divisor, and a
+solve must take 400 cycles. ``tests/test_mutations.py`` applies the three planted changes of the RTL in
 ``tests/cases/mutations/`` (a tie that keeps the bit, no wait before the lock check, and a peaking
 write ignored in the level step) to a copy, and each fails its test. The closed-loop testbench
 around the project's model is described in Logic bench.
