@@ -104,7 +104,7 @@ over APB.
        medians of the adjacent clouds, or for the error slicer at the median of the +3 cloud
    * - level
      - the mean of its last 64 updates, taken to the error slicer's code through the logic's
-       arithmetic between the codes of the two levels around it, within 1 code of the code that
+       solved code between the codes of the two levels around it, within 1 code of the code that
        puts the error slicer, offsets included, at the median of the +3 cloud, for each half
 
 The level is sampled every cycle of step 4. Its updates fall on a fixed grid whose spacing is the
@@ -171,19 +171,16 @@ of the level), which is the trimmed offset at the operating threshold.
 Results
 -------
 
-The tt and ss parameter files in ``tests/cases/`` were written before the gain table was added, so
-at this commit the bench stops with an error until they are written again. On commit 3ba3e7a the
-generator stopped at tt and ss, where the bias search on the replica sweep gave codes 4 and 6 and
-the calibration bench 5 and 7. The figures below come from ``python3 -m quoinrx.logic_bench`` in the
-clean-clone CI run of commit 8ed000d, on the RTL and the model parameter files of that commit,
-before the swap and strongarm_offset_3sigma_tt. They are model figures, and the simulation took 131
-s of wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and ``ready_us = 1.8327``.
-Ready is counted from the release of rst_n to its first rise at 16 GBd, and the errors are the
-largest over the slicers of both halves, in codes.
+The figures below come from ``python3 -m quoinrx.logic_bench`` on commit 9aa4da8, with the
+parameter files regenerated with the slicer gains and the swap. They are model figures, and the
+cases took 76 s of simulation wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and
+``ready_us = 2.5568``. Ready is counted from the release of rst_n to its first rise at 16 GBd, and
+it includes the 400 cycles of the code solve. The errors are the largest over the slicers of both
+halves, in codes, and the offset left is the largest over the slicers, in mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 7 7 12 8 14 13 13
+   :widths: 24 7 7 10 7 10 10 10 15
 
    * - Case
      - Corner
@@ -193,62 +190,79 @@ largest over the slicers of both halves, in codes.
      - Level error
      - Trim error
      - Code error
+     - Offset left (mV)
    * - train_20mm_tt
      - tt
      - pass
-     - 1.905
+     - 2.665
      - 5
-     - 0.32
-     - 1.04
-     - 1.72
+     - 0.24
+     - 0.98
+     - 1.24
+     - 4.70
    * - train_20mm_ss
      - ss
      - pass
-     - 1.833
+     - 2.557
      - 6
-     - 0.14
-     - 0.89
-     - 0.92
+     - 0.09
+     - 1.20
+     - 0.90
+     - 4.32
    * - train_20mm_ff
      - ff
      - pass
-     - 1.809
+     - 2.545
      - 2
-     - 0.11
-     - 0.82
-     - 1.05
+     - 0.08
+     - 0.94
+     - 2.85
+     - 7.02
    * - train_40mm_tt
      - tt
      - pass
-     - 1.761
+     - 2.473
      - 4
-     - 0.26
-     - 1.10
-     - 2.08
+     - 0.54
+     - 1.02
+     - 1.15
+     - 5.03
    * - l1_offset_plus3_tt
      - tt
      - pass
-     - 1.881
+     - 2.641
      - 5
-     - 0.24
-     - 0.77
-     - 1.36
+     - 0.37
+     - 0.88
+     - 1.68
+     - 3.31
    * - l1_offset_minus3_tt
      - tt
      - pass
-     - 1.881
+     - 2.653
      - 5
-     - 0.12
-     - 0.96
-     - 1.61
+     - 0.56
+     - 0.95
+     - 1.67
+     - 3.62
    * - error_offset_minus3_ff
      - ff
      - pass
-     - 1.773
+     - 2.569
      - 3
-     - 0.02
-     - 0.85
-     - 1.07
+     - 0.40
+     - 1.09
+     - 1.15
+     - 3.77
+   * - strongarm_offset_3sigma_tt
+     - tt
+     - pass
+     - 2.617
+     - 5
+     - 0.27
+     - 1.06
+     - 1.62
+     - 4.02
    * - untrainable_80mm_ss
      - ss
      - pass
@@ -257,50 +271,58 @@ largest over the slicers of both halves, in codes.
      -
      -
      -
+     -
    * - peaking_write_tt
      - tt
      - pass
-     - 1.881
+     - 2.617
      - 5
-     - 0.19
-     - 0.66
-     - 1.44
+     - 0.42
+     - 0.84
+     - 1.16
+     - 2.52
    * - rate_write_first_tt
      - tt
      - pass
-     - 1.881
+     - 2.653
      - 6
-     - 0.23
-     - 0.77
-     - 0.88
+     - 0.47
+     - 0.98
+     - 1.61
+     - 3.29
    * - clock_confirm_first_tt
      - tt
      - pass
-     - 1.881
+     - 2.653
      - 6
-     - 0.27
-     - 0.92
-     - 0.79
+     - 0.14
+     - 1.15
+     - 1.75
+     - 4.37
    * - reset_mid_training_tt
      - tt
      - pass
-     - 1.881
+     - 2.641
      - 5
-     - 0.55
-     - 0.95
-     - 0.99
+     - 0.28
+     - 1.04
+     - 1.82
+     - 3.10
    * - apb_errors_tt
      - tt
      - pass
-     - 1.881
+     - 2.617
      - 5
-     - 0.50
-     - 1.01
-     - 1.65
+     - 0.20
+     - 1.06
+     - 1.49
+     - 4.41
 
 The codes and errors of peaking_write_tt and of the two rate cases are those of the second
-training, at the new peaking code or at 8 GBd, which took 1.375 µs after the peaking write. On
-the 80 mm channel at ss the lock step timed out with the flag raised and ready low.
+training, at the new peaking code or at 8 GBd, which took 2.147 µs after the peaking write. On
+the 80 mm channel at ss the lock step timed out with the flag raised and ready low. In
+strongarm_offset_3sigma_tt the offset left at the a error, a high and b high slicers was -2.27,
+-0.67 and 2.43 mV, inside the slicer row's 8 mV.
 
 error_offset_minus3_ff was a listed miss on the DAC line that followed the bias code, where its
 level ran to code 63 and timed out. On the replica DAC line it trains.
@@ -314,7 +336,7 @@ at tt and 0.82 LSB at ss, inside the 1 LSB bound, so the bound does not catch it
 
 ``tests/faults/level_ratio_scale.patch`` makes cal_level read the ratio register in 1/32 steps
 instead of 1/64, so the outer thresholds leave the ratio's fraction of the level. Applied to a copy
-of commit 150d391, ``python3 -m quoinrx.logic_bench`` printed ``failures = 12``: every training
-case ended with ready low and step 5 failed, and only untrainable_80mm_ss, which expects no ready,
-passed. Its ``[[fault]]`` entry names the logic bench row. The bench builds rx_logic from
+of the RTL of commit 9aa4da8, ``python3 -m quoinrx.logic_bench --rtl`` on that copy printed
+``failures = 13``: every training case ended with ready low and step 5 failed, and only
+untrainable_80mm_ss, which expects no ready, passed. Its ``[[fault]]`` entry names the logic bench row. The bench builds rx_logic from
 ``rtl/`` itself, so the entry needs no build.
