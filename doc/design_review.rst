@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading before any circuit was drawn, and read again later for a second
 set of cases (S1 to S4). The first lane was then read as a design review, which gave the cases R1
 to R17, and the repairs after it gave R18 to R26, with R27 to R31 from a second reading of the
-updated plan. Each row gives the failing case, its severity, the fix and the test or run that
+updated plan. The landings of the training logic and the corner rows were read as a design review
+for R32 to R44. Each row gives the failing case, its severity, the fix and the test or run that
 covers it in this design. All figures are schematic figures from the benches named, run with
 ``make bench DECK=... CORNER=...``. A case marked not run has no test in the project yet and stands
 on the pending list.
@@ -135,11 +136,7 @@ on the pending list.
      - ``benches/slicer_summer.sp``: slope at +-41 against zero 1.025 (tt), 0.937 (ss) and 1.062 (ff)
        at 16 GBd and 1.016, 0.966 and 1.048 at 8 GBd. In the lane bench
        ``benches/slicer_dac.sp`` gives 0.995 (tt), 0.944 (ss) and 1.008 (ff) at +41 at 16 GBd.
-       The slicer bench (``python3 -m quoinrx.offset_bench``) trims 11 seeded slicers and a forced
-       case by cal_offset's search and measures each at its operating threshold: the worst residual
-       is 12.55 mV (tt), 10.67 mV (ss) and 10.77 mV (ff), against 8 mV, because the StrongARM's
-       offset refers through a lower integrator gain at the outer thresholds (design failures).
-       Listed as pending.
+       The trim's hold at the outer thresholds is R32.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.
      - medium
@@ -411,3 +408,58 @@ on the pending list.
      - make check priced near 250 CPU minutes, the two-core time recorded and not gated.
      - See R24. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d369ff4 ended in SIGNOFF
        OPEN with exit 0 in 93.4 minutes and 168.3 CPU minutes. The README records both runs.
+   * - R32
+     - The trimmed offset missed its row at every corner, because the DAC's PMOS returns run in
+       triode and the integrator leaks more at the outer codes, so the StrongARM's offset refers 1.5
+       to 1.8 times more at the outer thresholds than at code 0, where the trim was found.
+     - high
+     - A static PMOS swap (strongarm_swap) reverses the StrongARM's inputs alone. cal_offset searches
+       each slicer with the swap low and high, cal_solve separates the pair's part from the
+       StrongARM's, and cal_level solves each operating code with the StrongARM's part grown by
+       G(0)/G(c) = 1 + k|c|/1024, k being the SLOPE register that training writes from the gain
+       bench (design failures).
+     - ``make gain`` (``doc/gain_bench.rst``): G(0)/G(+50) is 1.786 (tt), 1.469 (ss) and 2.341 (ff),
+       k 16, 10 and 25. Slicer bench: SLICER_FIGURES. The swap's costs at ss: the gain at code 0 falls
+       from 0.687 to 0.619 (gain bench), ``benches/slicer_window.sp`` at bias code 6 still decides
+       +1 and -1 mV right, with full swing 32.58 ps after the latch clock against 32.41 ps and the
+       window margin -1.60 ps against -1.42 ps (commit 54a5cf5 against f0cff95), the summer bench
+       gives 20.96 mV (16 GBd) and 14.46 mV (8 GBd) at ss (commit 54a5cf5), and the table's slope at
+       +41 against zero is 0.996, 0.933 and 1.085 (commit 9287878). The logic bench passes 14 of 14
+       cases, and its 3 sigma StrongARM case leaves 2.43 mV at most.
+   * - R33
+     - The DAC's range was sized as the outer level plus 30 mV, while the error slicer's code must
+       also absorb the StrongARM's offset divided by the gain at its code.
+     - medium
+     - Not run. The range at ±63 is to be held against the outer level plus 3 sigma of the error
+       slicer's effective offset at tt, ss, ff and the ss crossing at 0 °C, both rates.
+     - Not run. ``make thresholds`` on commit 9287878 gives +63 at 204.95 mV at tt and 8 GBd, 0.22 mV
+       short of the outer level plus 30 mV. Listed as pending.
+   * - R34
+     - The slicer, table, noise and history benches fed the slicers' bias through ideal elements.
+     - high
+     - Every slicer of ``benches/offset_trim.sp``, ``slicer_dac.sp``, ``slicer_noise.sp`` and
+       ``slicer_history.sp`` takes its lines from the bias block as ``rx_top`` wires them, the
+       slicer bench with a bias block for each half.
+     - Tests in ``tests/test_blocks.py`` and ``tests/test_offset_bench.py`` refuse controlled and
+       formula sources in these decks. Table and noise figures on commit 9287878 in the README.
+       ``benches/slicer_window.sp``, which gives no row and no model figure, still takes formula
+       sources and is listed as pending.
+   * - R35
+     - At ff, 105 °C and 0.665 V the reset opens 3.26 ps before the StrongARM reaches full swing.
+     - medium
+     - Not run. A block budget, after the specification.
+     - Listed as pending with the crossed corners.
+   * - R36
+     - The sample-and-hold bench prints pedestal and droop as magnitudes, so an offset or a gain
+       cannot be told from a data-dependent error.
+     - low
+     - Not run. After the specification.
+     - Listed as pending.
+   * - R37 to R44
+     - Measurement mutations that pass every test, the project's own mutation runner, figures out of
+       step with their runs, deck measurements without known-answer tests, the model's agreement
+       at other peaking codes, the statistical eye over random data, the sampling phase on the
+       bathtub's steep side, and the 8 GBd lane at ss stopping on repeated time points.
+     - medium to high
+     - Not run.
+     - Listed as pending.

@@ -6,9 +6,11 @@ quoinrx is a 32 Gb/s PAM4 receiver slice for chiplet links on an organic package
 pre-layout transistor-level design on the ASAP7 predictive FinFET models at 0.70 V ±5% over 0 to
 105 °C. Each of its two half-rate paths has three data slicers and one error slicer, each a
 passgate sample-and-hold ahead of a current-integrating summer with a 6-bit threshold DAC, a
-StrongARM latch and an SR latch. The receiver trains itself: rx_logic calibrates the integrator
-bias on a replica summer, trims every slicer's offset and finds the outer level, and raises ready
-only once its PRBS7 checker has locked on the trained thresholds.
+StrongARM latch behind a static swap of its inputs, and an SR latch. The receiver trains itself:
+rx_logic calibrates the integrator bias on a replica summer, trims every slicer's offset in both
+positions of the swap, so that the StrongARM's part of it is applied through the slicer's gain at
+each operating code, finds the outer level, and raises ready only once its PRBS7 checker has locked
+on the trained thresholds.
 
 ```
  padp/padn -> rx_term -> ctle --+--> half A: 4 x slicer -> thermometer_decoder -> demux_1to4 --+
@@ -16,7 +18,7 @@ only once its PRBS7 checker has locked on the trained thresholds.
                      peaking)   +--> half B: 4 x slicer -> thermometer_decoder -> demux_1to4 --+--> rx_logic
                                 |                                                 2 GHz        |    (rx_word, training,
                                 +--> replica (comparator L1 behind cal_chopper, against vref)  |    regs, PRBS7) 1 GHz
- slicer = sample_hold -> integrator (+ threshold_dac) -> strongarm -> sr_latch
+ slicer = sample_hold -> integrator (+ threshold_dac) -> strongarm_swap -> strongarm -> sr_latch
  ckp/ckn 8 GHz -> clock_buffer (integ, latch, rstb, track per half) -> clock_divider (4, 2, 1 GHz)
  iref -> bias (ctle tail, integrator code, DAC line from a replica pair, vref, vcm)
 ```
@@ -78,7 +80,9 @@ corner. `make eye` also draws the bathtub of the three eyes against the sampling
 The slicer, summer and latency benches are command benches that `signoff` runs at each corner of
 their rows. The slicer bench (`python3 -m quoinrx.offset_bench`) trims eleven seeded slicers and a
 forced error slicer at -3 sigma behind rx_term and the CTLE in trim, with the far end sending, by
-cal_offset's search, and measures each at its operating threshold. Mismatch is drawn with
+cal_offset's searches with the swap low and high, applies the code that cal_level solves from both
+trims and the gain bench's slope at that corner, and measures each at its operating threshold. Each
+half has a bias block of its own. Mismatch is drawn with
 delvtrand at 7.07 mV on each device of the integrator's input pair and the StrongARM's input, latch
 and load pairs (10 mV a pair). The summer bench (`python3 -m quoinrx.summer_bench`) runs
 cal_integrator's search in both chopper polarities on the replica with L1 mismatch, over two seeds
@@ -103,9 +107,10 @@ no error, with a smallest CTLE eye of 103.90 mV against the model's 104.57 mV, 0
 
 The logic bench (`python3 -m quoinrx.logic_bench`) runs rx_logic in Icarus under cocotb with its
 loops closed around the model's slicers, at tt, ss and ff from the files that
-`python3 -m quoinrx.logic_cases` writes into `tests/cases/`. Its 13 cases cover the 20 mm channel at
+`python3 -m quoinrx.logic_cases` writes into `tests/cases/`. Its 14 cases cover the 20 mm channel at
 every corner, 40 mm, an 80 mm channel that must time out with the flag raised and ready low, L1
-offsets of +3 and -3 sigma, an error slicer at -3 sigma at ff, a peaking write after ready, both
+offsets of +3 and -3 sigma, an error slicer at -3 sigma at ff, 3 sigma StrongARM offsets on an error
+and two high slicers at tt, a peaking write after ready, both
 orders of a rate write and its clock confirm, a reset in mid-training and APB errors. In the CI run
 it gave no failure, with ready 1.833 us after reset in its 20 mm ss case. The reset test gave no unknown output. `doc/logic_bench.rst` gives the cases and
 their bounds, and `doc/logic.rst` the logic.
@@ -172,6 +177,7 @@ that every failing item stands in `signoff/pending`, which `make check` prints.
 | `make bench DECK=benches/ctle_ac.sp CORNER=ss` | one bench at one corner, in `build/bench/` |
 | `make corners` | the crossed corners of `benches/crossings.toml` on each leaf block's shortest bench, a long run outside CI (doc/corners.rst) |
 | `make thresholds` | the 8 GBd code-to-threshold table at tt, ss and ff, `doc/tables/thresholds_8gbd.md` |
+| `make gain CORNER=tt RATE=16` | the slicer's gain to the StrongARM's input at codes 0, +-34 and +50 and the slope k that training writes (`doc/gain_bench.rst`) |
 | `make tables` | the gm/ID and FO4 tables in `doc/tables/` at tt, ss and ff |
 | `make channel` | the channel ladder `benches/channel.sp`, its AC check and `doc/plots/channel_loss.png` |
 | `python3 -m quoinrx.logic_cases --corner ss` | the logic bench's model file of one corner, in `tests/cases/` |
@@ -207,4 +213,4 @@ at, and make check above the 45 minutes on eight cores and the 250 CPU minutes.
 | `quoinrx/` | the block measurements, the model and its statistical eye, the training in Icarus, the model, lane and logic benches, the channel and the bench runner |
 | `tests/` | pytest tests, with their inputs, the logic cases and the planted mutations in `tests/cases/`, and the patches of the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review, the design failures, the logic, the logic, model, slicer, summer and latency benches, the crossed corners, the tables and the plots |
+| `doc/` | the design review, the design failures, the logic, the logic, model, slicer, gain, summer and latency benches, the crossed corners, the tables and the plots |
