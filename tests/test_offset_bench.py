@@ -14,6 +14,15 @@ OPERATING = {"low": -34, "mid": 0, "high": 34, "error": 50}
 NOMINAL = {"low": -107.5, "mid": -0.3, "high": 107.2, "error": 159.0}
 
 
+
+def first_order_code(trim, swapped_trim, slope, target):
+    """The earlier first-order code c + t0 + (t0 - t1) k |c| / 2048, rounded half away from zero and
+    clamped, which the solved code replaced."""
+    scaled = (trim - swapped_trim) * slope * abs(target)
+    correction = (abs(scaled) + 1024) // 2048
+    code = target + trim + (correction if scaled >= 0 else -correction)
+    return max(-63, min(63, code))
+
 def half_figures(half, thresholds, trims=None, swapped=None):
     trims = trims or {slicer: 0 for slicer in offset_bench.SLICERS}
     swapped = swapped or {slicer: 0 for slicer in offset_bench.SLICERS}
@@ -84,7 +93,7 @@ def test_codes_are_checked_against_the_solved_code(case, trim, swapped, solved, 
     half, slicer = next((half, slicer) for half, names in offset_bench.HALVES.items()
                         for slicer, name in zip(offset_bench.SLICERS, names) if name == case)
     assert seeded[f"code_{half}_{slicer}"] == solved
-    assert logic_model.threshold_code(trim, swapped, SLOPE, OPERATING[slicer]) == first_order
+    assert first_order_code(trim, swapped, SLOPE, OPERATING[slicer]) == first_order
     printed, _ = summary(reference_figures(), seeded)
     assert printed[f"trim_seed_{case}"] == trim and printed[f"trim_swapped_seed_{case}"] == swapped
     seeded[f"code_{half}_{slicer}"] = first_order
@@ -348,7 +357,7 @@ def test_deck_arithmetic_is_the_solved_code(tmp_path):
     wrong = [(case, code) for case, code in found if code != logic_model.solved_code(*case)]
     assert wrong == []
     # the set reaches the clamp and many codes where the first-order code differs
-    assert sum(logic_model.solved_code(*case) != logic_model.threshold_code(*case) for case, _ in found) > 1000
+    assert sum(logic_model.solved_code(*case) != first_order_code(*case) for case, _ in found) > 1000
     assert {-63, 63} <= {code for _, code in found}
     # a divisor of 21421 is held at 32768 here, which would otherwise give -63
     assert ((-63, -9, 255, 0), -41) in found
