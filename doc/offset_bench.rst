@@ -47,7 +47,7 @@ operating codes from its operating point, and is never trimmed. The seeded run h
      - low_2
      - mid_2
      - high_2
-     - forced StrongARM
+     - error_2
    * - c
      - low_3
      - mid_3
@@ -59,9 +59,10 @@ pairs, 7.07 mV on each device, from numpy's generator seeded with the CRC-32 of 
 integrator tails and the DAC cells stay nominal. The forced case sets +15 mV on the integrator's
 ``Nin_p`` and -15 mV on ``Nin_n``, an offset of -30 mV that the trim must reach with positive codes
 on top of the outer level. At tt, +15 mV on ``Nin_p`` alone moved the middle slicer's threshold from
--0.33 to -14.85 mV. The forced StrongARM case sets +15 mV on the StrongARM's ``Nin_p`` of half b's
-error slicer alone, in place of the seed error_2, an offset that reaches the input through the gain
-at the error slicer's code.
+-0.33 to -14.85 mV. A forced StrongARM case, +15 mV on the StrongARM's ``Nin_p`` of an error slicer
+alone, ran by hand on commit d2a43d7 in place of error_2 and was left at -1.82 mV (tt), -2.88 mV (ss)
+and 0.25 mV (ff) with t0 and t1 of 4 and -5, 6 and -7, and 3 and -4. It is not a case of the bench,
+because it took a seed's place in the mismatch run.
 
 Trim and measurement
 --------------------
@@ -156,12 +157,9 @@ Printed figures
      - Each seed's residual offset at its operating threshold, with its sign.
    * - offset_forced_mv
      - The forced case's residual.
-   * - offset_forced_strongarm_mv
-     - The forced StrongARM case's residual.
-   * - trim_seed_low_1 to trim_seed_high_3, trim_forced, trim_forced_strongarm
+   * - trim_seed_low_1 to trim_seed_high_3, trim_forced
      - t0, the code that each search with swap low ended at.
-   * - trim_swapped_seed_low_1 to trim_swapped_seed_high_3, trim_swapped_forced,
-       trim_swapped_forced_strongarm
+   * - trim_swapped_seed_low_1 to trim_swapped_seed_high_3, trim_swapped_forced
      - t1, the code that each search with swap high ended at.
    * - limit_hits
      - The number of slicers with a search that ended at -63 or +63. A slicer at the end is still
@@ -192,10 +190,6 @@ Results
      - -1.82, 8, 8
      - -3.77, 8, 8
      - 2.64, 8, 8
-   * - offset_forced_strongarm_mv, trim_forced_strongarm, trim_swapped_forced_strongarm
-     - -1.82, 4, -5
-     - -2.88, 6, -7
-     - 0.25, 3, -4
    * - strongarm_slope
      - 16
      - 10
@@ -205,13 +199,13 @@ Results
      - 0
      - 0
    * - CPU minutes, whole command
+     - 12.8
+     - 13.4
      - 13.2
-     - 12.2
-     - 13.6
    * - wall minutes, whole command
+     - 12.9
+     - 13.4
      - 13.2
-     - 12.1
-     - 13.5
 
 .. list-table:: Residual offset in mV, then t0 and t1
    :header-rows: 1
@@ -249,10 +243,10 @@ Results
      - 2.18, -1, 0
      - 2.64, -1, 0
      - -5.63, -2, 0
-   * - forced strongarm
-     - -1.82, 4, -5
-     - -2.88, 6, -7
-     - 0.25, 3, -4
+   * - error_2
+     - 1.12, -16, 4
+     - 1.49, -20, 9
+     - -1.47, -13, 2
    * - low_3
      - -5.32, 4, -10
      - -5.88, 7, -13
@@ -270,10 +264,10 @@ Results
      - -3.77, 8, 8
      - 2.64, 8, 8
 
-Every column ran on commit e8c189f with ``python3 -m quoinrx.offset_bench --corner``, tt and ff
-together and then ss, beside other simulations. At ss one trim decision was unresolved at its read and
+Every column ran on commit e9ec80d with ``python3 -m quoinrx.offset_bench --corner``, the three
+corners together, beside other simulations. At ss one trim decision was unresolved at its read and
 settled when read again. Every residual is within 8 mV. The forced pair case ends at the same code in
-both polarities, and the forced StrongARM case at codes 7 to 13 apart.
+both polarities.
 
 An earlier version of the bench applied the first-order code c + t0 + round((t0 - t1) k|c|/2048). On
 commit d2a43d7 it gave offset_mv of 3.52 mV at tt, 3.82 mV at ss and 6.70 mV at ff, with the same trims
