@@ -419,7 +419,8 @@ on the pending list.
        G(0)/G(c) = 1 + k|c|/1024, k being the SLOPE register that training writes from the gain
        bench (design failures).
      - ``make gain`` (``doc/gain_bench.rst``): G(0)/G(+50) is 1.786 (tt), 1.469 (ss) and 2.341 (ff),
-       k 16, 10 and 25. Slicer bench: SLICER_FIGURES. The swap's costs at ss: the gain at code 0 falls
+       k 16, 10 and 25. Slicer bench on commit e9ec80d: 5.32 mV (tt), 5.88 mV (ss)
+       and 5.63 mV (ff), against 3.52, 3.82 and 6.70 mV with the first-order code on commit d2a43d7. The swap's costs at ss: the gain at code 0 falls
        from 0.687 to 0.619 (gain bench), ``benches/slicer_window.sp`` at bias code 6 still decides
        +1 and -1 mV right, with full swing 32.58 ps after the latch clock against 32.41 ps and the
        window margin -1.60 ps against -1.42 ps (commit 54a5cf5 against f0cff95), the summer bench

@@ -722,8 +722,11 @@ gain had already moved.
 
 The second attempt solves the code. The two trims give the pair's and the StrongARM's parts, and the
 code a solves a + p + S(1 + k|a|/1024) = c (cal_solve and cal_level). The logic bench passes every
-case, with 4.02 mV at most left in the 3 sigma StrongARM case. The slicer bench results are given in
-its manual (SOLVED_FIGURES).
+case, with 2.43 mV at most left on the three slicers of the 3 sigma StrongARM case. On commit e9ec80d
+the slicer bench gives 5.32 mV (tt), 5.88 mV (ss) and 5.63 mV (ff), on the same trims as the first
+attempt. The solved code takes ff's worst from 6.70 mV to 5.63 mV and raises tt and ss, where low_3,
+the slicer with the widest trims, lands 1.2 to 1.4 codes past its zero. Each trim is known to one
+code, and the slope's line is not checked between the trims' codes and the operating code.
 
 Replica and slicer after the swap
 ---------------------------------
