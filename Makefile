@@ -7,7 +7,7 @@ CORNERS = tt ss ff
 RATES = 16 8
 
 # argument guards, checked while the makefile is read so that no recipe line runs
-ifneq ($(filter bench lane train eye gain,$(MAKECMDGOALS)),)
+ifneq ($(filter bench lane train eye,$(MAKECMDGOALS)),)
 ifneq ($(words $(CORNER))$(filter $(CORNERS),$(CORNER)),1$(CORNER))
 $(error CORNER must be one of $(CORNERS), not '$(CORNER)')
 endif
@@ -21,13 +21,13 @@ $(error DECK must name a deck that exists, one of $(wildcard benches/*.sp), not 
 endif
 endif
 
-.PHONY: all rtl lint channel tables bench blocks corners thresholds plots lane test check train eye gain wireload datasheet clean
+.PHONY: all rtl lint channel tables bench blocks corners thresholds plots lane test check train eye wireload datasheet clean
 
 BLOCK_BENCHES = rx_term_trim bias_calibration ctle_ac ctle_compression ctle_tran sample_hold slicer_window slicer_dac slicer_summer slicer_noise slicer_data slicer_loads \
 	slicer_history clock_buffer bias bias_startup backend
 
-LOGIC_RTL = rtl/rx_word.sv rtl/rx_regs.sv rtl/rx_ctrl.sv rtl/cal_integrator.sv rtl/cal_offset.sv rtl/cal_solve.sv \
-	rtl/cal_code.sv rtl/cal_level.sv rtl/prbs7_gen.sv rtl/prbs7_check.sv rtl/rx_logic.sv
+LOGIC_RTL = rtl/rx_word.sv rtl/rx_regs.sv rtl/rx_ctrl.sv rtl/cal_integrator.sv rtl/cal_offset.sv rtl/cal_level.sv \
+	rtl/prbs7_gen.sv rtl/prbs7_check.sv rtl/rx_logic.sv
 
 all: rtl
 
@@ -90,9 +90,6 @@ eye: rtl
 
 train: rtl
 	$(PYTHON) -m quoinrx.model_bench --corner $(CORNER) --rate $(RATE)
-
-gain:
-	$(PYTHON) -m quoinrx.gain_bench --corner $(CORNER) --rate $(RATE)
 
 wireload datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2

@@ -42,7 +42,7 @@ Vinput_p source_p 0 {vdd-0.15}
 Vinput_n source_n 0 {vdd-0.15}
 Rinput_p source_p inp 50
 Rinput_n source_n inn 50
-Xslicer inp inn q qb 0 0 0 0 0 0 0 integ latch rstb track trackb 0 rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb 0 0 0 0 0 0 0 integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
 Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3

@@ -40,10 +40,10 @@ vcm vcm_source 0 0.45
 Rcm vcm_source vcm 1k
 xctle vcm vcm ctle_p ctle_n low low low ibias_ctle vdd 0 ctle
 .subckt half_load inp inn integ latch rstb track trackb ibias_int ibias_dac low vdd
-xslicer1 inp inn q1 qb1 low low low low low low low integ latch rstb track trackb 0 low ibias_int ibias_dac vdd 0 slicer
-xslicer2 inp inn q2 qb2 low low low low low low low integ latch rstb track trackb 0 low ibias_int ibias_dac vdd 0 slicer
-xslicer3 inp inn q3 qb3 low low low low low low low integ latch rstb track trackb 0 low ibias_int ibias_dac vdd 0 slicer
-xslicer4 inp inn q4 qb4 low low low low low low low integ latch rstb track trackb 0 low ibias_int ibias_dac vdd 0 slicer
+xslicer1 inp inn q1 qb1 low low low low low low low integ latch rstb track trackb low ibias_int ibias_dac vdd 0 slicer
+xslicer2 inp inn q2 qb2 low low low low low low low integ latch rstb track trackb low ibias_int ibias_dac vdd 0 slicer
+xslicer3 inp inn q3 qb3 low low low low low low low integ latch rstb track trackb low ibias_int ibias_dac vdd 0 slicer
+xslicer4 inp inn q4 qb4 low low low low low low low integ latch rstb track trackb low ibias_int ibias_dac vdd 0 slicer
 Cwire_integ integ 0 {2f*wire_scale}
 Cwire_latch latch 0 {2f*wire_scale}
 Cwire_rstb rstb 0 {2f*wire_scale}

@@ -28,7 +28,7 @@ Xdivider ck8 rst_n ck4 ck2 ck1 vdd 0 clock_divider
 * half a with every slicer at code 0
 * each slicer then decides the sign, so the two-level pattern needs no trained threshold and the
 * lsb stays low while the msb and the error bit follow the data
-Xhalf_a ctle_p ctle_n integ_a latch_a rstb_a track_a trackb_a 0 0 ck8 ck4 ck2 ibias_int ibias_dac
+Xhalf_a ctle_p ctle_n integ_a latch_a rstb_a track_a trackb_a 0 ck8 ck4 ck2 ibias_int ibias_dac
 + 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd
 + q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 half_path
 

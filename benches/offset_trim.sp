@@ -17,10 +17,6 @@ slicer offset after trim, seeded slicers behind rx_term and the ctle in trim wit
 .param bias_code=4
 .csparam level_code={level_code}
 
-* strongarm gain slope in 1/1024 a code, the register that the trim's operating codes read
-.param strongarm_slope=16
-.csparam strongarm_slope={strongarm_slope}
-
 * delvtrand on each device of the integrator's input pair and of the strongarm's input, latch and load
 * pairs, the pairs whose imbalance is the decision's offset. The tails and the dac cells stay nominal, so
 * their share of the offset is not drawn.
@@ -47,23 +43,27 @@ Vtrackb trackb_source 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {1.5*unit-edg
 Vtrack_other track_other_source 0 pulse({vdd} 0 {first+unit-edge/2} {edge} {edge} {1.5*unit-edge} {2*unit})
 Vtrackb_other trackb_other_source 0 pulse(0 {vdd} {first+unit-edge/2} {edge} {edge} {1.5*unit-edge} {2*unit})
 
-* bias code and rate of every half's bias block
+* bias block at bias_code, its dac line read by a fin as in the table bench
+Iref vdd iref 20u
 Vrate rate_port 0 {rate*vdd}
 Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
 Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
 Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
 Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
+Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port bias_ctle bias_int dac_line bias_vref bias_vcm vdd 0 bias
+Esense sense_drive 0 dac_line 0 1
+Vsense sense_drive sense 0
+Nsense sense dac_line 0 0 nmos_lvt l=20n nfin=1
+Hline line_sense 0 Vsense 1e4
 
-* one slicer of a half, with its code bits on the rails, its half's bias lines and swap, and the decoder's
-* inverters as its load. The search input is a dc source in series with each input, so each slicer of a
-* half takes its own input while all four share the ctle's output, its kickback and the far end's
-* leakage. Both sources stay at 0 v through the trim.
-.subckt trim_slicer ctle_p ctle_n q integ_source latch_source rstb_source track_source trackb_source swap rate
-+ ibias_int ibias_dac vdd
+* one slicer of a half, with its code bits on the rails, its own bias lines as in the table bench and the
+* decoder's inverters as its load. The search input is a dc source in series with each input, so each
+* slicer of a half takes its own input while all four share the ctle's output, its kickback and the far
+* end's leakage. Both sources stay at 0 v through the trim.
+.subckt trim_slicer ctle_p ctle_n q integ_source latch_source rstb_source track_source trackb_source rate line vdd
 Vinput_p ctle_p inp 0
 Vinput_n ctle_n inn 0
-Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb swap rate ibias_int ibias_dac
-+ vdd 0 slicer
+Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
 Vmag_32 mag5 0 0
 Vmag_16 mag4 0 0
 Vmag_8 mag3 0 0
@@ -76,6 +76,12 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
+Iint vdd ibias_int {20u*(10+bias_code)/18}
+Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
+Cint ibias_int 0 1n
+Gdac vdd ibias_dac line 0 1e-4
+Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
+Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
 Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3
@@ -84,11 +90,9 @@ Nqb_p qb_load qb vdd vdd pmos_lvt l=20n nfin=3
 
 * a half in trim, rx_term's trim pin high through 1 kohm and the ctle at peaking code 0. The other half's
 * four sample-holds load the ctle on the opposite phase, without their slicers, since they hold while
-* this half tracks. Each half has a bias block of its own, whose lines carry the kicks of four slicers
-* clocked together as in the chip, where the two halves sample on opposite phases, and which the
-* reference run, holding one half, keeps as the seeded run does.
+* this half tracks.
 .subckt trim_half far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other trackb_other bias_code3 bias_code2 bias_code1 bias_code0 rate vdd
++ track_other trackb_other rate line vdd
 Rcm vcm_source vcm 5.1k
 Ccm vcm 0 2p
 Rfar_p far_p padp 50
@@ -97,23 +101,10 @@ Vtrim trim_source 0 {vdd}
 Rtrim trim_source trim 1k
 Xterm padp padn ctle_inp ctle_inn trim vcm vdd 0 rx_term
 Xctle ctle_inp ctle_inn ctle_p ctle_n 0 0 0 ibias_ctle vdd 0 ctle
-
-* bias block at bias_code
-Iref vdd iref 20u
-Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate bias_ctle ibias_int ibias_dac bias_vref bias_vcm vdd 0 bias
-
-* swap, high only while the trim searches its second polarity
-Vswap swap_source 0 0
-Rswap swap_source swap 1k
-
-Xlow ctle_p ctle_n q_low integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int ibias_dac
-+ vdd trim_slicer
-Xmid ctle_p ctle_n q_mid integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int ibias_dac
-+ vdd trim_slicer
-Xhigh ctle_p ctle_n q_high integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int
-+ ibias_dac vdd trim_slicer
-Xerror ctle_p ctle_n q_error integ_source latch_source rstb_source track_source trackb_source swap rate ibias_int
-+ ibias_dac vdd trim_slicer
+Xlow ctle_p ctle_n q_low integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
+Xmid ctle_p ctle_n q_mid integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
+Xhigh ctle_p ctle_n q_high integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
+Xerror ctle_p ctle_n q_error integ_source latch_source rstb_source track_source trackb_source rate line vdd trim_slicer
 Rtrack_other track_other track_other_local 50
 Rtrackb_other trackb_other trackb_other_local 50
 Xother1 ctle_p ctle_n other1_p other1_n track_other_local trackb_other_local vdd 0 sample_hold
@@ -123,11 +114,11 @@ Xother4 ctle_p ctle_n other4_p other4_n track_other_local trackb_other_local vdd
 .ends trim_half
 
 Xa far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other_source trackb_other_source bias_code3 bias_code2 bias_code1 bias_code0 rate_port vdd trim_half
++ track_other_source trackb_other_source rate_port line_sense vdd trim_half
 Xb far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other_source trackb_other_source bias_code3 bias_code2 bias_code1 bias_code0 rate_port vdd trim_half
++ track_other_source trackb_other_source rate_port line_sense vdd trim_half
 Xc far_p far_n vcm_source ibias_ctle integ_source latch_source rstb_source track_source trackb_source
-+ track_other_source trackb_other_source bias_code3 bias_code2 bias_code1 bias_code0 rate_port vdd trim_half
++ track_other_source trackb_other_source rate_port line_sense vdd trim_half
 
 * the held nodes of the other half float at dc, so a 1 gohm shunt holds every node, and source stepping
 * runs alone as in the table bench
@@ -171,10 +162,6 @@ end
 * counts from 8 ns after a code change, so in the chip the dac's unit gate has settled further than here.
 let trim_read = -15e-12
 let decisions_per_step = 1
-* The sr latch holds a decision until the next latch edge, and the logic takes it later than this read.
-* A decision still unresolved at the read is read again 60 ps later, 12.5 ps before the next latch edge,
-* where the codes are set. They then change during the next integration, so its decision is not counted.
-let recheck_delay = 60e-12
 let trim_warm_up = 3
 let search_read = 10e-12
 let search_warm_up = 2
@@ -190,24 +177,17 @@ foreach half $halves
   foreach slicer low mid high error
     let trial_{$half}_{$slicer} = 64
     let trim_{$half}_{$slicer} = 0
-    let trim_swapped_{$half}_{$slicer} = 0
     let ones_{$half}_{$slicer} = 0
     let code_{$half}_{$slicer} = 0
     let limit_{$half}_{$slicer} = 0
   end
 end
-* each pass searches with swap low, then again with swap high
 let pass = 3*(1 - trimming)
-let swapped = 0
 let bit = 6
 let steps_done = 0
 let counted = 0
 let codes_changed = 1
 let trim_unresolved = 0
-let recheck = 0
-let waiting = 0
-let unsettled = 0
-let rechecked = 0
 let unresolved = 0
 let reversals = 0
 let search_cycle = 0
@@ -222,36 +202,13 @@ let searching = 1 - trimming
 let starting = 1 - trimming
 
 while finished eq 0
-  * codes of the pass, the others pinned at full scale as cal_offset pins them. The operating code is
-  * solved from both trims and the slope in the logic model's integers, each quotient rounded half away
-  * from zero through floor and abs. The integers stay far below 2^53, so the doubles hold them exactly.
+  * codes of the pass, the others pinned at full scale as cal_offset pins them
   if codes_changed gt 0
     foreach half $halves
-      let level = supply*swapped
-      alter v.x{$half}.vswap dc = $&level
       foreach slicer low mid high error
         let own_pass = trim_pass_{$slicer}
         if pass eq 3
-          let target = operating_{$slicer}
-          let trim = trim_{$half}_{$slicer}
-          let swapped_trim = trim_swapped_{$half}_{$slicer}
-
-          * strongarm offset in 1/64 codes
-          let dividend = -(trim - swapped_trim)*1024*64
-          let divisor = 2048 + strongarm_slope*(abs(trim) + abs(swapped_trim))
-          let strongarm = floor((abs(dividend) + floor(divisor/2))/divisor)*(1 - 2*(dividend lt 0))
-
-          * pair offset in 1/64 codes
-          let dividend = strongarm*strongarm_slope*(abs(trim) - abs(swapped_trim))
-          let pair = -(trim + swapped_trim)*32 - floor((abs(dividend) + 1024)/2048)*(1 - 2*(dividend lt 0))
-
-          * quotient by 1 + strongarm slope sign/1024 through its reciprocal in 2^-30, the divisor held at a half
-          let numerator = target*64 - pair - strongarm
-          let divisor = 65536 + (1 - 2*(numerator lt 0))*strongarm*strongarm_slope
-          let divisor = (divisor ge 32768)*divisor + (divisor lt 32768)*32768
-          let reciprocal = floor((2^30 + floor(divisor/2))/divisor)
-          let dividend = numerator*reciprocal
-          let code = floor((abs(dividend) + 2^19)/2^20)*(1 - 2*(dividend lt 0))
+          let code = trim_{$half}_{$slicer} + operating_{$slicer}
           let code = (code gt 63)*63 - (code lt -63)*63 + (abs(code) le 63)*code
         else
           if own_pass eq pass
@@ -311,7 +268,7 @@ while finished eq 0
   if searching gt 0
     let instant = first_hold + period*cycle + search_read
   else
-    let instant = first_hold + period*(cycle - recheck) + trim_read + recheck*recheck_delay
+    let instant = first_hold + period*cycle + trim_read
   end
   delete all
   stop when time > $&instant
@@ -321,43 +278,20 @@ while finished eq 0
     resume
   end
   let last = length(time) - 1
-  let cycle = cycle + 1 - recheck
+  let cycle = cycle + 1
 
   * trim step
-  let stepping = 0
   if (searching eq 0)*(cycle gt trim_warm_up) gt 0
-    let unsettled = 0
-    foreach half $halves
-      foreach slicer low mid high error
-        let own_pass = trim_pass_{$slicer}
-        if own_pass eq pass
-          * swap inverts the raw decision, and the logic inverts it back for the slicer under trim
-          let decision_{$half}_{$slicer} = (v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last])*(1 - 2*swapped)
-          let unsettled = unsettled + (abs(decision_{$half}_{$slicer}) lt supply/2)
-        end
-      end
-    end
-    if waiting gt 0
-      let waiting = 0
-    else
-      if unsettled*(1 - recheck) gt 0
-        let recheck = 1
-        let rechecked = rechecked + 1
-      else
-        let trim_unresolved = trim_unresolved + unsettled
-        let waiting = recheck
-        let recheck = 0
-        let stepping = 1
-      end
-    end
-  end
-  if stepping gt 0
     let counted = counted + 1
     foreach half $halves
       foreach slicer low mid high error
         let own_pass = trim_pass_{$slicer}
         if own_pass eq pass
-          let ones_{$half}_{$slicer} = ones_{$half}_{$slicer} + (decision_{$half}_{$slicer} gt 0)
+          let decision = v(x{$half}.q_{$slicer})[last] - v(x{$half}.x{$slicer}.qb)[last]
+          if abs(decision) lt supply/2
+            let trim_unresolved = trim_unresolved + 1
+          end
+          let ones_{$half}_{$slicer} = ones_{$half}_{$slicer} + (decision gt 0)
         end
       end
     end
@@ -372,11 +306,8 @@ while finished eq 0
             if bit gt 0
               let trial = trial + tested/2
             else
-              let found = -63*(trial eq 0) + (trial - 64)*(trial ne 0)
-              let trim_{$half}_{$slicer} = swapped*trim_{$half}_{$slicer} + (1 - swapped)*found
-              let trim_swapped_{$half}_{$slicer} = (1 - swapped)*trim_swapped_{$half}_{$slicer} + swapped*found
-              let at_limit = (trial le 1) + (trial eq 127)
-              let limit_{$half}_{$slicer} = limit_{$half}_{$slicer} + at_limit - limit_{$half}_{$slicer}*at_limit
+              let trim_{$half}_{$slicer} = -63*(trial eq 0) + (trial - 64)*(trial ne 0)
+              let limit_{$half}_{$slicer} = (trial le 1) + (trial eq 127)
               let trial = 64
             end
             let trial_{$half}_{$slicer} = trial
@@ -391,10 +322,9 @@ while finished eq 0
         let bit = bit - 1
       else
         let bit = 6
-        let pass = pass + swapped
-        let swapped = 1 - swapped
+        let pass = pass + 1
       end
-      if steps_done ge 42
+      if steps_done ge 21
         let searching = 1
         let starting = 1
         let cycle = 0
@@ -531,8 +461,6 @@ foreach half $halves
     let unfinished = unfinished + (search_confirmed_{$half}_{$slicer} lt 2)
     let value = trim_{$half}_{$slicer}
     echo "trim_{$half}_{$slicer} = $&value"
-    let value = trim_swapped_{$half}_{$slicer}
-    echo "trim_swapped_{$half}_{$slicer} = $&value"
     let value = code_{$half}_{$slicer}
     echo "code_{$half}_{$slicer} = $&value"
     let limit_hits = limit_hits + limit_{$half}_{$slicer}*trimming
@@ -542,7 +470,6 @@ echo "points_unbracketed = $&unbracketed"
 echo "points_unfinished = $&unfinished"
 echo "limit_hits = $&limit_hits"
 echo "trim_unresolved = $&trim_unresolved"
-echo "trim_rechecked = $&rechecked"
 echo "unresolved_decisions = $&unresolved"
 echo "reversed_decisions = $&reversals"
 echo "search_cycles = $&search_cycle"

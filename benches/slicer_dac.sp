@@ -10,15 +10,14 @@ slicer code-to-threshold table, every point bracketed by two opposite decisions
 .param cm={vdd-0.15}
 vdd vdd 0 {vdd}
 
-* bias block at bias_code, its lines wired to the ctle, rx_term and every slicer as in the lane
-Iref vdd iref 20u
-Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
-Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
-Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
-Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
-Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias
-
 * ctle output common mode, code 0 behind rx_term with the far end idle at far_cm
+Vreference_supply reference_supply 0 {vdd}
+Ireference reference_supply ibias_ctle 80u
+Nreference ibias_ctle ibias_ctle 0 0 nmos_lvt l=20n nfin=4
+Creference ibias_ctle 0 2p
+Vcm vcm_source 0 0.45
+Rcm vcm_source vcm 5.1k
+Ccm vcm 0 2p
 Vfar_p far_p 0 {far_cm}
 Vfar_n far_n 0 {far_cm}
 Rfar_p far_p padp 50
@@ -39,42 +38,65 @@ Vrate rate_port 0 {rate*vdd}
 * clocked through 50 ohm and loaded by the decoder's inverters
 * the code bits sit on the rails as in the lane. Through a shared 1 kohm tie the steering kicks moved the
 * code 41 threshold by about 5 mv
-.subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd
+.subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source vdd line
 Vsource_p source_p 0 {cm}
 Vsource_n source_n 0 {cm}
 Rsource_p source_p inp {160*res_scale}
 Rsource_n source_n inn {160*res_scale}
-Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb 0 rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
 Rinteg integ_source integ 50
 Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
+* each slicer gets its own bias lines, a fin of the bias block's lines at bias_code. The integrator line
+* carries 10/18 of 20 ua at code 0 and 1/18 more a code, and the dac line copies the sense fin's current.
+* They are held stiff, because the tail switching pulls a 200 ff line 17 mv down within 3.8 ns at tt,
+* which moves the code 41 threshold by millivolts
+Iint vdd ibias_int {20u*(10+bias_code)/18}
+Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
+Cint ibias_int 0 1n
+Gdac vdd ibias_dac line 0 1e-4
+Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
+Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
 Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3
 Nqb_p qb_load qb vdd vdd pmos_lvt l=20n nfin=3
 .ends point
 
-Xp0 q_p0 qb_p0 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp8 q_p8 qb_p8 0 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm8 q_m8 qb_m8 0 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp16 q_p16 qb_p16 0 vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm16 q_m16 qb_m16 0 vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp24 q_p24 qb_p24 0 vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm24 q_m24 qb_m24 0 vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp32 q_p32 qb_p32 vdd 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm32 q_m32 qb_m32 vdd 0 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp40 q_p40 qb_p40 vdd 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm40 q_m40 qb_m40 vdd 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp41 q_p41 qb_p41 vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm41 q_m41 qb_m41 vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp48 q_p48 qb_p48 vdd vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm48 q_m48 qb_m48 vdd vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp56 q_p56 qb_p56 vdd vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm56 q_m56 qb_m56 vdd vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xp63 q_p63 qb_p63 vdd vdd vdd vdd vdd vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
+* bias block at bias_code, its dac line read by a fin whose drain follows its gate, so the fin carries
+* what a fin of the line's diode does. line_sense is 10 kohm times its current
+Iref vdd iref 20u
+Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
+Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
+Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
+Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
+Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port bias_ctle bias_int dac_line bias_vref bias_vcm vdd 0 bias
+Esense sense_drive 0 dac_line 0 1
+Vsense sense_drive sense 0
+Nsense sense dac_line 0 0 nmos_lvt l=20n nfin=1
+Hline line_sense 0 Vsense 1e4
+
+Xp0 q_p0 qb_p0 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp8 q_p8 qb_p8 0 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm8 q_m8 qb_m8 0 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp16 q_p16 qb_p16 0 vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm16 q_m16 qb_m16 0 vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp24 q_p24 qb_p24 0 vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm24 q_m24 qb_m24 0 vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp32 q_p32 qb_p32 vdd 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm32 q_m32 qb_m32 vdd 0 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp40 q_p40 qb_p40 vdd 0 vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm40 q_m40 qb_m40 vdd 0 vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp41 q_p41 qb_p41 vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm41 q_m41 qb_m41 vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp48 q_p48 qb_p48 vdd vdd 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm48 q_m48 qb_m48 vdd vdd 0 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp56 q_p56 qb_p56 vdd vdd vdd 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm56 q_m56 qb_m56 vdd vdd vdd 0 0 0 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xp63 q_p63 qb_p63 vdd vdd vdd vdd vdd vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
+Xm63 q_m63 qb_m63 vdd vdd vdd vdd vdd vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd line_sense point
 
 * One transient holds every search, so the slicers run clocked throughout and the operating point is
 * solved once. The run stops 10 ps after each track edge, while every sample-hold holds, reads the
@@ -112,7 +134,7 @@ let cycle_limit = 48
 let warm_up = 2
 let stop_time = first_hold + 2*unit_interval*(cycle_limit + 1)
 
-save ctle_p ctle_n @n.xbias.ndac_diode[ideff]
+save ctle_p ctle_n line_sense
 foreach point $points
   save q_{$point} qb_{$point}
 end
@@ -296,9 +318,7 @@ let ratio_p41 = slope_p41/slope_zero
 let ratio_m41 = slope_m41/slope_zero
 let lsb = (threshold_p63 - threshold_m63)/126
 let common_mv = 1e3*common
-* a fin of the bias block's dac line diode carries one dac unit current
-let dac_diode = @n.xbias.ndac_diode[ideff]
-let line_ua = 1e6*dac_diode[length(dac_diode) - 1]/4
+let line_ua = 100*line_sense[length(line_sense) - 1]
 echo "bracket_worst_mv = $&worst"
 echo "points_unbracketed = $&unbracketed"
 echo "points_unfinished = $&unfinished"

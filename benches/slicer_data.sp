@@ -43,13 +43,13 @@ Nqb_p qbload qb vdd vdd pmos_lvt l=20n nfin=3
 .ends load
 
 * code 0 and codes +35 and -35, near +-120 mv from the code-to-threshold table
-Xzero inp inn q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero 0 low ibias_int ibias_dac vdd 0 slicer
+Xzero inp inn q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero low ibias_int ibias_dac vdd 0 slicer
 Xclocks_zero integ_zero latch_zero rstb_zero track_zero trackb_zero integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_zero q_zero qb_zero vdd load
-Xupper inp inn q_upper qb_upper high low low low high high high integ_upper latch_upper rstb_upper track_upper trackb_upper 0 low ibias_int ibias_dac vdd 0 slicer
+Xupper inp inn q_upper qb_upper high low low low high high high integ_upper latch_upper rstb_upper track_upper trackb_upper low ibias_int ibias_dac vdd 0 slicer
 Xclocks_upper integ_upper latch_upper rstb_upper track_upper trackb_upper integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_upper q_upper qb_upper vdd load
-Xlower inp inn q_lower qb_lower high low low low high high low integ_lower latch_lower rstb_lower track_lower trackb_lower 0 low ibias_int ibias_dac vdd 0 slicer
+Xlower inp inn q_lower qb_lower high low low low high high low integ_lower latch_lower rstb_lower track_lower trackb_lower low ibias_int ibias_dac vdd 0 slicer
 Xclocks_lower integ_lower latch_lower rstb_lower track_lower trackb_lower integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_lower q_lower qb_lower vdd load
 

@@ -9,15 +9,14 @@ slicer threshold history, the threshold at codes 0 and +-41 after a full-scale s
 .param cm={vdd-0.15}
 vdd vdd 0 {vdd}
 
-* bias block at bias_code, its lines wired to the ctle, rx_term and every slicer as in the lane
-Iref vdd iref 20u
-Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
-Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
-Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
-Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
-Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate_port ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias
-
 * ctle output common mode, code 0 behind rx_term with the far end idle at 0.45 v
+Vreference_supply reference_supply 0 {vdd}
+Ireference reference_supply ibias_ctle 80u
+Nreference ibias_ctle ibias_ctle 0 0 nmos_lvt l=20n nfin=4
+Creference ibias_ctle 0 2p
+Vcm vcm_source 0 0.45
+Rcm vcm_source vcm 5.1k
+Ccm vcm 0 2p
 Vfar_p far_p 0 0.45
 Vfar_n far_n 0 0.45
 Rfar_p far_p padp 50
@@ -33,18 +32,24 @@ Vtrack track_source 0 pulse({vdd} 0 {first-edge/2} {edge} {edge} {1.5*unit-edge}
 Vtrackb trackb_source 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {1.5*unit-edge} {2*unit})
 Vrate rate_port 0 {rate*vdd}
 
-* one slicer as in the table bench, with the code bits on the rails
-.subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd
+* one slicer as in the table bench, with its own stiff bias lines at bias_code and the code bits on the rails
+.subckt point q qb mag5 mag4 mag3 mag2 mag1 mag0 sign rate integ_source latch_source rstb_source track_source trackb_source vdd
 Vsource_p source_p 0 {cm}
 Vsource_n source_n 0 {cm}
 Rsource_p source_p inp {160*res_scale}
 Rsource_n source_n inn {160*res_scale}
-Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb 0 rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb mag5 mag4 mag3 mag2 mag1 mag0 sign integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
 Rinteg integ_source integ 50
 Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
+Iint vdd ibias_int {20u*(10+bias_code)/18}
+Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
+Cint ibias_int 0 1n
+Idac vdd ibias_dac {20u*(10+bias_code)/18}
+Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
+Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
 Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3
@@ -52,15 +57,15 @@ Nqb_p qb_load qb vdd vdd pmos_lvt l=20n nfin=3
 .ends point
 
 * codes 0 and +-41, each with the symbol before at the test input itself, at +max and at -max
-Xc0_same q_c0_same qb_c0_same 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xc0_plus q_c0_plus qb_c0_plus 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xc0_minus q_c0_minus qb_c0_minus 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xc41_same q_c41_same qb_c41_same vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xc41_plus q_c41_plus qb_c41_plus vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xc41_minus q_c41_minus qb_c41_minus vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm41_same q_m41_same qb_m41_same vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm41_plus q_m41_plus qb_m41_plus vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
-Xm41_minus q_m41_minus qb_m41_minus vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source ibias_int ibias_dac vdd point
+Xc0_same q_c0_same qb_c0_same 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xc0_plus q_c0_plus qb_c0_plus 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xc0_minus q_c0_minus qb_c0_minus 0 0 0 0 0 0 vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xc41_same q_c41_same qb_c41_same vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xc41_plus q_c41_plus qb_c41_plus vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xc41_minus q_c41_minus qb_c41_minus vdd 0 vdd 0 0 vdd vdd rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xm41_same q_m41_same qb_m41_same vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xm41_plus q_m41_plus qb_m41_plus vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
+Xm41_minus q_m41_minus qb_m41_minus vdd 0 vdd 0 0 vdd 0 rate_port integ_source latch_source rstb_source track_source trackb_source vdd point
 
 * Odd cycles hold the test input and even cycles the symbol before it, so one step of each search takes
 * two cycles. The run stops 10 ps after each track edge, while every sample-hold holds. At the stop in an

@@ -30,7 +30,7 @@ vinput_n input_source_n 0 {cm}
 Rinput_p input_source_p inp 50
 Rinput_n input_source_n inn 50
 
-Xslicer inp inn q qb low low low low low low low integ latch rstb track trackb 0 low ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb low low low low low low low integ latch rstb track trackb low ibias_int ibias_dac vdd 0 slicer
 Nq_n qload q 0 0 nmos_lvt l=20n nfin=3
 Nq_p qload q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qbload qb 0 0 nmos_lvt l=20n nfin=3

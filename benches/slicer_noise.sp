@@ -6,24 +6,19 @@ slicer input-referred noise, sampled kT/C of the sample-hold and the summer over
 .param cm={vdd-0.15}
 .param drop=0.075
 .option rshunt=1e12 noopiter
-* gmin stepping fails on the bias block's loops before source stepping succeeds, so source stepping
-* goes alone
-.option gminsteps=0
 * at ff and bias code 2 gmin stepping met a singular matrix on the summers' tail gates, so they start
 * near the 0.28 v that the operating point gives there
 .nodeset v(xp0.xintegrator.local)=0.28 v(xp41.xintegrator.local)=0.28 v(xm41.xintegrator.local)=0.28
 vdd vdd 0 {vdd}
 
-* bias block at bias_code, its lines wired to the ctle, rx_term and every summer as in the lane, so
-* their own noise reaches the summers
-Iref vdd iref 20u
-Vcode3 bias_code3 0 {vdd*floor(bias_code/8)}
-Vcode2 bias_code2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
-Vcode1 bias_code1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
-Vcode0 bias_code0 0 {vdd*(bias_code-2*floor(bias_code/2))}
-Xbias iref bias_code3 bias_code2 bias_code1 bias_code0 rate ibias_ctle ibias_int ibias_dac vref vcm vdd 0 bias
-
 * ctle output common mode, code 0 behind rx_term with the far end idle at 0.45 v
+Vreference_supply reference_supply 0 {vdd}
+Ireference reference_supply ibias_ctle 80u
+Nreference ibias_ctle ibias_ctle 0 0 nmos_lvt l=20n nfin=4
+Creference ibias_ctle 0 2p
+Vcm vcm_source 0 0.45
+Rcm vcm_source vcm 5.1k
+Ccm vcm 0 2p
 Vfar_p far_p 0 0.45
 Vfar_n far_n 0 0.45
 Rfar_p far_p padp 50
@@ -31,6 +26,10 @@ Rfar_n far_n padn 50
 Xterm padp padn ctle_inp ctle_inn 0 vcm vdd 0 rx_term
 Xctle ctle_inp ctle_inn ctle_p ctle_n 0 0 0 ibias_ctle vdd 0 ctle
 
+* integrator bias line, a fin of the bias block's line at bias_code, decoupled so the bench's own diode adds no noise above 1 mhz
+Iint vdd ibias_int {20u*(10+bias_code)/18}
+Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
+Cint ibias_int 0 1n
 Vrate rate 0 {rate*vdd}
 
 * sample-hold tracking through the ctle's load resistance, into the integrator in reset
@@ -41,10 +40,9 @@ Rhold_n hold_source_n hold_inn {160*res_scale}
 Xhold hold_inp hold_inn held_p held_n vdd 0 vdd 0 sample_hold
 Xhold_integrator held_p held_n hold_sum_p hold_sum_n 0 0 rate ibias_int vdd 0 integrator
 
-* summer integrating, with the swap straight and the latch in reset as its load. Inductors hold the
-* outputs at the middle of the integration drop at dc and leave them to the integration capacitors above
-* a few khz.
-.subckt summer inp inn ibias_int ibias_dac code=0
+* summer integrating, with the latch in reset as its load. Inductors hold the outputs at the middle of
+* the integration drop at dc and leave them to the integration capacitors above a few khz.
+.subckt summer inp inn code=0
 Vsupply vdd 0 {vdd}
 Vmag5 mag5 0 {vdd*(floor(abs(code)/32) - 2*floor(abs(code)/64))}
 Vmag4 mag4 0 {vdd*(floor(abs(code)/16) - 2*floor(abs(code)/32))}
@@ -54,10 +52,15 @@ Vmag1 mag1 0 {vdd*(floor(abs(code)/2) - 2*floor(abs(code)/4))}
 Vmag0 mag0 0 {vdd*(abs(code) - 2*floor(abs(code)/2))}
 Vsign sign 0 {code >= 0 ? vdd : 0}
 Vrate rate 0 {rate*vdd}
+Iint vdd ibias_int {20u*(10+bias_code)/18}
+Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
+Cint ibias_int 0 1n
+Idac vdd ibias_dac {20u*(10+bias_code)/18}
+Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
+Cdac ibias_dac 0 1n
 Xintegrator inp inn outp outn vdd vdd rate ibias_int vdd 0 integrator
 Xthreshold outp outn mag5 mag4 mag3 mag2 mag1 mag0 sign vdd ibias_dac vdd 0 threshold_dac
-Xswap outp outn sense_p sense_n 0 vdd 0 strongarm_swap
-Xlatch sense_p sense_n arm_p arm_n 0 vdd 0 strongarm
+Xlatch outp outn arm_p arm_n 0 vdd 0 strongarm
 Vmiddle middle 0 {vdd-drop}
 Lhold_p middle outp 1
 Lhold_n middle outn 1
@@ -67,9 +70,9 @@ Vsum_n sum_inn 0 {cm}
 Vsum_p0 sum_inp_p0 sum_inn dc 0 ac 1
 Vsum_p41 sum_inp_p41 sum_inn dc 0 ac 1
 Vsum_m41 sum_inp_m41 sum_inn dc 0 ac 1
-Xp0 sum_inp_p0 sum_inn ibias_int ibias_dac summer code=0
-Xp41 sum_inp_p41 sum_inn ibias_int ibias_dac summer code=41
-Xm41 sum_inp_m41 sum_inn ibias_int ibias_dac summer code=-41
+Xp0 sum_inp_p0 sum_inn summer code=0
+Xp41 sum_inp_p41 sum_inn summer code=41
+Xm41 sum_inp_m41 sum_inn summer code=-41
 
 * The summer integrates its input-referred noise over one unit interval T and is reset before the next,
 * so its input-referred variance is the integral of the noise density weighted by sinc(pi f T)^2, from

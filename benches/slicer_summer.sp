@@ -57,70 +57,70 @@ Vinput_zero_p source_zero_p 0 {vdd-0.15}
 Vinput_zero_n source_zero_n 0 {vdd-0.15}
 Rinput_zero_p source_zero_p inp_zero 50
 Rinput_zero_n source_zero_n inn_zero 50
-Xzero inp_zero inn_zero q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero 0 rate ibias_int ibias_dac vdd 0 slicer
+Xzero inp_zero inn_zero q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_zero integ_zero latch_zero rstb_zero track_zero trackb_zero integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_zero q_zero qb_zero vdd load
 Vinput_plus_p source_plus_p 0 {vdd-0.15}
 Vinput_plus_n source_plus_n 0 {vdd-0.15}
 Rinput_plus_p source_plus_p inp_plus 50
 Rinput_plus_n source_plus_n inn_plus 50
-Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus 0 rate ibias_int ibias_dac vdd 0 slicer
+Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_plus integ_plus latch_plus rstb_plus track_plus trackb_plus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_plus q_plus qb_plus vdd load
 Vinput_minus_p source_minus_p 0 {vdd-0.15}
 Vinput_minus_n source_minus_n 0 {vdd-0.15}
 Rinput_minus_p source_minus_p inp_minus 50
 Rinput_minus_n source_minus_n inn_minus 50
-Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus 0 rate ibias_int ibias_dac vdd 0 slicer
+Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_minus integ_minus latch_minus rstb_minus track_minus trackb_minus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_minus q_minus qb_minus vdd load
 Vinput_gain_p source_gain_p 0 {vdd-0.15}
 Vinput_gain_n source_gain_n 0 {vdd-0.15}
 Rinput_gain_p source_gain_p inp_gain 50
 Rinput_gain_n source_gain_n inn_gain 50
-Xgain inp_gain inn_gain q_gain qb_gain low low low low low low low integ_gain latch_gain rstb_gain track_gain trackb_gain 0 rate ibias_int ibias_dac vdd 0 slicer
+Xgain inp_gain inn_gain q_gain qb_gain low low low low low low low integ_gain latch_gain rstb_gain track_gain trackb_gain rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_gain integ_gain latch_gain rstb_gain track_gain trackb_gain integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_gain q_gain qb_gain vdd load
 Vinput_up4_p source_up4_p 0 {vdd-0.15}
 Vinput_up4_n source_up4_n 0 {vdd-0.15}
 Rinput_up4_p source_up4_p inp_up4 50
 Rinput_up4_n source_up4_n inn_up4 50
-Xup4 inp_up4 inn_up4 q_up4 qb_up4 low low low high low low high integ_up4 latch_up4 rstb_up4 track_up4 trackb_up4 0 rate ibias_int ibias_dac vdd 0 slicer
+Xup4 inp_up4 inn_up4 q_up4 qb_up4 low low low high low low high integ_up4 latch_up4 rstb_up4 track_up4 trackb_up4 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_up4 integ_up4 latch_up4 rstb_up4 track_up4 trackb_up4 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_up4 q_up4 qb_up4 vdd load
 Vinput_down4_p source_down4_p 0 {vdd-0.15}
 Vinput_down4_n source_down4_n 0 {vdd-0.15}
 Rinput_down4_p source_down4_p inp_down4 50
 Rinput_down4_n source_down4_n inn_down4 50
-Xdown4 inp_down4 inn_down4 q_down4 qb_down4 low low low high low low low integ_down4 latch_down4 rstb_down4 track_down4 trackb_down4 0 rate ibias_int ibias_dac vdd 0 slicer
+Xdown4 inp_down4 inn_down4 q_down4 qb_down4 low low low high low low low integ_down4 latch_down4 rstb_down4 track_down4 trackb_down4 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_down4 integ_down4 latch_down4 rstb_down4 track_down4 trackb_down4 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_down4 q_down4 qb_down4 vdd load
 Vinput_up37_p source_up37_p 0 {vdd-0.15}
 Vinput_up37_n source_up37_n 0 {vdd-0.15}
 Rinput_up37_p source_up37_p inp_up37 50
 Rinput_up37_n source_up37_n inn_up37 50
-Xup37 inp_up37 inn_up37 q_up37 qb_up37 high low low high low high high integ_up37 latch_up37 rstb_up37 track_up37 trackb_up37 0 rate ibias_int ibias_dac vdd 0 slicer
+Xup37 inp_up37 inn_up37 q_up37 qb_up37 high low low high low high high integ_up37 latch_up37 rstb_up37 track_up37 trackb_up37 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_up37 integ_up37 latch_up37 rstb_up37 track_up37 trackb_up37 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_up37 q_up37 qb_up37 vdd load
 Vinput_down37_p source_down37_p 0 {vdd-0.15}
 Vinput_down37_n source_down37_n 0 {vdd-0.15}
 Rinput_down37_p source_down37_p inp_down37 50
 Rinput_down37_n source_down37_n inn_down37 50
-Xdown37 inp_down37 inn_down37 q_down37 qb_down37 high low low high low high low integ_down37 latch_down37 rstb_down37 track_down37 trackb_down37 0 rate ibias_int ibias_dac vdd 0 slicer
+Xdown37 inp_down37 inn_down37 q_down37 qb_down37 high low low high low high low integ_down37 latch_down37 rstb_down37 track_down37 trackb_down37 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_down37 integ_down37 latch_down37 rstb_down37 track_down37 trackb_down37 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_down37 q_down37 qb_down37 vdd load
 Vinput_up45_p source_up45_p 0 {vdd-0.15}
 Vinput_up45_n source_up45_n 0 {vdd-0.15}
 Rinput_up45_p source_up45_p inp_up45 50
 Rinput_up45_n source_up45_n inn_up45 50
-Xup45 inp_up45 inn_up45 q_up45 qb_up45 high low high high low high high integ_up45 latch_up45 rstb_up45 track_up45 trackb_up45 0 rate ibias_int ibias_dac vdd 0 slicer
+Xup45 inp_up45 inn_up45 q_up45 qb_up45 high low high high low high high integ_up45 latch_up45 rstb_up45 track_up45 trackb_up45 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_up45 integ_up45 latch_up45 rstb_up45 track_up45 trackb_up45 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_up45 q_up45 qb_up45 vdd load
 Vinput_down45_p source_down45_p 0 {vdd-0.15}
 Vinput_down45_n source_down45_n 0 {vdd-0.15}
 Rinput_down45_p source_down45_p inp_down45 50
 Rinput_down45_n source_down45_n inn_down45 50
-Xdown45 inp_down45 inn_down45 q_down45 qb_down45 high low high high low high low integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 0 rate ibias_int ibias_dac vdd 0 slicer
+Xdown45 inp_down45 inn_down45 q_down45 qb_down45 high low high high low high low integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_down45 integ_down45 latch_down45 rstb_down45 track_down45 trackb_down45 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_down45 q_down45 qb_down45 vdd load
 * the tail check slicer sits 30 mv below the ctle's output common mode
@@ -128,14 +128,14 @@ Vinput_low_p source_low_p 0 {vdd-0.18}
 Vinput_low_n source_low_n 0 {vdd-0.18}
 Rinput_low_p source_low_p inp_low 50
 Rinput_low_n source_low_n inn_low 50
-Xlow inp_low inn_low q_low qb_low low low low low low low low integ_low latch_low rstb_low track_low trackb_low 0 rate ibias_int ibias_dac vdd 0 slicer
+Xlow inp_low inn_low q_low qb_low low low low low low low low integ_low latch_low rstb_low track_low trackb_low rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_low integ_low latch_low rstb_low track_low trackb_low integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_low q_low qb_low vdd load
 Vinput_up63_p source_up63_p 0 {vdd-0.15}
 Vinput_up63_n source_up63_n 0 {vdd-0.15}
 Rinput_up63_p source_up63_p inp_up63 50
 Rinput_up63_n source_up63_n inn_up63 50
-Xup63 inp_up63 inn_up63 q_up63 qb_up63 high high high high high high high integ_up63 latch_up63 rstb_up63 track_up63 trackb_up63 0 rate ibias_int ibias_dac vdd 0 slicer
+Xup63 inp_up63 inn_up63 q_up63 qb_up63 high high high high high high high integ_up63 latch_up63 rstb_up63 track_up63 trackb_up63 rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_up63 integ_up63 latch_up63 rstb_up63 track_up63 trackb_up63 integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_up63 q_up63 qb_up63 vdd load
 

@@ -70,20 +70,20 @@ Xdrive_up inp_up inn_up drive held=1m next={step} at={sample_a}
 Xdrive_down inp_down inn_down drive held=1m next={-step} at={sample_a}
 Xdrive_flat inp_flat inn_flat drive held=1m next=0 at={sample_a}
 Xdrive_neg_up inn_neg_up inp_neg_up drive held=1m next={-step} at={sample_a}
-Xup inp_up inn_up q_up qb_up low low low low low low low integ_a latch_a rstb_a track_a trackb_a 0 low ibias_int ibias_dac vdd 0 slicer
-Xdown inp_down inn_down q_down qb_down low low low low low low low integ_a latch_a rstb_a track_a trackb_a 0 low ibias_int ibias_dac vdd 0 slicer
-Xflat inp_flat inn_flat q_flat qb_flat low low low low low low low integ_a latch_a rstb_a track_a trackb_a 0 low ibias_int ibias_dac vdd 0 slicer
-Xneg_up inp_neg_up inn_neg_up q_neg_up qb_neg_up low low low low low low low integ_a latch_a rstb_a track_a trackb_a 0 low ibias_int ibias_dac vdd 0 slicer
+Xup inp_up inn_up q_up qb_up low low low low low low low integ_a latch_a rstb_a track_a trackb_a low ibias_int ibias_dac vdd 0 slicer
+Xdown inp_down inn_down q_down qb_down low low low low low low low integ_a latch_a rstb_a track_a trackb_a low ibias_int ibias_dac vdd 0 slicer
+Xflat inp_flat inn_flat q_flat qb_flat low low low low low low low integ_a latch_a rstb_a track_a trackb_a low ibias_int ibias_dac vdd 0 slicer
+Xneg_up inp_neg_up inn_neg_up q_neg_up qb_neg_up low low low low low low low integ_a latch_a rstb_a track_a trackb_a low ibias_int ibias_dac vdd 0 slicer
 
 * half b, four slicers, the alternating symbols change 1.5 ui after each nominal sampling instant
 Xdrive_neg_down inn_neg_down inp_neg_down drive held=1m next={step} at={sample_b}
 Xdrive_gain inp_gain inn_gain drive held=20m next=0 at={sample_b}
 Xdrive_small inp_small inn_small drive_alternate held=1m edge=19.25p
 Xdrive_large inp_large inn_large drive_alternate held=200m edge=19.25p
-Xneg_down inp_neg_down inn_neg_down q_neg_down qb_neg_down low low low low low low low integ_b latch_b rstb_b track_b trackb_b 0 low ibias_int ibias_dac vdd 0 slicer
-Xgain inp_gain inn_gain q_gain qb_gain low low low low low low low integ_b latch_b rstb_b track_b trackb_b 0 low ibias_int ibias_dac vdd 0 slicer
-Xsmall inp_small inn_small q_small qb_small low low low low low low low integ_b latch_b rstb_b track_b trackb_b 0 low ibias_int ibias_dac vdd 0 slicer
-Xlarge inp_large inn_large q_large qb_large low low low low low low low integ_b latch_b rstb_b track_b trackb_b 0 low ibias_int ibias_dac vdd 0 slicer
+Xneg_down inp_neg_down inn_neg_down q_neg_down qb_neg_down low low low low low low low integ_b latch_b rstb_b track_b trackb_b low ibias_int ibias_dac vdd 0 slicer
+Xgain inp_gain inn_gain q_gain qb_gain low low low low low low low integ_b latch_b rstb_b track_b trackb_b low ibias_int ibias_dac vdd 0 slicer
+Xsmall inp_small inn_small q_small qb_small low low low low low low low integ_b latch_b rstb_b track_b trackb_b low ibias_int ibias_dac vdd 0 slicer
+Xlarge inp_large inn_large q_large qb_large low low low low low low low integ_b latch_b rstb_b track_b trackb_b low ibias_int ibias_dac vdd 0 slicer
 
 Xload_up q_up qb_up vdd load
 Xload_down q_down qb_down vdd load

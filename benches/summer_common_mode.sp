@@ -60,21 +60,21 @@ Vinput_zero_p source_zero_p 0 {vdd-0.15}
 Vinput_zero_n source_zero_n 0 {vdd-0.15}
 Rinput_zero_p source_zero_p inp_zero 50
 Rinput_zero_n source_zero_n inn_zero 50
-Xzero inp_zero inn_zero q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero 0 rate ibias_int ibias_dac vdd 0 slicer
+Xzero inp_zero inn_zero q_zero qb_zero low low low low low low low integ_zero latch_zero rstb_zero track_zero trackb_zero rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_zero integ_zero latch_zero rstb_zero track_zero trackb_zero integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_zero q_zero qb_zero vdd load
 Vinput_plus_p source_plus_p 0 {vdd-0.15}
 Vinput_plus_n source_plus_n 0 {vdd-0.15}
 Rinput_plus_p source_plus_p inp_plus 50
 Rinput_plus_n source_plus_n inn_plus 50
-Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus 0 rate ibias_int ibias_dac vdd 0 slicer
+Xplus inp_plus inn_plus q_plus qb_plus high high high high high high high integ_plus latch_plus rstb_plus track_plus trackb_plus rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_plus integ_plus latch_plus rstb_plus track_plus trackb_plus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_plus q_plus qb_plus vdd load
 Vinput_minus_p source_minus_p 0 {vdd-0.15}
 Vinput_minus_n source_minus_n 0 {vdd-0.15}
 Rinput_minus_p source_minus_p inp_minus 50
 Rinput_minus_n source_minus_n inn_minus 50
-Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus 0 rate ibias_int ibias_dac vdd 0 slicer
+Xminus inp_minus inn_minus q_minus qb_minus high high high high high high low integ_minus latch_minus rstb_minus track_minus trackb_minus rate ibias_int ibias_dac vdd 0 slicer
 Xclocks_minus integ_minus latch_minus rstb_minus track_minus trackb_minus integ_source latch_source rstb_source track_source trackb_source clocks
 Xload_minus q_minus qb_minus vdd load
 

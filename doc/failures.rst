@@ -700,45 +700,16 @@ because it would be a fifth attempt on the range.
 
 Trimmed offset at the outer thresholds
 --------------------------------------
-The slicer bench (``python3 -m quoinrx.offset_bench``) gave a worst residual offset of 12.55 mV
-at tt, 10.67 mV at ss and 10.77 mV at ff after trim on commit d707962, against 8 mV. The misses were
-on the error slicers and one low slicer, while the middle slicers stayed within 3.3 mV. The DAC's
-PMOS returns copy the code current from vdd into outputs that start at vdd, so they run in triode
-and the integrator leaks more as the code grows. The slicer's gain from its input to the StrongARM
-falls from 0.848 at code 0 to 0.565 at ±34 and 0.475 at +50 at tt (gain bench), while the integrator
-pair's offset refers one to one at every code, so the StrongARM's offset refers 1.50 and 1.79 times
-more at the outer thresholds than at code 0, where the trim was found.
-
-The fix separates the two offsets. A static PMOS swap between the integrator and the StrongARM
-reverses the StrongARM's inputs alone, and each slicer is trimmed with the swap low and high. The
-gain ratio G(0)/G(c) is carried as 1 + k|c|/1024, with k from the gain bench at each corner.
-
-The first attempt applied the first-order code c + t0 + (t0 - t1)k|c|/2048. On commit d2a43d7 the
-slicer bench gave 3.52 mV (tt), 3.82 mV (ss) and 6.70 mV (ff). In the model with 10 mV sigma on the
-integrator pair and on the StrongARM, this code left 2.8% of the outer slicers at tt and 9.3% at ff
-beyond 8 mV, and the logic bench's case with a 3 sigma StrongARM offset left 12.76 mV and 14.98 mV,
-because the code takes the gain at the target code and ignores that both trims were found where the
-gain had already moved.
-
-The second attempt solves the code. The two trims give the pair's and the StrongARM's parts, and the
-code a solves a + p + S(1 + k|a|/1024) = c (cal_solve and cal_level). The logic bench passes every
-case, with 2.43 mV at most left on the three slicers of the 3 sigma StrongARM case. On commit e9ec80d
-the slicer bench gives 5.32 mV (tt), 5.88 mV (ss) and 5.63 mV (ff), on the same trims as the first
-attempt. The solved code takes ff's worst from 6.70 mV to 5.63 mV and raises tt and ss, where low_3,
-the slicer with the widest trims, lands 1.2 to 1.4 codes past its zero. Each trim is known to one
-code, and the slope's line is not checked between the trims' codes and the operating code.
-
-Replica and slicer after the swap
----------------------------------
-The swap loads the integrator outputs with its junctions and puts its resistance ahead of the
-StrongARM, so the search of ``benches/bias_calibration.sp`` on a data slicer now ends at bias codes
-5 (tt), 7 (ss) and 2 (ff), while the replica's comparator still decides at 4, 6 and 2 in
-``benches/replica.sp``. The same swap on the replica's outputs moved its crossing from 4.90 to
-5.42 (tt), 6.25 to 6.75 (ss) and 2.84 to 3.41 (ff) codes, so it decided at 5, 6 and 3 and still
-missed two corners. It was not kept. At the replica's code 6 at ss, the summer bench's slicer at code 0 ends 9.2 mV
-above vref on commit 54a5cf5, and the summer bench, which calibrates through the replica, stays
-within its row. The logic-case generator now takes the replica's code, as the
-chip and the model bench do, and writes the calibration bench's code beside it.
+The slicer bench (``python3 -m quoinrx.offset_bench``) gives a worst residual offset of 12.55 mV
+at tt, 10.67 mV at ss and 10.77 mV at ff after trim, against 8 mV. The misses are on the error
+slicers and one low slicer, while the middle slicers stay within 3.3 mV and the forced -3 sigma
+case on the integrator pair within 3.6 mV. The StrongARM's offset reaches the input through the
+integrator's gain, which at codes of +-34 and 50 is 1.5 to 1.8 times lower than at code 0, while
+the integrator pair's own offset refers about one to one at every code. A trim found with the
+input shorted at code 0 therefore leaves part of the latch's offset at the operating thresholds,
+although the threshold transfer itself stays linear. No design change is made yet. A trim that
+acts at the operating threshold or ahead of the integrator, or more integrator gain at the outer
+thresholds, would remove it.
 
 Slicer bench brackets
 ---------------------

@@ -5,7 +5,7 @@ The logic of quoinrx is synthesisable SystemVerilog in ``rtl/``, one module a fi
 ``rx_logic`` as its top. It runs on the word clock ck1, which is 1 GHz at 16 GBd and 500 MHz at
 8 GBd, and its timing target is 1 GHz at both rates. Every flop is reset asynchronously while rst_n is low. The top takes
 the two halves' demux outputs and the replica comparator L1, drives the peaking code, the rate bit,
-the integrator bias code, trim, chop, swap and the threshold code of every slicer, and holds the APB
+the integrator bias code, trim, chop and the threshold code of every slicer, and holds the APB
 register block, the training sequencer and the PRBS7 generator and checker.
 
 .. list-table::
@@ -23,15 +23,9 @@ register block, the training sequencer and the PRBS7 generator and checker.
    * - cal_integrator
      - Integrator bias search on L1, once in each chopper polarity.
    * - cal_offset
-     - Offset trim of every slicer with the CTLE input shorted, with swap low and high.
-   * - cal_solve
-     - Each slicer's StrongARM and pair offsets and two reciprocals, solved from its trims and the
-       slope by one serial divider.
-   * - cal_code
-     - One slicer's threshold code from its target code and what cal_solve found, in two registers.
+     - Offset trim of every slicer with the CTLE input shorted.
    * - cal_level
-     - Sign-sign search of the outer level on the error slicers, and the threshold codes through
-       eight cal_code.
+     - Sign-sign search of the outer level on the error slicers, and the threshold codes.
    * - prbs7_gen
      - PRBS7 pattern, one 32-bit word a cycle.
    * - prbs7_check
@@ -130,10 +124,6 @@ threshold and code 0 sent as sign 1.
      - 1
      - out
      - L1 chopper.
-   * - swap
-     - 1
-     - out
-     - Swap of every slicer's StrongARM inputs, high only during offset trim.
    * - {a,b}_{low,mid,high,error}_magnitude
      - 6
      - out
@@ -240,12 +230,6 @@ and a code register holds the sign in bit 6 and the magnitude in bits 5 to 0.
      - read, write
      - 0
      - 0
-   * - 0x2C
-     - SLOPE
-     - 8
-     - read, write
-     - 16
-     - 0 to 255
    * - 0x40 + 4i
      - SLICER_OVERRIDE
      - 7
@@ -260,12 +244,6 @@ and a code register holds the sign in bit 6 and the magnitude in bits 5 to 0.
      -
    * - 0x80 + 4i
      - TRIM
-     - 7
-     - read
-     - 0x40
-     -
-   * - 0xA0 + 4i
-     - SWAPPED_TRIM
      - 7
      - read
      - 0x40
@@ -318,19 +296,12 @@ and a code register holds the sign in bit 6 and the magnitude in bits 5 to 0.
    * - PRBS_ERRORS
      - 15 to 0
      - Bit errors counted while locked, saturating. A write of 0 clears it.
-   * - SLOPE
-     - 7 to 0
-     - StrongARM gain slope k in 1/1024 a code, so that G(0)/G(c) = 1 + k|c|/1024 at code c. The
-       reset value is the fit of the slicer's gain at tt.
    * - CODE
      - 6 to 0
      - Code applied to slicer i, override included.
    * - TRIM
      - 6 to 0
-     - Offset trim t0 of slicer i, found with swap low.
-   * - SWAPPED_TRIM
-     - 6 to 0
-     - Offset trim t1 of slicer i, found with swap high.
+     - Offset trim of slicer i.
 
 Training
 --------
@@ -371,17 +342,17 @@ start code. A cycle is 1 ns at 16 GBd and 2 ns at 8 GBd.
      - 0.39 (0.77)
      - 0.77 (1.54)
    * - 3
-     - offset trim, 42 steps of 16 cycles
-     - 674
+     - offset trim, 21 steps of 16 cycles
+     - 338
      - 1024
-     - 0.67 (1.02)
-     - 1.35 (2.05)
+     - 0.34 (1.02)
+     - 0.68 (2.05)
    * - 4
-     - codes solved, then the outer level in two phases
-     - 1331
+     - outer level, two phases
+     - 943
      - 2048
-     - 1.33 (2.05)
-     - 2.66 (4.10)
+     - 0.94 (2.05)
+     - 1.89 (4.10)
    * - 5
      - thresholds applied, PRBS checker lock
      - 41
@@ -402,16 +373,13 @@ start code. A cycle is 1 ns at 16 GBd and 2 ns at 8 GBd.
      - 
    * -
      - reset to ready
-     - 2498
+     - 1774
      - 4160
-     - 2.50 (4.16)
-     - 5.00 (8.32)
+     - 1.77 (4.16)
+     - 3.55 (8.32)
 
 The figures in parentheses are the time-outs. A step that times out stops training in step 7 with
-ready low, sets the train-failed bit, records the step and raises the flag. The offset trim always
-takes 674 cycles, so its time-out of 1024 is kept with 350 cycles of margin. The level step starts
-with the code solve's 400 cycles and still ends 717 cycles inside its time-out of 2048 here, so
-that time-out is kept.
+ready low, sets the train-failed bit, records the step and raises the flag.
 
 Writes during and after training
 --------------------------------
@@ -423,9 +391,7 @@ Writes during and after training
   change the clock before or after the rate write, and confirms once the new clock is stable. A
   confirm written ahead of the rate write is held and used by that write. The whole training then
   reruns from step 0.
-* A write of the ratio or the slope drops ready and reruns the outer level. A slope write also
-  solves the codes again, and in the level step it restarts that step, because the search waits
-  for the solve.
+* A write of the ratio drops ready and reruns the outer level.
 * A write that arrives before training has reached the step that it reruns changes nothing, since
   training will run that step anyway. After a time-out, a write reruns from the step that it names
   or from the failed step, whichever comes first.
@@ -446,7 +412,7 @@ after it.
 Calibration               Registers added                         Wait (cycles)
 ========================= ======================================= ==============
 offset trim               output, word count                      8
-outer level               numerator, code, output, count          10
+outer level               outer threshold, code, output, count    10
 PRBS checker lock         mismatch, count                         8
 ========================= ======================================= ==============
 
@@ -463,24 +429,16 @@ Offset trim (cal_offset)
   (-64 is sent as -63). A step lasts 16 cycles and takes the majority of the 64 decisions in its
   last 8 words, and a tie of 32 lowers the code. The other two data slicers of the half are pinned
   at full scale, so the decoder passes the one under trim as follows. The error slicers are trimmed
-  on their own error bits alongside the low slicers.
+  on their own error bits alongside the low slicers. The offset limit is set when a trim ends at
+  -63 or 63.
 
-  Each pass searches twice, first with swap low for t0 and then with swap high for t1. Swap reverses
-  the StrongARM's inputs, so every slicer's decision inverts while the StrongARM's offset keeps its
-  sign. The search reads its decisions with the inversion undone. The mid decision on the msb and
-  the error bit invert under swap. The lsb of the low and high passes is the xor of the slicer under
-  trim and a pinned slicer, both inverted, so it keeps its sense. In codes at code 0, the
-  integrator pair's offset is (t0 + t1)/2 and the StrongARM's is (t0 - t1)/2. The offset limit is
-  set when any search ends at -63 or 63.
-
-  ============ ======= ======= ======= ================== ==================
-  Under trim   Low     Mid     High    Read, swap low     Read, swap high
-  ============ ======= ======= ======= ================== ==================
-  low          trial   +63     +63     lsb = t_low        lsb = t_low
-  mid          -63     trial   +63     msb = t_mid        msb = not t_mid
-  high         -63     -63     trial   lsb = not t_high   lsb = not t_high
-  error        any     any     any     error = t_error    error = not t_error
-  ============ ======= ======= ======= ================== ==================
+  ============ ======= ======= ======= ==================
+  Under trim   Low     Mid     High    Decision read
+  ============ ======= ======= ======= ==================
+  low          trial   +63     +63     lsb = t_low
+  mid          -63     trial   +63     msb = t_mid
+  high         -63     -63     trial   lsb = not t_high
+  ============ ======= ======= ======= ==================
 
 Outer level (cal_level)
   The level is a 6-bit code that starts at 32 and moves by one code at most once every 12 cycles,
@@ -492,53 +450,21 @@ Outer level (cal_level)
   the level is set to the mean of those 64 levels, rounded. The level limit is set when the level
   ends at 0 or 63 or a threshold is clamped.
 
-Code solve (cal_solve)
-  The threshold at code a is a + p + S (1 + k|a|/1024) in codes with swap low and
-  a + p - S (1 + k|a|/1024) with swap high, where p is the integrator pair's offset and S the
-  StrongARM's, both referred to the input at code 0, and k the slope. The trims t0 and t1 put it
-  at zero with swap low and high, so
+Thresholds
+  After every level update the codes are recomputed from the level L, the ratio r and each
+  slicer's trim T, clamped to ±63.
 
-      S = -(t0 - t1) 1024 / (2048 + k (|t0| + |t1|)),
-      p = -(t0 + t1) / 2 - S k (|t0| - |t1|) / 2048.
-
-  S and p are held in 1/64 codes, and every quotient is rounded half away from zero. The code a
-  that puts the threshold at target code c solves a + p + S (1 + k|a|/1024) = c. The sign of a is
-  that of N = 64c - p - S, with S and p in 1/64 codes, so each slicer also holds the reciprocals
-  2^30 / (65536 + S k) for N of 0 or more and 2^30 / (65536 - S k) for N below 0. A divisor under
-  32768, where the threshold would move by less than half a code a code, is taken at 32768 and
-  marked.
-
-  cal_solve starts when the offset trim ends and when SLOPE is written, and a start during a solve
-  begins it again. It takes the slicers in turn with one multiplier and one restoring divider that
-  gives a quotient bit a cycle: a cycle to register the trims, two for the divisor and dividend of
-  S, 12 for S, three for S k, its product with |t0| - |t1| and p, and 16 for each reciprocal, 50
-  cycles a slicer and 400 in all. It holds
-  p + S and the two reciprocals of each slicer, and raises done at the end. The level search runs
-  only while done is high.
-
-Thresholds (cal_code)
-  After every level update the codes are recomputed from the level L and the ratio r. At target
-  code c each slicer takes
-
-      code = N reciprocal / 2^20,
-
-  with the reciprocal of N's sign, rounded half away from zero and clamped to ±63. The first
-  register holds |N|, its sign and the reciprocal, the second the code, so the target's rounding
-  and the multiplier never share a cycle. The level limit is also set when the code was clamped or
-  its divisor was taken at 32768.
-
-  ========= ========================
-  Slicer    Target code c
-  ========= ========================
-  low       -round(r L / 64)
-  mid       0
-  high      round(r L / 64)
-  error     L
-  ========= ========================
+  ========= =========================
+  Slicer    Code
+  ========= =========================
+  low       T - round(r L / 64)
+  mid       T
+  high      T + round(r L / 64)
+  error     T + L
+  ========= =========================
 
   Adding codes is right only where the DAC transfer is linear (design review, R2), and the ratio is
-  set from the slicer bench's code-to-threshold table where it compresses. With k = 0 the code is
-  c + t0.
+  set from the slicer bench's code-to-threshold table where it compresses.
 
 PRBS7 generator and checker
 ---------------------------
@@ -563,27 +489,20 @@ rx_logic declares. It exits non-zero with no figure if iverilog or vvp is missin
 A copy of the RTL with ``tests/cases/logic_unreset_peaking.patch`` applied, a planted register
 without reset, gives 3.
 
-``tests/cases/rx_logic_training.sv`` closes the loops around the behavioural slicer model with a
-loop delay of 3 cycles ahead of the word, pair offsets from -30 to 18 mV, StrongARM offsets from -9
-to 10 mV that grow as 1 + 16|code|/1024 and turn with swap, and an L1 offset of 2.5 codes. Swap
-inverts every decision of the model. The two words after each code or swap change at the DACs read
-all ones during offset trim and the level search, so a calibration that counted them would fail. L1
-reads high and low on alternate cycles while the replica sits exactly at VREF, so 16 decisions there
-tie at 8. The tests in ``tests/test_logic.py`` check the training cycles, the bias code, both trims
-within one code of the code that cancels the offset in each swap, the level within one code of the
-+3 level and equal to the rounded mean of its last 64 updates, and every threshold code against the
-model's solved code. A slope write must rerun the level without the offset trim, and at slope 0 every
-code must be c + t0. Swap must never be high outside trim. They also check the refused writes, the
-peaking, rate and confirm sequences, the checker's count of a flipped bit, a closed eye that times
-out in step 5 with the flag raised, and zero words in the lock step, which never lock. A peaking
-write halfway through the level's second phase must rerun a whole offset trim and end at the new
-level. The lock step must last at least the checker's wait and its run of clean words. With the L1
-offset removed and the replica at VREF at code 9, both bias searches tie there and the applied code
-must be 8. ``tests/cases/cal_solve_bench.sv`` drives cal_solve and eight cal_code over 24 solves at fixed
-seeds, with trims of ±63 and 0, slopes of 0, 16, 128 and 255 and drawn ones, and eight targets a
-slicer including ±63 and 0, 1536 codes in all, and a start in the middle of a solve. Every code
-must equal the model's solved code and every limit bit the model's clamp or floored divisor, and a
-solve must take 400 cycles. ``tests/test_mutations.py`` applies the three planted changes of the RTL in
+``tests/cases/rx_logic_training.sv`` closes the loops around the behavioural slicer model with
+a loop delay of 3 cycles ahead of the word, slicer offsets from -30 to 18 mV and an L1 offset of
+2.5 codes. The two words after each code change at the DACs read all ones during offset trim and
+the level search, so a calibration that counted them would fail. L1 reads high and low on
+alternate cycles while the replica sits exactly at VREF, so 16 decisions there tie at 8. The tests
+in ``tests/test_logic.py`` check the training cycles, the bias code, trims within one code of each
+offset, the level within one code of the +3 level and equal to the rounded mean of its last 64
+updates, and the threshold codes. They also check the refused writes, the peaking, rate and
+confirm sequences, the checker's count of a flipped bit, a closed eye that times out in step 5
+with the flag raised, and zero words in the lock step, which never lock. A peaking write halfway
+through the level's second phase must rerun a whole offset trim and end at the new level. The lock
+step must last at least the checker's wait and its run of clean words. With the L1 offset removed
+and the replica at VREF at code 9, both bias searches tie there and the applied code must be 8.
+``tests/test_mutations.py`` applies the three planted changes of the RTL in
 ``tests/cases/mutations/`` (a tie that keeps the bit, no wait before the lock check, and a peaking
 write ignored in the level step) to a copy, and each fails its test. The closed-loop testbench
 around the project's model is described in Logic bench.

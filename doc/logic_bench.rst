@@ -3,9 +3,9 @@ Logic bench
 
 The logic bench runs rx_logic in Icarus under cocotb with its loops closed around the model. Each
 word cycle it drives half_a and half_b, the two halves' demux outputs, with the decisions that the
-model's slicers make for the PRBS7 symbols sent, at the codes, trim, swap and peaking code that
-rx_logic drove, and drives l1 with the decision of the replica's L1 at the bias code and chopper
-state that rx_logic drove. ``python3 -m quoinrx.logic_bench`` builds rx_logic, runs every case of
+model's slicers make for the PRBS7 symbols sent, at the codes, trim and peaking code that rx_logic
+drove, and drives l1 with the decision of the replica's L1 at the bias code and chopper state that
+rx_logic drove. ``python3 -m quoinrx.logic_bench`` builds rx_logic, runs every case of
 ``quoinrx/logic_loop.py`` and the reset test of ``python3 -m quoinrx.logic``, and prints
 ``failures``, ``unknown_outputs`` and ``ready_us``, with one ``miss:`` line for each case that
 failed, naming its corner and every check that failed. It exits non-zero with no figure when
@@ -17,10 +17,7 @@ Model parameters
 
 ``python3 -m quoinrx.logic_cases --corner tt`` (ss, ff) runs the block benches that the model reads
 at that corner and writes ``tests/cases/logic_model_tt.json`` (ss, ff), which names the command and
-the commit that wrote it. It runs at most three ngspice at once, or as many as ``--workers`` gives,
-and took 18.3, 14.5 and 18.9 CPU minutes at tt, ss and ff before the gain table was added. It stops
-with an error when the code that the bias search finds on the replica sweep differs from the
-calibration bench's.
+the commit that wrote it. It runs at most three ngspice at once, and took 18.3, 14.5 and 18.9 CPU minutes at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +40,6 @@ calibration bench's.
        16 GBd. The threshold at code 0 is the slicer's offset without mismatch.
    * - slicer_noise_mv_rms
      - ``benches/slicer_noise.sp`` at that bias code. The bench takes the largest of the three.
-   * - slicer_gains
-     - The slicer's gain from its input to the StrongARM's input at codes 0, +34, -34 and +50, from
-       ``benches/slicer_gain.sp`` at that bias code and 16 GBd (Slicer gain bench).
    * - l1_input_mv
      - L1's differential input at its own clock edge at each of the 16 bias codes, from the
        replica of ``benches/replica.sp`` stepped through every code with chop low. At 8 GBd its
@@ -56,33 +50,25 @@ Slicer and replica model
 
 The input of a slicer is the cursor sum over the periodic pattern, passed through the compression
 curve, with the kickback of the sample 2 UI back added and the hold node's memory of its own sample
-before applied as in the statistical eye. Each slicer has two offsets. The integrator pair's offset
-refers to the input alike at every code. The StrongARM's is given as referred to the input at code 0
-and grows at code c by the gain ratio G(0)/G(c), because the integrator's gain falls at the outer
-codes. The ratio is linear in |c| between the magnitudes of the gain table, with the gains at +c and
--c averaged where both were measured, and continues along its last segment beyond the largest. With
-swap low a slicer decides 1 when its input plus noise exceeds the threshold of its code from the
-table plus the pair's offset plus the StrongARM's, so a negative offset makes it decide high early.
-With swap high the StrongARM's offset is subtracted instead and the decision is inverted. The four
-slicers of a half share the specification's 0.5 mV rms input noise, and each adds the slicer noise
-of its corner. With trim asserted the input is zero. From the case's seed the pair offsets are drawn
-first, then L1's offset and then the StrongARM offsets, each from a 10 mV sigma Gaussian, and a case
-that forces one offset leaves the other draws as they were.
+before applied as in the statistical eye. A slicer decides 1 when its input plus noise exceeds the
+threshold of its code from the table plus its offset, so a negative offset makes it decide high
+early. The four slicers of a half share the specification's 0.5 mV rms input noise, and each adds
+the slicer noise of its corner. With trim asserted the input is zero. Each slicer's offset is drawn
+from a 10 mV sigma Gaussian from the case's seed unless the case forces it, and so is L1's.
 
 L1 reads its input from the replica sweep at the applied bias code and rate bit, plus its offset
 and the slicer noise, and gives 1 when the sum is positive. The chopper inverts the input and
-leaves the offset. A code, the trim, swap, the peaking code and the chopper reach the demux outputs
-two cycles after the ck1 edge that registers them, and rx_word adds one more, so the loop from a
-code register to the word is three cycles. The samples follow the channel at the bench's clock rate,
-and the threshold table is the 16 GBd table at both rates.
+leaves the offset. A code, the trim, the peaking code and the chopper reach the
+demux outputs two cycles after the ck1 edge that registers them, and rx_word adds one more, so the
+loop from a code register to the word is three cycles. The samples follow the channel at the
+bench's clock rate, and the threshold table is the 16 GBd table at both rates.
 
 Cases and bounds
 ----------------
 
 A training case writes the model's peaking code for its channel after reset and waits for ready.
 It then runs 256 cycles with ready held and the flag low, counts the symbol errors of the decisions
-fed while ready, and reads every code, both trims, the bias code, the level, the ratio and the slope
-over APB.
+fed while ready, and reads every code, trim, the bias code and the level over APB.
 
 .. list-table::
    :header-rows: 1
@@ -97,24 +83,18 @@ over APB.
    * - bias code
      - within 1 code of the code whose L1 input lies nearest zero
    * - trims
-     - t0 and t1 each within 2 codes of the code that cancels the slicer's offsets with swap low
-       and high
+     - within 2 codes of the code that cancels the slicer's offset
    * - slicer codes
-     - within 3 codes of the code that puts the slicer, offsets included, halfway between the
+     - within 3 codes of the code that puts the slicer, offset included, halfway between the
        medians of the adjacent clouds, or for the error slicer at the median of the +3 cloud
    * - level
-     - the mean of its last 64 updates, taken to the error slicer's code through the logic's
-       solved code between the codes of the two levels around it, within 1 code of the code that
-       puts the error slicer, offsets included, at the median of the +3 cloud, for each half
+     - the mean of its last 64 updates, plus the error slicer's trim, within 1 code of the code that
+       puts the error slicer, offset included, at the median of the +3 cloud, for each half
 
 The level is sampled every cycle of step 4. Its updates fall on a fixed grid whose spacing is the
 commonest distance between two changes, and each grid point counts as an update whether or not
 the level moved there. Only the last change, which applies the logic's own average, may fall off
 the grid, and a spacing shorter than the three-cycle loop is refused.
-
-Every training case also prints the offset left at each slicer, its threshold at the trained code
-with both offsets less the table's threshold at its target code (the level, 0 or the ratio's share
-of the level), which is the trimmed offset at the operating threshold.
 
 .. list-table::
    :header-rows: 1
@@ -138,14 +118,7 @@ of the level), which is the trimmed offset at the operating threshold.
      - L1 offset of +30 and -30 mV, training checks
    * - error_offset_minus3_ff
      - ff
-     - both error slicers with a pair offset of -30 mV, training checks
-   * - strongarm_offset_3sigma_tt
-     - tt
-     - StrongARM offsets at code 0 of +30 mV on the a error slicer, -30 mV on the a high slicer and
-       +30 mV on the b high slicer, training checks, and the offset left at each of the three within
-       the slicer row's limit on trimmed offset, here at the operating codes. The error slicer takes
-       the sign that its range reaches, since at -30 mV its threshold at code 63 lies under the +3
-       level at tt
+     - both error slicers at -30 mV, training checks
    * - peaking_write_tt
      - tt
      - after ready, the peaking code one step up: ready falls within 8 cycles, trim rises within 64,
@@ -165,22 +138,21 @@ of the level), which is the trimmed offset at the operating threshold.
    * - apb_errors_tt
      - tt
      - after ready, writes to an unknown address, a peaking code of 8, a rate of 2, a code register,
-       a slicer override of 128, a bias override of 16 and a slope of 256: each answers PSLVERR, no
-       register moves and ready stays high
+       a slicer override of 128 and a bias override of 16: each answers PSLVERR, no register moves
+       and ready stays high
 
 Results
 -------
 
-The figures below come from ``python3 -m quoinrx.logic_bench`` on commit 9aa4da8, with the
-parameter files regenerated with the slicer gains and the swap. They are model figures, and the
-cases took 76 s of simulation wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and
-``ready_us = 2.5568``. Ready is counted from the release of rst_n to its first rise at 16 GBd, and
-it includes the 400 cycles of the code solve. The errors are the largest over the slicers of both
-halves, in codes, and the offset left is the largest over the slicers, in mV.
+The figures below come from ``python3 -m quoinrx.logic_bench`` in the clean-clone CI run of commit
+8ed000d, on the RTL and the model parameter files of that commit. They are model figures, and the
+simulation took 131 s of wall time. It printed ``failures = 0``, ``unknown_outputs = 0`` and
+``ready_us = 1.8327``. Ready is counted from the release of rst_n to its first rise at 16 GBd, and
+the errors are the largest over the slicers of both halves, in codes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 7 7 10 7 10 10 10 15
+   :widths: 26 7 7 12 8 14 13 13
 
    * - Case
      - Corner
@@ -190,79 +162,62 @@ halves, in codes, and the offset left is the largest over the slicers, in mV.
      - Level error
      - Trim error
      - Code error
-     - Offset left (mV)
    * - train_20mm_tt
      - tt
      - pass
-     - 2.665
+     - 1.905
      - 5
-     - 0.24
-     - 0.98
-     - 1.24
-     - 4.70
+     - 0.32
+     - 1.04
+     - 1.72
    * - train_20mm_ss
      - ss
      - pass
-     - 2.557
+     - 1.833
      - 6
-     - 0.09
-     - 1.20
-     - 0.90
-     - 4.32
+     - 0.14
+     - 0.89
+     - 0.92
    * - train_20mm_ff
      - ff
      - pass
-     - 2.545
+     - 1.809
      - 2
-     - 0.08
-     - 0.94
-     - 2.85
-     - 7.02
+     - 0.11
+     - 0.82
+     - 1.05
    * - train_40mm_tt
      - tt
      - pass
-     - 2.473
+     - 1.761
      - 4
-     - 0.54
-     - 1.02
-     - 1.15
-     - 5.03
+     - 0.26
+     - 1.10
+     - 2.08
    * - l1_offset_plus3_tt
      - tt
      - pass
-     - 2.641
+     - 1.881
      - 5
-     - 0.37
-     - 0.88
-     - 1.68
-     - 3.31
+     - 0.24
+     - 0.77
+     - 1.36
    * - l1_offset_minus3_tt
      - tt
      - pass
-     - 2.653
+     - 1.881
      - 5
-     - 0.56
-     - 0.95
-     - 1.67
-     - 3.62
+     - 0.12
+     - 0.96
+     - 1.61
    * - error_offset_minus3_ff
      - ff
      - pass
-     - 2.569
+     - 1.773
      - 3
-     - 0.40
-     - 1.09
-     - 1.15
-     - 3.77
-   * - strongarm_offset_3sigma_tt
-     - tt
-     - pass
-     - 2.617
-     - 5
-     - 0.27
-     - 1.06
-     - 1.62
-     - 4.02
+     - 0.02
+     - 0.85
+     - 1.07
    * - untrainable_80mm_ss
      - ss
      - pass
@@ -271,58 +226,50 @@ halves, in codes, and the offset left is the largest over the slicers, in mV.
      -
      -
      -
-     -
    * - peaking_write_tt
      - tt
      - pass
-     - 2.617
+     - 1.881
      - 5
-     - 0.42
-     - 0.84
-     - 1.16
-     - 2.52
+     - 0.19
+     - 0.66
+     - 1.44
    * - rate_write_first_tt
      - tt
      - pass
-     - 2.653
+     - 1.881
      - 6
-     - 0.47
-     - 0.98
-     - 1.61
-     - 3.29
+     - 0.23
+     - 0.77
+     - 0.88
    * - clock_confirm_first_tt
      - tt
      - pass
-     - 2.653
+     - 1.881
      - 6
-     - 0.14
-     - 1.15
-     - 1.75
-     - 4.37
+     - 0.27
+     - 0.92
+     - 0.79
    * - reset_mid_training_tt
      - tt
      - pass
-     - 2.641
+     - 1.881
      - 5
-     - 0.28
-     - 1.04
-     - 1.82
-     - 3.10
+     - 0.55
+     - 0.95
+     - 0.99
    * - apb_errors_tt
      - tt
      - pass
-     - 2.617
+     - 1.881
      - 5
-     - 0.20
-     - 1.06
-     - 1.49
-     - 4.41
+     - 0.50
+     - 1.01
+     - 1.65
 
 The codes and errors of peaking_write_tt and of the two rate cases are those of the second
-training, at the new peaking code or at 8 GBd, which took 2.147 µs after the peaking write. On
-the 80 mm channel at ss the lock step timed out with the flag raised and ready low. In
-strongarm_offset_3sigma_tt the offset left at the a error, a high and b high slicers was -2.27,
--0.67 and 2.43 mV, inside the slicer row's 8 mV.
+training, at the new peaking code or at 8 GBd, which took 1.375 µs after the peaking write. On
+the 80 mm channel at ss the lock step timed out with the flag raised and ready low.
 
 error_offset_minus3_ff was a listed miss on the DAC line that followed the bias code, where its
 level ran to code 63 and timed out. On the replica DAC line it trains.
@@ -336,7 +283,7 @@ at tt and 0.82 LSB at ss, inside the 1 LSB bound, so the bound does not catch it
 
 ``tests/faults/level_ratio_scale.patch`` makes cal_level read the ratio register in 1/32 steps
 instead of 1/64, so the outer thresholds leave the ratio's fraction of the level. Applied to a copy
-of the RTL of commit 9aa4da8, ``python3 -m quoinrx.logic_bench --rtl`` on that copy printed
-``failures = 13``: every training case ended with ready low and step 5 failed, and only
-untrainable_80mm_ss, which expects no ready, passed. Its ``[[fault]]`` entry names the logic bench row. The bench builds rx_logic from
+of commit 150d391, ``python3 -m quoinrx.logic_bench`` printed ``failures = 12``: every training
+case ended with ready low and step 5 failed, and only untrainable_80mm_ss, which expects no ready,
+passed. Its ``[[fault]]`` entry names the logic bench row. The bench builds rx_logic from
 ``rtl/`` itself, so the entry needs no build.

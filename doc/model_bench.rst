@@ -29,12 +29,11 @@ Flow
        that sweep without offset or noise, giving the bias code. Ending at a code limit fails.
    * - 3
      - ``quoinrx/blocks.py``
-     - At that bias code the code-to-threshold table (``benches/slicer_dac.sp``), the slicer noise
-       and the slicer's gain at codes 0, ±34 and +50 (``benches/slicer_gain.sp``). Without it the
-       sample-and-hold's kickback and memory, the CTLE transfers with one half's sample-holds
-       tracking and the other's holding, its compression at the chosen peaking code, the
-       termination, and the clock delay from a deck of the clock buffer bench's circuit cut at 1.3
-       ns, after the first settled track edge.
+     - At that bias code the code-to-threshold table (``benches/slicer_dac.sp``) and the slicer
+       noise. Without it the sample-and-hold's kickback and memory, the CTLE transfers with one
+       half's sample-holds tracking and the other's holding, its compression at the chosen peaking
+       code, the termination, and the clock delay from a deck of the clock buffer bench's circuit
+       cut at 1.3 ns, after the first settled track edge.
    * - 4
      - ``quoinrx/model_bench.py``
      - The peaking code and phase of the largest statistical eye, ``eye_height_mv`` and
@@ -52,14 +51,13 @@ come from. With all eight tracking, the CTLE's delay was 3.0 ps longer at 1 GHz 
 at 8 GHz at ss, and the model's eye centres came out 0.03 to 0.054 UI later than the
 transistors'.
 
-The parameters of step 5 are written as ``training/logic_model_<corner>.json`` in the run folder, in
-the form of the logic cases, with the eye's peaking code as the chosen one. The slicers and L1 carry
-no mismatch there, as in the lane deck, and the slicers keep the input and slicer noise. L1 reads
-the replica sweep without noise, as in step 2, because the lane deck's replica has none. The
-training writes the slope register with ``blocks.strongarm_slope`` of this run's gains before
-training reaches the level. The case must pass the logic bench's own checks of the trained codes,
-the level and the symbols after ready. The bench then fails when the trained bias code or peaking
-code differs from the one that the block benches ran at.
+The parameters of step 5 are written as ``training/logic_model_<corner>.json`` in the run folder,
+in the form of the logic cases, with the eye's peaking code as the chosen one. The slicers and L1
+carry no mismatch there, as in the lane deck, and the slicers keep the input and slicer noise. L1
+reads the replica sweep without noise, as in step 2, because the lane deck's replica has none. The
+case must pass the logic bench's own checks of the trained codes, the level and the symbols after
+ready. The bench then fails when the trained bias code or peaking code differs from the one that
+the block benches ran at.
 
 Printed figures
 ---------------

@@ -20,11 +20,6 @@ SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
 SLICER_NOISE_POINTS = ("p0", "p41", "m41")
 # l1 fires 2.7 to 4.7 ps after the local integ edge, so the sweep stops well after it
 REPLICA_STOP_PS = 20
-# signed threshold codes of the gain bench, each slicer's name in its deck and its five input levels
-GAIN_SLICERS = {0: "zero", 34: "plus34", -34: "minus34", 50: "plus50"}
-GAIN_LEVELS = 5
-# the register's unit of the strongarm's share, G(0)/G(c) = 1 + k*|c|/1024
-STRONGARM_UNIT = 1024
 # ngspice reports a failed meas of a control loop and goes on with the old value
 FAILED_MEASURE = re.compile(r"^\s*meas\s.*\bfailed\b.*$", re.IGNORECASE | re.MULTILINE)
 
@@ -84,6 +79,14 @@ def bias_code(setting):
     if code != round(code) or not 0 <= code < BIAS_CODES:
         raise spice.SimulationError(f"the bias calibration bench printed bias_code = {code}")
     return int(code)
+
+
+def calibrated_table(setting):
+    """The calibrated bias code, and the figures of the code-to-threshold table bench on bias lines at
+    that code."""
+    bias = bias_code(setting)
+    _, figures = setting.simulate(set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+    return bias, figures
 
 
 def bench_figure(setting, name, figure):
@@ -281,88 +284,3 @@ def table_at(setting, bias, rate=16):
     deck = set_parameter("slicer_dac", "rate", rate_bit(rate), set_parameter("slicer_dac", "bias_code", bias))
     _, figures = setting.simulate(deck, "slicer_dac")
     return threshold_table(figures)
-
-
-def crossing(inputs, sensed):
-    """The input where the sensed differential crosses zero, and the slope there. The slope comes from the
-    quadratic through the three neighbouring points around the crossing, whose root lies in the
-    bracketing interval. The points must rise or fall throughout and cross zero inside the span."""
-    inputs, sensed = np.asarray(inputs, dtype=float), np.asarray(sensed, dtype=float)
-    if len(inputs) < 3 or inputs.shape != sensed.shape:
-        raise ValueError("a crossing needs three or more points with an input and a sensed value each")
-    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(sensed)):
-        raise ValueError("a point of the crossing is not a number")
-    if np.any(np.diff(inputs) <= 0):
-        raise ValueError("the inputs do not rise from point to point")
-    steps = np.diff(sensed)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise ValueError("the sensed differential is not monotonic in the input")
-    signs = np.sign(sensed)
-    brackets = np.flatnonzero(signs[:-1] * signs[1:] <= 0)
-    if len(brackets) == 0:
-        raise ValueError(f"the sensed differential does not cross zero between inputs {inputs[0]:g} and {inputs[-1]:g}")
-    first = brackets[0]
-    low, high = inputs[first], inputs[first + 1]
-    linear = low - sensed[first] * (high - low) / (sensed[first + 1] - sensed[first])
-
-    # three points centred on the one nearest the crossing
-    centre = min(max(int(np.argmin(np.abs(inputs - linear))), 1), len(inputs) - 2)
-    chosen = slice(centre - 1, centre + 2)
-    shift = inputs[centre]
-    curve = np.polyfit(inputs[chosen] - shift, sensed[chosen], 2)
-    roots = np.roots(curve) if abs(curve[0]) > 0 else np.array([-curve[2] / curve[1]])
-    inside = [root.real + shift for root in roots
-              if abs(root.imag) < 1e-12 and low - 1e-12 <= root.real + shift <= high + 1e-12]
-    if len(inside) != 1:
-        raise ValueError(f"the local fit has no single zero between inputs {low:g} and {high:g}")
-    zero = inside[0]
-    return zero, float(np.polyval(np.polyder(curve), zero - shift))
-
-
-def gain_points(figures, slicer):
-    """The five input levels and sensed differentials in mV of one slicer of the gain bench."""
-    points = {"input": [], "sense": []}
-    for column in points:
-        for level in range(GAIN_LEVELS):
-            name = f"{column}_mv_{slicer}_{level}"
-            if name not in figures:
-                raise ValueError(f"the gain bench printed no {name}")
-            points[column].append(spice.number("gain", name, figures[name]))
-    return points["input"], points["sense"]
-
-
-def gains_from_figures(figures):
-    """G at each signed code of the gain bench, the slope of the sensed differential against the input at
-    its zero. A gain that is not positive is refused, since the sensed differential must follow the
-    input."""
-    gains = {}
-    for code, slicer in GAIN_SLICERS.items():
-        _, slope = crossing(*gain_points(figures, slicer))
-        if slope <= 0:
-            raise ValueError(f"the gain at code {code} is {slope:.3f}, not positive")
-        gains[code] = slope
-    return gains
-
-
-def slicer_gains(setting, bias, rate=16):
-    """G from the slicer's input to the strongarm's input at codes 0, +34, -34 and +50, at the bias code and
-    rate, from the gain bench."""
-    deck = set_parameter("slicer_gain", "rate", rate_bit(rate), set_parameter("slicer_gain", "bias_code", bias))
-    name = f"slicer_gain_{rate}"
-    folder, figures = setting.simulate(deck, name)
-    found = FAILED_MEASURE.search((folder / f"{name}.log").read_text())
-    if found:
-        raise spice.SimulationError(f"the gain bench failed a measurement: {found.group(0).strip()}")
-    return gains_from_figures(figures)
-
-
-def strongarm_slope(gains):
-    """k of G(0)/G(c) = 1 + k*|c|/1024, the least-squares slope through zero over the codes other than 0,
-    rounded to the register's unit."""
-    if 0 not in gains or len(gains) < 2:
-        raise ValueError("the strongarm slope needs the gain at code 0 and at one other code or more")
-    if any(not np.isfinite(gain) or gain <= 0 for gain in gains.values()):
-        raise ValueError("the strongarm slope needs positive gains")
-    codes = np.array([abs(code) for code in gains if code != 0], dtype=float)
-    excess = np.array([gains[0] / gains[code] - 1 for code in gains if code != 0])
-    return int(round(STRONGARM_UNIT * float(np.dot(codes, excess) / np.dot(codes, codes))))

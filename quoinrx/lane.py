@@ -68,9 +68,8 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
 
     peak_nodes = [level((peak >> bit) & 1) for bit in (2, 1, 0)]
     bias_nodes = [level((bias >> bit) & 1) for bit in (3, 2, 1, 0)]
-    # chop and swap stay low and the replica's decision open until the calibration logic drives them
+    # chop stays low and the replica's decision open until the calibration logic drives them
     chop_node = level(0)
-    swap_node = level(0)
     code_nodes = []
     for half in "ab":
         for slicer in SLICERS:
@@ -101,7 +100,7 @@ def lane_deck(levels, peak, bias, codes, clock_fall, nodesets=None, options=TRAN
              reset_source(RESET_RELEASE),
              "rreset reset_source rst_n 1k", "",
              spice_wrap(["Xrx", "padp", "padn", "ckp", "ckn", "iref", "rst_n", "0", timing.rate_pin] + peak_nodes + bias_nodes
-                        + [chop_node, swap_node] + code_nodes + outputs + ["ck1", "replica_decision", "vdd", "0", "rx_top"]), "",
+                        + [chop_node] + code_nodes + outputs + ["ck1", "replica_decision", "vdd", "0", "rx_top"]), "",
              ".options " + options] + (nodesets or []) + [
              ".control",
              *([f"dc vdd {RAMP_START:.4g} {supply:.4f} {RAMP_STEP:.4g}", "wrnodev nodes.txt"] if nodesets is None else [

@@ -7,8 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-MODULES = ("rx_word", "rx_regs", "rx_ctrl", "cal_integrator", "cal_offset", "cal_solve", "cal_code", "cal_level",
-           "prbs7_gen", "prbs7_check", "rx_logic")
+MODULES = ("rx_word", "rx_regs", "rx_ctrl", "cal_integrator", "cal_offset", "cal_level", "prbs7_gen", "prbs7_check",
+           "rx_logic")
 RESET_BENCH = ROOT / "tests" / "cases" / "rx_logic_reset.sv"
 RUN_SECONDS = 120
 OUTPUT = re.compile(r"^\s*output\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*,?\s*$", re.MULTILINE)

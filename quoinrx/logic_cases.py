@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from quoinrx import blocks, logic_model, measure, model, prbs, spice
+from quoinrx import blocks, measure, model, prbs, spice
 
 CASES = spice.ROOT / "tests" / "cases"
 LENGTHS_MM = (20, 40, 80)
@@ -84,55 +84,40 @@ def compression(setting, peak):
     return model.compression_curve(figures)
 
 
-def gain_entry(gains):
-    """The gain bench's table of signed code to gain as the model reads it, refused where the model
-    would refuse it."""
-    try:
-        table = logic_model.gain_table(gains)
-    except logic_model.ModelError as problem:
-        raise measure.MeasurementError(str(problem)) from None
-    return {str(code): round(gain, 4) for code, gain in sorted(table.items())}
-
-
 def curve_entry(curve):
     points, values = curve
     return {"linear_mv": [round(float(value) * 1e3, 3) for value in points],
             "output_mv": [round(float(value) * 1e3, 3) for value in values]}
 
 
-def generate(corner, workers=WORKERS):
+def generate(corner):
     source = commit()
     setting = blocks.Setting(corner, spice.header(corner), spice.netlist(), folder_name(corner))
     limits = spice.corners()[corner]
 
-    # block benches, at most workers ngspice at once. The slicer benches run at the code that the
-    # replica's search gives, as in the chip and the model bench, and the calibration bench's own search
-    # on a slicer is kept beside it, because the two part by a code at some corners
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    # block benches, at most three ngspice at once
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         transfers = pool.submit(blocks.ctle_transfers, setting)
-        calibration = pool.submit(blocks.bias_code, setting)
+        table = pool.submit(blocks.calibrated_table, setting)
         hold = pool.submit(blocks.hold_figures, setting)
         load = pool.submit(blocks.termination, setting)
         sweeps = {rate: pool.submit(blocks.replica_sweep, setting, rate) for rate in RATES}
-        bias = search(sweeps[16].result())
-        table = pool.submit(setting.simulate, blocks.set_parameter("slicer_dac", "bias_code", bias), "slicer_dac")
+        bias, table_figures = table.result()
         noise = pool.submit(slicer_noise, setting, bias)
-        gains = pool.submit(blocks.slicer_gains, setting, bias)
         transfers, (kick, memory, memory_source), load = transfers.result(), hold.result(), load.result()
         sweeps = {rate: sweep.result() for rate, sweep in sweeps.items()}
-        (_, table_figures), noise, gains, calibrated = table.result(), noise.result(), gains.result(), calibration.result()
+        noise = noise.result()
     codes, thresholds = blocks.threshold_table(table_figures)
-    if calibrated != bias:
-        print(f"note: at {corner} the replica's search gives bias code {bias} and the calibration bench's search on a "
-              f"slicer {calibrated}", file=sys.stderr)
+    if search(sweeps[16]) != bias:
+        raise measure.MeasurementError(f"the replica sweep gives code {search(sweeps[16])} where the calibration "
+                                       f"bench found {bias}")
 
     channels = channel_entries(transfers, load, kick)
     chosen = sorted({channels[f"{length}mm_{rate}gbd"]["peak_code"] for length in CURVE_LENGTHS_MM for rate in RATES})
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         curves = dict(zip(chosen, pool.map(lambda code: compression(setting, code), chosen)))
 
-    option = "" if workers == WORKERS else f" --workers {workers}"
-    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner}{option} on commit {source}, "
+    return {"generated": f"written by python3 -m quoinrx.logic_cases --corner {corner} on commit {source}, "
                          "not edited by hand",
             "corner": corner,
             "vdd": limits["vdd"],
@@ -142,7 +127,6 @@ def generate(corner, workers=WORKERS):
             "memory": round(memory, 6),
             "memory_source": memory_source,
             "bias_code": bias,
-            "calibration_bench_bias_code": calibrated,
             "bias_note": "l1's differential input at its own clock edge at every bias code, from the replica bench's "
                          "circuit stepped through each code, at 8 GBd with its clocks stretched and the rate bit set",
             "l1_input_mv": {str(rate): sweep for rate, sweep in sweeps.items()},
@@ -151,9 +135,6 @@ def generate(corner, workers=WORKERS):
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
             "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
             "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
-            "gain_note": f"slicer gain from its input to the StrongARM's input at bias code {bias} and 16 GBd, "
-                         "from the gain bench's circuit",
-            "slicer_gains": gain_entry(gains),
             "channels": channels,
             "compression": {str(code): curve_entry(curve) for code, curve in curves.items()}}
 
@@ -161,11 +142,9 @@ def generate(corner, workers=WORKERS):
 def main():
     parser = argparse.ArgumentParser(description="write the model's parameters at one corner for the logic bench")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
-    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1),
-                        help="ngspice runs at once")
     args = parser.parse_args()
     try:
-        cases = generate(args.corner, args.workers)
+        cases = generate(args.corner)
     except (spice.SimulationError, measure.MeasurementError, ValueError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from quoinrx import logic_model, model_bench, prbs
+from quoinrx import logic_model, prbs
 from quoinrx.logic_model import HALVES, PATTERN, SLICERS, SYMBOLS_PER_WORD
 
 WORD_PERIOD_PS = {16: 1000, 8: 2000}
@@ -27,16 +27,13 @@ SIGMA_MV = logic_model.MISMATCH_SIGMA_MV
 PEAKING = 0x00
 RATE = 0x04
 CLOCK_STABLE = 0x08
-RATIO = 0x0C
 STATUS = 0x18
 FLAG = 0x1C
 BIAS_CODE = 0x20
 LEVEL = 0x24
-SLOPE = 0x2C
 CODE = 0x60
 TRIM = 0x80
-SWAPPED_TRIM = 0xA0
-UNKNOWN_ADDRESS = 0x30
+UNKNOWN_ADDRESS = 0x2C
 SLICER_OVERRIDE = 0x40
 BIAS_OVERRIDE = 0x14
 BIAS_STEP = 2
@@ -55,13 +52,12 @@ def from_register(value):
 class Bench:
     """rx_logic driven each cycle by the model's slicers and L1 at one corner and channel."""
 
-    def __init__(self, dut, corner, length, seed, pair_offsets=None, strongarm_offsets=None, l1_offset=None,
-                 folder=logic_model.CASES, l1_noise=True):
+    def __init__(self, dut, corner, length, seed, offsets=None, l1_offset=None, folder=logic_model.CASES,
+                 l1_noise=True):
         self.dut = dut
         self.corner = logic_model.load(corner, folder)
         self.length = length
-        self.receiver = logic_model.Receiver(self.corner, length, seed, pair_offsets, strongarm_offsets, l1_offset,
-                                             l1_noise)
+        self.receiver = logic_model.Receiver(self.corner, length, seed, offsets, l1_offset, l1_noise)
         self.clock_rate = 16
         self.driver = None
         self.symbol = 0
@@ -93,7 +89,6 @@ class Bench:
                 codes[(half, slicer)] = logic_model.signed_code(sign, magnitude)
         return {"codes": codes, "peaking": int(dut.peaking.value), "rate": int(dut.rate.value),
                 "bias_code": int(dut.bias_code.value), "trim": int(dut.trim.value), "chop": int(dut.chop.value),
-                "swap": int(dut.swap.value),
                 "ready": int(dut.ready.value), "flag": int(dut.flag.value), "level": int(dut.level.value),
                 "step": int(dut.step.value)}
 
@@ -117,7 +112,7 @@ class Bench:
             applied = self.snapshots[0]
             rate = 16 if applied["rate"] == 0 else 8
             msb, lsb, error = self.receiver.decide(self.symbol, applied["codes"], applied["peaking"], self.clock_rate,
-                                                   applied["trim"], applied["swap"])
+                                                   applied["trim"])
             self.check_symbols(state, msb, lsb)
             self.symbol += SYMBOLS_PER_WORD
             groups = logic_model.pack_halves(msb, lsb, error)
@@ -222,16 +217,14 @@ class Bench:
             self.errors.append(reason)
 
     async def registers(self):
-        """Every code, both trims, the bias code, the level, the ratio and the slope, read over APB."""
+        """Every code, trim and the bias code and level, read over APB."""
         found = {"bias_code": await self.read(BIAS_CODE), "level": await self.read(LEVEL),
-                 "flag": await self.read(FLAG), "status": await self.read(STATUS), "ratio": await self.read(RATIO),
-                 "slope": await self.read(SLOPE)}
+                 "flag": await self.read(FLAG), "status": await self.read(STATUS)}
         for half in HALVES:
             for slicer in SLICERS:
                 index = slicer_index(half, slicer)
                 found[f"code_{half}_{slicer}"] = from_register(await self.read(CODE + 4 * index))
                 found[f"trim_{half}_{slicer}"] = from_register(await self.read(TRIM + 4 * index))
-                found[f"swapped_trim_{half}_{slicer}"] = from_register(await self.read(SWAPPED_TRIM + 4 * index))
         return found
 
     async def train(self, rate=16, peak=None):
@@ -290,50 +283,28 @@ class Bench:
             level = None
             self.check(False, f"the level cannot be judged: {problem}")
         self.figures["plus_three_median_mv"] = round(medians[3], 3)
-        worst = {"trim": 0.0, "code": 0.0, "offset": 0.0}
+        worst = {"trim": 0.0, "code": 0.0}
         for half in HALVES:
             for slicer in SLICERS:
-                key = (half, slicer)
-                pair, strongarm = receiver.pair_offsets[key], receiver.strongarm_offsets[key]
-                for swap, name in ((0, "trim"), (1, "swapped_trim")):
-                    trim = found[f"{name}_{half}_{slicer}"]
-                    ideal = logic_model.ideal_trim(corner, pair, strongarm, swap)
-                    worst["trim"] = max(worst["trim"], abs(trim - ideal))
-                    self.check(abs(trim - ideal) <= TRIM_BOUND,
-                               f"{name.replace('_', ' ')} {half} {slicer} {trim} against {ideal:.2f}")
+                offset = receiver.offsets[(half, slicer)]
+                trim = found[f"trim_{half}_{slicer}"]
+                ideal = logic_model.ideal_trim(corner, offset)
+                worst["trim"] = max(worst["trim"], abs(trim - ideal))
+                self.check(abs(trim - ideal) <= TRIM_BOUND, f"trim {half} {slicer} {trim} against {ideal:.2f}")
                 code = found[f"code_{half}_{slicer}"]
-                ideal = logic_model.ideal_code(corner, thresholds.get(slicer, medians[3]), pair, strongarm)
+                ideal = logic_model.ideal_code(corner, thresholds.get(slicer, medians[3]), offset)
                 worst["code"] = max(worst["code"], abs(code - ideal))
                 self.check(abs(code - ideal) <= CODE_BOUND, f"code {half} {slicer} {code} against {ideal:.2f}")
-                distance = self.offset_left(found, key)
-                worst["offset"] = max(worst["offset"], abs(distance))
-                self.figures[f"offset_left_{half}_{slicer}_mv"] = round(distance, 3)
-                if slicer in thresholds or level is None:
+                if slicer in thresholds:
                     continue
-
-                # the mean level taken to the error slicer's code through the logic's arithmetic, between
-                # the codes of the two levels around it
-                trim, swapped = found[f"trim_{half}_{slicer}"], found[f"swapped_trim_{half}_{slicer}"]
-                below = int(np.floor(level))
-                codes = [logic_model.solved_code(trim, swapped, found["slope"], value) for value in (below, below + 1)]
-                reached = codes[0] + (level - below) * (codes[1] - codes[0])
-                self.figures[f"level_error_{half}_lsb"] = round(reached - ideal, 3)
-                self.check(abs(reached - ideal) <= LEVEL_BOUND,
-                           f"level mean {level:.2f} gives code {reached:.2f} against the +3 median at {ideal:.2f} "
-                           f"for half {half}")
+                ideal -= trim
+                if level is None:
+                    continue
+                self.figures[f"level_error_{half}_lsb"] = round(level - ideal, 3)
+                self.check(abs(level - ideal) <= LEVEL_BOUND,
+                           f"level mean {level:.2f} against the +3 median at {ideal:.2f} for half {half}")
         self.figures["trim_error_worst"] = round(worst["trim"], 3)
         self.figures["code_error_worst"] = round(worst["code"], 3)
-        self.figures["offset_left_worst_mv"] = round(worst["offset"], 3)
-
-    def offset_left(self, found, key):
-        """The slicer's operating threshold, offsets included, less the threshold of its target code
-        without mismatch, in mV. The targets are the level for the error slicer, 0 for the middle one
-        and the outer threshold, the ratio's rounded share of the level, for the others."""
-        outer = (found["ratio"] * found["level"] + 32) >> 6
-        target = {"low": -outer, "mid": 0, "high": outer, "error": found["level"]}[key[1]]
-        code = found[f"code_{key[0]}_{key[1]}"]
-        operating = self.corner.threshold(code) + self.receiver.offset(key, code, 0)
-        return float(operating - self.corner.threshold(target))
 
     def result(self):
         return {"passed": not self.errors, "errors": self.errors, "figures": self.figures}
@@ -390,25 +361,7 @@ async def l1_offset_minus3_tt(dut):
 @cocotb.test()
 async def error_offset_minus3_ff(dut):
     offsets = {(half, "error"): -3 * SIGMA_MV for half in HALVES}
-    await trained(dut, "error_offset_minus3_ff", "ff", 20, 7, pair_offsets=offsets)
-
-
-@cocotb.test()
-async def strongarm_offset_3sigma_tt(dut):
-    """StrongARM offsets of 3 sigma at code 0 on an error slicer and on both high slicers, one of each
-    sign. The slicer row bounds the offset left after trim, and here it is taken at the operating
-    codes, where the StrongARM's share has grown by the gain ratio. The error slicer's offset is
-    positive, because at -30 mV its threshold at code 63 lies under the +3 level at tt."""
-    offsets = {("a", "error"): 3 * SIGMA_MV, ("a", "high"): -3 * SIGMA_MV, ("b", "high"): 3 * SIGMA_MV}
-    bench = Bench(dut, "tt", 20, 14, strongarm_offsets=offsets)
-    await bench.start()
-    await bench.train()
-    bound = model_bench.specified_offset() * 1e3
-    for half, slicer in offsets:
-        left = bench.figures.get(f"offset_left_{half}_{slicer}_mv")
-        bench.check(left is not None and abs(left) <= bound,
-                    f"{half} {slicer} is left {left} mV off its target threshold, against {bound:g} mV")
-    record("strongarm_offset_3sigma_tt", "tt", bench)
+    await trained(dut, "error_offset_minus3_ff", "ff", 20, 7, offsets=offsets)
 
 
 @cocotb.test()
@@ -523,7 +476,6 @@ async def apb_errors_tt(dut):
     await bench.write(CODE, 0x7F, refused=True)
     await bench.write(SLICER_OVERRIDE, 128, refused=True)
     await bench.write(BIAS_OVERRIDE, 16, refused=True)
-    await bench.write(SLOPE, 256, refused=True)
     await bench.cycles(16)
     after = await bench.registers()
     bench.check(await bench.read(PEAKING) == peak, "the peaking code moved after a refused write")

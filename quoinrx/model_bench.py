@@ -65,7 +65,6 @@ def walk(setting, rate=16):
         bias = training.bias_search(setting.corner, errors, folder, rate)
         table = pool.submit(blocks.table_at, setting, bias, rate)
         noise = pool.submit(blocks.slicer_noise, setting, bias)
-        gains = pool.submit(blocks.slicer_gains, setting, bias, rate)
         load = load.result()
         kick, memory, memory_source = hold.result()
         transfers = transfers.result()
@@ -74,7 +73,7 @@ def walk(setting, rate=16):
         conditions = dict(memory=memory, kickback=kick, unit_interval=unit_interval)
         peak, _ = eye.choose(pulses, pattern, **conditions)
         curve = pool.submit(blocks.compression, setting, peak)
-        table, noise, gains, delay, curve = table.result(), noise.result(), gains.result(), delay.result(), curve.result()
+        table, noise, delay, curve = table.result(), noise.result(), delay.result(), curve.result()
     bench_noise = blocks.worst_slicer_noise(noise)
 
     # eye at the specified noise and jitter, then with the slicer's noise added at the same phase
@@ -86,7 +85,7 @@ def walk(setting, rate=16):
     # training from reset to ready on this run's figures
     channel = training.channel_entry(transfers, load, kick, peak, rate)
     data = training.parameters(setting.corner, setting.vdd(), load, kick, (memory, memory_source), errors, bias, table,
-                               noise, gains, channel, peak, curve, command(setting.corner, rate), rate)
+                               noise, channel, peak, curve, command(setting.corner, rate), rate)
     trained = training.train(training.write_parameters(folder, data), folder)
     if trained["bias_code"] != bias or trained["peak_code"] != peak:
         raise training.TrainingError(f"the training ended at bias code {trained['bias_code']} and peaking code "

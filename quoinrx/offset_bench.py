@@ -5,7 +5,7 @@ import zlib
 
 import numpy as np
 
-from quoinrx import blocks, logic_model, prbs, spice
+from quoinrx import blocks, prbs, spice
 
 DECK = spice.ROOT / "benches" / "offset_trim.sp"
 SLICERS = ("low", "mid", "high", "error")
@@ -28,8 +28,6 @@ BRACKET_LIMIT_MV = 0.8
 SEARCH_REACH = 8e-3
 ESTIMATES = "  let reach_{$slicer} = 16e-3 + 0.5e-3*abs(operating_{$slicer})\nend\n"
 DECISION_COUNTS = ("points_unbracketed", "trim_unresolved", "unresolved_decisions")
-# the slope register's 8 bits
-SLOPE_LIMIT = 255
 
 
 def deck_parameter(text, name):
@@ -58,15 +56,11 @@ def forced(sigma):
     return {device: FORCED_PAIR.get(device, 0.0) * pair for device in PAIR_DEVICES}
 
 
-def case_draws(name, sigma):
-    return forced(sigma) if name == FORCED else draws(name, sigma)
-
-
 def mismatch_lines(halves, sigma):
     lines = []
     for half, names in halves.items():
         for slicer, name in zip(SLICERS, names):
-            values = case_draws(name, sigma)
+            values = forced(sigma) if name == FORCED else draws(name, sigma)
             lines += [f"alter @n.x{half}.x{slicer}.xslicer.{device}[delvtrand] = {value:.6e}"
                       for device, value in values.items() if value]
     return lines
@@ -77,21 +71,10 @@ def far_end():
     return prbs.pwl_source("far_p", "far_p", "0", time, plus) + prbs.pwl_source("far_n", "far_n", "0", time, minus)
 
 
-def check_slope(slope):
-    if slope != round(slope) or not 0 <= slope <= SLOPE_LIMIT:
-        raise ValueError(f"a strongarm slope of {slope} does not fit the 8-bit register")
-    return int(slope)
-
-
-def compose(corner, reference=False, text=None, estimates=None, slope=None):
+def compose(corner, reference=False, text=None, estimates=None):
     """The deck of one corner, the seeded halves with their draws or the reference half without mismatch.
-    estimates, the reference thresholds in volts by slicer, start each seeded search there, and slope, in
-    1/1024 a code, replaces the deck's strongarm slope."""
+    estimates, the reference thresholds in volts by slicer, start each seeded search there."""
     text = DECK.read_text() if text is None else text
-    default_slope = deck_parameter(text, "strongarm_slope")
-    if slope is not None:
-        text = replace_once(text, f".param strongarm_slope={default_slope:g}\n",
-                            f".param strongarm_slope={check_slope(slope)}\n")
     if estimates:
         lines = [f"let estimate_{slicer} = {estimates[slicer]:.6e}\nlet reach_{slicer} = {SEARCH_REACH:g}\n"
                  for slicer in SLICERS]
@@ -116,15 +99,8 @@ def compose(corner, reference=False, text=None, estimates=None, slope=None):
     return replace_once(text, "* mismatch draws\n", "* mismatch draws\n" + "".join(line + "\n" for line in lines))
 
 
-def targets(level):
-    """Operating target code of each slicer at a level code, the outer ones at 43/64 of it rounded as
-    cal_level rounds them."""
-    outer = (level * 43 + 32) // 64
-    return {"low": -outer, "mid": 0, "high": outer, "error": level}
-
-
 def read_halves(figures, halves, trimmed=True):
-    """Threshold in mV, bracket width, trims and applied code of each slicer of each half, checked."""
+    """Threshold in mV, bracket width, trim and applied code of each slicer of each half, checked."""
     for name in DECISION_COUNTS:
         if name not in figures:
             raise ValueError(f"the offset bench printed no {name}")
@@ -135,40 +111,29 @@ def read_halves(figures, halves, trimmed=True):
     for half in halves:
         for slicer in SLICERS:
             point = {}
-            for column in ("threshold_mv", "bracket_mv", "trim", "trim_swapped", "code"):
+            for column in ("threshold_mv", "bracket_mv", "trim", "code"):
                 name = f"{column}_{half}_{slicer}"
                 if name not in figures:
                     raise ValueError(f"the offset bench printed no {name}")
                 point[column] = spice.number("offset", name, figures[name])
             if not 0 < point["bracket_mv"] <= BRACKET_LIMIT_MV:
                 raise ValueError(f"the threshold of {half} {slicer} is not bracketed within {BRACKET_LIMIT_MV} mV")
-            for column in ("trim", "trim_swapped", "code"):
+            for column in ("trim", "code"):
                 if point[column] != round(point[column]) or abs(point[column]) > 63:
                     raise ValueError(f"the {column} of {half} {slicer} is {point[column]:g}, not a dac code")
-            if not trimmed and (point["trim"] != 0 or point["trim_swapped"] != 0):
+            if not trimmed and point["trim"] != 0:
                 raise ValueError(f"the reference slicer {half} {slicer} was trimmed")
             found[(half, slicer)] = point
     return found
 
 
-def check_codes(found, level, slope):
-    """Refuse a run whose applied codes are not cal_level's, solved from its own trims and the slope."""
-    for (half, slicer), point in found.items():
-        expected = logic_model.solved_code(int(point["trim"]), int(point["trim_swapped"]), slope,
-                                           targets(level)[slicer])
-        if point["code"] != expected:
-            raise ValueError(f"{half} {slicer} ran at code {point['code']:g}, not the {expected} of its trims")
-
-
 def residuals(seeded, reference):
-    """Each case's residual offset in mV against the reference slicer at the same target, with its trims
-    with swap low and high."""
+    """Each seed's residual offset in mV against the reference slicer at the same operating code."""
     result = {}
     for half, names in HALVES.items():
         for slicer, name in zip(SLICERS, names):
             point, nominal = seeded[(half, slicer)], reference[(REFERENCE_HALF, slicer)]
-            result[name] = (point["threshold_mv"] - nominal["threshold_mv"], int(point["trim"]),
-                            int(point["trim_swapped"]))
+            result[name] = (point["threshold_mv"] - nominal["threshold_mv"], int(point["trim"]))
     return result
 
 
@@ -176,22 +141,18 @@ def worst(found):
     """The largest magnitude of the residuals."""
     if not found:
         raise ValueError("no residual to judge")
-    return max(abs(value) for value, *_ in found.values())
+    return max(abs(value) for value, _ in found.values())
 
 
 def setting_for(corner):
     return blocks.Setting.from_environment(corner, "slicer")
 
 
-def summary(reference_figures, seeded_figures, level, slope):
-    """Printed figures from the two runs' figures at a level code and slope: the worst residual, each
-    case's residual and trims, the count of slicers whose trims ended at the dac's end and the slope, with
-    notes on operating codes clamped there."""
-    slope = check_slope(slope)
+def summary(reference_figures, seeded_figures):
+    """Printed figures from the two runs' figures: the worst residual, each seed's residual and trim, and
+    the count of trims that ended at the dac's end, with notes on operating codes clamped there."""
     reference = read_halves(reference_figures, [REFERENCE_HALF], trimmed=False)
     seeded = read_halves(seeded_figures, HALVES)
-    check_codes(reference, level, slope)
-    check_codes(seeded, level, slope)
     if "limit_hits" not in seeded_figures:
         raise ValueError("the offset bench printed no limit_hits")
     hits = spice.number("offset", "limit_hits", seeded_figures["limit_hits"])
@@ -199,23 +160,14 @@ def summary(reference_figures, seeded_figures, level, slope):
         raise ValueError(f"the offset bench printed limit_hits = {seeded_figures['limit_hits']}, not a count")
     found = residuals(seeded, reference)
     printed = {"offset_mv": worst(found)}
-    for name, (value, trim, swapped) in found.items():
+    for name, (value, trim) in found.items():
         label = "forced" if name == FORCED else f"seed_{name}"
         printed[f"offset_{label}_mv"] = value
         printed[f"trim_{label}"] = trim
-        printed[f"trim_swapped_{label}"] = swapped
     printed["limit_hits"] = int(hits)
-    printed["strongarm_slope"] = slope
     notes = [f"{name} runs at code {int(seeded[(half, slicer)]['code'])}, the end of the dac"
              for half, names in HALVES.items() for slicer, name in zip(SLICERS, names)
              if abs(seeded[(half, slicer)]["code"]) >= 63]
-    rechecked = spice.number("offset", "trim_rechecked", seeded_figures.get("trim_rechecked"))
-    if rechecked < 0 or rechecked != round(rechecked):
-        raise ValueError(f"the offset bench printed trim_rechecked = {seeded_figures.get('trim_rechecked')}, "
-                         f"not a count")
-    if rechecked:
-        notes.append(f"{rechecked:g} trim decisions unresolved at their read were read again before the next "
-                     f"latch edge")
     for run, figures in (("reference", reference_figures), ("seeded", seeded_figures)):
         unconfirmed = spice.number("offset", "points_unfinished", figures.get("points_unfinished"))
         if unconfirmed:
@@ -226,19 +178,11 @@ def summary(reference_figures, seeded_figures, level, slope):
 
 def run(corner):
     setting = setting_for(corner)
-    text = DECK.read_text()
-    level = int(deck_parameter(text, f"level_code_{setting.corner}"))
-    bias = int(deck_parameter(text, f"bias_code_{setting.corner}"))
-
-    # slope measured at the corner's bias code, as the training writes it into the register
-    slope = check_slope(blocks.strongarm_slope(blocks.slicer_gains(setting, bias, rate=16)))
-
-    deck = compose(setting.corner, reference=True, slope=slope)
-    _, reference = setting.simulate(deck, "offset_reference")
+    _, reference = setting.simulate(compose(setting.corner, reference=True), "offset_reference")
     estimates = {slicer: point["threshold_mv"] * 1e-3
                  for (_, slicer), point in read_halves(reference, [REFERENCE_HALF], trimmed=False).items()}
-    _, seeded = setting.simulate(compose(setting.corner, estimates=estimates, slope=slope), "offset_trim")
-    return summary(reference, seeded, level, slope)
+    _, seeded = setting.simulate(compose(setting.corner, estimates=estimates), "offset_trim")
+    return summary(reference, seeded)
 
 
 def main():

@@ -30,14 +30,12 @@ def channel_entry(transfers, termination, kick, peak, rate=16):
     return {"peak_code": int(peak), "codes": codes}
 
 
-def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, gains, channel, peak, curve, command,
-               rate=16):
+def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, channel, peak, curve, command, rate=16):
     """The model's parameters of this run at one rate, in the form that the logic cases generator writes.
-    memory is the fraction and where it comes from, and gains the slicer's gain at each signed code."""
+    memory is the fraction and where it comes from."""
     unit_interval_at(rate)
     codes, thresholds = table
     memory, memory_source = memory
-    gains = logic_cases.gain_entry(gains)
     return {"generated": f"written by {command}, not edited by hand",
             "corner": corner,
             "rate": rate,
@@ -56,9 +54,6 @@ def parameters(corner, vdd, load, kick, memory, errors, bias, table, noise, gain
             "table_thresholds_mv": [round(float(value) * 1e3, 4) for value in thresholds],
             "offset_mv": round(float(np.interp(0, codes, thresholds)) * 1e3, 4),
             "slicer_noise_mv_rms": {name: round(value, 4) for name, value in noise.items()},
-            "gain_note": f"slicer gain from its input to the StrongARM's input at bias code {bias} and {rate} GBd, "
-                         "from the gain bench's circuit",
-            "slicer_gains": gains,
             "channels": {f"{LENGTH_MM}mm_{rate}gbd": channel},
             "compression": {str(peak): logic_cases.curve_entry(curve)}}
 

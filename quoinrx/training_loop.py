@@ -6,7 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from quoinrx import blocks, logic_loop, logic_model
+from quoinrx import logic_loop, logic_model
 from quoinrx.logic_model import HALVES, SLICERS
 
 LENGTH_MM = 20
@@ -77,18 +77,16 @@ async def bias_search(dut):
 @cocotb.test()
 async def train_model(dut):
     """rx_logic from reset to ready on this run's parameters, every slicer without mismatch and L1
-    without offset or noise, as in the lane deck, with the gain slope fitted to this run's gains."""
+    without offset or noise, as in the lane deck."""
     path = parameters_path()
     data = json.loads(path.read_text())
     corner, rate = data["corner"], rate_of(data)
     offsets = {(half, slicer): 0.0 for half in HALVES for slicer in SLICERS}
     # l1 reads the replica sweep as the bias search does. At tt the replica lies 0.9 mV under vref at
     # code 5, so the slicer noise on l1 would move the trained code off the lane's
-    bench = logic_loop.Bench(dut, corner, LENGTH_MM, SEED, pair_offsets=offsets, strongarm_offsets=offsets,
-                             l1_offset=0.0, folder=path.parent, l1_noise=False)
-    slope = blocks.strongarm_slope(logic_model.gain_table(data["slicer_gains"]))
+    bench = logic_loop.Bench(dut, corner, LENGTH_MM, SEED, offsets=offsets, l1_offset=0.0, folder=path.parent,
+                             l1_noise=False)
     await bench.start(rate)
-    await bench.write(logic_loop.SLOPE, slope)
 
     # at 8 GBd the bench clock runs at 4 GHz from reset, so the rate write is confirmed at once
     if rate != 16:
@@ -99,8 +97,7 @@ async def train_model(dut):
     ready = await bench.train(rate, peak)
     if ready is not None:
         found = await bench.registers()
-        bench.figures.update({"peak_code": peak, "bias_code": found["bias_code"], "level": found["level"],
-                              "slope": found["slope"]})
+        bench.figures.update({"peak_code": peak, "bias_code": found["bias_code"], "level": found["level"]})
         bench.figures.update({f"code_{half}_{slicer}": found[f"code_{half}_{slicer}"]
                               for half in HALVES for slicer in SLICERS})
     record("train_model", bench.figures, bench.errors)

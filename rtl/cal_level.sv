@@ -3,22 +3,20 @@
 module cal_level #(
     parameter int LOOP_CYCLES = 6
 ) (
-    input  logic                  ck1,
-    input  logic                  rst_n,
-    input  logic                  run,
-    input  logic [31:0]           word,
-    input  logic [15:0]           error,
-    input  logic [5:0]            ratio,
-    input  logic [7:0][13:0]      bases,
-    input  logic [7:0][1:0][15:0] reciprocals,
-    input  logic [7:0][1:0]       floored,
-    output logic [5:0]            level,
-    output logic [7:0][6:0]       codes,
-    output logic                  done,
-    output logic                  limit
+    input  logic            ck1,
+    input  logic            rst_n,
+    input  logic            run,
+    input  logic [31:0]     word,
+    input  logic [15:0]     error,
+    input  logic [5:0]      ratio,
+    input  logic [7:0][6:0] trims,
+    output logic [5:0]      level,
+    output logic [7:0][6:0] codes,
+    output logic            done,
+    output logic            limit
 );
 
-    // a level change passes the numerator, code and output registers before the loop, and the
+    // a level change passes the outer, code and output registers before the loop, and the
     // word counts one more
     localparam int WAIT = LOOP_CYCLES + 4;
     localparam int COUNTED_WORDS = 2;
@@ -31,32 +29,36 @@ module cal_level #(
 
     typedef enum logic [1:0] {IDLE, SPREAD, MEDIAN, FINISHED} state_t;
 
-    state_t             state;
-    logic [3:0]         count;
-    logic [15:0]        plus_three;
-    logic [15:0]        plus_three_above;
-    logic [4:0]         word_above;
-    logic [4:0]         word_outer;
-    logic [4:0]         word_outer_above;
-    logic [5:0]         above;
-    logic [5:0]         outer;
-    logic [5:0]         outer_above;
-    logic [5:0]         above_total;
-    logic [5:0]         outer_total;
-    logic [5:0]         outer_above_total;
-    logic               up;
-    logic               down;
-    logic               last_up;
-    logic               moved;
-    logic [2:0]         reversals;
-    logic [6:0]         updates;
-    logic [11:0]        sum;
-    logic [5:0]         stepped;
-    logic [5:0]         average;
-    logic [11:0]        product;
-    logic [5:0]         offset;
-    logic [3:0][6:0]    targets;
-    logic [7:0]         clamped;
+    state_t            state;
+    logic [3:0]        count;
+    logic [15:0]       plus_three;
+    logic [15:0]       plus_three_above;
+    logic [4:0]        word_above;
+    logic [4:0]        word_outer;
+    logic [4:0]        word_outer_above;
+    logic [5:0]        above;
+    logic [5:0]        outer;
+    logic [5:0]        outer_above;
+    logic [5:0]        above_total;
+    logic [5:0]        outer_total;
+    logic [5:0]        outer_above_total;
+    logic              up;
+    logic              down;
+    logic              last_up;
+    logic              moved;
+    logic [2:0]        reversals;
+    logic [6:0]        updates;
+    logic [11:0]       sum;
+    logic [5:0]        stepped;
+    logic [5:0]        average;
+    logic [11:0]       product;
+    logic [5:0]        offset;
+    logic [7:0][6:0]   next_codes;
+    logic [7:0]        next_clamped;
+    logic [7:0]        clamped;
+    logic signed [7:0] target [4];
+    logic signed [7:0] total;
+    logic [6:0]        trim;
 
     // word counts
     always_comb begin
@@ -110,25 +112,39 @@ module cal_level #(
 
     assign average = 6'((sum + 12'd32) >> 6);
 
-    // targets from level and ratio, and each slicer's code solved from them in two registers
+    // thresholds from level and trims
     assign product = ratio * level;
-    assign offset = 6'((product + 12'd32) >> 6);
-    assign targets[0] = 7'd0 - {1'b0, offset};
-    assign targets[1] = '0;
-    assign targets[2] = {1'b0, offset};
-    assign targets[3] = {1'b0, level};
+    assign target[0] = -$signed({2'b0, offset});
+    assign target[1] = '0;
+    assign target[2] = $signed({2'b0, offset});
+    assign target[3] = $signed({2'b0, level});
 
-    for (genvar i = 0; i < 8; i++) begin : solved
-        cal_code arithmetic (
-            .ck1         (ck1),
-            .rst_n       (rst_n),
-            .target      (targets[i % 4]),
-            .base        (bases[i]),
-            .reciprocals (reciprocals[i]),
-            .floored     (floored[i]),
-            .code        (codes[i]),
-            .clamped     (clamped[i])
-        );
+    always_comb begin
+        for (int h = 0; h < 2; h++) begin
+            for (int s = 0; s < 4; s++) begin
+                trim = trims[4 * h + s];
+                total = 8'($signed(trim)) + target[s];
+                next_clamped[4 * h + s] = total > 8'sd63 || total < -8'sd63;
+                if (total > 8'sd63)
+                    next_codes[4 * h + s] = 7'sd63;
+                else if (total < -8'sd63)
+                    next_codes[4 * h + s] = -7'sd63;
+                else
+                    next_codes[4 * h + s] = 7'(total);
+            end
+        end
+    end
+
+    always_ff @(posedge ck1 or negedge rst_n) begin
+        if (!rst_n) begin
+            offset  <= '0;
+            codes   <= '0;
+            clamped <= '0;
+        end else begin
+            offset  <= 6'((product + 12'd32) >> 6);
+            codes   <= next_codes;
+            clamped <= next_clamped;
+        end
     end
 
     always_ff @(posedge ck1 or negedge rst_n) begin

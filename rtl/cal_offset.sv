@@ -9,9 +9,7 @@ module cal_offset #(
     input  logic [31:0]     word,
     input  logic [15:0]     error,
     output logic [7:0][6:0] trims,
-    output logic [7:0][6:0] swapped_trims,
     output logic [7:0][6:0] codes,
-    output logic            swap,
     output logic            done,
     output logic            limit
 );
@@ -58,15 +56,13 @@ module cal_offset #(
     always_comb begin
         for (int h = 0; h < 2; h++) begin
             for (int k = 0; k < 8; k++) begin
-                // the pins leave t_low on the lsb, t_mid on the msb and t_high inverted on the lsb. Swap
-                // inverts every slicer, so it inverts the msb and the error bit, while the lsb is the xor
-                // of the slicer under trim and a pinned one, both inverted, and keeps its sense
+                // the pins leave t_low on the lsb, t_mid on the msb and t_high inverted on the lsb
                 case (pass)
                     2'd0: decisions[8 * h + k] = word[4 * k + 2 * h];
-                    2'd1: decisions[8 * h + k] = word[4 * k + 2 * h + 1] ^ swap;
+                    2'd1: decisions[8 * h + k] = word[4 * k + 2 * h + 1];
                     default: decisions[8 * h + k] = ~word[4 * k + 2 * h];
                 endcase
-                error_decisions[8 * h + k] = error[2 * k + h] ^ swap;
+                error_decisions[8 * h + k] = error[2 * k + h];
             end
         end
     end
@@ -136,29 +132,25 @@ module cal_offset #(
 
     always_ff @(posedge ck1 or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            pass          <= '0;
-            bit_index     <= 3'd6;
-            count         <= '0;
-            data_trial    <= {MIDDLE, MIDDLE};
-            error_trial   <= {MIDDLE, MIDDLE};
-            data_ones     <= '0;
-            error_ones    <= '0;
-            trims         <= '0;
-            swapped_trims <= '0;
-            swap          <= 1'b0;
-            done          <= 1'b0;
-            limit         <= 1'b0;
+            state       <= IDLE;
+            pass        <= '0;
+            bit_index   <= 3'd6;
+            count       <= '0;
+            data_trial  <= {MIDDLE, MIDDLE};
+            error_trial <= {MIDDLE, MIDDLE};
+            data_ones   <= '0;
+            error_ones  <= '0;
+            trims       <= '0;
+            done        <= 1'b0;
+            limit       <= 1'b0;
         end else if (!run) begin
             state <= IDLE;
-            swap  <= 1'b0;
             done  <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     state       <= SEARCH;
                     pass        <= '0;
-                    swap        <= 1'b0;
                     bit_index   <= 3'd6;
                     count       <= '0;
                     data_trial  <= {MIDDLE, MIDDLE};
@@ -184,28 +176,19 @@ module cal_offset #(
                             bit_index <= bit_index - 3'd1;
                         end else begin
                             for (int h = 0; h < 2; h++) begin
-                                if (swap)
-                                    swapped_trims[4 * h + int'(pass)] <= signed_code(data_kept[h]);
-                                else
-                                    trims[4 * h + int'(pass)] <= signed_code(data_kept[h]);
-                                if (pass == 2'd0 && swap)
-                                    swapped_trims[4 * h + 3] <= signed_code(error_kept[h]);
-                                else if (pass == 2'd0)
+                                trims[4 * h + int'(pass)] <= signed_code(data_kept[h]);
+                                if (pass == 2'd0)
                                     trims[4 * h + 3] <= signed_code(error_kept[h]);
                             end
                             if (at_limit(data_kept[0]) || at_limit(data_kept[1])
                                     || (pass == 2'd0 && (at_limit(error_kept[0]) || at_limit(error_kept[1]))))
                                 limit <= 1'b1;
-                            data_trial  <= {MIDDLE, MIDDLE};
-                            error_trial <= {MIDDLE, MIDDLE};
-                            bit_index   <= 3'd6;
-
-                            // each pass searches with swap low, then again with swap high
-                            swap <= !swap;
-                            if (swap && pass == 2'd2) begin
+                            data_trial <= {MIDDLE, MIDDLE};
+                            bit_index  <= 3'd6;
+                            if (pass == 2'd2) begin
                                 done  <= 1'b1;
                                 state <= FINISHED;
-                            end else if (swap) begin
+                            end else begin
                                 pass <= pass + 2'd1;
                             end
                         end

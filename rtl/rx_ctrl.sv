@@ -8,13 +8,11 @@ module rx_ctrl #(
     input  logic       peaking_written,
     input  logic       rate_written,
     input  logic       ratio_written,
-    input  logic       slope_written,
     input  logic       confirm_written,
     input  logic       bias_done,
     input  logic       bias_limit,
     input  logic       offset_done,
     input  logic       offset_limit,
-    input  logic       solve_done,
     input  logic       level_done,
     input  logic       level_limit,
     input  logic       lock,
@@ -57,7 +55,6 @@ module rx_ctrl #(
     logic        request;
     logic [2:0]  restart;
     logic [2:0]  reached;
-    logic        level_written;
 
     always_comb begin
         case (step)
@@ -70,7 +67,6 @@ module rx_ctrl #(
 
     // a write reruns from its own step, unless training has yet to reach that step
     assign reached = step == FAILED ? failed_step : step;
-    assign level_written = ratio_written || slope_written;
 
     always_comb begin
         request = 1'b0;
@@ -87,13 +83,10 @@ module rx_ctrl #(
         end else if (peaking_written && step == FAILED) begin
             request = 1'b1;
             restart = failed_step;
-        end else if (level_written && reached > LEVEL) begin
+        end else if (ratio_written && reached > LEVEL) begin
             request = 1'b1;
             restart = LEVEL;
-        end else if (slope_written && step == LEVEL) begin
-            request = 1'b1;
-            restart = LEVEL;
-        end else if (level_written && step == FAILED) begin
+        end else if (ratio_written && step == FAILED) begin
             request = 1'b1;
             restart = failed_step;
         end
@@ -101,8 +94,7 @@ module rx_ctrl #(
 
     assign run_bias = step == BIAS;
     assign run_offset = step == OFFSET;
-    // the level waits for the codes solved from the trims and the slope
-    assign run_level = step == LEVEL && solve_done;
+    assign run_level = step == LEVEL;
     assign ready = step == READY;
     assign waiting = step == CLOCK;
     assign trim = step == OFFSET;

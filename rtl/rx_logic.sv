@@ -19,7 +19,6 @@ module rx_logic (
     output logic [3:0]  bias_code,
     output logic        trim,
     output logic        chop,
-    output logic        swap,
     output logic [5:0]  a_low_magnitude,
     output logic        a_low_sign,
     output logic [5:0]  a_mid_magnitude,
@@ -48,14 +47,12 @@ module rx_logic (
     logic [31:0]     word;
     logic [15:0]     error;
     logic [5:0]      ratio;
-    logic [7:0]      slope;
     logic [8:0]      override;
     logic [3:0]      bias_override;
     logic [7:0][6:0] slicer_override;
     logic            peaking_written;
     logic            rate_written;
     logic            ratio_written;
-    logic            slope_written;
     logic            confirm_written;
     logic            errors_cleared;
     logic [2:0]      step;
@@ -76,15 +73,9 @@ module rx_logic (
     logic            bias_done;
     logic            bias_limit;
     logic [7:0][6:0] trims;
-    logic [7:0][6:0] swapped_trims;
     logic [7:0][6:0] offset_codes;
-    logic            offset_swap;
     logic            offset_done;
     logic            offset_limit;
-    logic [7:0][13:0]      bases;
-    logic [7:0][1:0][15:0] reciprocals;
-    logic [7:0][1:0]       floored;
-    logic            solve_done;
     logic [5:0]      level;
     logic [7:0][6:0] level_codes;
     logic            level_done;
@@ -94,7 +85,6 @@ module rx_logic (
     logic [7:0][6:0] applied;
     logic [7:0][6:0] codes;
     logic [7:0][6:0] trim_codes;
-    logic [7:0][6:0] swapped_codes;
 
     function automatic logic [6:0] sign_magnitude(input logic [6:0] code);
         return code >= 7'd64 ? 7'd0 - code : code + 7'd64;
@@ -123,21 +113,18 @@ module rx_logic (
         .peaking         (peaking),
         .rate            (rate),
         .ratio           (ratio),
-        .slope           (slope),
         .override        (override),
         .bias_override   (bias_override),
         .slicer_override (slicer_override),
         .peaking_written (peaking_written),
         .rate_written    (rate_written),
         .ratio_written   (ratio_written),
-        .slope_written   (slope_written),
         .confirm_written (confirm_written),
         .errors_cleared  (errors_cleared),
         .bias_code       (bias_code),
         .level           (level),
         .codes           (codes),
         .trims           (trim_codes),
-        .swapped_trims   (swapped_codes),
         .ready           (ready),
         .lock            (lock),
         .step            (step),
@@ -156,13 +143,11 @@ module rx_logic (
         .peaking_written (peaking_written),
         .rate_written    (rate_written),
         .ratio_written   (ratio_written),
-        .slope_written   (slope_written),
         .confirm_written (confirm_written),
         .bias_done       (bias_done),
         .bias_limit      (bias_limit),
         .offset_done     (offset_done),
         .offset_limit    (offset_limit),
-        .solve_done      (solve_done),
         .level_done      (level_done),
         .level_limit     (level_limit),
         .lock            (lock),
@@ -193,47 +178,29 @@ module rx_logic (
     );
 
     cal_offset #(.LOOP_CYCLES(LOOP_CYCLES)) offset_calibration (
-        .ck1           (ck1),
-        .rst_n         (rst_n),
-        .run           (run_offset),
-        .word          (word),
-        .error         (error),
-        .trims         (trims),
-        .swapped_trims (swapped_trims),
-        .codes         (offset_codes),
-        .swap          (offset_swap),
-        .done          (offset_done),
-        .limit         (offset_limit)
-    );
-
-    // cal_offset holds done for a cycle after its step ends, so only its first cycle starts the solve
-    cal_solve code_solve (
-        .ck1           (ck1),
-        .rst_n         (rst_n),
-        .start         ((offset_done && run_offset) || slope_written),
-        .slope         (slope),
-        .trims         (trims),
-        .swapped_trims (swapped_trims),
-        .bases         (bases),
-        .reciprocals   (reciprocals),
-        .floored       (floored),
-        .done          (solve_done)
+        .ck1   (ck1),
+        .rst_n (rst_n),
+        .run   (run_offset),
+        .word  (word),
+        .error (error),
+        .trims (trims),
+        .codes (offset_codes),
+        .done  (offset_done),
+        .limit (offset_limit)
     );
 
     cal_level #(.LOOP_CYCLES(LOOP_CYCLES)) level_calibration (
-        .ck1           (ck1),
-        .rst_n         (rst_n),
-        .run           (run_level),
-        .word          (word),
-        .error         (error),
-        .ratio         (ratio),
-        .bases         (bases),
-        .reciprocals   (reciprocals),
-        .floored       (floored),
-        .level         (level),
-        .codes         (level_codes),
-        .done          (level_done),
-        .limit         (level_limit)
+        .ck1   (ck1),
+        .rst_n (rst_n),
+        .run   (run_level),
+        .word  (word),
+        .error (error),
+        .ratio (ratio),
+        .trims (trims),
+        .level (level),
+        .codes (level_codes),
+        .done  (level_done),
+        .limit (level_limit)
     );
 
     prbs7_check pattern_check (
@@ -259,7 +226,6 @@ module rx_logic (
             if (override[i + 1])
                 applied[i] = slicer_override[i];
             trim_codes[i] = sign_magnitude(trims[i]);
-            swapped_codes[i] = sign_magnitude(swapped_trims[i]);
         end
     end
 
@@ -270,7 +236,6 @@ module rx_logic (
             bias_code <= 4'd8;
             trim      <= 1'b0;
             chop      <= 1'b0;
-            swap      <= 1'b0;
             ready     <= 1'b0;
             flag      <= 1'b0;
         end else begin
@@ -278,7 +243,6 @@ module rx_logic (
             bias_code <= override[0] ? bias_override : searched_code;
             trim      <= trimming;
             chop      <= searching_chop;
-            swap      <= trimming && offset_swap;
             ready     <= trained;
             flag      <= raised;
         end

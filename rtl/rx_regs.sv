@@ -14,21 +14,18 @@ module rx_regs (
     output logic [2:0]      peaking,
     output logic            rate,
     output logic [5:0]      ratio,
-    output logic [7:0]      slope,
     output logic [8:0]      override,
     output logic [3:0]      bias_override,
     output logic [7:0][6:0] slicer_override,
     output logic            peaking_written,
     output logic            rate_written,
     output logic            ratio_written,
-    output logic            slope_written,
     output logic            confirm_written,
     output logic            errors_cleared,
     input  logic [3:0]      bias_code,
     input  logic [5:0]      level,
     input  logic [7:0][6:0] codes,
     input  logic [7:0][6:0] trims,
-    input  logic [7:0][6:0] swapped_trims,
     input  logic            ready,
     input  logic            lock,
     input  logic [2:0]      step,
@@ -52,13 +49,10 @@ module rx_regs (
     localparam logic [7:0] BIAS_CODE = 8'h20;
     localparam logic [7:0] LEVEL = 8'h24;
     localparam logic [7:0] PRBS_ERRORS = 8'h28;
-    localparam logic [7:0] SLOPE = 8'h2C;
     localparam logic [2:0] SLICER_OVERRIDE = 3'd2;
     localparam logic [2:0] CODE = 3'd3;
     localparam logic [2:0] TRIM = 3'd4;
-    localparam logic [2:0] SWAPPED_TRIM = 3'd5;
     localparam logic [5:0] RATIO_DEFAULT = 6'd43;
-    localparam logic [7:0] SLOPE_DEFAULT = 8'd16;
     localparam logic [6:0] PLUS_ZERO = 7'h40;
 
     logic       access;
@@ -92,8 +86,6 @@ module rx_regs (
             prdata = {25'd0, codes[slicer]};
         end else if (block == TRIM) begin
             prdata = {25'd0, trims[slicer]};
-        end else if (block == SWAPPED_TRIM) begin
-            prdata = {25'd0, swapped_trims[slicer]};
         end else begin
             case (paddr)
                 PEAKING: begin
@@ -135,11 +127,6 @@ module rx_regs (
                     writable = 1'b1;
                     in_range = pwdata == 32'd0;
                 end
-                SLOPE: begin
-                    prdata = {24'd0, slope};
-                    writable = 1'b1;
-                    in_range = pwdata < 32'd256;
-                end
                 default: known = 1'b0;
             endcase
         end
@@ -169,7 +156,6 @@ module rx_regs (
     assign peaking_written = pending && written_address == PEAKING;
     assign rate_written = pending && written_address == RATE;
     assign ratio_written = pending && written_address == RATIO;
-    assign slope_written = pending && written_address == SLOPE;
     assign confirm_written = pending && written_address == CLOCK_STABLE;
     assign errors_cleared = pending && written_address == PRBS_ERRORS;
 
@@ -181,7 +167,6 @@ module rx_regs (
             override        <= '0;
             bias_override   <= '0;
             slicer_override <= {8{PLUS_ZERO}};
-            slope           <= SLOPE_DEFAULT;
         end else if (pending) begin
             if (written_address[7:5] == SLICER_OVERRIDE) begin
                 slicer_override[written_address[4:2]] <= written_data[6:0];
@@ -190,7 +175,6 @@ module rx_regs (
                     PEAKING:       peaking <= written_data[2:0];
                     RATE:          rate <= written_data[0];
                     RATIO:         ratio <= written_data[5:0];
-                    SLOPE:         slope <= written_data[7:0];
                     OVERRIDE:      override <= written_data;
                     BIAS_OVERRIDE: bias_override <= written_data[3:0];
                     default: ;

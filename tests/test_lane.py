@@ -284,12 +284,11 @@ def lane_ports(deck):
     return dict(zip(ports, nodes))
 
 
-def test_lane_deck_ties_chop_and_swap_low_and_leaves_the_decision_open():
+def test_lane_deck_ties_chop_low_and_leaves_the_decision_open():
     codes = {(half, slicer): code for half in "ab" for slicer, code in zip(lane.SLICERS, (-30, 2, 29, 44))}
     deck = lane.lane_deck(lane.prbs.prbs7_levels(lane.SYMBOLS), 5, 6, codes, 3e-9, supply=0.7)
     ports = lane_ports(deck)
     assert ports["chop"] == "0"
-    assert ports["swap"] == "0"
     assert ports["replica_decision"] == "replica_decision"
     assert deck.count("replica_decision") == 1
     assert [ports[f"code{bit}"] for bit in (3, 2, 1, 0)] == ["0", "vdd", "vdd", "0"]
@@ -405,42 +404,17 @@ def golden_decks(rate=None):
                                         nodesets=golden.NODESETS, **options)}
 
 
-def logical_lines(deck):
-    """The deck's lines with every continuation joined to the line it continues."""
-    lines = []
-    for line in deck.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def without_swap(deck):
-    """The deck's logical lines with the swap pin's node, which came in after the golden decks, taken out of
-    the Xrx line."""
-    ports = lane_ports(deck)
-    assert ports["swap"] == "0"
-    lines = logical_lines(deck)
-    index = next(number for number, line in enumerate(lines) if line.startswith("Xrx "))
-    words = lines[index].split()
-    del words[1 + list(ports).index("swap")]
-    lines[index] = " ".join(words)
-    return lines
-
-
 @pytest.mark.parametrize("rate", [None, 16])
 @pytest.mark.parametrize("kind", ["operating_point", "transient"])
 def test_lane_deck_at_16_gbd_is_the_deck_before_the_rate_came_in(rate, kind):
-    assert without_swap(golden_decks(rate)[kind]) == [" ".join(line.split()) if line.startswith("Xrx ") else line
-                                                      for line in logical_lines(GOLDEN[kind])]
+    assert golden_decks(rate)[kind] == GOLDEN[kind]
 
 
 def test_lane_deck_at_8_gbd_differs_from_16_in_its_timing_and_rate_pin_alone():
     decks = golden_decks(8)
     for kind in ("operating_point", "transient"):
         ports = lane_ports(decks[kind])
-        assert ports["rate"] == "vdd" and lane_ports(golden_decks(16)[kind])["rate"] == "0"
+        assert ports["rate"] == "vdd" and lane_ports(GOLDEN[kind])["rate"] == "0"
         assert decks[kind].splitlines()[0] == GOLDEN[kind].splitlines()[0].replace("16 GBd", "8 GBd")
 
     # every symbol of the transmitter lasts 125 ps, and the supply is averaged over twice the time

@@ -53,7 +53,7 @@ def test_misses_are_none_when_every_case_passed():
 def test_cases_list_every_test_of_the_loop():
     found = logic_bench.cases()
     assert found[0] == "train_20mm_tt"
-    assert {"untrainable_80mm_ss", "l1_offset_minus3_tt", "strongarm_offset_3sigma_tt", "apb_errors_tt"} <= set(found)
+    assert {"untrainable_80mm_ss", "l1_offset_minus3_tt", "apb_errors_tt"} <= set(found)
     assert "trained" not in found and "rate_change" not in found
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from quoinrx import logic_cases, measure, model, prbs
+from quoinrx import logic_cases, model, prbs
 
 
 def test_search_follows_the_calibration_bench():
@@ -36,15 +36,3 @@ def test_longer_channel_loses_more():
                for length in logic_cases.LENGTHS_MM]
     assert heights[0] > heights[1] > heights[2] > 0
     assert heights[1] / heights[0] == pytest.approx(0.57, abs=0.05)
-
-
-def test_gain_entry_keeps_every_signed_code_in_order():
-    entry = logic_cases.gain_entry({50: 0.63412, 0: 1.158, -34: 0.766, 34: 0.7661})
-    assert entry == {"-34": 0.766, "0": 1.158, "34": 0.7661, "50": 0.6341}
-
-
-@pytest.mark.parametrize("gains", [{}, {34: 0.8, 50: 0.6}, {0: 1.2, 34: float("nan")}, {0: 1.2, 34: 0.0},
-                                   {0: 1.2, 64: 0.5}, {0: 1.2, "34 mV": 0.8}, None])
-def test_gain_entry_refuses_a_garbled_table(gains):
-    with pytest.raises(measure.MeasurementError):
-        logic_cases.gain_entry(gains)

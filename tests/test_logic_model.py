@@ -7,10 +7,7 @@ from quoinrx import eye, logic_model, prbs, words
 from quoinrx.logic_model import PATTERN
 
 
-GAINS = {"0": 1.158, "34": 0.766, "-34": 0.766, "50": 0.634}
-
-
-def corner_data(cursors=(0.0, 10.0, 0.0), first_lag=-1, kickback=0.0, memory=0.0, noise=1e-6, lsb=2.0, gains=GAINS):
+def corner_data(cursors=(0.0, 10.0, 0.0), first_lag=-1, kickback=0.0, memory=0.0, noise=1e-6, lsb=2.0):
     codes = list(range(-63, 64, 9)) + [63]
     codes = sorted(set(codes))
     curve = {"linear_mv": [0.0, 100.0, 1000.0], "output_mv": [0.0, 100.0, 1000.0]}
@@ -20,7 +17,7 @@ def corner_data(cursors=(0.0, 10.0, 0.0), first_lag=-1, kickback=0.0, memory=0.0
             "l1_input_mv": {"16": [40.0 - 10.0 * code for code in range(16)]},
             "table_codes": codes, "table_thresholds_mv": [lsb * code for code in codes], "offset_mv": 0.0,
             "slicer_noise_mv_rms": {"slicer_noise_mv_rms_p0": noise, "slicer_noise_mv_rms_p41": noise / 2},
-            "slicer_gains": dict(gains), "channels": {"20mm_16gbd": entry}, "compression": {"0": curve}}
+            "channels": {"20mm_16gbd": entry}, "compression": {"0": curve}}
 
 
 def test_threshold_and_code_are_inverse():
@@ -106,16 +103,10 @@ def ideal_codes(corner):
             for slicer, code in zip(logic_model.SLICERS, (-10, 0, 10, 12))}
 
 
-def quiet(corner, seed=1, pair=None, strongarm=None, **options):
-    """A receiver without mismatch but for the offsets given."""
-    zero = {key: 0.0 for key in ideal_codes(corner)}
-    return logic_model.Receiver(corner, 20, seed, pair_offsets={**zero, **(pair or {})},
-                                strongarm_offsets={**zero, **(strongarm or {})}, **options)
-
-
 def test_receiver_decides_the_levels_sent():
     corner = logic_model.Corner(corner_data())
-    msb, lsb, error = quiet(corner).decide(5, ideal_codes(corner), 0, 16, trim=False, swap=0)
+    receiver = logic_model.Receiver(corner, 20, 1, offsets={key: 0.0 for key in ideal_codes(corner)})
+    msb, lsb, error = receiver.decide(5, ideal_codes(corner), 0, 16, trim=False)
     sent = PATTERN[5:21]
     assert [prbs.GRAY_LEVEL[(int(m), int(l))] for m, l in zip(msb, lsb)] == list(sent)
     assert list(error) == list((sent == 3).astype(int))
@@ -124,8 +115,10 @@ def test_receiver_decides_the_levels_sent():
 def test_receiver_offset_adds_to_the_threshold():
     corner = logic_model.Corner(corner_data())
     codes = ideal_codes(corner)
-    offsets = {("a", "error"): -16.0, ("b", "error"): 12.0}
-    _, _, error = quiet(corner, pair=offsets).decide(0, codes, 0, 16, trim=False, swap=0)
+    offsets = {key: 0.0 for key in codes}
+    offsets[("a", "error")] = -16.0
+    offsets[("b", "error")] = 12.0
+    _, _, error = logic_model.Receiver(corner, 20, 1, offsets=offsets).decide(0, codes, 0, 16, trim=False)
     sent = PATTERN[:16]
     assert list(error[0::2]) == list((sent[0::2] >= 1).astype(int))
     assert list(error[1::2]) == [0] * 8
@@ -135,43 +128,9 @@ def test_receiver_in_trim_sees_only_its_offset():
     corner = logic_model.Corner(corner_data())
     codes = {key: 0 for key in ideal_codes(corner)}
     offsets = {key: (-5.0 if key[0] == "a" else 5.0) for key in codes}
-    msb, lsb, error = quiet(corner, pair=offsets).decide(0, codes, 0, 16, trim=True, swap=0)
+    msb, lsb, error = logic_model.Receiver(corner, 20, 1, offsets=offsets).decide(0, codes, 0, 16, trim=True)
     assert list(msb) == [1, 0] * 8
     assert list(error) == [1, 0] * 8
-
-
-def test_swap_inverts_the_decisions_and_turns_the_strongarm_offset_alone():
-    corner = logic_model.Corner(corner_data())
-    codes = {key: 0 for key in ideal_codes(corner)}
-    # half a: pair -5, strongarm +2, so -3 mV with swap low and -7 mV with swap high, reading high in
-    # both once the inversion is undone. Half b: pair -2, strongarm +4, so +2 and -6 mV
-    pair = {key: (-5.0 if key[0] == "a" else -2.0) for key in codes}
-    strongarm = {key: (2.0 if key[0] == "a" else 4.0) for key in codes}
-    receiver = quiet(corner, pair=pair, strongarm=strongarm)
-    msb, _, error = receiver.decide(0, codes, 0, 16, trim=True, swap=0)
-    assert list(msb) == [1, 0] * 8 and list(error) == [1, 0] * 8
-    msb, _, error = receiver.decide(0, codes, 0, 16, trim=True, swap=1)
-    assert list(msb) == [0, 0] * 8 and list(error) == [0, 0] * 8
-    assert receiver.offset(("a", "mid"), 0, 0) == pytest.approx(-3.0)
-    assert receiver.offset(("b", "mid"), 0, 1) == pytest.approx(-6.0)
-
-
-def test_swap_through_the_decoder_inverts_the_msb_and_keeps_the_lsb_of_the_pins():
-    corner = logic_model.Corner(corner_data())
-    low, high = {}, {}
-    for half in logic_model.HALVES:
-        # low under trim with mid and high pinned high, and high under trim with low and mid pinned low
-        low.update({(half, "low"): 0, (half, "mid"): 63, (half, "high"): 63, (half, "error"): 0})
-        high.update({(half, "low"): -63, (half, "mid"): -63, (half, "high"): 0, (half, "error"): 0})
-    pair = {("a", "low"): -4.0, ("a", "high"): -4.0, ("b", "low"): 4.0, ("b", "high"): 4.0}
-    receiver = quiet(corner, pair=pair)
-    for swap in (0, 1):
-        _, lsb, _ = receiver.decide(0, low, 0, 16, trim=True, swap=swap)
-        assert list(lsb) == [1, 0] * 8
-        _, lsb, _ = receiver.decide(0, high, 0, 16, trim=True, swap=swap)
-        assert list(lsb) == [0, 1] * 8
-        msb, _, _ = receiver.decide(0, high, 0, 16, trim=True, swap=swap)
-        assert list(msb) == [1 - swap] * 16
 
 
 def test_receiver_l1_chop_swaps_the_input_not_the_offset():
@@ -199,27 +158,16 @@ def test_receiver_l1_without_noise_reads_only_the_sweep():
 
 def test_receiver_is_the_same_for_a_fixed_seed():
     corner = logic_model.Corner(corner_data(noise=5.0))
-    runs = [logic_model.Receiver(corner, 20, seed).decide(0, ideal_codes(corner), 0, 16, trim=True, swap=0)
-            for seed in (3, 3, 4)]
+    runs = [logic_model.Receiver(corner, 20, seed).decide(0, ideal_codes(corner), 0, 16, trim=True) for seed in (3, 3, 4)]
     assert all(np.array_equal(a, b) for a, b in zip(runs[0], runs[1]))
     assert not all(np.array_equal(a, b) for a, b in zip(runs[0], runs[2]))
 
 
 def test_ideal_codes_follow_the_table_and_the_offset_sign():
     corner = logic_model.Corner(corner_data(lsb=3.5))
-    assert logic_model.ideal_trim(corner, 7.0, 0.0) == pytest.approx(-2.0)
-    assert logic_model.ideal_trim(corner, -7.0, 0.0) == pytest.approx(2.0)
-    assert logic_model.ideal_code(corner, 70.0, -7.0, 0.0) == pytest.approx(22.0)
-
-
-def test_ideal_codes_grow_the_strongarm_offset_with_the_gain_ratio():
-    corner = logic_model.Corner(corner_data(lsb=3.5, gains={"0": 1.0, "34": 0.5}))
-    # the ratio is 1 + |code| / 34, so at code 34 a StrongARM offset of 3.5 mV counts double
-    assert logic_model.ideal_code(corner, 126.0, 0.0, 3.5) == pytest.approx(34.0, abs=0.01)
-    assert logic_model.ideal_code(corner, 0.0, 0.0, 3.5, swap=1) == pytest.approx(1.0 / (1 - 1 / 34.0), abs=0.01)
-    assert logic_model.ideal_code(corner, 0.0, 0.0, -3.5, swap=1) == pytest.approx(-1.0 / (1 - 1 / 34.0), abs=0.01)
-    with pytest.raises(logic_model.ModelError, match="falling"):
-        logic_model.ideal_code(corner, 0.0, 0.0, -140.0)
+    assert logic_model.ideal_trim(corner, 7.0) == pytest.approx(-2.0)
+    assert logic_model.ideal_trim(corner, -7.0) == pytest.approx(2.0)
+    assert logic_model.ideal_code(corner, 70.0, -7.0) == pytest.approx(22.0)
 
 
 def dither(values, interval=10, start=3, lead=(30, 31, 33), final=None, delay=2, tail=4):
@@ -280,9 +228,11 @@ def test_receiver_agrees_with_the_eye_decisions(monkeypatch):
     data = corner_data(cursors=(3.0, 40.0, 8.0, -2.0), kickback=0.02, memory=0.03)
     corner = logic_model.Corner(data)
     codes = {key: code + 2 for key, code in ideal_codes(corner).items()}
-    receiver = quiet(corner, pair={("a", "error"): 6.0, ("b", "error"): 6.0})
+    offsets = {key: 0.0 for key in codes}
+    offsets[("a", "error")] = offsets[("b", "error")] = 6.0
+    receiver = logic_model.Receiver(corner, 20, 1, offsets=offsets)
     periods = 4
-    mine = np.concatenate([receiver.decide(16 * k, codes, 0, 16, trim=False, swap=0)[2]
+    mine = np.concatenate([receiver.decide(16 * k, codes, 0, 16, trim=False)[2]
                            for k in range(periods * PATTERN.size // 16)])
 
     unit = logic_model.UNIT_INTERVALS[16]
@@ -295,97 +245,3 @@ def test_receiver_agrees_with_the_eye_decisions(monkeypatch):
     settled = slice(2 * PATTERN.size, mine.size)
     assert np.array_equal(mine[settled], theirs[settled])
     assert 0 < mine[settled].mean() < 0.5
-
-
-def test_gain_ratio_is_linear_in_the_code_size_and_continues_past_the_table():
-    corner = logic_model.Corner(corner_data(gains={"0": 1.2, "34": 0.8, "-34": 0.6, "50": 0.6}))
-    # both signs of 34 averaged to 0.7, so 12/7 there and 2 at 50, and 0.25/16 a code beyond
-    assert corner.gain_ratio(0) == pytest.approx(1.0)
-    assert corner.gain_ratio(-34) == pytest.approx(12 / 7)
-    assert corner.gain_ratio(17) == pytest.approx((1 + 12 / 7) / 2)
-    assert corner.gain_ratio(-50) == pytest.approx(2.0)
-    assert corner.gain_ratio(42) == pytest.approx((12 / 7 + 2) / 2)
-    slope = (2.0 - 12 / 7) / 16
-    assert corner.gain_ratio(63) == pytest.approx(2.0 + 13 * slope)
-
-
-@pytest.mark.parametrize("gains", [None, {}, {"34": 0.8, "50": 0.6}, {"0": 1.2}, {"0": 1.2, "34": "x"},
-                                   {"0": 1.2, "3.5": 0.9}, {"0": 1.2, "34": 0.0}, {"0": 1.2, "34": float("nan")},
-                                   {"0": -1.2, "34": 0.8}, {"0": 1.2, "80": 0.5}, [1.2, 0.8]])
-def test_corner_refuses_a_missing_or_garbled_gain_table(gains):
-    data = corner_data()
-    data["slicer_gains"] = gains
-    with pytest.raises(logic_model.ModelError):
-        logic_model.Corner(data)
-
-
-def test_corner_refuses_parameters_without_a_gain_table():
-    data = corner_data()
-    del data["slicer_gains"]
-    with pytest.raises(logic_model.ModelError, match="slicer_gains"):
-        logic_model.Corner(data)
-
-
-def test_receiver_refuses_an_offset_for_no_slicer():
-    corner = logic_model.Corner(corner_data())
-    with pytest.raises(logic_model.ModelError):
-        logic_model.Receiver(corner, 20, 1, strongarm_offsets={("c", "error"): 30.0})
-
-
-def test_receiver_draws_ten_millivolt_pairs_and_strongarms_apart_from_what_a_case_forces():
-    corner = logic_model.Corner(corner_data())
-    drawn = [logic_model.Receiver(corner, 20, seed) for seed in range(200)]
-    for name in ("pair_offsets", "strongarm_offsets"):
-        values = np.array([list(getattr(receiver, name).values()) for receiver in drawn]).ravel()
-        assert np.std(values) == pytest.approx(logic_model.MISMATCH_SIGMA_MV, rel=0.1)
-    pairs = np.array([list(receiver.pair_offsets.values()) for receiver in drawn]).ravel()
-    strongarms = np.array([list(receiver.strongarm_offsets.values()) for receiver in drawn]).ravel()
-    assert abs(np.corrcoef(pairs, strongarms)[0, 1]) < 0.1
-    forced = logic_model.Receiver(corner, 20, 5, strongarm_offsets={("a", "error"): -30.0}, l1_offset=3.0)
-    free = logic_model.Receiver(corner, 20, 5)
-    assert forced.strongarm_offsets[("a", "error")] == -30.0
-    assert forced.pair_offsets == free.pair_offsets
-    assert forced.strongarm_offsets[("b", "high")] == free.strongarm_offsets[("b", "high")]
-    assert forced.l1_offset == 3.0
-
-
-@pytest.mark.parametrize("target", [-63, -34, 0, 34, 50, 63])
-def test_solved_code_without_slope_adds_the_first_trim(target):
-    for trim, swapped in ((5, -3), (-7, 2), (0, 0), (12, 12)):
-        assert logic_model.solved_code(trim, swapped, 0, target) == max(-63, min(63, target + trim))
-
-
-def test_solved_code_tells_the_trims_and_the_target_sign_apart():
-    assert logic_model.solved_code(6, -2, 16, 50) == 59
-    assert logic_model.solved_code(-2, 6, 16, 50) == 45
-    assert logic_model.solved_code(6, -2, 16, -34) == -27
-    assert logic_model.solved_code(6, -2, 32, 50) != logic_model.solved_code(6, -2, 16, 50)
-
-
-def applied_trims(pair, strongarm, slope):
-    """Unrounded trims that put a slicer's threshold at zero with swap low and high."""
-    trims = []
-    for sign in (1, -1):
-        trim = 0.0
-        for _ in range(80):
-            trim = -pair - sign * strongarm * (1 + slope * abs(trim) / 1024)
-        trims.append(trim)
-    return trims
-
-
-def ideal_applied(pair, strongarm, slope, target):
-    code = float(target)
-    for _ in range(80):
-        code = target - pair - strongarm * (1 + slope * abs(code) / 1024)
-    return code
-
-
-@pytest.mark.parametrize("pair, strongarm, slope, target", [(2.0, 8.0, 25, 50), (-3.0, -9.0, 25, -34),
-                                                             (3.0, 10.0, 25, 50), (0.0, 9.0, 16, 50)])
-def test_solved_code_lands_on_the_threshold_where_the_first_order_code_misses(pair, strongarm, slope, target):
-    trim, swapped = (round(value) for value in applied_trims(pair, strongarm, slope))
-    ideal = ideal_applied(pair, strongarm, slope, target)
-    # the first-order code takes the gain ratio at the target code
-    first_order = target + (trim + swapped) / 2 + (trim - swapped) / 2 * (1 + slope * abs(target) / 1024)
-    assert abs(logic_model.solved_code(trim, swapped, slope, target) - ideal) <= 1.5
-    assert abs(first_order - ideal) > 1.5

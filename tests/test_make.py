@@ -18,8 +18,6 @@ WRONG = [
     (["lane", "RATE=4"], "RATE must be one of 16 8, not '4'"),
     (["train", "RATE=32"], "RATE must be one of 16 8, not '32'"),
     (["eye", "RATE=16 8"], "RATE must be one of 16 8, not '16 8'"),
-    (["gain", "CORNER=fs"], "CORNER must be one of tt ss ff, not 'fs'"),
-    (["gain", "RATE=12"], "RATE must be one of 16 8, not '12'"),
     (["bench", "DECK=benches/ctle_ac.sp", "RATE=sixteen"], "RATE must be one of 16 8, not 'sixteen'"),
     (["bench"], "DECK must name a deck that exists, one of benches/backend.sp"),
     (["bench", "DECK=benches/nothing.sp"], "DECK must name a deck that exists, one of benches/backend.sp"),
@@ -53,8 +51,6 @@ def test_deck_message_names_every_bench():
     (["train", "CORNER=ss", "RATE=8"], "python3 -m quoinrx.model_bench --corner ss --rate 8"),
     (["eye", "CORNER=ss"], "signoff sim signoff/quoinrx.toml model --corner ss"),
     (["eye", "CORNER=ss"], "python3 -m quoinrx.plots --bathtub --corner ss"),
-    (["gain", "CORNER=ss", "RATE=16"], "python3 -m quoinrx.gain_bench --corner ss --rate 16"),
-    (["gain", "RATE=8"], "python3 -m quoinrx.gain_bench --corner tt --rate 8"),
 ])
 def test_right_values_give_the_recipe(arguments, recipe):
     result = make(*arguments)

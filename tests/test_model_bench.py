@@ -85,7 +85,6 @@ def test_setting_from_signoff(monkeypatch, tmp_path):
 
 SWEEP = [47.1, 36.7, 26.5, 16.6, 6.8, -2.7, -12.1, -21.2, -30.0, -38.7, -47.2, -55.5, -63.7, -71.6, -79.4, -87.0]
 TABLE = (np.array([-63, 0, 63]), np.array([-0.22, 0.0005, 0.22]))
-GAINS = {0: 0.848, 34: 0.565, -34: 0.565, 50: 0.475}
 
 
 TRAINED = {"ready_us": 1.93, "peak_code": 4, "bias_code": 4, "level": 54,
@@ -114,7 +113,6 @@ def flat_benches(monkeypatch, tmp_path, gains=(1.0, 1.1, 1.2, 1.3, 1.6, 1.5, 1.4
     monkeypatch.setattr(blocks, "slicer_noise", lambda setting, bias: noise_figures())
     monkeypatch.setattr(blocks, "replica_sweep", lambda setting, rate: SWEEP)
     monkeypatch.setattr(blocks, "table_at", lambda setting, bias, rate: TABLE)
-    monkeypatch.setattr(blocks, "slicer_gains", lambda setting, bias, rate: dict(GAINS))
     monkeypatch.setattr(blocks, "clock_delay", lambda setting: 30e-12)
     monkeypatch.setattr(model_bench, "setting_for", lambda corner, rate: folder_setting(corner, tmp_path))
     if not icarus:
@@ -155,7 +153,7 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
 
 @pytest.mark.parametrize("fail", [(blocks, "ctle_transfers"), (blocks, "termination"), (blocks, "compression"),
                                   (blocks, "clock_delay"), (blocks, "hold_figures"), (blocks, "slicer_noise"),
-                                  (blocks, "replica_sweep"), (blocks, "table_at"), (blocks, "slicer_gains"),
+                                  (blocks, "replica_sweep"), (blocks, "table_at"),
                                   (training, "bias_search"), (training, "train")])
 def test_bench_exits_non_zero_when_a_bench_fails(monkeypatch, capsys, tmp_path, fail):
     flat_benches(monkeypatch, tmp_path, fail=fail)
@@ -182,8 +180,6 @@ def test_bench_at_8_gbd_runs_every_rated_bench_at_that_rate(monkeypatch, capsys,
     rates = {}
     monkeypatch.setattr(blocks, "replica_sweep", lambda setting, rate: rates.setdefault("sweep", rate) and SWEEP)
     monkeypatch.setattr(blocks, "table_at", lambda setting, bias, rate: rates.setdefault("table", rate) and TABLE)
-    monkeypatch.setattr(blocks, "slicer_gains",
-                        lambda setting, bias, rate: rates.setdefault("gains", rate) and {0: 0.85, 34: 0.5, 50: 0.4})
     folders = []
     monkeypatch.setattr(model_bench, "setting_for",
                         lambda corner, rate: folders.append(rate) or folder_setting(corner, tmp_path))
@@ -191,13 +187,12 @@ def test_bench_at_8_gbd_runs_every_rated_bench_at_that_rate(monkeypatch, capsys,
     model_bench.main()
     output = capsys.readouterr().out
     figures = spice.figures(output)
-    assert rates == {"sweep": 8, "table": 8, "gains": 8} and folders == [8]
+    assert rates == {"sweep": 8, "table": 8} and folders == [8]
     assert figures["bias_code"] == 4
     assert 1.0 < figures["ready_us"] < 10.0
     assert "20 mm channel at 8 GBd" in output
     data = json.loads((tmp_path / "training" / "logic_model_tt.json").read_text())
     assert data["rate"] == 8 and list(data["l1_input_mv"]) == ["8"] and list(data["channels"]) == ["20mm_8gbd"]
-    assert data["slicer_gains"] == {"0": 0.85, "34": 0.5, "50": 0.4}
     assert "--rate 8" in data["generated"]
 
     # the eye is at 125 ps a symbol, so its sampling phase lies near the 8 GBd pulse's peak

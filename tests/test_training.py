@@ -2,9 +2,8 @@ import json
 import numpy as np
 import pytest
 
-from quoinrx import blocks, logic_model, training
+from quoinrx import logic_model, training
 
-GAINS = {0: 1.158, 34: 0.766, -34: 0.766, 50: 0.634}
 SWEEP = [47.1, 36.7, 26.5, 16.6, 6.8, -2.7, -12.1, -21.2, -30.0, -38.7, -47.2, -55.5, -63.7, -71.6, -79.4, -87.0]
 
 
@@ -26,8 +25,7 @@ def test_parameters_load_as_a_logic_case(tmp_path):
     channel = {"peak_code": 2, "codes": [{"phase_ps": 60.0, "eye_mv": 100.0, "first_lag": -1,
                                           "cursors_mv": [5.0, 150.0, 20.0]}] * 8}
     noise = {"slicer_noise_mv_rms_p0": 1.6, "slicer_noise_mv_rms_p41": 1.9, "slicer_noise_mv_rms_m41": 2.1}
-    data = training.parameters("tt", 0.7, 100.0, 0.01, (0.02, "memory_mv_per_v"), SWEEP, 4, table, noise, GAINS, channel, 2,
-                               curve, "a command")
+    data = training.parameters("tt", 0.7, 100.0, 0.01, (0.02, "memory_mv_per_v"), SWEEP, 4, table, noise, channel, 2, curve, "a command")
     corner = logic_model.load("tt", training.write_parameters(tmp_path, data).parent)
     assert corner.table_thresholds[0] == pytest.approx(-219.5)
     assert data["offset_mv"] == pytest.approx(1.0)
@@ -35,16 +33,6 @@ def test_parameters_load_as_a_logic_case(tmp_path):
     assert corner.chosen_peak(20, 16) == 2
     assert corner.l1_input_at(16, 4) == pytest.approx(6.8)
     assert corner.curve(2)[1][-1] == pytest.approx(0.28)
-    assert data["slicer_gains"] == {"-34": 0.766, "0": 1.158, "34": 0.766, "50": 0.634}
-    assert corner.gain_ratio(-50) == pytest.approx(1.158 / 0.634)
-
-
-@pytest.mark.parametrize("gains", [{}, {34: 0.8}, {0: 1.2, 34: -0.8}, {0: 1.2, "x": 0.8}])
-def test_parameters_refuse_a_garbled_gain_table(gains):
-    table = (np.arange(-63, 64, 9), np.arange(-63, 64, 9) * 3.5e-3)
-    with pytest.raises(ValueError):
-        training.parameters("tt", 0.7, 100.0, 0.01, (0.02, "memory_mv_per_v"), SWEEP, 4, table, {}, gains, {}, 2,
-                            (np.zeros(3), np.zeros(3)), "a command")
 
 
 def test_judged_returns_the_figures_of_a_passed_case(tmp_path):
@@ -90,14 +78,6 @@ def test_training_at_8_gbd_writes_the_rate_and_trains_on_its_own_figures(tmp_pat
     for half in "ab":
         assert abs(figures[f"code_{half}_error"] - figures["level"]) <= 2
         assert figures[f"code_{half}_low"] < figures[f"code_{half}_mid"] < figures[f"code_{half}_high"]
-    assert figures["slope"] == blocks.strongarm_slope(logic_model.gain_table(data["slicer_gains"]))
-
-
-def test_training_writes_the_slope_fitted_to_its_gains(tmp_path):
-    data = case_at(16)
-    data["slicer_gains"] = {"0": 1.0, "20": 0.5}
-    figures = training.train(training.write_parameters(tmp_path, data), tmp_path)
-    assert figures["slope"] == round(1024 / 20) != 16
 
 
 def test_training_fails_where_l1_is_read_at_a_rate_with_no_sweep(tmp_path):
@@ -121,8 +101,8 @@ def test_parameters_at_8_gbd_load_as_a_logic_case(tmp_path):
                                           "cursors_mv": [3.0, 160.0, 10.0]}] * 8}
     noise = {"slicer_noise_mv_rms_p0": 1.6, "slicer_noise_mv_rms_p41": 1.9, "slicer_noise_mv_rms_m41": 2.1}
     curve = (np.linspace(-0.3, 0.3, 5), np.linspace(-0.28, 0.28, 5))
-    data = training.parameters("tt", 0.7, 100.0, 0.01, (0.02, "memory_mv_per_v"), SWEEP, 5, table, noise, GAINS, channel,
-                               1, curve, "a command", 8)
+    data = training.parameters("tt", 0.7, 100.0, 0.01, (0.02, "memory_mv_per_v"), SWEEP, 5, table, noise, channel, 1,
+                               curve, "a command", 8)
     corner = logic_model.load("tt", training.write_parameters(tmp_path, data).parent)
     assert data["rate"] == 8 and "8 GBd" in data["table_note"] and "8 GBd" in data["bias_note"]
     assert corner.chosen_peak(20, 8) == 1 and corner.l1_input_at(8, 5) == pytest.approx(-2.7)

@@ -20,7 +20,6 @@ module rx_logic_reset;
     logic [3:0]  bias_code;
     logic        trim;
     logic        chop;
-    logic        swap;
     logic [5:0]  a_low_magnitude;
     logic        a_low_sign;
     logic [5:0]  a_mid_magnitude;
@@ -43,7 +42,7 @@ module rx_logic_reset;
 
     rx_logic core (.*);
 
-    wire [134:0] outputs = {prdata, pready, pslverr, peaking, rate, bias_code, trim, chop, swap,
+    wire [133:0] outputs = {prdata, pready, pslverr, peaking, rate, bias_code, trim, chop,
                             a_low_magnitude, a_low_sign, a_mid_magnitude, a_mid_sign,
                             a_high_magnitude, a_high_sign, a_error_magnitude, a_error_sign,
                             b_low_magnitude, b_low_sign, b_mid_magnitude, b_mid_sign,

@@ -13,11 +13,8 @@ module rx_logic_training;
     localparam logic [7:0] BIAS_CODE = 8'h20;
     localparam logic [7:0] LEVEL = 8'h24;
     localparam logic [7:0] PRBS_ERRORS = 8'h28;
-    localparam logic [7:0] SLOPE = 8'h2C;
     localparam logic [7:0] CODE = 8'h60;
     localparam logic [7:0] TRIM = 8'h80;
-    localparam logic [7:0] SWAPPED_TRIM = 8'hA0;
-    localparam logic [7:0] UNKNOWN = 8'h30;
 
     logic        ck1 = 1'b0;
     logic        rst_n = 1'b0;
@@ -38,7 +35,6 @@ module rx_logic_training;
     logic [3:0]  bias_code;
     logic        trim;
     logic        chop;
-    logic        swap;
     logic [5:0]  a_low_magnitude;
     logic        a_low_sign;
     logic [5:0]  a_mid_magnitude;
@@ -67,11 +63,8 @@ module rx_logic_training;
 
     always #500 ck1 = ~ck1;
 
-    // slicer model in mV, the pair's offset and the strongarm's at code 0, whose share grows as
-    // 1 + GAIN_SLOPE |code| / 1024
-    localparam real GAIN_SLOPE = 16.0;
+    // slicer model in mV
     real offset_mv [8] = '{12.0, -20.0, 7.0, -25.0, -9.0, 15.0, -30.0, 18.0};
-    real strongarm_mv [8] = '{6.0, -9.0, 8.0, 3.0, -7.0, 5.0, 10.0, -4.0};
     real outer_mv = 140.0;
     real noise_mv = 4.0;
     real trim_noise_mv = 0.5;
@@ -83,7 +76,6 @@ module rx_logic_training;
     int settling = 0;
     bit zero_in_lock = 1'b0;
     int delayed [DELAY][8];
-    bit swapped [DELAY];
     int current [8];
     logic [11:0] early_a;
     logic [11:0] early_b;
@@ -109,15 +101,8 @@ module rx_logic_training;
         return amplitude * (($random(seed) % 1000) / 1000.0);
     endfunction
 
-    // swap turns the strongarm's offset against the input and inverts the decision
     function automatic logic above(input int slicer, input real sample_mv);
-        int code;
-        real strongarm;
-        code = delayed[DELAY - 1][slicer];
-        strongarm = strongarm_mv[slicer] * (1.0 + GAIN_SLOPE * (code < 0 ? -code : code) / 1024.0);
-        if (swapped[DELAY - 1])
-            return sample_mv <= code * LSB_MV + offset_mv[slicer] - strongarm;
-        return sample_mv > code * LSB_MV + offset_mv[slicer] + strongarm;
+        return sample_mv > delayed[DELAY - 1][slicer] * LSB_MV + offset_mv[slicer];
     endfunction
 
     // each symbol of the word decided by its half's slicers with the codes of DELAY cycles before
@@ -164,13 +149,9 @@ module rx_logic_training;
         for (int i = 0; i < 8; i++)
             if (delayed[DELAY - 1][i] != delayed[DELAY - 2][i])
                 settling = 2;
-        if (swapped[DELAY - 1] != swapped[DELAY - 2])
-            settling = 2;
-        for (int d = DELAY - 1; d >= 0; d--) begin
+        for (int d = DELAY - 1; d >= 0; d--)
             for (int i = 0; i < 8; i++)
                 delayed[d][i] = d > 0 ? delayed[d - 1][i] : current[i];
-            swapped[d] = d > 0 ? swapped[d - 1] : swap;
-        end
         decide(symbols, trim);
         if (settling > 0 && rst_n && (core.step == 3'd3 || core.step == 3'd4)) begin
             early_a = '1;
@@ -211,15 +192,12 @@ module rx_logic_training;
         end
     end
 
-    // cycles spent in each step of the power-up training, trim cycles and swap cycles outside trim
+    // cycles spent in each step of the power-up training, and trim cycles
     int step_cycles [8];
     int trim_cycles = 0;
-    int stray_swap_cycles = 0;
 
-    always @(posedge ck1) begin
+    always @(posedge ck1)
         if (trim) trim_cycles++;
-        if (swap && !trim) stray_swap_cycles++;
-    end
 
     int written_step;
 
@@ -319,11 +297,7 @@ module rx_logic_training;
         for (int i = 0; i < 8; i++) begin
             read(TRIM + 8'(4 * i), value);
             $display("trim_%0d = %0d", i, from_sign_magnitude(value));
-            read(SWAPPED_TRIM + 8'(4 * i), value);
-            $display("swapped_trim_%0d = %0d", i, from_sign_magnitude(value));
         end
-        read(SLOPE, value);
-        $display("slope = %0d", value);
         for (int i = 0; i < 8; i++) begin
             read(CODE + 8'(4 * i), value);
             $display("code_%0d = %0d", i, from_sign_magnitude(value));
@@ -351,10 +325,8 @@ module rx_logic_training;
         $display("ratio_low_refused = %0d", error);
         access(1'b1, PEAKING, 32'd8, value, error);
         $display("peaking_high_refused = %0d", error);
-        access(1'b0, UNKNOWN, 32'd0, value, error);
+        access(1'b0, 8'h2C, 32'd0, value, error);
         $display("unknown_read_refused = %0d", error);
-        access(1'b1, SLOPE, 32'd256, value, error);
-        $display("slope_high_refused = %0d", error);
         access(1'b1, STATUS, 32'd0, value, error);
         $display("status_write_refused = %0d", error);
         read(RATIO, value);
@@ -429,24 +401,6 @@ module rx_logic_training;
         $display("level_write_trim_cycles = %0d", trim_cycles);
         read(LEVEL, value);
         $display("level_write_level = %0d", value);
-
-        // a slope of zero reruns the level and leaves the strongarm's part unscaled
-        trim_cycles = 0;
-        write(SLOPE, 32'd0);
-        repeat (3) @(posedge ck1);
-        #1 $display("slope_ready_drop = %0d", !ready);
-        wait_ready(8000, cycles);
-        $display("slope_ready_cycles = %0d", cycles);
-        $display("slope_trim_cycles = %0d", trim_cycles);
-        read(LEVEL, value);
-        $display("slope_level = %0d", value);
-        for (int i = 0; i < 8; i++) begin
-            read(TRIM + 8'(4 * i), value);
-            $display("slope_trim_%0d = %0d", i, from_sign_magnitude(value));
-            read(CODE + 8'(4 * i), value);
-            $display("slope_code_%0d = %0d", i, from_sign_magnitude(value));
-        end
-        $display("stray_swap_cycles = %0d", stray_swap_cycles);
 
         // a replica at vref at code 9 in both chopper polarities
         bias_point = 9.0;

@@ -6,11 +6,9 @@ quoinrx is a 32 Gb/s PAM4 receiver slice for chiplet links on an organic package
 pre-layout transistor-level design on the ASAP7 predictive FinFET models at 0.70 V ±5% over 0 to
 105 °C. Each of its two half-rate paths has three data slicers and one error slicer, each a
 passgate sample-and-hold ahead of a current-integrating summer with a 6-bit threshold DAC, a
-StrongARM latch behind a static swap of its inputs, and an SR latch. The receiver trains itself:
-rx_logic calibrates the integrator bias on a replica summer, trims every slicer's offset in both
-positions of the swap, so that the StrongARM's part of it is applied through the slicer's gain at
-each operating code, finds the outer level, and raises ready only once its PRBS7 checker has locked
-on the trained thresholds.
+StrongARM latch and an SR latch. The receiver trains itself: rx_logic calibrates the integrator
+bias on a replica summer, trims every slicer's offset and finds the outer level, and raises ready
+only once its PRBS7 checker has locked on the trained thresholds.
 
 ```
  padp/padn -> rx_term -> ctle --+--> half A: 4 x slicer -> thermometer_decoder -> demux_1to4 --+
@@ -18,7 +16,7 @@ on the trained thresholds.
                      peaking)   +--> half B: 4 x slicer -> thermometer_decoder -> demux_1to4 --+--> rx_logic
                                 |                                                 2 GHz        |    (rx_word, training,
                                 +--> replica (comparator L1 behind cal_chopper, against vref)  |    regs, PRBS7) 1 GHz
- slicer = sample_hold -> integrator (+ threshold_dac) -> strongarm_swap -> strongarm -> sr_latch
+ slicer = sample_hold -> integrator (+ threshold_dac) -> strongarm -> sr_latch
  ckp/ckn 8 GHz -> clock_buffer (integ, latch, rstb, track per half) -> clock_divider (4, 2, 1 GHz)
  iref -> bias (ctle tail, integrator code, DAC line from a replica pair, vref, vcm)
 ```
@@ -80,9 +78,7 @@ corner. `make eye` also draws the bathtub of the three eyes against the sampling
 The slicer, summer and latency benches are command benches that `signoff` runs at each corner of
 their rows. The slicer bench (`python3 -m quoinrx.offset_bench`) trims eleven seeded slicers and a
 forced error slicer at -3 sigma behind rx_term and the CTLE in trim, with the far end sending, by
-cal_offset's searches with the swap low and high, applies the code that cal_level solves from both
-trims and the gain bench's slope at that corner, and measures each at its operating threshold. Each
-half has a bias block of its own. Mismatch is drawn with
+cal_offset's search, and measures each at its operating threshold. Mismatch is drawn with
 delvtrand at 7.07 mV on each device of the integrator's input pair and the StrongARM's input, latch
 and load pairs (10 mV a pair). The summer bench (`python3 -m quoinrx.summer_bench`) runs
 cal_integrator's search in both chopper polarities on the replica with L1 mismatch, over two seeds
@@ -107,10 +103,9 @@ no error, with a smallest CTLE eye of 103.90 mV against the model's 104.57 mV, 0
 
 The logic bench (`python3 -m quoinrx.logic_bench`) runs rx_logic in Icarus under cocotb with its
 loops closed around the model's slicers, at tt, ss and ff from the files that
-`python3 -m quoinrx.logic_cases` writes into `tests/cases/`. Its 14 cases cover the 20 mm channel at
+`python3 -m quoinrx.logic_cases` writes into `tests/cases/`. Its 13 cases cover the 20 mm channel at
 every corner, 40 mm, an 80 mm channel that must time out with the flag raised and ready low, L1
-offsets of +3 and -3 sigma, an error slicer at -3 sigma at ff, 3 sigma StrongARM offsets on an error
-and two high slicers at tt, a peaking write after ready, both
+offsets of +3 and -3 sigma, an error slicer at -3 sigma at ff, a peaking write after ready, both
 orders of a rate write and its clock confirm, a reset in mid-training and APB errors. In the CI run
 it gave no failure, with ready 1.833 us after reset in its 20 mm ss case. The reset test gave no unknown output. `doc/logic_bench.rst` gives the cases and
 their bounds, and `doc/logic.rst` the logic.
@@ -119,36 +114,29 @@ their bounds, and `doc/logic.rst` the logic.
 |---|---|---|---|---|---|
 | CTLE peaking at 8 GHz, code 0 to 7 (dB) | -0.06 to 6.18 | -0.40 to 4.99 | 0.12 to 6.68 | 0 to 6 at tt | `benches/ctle_ac.sp` |
 | CTLE bandwidth at code 0 with eight sample-holds (GHz) | 27.7 | 22.3 | 34.9 | at least 10 | `benches/ctle_ac.sp` |
-| threshold at codes +63 and -63, 16 GBd (mV) | 203.95, -203.66 | 203.12, -202.67 | 239.85, -239.66 | outer level plus 30 | `benches/slicer_dac.sp` |
-| threshold at codes +63 and -63, 8 GBd (mV) | 204.95, -204.85 | 204.06, -203.82 | 239.66, -239.53 | outer level plus 30 | `benches/slicer_dac.sp` |
-| threshold slope at +41 against zero, 16 GBd | 0.996 | 0.933 | 1.085 | within 10% | `benches/slicer_dac.sp` |
-| threshold slope at +41 against zero, 8 GBd | 1.004 | 0.961 | 1.085 | within 10% | `benches/slicer_dac.sp` |
-| DAC LSB over +-63, 16 GBd (mV) | 3.235 | 3.221 | 3.806 | | `benches/slicer_dac.sp` |
+| threshold at code +63, 16 GBd (mV) | 204.4 | 202.9 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold at code +63, 8 GBd (mV) | 205.5 | 204.0 | 242.2 | outer level plus 30 | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero, 16 GBd | 0.999 | 0.935 | 1.086 | within 10% | `benches/slicer_dac.sp` |
+| threshold slope at +41 against zero, 8 GBd | 1.007 | 0.961 | 1.090 | within 10% | `benches/slicer_dac.sp` |
 | held node's memory of the sample before (mV a volt) | 0.36 | 7.65 | 0.01 | under 10 | `benches/sample_hold.sp` |
 | track opening after the latch clock (ps) | 15.6 | 20.6 | 12.8 | after the drain switches | `benches/slicer_window.sp` |
 | reset opening and StrongARM full swing after the latch clock (ps) | 23.8, 22.3 | 31.0, 32.4 | 19.5, 18.1 | reset after full swing | `benches/slicer_window.sp` |
 | latch input moved by tracking (mV) | 0.0002 | 0.0045 | 0.0001 | under 1 | `benches/slicer_window.sp` |
 | replica comparator's bias code, 16 GBd | 4 | 6 | 2 | | `benches/replica.sp` |
 | demux capture setup and hold at the slicer's latest and earliest output (ps) | 25.4, 57.7 | 25.8, 52.3 | 25.1, 61.4 | | `benches/backend.sp` |
-| slicer noise without the StrongARM at 0 and +41, input-referred (mV rms) | 1.64, 1.97 | 1.94, 2.29 | 1.55, 1.87 | at most 1.6 | `benches/slicer_noise.sp` |
-| DAC noise at +-41, input-referred (mV rms) | 1.09 | 1.22 | 1.05 | at most 0.5 | `benches/slicer_noise.sp` |
-| slicer gain to the StrongARM's input at codes 0, +34 and +50, 16 GBd | 0.848, 0.565, 0.475 | 0.619, 0.468, 0.422 | 0.994, 0.578, 0.425 | | `benches/slicer_gain.sp` |
-| StrongARM slope k of G(0)/G(c) = 1 + k·\|c\|/1024, 16 GBd | 16 | 10 | 25 | | `benches/slicer_gain.sp` |
+| DAC noise at +-41, input-referred (mV rms) | | 1.24 | | at most 0.5 | `benches/slicer_noise.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 
-The block figures come from `make bench DECK=... CORNER=...` (the window and summer benches with
-`.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 and 3 at 8 GBd, and
-`.param rate`). The table and noise benches drive every slicer from the bias block's own lines with
-the StrongARM's swap straight. Their 16 GBd figures come from `python3 -m quoinrx.spice` on each
-bench with `.param bias_code` set to 4, 6 and 2, and the 8 GBd table from `make thresholds`, all on
-commit 9287878. The outer level plus 30 mV that the range needs is a model figure from the logic
-cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 205.17, 191.83 and 195.52 mV at 8 GBd (tt,
-ss, ff), so the tt table at 8 GBd is 0.22 mV short at +63 and 0.32 mV at -63. The backend figures
-ran on commit 45bdd26, the memory and window figures on the early track window of commit 23e8f66,
-the replica figures on commit 5ba6304, and the CTLE and channel figures on commit 06c527b. The gain
-figures come from `make gain CORNER=...` (`doc/gain_bench.rst`), tt on commit 76efe05 and ss and ff
-on commit 35f4098. The rows
-not met, and every part not built, are listed in `signoff/pending`. The eye plot below is from the first lane design.
+The block figures come from `make bench DECK=... CORNER=...` (the table, window and summer benches
+with `.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 and 3 at 8 GBd, and
+`.param rate`). The outer level plus 30 mV that the range needs is a model figure from the logic
+cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 204.9, 192.8 and 195.3 mV at 8 GBd (tt, ss,
+ff). The table figures ran on the rate-switched DAC line of commits e253c2f (tt and ss at 8 GBd) and
+3fa4cd3 (ff), and at 16 GBd at tt and ss on commit 82afa77, whose line at 16 GBd is the same. The
+the backend figures on commit 45bdd26, the memory and window figures on the
+early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
+figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The rows not met, and every part not built, are listed in
+`signoff/pending`. The eye plot below is from the first lane design.
 
 ![eye at tt](doc/plots/eye_tt.png) ![channel loss](doc/plots/channel_loss.png) ![bathtub at tt](doc/plots/bathtub_tt.png)
 
@@ -177,7 +165,6 @@ that every failing item stands in `signoff/pending`, which `make check` prints.
 | `make bench DECK=benches/ctle_ac.sp CORNER=ss` | one bench at one corner, in `build/bench/` |
 | `make corners` | the crossed corners of `benches/crossings.toml` on each leaf block's shortest bench, a long run outside CI (doc/corners.rst) |
 | `make thresholds` | the 8 GBd code-to-threshold table at tt, ss and ff, `doc/tables/thresholds_8gbd.md` |
-| `make gain CORNER=tt RATE=16` | the slicer's gain to the StrongARM's input at codes 0, +-34 and +50 and the slope k that training writes (`doc/gain_bench.rst`) |
 | `make tables` | the gm/ID and FO4 tables in `doc/tables/` at tt, ss and ff |
 | `make channel` | the channel ladder `benches/channel.sp`, its AC check and `doc/plots/channel_loss.png` |
 | `python3 -m quoinrx.logic_cases --corner ss` | the logic bench's model file of one corner, in `tests/cases/` |
@@ -213,4 +200,4 @@ at, and make check above the 45 minutes on eight cores and the 250 CPU minutes.
 | `quoinrx/` | the block measurements, the model and its statistical eye, the training in Icarus, the model, lane and logic benches, the channel and the bench runner |
 | `tests/` | pytest tests, with their inputs, the logic cases and the planted mutations in `tests/cases/`, and the patches of the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review, the design failures, the logic, the logic, model, slicer, gain, summer and latency benches, the crossed corners, the tables and the plots |
+| `doc/` | the design review, the design failures, the logic, the logic, model, slicer, summer and latency benches, the crossed corners, the tables and the plots |
