@@ -702,14 +702,37 @@ Trimmed offset at the outer thresholds
 --------------------------------------
 The slicer bench (``python3 -m quoinrx.offset_bench``) gives a worst residual offset of 12.55 mV
 at tt, 10.67 mV at ss and 10.77 mV at ff after trim, against 8 mV. The misses are on the error
-slicers and one low slicer, while the middle slicers stay within 3.3 mV and the forced -3 sigma
-case on the integrator pair within 3.6 mV. The StrongARM's offset reaches the input through the
-integrator's gain, which at codes of +-34 and 50 is 1.5 to 1.8 times lower than at code 0, while
-the integrator pair's own offset refers about one to one at every code. A trim found with the
-input shorted at code 0 therefore leaves part of the latch's offset at the operating thresholds,
-although the threshold transfer itself stays linear. No design change is made yet. A trim that
-acts at the operating threshold or ahead of the integrator, or more integrator gain at the outer
-thresholds, would remove it.
+slicers and one low slicer, while the middle slicers stay within 3.3 mV. The DAC's PMOS returns copy
+the code current from vdd into outputs that start at vdd, so they run in triode and the integrator
+leaks more as the code grows. The slicer's gain from its input to the StrongARM falls from 0.848 at
+code 0 to 0.565 at ±34 and 0.475 at +50 at tt (the gain bench of commit 76efe05), while the
+integrator pair's offset refers one to one at every code, so the StrongARM's offset refers 1.50 and
+1.79 times more at the outer thresholds than at code 0, where the trim is found.
+
+A repair was built in commits 54a5cf5 to 6fb24fb and is not on the tree. A static PMOS swap
+(strongarm_swap) between the integrator and the StrongARM reverses the StrongARM's inputs alone, each
+slicer is trimmed with the swap low and high, and the logic solves each operating code from both
+trims and a slope k of G(0)/G(c) = 1 + k|c|/1024 that training writes from the gain bench. The first
+attempt applied the first-order code c + t0 + (t0 - t1)k|c|/2048 and gave 3.52 mV (tt), 3.82 mV (ss)
+and 6.70 mV (ff) on commit d2a43d7. The model, with 10 mV sigma on the integrator pair and on the
+StrongARM, left 2.8% (tt) and 9.3% (ff) of the outer slicers beyond 8 mV with that code. The second
+attempt solved the code and gave 5.32 mV (tt), 5.88 mV (ss) and 5.63 mV (ff) on commit e9ec80d, with
+the logic bench passing its 14 cases on commit 74b718e. The swap cost 10% of the gain at code 0 at
+ss, and the window bench at ss still decided +1 and -1 mV right.
+
+The swap was taken off the tree in commit 8cc656a, because the lane's operating point no longer
+converged at ss. Source stepping failed at the supply ramp's first point, and gmin stepping ended the
+ramp with the bias block off (vref at 0.09 V against 0.525 V), so the lane ran with the clocks and
+the CTLE dead and stopped with too few symbols sampled. The same deck on the tree of commit f0cff95
+converges by source stepping at once. These were tried at ss on the signoff netlist and failed:
+source stepping with 200 steps, with more iterations, with KLU, from a ramp starting at 0.3 V, with
+a transmission-gate swap, with the swap removed but its pins kept, and with the swap placed at four
+positions in the slicer; gmin stepping with shunts of 1e8 to 1e11 ohm; a power-up transient of 45 ns
+with reset held, after which vref had reached only 0.11 V (ss) to 0.17 V (ff); and a single .op from
+the bias block's own operating point as nodesets, which also ended with the block off. Holding the
+bias lines at their values drew 1.3 mA into the integrator line, with every StrongARM out of reset,
+so the resting state itself was not reached. The lane's convergence hangs on the matrix's order, as
+recorded under Lane operating point, and the swap's nodes moved it.
 
 Slicer bench brackets
 ---------------------
