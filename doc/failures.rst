@@ -722,17 +722,23 @@ ss, and the window bench at ss still decided +1 and -1 mV right.
 
 The swap was taken off the tree in commit 8cc656a, because the lane's operating point no longer
 converged at ss. Source stepping failed at the supply ramp's first point, and gmin stepping ended the
-ramp with the bias block off (vref at 0.09 V against 0.525 V), so the lane ran with the clocks and
-the CTLE dead and stopped with too few symbols sampled. The same deck on the tree of commit f0cff95
-converges by source stepping at once. These were tried at ss on the signoff netlist and failed:
-source stepping with 200 steps, with more iterations, with KLU, from a ramp starting at 0.3 V, with
-a transmission-gate swap, with the swap removed but its pins kept, and with the swap placed at four
-positions in the slicer; gmin stepping with shunts of 1e8 to 1e11 ohm; a power-up transient of 45 ns
-with reset held, after which vref had reached only 0.11 V (ss) to 0.17 V (ff); and a single .op from
-the bias block's own operating point as nodesets, which also ended with the block off. Holding the
-bias lines at their values drew 1.3 mA into the integrator line, with every StrongARM out of reset,
-so the resting state itself was not reached. The lane's convergence hangs on the matrix's order, as
-recorded under Lane operating point, and the swap's nodes moved it.
+ramp with the bias block off (vref at 0.09 V against 0.525 V), so the lane ran with the clocks and the
+CTLE dead and stopped with too few symbols sampled. The same deck on the tree of commit f0cff95
+converges by source stepping at once. Every one of these failed at ss on the signoff netlist:
+
+- source stepping with 200 steps, with more iterations, with KLU and from a ramp starting at 0.3 V,
+- a transmission-gate swap, the swap removed with its pins kept, and the swap at four positions in
+  the slicer,
+- gmin stepping with shunts of 1e8 to 1e11 ohm,
+- a power-up transient of 45 ns with reset held, after which vref had reached only 0.11 V (ss) to
+  0.17 V (tt and ff),
+- a single .op from the bias block's own operating point as nodesets, which ended with the block off,
+- a 3 ns transient whose nodesets were every node of the live operating point of the f0cff95 tree,
+  which ended with vref at 0.092 V.
+
+Holding the bias lines at their values drew 1.3 mA into the integrator line, with every StrongARM
+out of reset. The last two results suggest that the resting state is no DC solution with the swap
+in, rather than a matter of convergence alone.
 
 Slicer bench brackets
 ---------------------

@@ -177,11 +177,15 @@ line that names the valid values, before any recipe runs. `make wireload` and `m
 
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
+| `bash .ci/run`, eight cores, commit 7f81032 | 47.9 | 47.9 | not measured |
 | `bash .ci/run`, eight cores, commit 17e4af3 | 62.4 | 62.4 | 266.8 |
 | `bash .ci/run`, eight cores, commit ea8908e | 59.8 | 59.9 | 230.3 |
 | `taskset -c 0,1 bash .ci/run`, two cores, commit d369ff4 | 93.3 | 93.4 | 168.3 |
 
-The run of commit 17e4af3 is the first with the slicer, summer and latency benches and the planted
+The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
+SIGNOFF OPEN with exit 0, 13 of 17 rows met, the three planted faults caught and 829 tests passed.
+Its spec check took 35.4 minutes and its faults check 5.8 minutes, and its CPU time was not
+recorded. The run of commit 17e4af3 is the first with the slicer, summer and latency benches and the planted
 faults. In it the spec check took 44.4 minutes and the faults check 8.6 minutes, each lane bench 42
 to 44 minutes of wall time with its walk, each model bench 12 to 14, each slicer bench 9 to 17,
 each summer bench 2 to 3 and the latency bench 5. The earlier runs met 11 of 17 rows and printed
