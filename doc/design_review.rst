@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading before any circuit was drawn, and read again later for a second
 set of cases (S1 to S4). The first lane was then read as a design review, which gave the cases R1
 to R17, and the repairs after it gave R18 to R26, with R27 to R31 from a second reading of the
-updated plan. Each row gives the failing case, its severity, the fix and the test or run that
+updated plan, and R32 to R44 from a reading of the training logic and the corner rows. Each row gives the failing case, its severity, the fix and the test or run that
 covers it in this design. All figures are schematic figures from the benches named, run with
 ``make bench DECK=... CORNER=...``. A case marked not run has no test in the project yet and stands
 on the pending list.
@@ -409,3 +409,29 @@ on the pending list.
      - make check priced near 250 CPU minutes, the two-core time recorded and not gated.
      - See R24. ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d369ff4 ended in SIGNOFF
        OPEN with exit 0 in 93.4 minutes and 168.3 CPU minutes. The README records both runs.
+   * - R32
+     - The trimmed offset misses its row, because the DAC's PMOS returns run in triode and the
+       StrongARM's offset refers 1.5 to 1.8 times more at the outer thresholds than at code 0.
+     - high
+     - Not on the tree. A swap of the StrongARM's inputs with a solved trim code was built and
+       taken off, because the lane's operating point then failed at ss (design failures).
+     - The slicer row stays pending at 12.55 mV (tt).
+   * - R33
+     - The DAC's range does not cover the outer level plus 3 sigma of the error slicer's effective
+       offset.
+     - medium
+     - Not run.
+     - Listed as pending.
+   * - R34
+     - The slicer, table, noise and history benches feed the slicers' bias through ideal elements.
+     - high
+     - Not on the tree.
+     - Listed as pending.
+   * - R35 to R44
+     - The window at the fast hot crossing, the sample-and-hold's signed figures, measurement
+       mutations that pass, the project's mutation runner, figures out of step with their runs,
+       deck measurements without known-answer tests, the model at other peaking codes, the eye over
+       random data, the sampling phase and the 8 GBd ss lane's repeated time points.
+     - medium to high
+     - Not run.
+     - Listed as pending.
