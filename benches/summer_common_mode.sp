@@ -89,6 +89,7 @@ let step = 0
 let level = 0
 let trial = 0
 let error = 0
+let drift = 0
 op
 let ctle_cm = (v(ctle_p)+v(ctle_n))/2
 let target = v(vref)
@@ -100,10 +101,11 @@ alter vinput_plus_n dc = $&ctle_cm
 alter vinput_minus_p dc = $&ctle_cm
 alter vinput_minus_n dc = $&ctle_cm
 
-* the summer's switches open two gate stages after integ falls, so the second integration is read
-* when the zero slicer's local integ crosses half the supply
+* the pair's current reaches the outputs until the dumps take it, and the reset follows. The end
+* common mode is read midway between the zero slicer's dumps turning on and its local reset falling,
+* each at 90% of the supply, and again 3 ps later to show that it has settled.
 let edge = 312.5e-12*stretch
-let stop = edge+25e-12
+let stop = edge+45e-12*stretch
 let step = 0.5e-12*stretch
 
 foreach code 4
@@ -117,21 +119,32 @@ foreach code 4
   let level = @vdd[dc]*(trial-2*floor(trial/2))
   alter vcode0 dc = $&level
   tran $&step $&stop
-  let half = @vdd[dc]/2
-  let local_integ = v(xzero.xintegrator.integ_local)
-  meas tran local_end when local_integ=$&half fall=1 td=$&edge
+  let high = 0.9*@vdd[dc]
+  meas tran dump_edge when v(xzero.xintegrator.integb_late)=$&high rise=1 td=$&edge
+  meas tran reset_edge when v(xzero.xintegrator.rstb_local)=$&high fall=1 td=$&edge
+  let read_time = (dump_edge+reset_edge)/2
+  let settled_time = read_time+3e-12
   let common = (v(xzero.sum_p)+v(xzero.sum_n))/2
-  meas tran end_zero find common at=$&local_end
+  meas tran end_zero find common at=$&read_time
+  meas tran settled_zero find common at=$&settled_time
   let error = 1000*(end_zero-target)
+  let drift = 1000*(settled_zero-end_zero)
   echo "cm_zero_mv_$code = $&error"
+  echo "drift_zero_mv_$code = $&drift"
   let common = (v(xplus.sum_p)+v(xplus.sum_n))/2
-  meas tran end_plus find common at=$&local_end
+  meas tran end_plus find common at=$&read_time
+  meas tran settled_plus find common at=$&settled_time
   let error = 1000*(end_plus-target)
+  let drift = 1000*(settled_plus-end_plus)
   echo "cm_plus_mv_$code = $&error"
+  echo "drift_plus_mv_$code = $&drift"
   let common = (v(xminus.sum_p)+v(xminus.sum_n))/2
-  meas tran end_minus find common at=$&local_end
+  meas tran end_minus find common at=$&read_time
+  meas tran settled_minus find common at=$&settled_time
   let error = 1000*(end_minus-target)
+  let drift = 1000*(settled_minus-end_minus)
   echo "cm_minus_mv_$code = $&error"
+  echo "drift_minus_mv_$code = $&drift"
 end
 let ctle_cm_v = ctle_cm
 let vref_v = target

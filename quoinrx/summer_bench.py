@@ -15,6 +15,7 @@ FORCED = ("plus_3_sigma", "minus_3_sigma")
 SEEDS = {"seed_1": 1, "seed_2": 2}
 DEVICES = ("input_p", "input_n", "latch_p", "latch_n", "load_p", "load_n", "integrator_p", "integrator_n")
 POINTS = ("zero", "plus", "minus")
+SETTLED_MV = 1.0
 CALIBRATION = "summer_calibration"
 COMMON_MODE = "summer_common_mode"
 
@@ -114,14 +115,22 @@ def searches(figures, names):
 
 
 def common_mode_errors(figures, codes):
-    """End common mode less its target in mV at every threshold point of POINTS, for each bias code."""
+    """End common mode less its target in mV at every threshold point of POINTS, for each bias code. Each
+    reading must have moved by at most SETTLED_MV in the deck's next 3 ps, or integration had not
+    ended when it was read."""
     found = {}
     for code in sorted(set(codes)):
         found[code] = {}
         for point in POINTS:
-            name = f"cm_{point}_mv_{code}"
-            if name not in figures:
-                raise ValueError(f"the common mode deck printed no {name}")
+            name, drift_name = f"cm_{point}_mv_{code}", f"drift_{point}_mv_{code}"
+            for printed in (name, drift_name):
+                if printed not in figures:
+                    raise ValueError(f"the common mode deck printed no {printed}")
+            drift = spice.number("common mode", drift_name, figures[drift_name])
+            if abs(drift) > SETTLED_MV:
+                raise ValueError(f"the end common mode at bias code {code}, threshold point {point}, moved "
+                                 f"{drift:.2f} mV in the 3 ps after it was read, so it was read before integration "
+                                 f"ended")
             found[code][point] = spice.number("common mode", name, figures[name])
     return found
 

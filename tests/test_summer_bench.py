@@ -1,7 +1,9 @@
+import subprocess
+
 import numpy as np
 import pytest
 
-from quoinrx import summer_bench
+from quoinrx import blocks, summer_bench
 
 
 def search_figures(low=3, high=6, applied=5, unresolved=0):
@@ -99,6 +101,7 @@ def test_searches_refuse_a_wrong_missing_or_garbled_code(figures):
 def test_common_mode_errors_by_code_and_point():
     figures = {"cm_zero_mv_4": 6.4, "cm_plus_mv_4": -13.8, "cm_minus_mv_4": -13.9, "cm_zero_mv_5": -3.0,
                "cm_plus_mv_5": -20.1, "cm_minus_mv_5": -20.2}
+    figures.update({f"drift_{point}_mv_{code}": 0.4 for point in summer_bench.POINTS for code in (4, 5)})
     errors = summer_bench.common_mode_errors(figures, [5, 4, 5])
     assert errors == {4: {"zero": 6.4, "plus": -13.8, "minus": -13.9}, 5: {"zero": -3.0, "plus": -20.1, "minus": -20.2}}
 
@@ -141,3 +144,74 @@ def test_summary_takes_the_worst_case_in_either_order(order):
 def test_summary_refuses_a_code_that_was_not_measured():
     with pytest.raises(KeyError):
         summer_bench.summary({"seed_1": (4, 5, 5)}, {4: {"zero": 6.4, "plus": -13.8, "minus": -13.9}})
+
+
+MOCK_SUMMER = """mock summers
+.param vdd=0.7
+.param rate=0
+vdd vdd 0 0.7
+Vreference vref 0 0.55
+Vctle_p ctle_p 0 0.57
+Vctle_n ctle_n 0 0.53
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 0
+Vrate rate 0 {0.7*rate}
+.subckt mock_integrator anchor
+Blate integb_late 0 v=pwl(time, 0, 0, 318p, 0, 328p, 0.7)
+Breset rstb_local 0 v=pwl(time, 0, 0.7, 348p, 0.7, 356p, 0)
+Ranchor anchor 0 1k
+.ends mock_integrator
+.subckt mock_slicer input code3 code2 code1 code0 level=0.5 slope=0
+Xintegrator input mock_integrator
+Bcommon common 0 v=pwl(time, 0, 0.7, 200p, 0.7, 334p, {level}, 350p, {level}, 360p, 0.7)
++ - {slope}*max(time-334p, 0) - 0.004*(8*v(code3)+4*v(code2)+2*v(code1)+v(code0))/0.7
+Bsum_p sum_p 0 v=v(common)+0.02
+Bsum_n sum_n 0 v=v(common)-0.02
+Rinput input 0 1k
+.ends mock_slicer
+"""
+
+
+def mock_common_mode(tmp_path, levels, slopes=(0, 0, 0), codes=(5, 4)):
+    """The common mode deck's own control section on mock slicers. Each end common mode falls until
+    334 ps, is flat at its level less 4 mV a bias code until 350 ps and then resets, with the dumps on
+    at 327 ps and the local reset falling at 348.8 ps (90% of the supply). A slope keeps it falling
+    after 334 ps."""
+    control = (summer_bench.spice.ROOT / "benches" / f"{summer_bench.COMMON_MODE}.sp").read_text()
+    control = ".control\n" + control.partition(".control\n")[2]
+    slicers = "".join(f"Vinput_{point}_p input_{point} 0 0.5\nVinput_{point}_n input_{point}_n 0 0.5\n"
+                      f"X{point} input_{point} code3 code2 code1 code0 mock_slicer level={level} slope={slope}\n"
+                      for point, level, slope in zip(summer_bench.POINTS, levels, slopes))
+    deck = summer_bench.common_mode_deck(16, codes, MOCK_SUMMER + slicers + control)
+    (tmp_path / "mock.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "mock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0 and not blocks.FAILED_MEASURE.search(result.stdout)
+    return summer_bench.spice.figures(result.stdout, summer_bench.spice.loop_measures(deck))
+
+
+def test_control_reads_each_end_common_mode_once_integration_has_ended(tmp_path):
+    figures = mock_common_mode(tmp_path, (0.56, 0.53, 0.531))
+    errors = summer_bench.common_mode_errors(figures, [5, 4])
+    assert errors[4] == pytest.approx({"zero": -6.0, "plus": -36.0, "minus": -35.0}, abs=0.05)
+    assert errors[5] == pytest.approx({"zero": -10.0, "plus": -40.0, "minus": -39.0}, abs=0.05)
+    assert figures["ctle_cm_v"] == pytest.approx(0.55) and figures["vref_v"] == pytest.approx(0.55)
+    assert all(abs(figures[f"drift_{point}_mv_4"]) < 0.05 for point in summer_bench.POINTS)
+
+
+@pytest.mark.parametrize("slopes", [(0, 1e9, 0), (0, 0, -1e9)])
+def test_a_common_mode_still_moving_after_its_reading_fails(tmp_path, slopes):
+    figures = mock_common_mode(tmp_path, (0.56, 0.53, 0.531), slopes, codes=(4,))
+    moving = summer_bench.POINTS[[bool(slope) for slope in slopes].index(True)]
+    assert abs(figures[f"drift_{moving}_mv_4"]) == pytest.approx(3.0, abs=0.05)
+    with pytest.raises(ValueError):
+        summer_bench.common_mode_errors(figures, [4])
+
+
+@pytest.mark.parametrize("drift", [1.2, -1.2, "1..2"])
+def test_common_mode_errors_refuse_an_unsettled_or_garbled_drift(drift):
+    figures = {f"{kind}_{point}_mv_4": 0.0 for kind in ("cm", "drift") for point in summer_bench.POINTS}
+    figures["drift_minus_mv_4"] = drift
+    with pytest.raises(ValueError):
+        summer_bench.common_mode_errors(figures, [4])
