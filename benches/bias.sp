@@ -1,6 +1,6 @@
 bias bench, mirrored currents, code step, references and power
 .param wire_scale=1
-.param code=8 rate=0
+.param code=12 rate=0
 
 vdd vdd 0 {vdd}
 Iref vdd iref 20u
@@ -100,7 +100,7 @@ print int_rate_ratio dac_code_ratio
 
 foreach rate_value 0 1
   alterparam rate=$rate_value
-  alterparam code=8
+  alterparam code=12
   reset
   op
   let nominal = -i(vdrain_int)

@@ -26,8 +26,11 @@ Rcode1 code1_source code1 1k
 Vcode0 code0_source 0 0
 Rcode0 code0_source code0 1k
 Rrate rate 0 1k
+Vhigh high_source 0 {vdd}
+Rhigh high_source high 1k
 
-* one slicer at threshold code 0, its input held at the ctle output cm found by the operating point
+* one slicer at threshold code +32, the replica's code, its input held at the ctle output cm found by
+* the operating point
 vinteg integ_source 0 pulse(0 {vdd} 120p 10p 10p 52.5p 125p)
 vlatch latch_source 0 pulse(0 {vdd} 57.5p 10p 10p 52.5p 125p)
 vrstb rstb_source 0 pulse(0 {vdd} 120p 10p 10p 84p 125p)
@@ -42,7 +45,7 @@ Vinput_p source_p 0 {vdd-0.15}
 Vinput_n source_n 0 {vdd-0.15}
 Rinput_p source_p inp 50
 Rinput_n source_n inn 50
-Xslicer inp inn q qb 0 0 0 0 0 0 0 integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
+Xslicer inp inn q qb high 0 0 0 0 0 high integ latch rstb track trackb rate ibias_int ibias_dac vdd 0 slicer
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3
 Nq_p q_load q vdd vdd pmos_lvt l=20n nfin=3
 Nqb_n qb_load qb 0 0 nmos_lvt l=20n nfin=3
@@ -73,13 +76,14 @@ foreach weight 8 4 2 1 0
   alter vcode1 dc = $&level
   let level = @vdd[dc]*(trial-2*floor(trial/2))
   alter vcode0 dc = $&level
-  tran 0.5p 335p
-  let half = @vdd[dc]/2
-  let local_integ = v(xslicer.xintegrator.integ_local)
-* the second integration, read at the local integ edge two gate stages after integ falls
-  meas tran local_end when local_integ=$&half fall=1 td=312.5p
+  tran 0.5p 360p
+* the second integration, read midway between the dumps turning on and the local reset falling
+  let upper = 0.9*@vdd[dc]
+  meas tran dump_edge when v(xslicer.xintegrator.integb_late)=$&upper rise=1 td=312.5p
+  meas tran reset_edge when v(xslicer.xintegrator.rstb_local)=$&upper fall=1 td=312.5p
+  let end_time = (dump_edge+reset_edge)/2
   let common = (v(xslicer.sum_p)+v(xslicer.sum_n))/2
-  meas tran end_cm find common at=$&local_end
+  meas tran end_cm find common at=$&end_time
   if $weight gt 0
     if end_cm gt target
       let code = trial

@@ -76,10 +76,11 @@ let ctle_cm = (v(ctle_p)+v(ctle_n))/2
 let target = v(vref)
 let stretch = 1+@vrate[dc]/@vdd[dc]
 
-* the second integration is read at the local integ edge, two gate stages after integ falls, and
-* its decision 55 ps after the latch clock, before the strongarm resets
+* the second integration's end common mode is read midway between the dumps turning on and the
+* local reset falling, each at 90% of the supply, and l1's decision 90 ps after the latch clock, once
+* it has resolved and before its clock falls at 8 gbd
 let edge = 312.5e-12*stretch
-let read_time = edge+55e-12
+let read_time = edge+90e-12
 let stop = read_time+5e-12
 let step = 0.5e-12*stretch
 
@@ -96,18 +97,20 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vcode0 dc = $&level
   tran $&step $&stop
   let half = @vdd[dc]/2
-  let local_integ = v(xreplica.xintegrator.integ_local)
-  meas tran local_end when local_integ=$&half fall=1 td=$&edge
+  let upper = 0.9*@vdd[dc]
+  meas tran dump_edge when v(xreplica.xintegrator.integb_late)=$&upper rise=1 td=$&edge
+  meas tran reset_edge when v(xreplica.xintegrator.rstb_local)=$&upper fall=1 td=$&edge
+  let end_time = (dump_edge+reset_edge)/2
   meas tran l1_edge when v(xreplica.latch_late)=$&half rise=1 td=$&edge
-  meas tran end_cm find v(xreplica.sum) at=$&local_end
-  meas tran tap find v(xreplica.common) at=$&local_end
+  meas tran end_cm find v(xreplica.sum) at=$&end_time
+  meas tran tap find v(xreplica.common) at=$&end_time
   let lag_node = v(xreplica.chopped_p)-v(xreplica.sum)
-  meas tran lag find lag_node at=$&local_end
+  meas tran lag find lag_node at=$&l1_edge
   meas tran decision_level find v(decision) at=$&read_time
   let decisions[trial] = decision_level gt half
   let tap_errors[trial] = 1000*(tap-ctle_cm)
   let lags[trial] = 1000*lag
-  let delays[trial] = 1e12*(l1_edge-local_end)
+  let delays[trial] = 1e12*(l1_edge-dump_edge)
   if end_cm gt target
     let crossing = trial
   end

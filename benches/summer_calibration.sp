@@ -89,10 +89,10 @@ let ctle_cm = (v(ctle_p)+v(ctle_n))/2
 let target = v(vref)
 let stretch = 1+@vrate[dc]/@vdd[dc]
 
-* l1's decision on the second integration is read 55 ps after the integ edge, before the strongarm
-* resets
+* l1's decision on the second integration is read 90 ps after the integ edge, once it has resolved
+* and before its clock falls at 8 gbd
 let edge = 312.5e-12*stretch
-let read_time = edge+55e-12
+let read_time = edge+90e-12
 let stop = read_time+5e-12
 let step = 0.5e-12*stretch
 

@@ -119,9 +119,9 @@ foreach code 4
   let level = @vdd[dc]*(trial-2*floor(trial/2))
   alter vcode0 dc = $&level
   tran $&step $&stop
-  let high = 0.9*@vdd[dc]
-  meas tran dump_edge when v(xzero.xintegrator.integb_late)=$&high rise=1 td=$&edge
-  meas tran reset_edge when v(xzero.xintegrator.rstb_local)=$&high fall=1 td=$&edge
+  let upper = 0.9*@vdd[dc]
+  meas tran dump_edge when v(xzero.xintegrator.integb_late)=$&upper rise=1 td=$&edge
+  meas tran reset_edge when v(xzero.xintegrator.rstb_local)=$&upper fall=1 td=$&edge
   let read_time = (dump_edge+reset_edge)/2
   let settled_time = read_time+3e-12
   let common = (v(xzero.sum_p)+v(xzero.sum_n))/2

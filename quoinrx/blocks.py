@@ -18,8 +18,8 @@ CLOCK_STOP_NS = 1.7
 CLOCK_SHORT_NS = 1.3
 SLICER_NOISE = re.compile(r"slicer_noise_mv_rms_([pm]\d+)$")
 SLICER_NOISE_POINTS = ("p0", "p41", "m41")
-# l1 fires 2.7 to 4.7 ps after the local integ edge, so the sweep stops well after it
-REPLICA_STOP_PS = 20
+# l1 fires about 28 ps after the latch clock at ss, so the sweep stops well after it
+REPLICA_STOP_PS = 45
 # ngspice reports a failed meas of a control loop and goes on with the old value
 FAILED_MEASURE = re.compile(r"^\s*meas\s.*\bfailed\b.*$", re.IGNORECASE | re.MULTILINE)
 

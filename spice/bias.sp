@@ -6,8 +6,8 @@ Cmaster iref vss {200f*cap_scale}
 
 * integrator line
 * each amplifier holds its reference drain at the line, so reference and copies see one drain voltage even in triode at ss
-Nint_unit_base int_unit_base iref vss vss nmos_lvt l=20n nfin=10 $ code 0 at 10/18 of nominal
-Nint_switch_base reference_int vdd int_unit_base vss nmos_lvt l=20n nfin=10 $ dummy switch, same density as the bits
+Nint_unit_base int_unit_base iref vss vss nmos_lvt l=20n nfin=6 $ code 0 at 6/18 of nominal, so the replica takes 5, 6 and 3 at 16 gbd (tt, ss, ff)
+Nint_switch_base reference_int vdd int_unit_base vss nmos_lvt l=20n nfin=6 $ dummy switch, same density as the bits
 Nint_unit0 int_unit0 iref vss vss nmos_lvt l=20n nfin=1 $ lsb, 1/18 of nominal
 Nint_switch0 reference_int code0 int_unit0 vss nmos_lvt l=20n nfin=1
 Nint_unit1 int_unit1 iref vss vss nmos_lvt l=20n nfin=2
@@ -24,8 +24,8 @@ Nint_load load_int load_int vdd vdd pmos_lvt l=20n nfin=2 $ 1.25 ua a fin
 Nint_mirror gate_int load_int vdd vdd pmos_lvt l=20n nfin=2
 Cint_gate gate_int vdd {2p*cap_scale} $ dominant pole
 * the rate bit leaves this line alone, because the integrator doubles its capacitors at 8 gbd instead
-Nint_copy ibias_int gate_int vdd vdd pmos_lvt l=20n nfin=120 $ 100 ua at code 8, both rates
-Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 8
+Nint_copy ibias_int gate_int vdd vdd pmos_lvt l=20n nfin=120 $ 100 ua at code 12, both rates
+Nint_diode ibias_int ibias_int vss vss nmos_lvt l=20n nfin=5 $ 20 ua a fin at code 12
 Cint ibias_int vss {2p*cap_scale} $ against the tail switching kicks
 * start-up. The supply ramp lifts the gate to vdd through Cint_gate, and the loop can also rest with
 * every device off. The gate is pulled down while the reference leg is starved, and the line is lifted

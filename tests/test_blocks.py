@@ -94,7 +94,7 @@ def test_replica_sweep_deck_steps_every_code_at_both_rates():
         assert deck.count("alter vcode") == 4 and deck.count(".control") == 1
         assert "meas tran l1_edge when v(xreplica.latch_late)=$&half rise=1 td=$&edge" in deck
         assert "let l1_input = v(xreplica.chopped_p)-v(xreplica.chopped_n)" in deck
-        assert "let stop = edge+20e-12" in deck and "decision_code" not in deck
+        assert "let stop = edge+45e-12" in deck and "decision_code" not in deck
         assert "Vchop chop_source 0 0\n" in deck
     assert re.search(r"^\.param rate=0$", fast, re.MULTILINE) and not re.search(r"^\.param rate=1$", fast, re.MULTILINE)
     assert re.search(r"^\.param rate=1$", slow, re.MULTILINE) and not re.search(r"^\.param rate=0$", slow, re.MULTILINE)
