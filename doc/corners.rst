@@ -497,3 +497,37 @@ Replica decision code
    against 8 at ss and 0 °C and 1 against 2 at ss with passives at -15%, while the two agree at
    the locked corners and the other crossings. One code moves the end common mode by about 8 mV,
    well inside the 40 mV row. The chopper inverts the decision in every case.
+
+Summer end common mode at the supply crossings
+   The summer bench ran once at ss with 0.735 V, 105 °C and passives at +15%, and at
+   ``ff_hot_low_supply``, on commit 120e668, by ``python3 -m quoinrx.summer_bench`` under
+   ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` files written by ``quoinrx.spice.corner_header`` for
+   each crossing. The row of 40 mV holds in all four runs.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 12 34 20
+
+      * - Crossing
+        - GBd
+        - Bias codes (forced, seeds)
+        - ``cm_error_mv``
+      * - ss, 0.735 V, 105 °C
+        - 16
+        - 6, 6, 6, 6
+        - 21.80
+      * - ss, 0.735 V, 105 °C
+        - 8
+        - 11, 11, 12, 12
+        - 11.00
+      * - ``ff_hot_low_supply``
+        - 16
+        - 3, 3, 1, 1
+        - 32.48
+      * - ``ff_hot_low_supply``
+        - 8
+        - 6, 6, 6, 6
+        - 12.00
+
+   At ``ff_hot_low_supply`` and 16 GBd the seeds' searches end at code 0 with chop low, so the
+   calibration sits one code above the bottom of its range there.

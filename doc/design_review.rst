@@ -4,8 +4,9 @@ Design review
 The plan was reviewed by reading before any circuit was drawn, and read again later for a second
 set of cases (S1 to S4). The first lane was then read as a design review, which gave the cases R1
 to R17, and the repairs after it gave R18 to R26, with R27 to R31 from a second reading of the
-updated plan, and R32 to R44 from a reading of the training logic and the corner rows. Each row gives the failing case, its severity, the fix and the test or run that
-covers it in this design. All figures are schematic figures from the benches named, run with
+updated plan, R32 to R44 from a reading of the training logic and the corner rows, and R45 from a
+reading of the summer bench's deck. Each row gives the failing case, its severity, the fix and the
+test or run that covers it in this design. All figures are schematic figures from the benches named, run with
 ``make bench DECK=... CORNER=...``. A case marked not run has no test in the project yet and stands
 on the pending list.
 
@@ -65,9 +66,10 @@ on the pending list.
        logic bench's L1 offsets of +3 and -3 sigma at tt train to within 1.63 codes of the model's
        ideal codes. The summer bench (``python3 -m quoinrx.summer_bench``) runs the search in both
        polarities on the replica with L1 mismatch, over two seeds and forced L1 offsets of +30 and
-       -30 mV, at tt, ss and ff and both rates. The forced cases take codes 4, 6 and 3 at 16 GBd (tt,
-       ss, ff), and one polarity's search ends at a code limit at ss and 8 GBd and at ff (design
-       failures). The worst end common mode is 24.15 mV at ss and 16 GBd, against 40 mV.
+       -30 mV, at tt, ss and ff and both rates. The forced cases take codes 5, 6 and 4 at 16 GBd (tt,
+       ss, ff), and one polarity's search ends at a code limit at ff and 16 GBd and at tt and ss
+       at 8 GBd (design failures). The worst end common mode is 25.41 mV at ff and 8 GBd, against
+       40 mV.
    * - DR8
      - 2kT/C on a 4 fF hold capacitor exceeded the noise budget.
      - medium
@@ -435,3 +437,8 @@ on the pending list.
      - medium to high
      - Not run.
      - Listed as pending.
+   * - R45
+     - End common mode read before integration ended. Read after, ss gave 43.05 mV at 16 GBd.
+     - high
+     - L1 decides on the held end common mode of a replica at code +32 with a latch load.
+     - Summer bench at tt, ss and ff, both rates, and two crossings.

@@ -746,3 +746,41 @@ With threshold brackets of 0.2 mV and 0.4 mV, the seeded slicers at ss reversed 
 and 11 times and left thresholds unconfirmed or unbracketed, which the bench refuses. The cause was
 not found, and the same thresholds agreed within 0.2 mV between the two runs. The bench uses
 0.8 mV brackets, so each threshold is known to 0.4 mV.
+
+Summer end common mode read before integration ended
+-----------------------------------------------------
+The summer bench read each end common mode where the zero slicer's local integ fell through half
+the supply. The drain switches act as cascodes there, and the pair's current reaches the outputs
+until the dumps take it one gate later, so at ss the common mode fell about 18 mV further. Read
+midway between the dumps and the local reset, the row failed at 16 GBd with 43.05 mV at ss (code 0
+-12.59 mV, +63 -42.98 mV, -63 -43.05 mV). Two faults made it. The replica's comparator fired on
+the live summer while it was still falling, and at ss and bias code 6 it decided above vref with
+the replica's held end common mode 7.3 mV under it. The threshold DAC's return copies also deliver
+less than its sinks as the code grows, which put +-63 a further 22 to 34 mV under code 0 at 16 GBd.
+
+Each attempt was run with ``python3 -m quoinrx.summer_bench --corner X --rate 16`` and
+``benches/replica.sp`` at tt, ss and ff, in this order:
+
+- Firing l1 and resetting the replica two gates later let the replica's reset overlap its next
+  integration, and its end common mode rose from -7.3 to +12 mV at ss and code 6, so it was
+  dropped.
+- With the chopper opened by a hold two delay cells after the latch clock and l1 firing on the held
+  value, the replica took codes 3, 4 and 0. ff sat at the bottom of the bias range, because the
+  true end common mode needs about two codes less current than the early reading.
+- With the bias code starting at 8/18 of nominal in place of 10/18, the summer bench gave 31.19 mV
+  (tt), 37.08 mV (ss) and 30.77 mV (ff). The data slicers at ff ended about 10 mV under the
+  replica at the same code, because l1's kickback no longer reached the replica's summer while each
+  data slicer's StrongARM still kicks its own.
+- With a data slicer's StrongARM and SR latch as the replica summer's load, the replica agreed with
+  the data slicers within 2 mV (-1.13 against -1.68 mV at ff and code 2), but the DAC's shift left
+  +-63 at -31 to -37 mV at ss.
+- With the replica's DAC at code +32, so that the calibration centres half scale between code 0
+  and +-63, the bench gave 24.71 mV (tt), 18.75 mV (ss) and 30.77 mV (ff). The codes fell two
+  steps, and at ff the forced L1 cases clipped at code 0 and rounded to code 3.
+- With the bias code starting at 6/18 of nominal, the bench gave 18.12 mV (tt), 18.76 mV (ss) and
+  24.01 mV (ff) at 16 GBd and 11.34 mV, 11.55 mV and 25.41 mV at 8 GBd, on commit 120e668. That
+  design is the one on the tree.
+
+The forced L1 cases still end one search at a code limit at ff and 16 GBd and at tt and ss at
+8 GBd, as before. At 8 GBd and ff the DAC lifts the end common mode at +-63 above code 0, so the
+replica at +32 pulls code 0 down there (-25.41 mV), still within the row.

@@ -22,7 +22,8 @@ Flow
      - ``quoinrx/blocks.py``
      - L1's differential input at its own clock edge at each of the 16 bias codes at 16 GBd, from
        the replica of ``benches/replica.sp`` stepped through every code with chop low and stopped
-       20 ps after the local integ edge. Its sign is the replica comparator's decision.
+       45 ps after the latch clock. The chopper holds that input from about the edge, so its
+       sign is the replica comparator's decision.
    * - 2
      - ``quoinrx/training.py``
      - cal_integrator alone in Icarus under cocotb, its l1 input driven by the model's L1 reading

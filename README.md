@@ -122,19 +122,19 @@ their bounds, and `doc/logic.rst` the logic.
 | track opening after the latch clock (ps) | 15.6 | 20.6 | 12.8 | after the drain switches | `benches/slicer_window.sp` |
 | reset opening and StrongARM full swing after the latch clock (ps) | 23.8, 22.3 | 31.0, 32.4 | 19.5, 18.1 | reset after full swing | `benches/slicer_window.sp` |
 | latch input moved by tracking (mV) | 0.0002 | 0.0045 | 0.0001 | under 1 | `benches/slicer_window.sp` |
-| replica comparator's bias code, 16 GBd | 4 | 6 | 2 | | `benches/replica.sp` |
+| replica comparator's bias code, 16 GBd | 5 | 6 | 3 | | `benches/replica.sp` |
 | demux capture setup and hold at the slicer's latest and earliest output (ps) | 25.4, 57.7 | 25.8, 52.3 | 25.1, 61.4 | | `benches/backend.sp` |
 | DAC noise at +-41, input-referred (mV rms) | | 1.24 | | at most 0.5 | `benches/slicer_noise.sp` |
 | channel loss at 8 GHz, pad to pad (dB) | 7.06 | | | 7.0 ±0.2 | `benches/channel_ac.sp` |
 
 The block figures come from `make bench DECK=... CORNER=...` (the table, window and summer benches
-with `.param bias_code` at the calibrated code, 4, 6 and 2 at 16 GBd and 6, 8 and 3 at 8 GBd, and
-`.param rate`). The outer level plus 30 mV that the range needs is a model figure from the logic
+with `.param bias_code` at the code that the calibration took on their commits, 4, 6 and 2 at 16 GBd
+and 6, 8 and 3 at 8 GBd, and `.param rate`). The outer level plus 30 mV that the range needs is a model figure from the logic
 cases' pulses, 184.6, 170.6 and 174.6 mV at 16 GBd and 204.9, 192.8 and 195.3 mV at 8 GBd (tt, ss,
 ff). The table figures ran on the rate-switched DAC line of commits e253c2f (tt and ss at 8 GBd) and
 3fa4cd3 (ff), and at 16 GBd at tt and ss on commit 82afa77, whose line at 16 GBd is the same. The
 the backend figures on commit 45bdd26, the memory and window figures on the
-early track window of commit 23e8f66, the replica figures on commit 5ba6304, the CTLE and channel
+early track window of commit 23e8f66, the replica figures on commit 120e668, the CTLE and channel
 figures on commit 06c527b and the noise figure on commit 06c527b with an ideal DAC line. The rows not met, and every part not built, are listed in
 `signoff/pending`. The eye plot below is from the first lane design.
 
