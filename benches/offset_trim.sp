@@ -6,15 +6,15 @@ slicer offset after trim, seeded slicers behind rx_term and the ctle in trim wit
 .param first=40e-12
 .param edge=10e-12
 
-* trained level and integrator bias codes of the model bench at 16 gbd, from its ci run on commit ea8908e
-.param level_code_tt=50
-.param level_code_ss=45
-.param level_code_ff=42
-.param bias_code_tt=4
+* trained level and integrator bias codes of the model bench at 16 gbd, from its ci run on commit 034627c
+.param level_code_tt=53
+.param level_code_ss=48
+.param level_code_ff=45
+.param bias_code_tt=5
 .param bias_code_ss=6
-.param bias_code_ff=2
-.param level_code=50
-.param bias_code=4
+.param bias_code_ff=4
+.param level_code=53
+.param bias_code=5
 .csparam level_code={level_code}
 
 * delvtrand on each device of the integrator's input pair and of the strongarm's input, latch and load
@@ -76,7 +76,7 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
-Iint vdd ibias_int {20u*(10+bias_code)/18}
+Iint vdd ibias_int {20u*(6+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
 Gdac vdd ibias_dac line 0 1e-4

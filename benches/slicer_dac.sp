@@ -53,7 +53,7 @@ Rtrackb trackb_source trackb 50
 * carries 10/18 of 20 ua at code 0 and 1/18 more a code, and the dac line copies the sense fin's current.
 * They are held stiff, because the tail switching pulls a 200 ff line 17 mv down within 3.8 ns at tt,
 * which moves the code 41 threshold by millivolts
-Iint vdd ibias_int {20u*(10+bias_code)/18}
+Iint vdd ibias_int {20u*(6+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
 Gdac vdd ibias_dac line 0 1e-4

@@ -44,10 +44,10 @@ Rlatch latch_source latch 50
 Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
-Iint vdd ibias_int {20u*(10+bias_code)/18}
+Iint vdd ibias_int {20u*(6+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac {20u*(10+bias_code)/18}
+Idac vdd ibias_dac {20u*(6+bias_code)/18}
 Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdac ibias_dac 0 1n
 Nq_n q_load q 0 0 nmos_lvt l=20n nfin=3

@@ -27,7 +27,7 @@ Xterm padp padn ctle_inp ctle_inn 0 vcm vdd 0 rx_term
 Xctle ctle_inp ctle_inn ctle_p ctle_n 0 0 0 ibias_ctle vdd 0 ctle
 
 * integrator bias line, a fin of the bias block's line at bias_code, decoupled so the bench's own diode adds no noise above 1 mhz
-Iint vdd ibias_int {20u*(10+bias_code)/18}
+Iint vdd ibias_int {20u*(6+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
 Vrate rate 0 {rate*vdd}
@@ -52,10 +52,10 @@ Vmag1 mag1 0 {vdd*(floor(abs(code)/2) - 2*floor(abs(code)/4))}
 Vmag0 mag0 0 {vdd*(abs(code) - 2*floor(abs(code)/2))}
 Vsign sign 0 {code >= 0 ? vdd : 0}
 Vrate rate 0 {rate*vdd}
-Iint vdd ibias_int {20u*(10+bias_code)/18}
+Iint vdd ibias_int {20u*(6+bias_code)/18}
 Nint_diode ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cint ibias_int 0 1n
-Idac vdd ibias_dac {20u*(10+bias_code)/18}
+Idac vdd ibias_dac {20u*(6+bias_code)/18}
 Ndac_diode ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdac ibias_dac 0 1n
 Xintegrator inp inn outp outn vdd vdd rate ibias_int vdd 0 integrator

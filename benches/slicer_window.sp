@@ -12,10 +12,10 @@ vdd vdd 0 {vdd}
 * point fails without a path to ground. 10 gohm moves a 10 ff hold node by under 1 uv in a period.
 .option rshunt=1e10
 
-iref_int vdd ibias_int {20u*(10+bias_code)/18}
+iref_int vdd ibias_int {20u*(6+bias_code)/18}
 Ndiode_int ibias_int ibias_int 0 0 nmos_lvt l=20n nfin=1
 Cdecouple_int ibias_int 0 200f
-iref_dac vdd ibias_dac {20u*(10+bias_code)/18}
+iref_dac vdd ibias_dac {20u*(6+bias_code)/18}
 Ndiode_dac ibias_dac ibias_dac 0 0 nmos_lvt l=20n nfin=1
 Cdecouple_dac ibias_dac 0 200f
 vlow low 0 0
