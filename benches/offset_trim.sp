@@ -6,14 +6,14 @@ slicer offset after trim, seeded slicers behind rx_term and the ctle in trim wit
 .param first=40e-12
 .param edge=10e-12
 
-* trained level and integrator bias codes of the model bench at 16 gbd, from its ci run on commit 034627c
-.param level_code_tt=53
-.param level_code_ss=48
-.param level_code_ff=45
+* trained level and integrator bias codes of the model bench at 16 gbd, from its ci run on commit 36dc2a6
+.param level_code_tt=50
+.param level_code_ss=45
+.param level_code_ff=42
 .param bias_code_tt=5
 .param bias_code_ss=6
 .param bias_code_ff=4
-.param level_code=53
+.param level_code=50
 .param bias_code=5
 .csparam level_code={level_code}
 

@@ -788,7 +788,8 @@ replica at +32 pulls code 0 down there (-25.41 mV), still within the row.
 The table, window, noise, history and slicer benches set the integrator line by a formula of the
 bias code, which still took code 0 as 10/18 of nominal, so at the same code they ran the pair at up
 to a third more current than the bias block gives. They now take 6/18, and the slicer bench runs at
-the codes that the model bench of commit 034627c trained (5, 6 and 4). At ss and bias code 6 the
+the level and bias codes that the model bench of commit 36dc2a6 trained (50, 45 and 42, and
+5, 6 and 4). At ss and bias code 6 the
 slicer bench's seeded run then reversed 13 decisions, left three thresholds unbracketed (b_low,
 b_error and c_error) and one trim unresolved, and the bench refused it (``python3 -m
 quoinrx.offset_bench --corner ss``, 13.3 CPU minutes). Before the repair the pair ran about 25%

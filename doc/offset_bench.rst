@@ -78,7 +78,7 @@ clamped at ±63.
      - tt
      - ss
      - ff
-   * - level, from the model bench's CI run on commit ea8908e
+   * - level, from the model bench's CI run on commit 36dc2a6
      - 50
      - 45
      - 42
@@ -87,9 +87,9 @@ clamped at ±63.
      - ±30
      - ±28
    * - integrator bias
-     - 4
+     - 5
      - 6
-     - 2
+     - 4
 
 After the trim the seeded run starts a transient of its own from the operating point at the
 operating codes, so the DAC has settled as it has in the chip once the level is trained. Each

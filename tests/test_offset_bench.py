@@ -111,7 +111,7 @@ def test_forced_case_puts_thirty_millivolts_on_the_input_pair_alone():
     assert all(value == 0 for device, value in values.items() if not device.startswith("xintegrator"))
 
 
-@pytest.mark.parametrize("corner, level, bias", [("tt", 53, 5), ("ss", 48, 6), ("ff", 45, 4)])
+@pytest.mark.parametrize("corner, level, bias", [("tt", 50, 5), ("ss", 45, 6), ("ff", 42, 4)])
 def test_seeded_deck_takes_the_corner_codes_and_every_draw(corner, level, bias):
     text = offset_bench.compose(corner)
     assert f"\n.param level_code={level}\n" in text and f"\n.param bias_code={bias}\n" in text
@@ -132,11 +132,11 @@ def test_reference_deck_holds_one_half_without_mismatch_or_trim():
     assert "[delvtrand]" not in text
     assert re.findall(r"^X[abc] ", text, re.MULTILINE) == ["Xa "]
     assert "set halves = ( a )" in text and "let trimming = 0\n" in text
-    assert "\n.param level_code=48\n" in text
+    assert "\n.param level_code=45\n" in text
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace(".param mismatch_sigma=7.07e-3\n", ""),
-                                  lambda text: text.replace(".param level_code_ss=48\n", ""),
+                                  lambda text: text.replace(".param level_code_ss=45\n", ""),
                                   lambda text: text.replace("* mismatch draws\n", ""),
                                   lambda text: text.replace("Vfar_n far_n 0 0.45\n", "Vfar_n far_n 0 0.4\n")])
 def test_a_deck_without_its_anchors_fails(edit):
