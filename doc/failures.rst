@@ -787,11 +787,12 @@ replica at +32 pulls code 0 down there (-25.41 mV), still within the row.
 
 The table, window, noise, history and slicer benches set the integrator line by a formula of the
 bias code, which still took code 0 as 10/18 of nominal, so at the same code they ran the pair at up
-to a third more current than the bias block gives. They now take 6/18, and the slicer bench runs at
-the level and bias codes that the model bench of commit 36dc2a6 trained (50, 45 and 42, and
-5, 6 and 4). At ss and bias code 6 the
-slicer bench's seeded run then reversed 13 decisions, left three thresholds unbracketed (b_low,
-b_error and c_error) and one trim unresolved, and the bench refused it (``python3 -m
-quoinrx.offset_bench --corner ss``, 13.3 CPU minutes). Before the repair the pair ran about 25%
-more current at ss. Reversals on the seeded half at ss were already met on finer brackets (slicer
-bench brackets), and their cause is not found.
+to a third more current than the bias block gives. They now take 6/18, and the slicer bench runs
+at the level and bias codes that the model bench of commit 36dc2a6 trained (50, 45 and 42, and 5,
+6 and 4). The pair then runs about 25% less current at ss than before the repair, and the slicer
+row moved from 12.55 mV (tt) and 10.67 mV (ff) to 12.96 mV and 13.96 mV, because the StrongARM's
+offset refers to the input through the lower gain. At ss the seeded run left one trim decision
+unresolved and the bench refused it, as it did with 13 reversed decisions and three unbracketed
+thresholds at the codes of commit 034627c (``python3 -m quoinrx.offset_bench``, commit 96c4ffd).
+Reversals on the seeded half at ss were already met on finer brackets (slicer bench brackets), and
+their cause is not found.

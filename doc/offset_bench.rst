@@ -125,6 +125,8 @@ Printed figures
 Results
 -------
 
+Schematic figures of ``python3 -m quoinrx.offset_bench --corner X`` on commit 96c4ffd.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
@@ -134,31 +136,29 @@ Results
      - ss
      - ff
    * - offset_mv, limit 8
-     - 12.55
-     - 10.67
-     - 10.77
+     - 12.96
+     - refused
+     - 13.96
    * - worst seed
-     - error_1, -12.55
-     - error_1, -10.67
-     - error_1, -10.77
+     - error_1, -12.96
+     - 
+     - error_1, -13.96
    * - offset_forced_mv, trim_forced
-     - -1.35, 8
-     - -3.52, 8
-     - 3.03, 8
+     - 0.65, 8
+     - 
+     - 6.07, 8
    * - limit_hits
      - 0
-     - 0
+     - 
      - 0
    * - CPU minutes, whole command
-     - 10.6
-     - 12.3
-     - 10.4
+     - 8.6
+     - 9.3
+     - 8.4
 
-The tt and ss columns ran on commit d707962 and the ff column on commit 53bac13, whose 0.4 mV
-brackets all closed at ff. The row is missed at every corner by error_1, and at tt also by error_2
-and low_3 and at ff by low_3. Every middle slicer keeps 3.3 mV or less, and the forced case, on the
-integrator's pair alone, 3.6 mV or less. The trim cancels the offset at code 0, and the StrongARM's
-offset reaches the input through a lower integrator gain at the outer thresholds. A hand run of the
-reference deck at tt with +15 mV of delvtrand on the StrongARM's ``Nin_p`` of every slicer moved the
-thresholds at codes -34, 0, 34 and 50 by -23.1, -15.1, -22.6 and -26.8 mV, against -15.1, -14.4,
--13.9 and -13.3 mV with it on the integrator's ``Nin_p``.
+The row is missed at tt and ff by error_1. The trim cancels the offset at code 0, and the
+StrongARM's offset reaches the input through a lower integrator gain at the outer thresholds. At ss
+one trim decision of the seeded run was left unresolved, and the bench refuses the run. A hand run
+of the reference deck at tt with +15 mV of delvtrand on the StrongARM's ``Nin_p`` of every slicer,
+on commit 53bac13, moved the thresholds at codes -34, 0, 34 and 50 by -23.1, -15.1, -22.6 and
+-26.8 mV, against -15.1, -14.4, -13.9 and -13.3 mV with it on the integrator's ``Nin_p``.

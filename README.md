@@ -24,10 +24,11 @@ only once its PRBS7 checker has locked on the trained thresholds.
 ## Results
 
 Every figure below says whether it is a schematic figure, simulated in ngspice on the ASAP7 models
-(no layout exists), or a model figure. The lane, model, logic, slicer, summer and latency figures
-come from `bash .ci/run` (`make check`, which runs `signoff run signoff/quoinrx.toml`) on a clean
-clone of commit 17e4af3, which ended in SIGNOFF OPEN with exit 0, 13 of 17 rows met and the three
-planted faults caught.
+(no layout exists), or a model figure. The lane, model, logic, summer and latency figures come
+from `bash .ci/run` (`make check`, which runs `signoff run signoff/quoinrx.toml`) on a clean clone
+of commit 36dc2a6, which ended in SIGNOFF OPEN with exit 0, 13 of 17 rows met and the three planted
+faults caught. The slicer figures come from `python3 -m quoinrx.offset_bench` on commit 96c4ffd,
+whose slicer bench takes the level codes that this CI run trained.
 
 The lane bench (`make lane CORNER=...`, the command `python3 -m quoinrx.lane` that `signoff` runs)
 first walks the corner through the model bench's flow: the input of the replica's comparator at its
@@ -47,18 +48,18 @@ low error rate. The lane integrates with gear, which on a short tt deck lowered 
 | Lane figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | symbols compared, errors | 256, 0 | 256, 0 | 256, 0 | at least 254, none |
-| peaking code, integrator bias code | 1, 4 | 2, 6 | 1, 2 | |
+| peaking code, integrator bias code | 1, 5 | 2, 6 | 1, 4 | |
 | threshold codes of half a, low, mid, high, error | -34, -1, 33, 49 | -31, -1, 29, 44 | -28, -1, 27, 41 | |
 | termination, differential (ohm) | 100 | 115 | 85 | |
 | smallest CTLE eye, transistors (mV) | 81.78 | 71.75 | 79.93 | at least 30 at ss |
-| smallest CTLE eye, model (mV) | 84.31 | 73.80 | 82.61 | |
-| model error (%) | 3.09 | 2.86 | 3.35 | at most 20 |
+| smallest CTLE eye, model (mV) | 84.30 | 73.79 | 82.61 | |
+| model error (%) | 3.09 | 2.84 | 3.35 | at most 20 |
 | CTLE eye width, transistors and model (UI) | 0.666, 0.682 | 0.630, 0.649 | 0.664, 0.703 | |
 | largest eye centre difference, model against transistors (UI) | 0.004 | 0.012 | 0.005 | 0.05 in the plan |
 | cursor 2 UI back, transistors and model (mV) | -1.14, -1.21 | -1.50, -1.59 | -1.22, -1.26 | |
 | lag (symbols) | -14 | -14 | -14 | one value |
 | pad to word (ns) | 1.345 | 1.354 | 1.339 | |
-| energy (pJ/bit) | 0.205 | 0.175 | 0.240 | at most 0.6 at tt |
+| energy (pJ/bit) | 0.201 | 0.170 | 0.238 | at most 0.6 at tt |
 
 The model bench (`make eye CORNER=...`, the command `python3 -m quoinrx.model_bench`) measures only
 the blocks that the model reads and prints the statistical eye at 1e-12. It is an estimate with the
@@ -72,8 +73,8 @@ corner. `make eye` also draws the bathtub of the three eyes against the sampling
 |---|---|---|---|---|
 | eye height at 1e-12, net of offset (mV) | 60.28 | 51.65 | 58.94 | at least 10 at ss |
 | eye width at 1e-12 (UI) | 0.476 | 0.441 | 0.499 | at least 0.2 at ss |
-| the same with the slicer noise (mV, UI) | 40.34, 0.417 | 27.12, 0.338 | 40.07, 0.449 | |
-| reset to ready at 16 GBd (us) | 1.881 | 1.857 | 1.797 | at most 5 |
+| the same with the slicer noise (mV, UI) | 40.01, 0.416 | 26.42, 0.334 | 39.84, 0.448 | |
+| reset to ready at 16 GBd (us) | 1.857 | 1.833 | 1.785 | at most 5 |
 
 The slicer, summer and latency benches are command benches that `signoff` runs at each corner of
 their rows. The slicer bench (`python3 -m quoinrx.offset_bench`) trims eleven seeded slicers and a
@@ -88,14 +89,15 @@ measures half a from the pads to its demux outputs and adds rx_word's fixed 0.75
 
 | Bench row (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| slicer offset after trim, worst of the seeds and the forced case (mV) | 12.55 | 10.67 | 10.67 | at most 8 |
-| end common mode from its target after calibration, 16 GBd (mV) | 20.15 | 24.15 | 14.69 | within 40 |
-| end common mode from its target after calibration, 8 GBd (mV) | 2.41 | 15.60 | 7.65 | within 40 |
+| slicer offset after trim, worst of the seeds and the forced case (mV) | 12.96 | refused | 13.96 | at most 8 |
+| end common mode from its target after calibration, 16 GBd (mV) | 18.12 | 18.76 | 24.01 | within 40 |
+| end common mode from its target after calibration, 8 GBd (mV) | 11.34 | 11.55 | 25.41 | within 40 |
 | pad to word register (ns) | | 1.357 | | at most 3.0 at ss (stretch 2.5) |
 
-The slicer row is missed at every corner on the error slicers and one low slicer, because the
-StrongARM's offset refers to the input through a lower integrator gain at the outer thresholds than
-at code 0, where the trim is found (design failures).
+The slicer row is missed at tt and ff on the error slicers, because the StrongARM's offset refers
+to the input through a lower integrator gain at the outer thresholds than at code 0, where the trim
+is found. At ss the bench refuses its seeded run, in which one trim decision was left unresolved
+(design failures).
 
 The 8 GBd lane (`make lane CORNER=tt RATE=8`, run once on commit 137d1ff) compared 256 symbols with
 no error, with a smallest CTLE eye of 103.90 mV against the model's 104.57 mV, 0.351 pJ/bit and
@@ -177,12 +179,15 @@ line that names the valid values, before any recipe runs. `make wireload` and `m
 
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
+| `bash .ci/run`, eight cores, commit 36dc2a6 | 63.7 | 63.8 | 256.5 |
 | `bash .ci/run`, eight cores, commit 7f81032 | 47.9 | 47.9 | not measured |
 | `bash .ci/run`, eight cores, commit 17e4af3 | 62.4 | 62.4 | 266.8 |
 | `bash .ci/run`, eight cores, commit ea8908e | 59.8 | 59.9 | 230.3 |
 | `taskset -c 0,1 bash .ci/run`, two cores, commit d369ff4 | 93.3 | 93.4 | 168.3 |
 
-The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
+The run of commit 36dc2a6 shared the eight cores with up to three other ngspice runs of a design
+study, so its wall time is long. Its spec check took 46.6 minutes and its faults check 7.4 minutes,
+and 835 tests passed. The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
 SIGNOFF OPEN with exit 0, 13 of 17 rows met, the three planted faults caught and 829 tests passed.
 Its spec check took 35.4 minutes and its faults check 5.8 minutes, and its CPU time was not
 recorded. The run of commit 17e4af3 is the first with the slicer, summer and latency benches and the planted
