@@ -24,11 +24,11 @@ only once its PRBS7 checker has locked on the trained thresholds.
 ## Results
 
 Every figure below says whether it is a schematic figure, simulated in ngspice on the ASAP7 models
-(no layout exists), or a model figure. The lane, model, logic, summer and latency figures come
-from `bash .ci/run` (`make check`, which runs `signoff run signoff/quoinrx.toml`) on a clean clone
-of commit 36dc2a6, which ended in SIGNOFF OPEN with exit 0, 13 of 17 rows met and the three planted
-faults caught. The slicer figures come from `python3 -m quoinrx.offset_bench` on commit 96c4ffd,
-whose slicer bench takes the level codes that this CI run trained.
+(no layout exists), or a model figure. The lane, model, logic, slicer, summer and latency
+figures come from `bash .ci/run` (`make check`, which runs `signoff run signoff/quoinrx.toml`) on a
+clean clone of commit 57f04ba, which ended in SIGNOFF OPEN with exit 0, 13 of 17 rows met and the
+three planted faults caught. The slicer bench takes the level codes that the model bench trained in
+the CI run of commit 36dc2a6, which gave the same lane, model and summer figures.
 
 The lane bench (`make lane CORNER=...`, the command `python3 -m quoinrx.lane` that `signoff` runs)
 first walks the corner through the model bench's flow: the input of the replica's comparator at its
@@ -179,15 +179,16 @@ line that names the valid values, before any recipe runs. `make wireload` and `m
 
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
+| `bash .ci/run`, eight cores, commit 57f04ba | 68.5 | 68.6 | 273.3 |
 | `bash .ci/run`, eight cores, commit 36dc2a6 | 63.7 | 63.8 | 256.5 |
 | `bash .ci/run`, eight cores, commit 7f81032 | 47.9 | 47.9 | not measured |
 | `bash .ci/run`, eight cores, commit 17e4af3 | 62.4 | 62.4 | 266.8 |
 | `bash .ci/run`, eight cores, commit ea8908e | 59.8 | 59.9 | 230.3 |
 | `taskset -c 0,1 bash .ci/run`, two cores, commit d369ff4 | 93.3 | 93.4 | 168.3 |
 
-The run of commit 36dc2a6 shared the eight cores with up to three other ngspice runs of a design
-study, so its wall time is long. Its spec check took 46.6 minutes and its faults check 7.4 minutes,
-and 835 tests passed. The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
+The runs of commits 57f04ba and 36dc2a6 shared the eight cores with up to three other ngspice
+runs of a design study for part of their time, so their wall times are long. In the run of 57f04ba
+the spec check took 48.3 minutes and the faults check 9.5 minutes, and 835 tests passed. The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
 SIGNOFF OPEN with exit 0, 13 of 17 rows met, the three planted faults caught and 829 tests passed.
 Its spec check took 35.4 minutes and its faults check 5.8 minutes, and its CPU time was not
 recorded. The run of commit 17e4af3 is the first with the slicer, summer and latency benches and the planted
