@@ -50,7 +50,7 @@ Rrstb rstb_source rstb 50
 Rtrack track_source track 50
 Rtrackb trackb_source trackb 50
 * each slicer gets its own bias lines, a fin of the bias block's lines at bias_code. The integrator line
-* carries 10/18 of 20 ua at code 0 and 1/18 more a code, and the dac line copies the sense fin's current.
+* carries 6/18 of 20 ua at code 0 and 1/18 more a code, and the dac line copies the sense fin's current.
 * They are held stiff, because the tail switching pulls a 200 ff line 17 mv down within 3.8 ns at tt,
 * which moves the code 41 threshold by millivolts
 Iint vdd ibias_int {20u*(6+bias_code)/18}

@@ -3,7 +3,7 @@
 * straight while chop is low, swapped while it is high, and open while hold is high, so l1 sees the
 * summer's end common mode held on its own gates
 Nstraight_pn inp straight outp vss nmos_slvt l=20n nfin=4 $ half the pmos, which carries most of the current near 0.55 v
-Nstraight_pp inp straightb outp vdd pmos_slvt l=20n nfin=8 $ l1 input 5.95 mv behind the summer at the local integ edge at tt against 14.7 with 2 fins, replica bench
+Nstraight_pp inp straightb outp vdd pmos_slvt l=20n nfin=8 $ l1 input 5.95 mv behind the falling summer at tt against 14.7 with 2 fins, replica bench before the hold
 Nstraight_nn inn straight outn vss nmos_slvt l=20n nfin=4 $ matches Nstraight_pn
 Nstraight_np inn straightb outn vdd pmos_slvt l=20n nfin=8 $ matches Nstraight_pp
 Nswap_pn inp swap outn vss nmos_slvt l=20n nfin=4 $ matches Nstraight_pn

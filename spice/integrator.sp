@@ -44,7 +44,7 @@ Nequal outp rstb_local outn vdd pmos_slvt l=20n nfin=20 $ 0.03 mv of difference 
 * integration capacitors, the rate capacitors shorted at 16 gbd and grounded at 8 gbd
 Cint_p outp vss {12f*cap_scale} $ 150 mv drop at code +32 at bias code 5 at tt, 6 at ss and 3 at ff
 Cint_n outn vss {12f*cap_scale} $ matches Cint_p
-Crate_p outp plate_p {23.5f*cap_scale} $ about 19% large, since at ss the calibration takes code 12 at 8 gbd against 6
+Crate_p outp plate_p {23.5f*cap_scale} $ at ss the calibration takes 1.5 times the 16 gbd current at 8 gbd, code 12 against 6
 Crate_n outn plate_n {23.5f*cap_scale} $ matches Crate_p
 * at 12 fins the plates kept part of the symbol before and moved the code 0 threshold 1.40 mv at 8 gbd
 Nrate_ground_p plate_p rate vss vss nmos_slvt l=20n nfin=36 $ 0.02 mv of history at 8 gbd, tt
