@@ -321,9 +321,9 @@ on the pending list.
      - medium
      - The model bench prints the eye with the specification's noise (the row) and again with the
        worst slicer noise of ``benches/slicer_noise.sp`` at that corner, under names of its own.
-     - The model bench in the CI run on commit 8ed000d at ss: 51.65 mV and 0.441 UI at 1e-12 with
-       the specification's noise, and 27.12 mV and 0.338 UI with the slicer's 2.29 mV rms, both with
-       16 mV of residual offset taken off.
+     - The model bench in the CI run on commit 8ed000d at ss: 51.65 mV and 0.441 UI at 1e-12 over
+       the PRBS7 pattern with the specification's noise, and 27.12 mV and 0.338 UI with the slicer's
+       2.29 mV rms, both with 16 mV of residual offset taken off.
    * - R22
      - The level search raised no flag on a channel too long to train, and ready rose on a closed eye.
      - high

@@ -75,8 +75,9 @@ Printed figures
    * - bias_code
      - Integrator bias code of step 2, equal to the trained one.
    * - eye_height_mv, eye_width_ui
-     - Smallest eye at 1e-12 with the specified noise and jitter, net of twice the slicer row's
-       offset limit.
+     - Smallest eye at 1e-12 over the PRBS7 pattern with the specified noise and jitter, net of
+       twice the slicer row's offset limit. The eye covers the symbol sequences of the PRBS7
+       pattern only, not random data.
    * - eye_height_bench_noise_mv, eye_width_bench_noise_ui
      - The same with the slicer noise added in power.
    * - code_a_low to code_b_error

@@ -66,13 +66,14 @@ the blocks that the model reads and prints the statistical eye at 1e-12. It is a
 specification's 0.5 mV rms input noise and 0.01 UI rms jitter, the held node's memory and the
 kickback of `benches/sample_hold.sp`, every cursor of the pulse over the PRBS7 period, and the
 specification's 8 mV of residual offset taken twice off the height, because benches share no
-results. It is printed again with the worst slicer noise of `benches/slicer_noise.sp` at that
-corner. `make eye` also draws the bathtub of the three eyes against the sampling phase.
+results. The eye covers the symbol sequences of the PRBS7 pattern only, not random data. It is
+printed again with the worst slicer noise of `benches/slicer_noise.sp` at that corner. `make eye`
+also draws the bathtub of the three eyes against the sampling phase.
 
 | Model bench figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height at 1e-12, net of offset (mV) | 60.28 | 51.65 | 58.94 | at least 10 at ss |
-| eye width at 1e-12 (UI) | 0.476 | 0.441 | 0.499 | at least 0.2 at ss |
+| eye height at 1e-12 over the PRBS7 pattern, net of offset (mV) | 60.28 | 51.65 | 58.94 | at least 10 at ss |
+| eye width at 1e-12 over the PRBS7 pattern (UI) | 0.476 | 0.441 | 0.499 | at least 0.2 at ss |
 | the same with the slicer noise (mV, UI) | 40.01, 0.416 | 26.42, 0.334 | 39.84, 0.448 | |
 | reset to ready at 16 GBd (us) | 1.857 | 1.833 | 1.785 | at most 5 |
 
