@@ -180,6 +180,7 @@ line that names the valid values, before any recipe runs. `make wireload` and `m
 
 | CI run | make check wall (min) | .ci/run wall (min) | .ci/run CPU (min) |
 |---|---|---|---|
+| `bash .ci/run`, eight cores, commit a297923 | 58.8 | 58.9 | 248.4 |
 | `bash .ci/run`, eight cores, commit 57f04ba | 68.5 | 68.6 | 273.3 |
 | `bash .ci/run`, eight cores, commit 36dc2a6 | 63.7 | 63.8 | 256.5 |
 | `bash .ci/run`, eight cores, commit 7f81032 | 47.9 | 47.9 | not measured |
@@ -189,7 +190,11 @@ line that names the valid values, before any recipe runs. `make wireload` and `m
 
 The runs of commits 57f04ba and 36dc2a6 shared the eight cores with up to three other ngspice
 runs of a design study for part of their time, so their wall times are long. In the run of 57f04ba
-the spec check took 48.3 minutes and the faults check 9.5 minutes, and 835 tests passed. The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
+the spec check took 48.3 minutes and the faults check 9.5 minutes, and 835 tests passed. The run of
+commit a297923, which changes documents alone, had the cores to itself. It ended in SIGNOFF OPEN
+with exit 0, 13 of 17 rows met, the three planted faults caught and 835 tests passed, with every
+row's figure as in the run of 57f04ba, and its spec check took 42.3 minutes and its faults check 8.6
+minutes. The run of commit 7f81032, whose circuits, benches and logic are those of commit f0cff95, ended in
 SIGNOFF OPEN with exit 0, 13 of 17 rows met, the three planted faults caught and 829 tests passed.
 Its spec check took 35.4 minutes and its faults check 5.8 minutes, and its CPU time was not
 recorded. The run of commit 17e4af3 is the first with the slicer, summer and latency benches and the planted
@@ -199,7 +204,8 @@ each summer bench 2 to 3 and the latency bench 5. The earlier runs met 11 of 17 
 the same lane figures. The two-core run is recorded and not gated, and it ran on an earlier commit
 with the latch-edge demux, before the block rows were added, so it is no measure of today's two-core
 time. The lane is still above the 16 CPU minutes a corner (1.5 CPU s a bit) that the design aims
-at, and make check above the 45 minutes on eight cores and the 250 CPU minutes.
+at, and make check above the 45 minutes on eight cores. In the run of a297923 .ci/run took 248.4
+CPU minutes against the 250 that the design aims at.
 
 ## Layout
 
