@@ -138,9 +138,10 @@ on the pending list.
        at 16 GBd and 1.016, 0.966 and 1.048 at 8 GBd. In the lane bench
        ``benches/slicer_dac.sp`` gives 0.995 (tt), 0.944 (ss) and 1.008 (ff) at +41 at 16 GBd.
        The slicer bench (``python3 -m quoinrx.offset_bench``) trims 11 seeded slicers and a forced
-       case by cal_offset's search and measures each at its operating threshold: the worst residual
-       is 12.55 mV (tt), 10.67 mV (ss) and 10.77 mV (ff), against 8 mV, because the StrongARM's
-       offset refers through a lower integrator gain at the outer thresholds (design failures).
+       case by cal_offset's search and measures each at its operating threshold: on commit 96c4ffd
+       the worst residual is 12.96 mV (tt) and 13.96 mV (ff), against 8 mV, because the StrongARM's
+       offset refers through a lower integrator gain at the outer thresholds, and at ss the bench
+       refuses its seeded run for one unresolved trim decision (design failures).
        Listed as pending.
    * - R3
      - The threshold table's search never bracketed several points, and the lane read it unchecked.

@@ -790,9 +790,9 @@ bias code, which still took code 0 as 10/18 of nominal, so at the same code they
 to a third more current than the bias block gives. They now take 6/18, and the slicer bench runs
 at the level and bias codes that the model bench of commit 36dc2a6 trained (50, 45 and 42, and 5,
 6 and 4). The pair then runs about 25% less current at ss than before the repair, and the slicer
-row moved from 12.55 mV (tt) and 10.67 mV (ff) to 12.96 mV and 13.96 mV, because the StrongARM's
-offset refers to the input through the lower gain. At ss the seeded run left one trim decision
-unresolved and the bench refused it, as it did with 13 reversed decisions and three unbracketed
-thresholds at the codes of commit 034627c (``python3 -m quoinrx.offset_bench``, commit 96c4ffd).
-Reversals on the seeded half at ss were already met on finer brackets (slicer bench brackets), and
-their cause is not found.
+row moved from 12.55 mV (tt) and 10.67 mV (ff) in the CI run of commit 17e4af3 to 12.96 mV and
+13.96 mV, because the StrongARM's offset refers to the input through the lower gain. At ss the
+seeded run left one trim decision unresolved and the bench refused it, as it did with 13 reversed
+decisions and three unbracketed thresholds at the codes of commit 034627c (``python3 -m
+quoinrx.offset_bench``, commit 96c4ffd). Reversals on the seeded half at ss were already met on
+finer brackets (slicer bench brackets), and their cause is not found.
